@@ -1,0 +1,145 @@
+"""Shared plumbing of Olas's command benches: the corner signoff hands us,
+ngspice runs in their own folders, and the `name = value` lines they print.
+
+A command bench includes $SIGNOFF_HEADER (models, .temp, .param vdd, coil_q)
+and $SIGNOFF_NETLIST (the leaf cells) in every deck it writes, works inside
+$SIGNOFF_DIR, runs one ngspice thread a deck, and exits non-zero when a
+simulation fails.  Nothing here caches or shares results between benches.
+"""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ngspice settings for every run: one thread, the kit's HSPICE-style models.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + NUM + r")\s*$")
+
+
+class SimError(RuntimeError):
+    """A simulation that did not give what the bench needs."""
+
+
+class Corner:
+    """The corner of this run, as signoff sets it in the environment."""
+
+    def __init__(self):
+        env = os.environ
+        try:
+            self.header = env["SIGNOFF_HEADER"]
+            self.netlist = env["SIGNOFF_NETLIST"]
+            self.dir = env["SIGNOFF_DIR"]
+        except KeyError as missing:
+            raise SimError(f"not run by signoff: {missing} is not set")
+        self.name = env.get("SIGNOFF_CORNER", "")
+        self.process = env.get("SIGNOFF_PROCESS", "")
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.coil_q = float(env.get("SIGNOFF_COIL_Q", "nan"))
+        seed = env.get("SIGNOFF_SEED", "").strip()
+        self.seed = int(seed) if seed else 1
+        os.makedirs(self.dir, exist_ok=True)
+
+    def includes(self):
+        """The two lines every deck starts with, after its title."""
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def level(name):
+    """Path of a level file (cells/olas_NAME.spice) for `.include`."""
+    path = os.path.join(ROOT, "cells", f"olas_{name}.spice")
+    if not os.path.exists(path):
+        raise SimError(f"missing level file {path}")
+    return path
+
+
+def run(folder, deck_name, text):
+    """Write DECK_NAME in FOLDER, run ngspice on it there and return its
+    printed `name = value` figures and its whole log.
+
+    A run that ngspice ends with an error, or a measure that failed, raises.
+    """
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    deck = os.path.join(folder, deck_name)
+    with open(deck, "w") as f:
+        f.write(text)
+    log = os.path.join(folder, deck_name.rsplit(".", 1)[0] + ".log")
+    proc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as f:
+        f.write(proc.stdout)
+    problems = [ln for ln in proc.stdout.splitlines()
+                if re.search(r"\berror\b|failed|simulation interrupted|timestep too small"
+                             r"|could not find a valid modelname", ln, re.I)
+                and "no error" not in ln.lower()
+                and not ln.lstrip().lower().startswith("warning")]
+    if proc.returncode != 0 or problems:
+        tail = "\n".join(problems[:8] or proc.stdout.splitlines()[-8:])
+        raise SimError(f"{deck} failed (exit {proc.returncode}):\n{tail}\nlog: {log}")
+    figures = {}
+    for ln in proc.stdout.splitlines():
+        m = LINE.match(ln)
+        if m:
+            figures[m.group(1).lower()] = float(m.group(2))
+    return figures, proc.stdout
+
+
+def workers():
+    """Parallel ngspice runs inside one bench run (signoff already runs
+    corners side by side, so a bench takes a few cores, not all)."""
+    n = os.environ.get("OLAS_WORKERS")
+    if n:
+        return max(1, int(n))
+    return max(1, min(4, (os.cpu_count() or 2) // 2))
+
+
+def run_many(jobs):
+    """Run [(folder, deck_name, text), ...] in parallel workers, one ngspice
+    thread each; returns the results in order, or raises the first failure."""
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        return [f.result() for f in futures]
+
+
+def need(figures, *names):
+    """The named figures of one run; a missing one is a failed simulation."""
+    missing = [n for n in names if n.lower() not in figures]
+    if missing:
+        raise SimError(f"the run printed no {', '.join(missing)}")
+    return [figures[n.lower()] for n in names]
+
+
+def read_wrdata(path):
+    """Columns of an ngspice `wrdata` file as lists of floats (x1 y1 x2 y2 ...)."""
+    rows = []
+    with open(path) as f:
+        for ln in f:
+            parts = ln.split()
+            if parts:
+                rows.append([float(p) for p in parts])
+    if not rows:
+        raise SimError(f"{path} holds no data")
+    return list(map(list, zip(*rows)))
+
+
+def report(figures):
+    """Print figures as signoff reads them: `name = number`, one a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main(body):
+    """Run a bench body; a failed simulation exits non-zero with its reason."""
+    try:
+        body(Corner())
+    except SimError as err:
+        print(f"bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

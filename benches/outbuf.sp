@@ -1,0 +1,135 @@
+* outbuf bench: olas_outbuf from an ideal tank signal into the ADC clock load
+* Input: differential sine, 0.35 V peak a side (the VCO's 0.7 V diff
+* minimum), common mode vdd - 0.1 V; first at 4.00 GHz, then at 3.84 GHz
+* (the two sampling clocks); ibias an ideal 50 uA into the pin;
+* 200 fF (150 fF ADC + 50 fF route) on each output.
+* Prints, at 4.00 GHz: rise_ps fall_ps (20-80 %, worse of clkp/clkn),
+* duty_pct (clkp), duty_n_pct (clkn), skew_ps (clkp rise to clkn fall),
+* delay_ps (input crossing to clkp crossing), outbuf_mw (vdd power over 20
+* whole cycles; the 50 uA into ibias comes from an ideal source, not from
+* vdd), settle_mv (drift of the duty loop's control vc over the last 10 ns:
+* the figures are taken with the loop settled);
+* at 3.84 GHz: rise384_ps fall384_ps duty384_pct duty_n384_pct
+* outbuf384_mw (over 19 whole cycles);
+* then cin_ff (input capacitance a side, small-signal at 4 GHz), off_ua (vdd
+* current with en = 0).
+Xdut inp inn clkp clkn en ibias vdd 0 olas_outbuf
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iib 0 ibias 50u
+Vinp inp 0 dc {vdd-0.1} ac 0.5 sin({vdd-0.1} 0.35 4g 0 0 0)
+Vinn inn 0 dc {vdd-0.1} ac 0.5 180 sin({vdd-0.1} 0.35 4g 0 0 180)
+Clp clkp 0 200f
+Cln clkn 0 200f
+.option method=trap
+.control
+set num_threads=1
+* 1 ps steps (1/250 of a cycle) for the edges; 100 ns lets the AC couplings
+* and the duty loop (slowest at ss, -40 C) settle; figures from 95 ns on
+tran 1p 100n 0 1p
+let vh = v(vdd)[0]*0.5
+let v2 = v(vdd)[0]*0.2
+let v8 = v(vdd)[0]*0.8
+* edges, 20-80 %, both outputs
+meas tran rp2 when v(clkp)=$&v2 rise=1 from=95n
+meas tran rp8 when v(clkp)=$&v8 rise=1 from=rp2
+meas tran fp8 when v(clkp)=$&v8 fall=1 from=95n
+meas tran fp2 when v(clkp)=$&v2 fall=1 from=fp8
+meas tran rn2 when v(clkn)=$&v2 rise=1 from=95n
+meas tran rn8 when v(clkn)=$&v8 rise=1 from=rn2
+meas tran fn8 when v(clkn)=$&v8 fall=1 from=95n
+meas tran fn2 when v(clkn)=$&v2 fall=1 from=fn8
+let rise_ps = (rp8-rp2)*1e12
+if (rn8-rn2)*1e12 > rise_ps
+  let rise_ps = (rn8-rn2)*1e12
+end
+let fall_ps = (fp2-fp8)*1e12
+if (fn2-fn8)*1e12 > fall_ps
+  let fall_ps = (fn2-fn8)*1e12
+end
+print rise_ps fall_ps
+* duty at vdd/2: high time of one cycle over the mean period of five
+meas tran tpr1 when v(clkp)=$&vh rise=1 from=95n
+meas tran tpf1 when v(clkp)=$&vh fall=1 from=tpr1
+meas tran tpr6 when v(clkp)=$&vh rise=6 from=95n
+let duty_pct = (tpf1-tpr1)/((tpr6-tpr1)/5)*100
+meas tran tnr1 when v(clkn)=$&vh rise=1 from=95n
+meas tran tnf1 when v(clkn)=$&vh fall=1 from=tnr1
+meas tran tnr6 when v(clkn)=$&vh rise=6 from=95n
+let duty_n_pct = (tnf1-tnr1)/((tnr6-tnr1)/5)*100
+meas tran tnfs when v(clkn)=$&vh fall=1 from=tpr1-125p
+let skew_ps = (tnfs-tpr1)*1e12
+print duty_pct duty_n_pct skew_ps
+* latency, stage by stage on differential crossings
+let din = v(inp)-v(inn)
+let dop = v(xdut.op)-v(xdut.on)
+let dx1 = v(xdut.x1p)-v(xdut.x1n)
+let dx2 = v(xdut.x2p)-v(xdut.x2n)
+let dx3 = v(xdut.x3p)-v(xdut.x3n)
+let dck = v(clkp)-v(clkn)
+meas tran tin when din=0 rise=1 from=95n
+meas tran top when dop=0 rise=1 from=tin
+meas tran tx1 when dx1=0 fall=1 from=top
+meas tran tx2 when dx2=0 rise=1 from=tx1
+meas tran tx3 when dx3=0 fall=1 from=tx2
+meas tran tck when dck=0 rise=1 from=tx3
+let delay_ps = (tck-tin)*1e12
+print delay_ps
+* supply power over 20 whole cycles
+meas tran iavg avg i(vdd) from=95n to=100n
+let outbuf_mw = -iavg*v(vdd)[0]*1e3
+print outbuf_mw
+* duty loop settled: vc drift over the last 10 ns
+meas tran vc90 find v(xdut.vc) at=90n
+meas tran vc100 find v(xdut.vc) at=100n
+let settle_mv = abs(vc100-vc90)*1e3
+print settle_mv
+* ---- 3.84 GHz: same input amplitude and common mode --------------------------
+let vcm = v(vdd)[0]-0.1
+alter @vinp[sin] = [ $&vcm 0.35 3.84e9 0 0 0 ]
+alter @vinn[sin] = [ $&vcm 0.35 3.84e9 0 0 180 ]
+tran 1p 100n 0 1p
+let vh = v(vdd)[0]*0.5
+let v2 = v(vdd)[0]*0.2
+let v8 = v(vdd)[0]*0.8
+meas tran qp2 when v(clkp)=$&v2 rise=1 from=95n
+meas tran qp8 when v(clkp)=$&v8 rise=1 from=qp2
+meas tran gp8 when v(clkp)=$&v8 fall=1 from=95n
+meas tran gp2 when v(clkp)=$&v2 fall=1 from=gp8
+meas tran qn2 when v(clkn)=$&v2 rise=1 from=95n
+meas tran qn8 when v(clkn)=$&v8 rise=1 from=qn2
+meas tran gn8 when v(clkn)=$&v8 fall=1 from=95n
+meas tran gn2 when v(clkn)=$&v2 fall=1 from=gn8
+let rise384_ps = (qp8-qp2)*1e12
+if (qn8-qn2)*1e12 > rise384_ps
+  let rise384_ps = (qn8-qn2)*1e12
+end
+let fall384_ps = (gp2-gp8)*1e12
+if (gn2-gn8)*1e12 > fall384_ps
+  let fall384_ps = (gn2-gn8)*1e12
+end
+print rise384_ps fall384_ps
+meas tran upr1 when v(clkp)=$&vh rise=1 from=95n
+meas tran upf1 when v(clkp)=$&vh fall=1 from=upr1
+meas tran upr6 when v(clkp)=$&vh rise=6 from=95n
+let duty384_pct = (upf1-upr1)/((upr6-upr1)/5)*100
+meas tran unr1 when v(clkn)=$&vh rise=1 from=95n
+meas tran unf1 when v(clkn)=$&vh fall=1 from=unr1
+meas tran unr6 when v(clkn)=$&vh rise=6 from=95n
+let duty_n384_pct = (unf1-unr1)/((unr6-unr1)/5)*100
+print duty384_pct duty_n384_pct
+* supply power over 19 whole cycles (4.948 ns)
+meas tran javg avg i(vdd) from=95n to=99.948n
+let outbuf384_mw = -javg*v(vdd)[0]*1e3
+print outbuf384_mw
+* input capacitance a side: differential 1 V small signal at the operating point
+ac lin 1 4e9 4e9
+let cin_ff = abs(imag(i(vinp)))/(2*pi*4e9*0.5)*1e15
+print cin_ff
+* disabled
+alter ven dc=0
+op
+let off_ua = abs(i(vdd))*1e6
+print off_ua
+.endc
+.end

@@ -1,0 +1,84 @@
+"""Draw the datasheet's plots from the run folders that signoff leaves.
+
+    python3 docs/plots.py            (after `make vco CORNER=tt` and `make loop CORNER=tt`)
+
+It reads
+  build/signoff/olas.sim.vco/spec/vco/tt_temp_27.0/vco_codes.txt  (vco bench, tt 27 C)
+  build/signoff/olas.sim.loop/spec/loop/tt/offsets.csv    (loop bench, tt)
+and writes docs/tuning_tt.png and docs/lock_tt.png. The PNGs are generated
+files, committed with this generator; each names its run in its title.
+"""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUNS = os.path.join(ROOT, "build", "signoff")
+
+
+def tuning(path, out):
+    """Frequency against vctrl for every bank code (vco bench table:
+    '# code  vc=0.400 ... amp@vmid  mA@vmid', then a row a code)."""
+    codes = {}
+    vctrl = None
+    with open(path) as f:
+        for ln in f:
+            if ln.startswith("# code"):
+                vctrl = [float(w[3:]) for w in ln.split() if w.startswith("vc=")]
+            elif ln.strip() and not ln.startswith("#"):
+                parts = ln.split()
+                codes[int(parts[0])] = [float(x) for x in parts[1:1 + len(vctrl)]]
+    if vctrl is None or not codes:
+        sys.exit(f"{path}: no '# code' header or no code rows")
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for code, f_mhz in sorted(codes.items()):
+        ax.plot(vctrl, np.array(f_mhz) / 1e3, marker=".", lw=1, label=str(code))
+    for f_t in (3.84, 4.00):
+        ax.axhline(f_t, color="k", lw=0.6, ls="--")
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title("VCO tuning by bank code, tt 27 C (make vco CORNER=tt)", fontsize=9)
+    ax.legend(ncol=4, fontsize=6, title="code", title_fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(path, out):
+    """The ref-to-fb edge offset after the 0.5 ns step (loop bench)."""
+    data = np.loadtxt(path, delimiter=",", comments="#")
+    t_us = (data[:, 0] - data[0, 0]) * 1e6
+    x_ps = data[:, 1] * 1e12
+    settled = x_ps[-20:].mean()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    a1.plot(t_us, x_ps, lw=1)
+    a1.set_ylabel("fb - ref (ps)")
+    a1.set_title("Transistor loop, 0.5 ns reference step, tt (make loop CORNER=tt)", fontsize=9)
+    a2.plot(t_us, x_ps - settled, lw=1)
+    a2.axhspan(-5, 5, color="g", alpha=0.15, label="within 5 ps of settled")
+    a2.set_ylim(-25, 25)
+    a2.set_xlabel("time after the step (us)")
+    a2.set_ylabel("offset - settled (ps)")
+    a2.legend(fontsize=7)
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main():
+    vco = os.path.join(RUNS, "olas.sim.vco", "spec", "vco", "tt_temp_27.0", "vco_codes.txt")
+    loop = os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets.csv")
+    missing = [p for p in (vco, loop) if not os.path.exists(p)]
+    if missing:
+        sys.exit("missing run output: " + ", ".join(missing))
+    tuning(vco, os.path.join(ROOT, "docs", "tuning_tt.png"))
+    lock(loop, os.path.join(ROOT, "docs", "lock_tt.png"))
+
+
+if __name__ == "__main__":
+    main()
