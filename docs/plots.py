@@ -1,11 +1,10 @@
 """Draw the datasheet's plots from the run folders that signoff leaves.
 
-    python3 docs/plots.py            (after `make vco CORNER=tt` and `make loop CORNER=tt`)
+    python3 docs/plots.py    (after `make test`, or `make vco` and `make loop` at tt)
 
-It reads
-  build/signoff/olas.sim.vco/spec/vco/tt_temp_27.0/vco_codes.txt  (vco bench, tt 27 C)
-  build/signoff/olas.sim.loop/spec/loop/tt/offsets.csv    (loop bench, tt)
-and writes docs/tuning_tt.png and docs/lock_tt.png. The PNGs are generated
+It reads the vco bench's code table at tt 27 C (vco_codes.txt) and the loop
+bench's edge offsets at tt (offsets.csv) from the run folders under
+build/signoff, and writes docs/tuning_tt.png and docs/lock_tt.png. The PNGs are generated
 files, committed with this generator; each names its run in its title.
 """
 import os
@@ -20,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNS = os.path.join(ROOT, "build", "signoff")
 
 
-def tuning(path, out):
+def tuning(path, out, run):
     """Frequency against vctrl for every bank code (vco bench table:
     '# code  vc=0.400 ... amp@vmid  mA@vmid', then a row a code)."""
     codes = {}
@@ -41,14 +40,14 @@ def tuning(path, out):
         ax.axhline(f_t, color="k", lw=0.6, ls="--")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("VCO tuning by bank code, tt 27 C (make vco CORNER=tt)", fontsize=9)
+    ax.set_title(f"VCO tuning by bank code, vco bench, tt 27 C ({run})", fontsize=9)
     ax.legend(ncol=4, fontsize=6, title="code", title_fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
 
 
-def lock(path, out):
+def lock(path, out, run):
     """The ref-to-fb edge offset after the 0.5 ns step (loop bench)."""
     data = np.loadtxt(path, delimiter=",", comments="#")
     t_us = (data[:, 0] - data[0, 0]) * 1e6
@@ -57,7 +56,7 @@ def lock(path, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(t_us, x_ps, lw=1)
     a1.set_ylabel("fb - ref (ps)")
-    a1.set_title("Transistor loop, 0.5 ns reference step, tt (make loop CORNER=tt)", fontsize=9)
+    a1.set_title(f"Transistor loop, 0.5 ns reference step, loop bench, tt ({run})", fontsize=9)
     a2.plot(t_us, x_ps - settled, lw=1)
     a2.axhspan(-5, 5, color="g", alpha=0.15, label="within 5 ps of settled")
     a2.set_ylim(-25, 25)
@@ -70,14 +69,24 @@ def lock(path, out):
     fig.savefig(out)
 
 
+def first(*paths):
+    for path in paths:
+        if os.path.exists(path):
+            return path
+    sys.exit("missing run output: none of " + ", ".join(paths))
+
+
 def main():
-    vco = os.path.join(RUNS, "olas.sim.vco", "spec", "vco", "tt_temp_27.0", "vco_codes.txt")
-    loop = os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets.csv")
-    missing = [p for p in (vco, loop) if not os.path.exists(p)]
-    if missing:
-        sys.exit("missing run output: " + ", ".join(missing))
-    tuning(vco, os.path.join(ROOT, "docs", "tuning_tt.png"))
-    lock(loop, os.path.join(ROOT, "docs", "lock_tt.png"))
+    spec = os.path.join(RUNS, "olas", "spec")          # make test (signoff run)
+    vco = first(os.path.join(spec, "vco", "tt_temp_27", "vco_codes.txt"),
+                os.path.join(RUNS, "olas.sim.vco", "spec", "vco", "tt_temp_27.0", "vco_codes.txt"))
+    loop = first(os.path.join(spec, "loop", "tt", "offsets.csv"),
+                 os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets.csv"))
+    print(f"tuning from {vco}\nlock from {loop}")
+    def run(path):
+        return "signoff run" if path.startswith(spec) else "signoff sim"
+    tuning(vco, os.path.join(ROOT, "docs", "tuning_tt.png"), run(vco))
+    lock(loop, os.path.join(ROOT, "docs", "lock_tt.png"), run(loop))
 
 
 if __name__ == "__main__":

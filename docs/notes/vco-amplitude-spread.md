@@ -19,3 +19,21 @@ ff cold, while the window 0.7-1.3 V allows 1.86x.
 amplitude loop in the vco level: a peak detector on outp/outn against a
 reference that trims the tail mirror's legs. Until then ss misses the
 minimum amplitude and ff the stress and maximum amplitude.
+
+**Attempt 1, not adopted (2026-12-21).** An amplitude loop in the vco level
+was built in a copy of the project: offset-biased nfet peak detectors,
+AC-coupled to outp/outn, integrated on 0.25 pF against a 5 uA copy of ivco,
+steering 0 to 0.3 ivco out of the 0.4 ivco that feeds the tail mirror's
+diode, with a start-up clamp and the mirror gate's RC kept. With the vco
+bench run on that copy (`signoff sim signoff/olas.toml vco --corner C --at
+temp=T`, real bias): tt 27 C 0.90 V, 4.0 mA, Vds 1.79 V; ss 125 C 0.83 V,
+4.1 mA; ff -40 C 1.16 V, 5.0 mA, Vds 1.86 V, Vgd 1.76 V (250 ns settled
+runs). It was not adopted because (1) the loop is underdamped: the swing
+overshoots to 1.49 V in class B at tt and rings at about 15 MHz for 150 ns,
+so start-up from en is 249 ns at tt and 261 ns at ff -40 C (budget 250 ns);
+(2) the bench then needs 250 ns settled runs, about 8-9 minutes a corner on
+3 workers, twice the sign-off run's VCO time; (3) the whole transistor loop
+had not been rerun with it. Next: the detector's smoothing pole (0.5 pF,
+~60 MHz estimated) and the mirror gate's RC sit near the crossover; a
+smaller detector capacitor and a zero on the integrator, then the loop
+bench at tt with it.
