@@ -42,8 +42,6 @@ import olas_spice as sp  # noqa: E402
 FREF = 125e6                 # ref_b: 4.00 GHz with N = 32
 N_DIV = 32
 PHASE_STEP = 0.5e-9          # reference leads fb by this at the step
-T_VINTC = 0.0                # class C from the start: the tank starts near its
-                             # amplitude (start-up from en is the vco bench's)
 T_CLOSE = 100e-9             # loop closes (en_cp) here: VCO and divider settled
 T_LOCKED = 1.7e-6            # closed-loop run after the step (the model
                              # settles a 0.5 ns step to 5 ps in 1.42 us)
@@ -57,6 +55,7 @@ MAX_PRESET_TRIES = 3         # codes tried when the target is out of reach
 VCTRL_TRIAL = (-0.1, 0.1)    # trial vctrl around vmid for the preset
 C_ADC = 200e-15              # ADC clock pin + wire, per side
 BLOCKS = ("bias", "vco", "div", "buf", "pfd", "cp")
+WINDOW = 20                  # reference cycles judged at the end
 SWAPPABLE = ("vco", "divider", "pfd", "cp")
 
 
@@ -85,7 +84,6 @@ def pll_level(corner):
     print(f"behavioural blocks in this run: {', '.join(names)}", file=sys.stderr)
     bhv = os.path.join(sp.ROOT, "benches", "behavioural.spice")
     return f".include {bhv}\n.include {path}\n"
-WINDOW = 20                  # reference cycles judged at the end
 
 
 def deck(corner, code, vctrl, t_stop, t_save, ref_delay=None):
@@ -109,8 +107,9 @@ def deck(corner, code, vctrl, t_stop, t_save, ref_delay=None):
         "ven_div en_div 0 {vdd}",
         "ven_buf en_buf 0 {vdd}",
         "vhold hold 0 0",
-        f"vvint_c vint_c 0 {vdd}" if T_VINTC == 0 else
-        f"vvint_c vint_c 0 pwl(0 0 {T_VINTC:.4g} 0 {T_VINTC + 1e-9:.4g} {vdd})",
+        # class C from the start: the tank starts near its amplitude (the
+        # start-up from en, class B then class C, is the vco bench's)
+        "vvint_c vint_c 0 {vdd}",
     ]
     if ref_delay is None:
         lines += ["ven_cp en_cp 0 0", "vref ref 0 0"]
