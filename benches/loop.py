@@ -8,9 +8,9 @@ Runs, all at this corner and temperature, one ngspice thread each:
   1. preset decks: the VCO level and the bias alone (the divider's and the
      buffer's inputs as capacitors), kicked, at two trial vctrl for the
      preset code: the free-running frequency gives the vctrl near lock and,
-     when 4.00 GHz lies outside the code's reach, the next code to try (a
-     preset code near the target, as the band search would leave it; at most
-     MAX_PRESET_TRIES codes);
+     when that lies more than PRESET_NEAR from vmid, the next code to try;
+     the preset is the code whose lock point lies nearest vmid, as the band
+     search would leave it (at most MAX_PRESET_TRIES codes);
   2. the whole loop, open (pump off), vctrl held by the filter at that
      voltage, to time the divider's edges;
   3. the same deck with the loop closed at T_CLOSE and the reference placed
@@ -51,7 +51,8 @@ C_TANK_LOAD = 40e-15         # preset deck: divider (32 fF) and buffer (8 fF)
 STEP_MAX = 5e-12             # 50 steps a cycle of the 4 GHz VCO
 CODE_GUESS = 6               # preset code tried first: nearest 4.00 GHz at
                              # vmid in the vco bench at tt
-MAX_PRESET_TRIES = 3         # codes tried when the target is out of reach
+MAX_PRESET_TRIES = 6         # codes tried, at most, for the preset
+PRESET_NEAR = 0.12           # V: half a code step (70 MHz at ~300 MHz/V)
 VCTRL_TRIAL = (-0.1, 0.1)    # trial vctrl around vmid for the preset
 C_ADC = 200e-15              # ADC clock pin + wire, per side
 BLOCKS = ("bias", "vco", "div", "buf", "pfd", "cp")
@@ -208,11 +209,14 @@ def rising_edges(t, v, level):
 
 
 def preset(corner):
-    """Preset code and vctrl near lock, from the preset decks."""
+    """Preset code and vctrl near lock, from the preset decks: as the band
+    search would leave it, the code whose lock point lies nearest vmid,
+    taken as soon as that is within PRESET_NEAR of vmid (half a code step in
+    vctrl), the vctrl near lock interpolated between two trial points."""
     vmid = corner.vdd / 2
     target = FREF * N_DIV
     code = CODE_GUESS
-    tried = []
+    tried = {}
     for _ in range(MAX_PRESET_TRIES):
         vs = [vmid + dv for dv in VCTRL_TRIAL]
         jobs = [(os.path.join(corner.dir, f"preset_c{code}_{i}"), "preset.sp",
@@ -220,21 +224,27 @@ def preset(corner):
         (r0, _), (r1, _) = sp.run_many(jobs)
         (f0, vtank), (f1, _) = sp.need(r0, "fvco", "vtank"), sp.need(r1, "fvco", "vtank")
         slope = (f1 - f0) / (vs[1] - vs[0])
-        tried.append((code, f0, f1))
         print(f"preset code {code}: {f0 / 1e6:.1f} MHz at {vs[0]:.3f} V, "
               f"{f1 / 1e6:.1f} MHz at {vs[1]:.3f} V", file=sys.stderr)
         if slope <= 0:
             raise sp.SimError(f"code {code}: frequency does not rise with vctrl")
         vlock = vs[0] + (target - f0) / slope
-        if 0.4 <= vlock <= corner.vdd - 0.4:
-            return code, vlock, slope, vtank
-        # out of the vctrl window: the next code toward the target (code 0 is
-        # the highest frequency)
-        code = code - 1 if vlock > corner.vdd - 0.4 else code + 1
-        if not 0 <= code <= 15:
+        tried[code] = (vlock, slope, vtank, f0, f1)
+        if abs(vlock - vmid) <= PRESET_NEAR:
             break
-    raise sp.SimError("no preset code reaches 4.00 GHz inside the vctrl window: "
-                      + "; ".join(f"code {c}: {a / 1e6:.0f}-{b / 1e6:.0f} MHz" for c, a, b in tried))
+        # the next code toward the target (code 0 is the highest frequency)
+        nxt = code - 1 if vlock > vmid else code + 1
+        if not 0 <= nxt <= 15 or nxt in tried:
+            break
+        code = nxt
+    code = min(tried, key=lambda c: abs(tried[c][0] - vmid))
+    vlock, slope, vtank, _, _ = tried[code]
+    if not 0.4 <= vlock <= corner.vdd - 0.4:
+        raise sp.SimError("no preset code reaches 4.00 GHz inside the vctrl window: "
+                          + "; ".join(f"code {c}: {t[3] / 1e6:.0f}-{t[4] / 1e6:.0f} MHz"
+                                      for c, t in sorted(tried.items())))
+    print(f"preset: code {code}, vctrl {vlock:.3f} V", file=sys.stderr)
+    return code, vlock, slope, vtank
 
 
 def body(corner):

@@ -32,24 +32,27 @@ at one corner. The specification's rows first, then the block figures.
 
 | row | limit | result | run |
 |---|---|---|---|
-| loop_lock (transistor loop, tt) | ≤ 5 ps | **0.97 ps** (settled in 1.06 µs after a 0.5 ns step) | @RUN@ loop bench, tt |
-| power (transistor loop in lock, tt) | ≤ 32 mW | **25.26 mW** | @RUN@ loop bench, tt |
-| bank_cover (9 corner–temperature points) | ≥ 0 MHz | @COVER@ | @RUN@ vco bench |
-| bank_overlap (9 points) | ≥ 25 % | @OVERLAP@ | @RUN@ vco bench |
+| loop_lock (transistor loop, tt) | ≤ 5 ps | **0.97 ps** (settled in 1.06 µs after a 0.5 ns step) | `signoff run` (`make test` on a clean clone, 2026-12-21), loop bench, tt |
+| power (transistor loop in lock, tt) | ≤ 32 mW | **25.26 mW** | `signoff run` (`make test` on a clean clone, 2026-12-21), loop bench, tt |
+| bank_cover (9 corner–temperature points) | ≥ 0 MHz | **252.8 MHz** least (ff 125 °C); 271.6–497.4 MHz elsewhere | `signoff run` (`make test` on a clean clone, 2026-12-21), vco bench |
+| bank_overlap (9 points) | ≥ 25 % | **183.6 %** least (ss 125 °C) | `signoff run` (`make test` on a clean clone, 2026-12-21), vco bench |
 | vco_phase_noise, jitter, lock_time, bandwidth, peaking, ref_spur, step_agreement | | not built yet (pending) | |
 | logic_bench, flow_setup, flow_hold, flow_drc, flow_lvs | | not built yet (pending) | |
 
-The sign-off ends SIGNOFF OPEN: everything not met or not built is listed
-in `signoff/pending`, with its reason.
+That run ended SIGNOFF OPEN: loop_lock, power, bank_cover and
+bank_overlap passed, and everything not met or not built is listed in
+`signoff/pending`, with its reason. The block figures below are from the
+block decks (`signoff sim`, run while the blocks were designed) and from
+that run's benches.
 
 | block figure at tt | value | budget | run |
 |---|---|---|---|
-| power per block in lock (mW): VCO, divider, buffer, bias, pump, PFD | 6.93, 3.21, 13.90, 0.66, 0.50, 0.06 | 7.5+0.5, 4.5, 13, 0.7, 1 (PFD and pump) | loop bench, tt |
-| static ref–fb offset in lock | +1.64 ps | ≤ 10 ps (design) | loop bench, tt |
-| preset: code, vctrl at lock, Kvco | 6, 0.917 V, 320 MHz/V | Kvco 225–375 MHz/V | loop bench, tt |
-| VCO range over codes at vmid | 3482–4502 MHz, step 70 MHz at 4 GHz | 3.45–4.45 GHz | `signoff sim ... vco --corner tt --at temp=27` |
-| VCO amplitude, core current, start-up from en | 0.92 V diff peak, 4.00 mA, 183 ns | 0.7–1.3 V, 3.5–4.5 mA | same |
-| VCO largest Vds, Vgs, Vgd over the cycle | 1.83, 1.14, 1.79 V | ≤ 1.89 V | same |
+| power per block in lock (mW): VCO, divider, buffer, bias, pump, PFD | 6.93, 3.21, 13.90, 0.66, 0.50, 0.06 | 7.5+0.5, 4.5, 13, 0.7, 1 (PFD and pump) | `signoff run`, loop bench, tt |
+| static ref–fb offset in lock | +1.64 ps | ≤ 10 ps (design) | `signoff run`, loop bench, tt |
+| preset: code, vctrl at lock, Kvco | 6, 0.917 V, 320 MHz/V | Kvco 225–375 MHz/V | `signoff run`, loop bench, tt |
+| VCO range over codes at vmid | 3482–4502 MHz, step 70 MHz at 4 GHz | 3.45–4.45 GHz | `signoff run`, vco bench, tt 27 °C |
+| VCO amplitude, core current, start-up from en | 0.92 V diff peak, 4.00 mA, 183 ns | 0.7–1.3 V, 3.5–4.5 mA | same run |
+| VCO largest Vds, Vgs, Vgd over the cycle | 1.83, 1.14, 1.79 V | ≤ 1.89 V | same run |
 | divider ratio, delay, CML and CMOS power | 32, 0.42 ns, 2.45 mW, 0.90 mW | 32, ≤ 0.6 ns, 3, 1.5 mW | `signoff sim ... divider --corner tt` |
 | PFD reset pulse, pump mismatch (0.4 V to vdd − 0.4 V) | 0.36–0.42 ns, 0.50 % | 0.25–0.6 ns, ≤ 2 % | `signoff sim ... pfd_cp --corner tt` |
 | hold: output resistance, precharge of vctrl and c1 to 5 mV | 301 Ω, 116 ns | ≤ 0.5 kΩ | same |
@@ -63,6 +66,9 @@ temperature, output buffer 0.9 mW over its budget.
 
 ![tuning](docs/tuning_tt.png)
 ![lock](docs/lock_tt.png)
+
+The two plots are generated files: `python3 docs/plots.py` draws them from
+the vco and loop benches' run folders of that `signoff run` (tt 27 °C).
 
 
 ## Set-up
