@@ -287,7 +287,9 @@ def body(corner):
         f.write("# ref edge time (s), fb minus ref (s): loop bench, closed-loop run\n")
         for tr, x in offsets:
             f.write(f"{tr:.6e},{x:.6e}\n")
-    # Power over the last WINDOW reference cycles.
+    # Power over the last WINDOW reference cycles. vam_<block> runs from vdd
+    # (+) to the block's supply (-): its branch current is the block's
+    # supply current.
     t_from = refs[-1] - WINDOW * tref
     power = {}
     for b in BLOCKS:
@@ -297,8 +299,6 @@ def body(corner):
             if t[k] > t_from:
                 acc += 0.5 * (i_sup[k] + i_sup[k - 1]) * (t[k] - t[k - 1])
         power[b] = corner.vdd * acc / (t[-1] - t_from)
-    # vam_<block> runs from vdd (+) to the block's supply (-): its branch
-    # current is the block's supply current.
     vctrl_end = sum(w["vctrl"][-200:]) / 200
     figures = {
         "lock_err_ps": lock_err * 1e12,
