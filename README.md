@@ -37,6 +37,13 @@ at one corner. The specification's rows first, then the block figures.
 | bank_cover (9 corner–temperature points) | ≥ 0 MHz | **252.8 MHz** least (ff 125 °C); 271.6–497.4 MHz elsewhere | `signoff run` (`make test` on a clean clone, 2026-12-21), vco bench |
 | bank_overlap (9 points) | ≥ 25 % | **183.6 %** least (ss 125 °C) | `signoff run` (`make test` on a clean clone, 2026-12-21), vco bench |
 | vco_phase_noise, jitter, lock_time, bandwidth, peaking, ref_spur, step_agreement | | not built yet (pending) | |
+
+The transistor loop also locks at ss and ff (no row of its own until
+step_agreement; loop bench with its final preset, `signoff sim
+signoff/olas.toml loop --corner C`, 2026-12-21): ss lock_err 1.29 ps, static
+offset +7.4 ps, settled in 1.10 µs, 20.1 mW (code 4, vctrl 0.80 V); ff
+0.01 ps, −6.3 ps, 1.06 µs, 31.1 mW (code 8, vctrl 0.90 V). The same command at
+tt repeats the sign-off run's figures.
 | logic_bench, flow_setup, flow_hold, flow_drc, flow_lvs | | not built yet (pending) | |
 
 That run ended SIGNOFF OPEN: loop_lock, power, bank_cover and

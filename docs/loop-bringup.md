@@ -32,3 +32,12 @@ VCO, 0.92 V with the transistor VCO. Whether the pump's balance against
 vctrl explains the −23 ps was not measured: the offset over the whole vctrl
 window is still to be run (design review DR-10: design ≤ 10 ps; item
 cp_offset_vs_vctrl in signoff/pending).
+
+The sign-off run of 2026-12-21 ran the loop bench at ss and ff with a preset
+that took the first code whose lock point fell inside the vctrl window: code
+6 at 1.31 V at ss (the loop slipped a cycle 230 ns after it closed) and code
+6 at 0.47 V at ff (extrapolated past the code's reach: vctrl ran to the rail).
+The preset now takes the code whose lock point lies nearest vmid, as the band
+search would: code 4 at 0.81 V at ss and code 8 at 0.92 V at ff, where both
+lock (ss lock_err 1.29 ps, ff 0.01 ps; `signoff sim signoff/olas.toml loop
+--corner ss|ff`); tt keeps code 6 at 0.92 V and the same figures.

@@ -18,5 +18,5 @@ signoff/olas.toml BENCH --corner C [--at temp=T]` on the committed files.
 | DR-7 a missing or stopped reference freezes the logic | logic bench cases (ref_a absent, reference stops mid-run and mid-search) | not built yet (item dr7_reference_loss) |
 | DR-8 search before bias, vmid and vctrl settle | bias bench ready time; pfd_cp bench hold precharge; start-up deck's first-window error (model bench) | ready 112 ns at tt, 72–192 ns over tt, ss, ff and the cross temperatures (≤ 0.4 µs); hold drives vctrl and c1 through 301 Ω at tt (≤ 0.5 kΩ) and settles both within 5 mV of vmid from 0 V in 116 ns. Open: on a supply ramp ready rises before the currents settle (item dr8_ready_on_supply_ramp); the start-up deck is not built yet (item dr8_startup_deck) |
 | DR-9 power under-costed | loop bench power per block at tt, in lock with the 200 fF ADC load | `signoff run` (make test, clean clone), loop bench at tt: 25.26 mW in all (limit 32 mW): VCO 6.93, divider 3.21, output buffer 13.90 (over its 13 mW budget, item outbuf_power), bias 0.66, pump 0.50, PFD 0.06 mW |
-| DR-10 static offset against a 5 ps edge criterion | loop bench (lock_err_ps from the settled value, static_offset_ps apart); pfd_cp bench (t_on, mismatch at 0.4 V, vmid, vdd − 0.4 V) | `signoff run` (make test, clean clone), loop bench at tt: lock_err_ps 0.97 ps measured from the settled value, static offset +1.64 ps reported on its own (design ≤ 10 ps); pfd_cp bench: t_on 0.36–0.42 ns at tt, 0.27–0.58 ns over tt, ss, ff; mismatch ≤ 0.95 %. Open: the offset over the vctrl window (item cp_offset_vs_vctrl) and the charge-balance trim after extraction (item cp_offset_trim) |
+| DR-10 static offset against a 5 ps edge criterion | loop bench (lock_err_ps from the settled value, static_offset_ps apart); pfd_cp bench (t_on, mismatch at 0.4 V, vmid, vdd − 0.4 V) | `signoff run` (make test, clean clone), loop bench at tt: lock_err_ps 0.97 ps measured from the settled value, static offset +1.64 ps reported on its own (design ≤ 10 ps); at ss +7.4 ps and ff −6.3 ps (`signoff sim ... loop --corner ss|ff`, lock_err 1.29 and 0.01 ps); pfd_cp bench: t_on 0.36–0.42 ns at tt, 0.27–0.58 ns over tt, ss, ff; mismatch ≤ 0.95 %. Open: the offset over the vctrl window (item cp_offset_vs_vctrl) and the charge-balance trim after extraction (item cp_offset_trim) |
 | Second review, case 1: a reference switch puts a runt on clk_half | held for the plan, by reading: the plan clears the old enable asynchronously at a time unrelated to that reference. Rule for the design written in the control logic's description (olas_ctrl, 'Reference mux'): hold the ref/2 divider and clk_half logic in reset through the switch, release synchronously after two cycles of the new reference; logic bench case with a swept clear offset | not built yet (item review2_case1_ref_mux_runt) |
