@@ -291,13 +291,13 @@ def body(corner):
     # (+) to the block's supply (-): its branch current is the block's
     # supply current.
     t_from = refs[-1] - WINDOW * tref
+    k0 = next(k for k in range(1, len(t)) if t[k] > t_from)
     power = {}
     for b in BLOCKS:
         i_sup = w[f"v.xpll.vam_{b}#branch"]
         acc = 0.0
-        for k in range(1, len(t)):
-            if t[k] > t_from:
-                acc += 0.5 * (i_sup[k] + i_sup[k - 1]) * (t[k] - t[k - 1])
+        for k in range(k0, len(t)):
+            acc += 0.5 * (i_sup[k] + i_sup[k - 1]) * (t[k] - t[k - 1])
         power[b] = corner.vdd * acc / (t[-1] - t_from)
     vctrl_end = sum(w["vctrl"][-200:]) / 200
     figures = {
