@@ -9,13 +9,13 @@
 *   edge that causes it, centred on its vdd/2 (or zero) crossing and a few
 *   time steps wide; latches and counters only arm or hold it, settled
 *   before the edge arrives.  So no edge carries a latch delay or the time
-*   grid (docs/notes: model-divider-edge-jitter, model-pfd-partial-reset).
+*   grid (doc/notes: model-divider-edge-jitter, model-pfd-partial-reset).
 * - Logic pins are read against vdd/2 of the block's own supply pins.
 * - Internal states are normalised to 0..1 V on 100 pF nodes (charge far
 *   above ngspice's chgtol, so its truncation control sees them), driven by
 *   conductances that give tau = 4 to 5 ps.  Edges use olas_sstep, a
 *   polynomial smooth step that is exactly 0 and 1 outside its window, so
-*   no state creeps between edges (docs/notes: model-pfd-creep).
+*   no state creeps between edges (doc/notes: model-pfd-creep).
 * - State that must start defined is forced at the operating point with
 *   (time > 0 ? 0 : 1): time is 0 in the DC solution, so the forcing term
 *   vanishes in the transient (ngspice's u(0) is 0.5, so u(time) is not

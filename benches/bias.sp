@@ -13,10 +13,10 @@ Vmiref iref dref 0
 Vmivco ivco dvco 0
 Vmicml icml dcml 0
 Vmibuf ibuf dbuf 0
-Xdref dref dref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5        ; pump's diode, ~0.7 V at 20 uA
-Xdvco dvco dvco 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4   ; VCO mirror diode, ~0.7 V at 100 uA
-Xdcml dcml dcml 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2   ; CML diode, ~0.7 V at 50 uA
-Xdbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2   ; buffer diode
+Xdref dref dref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; pump's diode, ~0.7 V at 20 uA
+Xdvco dvco dvco 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; VCO mirror diode, ~0.7 V at 100 uA
+Xdcml dcml dcml 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; CML diode, ~0.7 V at 50 uA
+Xdbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; buffer diode
 Cvmid vmid 0 0.5p                                                 ; hold-buffer input and wiring
 Cvint vint 0 0.2p                                                 ; VCO's vint driver input
 
@@ -29,10 +29,10 @@ Vdr vdr 0 pwl(0 0 50n 0 1050n {vdd})
 Xb2 vdr ready2 ivco2 icml2 ibuf2 iref2 vmid2 vint2 vdr 0 0 olas_bias
 Vm2iref iref2 dref2 0
 Vm2ivco ivco2 dvco2 0
-Xdref2 dref2 dref2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
-Xdvco2 dvco2 dvco2 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4
-Xdcml2 icml2 icml2 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2
-Xdbuf2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2
+Xdref2 dref2 dref2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdvco2 dvco2 dvco2 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+Xdcml2 icml2 icml2 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xdbuf2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 .option method=trap
 .tran 0.2n 1.6u

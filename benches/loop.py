@@ -158,9 +158,9 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vvint_c vint_c 0 {{vdd}}
 xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
-xl1 icml icml 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
-xl2 ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
-xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+xl1 icml icml 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xv outp outn vctrl b3 b2 b1 b0 en vdd 0 ivco vint {vco}
 {bits}
 vvc vctrl 0 {vctrl:.5f}

@@ -44,9 +44,9 @@ Ven_b enb_ 0 {{vdd}}
 {vint_c}
 * bias: the real cell; its other outputs into nfet diode loads
 Xb enb_ ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
-Xl1 icml icml 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
-Xl2 ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
-Xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+Xl1 icml icml 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xl2 ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xv outp outn vctrl b3 b2 b1 b0 en vddv 0 ivco vint olas_vco
 * divider and output-buffer inputs: 30 fF a side (estimate)
 Cldp outp 0 30f

@@ -18,19 +18,19 @@ Xrst qu qd enb vss vss vdd vdd r0 sky130_fd_sc_hd__a21oi_1
 * 0.35 ss at the flop's Q) into the 0.25-0.6 ns window as the pump sees it:
 * 0.27-0.33 ns ff, 0.49-0.58 ns ss (pfd_cp bench); sized 1/2 um so the ss end
 * stays under 0.6 ns
-Xdl1n r1 r0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15     $ 1/2 um: ~25 ps ff, ~50 ps ss a stage
-Xdl1p r1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-Xdl2n rstb r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdl2p rstb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+Xdl1n r1 r0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 1/2 um: ~25 ps ff, ~50 ps ss a stage
+Xdl1p r1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdl2n rstb r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdl2p rstb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the up flop's reset comes two inverters (1/2 um, ~35 ps at tt) after the dn's:
 * the pump's pfet pair hands over near its low rail and its nfet pair near its
 * high rail, so with equal flop pulses dn's effective pulse was ~37 ps longer
 * than up's (-5 fC a cycle at tt, -37 ps of offset); this lengthens up's and
 * leaves +3..+6 ps over tt/ss/ff (notes: cp-charge-sharing)
-Xdu1n ru rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdu1p ru rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-Xdu2n rstbu ru vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xdu2p rstbu ru vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+Xdu1n ru rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdu1p ru rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdu2n rstbu ru vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdu2p rstbu ru vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_r1 r1 vss 3f   $ wire estimate, short local route
 Cw_rstbu rstbu vss 1f   $ the delay sits at the up flop: RESET_B wire ~10 um
 Cw_rstb rstb vss 3f   $ wire to the dn flop and the up delay
@@ -41,23 +41,23 @@ Cw_rstb rstb vss 3f   $ wire to the dn flop and the up delay
 * crossing); dn and dnb drive nfet switches, so they rise fast and fall slow.
 * A crossing at vdd/2 left both switches of a pair off for ~30 ps and their
 * common node moved 0.2 V (notes: cp-charge-sharing).
-Xu1n ua qu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ first stage, light load on qu
-Xu1p ua qu vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xutn ub vdd qu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ always-on pass gate, same size as Xu1
-Xutp ub vss qu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xu2n up ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15      $ drives the pump's pfet steering gates (~25 fF): fast fall
-Xu2p up ua vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15      $ slow rise
-Xu3n upb ub vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15     $ same as Xu2
-Xu3p upb ub vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15
+Xu1n ua qu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ first stage, light load on qu
+Xu1p ua qu vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xutn ub vdd qu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ always-on pass gate, same size as Xu1
+Xutp ub vss qu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xu2n up ua vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ drives the pump's pfet steering gates (~25 fF): fast fall
+Xu2p up ua vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38      $ slow rise
+Xu3n upb ub vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ same as Xu2
+Xu3p upb ub vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * --- dn splitter: the same -------------------------------------------------
-Xd1n da qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xd1p da qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xdtn db vdd qd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xdtp db vss qd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xd2n dn da vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15    $ drives the nfet steering gates (~10 fF): slow fall
-Xd2p dn da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15      $ fast rise
-Xd3n dnb db vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15   $ same as Xd2
-Xd3p dnb db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+Xd1n da qd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd1p da qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdtn db vdd qd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdtp db vss qd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xd2n dn da vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98    $ drives the nfet steering gates (~10 fF): slow fall
+Xd2p dn da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ fast rise
+Xd3n dnb db vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ same as Xd2
+Xd3p dnb db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cw_qu qu vss 3f   $ wire estimates, short local routes
 Cw_qd qd vss 3f
 .ends olas_pfd

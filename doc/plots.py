@@ -1,10 +1,10 @@
 """Draw the datasheet's plots from the run folders that signoff leaves.
 
-    python3 docs/plots.py    (after `make test`, or `make vco` and `make loop` at tt)
+    python3 doc/plots.py    (after `make test`, or `make vco` and `make loop` at tt)
 
 It reads the vco bench's code table at tt 27 C (vco_codes.txt) and the loop
 bench's edge offsets at tt (offsets.csv) from the run folders under
-build/signoff, and writes docs/tuning_tt.png and docs/lock_tt.png. The PNGs are generated
+build/signoff, and writes doc/tuning_tt.png and doc/lock_tt.png. The PNGs are generated
 files, committed with this generator; each names its run in its title.
 """
 import os
@@ -85,8 +85,8 @@ def main():
     print(f"tuning from {vco}\nlock from {loop}")
     def run(path):
         return "signoff run" if path.startswith(spec) else "signoff sim"
-    tuning(vco, os.path.join(ROOT, "docs", "tuning_tt.png"), run(vco))
-    lock(loop, os.path.join(ROOT, "docs", "lock_tt.png"), run(loop))
+    tuning(vco, os.path.join(ROOT, "doc", "tuning_tt.png"), run(vco))
+    lock(loop, os.path.join(ROOT, "doc", "lock_tt.png"), run(loop))
 
 
 if __name__ == "__main__":

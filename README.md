@@ -71,10 +71,10 @@ Misses against block budgets (each in `signoff/pending`): VCO amplitude
 follows the V/R reference's corner spread), VCO drift about 80 MHz over
 temperature, output buffer 0.9 mW over its budget.
 
-![tuning](docs/tuning_tt.png)
-![lock](docs/lock_tt.png)
+![tuning](doc/tuning_tt.png)
+![lock](doc/lock_tt.png)
 
-The two plots are generated files: `python3 docs/plots.py` draws them from
+The two plots are generated files: `python3 doc/plots.py` draws them from
 the vco and loop benches' run folders of that `signoff run` (tt 27 °C).
 
 
@@ -106,6 +106,6 @@ benches/   plain ngspice decks (*.sp), the command benches vco.py and loop.py,
 model/     olas_model.py: the loop's linear equations
 rtl/       the control logic's rules (the logic is not built yet)
 signoff/   olas.toml, olas.limits.toml (locked copy), pending
-docs/      review.md (design-review findings and their tests), notes/ (one
+doc/      review.md (design-review findings and their tests), notes/ (one
            design failure a note), plots.py and its PNGs
 ```
