@@ -22,6 +22,9 @@ NumPy and SciPy only.  Call loop_figures() for a dict of figures and
 step_gap_pct() to set a measured step response against the model's; run
 the file to print the design values at 3.84 and 4.00 GHz as `name = value`.
 """
+import os
+import re
+
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
@@ -189,6 +192,97 @@ def step_gap_pct(offsets, k_step, icp, r, c1, c2, kvco, n, fref, t_div,
                               cycles_after=len(after))
     return 100 * np.max(np.abs(after - off[20:])) / step
 
+
+
+# ---- band search as the logic runs it --------------------------------------
+
+PKG = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                   "rtl", "olas_pkg.sv")
+
+
+def rtl_params(path=PKG):
+    """The logic's constants (localparam int unsigned NAME = VALUE;)."""
+    with open(path) as f:
+        text = f.read()
+    found = dict(re.findall(r"localparam\s+int\s+unsigned\s+(\w+)\s*=\s*(\d+)\s*;", text))
+    if not found:
+        raise ValueError(f"{path}: no localparam found")
+    return {name: int(value) for name, value in found.items()}
+
+
+def read_code_table(path):
+    """A vco bench code table: (vctrl in V, f in Hz with one row a code).
+
+    The table's header line lists the vctrl points as vc=VALUE; each data
+    row is the code followed by one frequency in MHz a vctrl point (extra
+    columns after those are ignored).
+    """
+    vcs, rows = None, {}
+    with open(path) as f:
+        for line in f:
+            if line.startswith("#"):
+                points = re.findall(r"vc=([0-9.]+)", line)
+                if points:
+                    vcs = [float(v) for v in points]
+                continue
+            parts = line.split()
+            if parts:
+                if vcs is None:
+                    raise ValueError(f"{path}: data before the vctrl header")
+                rows[int(parts[0])] = [float(x) * 1e6 for x in parts[1:1 + len(vcs)]]
+    if sorted(rows) != list(range(16)) or any(len(r) != len(vcs) for r in rows.values()):
+        raise ValueError(f"{path}: expected 16 codes of {len(vcs or [])} points")
+    return np.array(vcs), np.array([rows[k] for k in range(16)])
+
+
+def vco_frequency(table, code, vctrl):
+    """VCO frequency (Hz) of a code at vctrl, linear between table points."""
+    vcs, f = table
+    return float(np.interp(vctrl, vcs, f[code]))
+
+
+def search_cycles(params):
+    """Reference cycles of a whole band search: four decisions and the
+    neighbour's window, each after its settling gap."""
+    return (2 * (params["W_COARSE"] + params["W_GAP"])
+            + 3 * (params["W_FINE"] + params["W_GAP"]))
+
+
+def window_count(f_vco, fref, window, n_div):
+    """fb rising edges counted in `window` reference cycles."""
+    return int(np.floor(window * f_vco / (n_div * fref)))
+
+
+def band_search(count, params):
+    """The logic's band search on a counter: count(code, window) gives the
+    fb edges of that code over `window` reference cycles at vmid.
+
+    Code 0 is the highest frequency.  Four decisions MSB first keep a bit
+    while its trial code still counts at least the window; the fifth window
+    measures the other code of the pair (c, c + 1) and the loop keeps the
+    one whose count lies nearer the window.  search_fail is raised when an
+    end code, measured, leaves the target outside the band.
+    Returns (code, search_fail).
+    """
+    code, last, counts = 0, None, {}
+    for bit, window in ((3, params["W_COARSE"]), (2, params["W_COARSE"]),
+                        (1, params["W_FINE"]), (0, params["W_FINE"])):
+        trial = code | (1 << bit)
+        n = count(trial, window)
+        last = (trial, n)
+        if n >= window:
+            code = trial
+    w = params["W_FINE"]
+    counts[last[0]] = last[1]
+    if code == 15 and last[0] == 15:
+        return 15, last[1] > w
+    other = code + 1 if last[0] == code else code
+    counts[other] = count(other, w)
+    if code == 0 and counts[0] < w:
+        return 0, True
+    pair = (code, code + 1)
+    best = min(pair, key=lambda c: (abs(counts[c] - w), c))
+    return best, False
 
 # ---- the API ---------------------------------------------------------------
 
