@@ -1,0 +1,133 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TB = os.path.join(ROOT, "tb")
+RTL = ["olas_pkg.sv", "olas_sync.sv", "olas_reset_sync.sv", "olas_ref_gate.sv", "olas_ref_enable.sv",
+       "olas_clocks.sv", "olas_spi.sv", "olas_fb_monitor.sv", "olas_search.sv", "olas_lock_detect.sv",
+       "olas_sequencer.sv", "olas_ctrl.sv"]
+RESET_OUTPUTS = 14             # output ports of olas_ctrl
+SEED = 7
+TIME_LIMIT_S = 600             # a hung simulator, not a slow one: the bench takes under a minute
+
+
+# ---- parsers ----------------------------------------------------------------
+
+def parse_reset_log(text):
+    """(unknown outputs, samples) from the reset test's output; a missing or
+    garbled line raises."""
+    found = {}
+    for name in ("reset_samples", "reset_unknown_outputs"):
+        lines = re.findall(rf"^{name} = (.*)$", text, re.M)
+        if len(lines) != 1:
+            raise ValueError(f"reset test printed {len(lines)} '{name}' lines")
+        if not re.fullmatch(r"\d+", lines[0].strip()):
+            raise ValueError(f"reset test: '{name} = {lines[0]}' is not a count")
+        found[name] = int(lines[0])
+    if found["reset_samples"] == 0:
+        raise ValueError("reset test sampled no outputs")
+    if found["reset_unknown_outputs"] > RESET_OUTPUTS:
+        raise ValueError(f"reset test counts {found['reset_unknown_outputs']} of {RESET_OUTPUTS} outputs")
+    return found["reset_unknown_outputs"], found["reset_samples"]
+
+
+def parse_results(text, expected):
+    """Failing and passing case names from cocotb's results (JUnit XML); a
+    case that never reported counts as failing, and an unknown one raises."""
+    root = ElementTree.fromstring(text)
+    seen, failed = set(), []
+    for case in root.iter("testcase"):
+        name = case.get("name")
+        if name is None:
+            raise ValueError("a testcase without a name")
+        if name not in expected:
+            raise ValueError(f"unknown case '{name}' in the results")
+        if name in seen:
+            raise ValueError(f"case '{name}' reported twice")
+        seen.add(name)
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(name)
+    missing = [name for name in expected if name not in seen]
+    return failed + missing, sorted(seen - set(failed))
+
+
+# ---- runs -------------------------------------------------------------------
+
+def run_reset_test(work):
+    sources = [os.path.join(ROOT, "rtl", name) for name in RTL] + [os.path.join(TB, "olas_reset_tb.sv")]
+    image = os.path.join(work, "reset.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "olas_reset_tb", *sources],
+                   check=True, timeout=TIME_LIMIT_S)
+    run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, check=True,
+                         timeout=TIME_LIMIT_S)
+    with open(os.path.join(work, "reset.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    return parse_reset_log(run.stdout)
+
+
+def run_cocotb(work):
+    from cocotb_tools.runner import get_runner
+
+    sys.path.insert(0, TB)
+    from olas_cases import CASE_NAMES
+
+    # The bench's gate has a unit delay, so a late enable clear leaves a real runt on ref.
+    sources = [os.path.join(ROOT, "rtl", name) for name in RTL if name != "olas_ref_gate.sv"]
+    sources.append(os.path.join(TB, "olas_ref_gate_delay.sv"))
+    build = os.path.join(work, "cocotb")
+    results = os.path.join(work, "results.xml")
+    if os.path.exists(results):
+        os.remove(results)
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="olas_ctrl", build_dir=build, timescale=("1ns", "1fs"),
+                 always=True, log_file=os.path.join(work, "build.log"))
+    runner.test(test_module="test_olas_ctrl", hdl_toplevel="olas_ctrl", build_dir=build, test_dir=work,
+                results_xml=results, seed=SEED, log_file=os.path.join(work, "cocotb.log"))
+    with open(results) as f:
+        failed, passed = parse_results(f.read(), CASE_NAMES)
+    return failed, passed, len(CASE_NAMES)
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    os.makedirs(work, exist_ok=True)
+    status = 0
+
+    try:
+        unknown, samples = run_reset_test(work)
+        print(f"reset_samples = {samples}")
+    except (OSError, subprocess.SubprocessError, ValueError) as error:
+        print(f"logic: the reset test did not run: {error}", file=sys.stderr)
+        unknown, status = RESET_OUTPUTS, 1
+    print(f"reset_unknown_outputs = {unknown}")
+
+    sys.path.insert(0, TB)
+    from olas_cases import CASE_NAMES
+    try:
+        failed, passed, cases = run_cocotb(work)
+    except Exception as error:  # a bench that cannot run fails every case
+        print(f"logic: the cocotb bench did not run: {error!r}", file=sys.stderr)
+        failed, passed, cases, status = list(CASE_NAMES), [], len(CASE_NAMES), 1
+    for name in failed:
+        print(f"logic: case {name} failed", file=sys.stderr)
+    print(f"cases = {cases}")
+    print(f"passed = {len(passed)}")
+    print(f"failures = {len(failed)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
