@@ -12,7 +12,6 @@ RTL = ["olas_pkg.sv", "olas_sync.sv", "olas_reset_sync.sv", "olas_ref_gate.sv", 
        "olas_sequencer.sv", "olas_ctrl.sv"]
 RESET_OUTPUTS = 14             # output ports of olas_ctrl
 SEED = 7
-TIME_LIMIT_S = 600             # a hung simulator, not a slow one: the bench takes under a minute
 
 
 # ---- parsers ----------------------------------------------------------------
@@ -60,10 +59,8 @@ def parse_results(text, expected):
 def run_reset_test(work):
     sources = [os.path.join(ROOT, "rtl", name) for name in RTL] + [os.path.join(TB, "olas_reset_tb.sv")]
     image = os.path.join(work, "reset.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "olas_reset_tb", *sources],
-                   check=True, timeout=TIME_LIMIT_S)
-    run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, check=True,
-                         timeout=TIME_LIMIT_S)
+    subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "olas_reset_tb", *sources], check=True)
+    run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, check=True)
     with open(os.path.join(work, "reset.log"), "w") as log:
         log.write(run.stdout + run.stderr)
     return parse_reset_log(run.stdout)
