@@ -14,7 +14,7 @@ RESET_OUTPUTS = 14             # output ports of olas_ctrl
 SEED = 7
 
 
-# ---- parsers ----------------------------------------------------------------
+# PARSERS
 
 def parse_reset_log(text):
     """(unknown outputs, samples) from the reset test's output; a missing or
@@ -32,6 +32,15 @@ def parse_reset_log(text):
     if found["reset_unknown_outputs"] > RESET_OUTPUTS:
         raise ValueError(f"reset test counts {found['reset_unknown_outputs']} of {RESET_OUTPUTS} outputs")
     return found["reset_unknown_outputs"], found["reset_samples"]
+
+
+def parse_lint(returncode, text):
+    """Warnings and errors in Verilator's output. Verilator stops non-zero on
+    any of them, so an exit status that disagrees with the messages raises."""
+    found = len(re.findall(r"^%(Warning|Error)", text, re.M))
+    if (returncode == 0) != (found == 0):
+        raise ValueError(f"verilator exit status {returncode} with {found} messages")
+    return found
 
 
 def parse_results(text, expected):
@@ -54,7 +63,14 @@ def parse_results(text, expected):
     return failed + missing, sorted(seen - set(failed))
 
 
-# ---- runs -------------------------------------------------------------------
+# RUNS
+
+def run_lint():
+    sources = [os.path.join(ROOT, "rtl", name) for name in RTL]
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "olas_ctrl", *sources],
+                         capture_output=True, text=True)
+    return parse_lint(run.returncode, run.stdout + run.stderr)
+
 
 def run_reset_test(work):
     sources = [os.path.join(ROOT, "rtl", name) for name in RTL] + [os.path.join(TB, "olas_reset_tb.sv")]
@@ -109,6 +125,12 @@ def main():
         print(f"logic: the reset test did not run: {error}", file=sys.stderr)
         unknown, status = RESET_OUTPUTS, 1
     print(f"reset_unknown_outputs = {unknown}")
+
+    try:
+        print(f"lint_warnings = {run_lint()}")
+    except (OSError, ValueError) as error:
+        print(f"logic: verilator lint did not run: {error}", file=sys.stderr)
+        status = 1
 
     sys.path.insert(0, TB)
     from olas_cases import CASE_NAMES

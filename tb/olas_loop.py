@@ -16,7 +16,7 @@ TAU_RAIL = 0.3e-6              # vctrl running to a rail
 LOCK_OFFSET = 3e-12            # static fb lag behind the reference in lock
 
 
-# ---- VCO code table ---------------------------------------------------------
+# VCO CODE TABLE
 
 class CodeTable:
     def __init__(self, path):
@@ -37,7 +37,7 @@ class CodeTable:
         return float(np.interp(f_vco, row, self.vcs))
 
 
-# ---- fb edges ---------------------------------------------------------------
+# FB EDGES
 
 class Conditions:
     """What the fb source sees at an fb edge."""
@@ -135,7 +135,7 @@ class FbModel:
         return t
 
 
-# ---- measurements -----------------------------------------------------------
+# MEASUREMENTS
 
 def allowed_counts(table, code, window, f_ref):
     """Counts a window of `window` reference cycles may give for the code at

@@ -19,6 +19,7 @@ OFF, BIAS, VCO, SEARCH, CLOSE, WAIT_LOCK, LOCKED = range(7)
 CTRL, BANK, PUMP, STATUS, CODE = range(5)
 ST_LOCKED, ST_LOL, ST_REF_LOST, ST_FAIL, ST_BUSY = (1 << bit for bit in range(5))
 CTRL_A, CTRL_B = 0b010, 0b011  # ref_sel with auto_relock set
+LOCK_WINDOWS = PARAMS["LOCK_WINDOWS"]
 
 
 def now():
@@ -83,7 +84,7 @@ class Bench:
             self.faults.append(text)
         return ok
 
-    # ---- stimulus and models ----------------------------------------------
+    # STIMULUS AND MODELS
 
     async def begin(self, run_a=True, run_b=True):
         dut = self.dut
@@ -181,7 +182,7 @@ class Bench:
         await Timer(SPI_HALF, "ns")
         return value
 
-    # ---- monitors ---------------------------------------------------------
+    # MONITORS
 
     async def watch_state(self):
         seq = self.dut.u_seq
@@ -213,7 +214,7 @@ class Bench:
             record.append((now(), level(handle)))
             await handle.value_change
 
-    # ---- records ----------------------------------------------------------
+    # RECORDS
 
     def entry(self, state, after=0.0):
         for t, s, _, _ in self.states:
@@ -288,10 +289,8 @@ class Bench:
         assert not self.faults, "; ".join(self.faults)
 
 
-LOCK_WINDOWS = PARAMS["LOCK_WINDOWS"]
 
-
-# ---- cases ------------------------------------------------------------------
+# CASES
 
 async def case_search(b):
     await b.begin()
@@ -348,6 +347,7 @@ async def case_lock(b, ref_name="a", after=0.0):
     if t_lock is None:
         return None
     windows = (t_lock - t_close) / b.window_time(ref_name)
+    b.notes.append(f"locked {windows:.2f} lock windows after CLOSE")
     b.check(windows >= LOCK_WINDOWS, f"locked {windows:.2f} windows after CLOSE, expected at least {LOCK_WINDOWS}")
     b.check(b.model.mode == "locking", f"loop model in {b.model.mode} while locked")
     if result is not None:
@@ -531,7 +531,9 @@ async def case_switch(b):
                    f"{[round(width * 1e12) for _, width in runts]} ps, narrowest clk_half pulses "
                    f"{[round(narrowest(b.traces['clk_half'], v)[0] * 1e12) for v in (0, 1)]} ps")
     if b.case.options.get("relock"):
-        await b.wait_locked(t_close, LOCK_WINDOWS + 3, "b")
+        t_lock = await b.wait_locked(t_close, LOCK_WINDOWS + 3, "b")
+        if t_lock is not None:
+            b.notes.append(f"locked on ref_b {(t_lock - t_close) / b.window_time('b'):.2f} lock windows after CLOSE")
 
 
 async def case_override(b):

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -6,7 +5,6 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
-import olas_loop  # noqa: E402
 from olas_loop import (LOCK_OFFSET, PARAMS, CodeTable, Conditions, FbModel, allowed_counts,  # noqa: E402
                        check_search, level_at, narrowest, pulses, search_duration)
 

@@ -86,3 +86,30 @@ def test_results_duplicate_raises():
     text = read("logic_results.xml").replace('name="end_code_0"', 'name="boundary_01_kept"')
     with pytest.raises(ValueError):
         logic.parse_results(text, EXPECTED)
+
+
+# LINT OUTPUT
+
+LINT_DIRTY = ("%Warning-UNUSEDSIGNAL: rtl/a.sv:42:16: Bits of signal are not used\n"
+              "   42 |   logic [7:0] x;\n"
+              "%Warning-WIDTH: rtl/b.sv:7:3: Operator ASSIGN expects 4 bits\n"
+              "%Error: Exiting due to 2 warning(s)\n")
+LINT_CLEAN = "- V e r i l a t i o n   R e p o r t: Verilator 5.046\n"
+
+
+def test_lint_counts_messages():
+    assert logic.parse_lint(1, LINT_DIRTY) == 3
+
+
+def test_lint_clean():
+    assert logic.parse_lint(0, LINT_CLEAN) == 0
+
+
+def test_lint_failure_without_messages_raises():
+    with pytest.raises(ValueError):
+        logic.parse_lint(1, "Segmentation fault\n")
+
+
+def test_lint_messages_with_success_raises():
+    with pytest.raises(ValueError):
+        logic.parse_lint(0, LINT_DIRTY)
