@@ -1,27 +1,4 @@
-"""Olas loop model: the charge-pump PLL's linear equations.
-
-The loop (architecture, Loop design):
-
-    G(s) = (Icp / 2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s T)
-    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),   Cs = C1 C2 / (C1 + C2)
-    T    = Tref / 2 + t_div
-
-Icp in A, R in ohm, C in F, Kvco in Hz/V, so G is in rad/rad.  exp(-s T) is
-the PFD's sampling (half a reference period, the zero-order hold's mean
-delay) plus the divider's delay.  The closed-loop phase transfer, normalised
-to 1 at DC, is H(s) = G / (1 + G).
-
-The phase-step settling is taken from a sampled-data simulation of the same
-linear loop: one pump pulse a reference cycle, Icp for exactly the edge
-offset, between the reference and the divided edge, into the filter and the
-VCO's excess phase, propagated exactly (matrix exponential) between edges.
-This is the linear loop with its real sampling, with no further delay
-approximation.
-
-NumPy and SciPy only.  Call loop_figures() for a dict of figures and
-step_gap_pct() to set a measured step response against the model's; run
-the file to print the design values at 3.84 and 4.00 GHz as `name = value`.
-"""
+import math
 import os
 import re
 
@@ -29,24 +6,40 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
 
-# Design values (architecture, Loop design; typical corner).
+# DESIGN VALUES, TYPICAL CORNER
 DESIGN = dict(icp=140e-6, r=9.6e3, c1=54e-12, c2=1.5e-12, kvco=300e6, n=32)
-# Reference per mode (architecture, Frequency plan) and the divider's delay
-# budget (architecture, Blocks and ports: divider delay <= 0.6 ns).
 MODES = {"3840": 120e6, "4000": 125e6}
-T_DIV = 0.6e-9
+T_DIV = 0.6e-9                # divider delay budget
+BOLTZMANN = 1.380649e-23
+
+# NOISE ASSUMPTIONS (not measured)
+REF_L_10K = -150.0            # reference at 125 MHz: dBc/Hz at 10 kHz
+REF_L_FLOOR = -160.0          # its floor
+REF_SLOPE = -20.0             # dB/decade from 10 kHz down to the floor
+DIV_EDGE_JITTER = 100e-15     # fb edge, rms, white
+BUF_EDGE_JITTER = 50e-15      # output buffer, rms, white, additive
+BAND = (10e3, 60e6)           # jitter integration
+GRID_POINTS = 1500
+
+# LOCK TIME
+SEQ_CYCLES = 12               # reset and ready synchronisers, state changes
+LOCK_BAND = 5e-12
+PHASES = 16                   # starting ref-fb phases tried at CLOSE
+SETTLE_CYCLES = 1200          # sampled-data run after CLOSE
 
 
-# ---- open and closed loop -------------------------------------------------
+# OPEN AND CLOSED LOOP
 
 def filter_z(s, r, c1, c2):
-    """Loop filter impedance Z(s) seen by the pump, in ohm."""
+    """Filter impedance seen by the pump, in ohm."""
     cs = c1 * c2 / (c1 + c2)
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * cs))
 
 
 def open_loop(f, icp, r, c1, c2, kvco, n, fref, t_div):
-    """G(j 2 pi f), the open-loop phase gain with the sampling delay."""
+    """G(j 2 pi f) = (Icp/2 pi) Z(s) (2 pi Kvco/(N s)) exp(-s T),
+    T = Tref/2 + t_div: the PFD's sampling as a zero-order hold's mean delay
+    plus the divider."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     t = 0.5 / fref + t_div
     return (icp / (2 * np.pi)) * filter_z(s, r, c1, c2) \
@@ -54,15 +47,14 @@ def open_loop(f, icp, r, c1, c2, kvco, n, fref, t_div):
 
 
 def closed_loop(f, *args):
-    """H(j 2 pi f) = G / (1 + G), reference phase to divided phase (DC = 1)."""
+    """H = G / (1 + G), reference phase to divided phase (1 at DC)."""
     g = open_loop(f, *args)
     return g / (1 + g)
 
 
-# ---- frequency-domain figures ---------------------------------------------
+# FREQUENCY-DOMAIN FIGURES
 
 def _log_root(fun, f_lo, f_hi):
-    """Root of fun on [f_lo, f_hi], searched on log f."""
     return np.exp(brentq(lambda x: fun(np.exp(x)), np.log(f_lo), np.log(f_hi),
                          xtol=1e-12))
 
@@ -72,11 +64,14 @@ def frequency_figures(icp, r, c1, c2, kvco, n, fref, t_div):
     args = (icp, r, c1, c2, kvco, n, fref, t_div)
     f = np.logspace(3, np.log10(fref / 2), 4000)
     g = np.abs(open_loop(f, *args))
-    # crossover: |G| = 1 (|G| falls monotonically here)
-    i = np.nonzero(g < 1)[0][0]
+    below = np.nonzero(g < 1)[0]
+    if not len(below) or below[0] == 0:
+        raise ValueError("the open-loop gain does not cross 1 between 1 kHz and fref/2")
+    i = below[0]
     fc = _log_root(lambda x: np.abs(open_loop(x, *args)) - 1, f[i - 1], f[i])
     pm = 180 + np.degrees(np.angle(open_loop(fc, *args)))
-    # peaking: the maximum of |H|, refined on log f
+
+    # peaking: the largest |H|, refined on log f
     h = np.abs(closed_loop(f, *args))
     j = int(np.argmax(h))
     lo, hi = np.log(f[max(j - 1, 0)]), np.log(f[min(j + 1, len(f) - 1)])
@@ -85,8 +80,12 @@ def frequency_figures(icp, r, c1, c2, kvco, n, fref, t_div):
                            options={"xatol": 1e-9})
     peak = max(-best.fun, 1.0)
     f_peak = float(np.exp(best.x))
-    # -3 dB bandwidth: where |H| falls through 1/sqrt(2) above the peak
-    k = j + np.nonzero(h[j:] < 1 / np.sqrt(2))[0][0]
+
+    # -3 dB: where |H| falls through 1/sqrt(2) above the peak
+    under = np.nonzero(h[j:] < 1 / np.sqrt(2))[0]
+    if not len(under):
+        raise ValueError("the closed loop does not fall to -3 dB below fref/2")
+    k = j + under[0]
     bw = _log_root(lambda x: np.abs(closed_loop(x, *args)) - 1 / np.sqrt(2),
                    f[k - 1], f[k])
     return dict(fc_mhz=fc / 1e6, pm_deg=pm, bw_mhz=bw / 1e6,
@@ -95,15 +94,11 @@ def frequency_figures(icp, r, c1, c2, kvco, n, fref, t_div):
                 pole_mhz=1 / (2 * np.pi * r * c1 * c2 / (c1 + c2)) / 1e6)
 
 
-# ---- sampled-data phase-step response -------------------------------------
+# SAMPLED-DATA PHASE-STEP RESPONSE
 
 def _propagators(r, c1, c2, kvco, dt, i_in):
-    """Exact state transition over dt with a constant pump current i_in.
-
-    State x = [v1, v2, psi]: v1 on C1 (behind R), v2 = vctrl on C2, psi the
-    VCO's excess phase in cycles (d psi/dt = Kvco v2), all as deviations
-    from lock.
-    """
+    """Exact transition over dt with a constant pump current: state
+    [v1 on C1, v2 = vctrl on C2, psi the VCO's excess phase in cycles]."""
     a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
                   [1 / (r * c2), -1 / (r * c2), 0.0],
                   [0.0, kvco, 0.0]])
@@ -117,15 +112,11 @@ def _propagators(r, c1, c2, kvco, dt, i_in):
 
 def step_response(icp, r, c1, c2, kvco, n, fref, t_div, step=0.5e-9,
                   cycles_before=20, cycles_after=800):
-    """Edge offset (t_fb - t_ref, s) cycle by cycle for a reference step.
-
-    The reference edges move `step` later from cycle `cycles_before` on.
-    Each cycle runs from half a period before its nominal edge to half a
-    period after; the pump is on for |offset| between the two edges (up if
-    the reference comes first).  The divided edge is advanced by the VCO's
-    excess phase at (edge - t_div): t_fb = t_nom - psi / f_vco.
-    Returns (t_nom, offset, d_ref) arrays.
-    """
+    """Edge offset t_fb - t_ref cycle by cycle for a reference that moves
+    `step` later from cycle `cycles_before` on.  Each cycle runs from half
+    a period before its nominal edge to half a period after; the pump is on
+    for |offset| between the edges, and the divided edge is advanced by the
+    VCO's excess phase at (edge - t_div).  Returns (t_nom, offset, d_ref)."""
     tref = 1 / fref
     f_vco = n * fref
     a_half, _ = _propagators(r, c1, c2, kvco, tref / 2 - t_div, 0.0)
@@ -143,9 +134,8 @@ def step_response(icp, r, c1, c2, kvco, n, fref, t_div, step=0.5e-9,
         return cache[key]
 
     for k in range(ncyc):
-        # sample the VCO phase at the divided edge, t_div before it
         psi = (a_half @ x)[2]
-        t_fb = -psi / f_vco          # relative to the nominal edge
+        t_fb = -psi / f_vco
         t_ref = d_ref[k]
         off[k] = t_fb - t_ref
         start = min(t_fb, t_ref) + tref / 2
@@ -159,33 +149,35 @@ def step_response(icp, r, c1, c2, kvco, n, fref, t_div, step=0.5e-9,
     return t_nom, off, d_ref
 
 
-def settling(t_nom, off, d_ref, band=5e-12):
+def settling(t_nom, off, d_ref, band=LOCK_BAND, settled=None):
     """Time from the first reference edge after the step until the offset
-    stays within `band` of its settled value (the mean of the last 20
-    cycles); also the largest excursion past the settled value on the far
-    side of the step (overshoot), as a share of the step."""
-    k0 = int(np.nonzero(d_ref > 0)[0][0])
-    settled = off[-20:].mean()
-    dev = np.abs(off - settled)
-    out = np.nonzero(dev[k0:] > band)[0]
-    k_last = k0 + out[-1]
-    t_settle = t_nom[k_last + 1] - t_nom[k0]
+    stays within `band` of its settled value, the overshoot past it as a
+    share of the step, and that settled value.  The settled value is the
+    run's final offset unless given; the run must be long enough for it."""
+    t_nom, off, d_ref = (np.asarray(x, float) for x in (t_nom, off, d_ref))
+    moved = np.nonzero(d_ref != 0)[0]
+    if not len(moved):
+        raise ValueError("no reference step in the run")
+    k0 = int(moved[0])
+    settled = off[-1] if settled is None else settled
+    out = np.nonzero(np.abs(off[k0:] - settled) > band)[0]
+    if len(out) and k0 + out[-1] == len(off) - 1:
+        raise ValueError("the offset is still outside its band at the end of the run")
+    t_settle = t_nom[k0 + out[-1] + 1] - t_nom[k0] if len(out) else 0.0
     step = d_ref[k0]
-    overshoot = max(0.0, (off[k0:] - settled).max()) / step
+    overshoot = max(0.0, float(np.max((off[k0:] - settled) * np.sign(step)))) / abs(step)
     return t_settle, overshoot, settled
 
 
 def step_gap_pct(offsets, k_step, icp, r, c1, c2, kvco, n, fref, t_div,
                  step=0.5e-9):
-    """Largest gap between a measured phase-step response and the model's.
-
-    offsets: edge offsets t_fb - t_ref (s), one a reference cycle, from a
-    loop run whose reference moved `step` later from cycle k_step on.  The
-    measured response is taken relative to its mean over the 20 cycles
-    before the step; the gap is in percent of the step, over the cycles
-    after it.
-    """
+    """Largest gap between a measured phase-step response and the model's,
+    in percent of the step: offsets t_fb - t_ref (s) a reference cycle from
+    a run whose reference moved `step` later from cycle k_step on, taken
+    relative to their mean over the 20 cycles before it."""
     offsets = np.asarray(offsets, dtype=float)
+    if k_step < 20 or len(offsets) <= k_step:
+        raise ValueError(f"step at cycle {k_step} of {len(offsets)}: 20 cycles before it are needed")
     after = offsets[k_step:] - offsets[k_step - 20:k_step].mean()
     _, off, _ = step_response(icp, r, c1, c2, kvco, n, fref, t_div,
                               step=step, cycles_before=20,
@@ -193,11 +185,280 @@ def step_gap_pct(offsets, k_step, icp, r, c1, c2, kvco, n, fref, t_div,
     return 100 * np.max(np.abs(after - off[20:])) / step
 
 
+# NOISE
 
-# ---- band search as the logic runs it --------------------------------------
+def offsets(band=BAND, points=GRID_POINTS):
+    return np.logspace(np.log10(band[0]), np.log10(band[1]), points)
+
+
+def integrate_psd(f, s):
+    """Integral of a positive spectrum sampled on increasing f, exact for a
+    power law between samples."""
+    f, s = np.asarray(f, float), np.asarray(s, float)
+    if len(f) < 2 or len(f) != len(s) or np.any(np.diff(f) <= 0) or np.any(s <= 0):
+        raise ValueError("spectrum: need increasing offsets and positive values of equal length")
+    r = f[1:] / f[:-1]
+    a = np.log(s[1:] / s[:-1]) / np.log(r)
+    near = np.abs(a + 1) < 1e-9
+    part = np.where(near, s[:-1] * f[:-1] * np.log(r),
+                    s[:-1] * f[:-1] / np.where(near, 1, a + 1) * (r ** (a + 1) - 1))
+    return float(part.sum())
+
+
+def jitter_s(f, l_dbc, f0):
+    """rms jitter of a phase-noise spectrum L(f) in dBc/Hz:
+    sqrt(2 * integral of L) / (2 pi f0)."""
+    if not f0 > 0:
+        raise ValueError("jitter: the carrier frequency must be positive")
+    return math.sqrt(2 * integrate_psd(f, 10 ** (np.asarray(l_dbc, float) / 10))) / (2 * np.pi * f0)
+
+
+def to_dbc(s_phi):
+    """L(f) in dBc/Hz from a one-sided phase spectrum in rad^2/Hz."""
+    return 10 * np.log10(np.asarray(s_phi, float) / 2)
+
+
+def reference_l(f):
+    """Assumed reference phase noise at 125 MHz, dBc/Hz."""
+    f = np.asarray(f, float)
+    close = REF_L_10K + REF_SLOPE * np.log10(f / 1e4)
+    return 10 * np.log10(10 ** (close / 10) + 10 ** (REF_L_FLOOR / 10))
+
+
+def folded_pump_psd(f, noise_f, noise_s, duty, fref):
+    """Pump current noise reaching the filter, one-sided A^2/Hz at offsets
+    f: the both-on output noise S(f) gated by a pulse train of this duty at
+    fref, so sum_k |c_k|^2 S(|f - k fref|) with c_k = duty sinc(k duty).
+    S is interpolated on log-log and held flat outside its span."""
+    if not 0 < duty < 1:
+        raise ValueError(f"pump duty {duty} outside (0, 1)")
+    nf, ns = np.asarray(noise_f, float), np.asarray(noise_s, float)
+    if len(nf) < 2 or np.any(ns <= 0):
+        raise ValueError("pump noise: need two or more positive points")
+    lf, ls = np.log(nf), np.log(ns)
+    kmax = int(np.ceil(20 / duty))
+    k = np.arange(-kmax, kmax + 1)
+    weight = (duty * np.sinc(k * duty)) ** 2
+    f = np.asarray(f, float)
+    shifted = np.abs(f[:, None] - k[None, :] * fref)
+    shifted = np.clip(shifted, nf[0], nf[-1])
+    s = np.exp(np.interp(np.log(shifted), lf, ls))
+    return (s * weight[None, :]).sum(axis=1)
+
+
+def noise_sources(f, loop, f0, l_vco, pump_f, pump_s, t_on, temp_c,
+                  div_jitter=DIV_EDGE_JITTER, buf_jitter=BUF_EDGE_JITTER,
+                  ref_l=None):
+    """Output phase noise at the VCO by source, dBc/Hz at offsets f.
+
+    loop: dict icp, r, c1, c2, kvco, n, fref, t_div (C2 with the VCO's own
+    load).  l_vco: the free-running VCO, dBc/Hz at f.  pump_f, pump_s: the
+    pump's both-on output current noise (A^2/Hz).  t_on: the PFD's reset
+    pulse, the share of the cycle that the noise flows.
+    """
+    g = open_loop(f, **loop)
+    h = g / (1 + g)
+    e = 1 / (1 + g)
+    n, fref, icp = loop["n"], loop["fref"], loop["icp"]
+    r, c1, c2, kvco = loop["r"], loop["c1"], loop["c2"], loop["kvco"]
+    s = 2j * np.pi * f
+    out = {}
+    out["vco"] = np.asarray(l_vco, float) + to_dbc(2 * np.abs(e) ** 2)
+    s_i = folded_pump_psd(f, pump_f, pump_s, t_on * fref, fref)
+    out["pump"] = to_dbc(s_i * (2 * np.pi / icp) ** 2 * np.abs(n * h) ** 2)
+    tr = (c1 / (c1 + c2)) / (1 + s * r * c1 * c2 / (c1 + c2))
+    s_v = 4 * BOLTZMANN * (temp_c + 273.15) * r
+    out["filter_r"] = to_dbc(s_v * np.abs(tr) ** 2 * (kvco / f) ** 2 * np.abs(e) ** 2)
+    ref = reference_l(f) if ref_l is None else ref_l
+    out["reference"] = np.asarray(ref, float) + to_dbc(2 * np.abs(n * h) ** 2)
+    s_div = (2 * np.pi * fref) ** 2 * 2 * div_jitter ** 2 / fref
+    out["divider"] = to_dbc(s_div * np.abs(n * h) ** 2)
+    s_buf = (2 * np.pi * f0) ** 2 * 2 * buf_jitter ** 2 / f0
+    out["outbuf"] = to_dbc(np.full(len(f), s_buf))
+    return out
+
+
+def jitter_budget(f, sources, f0):
+    """rms jitter of each source and of their sum over f, in seconds."""
+    each = {name: jitter_s(f, l, f0) for name, l in sources.items()}
+    each["total"] = math.sqrt(sum(j ** 2 for j in each.values()))
+    return each
+
+
+# LOCK TRANSIENT: SAMPLED-DATA LOOP WITH A TRI-STATE PFD
+
+class _Loop:
+    """Filter and VCO state between PFD events, advanced exactly for a
+    constant pump current.  q = C1 v1 + C2 v2, vd = v2 - v1 (deviations
+    from the lock point), psi the VCO's excess phase in cycles."""
+
+    def __init__(self, r, c1, c2, kvco):
+        self.c1, self.c2, self.kvco = c1, c2, kvco
+        self.ct = c1 + c2
+        self.tau = r * c1 * c2 / self.ct
+
+    def advance(self, state, i, dt):
+        q, vd, psi = state
+        tau, c1, c2 = self.tau, self.c1, self.c2
+        em = -math.expm1(-dt / tau)
+        vd1 = vd * (1 - em) + (i * tau / c2) * em
+        psi1 = psi + self.kvco / self.ct * (
+            q * dt + 0.5 * i * dt * dt + c1 * (vd * tau * em + (i * tau / c2) * (dt - tau * em)))
+        return (q + i * dt, vd1, psi1)
+
+    def vctrl(self, state):
+        q, vd, _ = state
+        return (q + self.c1 * vd) / self.ct
+
+
+def static_offset(icp_up, icp_dn, t_on, fref=125e6, leak=0.0):
+    """Settled t_fb - t_ref of the tri-state PFD and pump: the offset at
+    which a cycle's charge is zero with both sources on for t_on and a
+    leakage current out of the filter."""
+    q = (icp_up - icp_dn) * t_on - leak / fref
+    return -q / icp_up if q < 0 else -q / icp_dn
+
+
+def phase_transient(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div, t_on,
+                    df0, theta0, cycles=SETTLE_CYCLES, leak=0.0):
+    """The loop from CLOSE: vctrl and C1 at vmid, where the VCO runs df0
+    off the target, the PFD reset, fb's first divided edge theta0 of a
+    reference period after CLOSE (plus t_div), the first reference edge one
+    period after CLOSE.  The PFD is tri-state: an edge sets its output, the
+    second sets the other and both stay on for t_on; an edge during the
+    reset is lost.  Returns (ref edge times, t_fb - t_ref of the nearest fb
+    edge to each, fb edge times)."""
+    loop = _Loop(r, c1, c2, kvco)
+    f_t = n * fref
+    tref = 1 / fref
+    state = (loop.ct * df0 / kvco, 0.0, 0.0)
+    phi0 = -theta0 * n
+    m_next = math.ceil(phi0 / n - 1e-12)
+    t = 0.0
+    up = dn = False
+    reset_end = None
+    pending = None
+    k_ref = 1
+    t_end = (cycles + 0.5) * tref
+    ref_times, fb_times = [], []
+
+    def phase(st, tt):
+        return phi0 + f_t * tt + st[2]
+
+    while t < t_end:
+        i = -leak
+        if up and dn:
+            i += icp_up - icp_dn
+        elif up:
+            i += icp_up
+        elif dn:
+            i -= icp_dn
+        t_ref = k_ref * tref
+        events = [t_ref] + [x for x in (pending, reset_end) if x is not None]
+        t_evt = min(events)
+        target = n * m_next
+        s_evt = loop.advance(state, i, t_evt - t)
+        if phase(s_evt, t_evt) >= target:
+            t0, s0 = t, state
+            t_c = brentq(lambda x: phase(loop.advance(s0, i, x - t0), x) - target, t0, t_evt,
+                         xtol=1e-16, rtol=1e-15)
+            state, t = loop.advance(s0, i, t_c - t0), t_c
+            if pending is not None:
+                raise ValueError("two divided edges within the divider's delay")
+            pending = t_c + t_div
+            m_next += 1
+            continue
+        state, t = s_evt, t_evt
+        if reset_end is not None and t_evt == reset_end:
+            up = dn = False
+            reset_end = None
+            continue
+        in_reset = reset_end is not None
+        if t_evt == t_ref:
+            ref_times.append(t)
+            k_ref += 1
+            if not in_reset:
+                up = True
+        else:
+            fb_times.append(t)
+            pending = None
+            if not in_reset:
+                dn = True
+        if up and dn and not in_reset:
+            reset_end = t + t_on
+
+    ref_times, fb_times = np.array(ref_times), np.array(fb_times)
+    if len(fb_times) < 2:
+        raise ValueError("fewer than two divided edges in the lock run")
+    j = np.clip(np.searchsorted(fb_times, ref_times), 1, len(fb_times) - 1)
+    nearer = np.where(np.abs(fb_times[j - 1] - ref_times) <= np.abs(fb_times[j] - ref_times), j - 1, j)
+    return ref_times, fb_times[nearer] - ref_times, fb_times
+
+
+def settle_time(times, offset, settled, band=LOCK_BAND):
+    """First sample time after which every offset stays within band of the
+    settled value; infinite if the last sample is outside it."""
+    times, offset = np.asarray(times, float), np.asarray(offset, float)
+    if len(times) != len(offset) or len(times) < 2:
+        raise ValueError("settle_time: need matching times and offsets")
+    out = np.nonzero(np.abs(offset - settled) > band)[0]
+    if not len(out):
+        return float(times[0])
+    if out[-1] == len(times) - 1:
+        return math.inf
+    return float(times[out[-1] + 1])
+
+
+def worst_settling(runs):
+    """The run with the longest settling; an unsettled run before any
+    settled one."""
+    runs = list(runs)
+    if not runs:
+        raise ValueError("no lock runs to compare")
+    return max(runs, key=lambda run: (not run.get("settled", True), run["settle_s"]))
+
+
+def lock_settling(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div, t_on, df_landing,
+                  phases=PHASES, cycles=SETTLE_CYCLES, band=LOCK_BAND, leak=0.0):
+    """Worst settling from CLOSE to within band of the settled offset, over
+    both signs of the landing error df_landing (Hz at vmid) and `phases`
+    starting phases.  The settled offset is the loop's own (static_offset);
+    a run that does not end on it is run four times longer, and one that
+    still does not is reported unsettled with its run's length as a lower
+    bound.  Returns dict settle_s, settled (bool), worst_df_hz,
+    worst_phase, slips (cycles slipped in that run), settled_s."""
+    settled = static_offset(icp_up, icp_dn, t_on, fref, leak)
+    runs = []
+    for df0 in (df_landing, -df_landing):
+        for theta0 in np.arange(phases) / phases:
+            for length in (cycles, 4 * cycles):
+                times, off, fb = phase_transient(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div,
+                                                 t_on, df0, theta0, length, leak)
+                done = np.max(np.abs(off[-20:] - settled)) <= 0.5e-12
+                if done:
+                    break
+            t_s = settle_time(times, off, settled, band) if done else float(times[-1])
+            runs.append(dict(settle_s=t_s, settled=bool(done), worst_df_hz=df0,
+                             worst_phase=float(theta0), slips=abs(len(fb) - len(times)),
+                             settled_s=settled))
+    return worst_settling(runs)
+
+
+def lock_time(ready_s, settle_s, fref, params, seq_cycles=SEQ_CYCLES):
+    """Reset release to lock: bias ready, the VCO state, the search, the
+    sequencer's own cycles and the loop's settling from CLOSE."""
+    tref = 1 / fref
+    parts = dict(ready=ready_s, vco_wait=params["VCO_WAIT"] * tref,
+                 search=search_cycles(params) * tref, sequencer=seq_cycles * tref,
+                 settle=settle_s)
+    return sum(parts.values()), parts
+
+
+# BAND SEARCH AS THE LOGIC RUNS IT
 
 PKG = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                    "rtl", "olas_pkg.sv")
+PKG_NAMES = ("N_DIV", "W_COARSE", "W_FINE", "W_GAP", "VCO_WAIT")
 
 
 def rtl_params(path=PKG):
@@ -205,8 +466,9 @@ def rtl_params(path=PKG):
     with open(path) as f:
         text = f.read()
     found = dict(re.findall(r"localparam\s+int\s+unsigned\s+(\w+)\s*=\s*(\d+)\s*;", text))
-    if not found:
-        raise ValueError(f"{path}: no localparam found")
+    missing = [name for name in PKG_NAMES if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no localparam {', '.join(missing)}")
     return {name: int(value) for name, value in found.items()}
 
 
@@ -284,17 +546,20 @@ def band_search(count, params):
     best = min(pair, key=lambda c: (abs(counts[c] - w), c))
     return best, False
 
-# ---- the API ---------------------------------------------------------------
+
+def landing_bound(f_mid, code, fref, params):
+    """Worst frequency error at vmid that the search can leave: half the
+    step to the neighbouring codes plus one count of the fine window."""
+    neighbours = [abs(f_mid[code] - f_mid[c]) for c in (code - 1, code + 1) if 0 <= c < len(f_mid)]
+    return 0.5 * max(neighbours) + params["N_DIV"] * fref / params["W_FINE"]
+
+
+# FIGURES AT THE DESIGN VALUES
 
 def loop_figures(icp, r, c1, c2, kvco, n, fref, t_div, step=0.5e-9,
-                 band=5e-12, cycles_after=800):
-    """All loop figures for one set of values (SI units, Kvco in Hz/V).
-
-    Returns a dict: fc_mhz, pm_deg, bw_mhz, peaking_db, f_peak_mhz,
-    zero_mhz, pole_mhz, settle_us (phase step `step` to within `band` of
-    the settled value, the mean of the last 20 of `cycles_after` cycles,
-    sampled-data), overshoot_pct, icp_r_v.
-    """
+                 band=LOCK_BAND, cycles_after=800):
+    """Frequency figures and the phase-step settling (to within band of the
+    run's final offset) for one set of values, SI units, Kvco in Hz/V."""
     fig = frequency_figures(icp, r, c1, c2, kvco, n, fref, t_div)
     t_nom, off, d_ref = step_response(icp, r, c1, c2, kvco, n, fref, t_div,
                                       step=step, cycles_after=cycles_after)
@@ -309,12 +574,6 @@ def main():
         fig = loop_figures(fref=fref, t_div=T_DIV, **DESIGN)
         for name, value in fig.items():
             print(f"{name}_{mode} = {value:.6g}")
-    # The behavioural loop's conditions (loop_behav bench): 4.00 GHz, a
-    # divider with no delay, 250 cycles after the step with the settled
-    # value taken over the last 20 of them, as the deck takes it.
-    fig = loop_figures(fref=125e6, t_div=0.0, cycles_after=250, **DESIGN)
-    print(f"settle_us_4000_behav = {fig['settle_us']:.6g}")
-    print(f"overshoot_pct_4000_behav = {fig['overshoot_pct']:.6g}")
 
 
 if __name__ == "__main__":

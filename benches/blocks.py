@@ -1,0 +1,669 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+from olas_spice import SimError, level, run  # noqa: E402
+import olas_model  # noqa: E402
+
+# NODES RELIED ON
+# The decks reach every block through its ports, except the divider delay,
+# which walks back through the divider level's inner nodes (olas_divider,
+# olas_divider_split) from fb to the tank.
+DIV_STAGES = ("xdiv.xdiv.k3", "xdiv.xdiv.k2", "xdiv.xdiv.k1", "xdiv.xdiv.k0")
+DIV_CML = ("xdiv.xdiv.c2p", "xdiv.xdiv.c2n")
+
+# SIMULATION SETTINGS
+STEP = 5e-12                  # 50 steps a cycle at 4 GHz, as the vco bench
+STEP_START = 20e-12           # start-up deck, 12.5 steps a cycle (see startup)
+KICK = "pulse(0 5m 0.1n 10p 10p 100p 1)"          # 0.5 pC into outp starts the tank
+NOISE_KICK = "pulse(0 0.1m {t} 10p 10p 100p 10n)"  # 10 fC every 10 ns stands for noise
+T_SETTLE, T_FREQ = 2.5e-9, 5e-9  # frequency counted from T_SETTLE to T_FREQ (10 cycles)
+DV_POINT = 0.025              # vco_points: runs at vctrl -+ DV_POINT
+T_STEP = 5.5e-9               # vco_points: vctrl steps here (0.5 ns ramp)
+T_CHARGE = 10e-9              # charge counted this long after the step
+C_BUF_IN = 8e-15              # output buffer's input a tank side (its cell's figure)
+C_FB_ROUTE = 10e-15           # fb route to the logic and the PFD
+C_TSPC_IN = 6e-15             # first TSPC stage's clock input and its wire
+R_TANK = 200.0                # divider deck: the tank's resistance at f0, a side
+T_ON_CYCLES = 2               # pump deck: aligned ref and fb cycles, the last measured
+STEP_PFD = 5e-12              # pump deck: PFD and pump transient
+F_NOISE = (1e3, 1e9)          # pump .noise span
+
+
+# MEASUREMENTS ON WAVEFORMS
+
+def read_columns(path, count):
+    """The first `count` columns of an ngspice wrdata file (wr_singlescale:
+    time, then one column a vector); a short, unequal or unreadable row
+    fails."""
+    try:
+        with open(path) as f:
+            rows = [ln.split() for ln in f if ln.strip()]
+    except OSError as err:
+        raise SimError(f"cannot read {path}: {err}")
+    if not rows:
+        raise SimError(f"{path} holds no data")
+    width = len(rows[0])
+    if width < count or any(len(r) != width for r in rows):
+        raise SimError(f"{path}: rows of unequal length or fewer than {count} columns")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise SimError(f"{path}: a value is not a number")
+    return [data[:, k] for k in range(count)]
+
+
+def crossings(t, v, threshold=0.0, rising=True):
+    """Times where v crosses threshold in one direction, interpolated."""
+    t, v = np.asarray(t, float), np.asarray(v, float) - threshold
+    if len(t) != len(v) or len(t) < 2:
+        raise SimError("crossings: waveform too short or columns of unequal length")
+    if rising:
+        k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        k = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def frequency(t, v, t0, t1, min_cycles=6):
+    """Mean frequency of v between t0 and t1, from a straight-line fit of its
+    rising zero crossings against their count."""
+    tc = crossings(t, v)
+    tc = tc[(tc >= t0) & (tc <= t1)]
+    if len(tc) < min_cycles + 1:
+        raise SimError(f"only {len(tc)} rising crossings between {t0 * 1e9:.2f} and "
+                       f"{t1 * 1e9:.2f} ns: no oscillation")
+    slope = np.polyfit(np.arange(len(tc)), tc, 1)[0]
+    return 1.0 / slope
+
+
+def peak(t, v, t0, t1):
+    """Largest |v| between t0 and t1."""
+    t, v = np.asarray(t), np.asarray(v)
+    w = (t >= t0) & (t <= t1)
+    if not w.any():
+        raise SimError("no samples in the amplitude window")
+    return float(np.abs(v[w]).max())
+
+
+def charge(t, i):
+    """Running integral of i over t (trapezoids)."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    return np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+
+
+def step_capacitance(t, vd, i_source, t_base, t_step, t_end, dv):
+    """Small-signal capacitance behind a source that steps by dv at t_step.
+
+    i_source is the ngspice current of the stepping source (positive into
+    its + node, so the charge it delivers is -integral).  The charge is read
+    at the tank's rising crossings, so its ripple at the oscillation cancels;
+    the slope of the charge before the step (leakage) is taken out.
+    """
+    q = -charge(t, i_source)
+    tc = crossings(t, vd)
+    qc = np.interp(tc, t, q)
+    base = (tc >= t_base) & (tc < t_step)
+    if base.sum() < 4:
+        raise SimError("too few cycles before the vctrl step")
+    leak, q0 = np.polyfit(tc[base], qc[base], 1)
+    before = tc[base][-1]
+    after = tc[tc <= t_end]
+    if len(after) == 0 or after[-1] < t_step + 0.5 * (t_end - t_step):
+        raise SimError("the tank stopped after the vctrl step")
+    t_last = after[-1]
+    q_step = np.interp(t_last, tc, qc) - np.interp(before, tc, qc) - leak * (t_last - before)
+    return q_step / dv, leak
+
+
+def pulse_widths(t, v, level):
+    """Widths of the high pulses of v (rising to falling crossing)."""
+    up = crossings(t, v, level, rising=True)
+    down = crossings(t, v, level, rising=False)
+    widths = []
+    for tr in up:
+        later = down[down > tr]
+        if len(later):
+            widths.append(later[0] - tr)
+    return np.array(widths)
+
+
+def settled_after(t, v, tol, final=None):
+    """Time after which v stays within tol of final (default: its last
+    value); 0 if it never leaves."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    final = v[-1] if final is None else final
+    out = np.nonzero(np.abs(v - final) > tol)[0]
+    if len(out) == 0:
+        return float(t[0])
+    if out[-1] == len(t) - 1:
+        raise SimError("the waveform is still outside its band at the end of the run")
+    return float(t[out[-1] + 1])
+
+
+def cycles_between(tc, t0, t1):
+    """Oscillation cycles between t0 and t1 from rising-crossing times,
+    interpolated inside a cycle."""
+    tc = np.asarray(tc, float)
+    if len(tc) < 2 or t0 < tc[0] or t1 > tc[-1]:
+        raise SimError("the crossings do not span the counting window")
+    index = np.arange(len(tc))
+    return float(np.interp(t1, tc, index) - np.interp(t0, tc, index))
+
+
+# DECK PIECES
+
+def _bits(prefix, code, vdd):
+    return "\n".join(f"V{prefix}{k} {prefix}{k} 0 {((code >> k) & 1) * vdd:g}" for k in range(4))
+
+
+DIODE = "sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def _vco_top(corner, title, en_vco="{vdd}", vint_c="{vdd}", hold_filter=False):
+    """Bias, VCO level and the tank's next stages: the CML divide-by-2 and
+    its converter as transistors, the first TSPC stage's clock and the
+    output buffer's input as their capacitance.  hold_filter adds the pump
+    in hold and the filter on vctrl; otherwise vctrl is the bench's own."""
+    load = ("Xcml outp outn c2p c2n en_vco icml vdd 0 olas_cml_div2\n"
+            "Xcvt c2p c2n k0 vdd 0 olas_cml2cmos\n"
+            f"Ck0 k0 0 {C_TSPC_IN:g}\n")
+    if hold_filter:
+        pump = ("Xcp 0 vdd 0 vdd vctrl c1 vmid vdd 0 vdd vdd 0 0 iref vdd 0 olas_cp\n"
+                "Xlpf vctrl c1 0 olas_lpf\n")
+    else:
+        pump = f"Xl3 iref iref 0 0 {DIODE}\n"
+    return f"""* {title}
+{corner.includes()}.include {level("vco")}
+.include {level("divider")}
+Vdd vdd 0 {{vdd}}
+Ven_vco en_vco 0 {en_vco}
+Vvint_c vint_c 0 {vint_c}
+Xb en_bias ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+Xl2 ibuf ibuf 0 0 {DIODE}
+{pump}Xv outp outn vctrl b3 b2 b1 b0 en_vco vdd 0 ivco vint olas_vco
+{load}Cbp outp 0 {C_BUF_IN:g}
+Cbn outn 0 {C_BUF_IN:g}
+.option method=trap
+"""
+
+
+# CODE TABLE
+
+def code_table(corner, folder, vctrls=None):
+    """f(vctrl) of every bank code, kicked transients at STEP; vctrl
+    defaults to vmid alone.  Returns (vctrl points in V, array [16, points]
+    of f in Hz)."""
+    vmid = corner.vdd / 2
+    vcs = [vmid] if vctrls is None else [float(v) for v in vctrls]
+    body = []
+    for code in range(16):
+        for j, vc in enumerate(vcs):
+            body.append("reset")
+            body += [f"alter vb{k} dc = {((code >> k) & 1) * corner.vdd:g}" for k in range(4)]
+            body.append(f"alter vvc dc = {vc:.5f}")
+            body.append(f"tran {STEP:g} {T_FREQ:g} 0 {STEP:g}")
+            body.append(f"wrdata code{code:02d}_{j}.txt v(outp)-v(outn)")
+            body.append("destroy all")
+    deck = (_vco_top(corner, "model bench: code table")
+            + _bits("b", 0, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
+            + f"vvc vctrl 0 {vmid:.5f}\nIkick outp 0 {KICK}\n"
+            + ".save v(outp) v(outn)\n.control\nset wr_singlescale\n"
+            + "\n".join(body) + "\n.endc\n.end\n")
+    run(folder, "codes.sp", deck)
+    f = np.zeros((16, len(vcs)))
+    for code in range(16):
+        for j in range(len(vcs)):
+            t, vd = read_columns(os.path.join(folder, f"code{code:02d}_{j}.txt"), 2)
+            f[code, j] = frequency(t, vd, T_SETTLE, T_FREQ)
+    return np.array(vcs), f
+
+
+# VCO POINTS: f, amplitude, Kvco and C(vctrl)
+
+def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
+    """For one code, at each vctrl: two kicked runs, one from vctrl - dv
+    stepped up by 2 dv, the other from vctrl + dv stepped down.  f and the
+    amplitude come from the same window before the steps in both runs, so a
+    drift after the kick cancels in Kvco; the charge that vctrl delivers at
+    the steps gives C(vctrl), and the two runs' settling after the kick
+    cancels in their difference.
+    Returns a list of dicts {vctrl, f_hz, amp_v, c_vctrl_f, kvco_hz_per_v,
+    c_vctrl_fast_f}."""
+    t_end = T_STEP + 0.5e-9 + T_CHARGE
+    body = []
+    for j, vc in enumerate(vctrls):
+        for name, v0, v1 in (("a", vc - dv, vc + dv), ("b", vc + dv, vc - dv)):
+            body += [f"alterparam v0 = {v0:.5f}", f"alterparam v1 = {v1:.5f}", "reset",
+                     f"tran {STEP:g} {t_end:g} 0 {STEP:g}",
+                     f"wrdata point{j}{name}.txt v(outp)-v(outn) i(vvc)", "destroy all"]
+    deck = (_vco_top(corner, f"model bench: VCO points, code {code}")
+            + _bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
+            + ".param v0 = 0.9 v1 = 0.9\n"
+            + f"vvc vctrl 0 pwl(0 {{v0}} {T_STEP:g} {{v0}} {T_STEP + 0.5e-9:g} {{v1}})\n"
+            + f"Ikick outp 0 {KICK}\n"
+            + ".save v(outp) v(outn) i(vvc)\n.control\nset wr_singlescale\n"
+            + "\n".join(body) + "\n.endc\n.end\n")
+    run(folder, f"points{code:02d}.sp", deck)
+    out = []
+    for j, vc in enumerate(vctrls):
+        runs = {}
+        for name, sign in (("a", 1), ("b", -1)):
+            t, vd, i = read_columns(os.path.join(folder, f"point{j}{name}.txt"), 3)
+            slow, _ = step_capacitance(t, vd, i, T_SETTLE, T_STEP, t_end, sign * 2 * dv)
+            fast, _ = step_capacitance(t, vd, i, T_SETTLE, T_STEP, T_STEP + 2.5e-9, sign * 2 * dv)
+            runs[name] = (frequency(t, vd, T_SETTLE, T_FREQ), peak(t, vd, T_SETTLE, T_FREQ), slow, fast)
+        (fa, amp_a, slow_a, fast_a), (fb, amp_b, slow_b, fast_b) = runs["a"], runs["b"]
+        kvco = (fb - fa) / (2 * dv)
+        if not kvco > 0:
+            raise SimError(f"code {code} at {vc:.3f} V: the frequency does not rise with vctrl")
+        out.append(dict(vctrl=vc, f_hz=0.5 * (fa + fb), amp_v=0.5 * (amp_a + amp_b),
+                        kvco_hz_per_v=kvco, c_vctrl_f=0.5 * (slow_a + slow_b),
+                        c_vctrl_fast_f=0.5 * (fast_a + fast_b)))
+    return out
+
+
+# DIVIDER DELAY
+
+DIV_SAVE = " ".join(f"v({n})" for n in DIV_STAGES + DIV_CML)
+
+
+def divider_walk(t, tank, cml, stages, fb, vdd):
+    """Tank-to-fb delay of the last complete fb period, walked back through
+    the edge that caused each stage's edge (latest one before it), and the
+    tank cycles between the last two fb rising edges."""
+    half = vdd / 2
+    fb_up = crossings(t, fb, half)
+    if len(fb_up) < 2:
+        raise SimError("fewer than two fb edges in the divider run")
+    edge = fb_up[-1]
+    for v in stages:
+        before = crossings(t, v, half)
+        before = before[before < edge]
+        if not len(before):
+            raise SimError("a divider stage has no edge before the one it caused")
+        edge = before[-1]
+    before = crossings(t, cml, 0.0)
+    before = before[before < edge]
+    if not len(before):
+        raise SimError("the CML stage has no edge before the converter's")
+    edge = before[-1]
+    tank_down = crossings(t, tank, 0.0, rising=False)
+    tank_down = tank_down[tank_down < edge]
+    if not len(tank_down):
+        raise SimError("no tank edge before the CML stage's")
+    delay = fb_up[-1] - tank_down[-1]
+    tank_up = crossings(t, tank, 0.0)
+    ratio = cycles_between(tank_up, fb_up[-2], fb_up[-1])
+    return delay, ratio
+
+
+def divider_delay(corner, folder, f_hz=4e9, amp_v=0.9, t_run=19e-9):
+    """Tank-level input to fb edge: the divider with the real bias, driven
+    by the tank's swing (amp_v differential peak at f_hz, common mode at
+    vdd like L1's tap) through R_TANK a side, fb on the PFD's input, a
+    logic flop and its route.  Returns {delay_s, ratio}."""
+    deck = f"""* model bench: divider delay at {f_hz / 1e6:.0f} MHz
+{corner.includes()}.include {level("divider")}
+Vdd vdd 0 {{vdd}}
+Vvint_c vint_c 0 {{vdd}}
+Xb vdd ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+Xl1 ivco ivco 0 0 {DIODE}
+Xl2 ibuf ibuf 0 0 {DIODE}
+Xl3 iref iref 0 0 {DIODE}
+Vsp sp 0 sin({{vdd}} {amp_v / 2:.4f} {f_hz:.6g} 0 0 0)
+Vsn sn 0 sin({{vdd}} {-amp_v / 2:.4f} {f_hz:.6g} 0 0 0)
+Rsp sp outp {R_TANK:g}
+Rsn sn outn {R_TANK:g}
+Xdiv outp outn fb vdd icml vdd 0 olas_divider
+Xpfd 0 fb upl upbl dnl dnbl 0 vdd 0 olas_pfd
+Xlf fb vdd 0 0 0 vdd vdd qlf sky130_fd_sc_hd__dfrtp_1
+Cfb fb 0 {C_FB_ROUTE:g}
+.option method=trap
+.save v(outp) v(outn) v(fb) {DIV_SAVE}
+.control
+set wr_singlescale
+tran {STEP:g} {t_run:g} 0 {STEP:g}
+wrdata divider.txt v(outp)-v(outn) v(fb) {DIV_SAVE}
+.endc
+.end
+"""
+    run(folder, "divider.sp", deck)
+    cols = read_columns(os.path.join(folder, "divider.txt"), 9)
+    t, tank, fb = cols[0], cols[1], cols[2]
+    k3, k2, k1, k0, c2p, c2n = cols[3:9]
+    delay, ratio = divider_walk(t, tank, np.asarray(c2p) - np.asarray(c2n), (k3, k2, k1, k0), fb,
+                                corner.vdd)
+    return dict(delay_s=delay, ratio=ratio)
+
+
+# PUMP AND FILTER
+
+def pump(corner, folder, vctrl, code=6, f_ac=1e6, more_vctrls=()):
+    """The transistor pump with the real bias's iref, its output and c1 held
+    at vctrl: up and dn currents, leakage with both off, the output current
+    noise with both on (.noise on a current sense), the PFD's reset pulse
+    t_on and the net charge a cycle with ref and fb aligned (the PFD driving
+    the pump), and the filter's R, C1, C2 from an AC run at f_ac.
+    Returns {icp_up_a, icp_dn_a, r_ohm, c1_f, c2_f, leak_a, t_on_s, q_net_c,
+    noise_f_hz, noise_a2_hz}; with more_vctrls, also `points`, the currents,
+    leakage and noise at vctrl and at each of those."""
+    vdd = corner.vdd
+    tref = 1 / 125e6
+    icp = "\n".join(f"Vicp{k} icp{k} 0 {((code >> k) & 1) * vdd:g}" for k in range(4))
+    edge = 30e-12
+    src = f"pulse(0 {{vdd}} 2n {edge:g} {edge:g} {tref / 2 - edge:g} {tref:g})"
+    pfd_deck = f"""* model bench: PFD reset pulse into the pump
+{corner.includes()}Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vhold hold 0 0
+Vvint_c vint_c 0 {{vdd}}
+{icp}
+Xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+Xl1 ivco ivco 0 0 {DIODE}
+Xl2 icml icml 0 0 {DIODE}
+Xl3 ibuf ibuf 0 0 {DIODE}
+Vrefs refs 0 {src}
+Vfbs fbs 0 {src}
+Xir1 refs 0 0 vdd vdd refb sky130_fd_sc_hd__inv_1
+Xir2 refb 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
+Xif1 fbs 0 0 vdd vdd fbb sky130_fd_sc_hd__inv_1
+Xif2 fbb 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
+Xpfd ref fb up upb dn dnb en vdd 0 olas_pfd
+Xcp up upb dn dnb out c1 vmid hold icp3 icp2 icp1 icp0 en iref vdd 0 olas_cp
+Vout out 0 {vctrl:.5f}
+Vc1 c1 0 {vctrl:.5f}
+.option method=trap
+.end
+"""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "pump_pfd.cir"), "w") as f:
+        f.write(pfd_deck)
+    levels = [vctrl] + [float(v) for v in more_vctrls]
+    dc = []
+    for j, v in enumerate(levels):
+        dc += [f"alter vout dc = {v:.5f}", f"alter vc1 dc = {v:.5f}",
+               f"alter vup dc = {vdd:g}", "alter vupb dc = 0", "op",
+               "let x = i(vout)", f'echo "icp_up_{j} = $&x"',
+               "alter vup dc = 0", f"alter vupb dc = {vdd:g}",
+               f"alter vdn dc = {vdd:g}", "alter vdnb dc = 0", "op",
+               "let x = -i(vout)", f'echo "icp_dn_{j} = $&x"',
+               "alter vdn dc = 0", f"alter vdnb dc = {vdd:g}", "op",
+               "let x = i(vout) + i(vc1)", f'echo "leak_{j} = $&x"',
+               f"alter vup dc = {vdd:g}", "alter vupb dc = 0",
+               f"alter vdn dc = {vdd:g}", "alter vdnb dc = 0",
+               f"noise v(sense) vout dec 10 {F_NOISE[0]:g} {F_NOISE[1]:g}",
+               "setplot previous", f"wrdata pump_noise{j}.txt onoise_spectrum",
+               "alter vup dc = 0", f"alter vupb dc = {vdd:g}",
+               "alter vdn dc = 0", f"alter vdnb dc = {vdd:g}"]
+    deck = f"""* model bench: pump and filter
+{corner.includes()}Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vhold hold 0 0
+Vvint_c vint_c 0 {{vdd}}
+{icp}
+* pump with its switch rails as levels
+Xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+Xl1 ivco ivco 0 0 {DIODE}
+Xl2 icml icml 0 0 {DIODE}
+Xl3 ibuf ibuf 0 0 {DIODE}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Xcp up upb dn dnb out c1 vmid hold icp3 icp2 icp1 icp0 en iref vdd 0 olas_cp
+Vout out 0 dc {vctrl:.5f} ac 0
+Vc1 c1 0 {vctrl:.5f}
+Hsense sense 0 Vout 1
+* filter: R from vr to its c1, C2 at vr, C1 at c1c
+Xfr vr c1r 0 olas_lpf
+Vr vr 0 dc {vctrl:.5f} ac 1
+Vc1r c1r 0 {vctrl:.5f}
+Xfc vc c1c 0 olas_lpf
+Vvc vc 0 {vctrl:.5f}
+Vc1c c1c 0 dc {vctrl:.5f} ac 1
+.option method=trap
+.control
+set wr_singlescale
+{chr(10).join(dc)}
+ac lin 1 {f_ac:g} {f_ac:g}
+let r_ohm = 1/real(i(vc1r))
+let c2_f = imag(-i(vr))/(2*pi*{f_ac:g})
+let c1_f = imag(-i(vc1c))/(2*pi*{f_ac:g})
+echo "r_ohm = $&r_ohm"
+echo "c1_f = $&c1_f"
+echo "c2_f = $&c2_f"
+source pump_pfd.cir
+tran {STEP_PFD:g} {(T_ON_CYCLES - 1) * tref + 4.5e-9:.4g} 0 {STEP_PFD:g}
+wrdata pump_pfd.txt v(up) v(dn) i(vout)
+.endc
+.end
+"""
+    figures, _ = run(folder, "pump.sp", deck)
+    names = ["r_ohm", "c1_f", "c2_f"] + [f"{k}_{j}" for j in range(len(levels))
+                                         for k in ("icp_up", "icp_dn", "leak")]
+    missing = [k for k in names if k not in figures]
+    if missing:
+        raise SimError(f"the pump deck printed no {', '.join(missing)}")
+    points = []
+    for j, v in enumerate(levels):
+        up, dn = figures[f"icp_up_{j}"], figures[f"icp_dn_{j}"]
+        if not (up > 0 and dn > 0):
+            raise SimError(f"pump at {v:.3f} V: up {up:.3g} A, dn {dn:.3g} A")
+        nf, noise = read_columns(os.path.join(folder, f"pump_noise{j}.txt"), 2)
+        points.append(dict(vctrl=v, icp_up_a=up, icp_dn_a=dn, leak_a=figures[f"leak_{j}"],
+                           noise_f_hz=np.asarray(nf), noise_a2_hz=np.asarray(noise) ** 2))
+    if not figures["r_ohm"] > 0 or not figures["c1_f"] > 0 or not figures["c2_f"] > 0:
+        raise SimError(f"filter: R {figures['r_ohm']:.3g}, C1 {figures['c1_f']:.3g}, C2 {figures['c2_f']:.3g}")
+    t, up, dn, i_out = read_columns(os.path.join(folder, "pump_pfd.txt"), 4)
+    t = np.asarray(t)
+    t0 = 2e-9 + (T_ON_CYCLES - 1) * tref - tref / 4
+    last = t >= t0
+    wu = pulse_widths(t[last], np.asarray(up)[last], vdd / 2)
+    wd = pulse_widths(t[last], np.asarray(dn)[last], vdd / 2)
+    if len(wu) != 1 or len(wd) != 1:
+        raise SimError(f"PFD deck: {len(wu)} up and {len(wd)} dn pulses in the last cycle, expected one each")
+    q = charge(t, i_out)
+    out = dict(points[0])
+    out.update(r_ohm=figures["r_ohm"], c1_f=figures["c1_f"], c2_f=figures["c2_f"],
+               t_on_s=0.5 * (wu[0] + wd[0]), q_net_c=float(q[-1] - np.interp(t0, t, q)))
+    if more_vctrls:
+        out["points"] = points
+    return out
+
+
+# START-UP
+
+T_QUIET = 600e-9              # bias and hold run, VCO off
+STEP_QUIET = 0.5e-9
+T_TAIL = 40e-9                # VCO run: this long after the first window opens
+T_CLASS_SETTLE = 30e-9        # tail fitted from this long after the class step
+T_REFERENCE = 16e-9           # settled VCO for the count's reference
+F_BIN = 10e-9                 # frequency bins of the start-up run
+HOLD_BAND = 5e-3              # vctrl and c1 within 5 mV of their final values
+START_CODE = 8                # the search's first trial code
+
+
+def frequency_bins(tc, t0, t1, width=F_BIN):
+    """Frequency in consecutive bins of `width` from rising crossings:
+    (bin centres, frequencies); bins with fewer than 4 crossings are
+    left out."""
+    tc = np.asarray(tc, float)
+    centres, freqs = [], []
+    for a in np.arange(t0, t1 - width / 2, width):
+        c = tc[(tc >= a) & (tc < a + width)]
+        if len(c) >= 4:
+            centres.append(a + width / 2)
+            freqs.append((len(c) - 1) / (c[-1] - c[0]))
+    return np.array(centres), np.array(freqs)
+
+
+def envelope(t, v, width=2e-9):
+    """Largest |v| in consecutive bins of `width`: (bin ends, peaks)."""
+    t, v = np.asarray(t, float), np.abs(np.asarray(v, float))
+    edges = np.arange(t[0], t[-1], width)
+    idx = np.searchsorted(t, edges)
+    peaks = np.array([v[a:b].max() if b > a else 0.0 for a, b in zip(idx[:-1], idx[1:])])
+    return edges[1:], peaks
+
+
+def tail_fit(centres, df, t_end):
+    """Fit df = a exp(-(t - t_end)/tau) to a frequency error that decays
+    towards the reference; returns (a, tau).  An error under 0.5 MHz in
+    every bin is kept as a constant (tau infinite); one that grows or
+    changes sign above that cannot be fitted and fails."""
+    df = np.asarray(df, float)
+    if len(df) < 3:
+        raise SimError("too few frequency bins to fit the start-up tail")
+    if np.all(np.abs(df) < 0.5e6):
+        return float(df[-1]), np.inf
+    if not (np.all(df > 0) or np.all(df < 0)):
+        raise SimError("the start-up frequency error changes sign in its tail: no decay to fit")
+    slope, icpt = np.polyfit(np.asarray(centres) - t_end, np.log(np.abs(df)), 1)
+    if slope >= 0:
+        raise SimError(f"the start-up frequency error grows in its tail ({df[-1] / 1e6:.2f} MHz at the end)")
+    return float(np.sign(df[-1]) * np.exp(icpt)), -1.0 / slope
+
+
+def window_cycles(tc, t_open, t_close, f_ref, tail):
+    """VCO cycles from t_open to t_close: counted on the crossings up to
+    the last one, and past it from the reference frequency plus the fitted
+    tail of the error."""
+    tc = np.asarray(tc, float)
+    t_last = tc[-1]
+    if t_close <= t_last:
+        return cycles_between(tc, t_open, t_close)
+    a, tau = tail
+    counted = cycles_between(tc, t_open, t_last)
+    span = t_close - t_last
+    extra = a * span if np.isinf(tau) else a * tau * (1 - np.exp(-span / tau))
+    return counted + f_ref * span + extra
+
+
+def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
+    """Start-up from en on the bias, the VCO, the pump in hold and the filter.
+
+    Run 1 (quiet): en_bias rises at 1 ns with hold asserted: ready and the
+    precharge of vctrl and c1.  Run 2: the bias settled and vctrl at the
+    hold's level, en_vco rises at 1 ns at the search's first code, class B
+    for VCO_WAIT reference cycles, then class C; the first count window
+    opens W_GAP cycles later.  The tank must run from en on: its swing
+    shifts the varactors' bias, which then settles through the ladder over
+    hundreds of ns.  Run 3: the VCO settled from its operating point, the
+    count's reference, at the same step.  Runs 2 and 3 take 12.5 steps a
+    cycle: the count error is a difference of frequencies at equal steps,
+    and came within 20 % of a run at 20 steps a cycle (tt 27 C, ff 27 C).
+    Returns {ready_s, hold_settled_s, hold_offset_v, vctrl_hold_v,
+    vco_start_s, class_b_amp_v, class_c_amp_v, vco_settled_s, first_window_count_err,
+    first_window_tail_share, f_settled_hz}."""
+    p = olas_model.rtl_params() if params is None else params
+    tref = 1 / fref
+    n = p["N_DIV"]
+    t_class = 1e-9 + p["VCO_WAIT"] * tref
+    t_open = t_class + p["W_GAP"] * tref
+    t_close = t_open + p["W_COARSE"] * tref
+    t_run = t_open + T_TAIL
+    os.makedirs(folder, exist_ok=True)
+
+    # run 2 and 3: a second circuit, vctrl held where run 1 leaves it
+    vco = _vco_top(corner, "model bench: start-up, VCO",
+                   en_vco="pwl(0 {ev0} 1n {ev0} 1.1n {vdd})",
+                   vint_c="pwl(0 {vc0} {tc} {vc0} {tc + 1n} {vdd})")
+    vco += (_bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
+            + ".param ev0 = 0 vc0 = 0 tc = 1 vhold = 0.9\n"
+            + "vvc vctrl 0 {vhold}\n"
+            + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n.end\n")
+    with open(os.path.join(folder, "startup_vco.cir"), "w") as f:
+        f.write(vco)
+    quiet = f"""* model bench: start-up, bias and hold
+{corner.includes()}.include {level("vco")}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 pwl(0 0 1n 0 1.1n {{vdd}})
+Vvint_c vint_c 0 0
+{_bits("b", code, corner.vdd)}
+Xb en_bias ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+Xl1 icml icml 0 0 {DIODE}
+Xl2 ibuf ibuf 0 0 {DIODE}
+Xcp 0 vdd 0 vdd vctrl c1 vmid vdd 0 vdd vdd 0 0 iref vdd 0 olas_cp
+Xlpf vctrl c1 0 olas_lpf
+Xv outp outn vctrl b3 b2 b1 b0 0 vdd 0 ivco vint olas_vco
+.option method=trap
+.save v(ready) v(vctrl) v(c1) v(vmid)
+.control
+set wr_singlescale
+tran {STEP_QUIET:g} {T_QUIET:g} 0 {STEP_QUIET:g}
+wrdata quiet.txt v(ready) v(vctrl) v(c1) v(vmid)
+let vhold = v(vctrl)[length(v(vctrl)) - 1]
+set vhold = "$&vhold"
+destroy all
+source startup_vco.cir
+alterparam vhold = $vhold
+alterparam tc = {t_class:.6g}
+reset
+tran {STEP_START:g} {t_run:.6g} 0 {STEP_START:g}
+wrdata start.txt v(outp)-v(outn)
+destroy all
+alterparam ev0 = {corner.vdd:g}
+alterparam vc0 = {corner.vdd:g}
+reset
+tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
+wrdata settled.txt v(outp)-v(outn)
+.endc
+.end
+"""
+    run(folder, "startup.sp", quiet)
+
+    # bias ready and hold
+    t, ready, vctrl, c1, vmid = read_columns(os.path.join(folder, "quiet.txt"), 5)
+    up = crossings(t, ready, corner.vdd / 2)
+    if not len(up):
+        raise SimError("start-up: ready never rose")
+    t = np.asarray(t)
+    late = t > t[-1] - 100e-9
+    for name, v in (("vctrl", vctrl), ("c1", c1)):
+        v = np.asarray(v)
+        if np.ptp(v[late]) > 1e-3:
+            raise SimError(f"start-up: {name} still moves {np.ptp(v[late]) * 1e3:.1f} mV in the last 100 ns")
+    hold = max(settled_after(t, vctrl, HOLD_BAND), settled_after(t, c1, HOLD_BAND))
+
+    # VCO: class B, then class C, against the settled VCO
+    ts, vd = read_columns(os.path.join(folder, "start.txt"), 2)
+    tr, vr = read_columns(os.path.join(folder, "settled.txt"), 2)
+    f_ref = frequency(tr, vr, 6e-9, T_REFERENCE)
+    ends, env = envelope(ts, vd)
+    amp_b = float(env[(ends > t_class - 10e-9) & (ends <= t_class)].mean())
+    amp_c = float(env[ends > t_run - 20e-9].mean())
+    if amp_b < 0.1 or amp_c < 0.1:
+        raise SimError(f"start-up: no oscillation ({amp_b:.3f} V in class B, {amp_c:.3f} V in class C)")
+    tc = crossings(ts, vd)
+    centres, freqs = frequency_bins(tc, t_class + T_CLASS_SETTLE, t_run)
+    tail = tail_fit(centres, freqs - f_ref, tc[-1])
+    cycles = window_cycles(tc, t_open, t_close, f_ref, tail)
+    err_cycles = cycles - f_ref * (t_close - t_open)
+    t_count = min(t_close, tc[-1])
+    counted = cycles_between(tc, t_open, t_count) - f_ref * (t_count - t_open)
+    tail_share = 1.0 - counted / err_cycles if err_cycles else 0.0
+
+    # settled: the frequency stays within 0.1 % of the reference
+    ends_b = ends[(ends <= t_class) & (env < 0.9 * amp_b)]
+    vco_start = float(ends_b[-1] + 2e-9 - 1e-9) if len(ends_b) else 0.0
+    cb, fb = frequency_bins(tc, vco_start + 1e-9, t_run)
+    tol = 1e-3 * f_ref
+    outside = np.nonzero(np.abs(fb - f_ref) > tol)[0]
+    a, tau = tail
+    if len(outside) and outside[-1] == len(fb) - 1:
+        if np.isinf(tau) or abs(a) <= tol:
+            raise SimError("start-up: the frequency is outside 0.1 % at the end and does not decay")
+        settled = tc[-1] + tau * np.log(abs(a) / tol)
+    elif len(outside):
+        settled = cb[outside[-1] + 1] - F_BIN / 2
+    else:
+        settled = vco_start + 1e-9
+    return dict(ready_s=float(up[0] - 1e-9), hold_settled_s=float(hold - 1e-9),
+                hold_offset_v=float(vctrl[-1] - vmid[-1]), vctrl_hold_v=float(vctrl[-1]),
+                vco_start_s=vco_start, class_b_amp_v=amp_b, class_c_amp_v=amp_c, vco_settled_s=float(settled - 1e-9),
+                first_window_count_err=float(err_cycles / n),
+                first_window_tail_share=float(tail_share), f_settled_hz=float(f_ref))

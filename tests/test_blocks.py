@@ -1,0 +1,180 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import blocks  # noqa: E402
+from olas_spice import SimError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+F0 = 4e9
+
+
+def sine(t_end=40e-9, step=5e-12, f=F0, amp=0.9, phase=0.0):
+    t = np.arange(0, t_end, step)
+    return t, amp * np.sin(2 * np.pi * f * t + phase)
+
+
+# EDGES AND FREQUENCY
+
+def test_crossings_of_a_sine_rising_and_falling():
+    t, v = sine(phase=0.3)
+    up = blocks.crossings(t, v)
+    down = blocks.crossings(t, v, rising=False)
+    k = np.arange(1, 10)
+    assert up[:9] == pytest.approx((k - 0.3 / (2 * np.pi)) / F0, abs=2e-14)
+    assert down[:9] == pytest.approx((k - 0.5 - 0.3 / (2 * np.pi)) / F0, abs=2e-14)
+
+
+def test_frequency_and_peak_of_a_sine():
+    t, v = sine(amp=0.7)
+    assert blocks.frequency(t, v, 3e-9, 6e-9) == pytest.approx(F0, rel=1e-6)
+    assert blocks.peak(t, v, 3e-9, 6e-9) == pytest.approx(0.7, rel=3e-3)
+
+
+def test_no_oscillation_fails():
+    t = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(SimError):
+        blocks.frequency(t, 1e-3 * np.ones(len(t)), 3e-9, 6e-9)
+    with pytest.raises(SimError):
+        blocks.crossings([0.0], [1.0])
+
+
+def test_pulse_widths():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.where((t > 2e-9) & (t < 2.4e-9) | (t > 10e-9) & (t < 10.25e-9), 1.8, 0.0)
+    assert blocks.pulse_widths(t, v, 0.9) == pytest.approx([0.4e-9, 0.25e-9], abs=2e-12)
+
+
+def test_cycles_between_and_window():
+    tc = np.arange(100) / F0
+    assert blocks.cycles_between(tc, 1.1e-9, 11.1e-9) == pytest.approx(40.0)
+    with pytest.raises(SimError):
+        blocks.cycles_between(tc, 1e-9, 30e-9)
+
+
+# CAPACITANCE FROM A STEP
+
+def stepped_source(c, dv, leak=-0.5e-6, ripple=1e-3, t_step=6.5e-9):
+    """A tank sine and the current of a vctrl source that steps by dv at
+    t_step (0.5 ns ramp) into c, with a ripple at 2 f0 and a leakage."""
+    t, vd = sine(t_end=22e-9)
+    ramp = np.clip((t - t_step) / 0.5e-9, 0, 1)
+    dq = c * dv * np.gradient(ramp, t)
+    i = -(dq + leak) + ripple * np.sin(4 * np.pi * F0 * t)
+    return t, vd, i
+
+
+@pytest.mark.parametrize("dv", [0.05, -0.05])
+def test_step_capacitance_known(dv):
+    t, vd, i = stepped_source(0.9e-12, dv)
+    c, leak = blocks.step_capacitance(t, vd, i, 3e-9, 6.5e-9, 21.5e-9, dv)
+    assert c == pytest.approx(0.9e-12, rel=0.01)
+    assert leak == pytest.approx(-0.5e-6, rel=0.02)
+
+
+def test_step_capacitance_catches_a_wrong_step():
+    t, vd, i = stepped_source(0.9e-12, 0.05)
+    c, _ = blocks.step_capacitance(t, vd, i, 3e-9, 6.5e-9, 21.5e-9, 0.1)
+    assert c == pytest.approx(0.45e-12, rel=0.01)
+
+
+def test_step_capacitance_without_cycles_fails():
+    t = np.arange(0, 22e-9, 5e-12)
+    with pytest.raises(SimError):
+        blocks.step_capacitance(t, np.ones(len(t)), np.zeros(len(t)), 3e-9, 6.5e-9, 21.5e-9, 0.05)
+
+
+# SETTLING AND START-UP
+
+def test_settled_after():
+    t = np.arange(0, 500e-9, 1e-9)
+    v = 0.9 - 0.9 * np.exp(-t / 50e-9)
+    got = blocks.settled_after(t, v, 5e-3, final=0.9)
+    assert got == pytest.approx(50e-9 * math.log(0.9 / 5e-3), abs=1.1e-9)
+    with pytest.raises(SimError):
+        blocks.settled_after(t, v, 5e-3, final=0.5)
+
+
+def test_frequency_bins():
+    tc = np.arange(400) / F0
+    centres, f = blocks.frequency_bins(tc, 0.0, 100e-9)
+    assert len(centres) == 10
+    assert f == pytest.approx(np.full(10, F0), rel=1e-9)
+
+
+@pytest.mark.parametrize("a", [-30e6, 30e6])
+def test_tail_fit_of_an_exponential(a):
+    t = np.arange(300e-9, 400e-9, 10e-9)
+    df = a * np.exp(-(t - 400e-9) / 200e-9)
+    got_a, tau = blocks.tail_fit(t, df, 400e-9)
+    assert got_a == pytest.approx(a, rel=1e-6)
+    assert tau == pytest.approx(200e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("df", [np.array([5e6, -5e6, 5e6]), np.array([1e6, 2e6, 4e6])])
+def test_tail_that_does_not_decay_fails(df):
+    with pytest.raises(SimError):
+        blocks.tail_fit(np.array([1e-9, 2e-9, 3e-9]), df, 3e-9)
+
+
+def test_window_cycles_counts_past_the_run_with_its_tail():
+    f_ref, a, tau = 3.8e9, -20e6, 200e-9
+    t_last = 400e-9
+    tc = np.arange(0, t_last, 1 / f_ref)
+    got = blocks.window_cycles(tc, 100e-9, 900e-9, f_ref, (a, tau))
+    span = 900e-9 - tc[-1]
+    want = (tc[-1] - 100e-9) * f_ref + f_ref * span + a * tau * (1 - math.exp(-span / tau))
+    assert got == pytest.approx(want, abs=1e-6)
+
+
+# DIVIDER WALK
+
+def test_divider_walk_adds_each_stage():
+    step = 1e-12
+    t = np.arange(0, 40e-9, step)
+    vdd = 1.8
+    tank = np.sin(2 * np.pi * F0 * t)
+    falls = (np.arange(1, 200) - 0.5) / F0                      # tank falling crossings
+
+    def square(period, delay, origin):
+        phase = ((t - origin - delay) / period) % 1.0
+        return np.where(phase < 0.5, 1.0, -1.0)
+
+    cml = square(2 / F0, 40e-12, falls[0])
+    stages, origin, delay, total = [], falls[0] + 40e-12, 60e-12, 40e-12 + 60e-12
+    k0 = vdd / 2 * (1 + square(2 / F0, delay, origin))
+    stages.append(k0)
+    period = 2 / F0
+    for d in (80e-12, 90e-12, 100e-12, 110e-12):
+        origin, period = origin + delay, 2 * period
+        delay = d
+        total += d
+        stages.append(vdd / 2 * (1 + square(period, delay, origin)))
+    fb = stages.pop()
+    got_delay, ratio = blocks.divider_walk(t, tank, cml, stages[::-1], fb, vdd)
+    assert got_delay == pytest.approx(total, abs=3e-12)
+    assert ratio == pytest.approx(32, abs=1e-3)
+
+
+def test_divider_walk_without_fb_edges_fails():
+    t = np.arange(0, 10e-9, 1e-12)
+    flat = np.zeros(len(t))
+    with pytest.raises(SimError):
+        blocks.divider_walk(t, np.sin(2 * np.pi * F0 * t), flat, [flat] * 4, flat, 1.8)
+
+
+# WAVEFORM FILES
+
+def test_garbled_wrdata_fails():
+    with pytest.raises(SimError):
+        blocks.read_columns(os.path.join(CASES, "wrdata_garbled.txt"), 2)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(SimError):
+        blocks.read_columns(str(tmp_path / "none.txt"), 2)
