@@ -1,225 +1,532 @@
-"""vco: the VCO level at one corner (signoff sets it) with the real bias.
-
-Every bank code runs as one deck: a loop over vctrl (0.4 V to vdd - 0.4 V in
-six equal steps, vmid among them) of short kicked transients, trap, 50 steps
-a cycle at 4 GHz; the frequency is counted over 30 settled cycles.  A start-up
-deck (code 7, vmid) runs en rising, class B (vint_c = 0), then the step to
-class C 150 ns later.
-
-Printed figures (name = number):
-  cover_margin_mhz     min(3840 - lowest, highest - 4000) over codes and window
-  overlap_min_pct      least overlap of adjacent codes, share of their step
-  kvco_3840_mhz_per_v, kvco_4000_mhz_per_v   slope where the best code locks
-  vctrl_3840_v, vctrl_4000_v, code_3840, code_4000   that lock point
-  amp_vpk_diff, core_ma  differential peak and VCO supply current at 4.00 GHz
-  startup_ns           en rising to 90 % of the final amplitude
-  stress_core_vds_v, stress_core_vgs_v, stress_core_vgd_v, stress_var_v,
-  stress_sw_v          largest over the cycle, over every code and vctrl run
-  f_code0_vmid_mhz, f_code15_vmid_mhz, step_4000_mhz, reach_min_mhz
-The per-code table goes to stderr and to vco_codes.txt in $SIGNOFF_DIR.
-"""
 import os
+import resource
 import sys
 
 import numpy as np
 
-from olas_spice import SimError, level, main, read_wrdata, report, run_many
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from olas_spice import SimError, level, main, read_wrdata, report, run  # noqa: E402
 
-F_LO, F_HI = 3840.0, 4000.0   # the two targets, MHz
-N_VC = 7                      # vctrl points: 0.4 .. vdd - 0.4, vmid the middle
-T_RUN, T_MEAS = 25e-9, 15e-9  # transient length, start of the measurement
-STEP = 5e-12                  # 50 steps a cycle at 4 GHz
-T_START = 300e-9              # start-up run
-CODE_START = 7                # start-up at the middle of the band
-T_CLASS_C = 150e-9            # vint_c rises this long after en
+# TARGETS AND WINDOW
+F_LO, F_HI = 3840.0, 4000.0          # MHz
+VC_MARGIN = 0.4                      # vctrl window is VC_MARGIN .. vdd - VC_MARGIN
+KVCO_OFFSET = 0.2                    # extra vctrl points at the lock codes, from vmid
+DRIFT_TEMPS = (-40.0, 27.0, 125.0)
+
+# RUNS
+STEP = 5e-12                         # 50 steps a cycle at 4 GHz
+POINT = (0.0, 2.5e-9, 6e-9)          # kicked point: start, measured from, end
+FIRST = (0.0, 12.5e-9, 16e-9)        # the first point also settles the loop from the start-up
+SETTLED = (0.0, 16e-9, 22e-9)        # amplitude points: the loop settles from a neighbour
+CLASS_B = (0.0, 9e-9, 15e-9)
+T_DRIFT, T_DRIFT_MEAS = 16e-9, 9e-9
+STEP_START = 12.5e-12                # start-up run: 20 steps a cycle, envelope only
+T_EN, T_CLASS_C = 2e-9, 130e-9       # en rises, then vint_c 128 ns later
+T_START = 290e-9
+CODE_START = 7
+KICK = 9e-3                          # 0.9 pC differential at 4 GHz: about the final swing
+C_LOAD = 40e-15                      # divider (32 fF) and buffer (8 fF) inputs a side
+
+# every terminal pair of the core devices, varactors and bank switches
+_CORE = [("outp", "xv.gn", "xv.tail"), ("outn", "xv.gp", "xv.tail"),
+         ("xv.gp", "xv.gn", "xv.tail"), ("xv.gn", "xv.gp", "xv.tail")]
+PAIRS = []
+for _d, _g, _s in _CORE:
+    PAIRS += [("core", _d, _s), ("core", _g, _s), ("core", _g, _d),
+              ("core", _d, "0"), ("core", _s, "0"), ("core", _g, "0")]
+PAIRS += [("var", f"xv.xcore.gv{s}{k}", "vctrl") for s in "pn" for k in range(1, 5)]
+for _k in range(4):
+    _p, _n = f"xv.xcore.sb{_k}p", f"xv.xcore.sb{_k}n"
+    PAIRS += [("sw", _p, _n), ("sw", f"b{_k}", _p), ("sw", f"b{_k}", _n),
+              ("sw", _p, "0"), ("sw", _n, "0")]
+GROUPS = ("core", "var", "sw")
+CORE_IDS = [f"@m.xv.xcore.xm{k}.msky130_fd_pr__nfet_01v8_lvt[id]" for k in range(1, 5)]
 
 
-def bench_top(c, vint_c, en):
-    """Bias, VCO level, loads and sources shared by every deck."""
-    return f"""{c.includes()}.include {level("vco")}
-Vdd vdd 0 {{vdd}}
-Vdv vddv 0 {{vdd}}
-Ven_b enb_ 0 {{vdd}}
-{en}
-{vint_c}
-* bias: the real cell; its other outputs into nfet diode loads
+# MEASUREMENTS
+def rising_crossings(t, v, t0, t1):
+    """Times where v crosses zero going up inside [t0, t1], interpolated."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.isfinite(v)):
+        raise SimError("waveform missing or garbled")
+    m = np.where((t[:-1] >= t0) & (t[1:] <= t1) & (v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[m] - v[m] * (t[m + 1] - t[m]) / (v[m + 1] - v[m])
+
+
+def frequency(t, v, t0, t1, cycles=8):
+    """Mean frequency from the rising zero crossings in [t0, t1] (Hz)."""
+    x = rising_crossings(t, v, t0, t1)
+    if len(x) < cycles + 1:
+        raise SimError(f"{len(x)} rising crossings in the window, need {cycles + 1}")
+    return (len(x) - 1) / (x[-1] - x[0])
+
+
+def amplitude(t, v, t0, t1):
+    """Mean peak of v over the whole cycles in [t0, t1]: half the mean
+    peak-to-peak between successive rising crossings."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    x = rising_crossings(t, v, t0, t1)
+    if len(x) < 3:
+        raise SimError("no whole cycle to take the amplitude from")
+    swings = []
+    for a, b in zip(x[:-1], x[1:]):
+        m = (t >= a) & (t <= b)
+        swings.append(v[m].max() - v[m].min())
+    return 0.5 * float(np.mean(swings))
+
+
+def conduction(t, i, t0, t1):
+    """Share of [t0, t1] (in %) during which i is above 10 % of its peak."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 20 or not np.all(np.isfinite(i[m])):
+        raise SimError("device current missing or too short")
+    tt, ii = t[m], i[m]
+    peak = ii.max()
+    if peak <= 0:
+        raise SimError("device current never positive")
+    dt = np.diff(tt)
+    above = 0.5 * ((ii[:-1] > 0.1 * peak).astype(float) + (ii[1:] > 0.1 * peak))
+    return 100.0 * float(np.sum(dt * above) / np.sum(dt))
+
+
+def envelope(t, v, bin_s=1e-9):
+    """Largest |v| in each bin; returns (bin ends, values)."""
+    t, v = np.asarray(t, float), np.abs(np.asarray(v, float))
+    edges = np.arange(t[0], t[-1] + 0.5 * bin_s, bin_s)
+    idx = np.searchsorted(t, edges)
+    env = np.array([v[a:b].max() if b > a else np.nan for a, b in zip(idx[:-1], idx[1:])])
+    return edges[1:], env
+
+
+def settle_time(t, v, t_from, final_window, band=0.05):
+    """Time after t_from at which the envelope of v enters, for good, the
+    band of +-band around its mean over final_window (t_a, t_b)."""
+    te, env = envelope(t, v)
+    ok = np.isfinite(env)
+    te, env = te[ok], env[ok]
+    fm = (te > final_window[0]) & (te <= final_window[1])
+    if fm.sum() < 5:
+        raise SimError("start-up run too short for its final value")
+    final = env[fm].mean()
+    if final < 0.1:
+        raise SimError(f"start-up: no oscillation ({final:.3f} V at the end)")
+    out = np.where(np.abs(env - final) > band * final)[0]
+    out = out[te[out] <= final_window[1]]
+    last = te[out[-1]] if len(out) else t_from
+    return max(last - t_from, 0.0), final
+
+
+def cover_overlap(table, f_lo=F_LO, f_hi=F_HI):
+    """table[code][point] in MHz, points in rising vctrl, code 0 highest.
+    Returns (cover margin, least overlap of adjacent codes in % of the step
+    between their middles)."""
+    f = np.asarray(table, float)
+    if f.ndim != 2 or f.shape[0] < 2 or f.shape[1] < 2 or not np.all(np.isfinite(f)):
+        raise SimError("code table missing or garbled")
+    if np.any(np.diff(f, axis=1) <= 0):
+        raise SimError("frequency does not rise with vctrl at every code")
+    cover = min(f_lo - f.min(), f.max() - f_hi)
+    mid = f.mean(axis=1)
+    worst = np.inf
+    for k in range(len(f) - 1):
+        step = f[k].mean() - f[k + 1].mean()
+        if step <= 0:
+            raise SimError(f"code {k + 1} is not below code {k}")
+        worst = min(worst, 100.0 * (f[k + 1].max() - f[k].min()) / step)
+    del mid
+    return float(cover), float(worst)
+
+
+def lock_code(fmid, f_target):
+    """The code whose middle frequency lies nearest the target, as the band
+    search lands."""
+    fmid = np.asarray(fmid, float)
+    if fmid.ndim != 1 or len(fmid) < 2 or not np.all(np.isfinite(fmid)):
+        raise SimError("middle frequencies missing or garbled")
+    return int(np.argmin(np.abs(fmid - f_target)))
+
+
+def lock_point(vc, f, f_target):
+    """vctrl where f(vctrl) meets the target, and the slope there from a
+    quadratic through the three nearest points (MHz/V)."""
+    vc, f = np.asarray(vc, float), np.asarray(f, float)
+    order = np.argsort(vc)
+    vc, f = vc[order], f[order]
+    if len(vc) < 3 or np.any(np.diff(f) <= 0):
+        raise SimError("tuning curve missing or not rising")
+    if not f[0] <= f_target <= f[-1]:
+        raise SimError(f"{f_target} MHz outside this code's window {f[0]:.1f}..{f[-1]:.1f}")
+    v_lock = float(np.interp(f_target, f, vc))
+    near = np.argsort(np.abs(vc - v_lock))[:3]
+    a = np.polyfit(vc[near], f[near], 2)
+    return v_lock, float(np.polyval(np.polyder(a), v_lock))
+
+
+def reach(f_low, f_mid, f_high):
+    """Tuning from vmid to each end of the window (down, up), MHz."""
+    down, up = f_mid - f_low, f_high - f_mid
+    if not np.isfinite(down + up):
+        raise SimError("reach from a missing point")
+    return float(down), float(up)
+
+
+def drift(freqs):
+    """Largest minus smallest of the frequencies over temperature."""
+    f = np.asarray(freqs, float)
+    if f.size < 2 or not np.all(np.isfinite(f)):
+        raise SimError("drift needs two or more temperatures")
+    return float(f.max() - f.min())
+
+
+# DECK
+def _bits(code, vdd):
+    return "".join(f" alter vb{k} dc = {((code >> k) & 1) * vdd:.4f}\n" for k in range(4))
+
+
+def _dyn_bits(var, vdd):
+    """Bank bits from the code held in the control variable var."""
+    out = f" let sel = ${var}\n"
+    for k in range(4):
+        out += f" let bx = (floor(sel/{2 ** k}) - 2*floor(sel/{2 ** (k + 1)}))*{vdd:.4f}\n"
+        out += f" alter vb{k} dc = $&bx\n"
+    return out
+
+
+def _dyn_state(var):
+    """Loop state saved at vmid for the code held in var."""
+    out = f" let sel = ${var}\n"
+    for k in range(16):
+        out += f" if sel eq {k}\n  set vgprev = $vgm{k}\n  set gbprev = $gbm{k}\n end\n"
+    return out
+
+
+def _stress_lines(tag, t0, t1):
+    body = "".join(f" let q = abs(v({a}){'' if b == '0' else f'-v({b})'})\n"
+                   f" meas tran q{i} max q from={t0:.4g} to={t1:.4g}\n"
+                   for i, (_, a, b) in enumerate(PAIRS))
+    vals = " ".join(f"$&q{i}" for i in range(len(PAIRS)))
+    return body + f' echo "stress {tag} {vals}"\n'
+
+
+def _run(tag, bits, vcs, vdd, segs, state="$vgprev $gbprev", vint_c=True, temp=None,
+         save_id=False, stress=False):
+    """A kicked transient from a loop state, vctrl stepped through vcs, one
+    segment each; prints frequency, state and currents of every segment."""
+    vg, gb = state.split()
+    cls = f"{vdd:.4f}" if vint_c else "0"
+    vc = list(vcs) + [vcs[-1]] * (3 - len(vcs))
+    t1 = segs[0][2] if len(segs) > 1 else segs[-1][2] + 1e-9
+    t2 = segs[1][2] if len(segs) > 2 else segs[-1][2] + 2e-9
+    out = (f"* run {tag}\n alterparam vgic = {vg}\n alterparam gbic = {gb}\n"
+           f" alterparam en0 = {vdd:.4f}\n alterparam vc0 = {cls}\n alterparam vc1 = {cls}\n"
+           f" alterparam kb = $kick\n alterparam ks = 0\n"
+           f" alterparam vca = {vc[0]:.4f}\n alterparam vcb = {vc[1]:.4f}\n alterparam vcc = {vc[2]:.4f}\n"
+           f" alterparam t1 = {t1:.4g}\n alterparam t2 = {t2:.4g}\n reset\n")
+    if temp is not None:
+        out += f" option temp = {temp:g}\n"
+    out += bits
+    t_end = segs[-1][2]
+    out += f" tran {STEP:.4g} {t_end:.4g}\n let vd = v(outp)-v(outn)\n"
+    out += f" let icore = {'+'.join(CORE_IDS)}\n"
+    for k, (t0, tm, t1) in enumerate(segs):
+        out += (f" meas tran tpx trig vd val=0 td={tm:.4g} rise=1 targ vd val=0 td={tm:.4g} rise=9\n"
+                f" let fx = 8/tpx\n"
+                f" meas tran vge find v(xv.vt) at={t1 - 0.05e-9:.4g}\n"
+                f" meas tran gbe find v(xv.gbias) at={t1 - 0.05e-9:.4g}\n"
+                f" meas tran ic avg icore from={tm:.4g} to={t1:.4g}\n"
+                f" meas tran iv avg i(vdv) from={tm:.4g} to={t1:.4g}\n")
+        if stress:
+            out += _stress_lines(f"{tag}.{k}", tm, t1)
+        out += f' echo "seg {tag}.{k} $&fx $&vge $&gbe $&ic $&iv"\n'
+    cols = "vd icore " + CORE_IDS[0] if save_id else "vd"
+    out += f" wrdata {tag}.dat {cols}\n"
+    out += (" set vgprev = $&vge\n set gbprev = $&gbe\n"
+            f" let kk = {KICK:.4g}*(4e9/fx)^2\n set kick = $&kk\n")
+    return out
+
+
+def deck(c):
+    vdd = c.vdd
+    vcs = [VC_MARGIN, vdd / 2, vdd - VC_MARGIN]
+    saves = sorted({x for _, a, b in PAIRS for x in (a, b) if x != "0"}
+                   | {"outp", "outn", "xv.vt", "xv.gbias", "xv.tail"})
+    head = f"""* vco bench at {c.name} {c.temp:g} C
+{c.includes()}.include {level("vco")}
+.param en0=0 vc0=0 vc1={vdd} kb=0 ks=0.1m vgic=0 gbic=0
+.param vca={vdd / 2} vcb={vdd / 2} vcc={vdd / 2} t1=1 t2=2
+Vdd vdd 0 {vdd}
+Vdv vddv 0 {vdd}
+Ven_b enb_ 0 {vdd}
+Ven en 0 pwl(0 {{en0}} {T_EN} {{en0}} {T_EN + 0.1e-9} {vdd})
+Vc vint_c 0 pwl(0 {{vc0}} {T_CLASS_C} {{vc0}} {T_CLASS_C + 1e-9} {{vc1}})
 Xb enb_ ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
 Xl1 icml icml 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl2 ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xv outp outn vctrl b3 b2 b1 b0 en vddv 0 ivco vint olas_vco
-* divider and output-buffer inputs: 30 fF a side (estimate)
-Cldp outp 0 30f
-Cldn outn 0 30f
+* divider and buffer inputs
+Cldp outp 0 {C_LOAD}
+Cldn outn 0 {C_LOAD}
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+* vctrl steps through up to three points, 100 ps edges
+Vvc vctrl 0 pwl(0 {{vca}} {{t1}} {{vca}} {{t1+0.1n}} {{vcb}} {{t2}} {{vcb}} {{t2+0.1n}} {{vcc}})
+* start-up: 10 fC every 10 ns stands for the noise the symmetric circuit lacks
+Iks outp 0 pulse(0 {{ks}} {T_EN + 0.5e-9} 10p 10p 100p 10n)
+* runs from a loop state: one differential kick near the final swing
+Ikp outp 0 pulse(0 {{kb}} 0.1n 10p 10p 100p 1)
+Ikn 0 outn pulse(0 {{kb}} 0.1n 10p 10p 100p 1)
+* tail impedance probe, on only in the ac run
+Iz 0 xv.tail dc 0 ac 0
+.ic v(xv.vt)={{vgic}}
+.option method=trap klu
+.save {" ".join(f"v({x})" for x in saves)} i(vdv) {" ".join(CORE_IDS)}
 """
+    s = ".control\n"
+    # start-up from en, class B then class C
+    s += _bits(CODE_START, vdd)
+    s += f" tran {STEP_START:.4g} {T_START:.4g}\n let vd = v(outp)-v(outn)\n"
+    s += " wrdata start.dat vd\n"
+    s += _stress_lines("start", 0, T_START)
+    s += (f" meas tran vgb find v(xv.vt) at={T_CLASS_C - 4e-9:.4g}\n"
+          f" meas tran gbb find v(xv.gbias) at={T_CLASS_C - 4e-9:.4g}\n"
+          f" meas tran vge find v(xv.vt) at={T_START - 0.1e-9:.4g}\n"
+          f" meas tran gbe find v(xv.gbias) at={T_START - 0.1e-9:.4g}\n"
+          f' echo "state $&vgb $&gbb $&vge $&gbe"\n'
+          f" set vgb = $&vgb\n set gbb = $&gbb\n set vgprev = $&vge\n set gbprev = $&gbe\n"
+          f" set kick = {KICK:.4g}\n")
+
+    # every code over the window, each point from the previous point's loop
+    # state and its own operating point (the varactor gates' bias settles
+    # in about 30 ns after a vctrl step, longer than a point)
+    plan = []
+    first = True
+    for code in range(16):
+        order = (0, 1, 2) if code % 2 == 0 else (2, 1, 0)
+        for j in order:
+            seg = FIRST if first else POINT
+            first = False
+            tag = f"c{code:02d}v{j}"
+            s += _run(tag, _bits(code, vdd), [vcs[j]], vdd, [seg], save_id=(j == 1))
+            if j == 1:
+                s += (" set fm{0} = $&fx\n set vgm{0} = $&vge\n set gbm{0} = $&gbe\n"
+                      .format(code))
+            plan.append((tag, code, j, seg))
+
+    # lock codes as the band search lands them, nearest at vmid
+    for name, target in (("c4", F_HI), ("c38", F_LO)):
+        s += " let best = -1\n let bd = 1e15\n"
+        for k in range(16):
+            s += (f" let d = abs($fm{k} - {target:.0f}e6)\n"
+                  f" if d < bd\n  let bd = d\n  let best = {k}\n end\n")
+        s += f" set {name} = $&best\n"
+    s += ' echo "lockcodes $c4 $c38"\n'
+
+    # two more points at each lock code for Kvco
+    for name in ("c4", "c38"):
+        s += _dyn_state(name) + f" set kick = {KICK:.4g}\n"
+        for j, dv in enumerate((-KVCO_OFFSET, KVCO_OFFSET)):
+            s += _run(f"k{name}{j}", _dyn_bits(name, vdd), [vdd / 2 + dv], vdd, [POINT])
+            s += _dyn_state(name) + f" set kick = {KICK:.4g}\n"
+
+    # settled class C at the 4.00 GHz lock code and at both ends of the band
+    s += _dyn_state("c4") + f" set kick = {KICK:.4g}\n"
+    s += _run("lock", _dyn_bits("c4", vdd), [vdd / 2], vdd, [SETTLED], save_id=True, stress=True)
+    s += " set vgprev = $vgm0\n set gbprev = $gbm0\n" + f" set kick = {KICK:.4g}\n"
+    s += _run("edge0", _bits(0, vdd), [vcs[2]], vdd, [SETTLED], stress=True)
+    s += " set vgprev = $vgm15\n set gbprev = $gbm15\n" + f" set kick = {KICK:.4g}\n"
+    s += _run("edge15", _bits(15, vdd), [vcs[0]], vdd, [SETTLED], stress=True)
+
+    # class B at the 4.00 GHz lock code, from the start-up's class-B state
+    s += f" set kick = {0.6 * KICK:.4g}\n"
+    s += _run("classb", _dyn_bits("c4", vdd), [vdd / 2], vdd, [CLASS_B],
+              state="$vgb $gbb", vint_c=False, save_id=True)
+
+    # drift: the 4.00 GHz code at vmid at the other temperatures
+    drift_runs = []
+    for temp in DRIFT_TEMPS:
+        if abs(temp - c.temp) < 0.5:
+            continue
+        s += _dyn_state("c4") + f" set kick = {KICK:.4g}\n"
+        tag = f"t{int(temp + 100):03d}"
+        s += _run(tag, _dyn_bits("c4", vdd), [vdd / 2], vdd, [(0.0, T_DRIFT_MEAS, T_DRIFT)], temp=temp)
+        drift_runs.append((tag, temp))
+
+    # tail impedance, core off (en low), couplings included
+    s += (" alterparam en0 = 0\n alterparam vgic = 0\n alterparam gbic = 0\n"
+          " alterparam kb = 0\n alterparam ks = 0\n reset\n alter iz acmag = 1\n"
+          " ac lin 401 2e9 10e9\n wrdata ztail.dat mag(v(xv.tail))\n")
+    s += ".endc\n.end\n"
+    return head + s, plan, drift_runs
 
 
-# every terminal pair watched over the cycle: (group, node a, node b)
-PAIRS = ([("vds", d, "xv.tail") for d in ("outp", "outn", "xv.gp", "xv.gn")]
-         + [("vgs", g, "xv.tail") for g in ("xv.gp", "xv.gn")]
-         + [("vgd", "outp", "xv.gn"), ("vgd", "outn", "xv.gp"), ("vgd", "xv.gp", "xv.gn")]
-         + [("var", f"xv.xcore.gv{s}{k}", "vctrl") for s in "pn" for k in range(1, 5)]
-         + [("sw", f"b{k}", f"xv.xcore.sb{k}{s}") for k in range(4) for s in "pn"]
-         + [("sw", f"xv.xcore.sb{k}p", f"xv.xcore.sb{k}n") for k in range(4)])
-GROUPS = ["vds", "vgs", "vgd", "var", "sw"]
-STRESS = "".join(f" let q = abs(v({a})-v({b}))\n meas tran q{i} max q from={T_MEAS} to={T_RUN}\n"
-                 for i, (_, a, b) in enumerate(PAIRS))
-QLIST = " ".join(f"$&q{i}" for i in range(len(PAIRS)))
+# RESULTS
+def _floats(words, n, what):
+    try:
+        x = [float(w) for w in words]
+    except ValueError:
+        raise SimError(f"{what}: unparsed value in {words}")
+    if len(x) != n or not np.all(np.isfinite(x)):
+        raise SimError(f"{what}: expected {n} numbers, got {words}")
+    return x
 
 
-def code_deck(c, code, vcs):
-    bits = "\n".join(f"Vb{k} b{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(4))
-    top = bench_top(c, "Vc vint_c 0 {vdd}", "Ven en 0 {vdd}")
-    vlist = " ".join(f"{v:.4f}" for v in vcs)
-    return f"""* vco: code {code}, vctrl sweep, class C
-{top}{bits}
-Vvc vctrl 0 0.9
-* kick: 0.5 pC into outp
-Ikick outp 0 pulse(0 5m 0.1n 10p 10p 100p 1)
-.option method=trap
-.save v(outp) v(outn) v(xv.gp) v(xv.gn) v(xv.tail) v(vctrl) v(b0) v(b1) v(b2) v(b3) i(vdv)
-.save v(xv.xcore.gvp1) v(xv.xcore.gvp2) v(xv.xcore.gvp3) v(xv.xcore.gvp4) v(xv.xcore.gvn1) v(xv.xcore.gvn2) v(xv.xcore.gvn3) v(xv.xcore.gvn4)
-.save v(xv.xcore.sb0p) v(xv.xcore.sb0n) v(xv.xcore.sb1p) v(xv.xcore.sb1n) v(xv.xcore.sb2p) v(xv.xcore.sb2n) v(xv.xcore.sb3p) v(xv.xcore.sb3n)
-.control
-foreach vcv {vlist}
- reset
- alter vvc dc = $vcv
- tran {STEP} {T_RUN}
- let vd = v(outp)-v(outn)
-{STRESS} meas tran tp trig vd val=0 td={T_MEAS} rise=1 targ vd val=0 td={T_MEAS} rise=31
- meas tran amp max vd from={T_MEAS} to={T_RUN}
- meas tran idd avg i(vdv) from={T_MEAS} to={T_RUN}
- let fr = 30/tp/1e6
- let ima = -idd*1e3
- echo "pt $vcv $&fr $&amp $&ima {QLIST}"
- destroy all
-end
-.endc
-.end
-"""
+def parse_log(text):
+    """Segments, stress, start-up state and lock codes from the run's log."""
+    segs, stress, state, locks = {}, {}, None, None
+    for ln in text.splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0] == "seg":
+            x = _floats(w[2:], 5, ln)
+            segs[w[1]] = dict(fx=x[0], vg=x[1], gb=x[2], icore=x[3], ivco=x[4])
+        elif w[0] == "stress":
+            stress[w[1]] = _floats(w[2:], len(PAIRS), f"stress {w[1]}")
+        elif w[0] == "state":
+            state = _floats(w[1:], 4, ln)
+        elif w[0] == "lockcodes":
+            locks = [int(round(v)) for v in _floats(w[1:], 2, ln)]
+    if state is None or locks is None:
+        raise SimError("the run printed no start-up state or lock codes")
+    return segs, stress, state, locks
 
 
-def start_deck(c, code):
-    bits = "\n".join(f"Vb{k} b{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(4))
-    t_en = 2e-9
-    top = bench_top(c, f"Vc vint_c 0 pwl(0 0 {t_en + T_CLASS_C} 0 {t_en + T_CLASS_C + 1e-9} {{vdd}})",
-                    f"Ven en 0 pwl(0 0 {t_en} 0 {t_en + 0.1e-9} {{vdd}})")
-    return f"""* vco: start-up from en, class B then class C, code {code}
-{top}{bits}
-Vvc vctrl 0 {{vdd/2}}
-* the circuit is symmetric: 10 fC every 10 ns stands for the noise that
-* starts it (~5 mV on the tank, under 1 % of the amplitude)
-Ikick outp 0 pulse(0 0.1m {t_en + 0.5e-9} 10p 10p 100p 10n)
-.option method=trap
-.save v(outp) v(outn)
-.control
-tran {STEP} {T_START}
-let vd = v(outp)-v(outn)
-wrdata start.dat vd
-.endc
-.end
-"""
-
-
-def cycles(vcs, rows):
-    """Rows 'pt vctrl f amp mA q0..qN' in order of vctrl, reduced to
-    [vctrl, f, amp, mA, largest of each stress group]."""
-    out = []
-    for ln in rows:
-        p = ln.split()
-        if len(p) == 5 + len(PAIRS) and p[0] == "pt":
-            x = [float(v) for v in p[1:]]
-            q = x[4:]
-            out.append(x[:4] + [max(q[i] for i, pr in enumerate(PAIRS) if pr[0] == g)
-                                for g in GROUPS])
-    if len(out) != len(vcs):
-        raise SimError(f"expected {len(vcs)} vctrl points, got {len(out)}")
-    return np.array(out)
-
-
-def lock_point(vcs, f, target):
-    """vctrl where the curve f(vctrl) reaches target, and its slope there."""
-    order = np.argsort(f)
-    vl = float(np.interp(target, f[order], vcs[order]))
-    k = int(np.clip(np.searchsorted(vcs, vl), 1, len(vcs) - 2))
-    a = np.polyfit(vcs[k - 1:k + 2], f[k - 1:k + 2], 2)
-    return vl, float(np.polyval(np.polyder(a), vl))
+def stress_groups(values):
+    worst = {g: 0.0 for g in GROUPS}
+    for (g, _, _), v in zip(PAIRS, values):
+        worst[g] = max(worst[g], v)
+    return worst
 
 
 def body(c):
     vdd = c.vdd
-    vcs = np.linspace(0.4, vdd - 0.4, N_VC)
-    jobs = [(os.path.join(c.dir, f"code{k:02d}"), f"code{k:02d}.sp", code_deck(c, k, vcs))
-            for k in range(16)]
-    sdir = os.path.join(c.dir, "start")
-    jobs.insert(0, (sdir, "start.sp", start_deck(c, CODE_START)))  # longest first
-    res = run_many(jobs)[1:]
-    tab = np.array([cycles(vcs, out.splitlines()) for _, out in res])  # [code, vc, col]
-    f = tab[:, :, 1]
-    imid = N_VC // 2
-    fmid = f[:, imid]
-    if np.any(~np.isfinite(f)) or np.any(f <= 0):
-        raise SimError("a code did not oscillate")
+    vcs = [VC_MARGIN, vdd / 2, vdd - VC_MARGIN]
+    folder = os.path.join(c.dir, "vco")
+    text, plan, drift_runs = deck(c)
+    _, log = run(folder, "vco.sp", text)
+    segs, stress, state, locks = parse_log(log)
+    tags = [f"{p[0]}.0" for p in plan]
+    tags += ["kc40.0", "kc41.0", "kc380.0", "kc381.0", "lock.0", "edge0.0", "edge15.0", "classb.0"]
+    tags += [f"{t}.0" for t, _ in drift_runs]
+    missing = [t for t in tags if t not in segs]
+    missing += [t for t in ("lock.0", "edge0.0", "edge15.0", "start") if t not in stress]
+    if missing:
+        raise SimError(f"segments without figures: {missing}")
 
+    def wave(tag, cols=1):
+        d = read_wrdata(os.path.join(folder, f"{tag}.dat"))
+        return np.array(d[0]), [np.array(d[2 * k + 1]) for k in range(cols)]
+
+    # code table
+    f = np.zeros((16, 3))
+    amp = np.zeros((16, 3))
+    cur = np.zeros((16, 3))
+    for tag, code, j, (t0, tm, t1) in plan:
+        t, (vd,) = wave(tag)
+        f[code, j] = frequency(t, vd, tm, t1) / 1e6
+        amp[code, j] = amplitude(t, vd, tm, t1)
+        cur[code, j] = segs[f"{tag}.0"]["icore"] * 1e3
     lines = [f"# vco codes at {c.name} {c.temp:g} C, vdd {vdd:g} V: f in MHz",
              "# code  " + "  ".join(f"vc={v:.3f}" for v in vcs) + "  amp@vmid  mA@vmid"]
     for k in range(16):
         lines.append(f"{k:5d}  " + "  ".join(f"{x:9.1f}" for x in f[k])
-                     + f"  {tab[k, imid, 2]:8.3f}  {tab[k, imid, 3]:7.2f}")
-    text = "\n".join(lines) + "\n"
+                     + f"  {amp[k, 1]:8.3f}  {cur[k, 1]:7.2f}")
+    table = "\n".join(lines) + "\n"
     with open(os.path.join(c.dir, "vco_codes.txt"), "w") as fh:
-        fh.write(text)
-    sys.stderr.write(text)
+        fh.write(table)
+    sys.stderr.write(table)
 
-    # range and overlap: code k+1 is the next lower band
-    cover = min(F_LO - f.min(), f.max() - F_HI)
-    overlap = min(100.0 * (f[k + 1].max() - f[k].min()) / (fmid[k] - fmid[k + 1])
-                  for k in range(15))
+    fig = {}
+    fig["cover_margin_mhz"], fig["overlap_min_pct"] = cover_overlap(f)
 
-    fig = {"cover_margin_mhz": cover, "overlap_min_pct": overlap}
-    locks = {}
-    for target, name in ((F_LO, "3840"), (F_HI, "4000")):
-        inside = [k for k in range(16) if f[k].min() <= target <= f[k].max()]
-        pool = inside or list(range(16))
-        k = min(pool, key=lambda j: abs(fmid[j] - target))
-        vl, kv = lock_point(vcs, f[k], target)
-        locks[name] = (k, vl)
-        fig[f"kvco_{name}_mhz_per_v"] = kv
-        fig[f"vctrl_{name}_v"] = vl
-        fig[f"code_{name}"] = k
+    # lock points, Kvco and reach
+    k4, k38 = lock_code(f[:, 1], F_HI), lock_code(f[:, 1], F_LO)
+    if [k4, k38] != locks:
+        raise SimError(f"lock codes {k4}, {k38} here but {locks} in the run")
+    reach_up, reach_down = [], []
+    for name, code, target, tag in (("c4", k4, F_HI, "4000"), ("c38", k38, F_LO, "3840")):
+        pts = [(vcs[j], f[code, j]) for j in range(3)]
+        for j in range(2):
+            t, (vd,) = wave(f"k{name}{j}")
+            pts.append((vdd / 2 + (2 * j - 1) * KVCO_OFFSET,
+                        frequency(t, vd, POINT[1], POINT[2]) / 1e6))
+        vl, kv = lock_point([p[0] for p in pts], [p[1] for p in pts], target)
+        fig[f"kvco_{tag}_mhz_per_v"] = kv
+        fig[f"vctrl_{tag}_v"] = vl
+        fig[f"code_{tag}"] = code
+        down, up = reach(*f[code])
+        reach_down.append(down)
+        reach_up.append(up)
+    fig["reach_up_mhz"], fig["reach_down_mhz"] = min(reach_up), min(reach_down)
 
-    # amplitude and current at the 4.00 GHz lock point (interpolated)
-    k4, v4 = locks["4000"]
-    fig["amp_vpk_diff"] = float(np.interp(v4, vcs, tab[k4, :, 2]))
-    fig["core_ma"] = float(np.interp(v4, vcs, tab[k4, :, 3]))
+    # amplitude and current, settled, at the 4.00 GHz code and the band's ends
+    a0, a1 = SETTLED[1], SETTLED[2]
+    t, (vd, icore, id1) = wave("lock", 3)
+    a_c = amplitude(t, vd, a0, a1)
+    fig["amp_vpk_diff"] = a_c
+    fig["core_ma"] = segs["lock.0"]["icore"] * 1e3
+    fig["vco_ma"] = -segs["lock.0"]["ivco"] * 1e3
+    fig["conduction_c_pct"] = conduction(t, id1, a0, a1)
+    fig["amp_per_ma_c"] = a_c / fig["core_ma"]
+    ends = []
+    for tag in ("edge0", "edge15"):
+        t, (vd,) = wave(tag)
+        ends.append(amplitude(t, vd, a0, a1))
+    fig["amp_min_vpk_diff"], fig["amp_max_vpk_diff"] = min(ends + [a_c]), max(ends + [a_c])
+    fig["edge_ma_max"] = max(segs[f"{g}.0"]["icore"] for g in ("edge0", "edge15")) * 1e3
 
-    # start-up (mid-band code), class B then class C
-    t, vd = read_wrdata(os.path.join(sdir, "start.dat"))
-    t, vd = np.array(t), np.abs(np.array(vd))
-    edges = np.arange(0.0, t[-1], 1e-9)          # 1 ns bins (4 cycles)
-    idx = np.searchsorted(t, edges)
-    env = np.array([vd[a:b].max() if b > a else 0.0 for a, b in zip(idx[:-1], idx[1:])])
-    tenv = edges[1:]
-    final = env[-20:].mean()
-    if final < 0.1:
-        raise SimError(f"start-up: no oscillation ({final:.3f} V at the end)")
-    below = np.where(env < 0.9 * final)[0]
-    fig["startup_ns"] = (tenv[below[-1] + 1] - 2e-9) * 1e9 if len(below) else 0.0
+    # class B at the 4.00 GHz code, vmid
+    t, (vd, icore, id1) = wave("classb", 3)
+    a_b = amplitude(t, vd, CLASS_B[1], CLASS_B[2])
+    fig["amp_b_vpk_diff"] = a_b
+    fig["conduction_b_pct"] = conduction(t, id1, CLASS_B[1], CLASS_B[2])
+    fig["amp_per_ma_b"] = a_b / (segs["classb.0"]["icore"] * 1e3)
 
-    fig["stress_core_vds_v"] = tab[:, :, 4].max()
-    fig["stress_core_vgs_v"] = tab[:, :, 5].max()
-    fig["stress_core_vgd_v"] = tab[:, :, 6].max()
-    fig["stress_var_v"] = tab[:, :, 7].max()
-    fig["stress_sw_v"] = tab[:, :, 8].max()
-    fig["f_code0_vmid_mhz"] = fmid[0]
-    fig["f_code15_vmid_mhz"] = fmid[15]
-    k = int(np.argmin(np.abs(fmid - F_HI)))
-    j = k + 1 if (fmid[k] > F_HI and k < 15) or k == 0 else k - 1
-    fig["step_4000_mhz"] = abs(fmid[k] - fmid[j])
-    # reach from vmid on both sides, at the codes that lock the targets (DR-4)
-    fig["reach_min_mhz"] = min(min(fmid[k] - f[k, 0], f[k, -1] - fmid[k])
-                               for k in {locks["3840"][0], locks["4000"][0]})
+    # start-up from en
+    d = read_wrdata(os.path.join(folder, "start.dat"))
+    t_settle, a_final = settle_time(np.array(d[0]), np.array(d[1]), T_EN,
+                                    (T_START - 30e-9, T_START))
+    fig["startup_ns"] = t_settle * 1e9
+    fig["startup_final_vpk_diff"] = a_final
 
+    # stress in operation (the settled runs: the 4.00 GHz code and the band's
+    # ends; the short points start from a neighbour's loop state, so their
+    # swing is not the regulated one) and through the start-up
+    op = {g: 0.0 for g in GROUPS}
+    for tag in ("lock", "edge0", "edge15"):
+        for g, v in stress_groups(stress[f"{tag}.0"]).items():
+            op[g] = max(op[g], v)
+    st = stress_groups(stress["start"])
+    for g in GROUPS:
+        fig[f"stress_{g}_v"] = op[g]
+        fig[f"stress_start_{g}_v"] = st[g]
+
+    # drift at the 4.00 GHz code, vmid
+    fd = [f[k4, 1]]
+    for tag, temp in drift_runs:
+        t, (vd,) = wave(tag)
+        fd.append(frequency(t, vd, T_DRIFT_MEAS, T_DRIFT) / 1e6)
+    fig["drift_mhz"] = drift(fd)
+
+    # tail impedance at f0 and 2f0 (f0 the 4.00 GHz code at vmid)
+    z = read_wrdata(os.path.join(folder, "ztail.dat"))
+    fz, mag = np.array(z[0]), np.array(z[1])
+    f0 = f[k4, 1] * 1e6
+    fig["z_tail_f0_ohm"] = float(np.interp(f0, fz, mag))
+    fig["z_tail_2f0_ohm"] = float(np.interp(2 * f0, fz, mag))
+
+    # table figures
+    fig["f_code0_vmid_mhz"], fig["f_code15_vmid_mhz"] = f[0, 1], f[15, 1]
+    j = k4 + 1 if (f[k4, 1] > F_HI and k4 < 15) or k4 == 0 else k4 - 1
+    fig["step_4000_mhz"] = abs(f[k4, 1] - f[j, 1])
+
+    ru_self = resource.getrusage(resource.RUSAGE_SELF)
+    ru_kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fig["cpu_s"] = ru_self.ru_utime + ru_self.ru_stime + ru_kids.ru_utime + ru_kids.ru_stime
     report(fig)
 
 

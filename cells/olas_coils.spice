@@ -16,14 +16,15 @@
 * 12 ff); oxide C (metal over field oxide) and substrate R at each end.
 .subckt olas_coils outp outn vct gp gn vint tail vtail
 .param f_q = 4e9
-.param kh = 0.35
+.param kh1 = 0.6
+.param kh3 = 0.35
 * half inductances: L_diff = 2 lh (1 + kh)
-.param lh1 = 0.5556n
+.param lh1 = 0.4688n
 .param lh3 = 0.5926n
 .param l4 = 0.60n
 * R per half so that the differential Q is coil_q at 4 GHz
-.param rh1 = {2*3.14159265*f_q*lh1*(1+kh)/coil_q}
-.param rh3 = {2*3.14159265*f_q*lh3*(1+kh)/coil_q}
+.param rh1 = {2*3.14159265*f_q*lh1*(1+kh1)/coil_q}
+.param rh3 = {2*3.14159265*f_q*lh3*(1+kh3)/coil_q}
 .param r4 = {2*3.14159265*f_q*l4/coil_q}
 
 * ---- L1: tank coil (≈ 300 um octagon, 2 turns, top metal; estimate) ----
@@ -60,13 +61,13 @@ Rsb4 s4 0 400
 
 * ---- couplings ----
 * halves of one coil: -kh (drawn from the tap outwards)
-K1ab L1a L1b -0.35
+K1ab L1a L1b -0.6
 K3ab L3a L3b -0.35
 * k13 = 0.8: same side 0.8, cross sides -0.8*kh
 K13aa L1a L3a 0.8
 K13bb L1b L3b 0.8
-K13ab L1a L3b -0.28
-K13ba L1b L3a -0.28
+K13ab L1a L3b -0.367
+K13ba L1b L3a -0.367
 * k14 = k34 = 0.25 to the common mode
 K14a L1a L4 0.25
 K14b L1b L4 0.25

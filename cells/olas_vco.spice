@@ -1,85 +1,139 @@
-* olas_vco: the VCO level (.included by the benches, not a leaf): core, coils,
-* the core's current source (mirror of the bias's ivco, by bank code), the
-* tail filter, the vint driver and decoupling.
-* Ports: outp outn vctrl b3 b2 b1 b0 en vdd vss ivco vint
-*   ivco  100 uA sourced by the bias (V/R) into the diode here
-*   vint  reference level from the bias (class B while vint_c = 0, class C
-*         after); drives only the driver's input gate
-* en = 0: mirror gates pulled to vss (no core current), driver off.
 .subckt olas_vco outp outn vctrl b3 b2 b1 b0 en vdd vss ivco vint
 
-Xcore outp outn gp gn tail vctrl b3 b2 b1 b0 en vintd vdd vss olas_vco_core
-* L1's tap on vdd: the current source is the nfet under the tail
-Xcoil outp outn vdd gp gn vintd tail vtail olas_coils
+* CORE AND COILS
+Xcore outp outn gp gn tail vctrl b3 b2 b1 b0 en gtap vdd vss vb1 vb2 vb3 vb4 olas_vco_core
+Xcoil outp outn vct gp gn gtap tail tr olas_coils
+* L3's tap reaches its decoupling through Rtap: without it the gate coil's
+* common mode is a series resonance from the tail to ground near 2f0
+XRtap gtap gbias sky130_fd_pr__res_generic_po w=1 l=2
 
-* ---- tail filter: L4 (0.6 nH, in the coils) from tail to vtail and CH
-* from vtail to vss resonate in series at 2f0 = 8 GHz, so the tail is held
-* at 2f0 (the class-C current pulses return there) while the nfet below
-* sets the DC current.  CH + Mt's drain (~0.25 pF) = 0.66 pF.
-XCH vtail vss sky130_fd_pr__cap_mim_m3_1 w=14 l=15
+* TAIL
+* CH across L4 resonates near 2f0 with the couplings, so the tail sees a
+* high impedance there. The core's current comes from Mt at tr, set by the
+* amplitude loop; Ct grounds tr at f0 and 2f0, so the source's noise near
+* 2f0 meets L4 and CH in parallel before it reaches the tail.
+XCH tail tr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCt tr vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XMt tr vt vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 
-* ---- core current source: mirror of ivco, 39x to 67x by bank code ----
-* diode: 100 uA at Vgs ~0.58 V (0.18 V overdrive), L 0.5 for matching
+* REFERENCE DIODE
 XMd ivco ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* RC on the mirror gate: 5 kOhm with the legs' ~3 pF of gate (no added C),
-* ~15 ns: the mirror is up well inside the VCO state's 0.25 us, and the
-* bias's noise above ~10 MHz is kept off the tail.  (20 kOhm with 2 pF more
-* took ~100 ns; see the notes.)
-XRf ivco ng vss sky130_fd_pr__res_high_po_0p35 l=5.4
-* tail source: legs 39x..67x the diode's width, 0.18 V overdrive
-* (vtail >= 0.25 V); the legs run at Vds ~0.3 V against the diode's 0.7 V
-* and lose ~20 % to channel-length modulation and the switch, hence 1.25x.
-* The tank's Rp grows as f^2 (coil Q set at 4 GHz, R fixed), so the current
-* falls with the frequency: I = 3.1 mA + code x 0.135 mA as measured at tt
-* (4.0 mA at code 6, which locks 4.00 GHz at tt), which holds the amplitude,
-* and the devices' stress, nearly flat over the band.  Each leg's source switch
-* (lvt, 1/4 of the leg's width at l 0.15, Vgs = vdd) drops under 20 mV.
-XMt vtail ng st vss sky130_fd_pr__nfet_01v8_lvt w=390 l=0.5 nf=78 ad=56.55 as=58 pd=412.6 ps=423.2
-XMst st en vss vss sky130_fd_pr__nfet_01v8_lvt w=97.5 l=0.15 nf=24 ad=14.14 as=15.32 pd=104.5 ps=113.2
-XMt3 vtail ng st3 vss sky130_fd_pr__nfet_01v8_lvt w=162.5 l=0.5 nf=32 ad=23.56 as=25.04 pd=171.8 ps=182.5
-XMs3 st3 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=40.6 l=0.15 nf=10 ad=5.887 as=7.064 pd=43.5 ps=52.2
-XMt2 vtail ng st2 vss sky130_fd_pr__nfet_01v8_lvt w=81.25 l=0.5 nf=16 ad=11.78 as=13.25 pd=85.89 ps=96.63
-XMs2 st2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.15 nf=5 ad=3.532 as=3.532 pd=26.1 ps=26.1
-XMt1 vtail ng st1 vss sky130_fd_pr__nfet_01v8_lvt w=40.6 l=0.5 nf=8 ad=5.887 as=7.359 pd=42.92 ps=53.65
-XMs1 st1 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10.2 l=0.15 nf=2 ad=1.479 as=2.958 pd=10.78 ps=21.56
-XMt0 vtail ng st0 vss sky130_fd_pr__nfet_01v8_lvt w=20.3 l=0.5 nf=4 ad=2.943 as=4.415 pd=21.46 ps=32.19
-XMs0 st0 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.1 l=0.15 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
 
-* ---- en ----
+* REFERENCE LADDER
+* Always on (18 uA), so its filtered taps are settled before en rises.
+* vb4 0.86, vb3 0.72, vb2 0.58, vsel 0.528, vb1 0.44 of vdd at 27 C. The
+* top and middle are xhigh poly (-1.5e-3/K) and the bottom ndiff
+* (+1.4e-3/K), so the taps of the groups working near vmid rise by about
+* 1.1 mV/K: that pulls their varactors toward accumulation as the
+* temperature rises and holds the frequency at fixed code and vctrl.
+XRr1 vdd vb4 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
+XRr3 vb4 vb3 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
+XRr4 vb3 vb2 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
+XRr6a vb2 vsel vss sky130_fd_pr__res_xhigh_po_1p41 l=3.5
+XRr6b vsel vb1 vss sky130_fd_pr__res_xhigh_po_1p41 l=5.95
+XRr7 vb1 vss vss sky130_fd_pr__res_generic_nd w=0.5 l=190
+* 30 pF on each varactor tap
+XCrb4 vss vb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+XCrb3 vss vb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+XCrb2 vss vb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+XCsel vsel vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCrb1 vss vb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+
+* RAIL
+* L1's tap from a native-device follower, stiff at the core's current
+* steps and with no loop to settle. Its gate is a replica (20 uA, 1/200 of
+* the follower's width at 4 mA) on Rrr, so the tap sits near 20 uA * Rrr,
+* 0.72 vdd with the V/R current. The native device keeps the gate under
+* vdd - 0.25 V at ss. Rf and Cf take the replica's noise off the gate.
+* Always on, like the ladder.
+XMpu pu ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpd pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMps vgr pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrr vgr vgr vsr vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRrr vsr vss vss sky130_fd_pr__res_high_po_0p35 l=65
+XRf vgr vgf vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+XCf vss vgf vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+XMfol vdd vgf vct vss sky130_fd_pr__nfet_03v3_nvt w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=636.8
+XMrl vct ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCct1 vct vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCct2 vss vct vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+
+* ENABLE
 XMie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* off: diode and mirror gate to vss
-XMo1 ivco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMo2 ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switched sinks share sen
+XMsen sen en vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* ---- vint driver: two-stage, gain 1.45: vintd = 1.45 x vint ----
-* It sources M3/M4's DC current (~1.6 mA) through L3's tap.  The bias's
-* levels (1.10 V class B, 0.80 V class C at 1.8 V, ratiometric) become
-* 1.60 V and 1.16 V at the tap: 1.16 V keeps the tail >= 0.35 V for the
-* current source and bounds M1/M2's Vds and Vgd at ff (both fall as the tap
-* and the tail rise); 1.60 V starts with margin and leaves the pass pfet
-* 0.2 V at ss.
-* OTA tail 40 uA (0.4 of the diode): with Cc 0.5 pF the driver slews at
-* ~80 V/us, so the tap is up ~20 ns after the mirror (10 uA with 1 pF took
-* over 150 ns; see the notes)
-XMot ot ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair: feedback on the diode side, reference on the output side
-XMa x vfb ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb y vint ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpa x x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpb y x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pass device: up to 2 mA at Vsd >= 0.6 V with Vsg ~0.8 V
-XMpp vintd y vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-* Miller compensation 0.5 pF (estimates: UGB ~ gm(Mb)/(1.45 Cc) ~ 65 MHz,
-* output pole gm(Mpp)/10 pF ~ 300 MHz)
-XCc y vintd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-* feedback divider 36k/80k (res_high_po, ratio 1.45, 10 uA)
-XRf1 vintd vfb vss sky130_fd_pr__res_high_po_0p35 l=38.7
-XRf2 vfb vss vss sky130_fd_pr__res_high_po_0p35 l=86
-* output decoupling 8 pF (2 pF more in the core): 2f0 ripple of M3/M4
-XCvd vintd vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-* 20 uA bleed keeps the driver regulating while the core is still off
-XMbl vintd ng vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* off: pass gate to vdd
-XMyo y en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CLASS SELECT
+* The bias's vint sits at 0.61 vdd in class B and 0.44 vdd in class C,
+* compared here with vsel (0.528 vdd). cb is high in class B, cc in class C.
+XMct ct ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMca ca vsel ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcb co vint ct vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcc ca ca vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcd co ca vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMce co enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbp cb co vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn cb co vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbq cc cb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbr cc cb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* GATE BIAS
+* L3's tap (sensed past Rtap) at 1.3 times the bias's vint: 1.43 V in class B and 1.04 V in
+* class C at 1.8 V. The tail follows the tap a core Vgs lower, so class C
+* leaves the drains their headroom and the tail source 0.2 V or more at ff
+* -40 C; class B puts the drains into triode at the peaks. The regulator
+* sources through Mgp and sinks through Mgn, because with a large gate
+* swing M3/M4 conduct in reverse and pump the tap up.
+XMgt gt ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMga ga gfb gt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgb gg vint gt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgc ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgd gg ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCgg gg vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMgoff gg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgp gbias gg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+XMfs vdd gg vn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfk vn ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMgn gbias vn vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+* feedback divider, 1.3: 30 kOhm over 100 kOhm
+XRg1 gtap gfb vss sky130_fd_pr__res_high_po_0p35 l=29.1
+XRg2 gfb vss vss sky130_fd_pr__res_high_po_0p35 l=99.5
+XMgz gbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCgb gbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* TAIL CURRENT
+* Class B: vt is the mirror of a 30 uA diode (2.4 mA in Mt). Class C: the
+* amplitude loop drives vt, starting from the mirror's voltage.
+XMvd vd vd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMvs vd pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMtn vd cb vt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtp vd cc vt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvoff vt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCvt vt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* AMPLITUDE DETECTOR
+* Followers on the tank: pk rides the larger of outp and outn. The replica
+* stands Rdl above the tap (40 uA, 0.3 V), so the target follows the tank's
+* own DC and the swing settles near 0.9 V differential peak.
+XMs1 vdd outp pk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs2 vdd outn pk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsk pk ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCpk pk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMdl vdr pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRdl vdr vct vss sky130_fd_pr__res_high_po_0p35 l=6.57
+XCdl vdr vct sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XMr vdd vdr rp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrk rp ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCrpk rp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* AMPLITUDE LOOP
+* On in class C only. pfet pair, since pk and rp sit near 0.6 V. vt falls
+* as pk rises above rp, so a larger swing lowers the tail current.
+XMlt lt pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMle lte cb lt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMla la rp lte vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlb vt pk lte vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlc la la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMld vt la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends olas_vco
