@@ -76,18 +76,23 @@ def amplitude(t, v, t0, t1):
 
 
 def conduction(t, i, t0, t1):
-    """Share of [t0, t1] (in %) during which i is above 10 % of its peak."""
+    """Share of [t0, t1] (in %) during which i is above 10 % of its peak,
+    with the threshold crossings interpolated between samples."""
     t, i = np.asarray(t, float), np.asarray(i, float)
     m = (t >= t0) & (t <= t1)
     if m.sum() < 20 or not np.all(np.isfinite(i[m])):
         raise SimError("device current missing or too short")
-    tt, ii = t[m], i[m]
-    peak = ii.max()
+    tt, x = t[m], i[m]
+    peak = x.max()
     if peak <= 0:
         raise SimError("device current never positive")
+    x = x - 0.1 * peak
+    a, b = x[:-1], x[1:]
     dt = np.diff(tt)
-    above = 0.5 * ((ii[:-1] > 0.1 * peak).astype(float) + (ii[1:] > 0.1 * peak))
-    return 100.0 * float(np.sum(dt * above) / np.sum(dt))
+    both = (a > 0) & (b > 0)
+    cross = (a > 0) != (b > 0)
+    frac = np.where(cross, np.where(a > 0, a, b) / np.where(cross, np.abs(a - b), 1.0), 0.0)
+    return 100.0 * float((np.sum(dt[both]) + np.sum(dt * frac)) / np.sum(dt))
 
 
 def envelope(t, v, bin_s=1e-9):

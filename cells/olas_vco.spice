@@ -1,5 +1,15 @@
 .subckt olas_vco outp outn vctrl b3 b2 b1 b0 en vdd vss ivco vint
 
+* LOW-FREQUENCY NOISE NODES
+* Their noise near the offset frequency-modulates the VCO, so the phase
+* noise estimate adds (df/dv)^2 S_v for each, names below this instance:
+*   varactor gates    xcore.gvp1..4, xcore.gvn1..4 (8 kOhm to the taps)
+*   varactor taps     vb1 vb2 vb3 vb4 (30 pF each)
+*   gate bias         gtap (L3's tap), gbias, and the bias's vint that sets it
+*   rail              vct, its reference vgf
+*   amplitude loop    vt (tail source gate), tr (tail source drain), pk, rp, vdr
+*   bank levels       xcore.vh, xcore.vlo
+
 * CORE AND COILS
 Xcore outp outn gp gn tail vctrl b3 b2 b1 b0 en gtap vdd vss vb1 vb2 vb3 vb4 olas_vco_core
 Xcoil outp outn vct gp gn gtap tail tr olas_coils
@@ -25,7 +35,7 @@ XMd ivco ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9
 * top and middle are xhigh poly (-1.5e-3/K) and the bottom ndiff
 * (+1.4e-3/K), so the taps of the groups working near vmid rise by about
 * 1.1 mV/K: that pulls their varactors toward accumulation as the
-* temperature rises and holds the frequency at fixed code and vctrl.
+* temperature rises and offsets part of the tank's drift.
 XRr1 vdd vb4 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
 XRr3 vb4 vb3 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
 XRr4 vb3 vb2 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
@@ -43,18 +53,18 @@ XCrb1 vss vb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd
 * L1's tap from a native-device follower, stiff at the core's current
 * steps and with no loop to settle. Its gate is a replica (20 uA, 1/200 of
 * the follower's width at 4 mA) on Rrr, so the tap sits near 20 uA * Rrr,
-* 0.72 vdd with the V/R current. The native device keeps the gate under
+* 0.68 vdd with the V/R current. The native device keeps the gate under
 * vdd - 0.25 V at ss. Rf and Cf take the replica's noise off the gate.
 * Always on, like the ladder.
 XMpu pu ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpd pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMps vgr pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrr vgr vgr vsr vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRrr vsr vss vss sky130_fd_pr__res_high_po_0p35 l=65
-XRf vgr vgf vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+XRrr vsr vss vss sky130_fd_pr__res_high_po_0p35 l=61
+XRf vgr vgf vss sky130_fd_pr__res_high_po_0p35 l=99.5
 XCf vss vgf vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
 XMfol vdd vgf vct vss sky130_fd_pr__nfet_03v3_nvt w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=636.8
-XMrl vct ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMrl vct ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCct1 vct vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCct2 vss vct vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
 
@@ -79,8 +89,8 @@ XMbq cc cb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMbr cc cb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * GATE BIAS
-* L3's tap (sensed past Rtap) at 1.3 times the bias's vint: 1.43 V in class B and 1.04 V in
-* class C at 1.8 V. The tail follows the tap a core Vgs lower, so class C
+* L3's tap (sensed past Rtap) at 1.3 times the bias's vint: 1.43 V in
+* class B and 1.04 V in class C at 1.8 V. The tail follows the tap a core Vgs lower, so class C
 * leaves the drains their headroom and the tail source 0.2 V or more at ff
 * -40 C; class B puts the drains into triode at the peaks. The regulator
 * sources through Mgp and sinks through Mgn, because with a large gate
@@ -114,8 +124,8 @@ XCvt vt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * AMPLITUDE DETECTOR
 * Followers on the tank: pk rides the larger of outp and outn. The replica
-* stands Rdl above the tap (40 uA, 0.3 V), so the target follows the tank's
-* own DC and the swing settles near 0.9 V differential peak.
+* stands Rdl above L1's tap (40 uA, 0.3 V), so the target follows the
+* tank's own DC and the swing settles near 0.8 V differential peak at tt.
 XMs1 vdd outp pk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs2 vdd outn pk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsk pk ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,3 @@
-* code b3..b0 binary, code 0 (bank off) is the highest frequency; Kvco > 0
 .subckt olas_vco_core outp outn gp gn tail vctrl b3 b2 b1 b0 en vint vdd vss vb1 vb2 vb3 vb4
 
 * NESTED-GM PAIRS
@@ -68,7 +67,8 @@ XCfp outp vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 XCfn outn vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 
 * BANK
-* outp - C - switch - C - outn, binary. An off bit's switch nodes sit at
+* outp - C - switch - C - outn, binary; code 0 (all off) is the highest
+* frequency. An off bit's switch nodes sit at
 * vh, so they swing vh +- the side's amplitude with the junctions reversed.
 * An on bit's nodes sit at vlo, so the switch sees Vgs = 0.9 vdd with
 * little body effect. LSB 80 fF a side, switch 19.8 um, x2 a bit.

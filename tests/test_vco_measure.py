@@ -1,0 +1,206 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import vco  # noqa: E402
+from olas_spice import SimError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def sine(f, amp, t_end=10e-9, step=5e-12, phase=0.3):
+    t = np.arange(0.0, t_end, step)
+    return t, amp * np.sin(2 * np.pi * f * t + phase)
+
+
+def table(name):
+    rows = [ln.split() for ln in open(os.path.join(CASES, name)) if not ln.startswith("#")]
+    return np.array([[float(x) for x in r[1:]] for r in rows if r])
+
+
+# FREQUENCY AND AMPLITUDE
+def test_frequency_of_a_known_sine():
+    t, v = sine(4.0e9, 0.8)
+    assert vco.frequency(t, v, 2e-9, 10e-9) == pytest.approx(4.0e9, rel=2e-4)
+    t, v = sine(3.84e9, 0.8)
+    assert vco.frequency(t, v, 2e-9, 10e-9) == pytest.approx(3.84e9, rel=2e-4)
+
+
+def test_frequency_counts_rising_edges_only():
+    # a square-ish wave with a slow fall must not double the count
+    t, v = sine(2.0e9, 1.0)
+    assert vco.frequency(t, np.tanh(5 * v), 1e-9, 10e-9) == pytest.approx(2.0e9, rel=1e-3)
+
+
+def test_amplitude_of_a_known_sine():
+    t, v = sine(4.0e9, 0.8)
+    assert vco.amplitude(t, v, 2e-9, 10e-9) == pytest.approx(0.8, rel=2e-3)
+    t, v = sine(4.0e9, 0.35)
+    assert vco.amplitude(t, v, 2e-9, 10e-9) == pytest.approx(0.35, rel=2e-3)
+
+
+def test_short_or_garbled_waveforms_fail():
+    t, v = sine(4.0e9, 0.8, t_end=1e-9)
+    with pytest.raises(SimError):
+        vco.frequency(t, v, 0, 1e-9)
+    t, v = sine(4.0e9, 0.8)
+    v[100] = np.nan
+    with pytest.raises(SimError):
+        vco.frequency(t, v, 0, 10e-9)
+    with pytest.raises(SimError):
+        vco.amplitude(t[:2], v[:2], 0, 1e-9)
+    with pytest.raises(SimError):
+        vco.frequency(t, np.zeros_like(t), 0, 10e-9)
+
+
+# CONDUCTION ANGLE
+def test_conduction_of_a_half_wave():
+    t, v = sine(4.0e9, 1.0)
+    share = vco.conduction(t, np.maximum(v, 0.0), 2e-9, 10e-9)
+    expected = 100 * (np.pi - 2 * np.arcsin(0.1)) / (2 * np.pi)   # 46.8 %
+    assert share == pytest.approx(expected, abs=0.2)
+
+
+def test_conduction_of_narrow_pulses():
+    t, v = sine(4.0e9, 1.0)
+    pulses = np.maximum(v - np.cos(np.pi / 4), 0.0)   # conducting 25 % of the cycle
+    share = vco.conduction(t, pulses, 2e-9, 10e-9)
+    assert 15.0 < share < 25.0
+    assert share < vco.conduction(t, np.maximum(v, 0.0), 2e-9, 10e-9)
+
+
+def test_conduction_needs_a_current():
+    t, v = sine(4.0e9, 1.0)
+    with pytest.raises(SimError):
+        vco.conduction(t, -np.abs(v), 2e-9, 10e-9)
+    with pytest.raises(SimError):
+        vco.conduction(t[:5], v[:5], 0, 1e-9)
+
+
+# START-UP
+def test_settle_time_of_a_known_envelope():
+    t = np.arange(0.0, 300e-9, 10e-12)
+    env = 0.8 * (1 - np.exp(-(t - 2e-9).clip(0) / 30e-9))
+    v = env * np.sin(2 * np.pi * 4e9 * t)
+    settle, final = vco.settle_time(t, v, 2e-9, (270e-9, 300e-9))
+    # 5 % band: t = 30 ns * ln(20) = 90 ns after the start
+    assert settle == pytest.approx(90e-9, abs=3e-9)
+    assert final == pytest.approx(0.8, rel=0.01)
+
+
+def test_ringing_counts_until_it_ends():
+    t = np.arange(0.0, 300e-9, 10e-12)
+    env = 0.8 + 0.2 * np.exp(-t / 40e-9) * np.cos(2 * np.pi * 15e6 * t)
+    env[t > 150e-9] = 0.8
+    v = env * np.sin(2 * np.pi * 4e9 * t)
+    settle, _ = vco.settle_time(t, v, 0.0, (270e-9, 300e-9))
+    ring = np.abs(env - 0.8)
+    last = t[np.where(ring > 0.04)[0][-1]]          # 43.3 ns: the last peak out of band
+    assert settle == pytest.approx(last, abs=1.5e-9)
+
+
+def test_no_oscillation_fails():
+    t = np.arange(0.0, 300e-9, 10e-12)
+    with pytest.raises(SimError):
+        vco.settle_time(t, 0.01 * np.sin(2 * np.pi * 4e9 * t), 0, (270e-9, 300e-9))
+
+
+# COVER AND OVERLAP
+def test_cover_and_overlap_of_a_known_table():
+    f = table("vco_codes_known.txt")
+    cover, overlap = vco.cover_overlap(f)
+    # cover: min(3840 - 3800, 4220 - 4000) = 40; overlap: codes 2 and 3
+    # overlap 3920 - 3980 = -60 over a step of 180
+    assert cover == pytest.approx(40.0)
+    assert overlap == pytest.approx(100 * -60 / 180)
+
+
+def test_worst_overlap_in_either_order():
+    good = np.array([[4100, 4160, 4220], [4040, 4100, 4160], [3980, 4040, 4100], [3920, 3980, 4040]], float)
+    _, o_good = vco.cover_overlap(good)
+    assert o_good == pytest.approx(100 * 60 / 60)
+    bad_first = good.copy()
+    bad_first[1] -= 40          # codes 0 and 1 barely meet, 1 and 2 overlap a lot
+    bad_last = good.copy()
+    bad_last[3] -= 40           # the same at the other end of the bank
+    assert vco.cover_overlap(bad_first)[1] == pytest.approx(20.0)
+    assert vco.cover_overlap(bad_last)[1] == pytest.approx(20.0)
+
+
+def test_cover_picks_the_smaller_margin_either_side():
+    low_short = np.array([[4100, 4200, 4300], [3900, 4000, 4100]], float)
+    assert vco.cover_overlap(low_short)[0] == pytest.approx(-60.0)
+    high_short = np.array([[3950, 3980, 4010], [3700, 3800, 3900]], float)
+    assert vco.cover_overlap(high_short)[0] == pytest.approx(10.0)
+
+
+def test_garbled_tables_fail():
+    with pytest.raises(SimError):
+        vco.cover_overlap(np.array([[4000.0, 3990.0, 4010.0], [3900, 3950, 4000]]))
+    with pytest.raises(SimError):
+        vco.cover_overlap(np.array([[3900.0, 3950, 4000], [4100, 4150, 4200]]))
+    with pytest.raises(SimError):
+        vco.cover_overlap(np.array([[4000.0, np.nan, 4100]]))
+
+
+# LOCK POINT, KVCO, REACH, DRIFT
+def test_lock_code_is_the_nearest_at_vmid():
+    fmid = np.array([4160.0, 4100.0, 4040.0, 3980.0])
+    assert vco.lock_code(fmid, 4000.0) == 3
+    assert vco.lock_code(fmid, 4090.0) == 1
+    with pytest.raises(SimError):
+        vco.lock_code(np.array([4000.0]), 4000.0)
+
+
+def test_lock_point_slope_of_a_known_curve():
+    vc = np.array([0.4, 0.7, 0.9, 1.1, 1.4])
+    f = 3900 + 300 * (vc - 0.9) - 100 * (vc - 0.9) ** 2
+    v, k = vco.lock_point(vc, f, 3960.0)
+    assert 3900 + 300 * (v - 0.9) - 100 * (v - 0.9) ** 2 == pytest.approx(3960.0, abs=1.0)
+    assert k == pytest.approx(300 - 200 * (v - 0.9), rel=0.02)
+    v2, k2 = vco.lock_point(vc[::-1], f[::-1], 3960.0)
+    assert (v2, k2) == pytest.approx((v, k))
+
+
+def test_lock_point_outside_the_window_fails():
+    vc = np.array([0.4, 0.9, 1.4])
+    with pytest.raises(SimError):
+        vco.lock_point(vc, np.array([3800.0, 3900, 4000]), 4100.0)
+    with pytest.raises(SimError):
+        vco.lock_point(vc, np.array([3900.0, 3800, 4000]), 3850.0)
+
+
+def test_reach_signs():
+    down, up = vco.reach(3880.0, 4000.0, 4150.0)
+    assert (down, up) == (120.0, 150.0)
+    down, up = vco.reach(3950.0, 4000.0, 4010.0)
+    assert (down, up) == (50.0, 10.0)
+    with pytest.raises(SimError):
+        vco.reach(np.nan, 4000.0, 4100.0)
+
+
+def test_drift_in_either_order():
+    assert vco.drift([4000.0, 4030.0, 3990.0]) == pytest.approx(40.0)
+    assert vco.drift([3990.0, 4030.0, 4000.0]) == pytest.approx(40.0)
+    with pytest.raises(SimError):
+        vco.drift([4000.0])
+
+
+# LOG
+def test_log_parses_and_rejects_garbage():
+    text = open(os.path.join(CASES, "vco_log_known.txt")).read()
+    with pytest.raises(SimError):
+        vco.parse_log(text)          # the stress line has 2 values, not one a pair
+    good = text.replace("stress start 1.2 1.1", "stress start " + " ".join(["1.0"] * len(vco.PAIRS)))
+    segs, stress, state, locks = vco.parse_log(good)
+    assert locks == [6, 8]
+    assert segs["c00v0.0"]["fx"] == pytest.approx(4.1e9)
+    assert state[1] == pytest.approx(1.43)
+    with pytest.raises(SimError):
+        vco.parse_log(good.replace("0.0036", "nan"))
+    with pytest.raises(SimError):
+        vco.parse_log(good.replace("lockcodes 6 8", ""))
