@@ -37,3 +37,12 @@ had not been rerun with it. Next: the detector's smoothing pole (0.5 pF,
 ~60 MHz estimated) and the mirror gate's RC sit near the crossover; a
 smaller detector capacitor and a zero on the integrator, then the loop
 bench at tt with it.
+
+**Attempt 2, adopted.** The core now takes its current from a source under
+the tail tank, set by an amplitude loop (detector followers on the tank
+against a replica standing 0.3 V above L1's tap, a pfet-pair OTA on the
+source's gate); in class B the source mirrors a 30 uA diode. The vco bench
+at the 9 points (`signoff sim signoff/olas.toml vco --corner C`) gave
+0.76-0.97 V at the 4.00 GHz lock and 3.3-4.7 mA, start-up 157-254 ns from
+en with no ringing past that; the band's ends still fall to 0.65 V at ff
+125 C and 0.69 V at ss -40 C (vco-current-and-swing-at-band-ends).
