@@ -428,18 +428,13 @@ def body(c):
 
     # code table
     f = np.zeros((16, 3))
-    amp = np.zeros((16, 3))
-    cur = np.zeros((16, 3))
     for tag, code, j, (t0, tm, t1) in plan:
         t, (vd,) = wave(tag)
         f[code, j] = frequency(t, vd, tm, t1) / 1e6
-        amp[code, j] = amplitude(t, vd, tm, t1)
-        cur[code, j] = segs[f"{tag}.0"]["icore"] * 1e3
     lines = [f"# vco codes at {c.name} {c.temp:g} C, vdd {vdd:g} V: f in MHz",
-             "# code  " + "  ".join(f"vc={v:.3f}" for v in vcs) + "  amp@vmid  mA@vmid"]
+             "# code  " + "  ".join(f"vc={v:.3f}" for v in vcs)]
     for k in range(16):
-        lines.append(f"{k:5d}  " + "  ".join(f"{x:9.1f}" for x in f[k])
-                     + f"  {amp[k, 1]:8.3f}  {cur[k, 1]:7.2f}")
+        lines.append(f"{k:5d}  " + "  ".join(f"{x:9.1f}" for x in f[k]))
     table = "\n".join(lines) + "\n"
     with open(os.path.join(c.dir, "vco_codes.txt"), "w") as fh:
         fh.write(table)
