@@ -16,7 +16,8 @@ TANK = ("outp", "outn")           # L1, M1/M2 drains, varactors, bank
 GATE = ("xv.gp", "xv.gn")         # L3, M3/M4 drains, M1/M2 gates
 L_TANK = 1.5e-9                   # L1 differential: q_max = A / (w0^2 L1), and the kicks
 CORE_CURRENT = "l.xv.xcoil.l4#branch"   # the core's DC current, in the tail coil
-# nodes joined by a coil alone to a source or to a node .ic holds
+# nodes joined by a coil alone to a source or to a node .ic holds (L1 to
+# the rail vct, L3 to L3's tap, L4 to the tail source's drain tr)
 IC_FREE = TANK + GATE + ("xv.tail",)
 # nodes the decks drive from sources
 DRIVEN = {"0", "vdd", "en", "vint_c", "vctrl", "b0", "b1", "b2", "b3"}
@@ -30,6 +31,11 @@ DRIVEN = {"0", "vdd", "en", "vint_c", "vctrl", "b0", "b1", "b2", "b3"}
 # node follow, as the rectified bias nodes do. Both take the nodes' own
 # noise voltage. Kind "i" is the core's current, from the listed devices.
 # A regulated node is stepped through its regulator's input.
+# The varactor taps vb1..vb4 and the bank levels vh, vlo reach the tank only
+# through the varactor gates and the switch nodes, so their noise is in
+# those nodes' and they are no entries of their own.
+_AMPLITUDE_LOOP = (r"^xv\.xm(t|vd|vs|tn|tp|voff|s1|s2|sk|dl|r|rk|lt|le|la|lb|lc|ld)\.",
+                   r"^xv\.xrdl\.", r"^xv\.xm(pu|pd)\.", r"^xb\.")
 FM_NODES = {
     "var1": (("xv.xcore.gvp1", "xv.xcore.gvn1"), "v", (), "xv.xcore.gvp1"),
     "var2": (("xv.xcore.gvp2", "xv.xcore.gvn2"), "v", (), "xv.xcore.gvp2"),
@@ -39,9 +45,9 @@ FM_NODES = {
     "bank1": (("xv.xcore.sb1p", "xv.xcore.sb1n"), "v", (), "xv.xcore.sb1p"),
     "bank2": (("xv.xcore.sb2p", "xv.xcore.sb2n"), "v", (), "xv.xcore.sb2p"),
     "bank3": (("xv.xcore.sb3p", "xv.xcore.sb3n"), "v", (), "xv.xcore.sb3p"),
-    "vint": (("xv.vintd",), "a", (), "vint"),
-    "tail": (("xv.vtail",), "i", (r"^xv\.xm(t|s|d)\w*\.", r"^xv\.xrf\.", r"^xb\."),
-             "xv.vtail"),
+    "gtap": (("xv.gtap",), "a", (), "vint"),
+    "rail": (("xv.vct",), "a", (), "xv.vgf"),
+    "tail": (("xv.tr",), "i", _AMPLITUDE_LOOP, "xv.tr"),
 }
 
 
@@ -56,11 +62,16 @@ SOURCES = [
     ("core_m12", r"^xv\.xcore\.xm[12]\."),
     ("core_m34", r"^xv\.xcore\.xm[34]\."),
     ("coil", r"^xv\.xcoil\."),
-    ("varactor", r"^xv\.xcore\.x(v|rv)[pn]\d"),
-    ("bank", r"^xv\.xcore\.x(sb|rb|ib[pn])\d"),
-    ("ladder", r"^xv\.xcore\.x(rl|ml)"),
-    ("tail", r"^xv\.x(mt|ms|md|rf\.|mo[12]|mie|mip)"),
-    ("vint_driver", r"^xv\.x(mot|ma|mb|mpa|mpb|mpp|rf1|rf2|mbl|myo)"),
+    ("varactor", r"^xv\.xcore\.x(v|rv|cv)[pn]\d"),
+    ("bank", r"^xv\.xcore\.x(sb|rb|ib[pn]|cb)\d"),
+    ("bank_levels", r"^xv\.xcore\.x(rl\d|ml|cb[hl])\."),
+    ("ladder", r"^xv\.x(rr\d\w*|crb\d|csel)\."),
+    ("amplitude_loop", _AMPLITUDE_LOOP[0]),
+    ("amplitude_loop", _AMPLITUDE_LOOP[1]),
+    ("gate_bias", r"^xv\.x(rtap|mg\w+|mfs|mfk|rg\d|cgb|cgg)\."),
+    ("rail", r"^xv\.x(mps|mrr|rrr|rf|cf|mfol|mrl|cct\d)\."),
+    ("rail", r"^xv\.xm(pu|pd)\."),
+    ("class_select", r"^xv\.x(mc\w|mb[pnqr]|mie|mip|msen)\."),
     ("bias", r"^xb\."),
     ("loads", r"^x(div|cvt|buf)\."),
 ]

@@ -15,17 +15,22 @@ DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 
 # RUNS
 STEP = 5e-12                         # 50 steps a cycle at 4 GHz
-POINT = (0.0, 2.5e-9, 6e-9)          # kicked point: start, measured from, end
+POINT = (0.0, 2.5e-9, 4.5e-9)        # kicked point: start, measured from, end
 FIRST = (0.0, 12.5e-9, 16e-9)        # the first point also settles the loop from the start-up
 SETTLED = (0.0, 16e-9, 22e-9)        # amplitude points: the loop settles from a neighbour
 CLASS_B = (0.0, 9e-9, 15e-9)
 T_DRIFT, T_DRIFT_MEAS = 16e-9, 9e-9
-STEP_START = 12.5e-12                # start-up run: 20 steps a cycle, envelope only
+STEP_START = 12.5e-12                # start-up run: 20 steps a cycle
 T_EN, T_CLASS_C = 2e-9, 130e-9       # en rises, then vint_c 128 ns later
-T_START = 290e-9
-CODE_START = 7
-KICK = 9e-3                          # 0.9 pC differential at 4 GHz: about the final swing
-C_LOAD = 40e-15                      # divider (32 fF) and buffer (8 fF) inputs a side
+T_WINDOW = T_EN + 320e-9             # the search's first count window opens
+T_SWITCH = T_WINDOW + 10e-9          # a trial code goes on the bank
+T_TRIAL = T_SWITCH + 32e-9           # and settles 4 reference cycles before its window
+T_READ = 6e-9                        # span of each frequency reading
+T_START = T_TRIAL + T_READ
+REFERENCE = (0.0, 10e-9, 16e-9)      # settled points at the start-up's step
+CODE_START, CODE_TRIAL = 8, 4        # the reset code, then the trial after it at 4.00 GHz
+R_HOLD = 500.0                       # the pump's hold on vctrl and c1 while the search runs
+KICK = 6.3e-3                        # 0.7 pC differential at 4 GHz: about the final swing
 
 # every terminal pair of the core devices, varactors and bank switches
 _CORE = [("outp", "xv.gn", "xv.tail"), ("outn", "xv.gp", "xv.tail"),
@@ -122,6 +127,14 @@ def settle_time(t, v, t_from, final_window, band=0.05):
     return max(last - t_from, 0.0), final
 
 
+def settling_error(t, v, t0, f_settled, span=T_READ):
+    """Frequency over [t0, t0 + span] less the settled frequency (MHz), both
+    from runs at the same time step."""
+    if not np.isfinite(f_settled) or f_settled <= 0:
+        raise SimError(f"no settled frequency to compare with ({f_settled})")
+    return frequency(t, v, t0, t0 + span) / 1e6 - f_settled
+
+
 def cover_overlap(table, f_lo=F_LO, f_hi=F_HI):
     """table[code][point] in MHz, points in rising vctrl, code 0 highest.
     Returns (cover margin, least overlap of adjacent codes in % of the step
@@ -185,8 +198,12 @@ def drift(freqs):
 
 
 # DECK
-def _bits(code, vdd):
-    return "".join(f" alter vb{k} dc = {((code >> k) & 1) * vdd:.4f}\n" for k in range(4))
+def _bits(code, vdd, then=None):
+    """Bank bits of a code, and of the code `then` after T_SWITCH."""
+    then = code if then is None else then
+    out = "".join(f" alterparam b{k}a = {((code >> k) & 1) * vdd:.4f}\n"
+                  f" alterparam b{k}b = {((then >> k) & 1) * vdd:.4f}\n" for k in range(4))
+    return out + f" alterparam tsw = {T_SWITCH if then != code else 1.0:.4g}\n"
 
 
 def _dyn_bits(var, vdd):
@@ -194,15 +211,16 @@ def _dyn_bits(var, vdd):
     out = f" let sel = ${var}\n"
     for k in range(4):
         out += f" let bx = (floor(sel/{2 ** k}) - 2*floor(sel/{2 ** (k + 1)}))*{vdd:.4f}\n"
-        out += f" alter vb{k} dc = $&bx\n"
-    return out
+        out += f" alterparam b{k}a = $&bx\n alterparam b{k}b = $&bx\n"
+    return out + " alterparam tsw = 1\n"
 
 
 def _dyn_state(var):
     """Loop state saved at vmid for the code held in var."""
     out = f" let sel = ${var}\n"
     for k in range(16):
-        out += f" if sel eq {k}\n  set vgprev = $vgm{k}\n  set gbprev = $gbm{k}\n end\n"
+        out += (f" if sel eq {k}\n  set vgprev = $vgm{k}\n  set gbprev = $gbm{k}\n"
+                f"  set ggprev = $ggm{k}\n end\n")
     return out
 
 
@@ -214,31 +232,32 @@ def _stress_lines(tag, t0, t1):
     return body + f' echo "stress {tag} {vals}"\n'
 
 
-def _run(tag, bits, vcs, vdd, segs, state="$vgprev $gbprev", vint_c=True, temp=None,
-         save_id=False, stress=False):
+def _run(tag, bits, vcs, vdd, segs, state="$vgprev $gbprev $ggprev", vint_c=True, temp=None,
+         save_id=False, stress=False, step=STEP):
     """A kicked transient from a loop state, vctrl stepped through vcs, one
     segment each; prints frequency, state and currents of every segment."""
-    vg, gb = state.split()
+    vg, gb, gg = state.split()
     cls = f"{vdd:.4f}" if vint_c else "0"
     vc = list(vcs) + [vcs[-1]] * (3 - len(vcs))
     t1 = segs[0][2] if len(segs) > 1 else segs[-1][2] + 1e-9
     t2 = segs[1][2] if len(segs) > 2 else segs[-1][2] + 2e-9
-    out = (f"* run {tag}\n alterparam vgic = {vg}\n alterparam gbic = {gb}\n"
+    out = (f"* run {tag}\n alterparam vgic = {vg}\n alterparam gbic = {gb}\n alterparam ggic = {gg}\n"
            f" alterparam en0 = {vdd:.4f}\n alterparam vc0 = {cls}\n alterparam vc1 = {cls}\n"
            f" alterparam kb = $kick\n alterparam ks = 0\n"
            f" alterparam vca = {vc[0]:.4f}\n alterparam vcb = {vc[1]:.4f}\n alterparam vcc = {vc[2]:.4f}\n"
-           f" alterparam t1 = {t1:.4g}\n alterparam t2 = {t2:.4g}\n reset\n")
+           f" alterparam t1 = {t1:.4g}\n alterparam t2 = {t2:.4g}\n alterparam rh = 1m\n"
+           + bits + " reset\n")
     if temp is not None:
         out += f" option temp = {temp:g}\n"
-    out += bits
     t_end = segs[-1][2]
-    out += f" tran {STEP:.4g} {t_end:.4g}\n let vd = v(outp)-v(outn)\n"
+    out += f" tran {step:.4g} {t_end:.4g}\n let vd = v(outp)-v(outn)\n"
     out += f" let icore = {'+'.join(CORE_IDS)}\n"
     for k, (t0, tm, t1) in enumerate(segs):
-        out += (f" meas tran tpx trig vd val=0 td={tm:.4g} rise=1 targ vd val=0 td={tm:.4g} rise=9\n"
-                f" let fx = 8/tpx\n"
+        out += (f" meas tran tpx trig vd val=0 td={tm:.4g} rise=1 targ vd val=0 td={tm:.4g} rise=5\n"
+                f" let fx = 4/tpx\n"
                 f" meas tran vge find v(xv.vt) at={t1 - 0.05e-9:.4g}\n"
                 f" meas tran gbe find v(xv.gbias) at={t1 - 0.05e-9:.4g}\n"
+                f" meas tran gge find v(xv.gg) at={t1 - 0.05e-9:.4g}\n"
                 f" meas tran ic avg icore from={tm:.4g} to={t1:.4g}\n"
                 f" meas tran iv avg i(vdv) from={tm:.4g} to={t1:.4g}\n")
         if stress:
@@ -246,7 +265,7 @@ def _run(tag, bits, vcs, vdd, segs, state="$vgprev $gbprev", vint_c=True, temp=N
         out += f' echo "seg {tag}.{k} $&fx $&vge $&gbe $&ic $&iv"\n'
     cols = "vd icore " + CORE_IDS[0] if save_id else "vd"
     out += f" wrdata {tag}.dat {cols}\n"
-    out += (" set vgprev = $&vge\n set gbprev = $&gbe\n"
+    out += (" set vgprev = $&vge\n set gbprev = $&gbe\n set ggprev = $&gge\n"
             f" let kk = {KICK:.4g}*(4e9/fx)^2\n set kick = $&kk\n")
     return out
 
@@ -255,53 +274,76 @@ def deck(c):
     vdd = c.vdd
     vcs = [VC_MARGIN, vdd / 2, vdd - VC_MARGIN]
     saves = sorted({x for _, a, b in PAIRS for x in (a, b) if x != "0"}
-                   | {"outp", "outn", "xv.vt", "xv.gbias", "xv.tail"})
+                   | {"outp", "outn", "xv.vt", "xv.gbias", "xv.gg", "xv.tail"})
     head = f"""* vco bench at {c.name} {c.temp:g} C
 {c.includes()}.include {level("vco")}
-.param en0=0 vc0=0 vc1={vdd} kb=0 ks=0.1m vgic=0 gbic=0
+.param en0=0 vc0=0 vc1={vdd} kb=0 ks=0.1m vgic=0 gbic=0 ggic={vdd} rh=1m
 .param vca={vdd / 2} vcb={vdd / 2} vcc={vdd / 2} t1=1 t2=2
+.param b0a=0 b1a=0 b2a=0 b3a=0 b0b=0 b1b=0 b2b=0 b3b=0 tsw=1
 Vdd vdd 0 {vdd}
 Vdv vddv 0 {vdd}
+Vdl vddl 0 {vdd}
 Ven_b enb_ 0 {vdd}
 Ven en 0 pwl(0 {{en0}} {T_EN} {{en0}} {T_EN + 0.1e-9} {vdd})
 Vc vint_c 0 pwl(0 {{vc0}} {T_CLASS_C} {{vc0}} {T_CLASS_C + 1e-9} {{vc1}})
 Xb enb_ ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
-Xl1 icml icml 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xl2 ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pump's input diode on iref
 Xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xv outp outn vctrl b3 b2 b1 b0 en vddv 0 ivco vint olas_vco
-* divider and buffer inputs
-Cldp outp 0 {C_LOAD}
-Cldn outn 0 {C_LOAD}
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-* vctrl steps through up to three points, 100 ps edges
-Vvc vctrl 0 pwl(0 {{vca}} {{t1}} {{vca}} {{t1+0.1n}} {{vcb}} {{t2}} {{vcb}} {{t2+0.1n}} {{vcc}})
-* start-up: 10 fC every 10 ns stands for the noise the symmetric circuit lacks
+
+* NEXT STAGES
+* the divider's CML /2 (its converter's inputs as 10 fF) and the output
+* buffer on the ADC's 200 fF, on their own supply
+Xdiv outp outn d2p d2n en icml vddl 0 olas_cml_div2
+Cd2p d2p 0 10f
+Cd2n d2n 0 10f
+Xbuf outp outn clkp clkn en ibuf vddl 0 olas_outbuf
+Cadp clkp 0 200f
+Cadn clkn 0 200f
+
+* BANK AND VCTRL
+* bits from the logic, 100 ps edges; one code change at tsw
+Vb0 b0 0 pwl(0 {{b0a}} {{tsw}} {{b0a}} {{tsw+0.1n}} {{b0b}})
+Vb1 b1 0 pwl(0 {{b1a}} {{tsw}} {{b1a}} {{tsw+0.1n}} {{b1b}})
+Vb2 b2 0 pwl(0 {{b2a}} {{tsw}} {{b2a}} {{tsw+0.1n}} {{b2b}})
+Vb3 b3 0 pwl(0 {{b3a}} {{tsw}} {{b3a}} {{tsw+0.1n}} {{b3b}})
+* vctrl steps through up to three points, 100 ps edges, into the loop
+* filter; rh is the pump's hold during the start-up and the search
+Vvc vhold 0 pwl(0 {{vca}} {{t1}} {{vca}} {{t1+0.1n}} {{vcb}} {{t2}} {{vcb}} {{t2+0.1n}} {{vcc}})
+Rh1 vhold vctrl {{rh}}
+Rh2 vhold c1 {{rh}}
+Xf vctrl c1 0 olas_lpf
+* start-up: 10 fC every 10 ns stands for the noise the symmetric circuit
+* lacks; a second train cancels it from 200 ns, clear of the readings
 Iks outp 0 pulse(0 {{ks}} {T_EN + 0.5e-9} 10p 10p 100p 10n)
+Ikz 0 outp pulse(0 {{ks}} {T_EN + 200.5e-9} 10p 10p 100p 10n)
 * runs from a loop state: one differential kick near the final swing
 Ikp outp 0 pulse(0 {{kb}} 0.1n 10p 10p 100p 1)
 Ikn 0 outn pulse(0 {{kb}} 0.1n 10p 10p 100p 1)
 * tail impedance probe, on only in the ac run
 Iz 0 xv.tail dc 0 ac 0
-.ic v(xv.vt)={{vgic}}
+* the loops' state from the run before: the tail source's gate, and L3's
+* tap regulator (its output and its amplifier's), which take some 100 ns
+.ic v(xv.vt)={{vgic}} v(xv.gbias)={{gbic}} v(xv.gg)={{ggic}}
 .option method=trap klu
 .save {" ".join(f"v({x})" for x in saves)} i(vdv) {" ".join(CORE_IDS)}
 """
     s = ".control\n"
-    # start-up from en, class B then class C
-    s += _bits(CODE_START, vdd)
+    # start-up from en, class B then class C, on the reset code; then the
+    # search's first trial code, both read when the logic counts them
+    s += _bits(CODE_START, vdd, then=CODE_TRIAL) + f" alterparam rh = {R_HOLD:g}\n reset\n"
     s += f" tran {STEP_START:.4g} {T_START:.4g}\n let vd = v(outp)-v(outn)\n"
     s += " wrdata start.dat vd\n"
     s += _stress_lines("start", 0, T_START)
     s += (f" meas tran vgb find v(xv.vt) at={T_CLASS_C - 4e-9:.4g}\n"
           f" meas tran gbb find v(xv.gbias) at={T_CLASS_C - 4e-9:.4g}\n"
-          f" meas tran vge find v(xv.vt) at={T_START - 0.1e-9:.4g}\n"
-          f" meas tran gbe find v(xv.gbias) at={T_START - 0.1e-9:.4g}\n"
+          f" meas tran vge find v(xv.vt) at={T_WINDOW - 0.1e-9:.4g}\n"
+          f" meas tran gbe find v(xv.gbias) at={T_WINDOW - 0.1e-9:.4g}\n"
+          f" meas tran ggb find v(xv.gg) at={T_CLASS_C - 4e-9:.4g}\n"
+          f" meas tran gge find v(xv.gg) at={T_WINDOW - 0.1e-9:.4g}\n"
           f' echo "state $&vgb $&gbb $&vge $&gbe"\n'
-          f" set vgb = $&vgb\n set gbb = $&gbb\n set vgprev = $&vge\n set gbprev = $&gbe\n"
+          f" set vgb = $&vgb\n set gbb = $&gbb\n set ggb = $&ggb\n"
+          f" set vgprev = $&vge\n set gbprev = $&gbe\n set ggprev = $&gge\n"
           f" set kick = {KICK:.4g}\n")
 
     # every code over the window, each point from the previous point's loop
@@ -317,7 +359,7 @@ Iz 0 xv.tail dc 0 ac 0
             tag = f"c{code:02d}v{j}"
             s += _run(tag, _bits(code, vdd), [vcs[j]], vdd, [seg], save_id=(j == 1))
             if j == 1:
-                s += (" set fm{0} = $&fx\n set vgm{0} = $&vge\n set gbm{0} = $&gbe\n"
+                s += (" set fm{0} = $&fx\n set vgm{0} = $&vge\n set gbm{0} = $&gbe\n set ggm{0} = $&gge\n"
                       .format(code))
             plan.append((tag, code, j, seg))
 
@@ -340,15 +382,21 @@ Iz 0 xv.tail dc 0 ac 0
     # settled class C at the 4.00 GHz lock code and at both ends of the band
     s += _dyn_state("c4") + f" set kick = {KICK:.4g}\n"
     s += _run("lock", _dyn_bits("c4", vdd), [vdd / 2], vdd, [SETTLED], save_id=True, stress=True)
-    s += " set vgprev = $vgm0\n set gbprev = $gbm0\n" + f" set kick = {KICK:.4g}\n"
+    s += " set vgprev = $vgm0\n set gbprev = $gbm0\n set ggprev = $ggm0\n" + f" set kick = {KICK:.4g}\n"
     s += _run("edge0", _bits(0, vdd), [vcs[2]], vdd, [SETTLED], stress=True)
-    s += " set vgprev = $vgm15\n set gbprev = $gbm15\n" + f" set kick = {KICK:.4g}\n"
+    s += " set vgprev = $vgm15\n set gbprev = $gbm15\n set ggprev = $ggm15\n" + f" set kick = {KICK:.4g}\n"
     s += _run("edge15", _bits(15, vdd), [vcs[0]], vdd, [SETTLED], stress=True)
 
     # class B at the 4.00 GHz lock code, from the start-up's class-B state
-    s += f" set kick = {0.6 * KICK:.4g}\n"
+    s += f" set kick = {0.86 * KICK:.4g}\n"
     s += _run("classb", _dyn_bits("c4", vdd), [vdd / 2], vdd, [CLASS_B],
-              state="$vgb $gbb", vint_c=False, save_id=True)
+              state="$vgb $gbb $ggb", vint_c=False, save_id=True)
+
+    # the start-up's two codes settled, at the start-up's step
+    for code in (CODE_START, CODE_TRIAL):
+        s += (f" set vgprev = $vgm{code}\n set gbprev = $gbm{code}\n set ggprev = $ggm{code}\n"
+              f" set kick = {KICK:.4g}\n")
+        s += _run(f"ref{code}", _bits(code, vdd), [vdd / 2], vdd, [REFERENCE], step=STEP_START)
 
     # drift: the 4.00 GHz code at vmid at the other temperatures
     drift_runs = []
@@ -362,6 +410,7 @@ Iz 0 xv.tail dc 0 ac 0
 
     # tail impedance, core off (en low), couplings included
     s += (" alterparam en0 = 0\n alterparam vgic = 0\n alterparam gbic = 0\n"
+          f" alterparam ggic = {vdd:.4f}\n"
           " alterparam kb = 0\n alterparam ks = 0\n reset\n alter iz acmag = 1\n"
           " ac lin 401 2e9 10e9\n wrdata ztail.dat mag(v(xv.tail))\n")
     s += ".endc\n.end\n"
@@ -415,7 +464,8 @@ def body(c):
     _, log = run(folder, "vco.sp", text)
     segs, stress, state, locks = parse_log(log)
     tags = [f"{p[0]}.0" for p in plan]
-    tags += ["kc40.0", "kc41.0", "kc380.0", "kc381.0", "lock.0", "edge0.0", "edge15.0", "classb.0"]
+    tags += ["kc40.0", "kc41.0", "kc380.0", "kc381.0", "lock.0", "edge0.0", "edge15.0", "classb.0",
+             f"ref{CODE_START}.0", f"ref{CODE_TRIAL}.0"]
     tags += [f"{t}.0" for t, _ in drift_runs]
     missing = [t for t in tags if t not in segs]
     missing += [t for t in ("lock.0", "edge0.0", "edge15.0", "start") if t not in stress]
@@ -430,7 +480,7 @@ def body(c):
     f = np.zeros((16, 3))
     for tag, code, j, (t0, tm, t1) in plan:
         t, (vd,) = wave(tag)
-        f[code, j] = frequency(t, vd, tm, t1) / 1e6
+        f[code, j] = frequency(t, vd, tm, t1, cycles=5) / 1e6
     lines = [f"# vco codes at {c.name} {c.temp:g} C, vdd {vdd:g} V: f in MHz",
              "# code  " + "  ".join(f"vc={v:.3f}" for v in vcs)]
     for k in range(16):
@@ -453,7 +503,7 @@ def body(c):
         for j in range(2):
             t, (vd,) = wave(f"k{name}{j}")
             pts.append((vdd / 2 + (2 * j - 1) * KVCO_OFFSET,
-                        frequency(t, vd, POINT[1], POINT[2]) / 1e6))
+                        frequency(t, vd, POINT[1], POINT[2], cycles=5) / 1e6))
         vl, kv = lock_point([p[0] for p in pts], [p[1] for p in pts], target)
         fig[f"kvco_{tag}_mhz_per_v"] = kv
         fig[f"vctrl_{tag}_v"] = vl
@@ -486,12 +536,18 @@ def body(c):
     fig["conduction_b_pct"] = conduction(t, id1, CLASS_B[1], CLASS_B[2])
     fig["amp_per_ma_b"] = a_b / (segs["classb.0"]["icore"] * 1e3)
 
-    # start-up from en
+    # start-up from en, and the frequency when the logic first counts
     d = read_wrdata(os.path.join(folder, "start.dat"))
-    t_settle, a_final = settle_time(np.array(d[0]), np.array(d[1]), T_EN,
-                                    (T_START - 30e-9, T_START))
+    t, vd = np.array(d[0]), np.array(d[1])
+    t_settle, a_final = settle_time(t, vd, T_EN, (T_WINDOW - 30e-9, T_WINDOW))
     fig["startup_ns"] = t_settle * 1e9
     fig["startup_final_vpk_diff"] = a_final
+    settled = {}
+    for code in (CODE_START, CODE_TRIAL):
+        tr, (vr,) = wave(f"ref{code}")
+        settled[code] = frequency(tr, vr, REFERENCE[1], REFERENCE[2]) / 1e6
+    fig["first_window_err_mhz"] = settling_error(t, vd, T_WINDOW, settled[CODE_START])
+    fig["code_step_err_mhz"] = settling_error(t, vd, T_TRIAL, settled[CODE_TRIAL])
 
     # stress in operation (the settled runs: the 4.00 GHz code and the band's
     # ends; the short points start from a neighbour's loop state, so their

@@ -58,9 +58,14 @@ XCrb1 vss vb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd
 * Always on, like the ladder.
 XMpu pu ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpd pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMps vgr pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrr vgr vgr vsr vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRrr vsr vss vss sky130_fd_pr__res_high_po_0p35 l=61
+XMps vrd pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The replica's drain stands 0.15 V above its gate (5 uA through Rs): a
+* native device connected as a plain diode sits in triode, and at ff 125 C
+* its Vgs then exceeded the follower's by 0.16 V, which raised the tap.
+XRs vrd vgr vss sky130_fd_pr__res_high_po_0p35 l=29.7
+XMrs vgr ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrr vrd vgr vsr vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRrr vsr vss vss sky130_fd_pr__res_high_po_0p35 l=88
 XRf vgr vgf vss sky130_fd_pr__res_high_po_0p35 l=99.5
 XCf vss vgf vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
 XMfol vdd vgf vct vss sky130_fd_pr__nfet_03v3_nvt w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=636.8
@@ -124,14 +129,14 @@ XCvt vt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * AMPLITUDE DETECTOR
 * Followers on the tank: pk rides the larger of outp and outn. The replica
-* stands Rdl above L1's tap (40 uA, 0.3 V), so the target follows the
-* tank's own DC and the swing settles near 0.8 V differential peak at tt.
+* stands Rdl above L1's tap (36 uA, 0.3 V at tt), so the target follows the
+* tank's own DC and the swing settles near 0.9 V differential peak at tt.
 XMs1 vdd outp pk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs2 vdd outn pk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsk pk ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCpk pk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMdl vdr pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRdl vdr vct vss sky130_fd_pr__res_high_po_0p35 l=6.57
+XRdl vdr vct vss sky130_fd_pr__res_high_po_0p35 l=8.2
 XCdl vdr vct sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 XMr vdd vdr rp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrk rp ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -146,4 +151,15 @@ XMla la rp lte vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 XMlb vt pk lte vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMlc la la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMld vt la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CURRENT LIMIT
+* vt is held under vmx, the gate of a 1/160 replica of Mt at 53 uA (8.5 mA
+* in Mt at the V/R current), so a swing under target (start-up, a band end, the
+* DC operating point) cannot take the core past it. The clamp pfet is 8x its
+* diode, so it takes the amplifier's 80 uA within about 40 mV of vmx.
+XMcs vmx pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18
+XMmx vmx vmx vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMpdc vgc vgc vmx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMks vgc ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpc vss vgc vt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 .ends olas_vco

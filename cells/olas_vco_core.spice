@@ -23,13 +23,15 @@ XCgp gp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCgn gn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * BANK SWITCH LEVELS
-* vh = vdd/2 for an off bit, vlo = 0.1 vdd for an on bit; all at vdd with en low
+* vh = vdd/2 for an off bit, vlo = 0.1 vdd for an on bit
+* A code change moves about 1 pC between the levels and the MSB's nodes, so
+* each level holds 10 pF (MOS, inverted at its own level). The ladder is
+* always on (24 uA), because those 10 pF take 0.2 us to settle.
 XRl1 vdd vh vss sky130_fd_pr__res_high_po_0p35 l=41.2
 XRl2 vh vlo vss sky130_fd_pr__res_high_po_0p35 l=32.7
-XRl3 vlo lb vss sky130_fd_pr__res_high_po_0p35 l=7.5
-XMl lb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCbh vh vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCbl vlo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRl3 vlo vss vss sky130_fd_pr__res_high_po_0p35 l=7.5
+XCbh vss vh vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=20 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XCbl vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
 * VARACTORS
 * pfet_01v8 with S=D=B on vctrl, gate AC-coupled to the tank and biased
@@ -72,32 +74,44 @@ XCfn outn vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
 * vh, so they swing vh +- the side's amplitude with the junctions reversed.
 * An on bit's nodes sit at vlo, so the switch sees Vgs = 0.9 vdd with
 * little body effect. LSB 80 fF a side, switch 19.8 um, x2 a bit.
+* An off bit reaches vh through an nfet gated by the bit's complement: a
+* pfet with its source at vh has 0.9 V of gate drive and left a bit that
+* turns off floating near 0 V.
+* 10 kOhm to the nodes settles the MSB's 0.7 pF a side in 7 ns.
 XCb0p outp sb0p sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XCb0n outn sb0n sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XSb0 sb0p b0 sb0n vss sky130_fd_pr__nfet_01v8_lvt w=19.8 l=0.15 nf=6 ad=2.871 as=3.828 pd=21.54 ps=28.72
-XRb0p sb0p bb0 vss sky130_fd_pr__res_high_po_0p35 l=43
-XRb0n sb0n bb0 vss sky130_fd_pr__res_high_po_0p35 l=43
-XIbp0 bb0 b0 vh vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRb0p sb0p bb0 vss sky130_fd_pr__res_high_po_0p35 l=10.75
+XRb0n sb0n bb0 vss sky130_fd_pr__res_high_po_0p35 l=10.75
+XIvp0 nb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIvn0 nb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIbp0 vh nb0 bb0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIbn0 bb0 b0 vlo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCb1p outp sb1p sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
 XCb1n outn sb1n sky130_fd_pr__cap_mim_m3_1 w=8.95 l=8.95
 XSb1 sb1p b1 sb1n vss sky130_fd_pr__nfet_01v8_lvt w=39.6 l=0.15 nf=12 ad=5.742 as=6.699 pd=43.08 ps=50.26
-XRb1p sb1p bb1 vss sky130_fd_pr__res_high_po_0p35 l=43
-XRb1n sb1n bb1 vss sky130_fd_pr__res_high_po_0p35 l=43
-XIbp1 bb1 b1 vh vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRb1p sb1p bb1 vss sky130_fd_pr__res_high_po_0p35 l=10.75
+XRb1n sb1n bb1 vss sky130_fd_pr__res_high_po_0p35 l=10.75
+XIvp1 nb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIvn1 nb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIbp1 vh nb1 bb1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIbn1 bb1 b1 vlo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCb2p outp sb2p sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 XCb2n outn sb2n sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 XSb2 sb2p b2 sb2n vss sky130_fd_pr__nfet_01v8_lvt w=79.2 l=0.15 nf=24 ad=11.48 as=12.44 pd=86.16 ps=93.34
-XRb2p sb2p bb2 vss sky130_fd_pr__res_high_po_0p35 l=43
-XRb2n sb2n bb2 vss sky130_fd_pr__res_high_po_0p35 l=43
-XIbp2 bb2 b2 vh vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRb2p sb2p bb2 vss sky130_fd_pr__res_high_po_0p35 l=10.75
+XRb2n sb2n bb2 vss sky130_fd_pr__res_high_po_0p35 l=10.75
+XIvp2 nb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIvn2 nb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIbp2 vh nb2 bb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIbn2 bb2 b2 vlo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCb3p outp sb3p sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
 XCb3n outn sb3n sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
 XSb3 sb3p b3 sb3n vss sky130_fd_pr__nfet_01v8_lvt w=158.4 l=0.15 nf=48 ad=22.97 as=23.92 pd=172.3 ps=179.5
-XRb3p sb3p bb3 vss sky130_fd_pr__res_high_po_0p35 l=43
-XRb3n sb3n bb3 vss sky130_fd_pr__res_high_po_0p35 l=43
-XIbp3 bb3 b3 vh vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRb3p sb3p bb3 vss sky130_fd_pr__res_high_po_0p35 l=10.75
+XRb3n sb3n bb3 vss sky130_fd_pr__res_high_po_0p35 l=10.75
+XIvp3 nb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIvn3 nb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIbp3 vh nb3 bb3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIbn3 bb3 b3 vlo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends olas_vco_core
