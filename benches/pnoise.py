@@ -34,8 +34,9 @@ DRIVEN = {"0", "vdd", "en", "vint_c", "vctrl", "b0", "b1", "b2", "b3"}
 # The varactor taps vb1..vb4 and the bank levels vh, vlo reach the tank only
 # through the varactor gates and the switch nodes, so their noise is in
 # those nodes' and they are no entries of their own.
-_AMPLITUDE_LOOP = (r"^xv\.xm(t|vd|vs|tn|tp|voff|s1|s2|sk|dl|r|rk|lt|le|la|lb|lc|ld)\.",
-                   r"^xv\.xrdl\.", r"^xv\.xm(pu|pd)\.", r"^xb\.")
+_AMPLITUDE_LOOP = (r"^xv\.xm(t|d|vd|vs|tn|tp|voff|s1|s2|sk|dl|r|rk|lt|le|la|lb|lc|ld)\.",
+                   r"^xv\.xm(cs|mx|pdc|ks|pc)\.", r"^xv\.xrdl\.", r"^xv\.xm(pu|pd)\.",
+                   r"^xb\.")
 FM_NODES = {
     "var1": (("xv.xcore.gvp1", "xv.xcore.gvn1"), "v", (), "xv.xcore.gvp1"),
     "var2": (("xv.xcore.gvp2", "xv.xcore.gvn2"), "v", (), "xv.xcore.gvp2"),
@@ -63,17 +64,18 @@ SOURCES = [
     ("core_m34", r"^xv\.xcore\.xm[34]\."),
     ("coil", r"^xv\.xcoil\."),
     ("varactor", r"^xv\.xcore\.x(v|rv|cv)[pn]\d"),
-    ("bank", r"^xv\.xcore\.x(sb|rb|ib[pn]|cb)\d"),
+    ("bank", r"^xv\.xcore\.x(sb|rb|ib[pn]|iv[pn]|cb)\d"),
     ("bank_levels", r"^xv\.xcore\.x(rl\d|ml|cb[hl])\."),
     ("ladder", r"^xv\.x(rr\d\w*|crb\d|csel)\."),
     ("amplitude_loop", _AMPLITUDE_LOOP[0]),
     ("amplitude_loop", _AMPLITUDE_LOOP[1]),
+    ("amplitude_loop", _AMPLITUDE_LOOP[2]),
     ("gate_bias", r"^xv\.x(rtap|mg\w+|mfs|mfk|rg\d|cgb|cgg)\."),
-    ("rail", r"^xv\.x(mps|mrr|rrr|rf|cf|mfol|mrl|cct\d)\."),
+    ("rail", r"^xv\.x(mps|mrr|rrr|rs|mrs|rf|cf|mfol|mrl|cct\d)\."),
     ("rail", r"^xv\.xm(pu|pd)\."),
     ("class_select", r"^xv\.x(mc\w|mb[pnqr]|mie|mip|msen)\."),
     ("bias", r"^xb\."),
-    ("loads", r"^x(div|cvt|buf)\."),
+    ("loads", r"^x(div|cvt|buf|pd)\."),
 ]
 # core devices: their baseband noise is in the cyclostationary part
 FM_EXCLUDE = r"^xv\.xcore\.xm[1-4]\."

@@ -30,7 +30,11 @@ T_START = T_TRIAL + T_READ
 REFERENCE = (0.0, 10e-9, 16e-9)      # settled points at the start-up's step
 CODE_START, CODE_TRIAL = 8, 4        # the reset code, then the trial after it at 4.00 GHz
 R_HOLD = 500.0                       # the pump's hold on vctrl and c1 while the search runs
-KICK = 6.3e-3                        # 0.7 pC differential at 4 GHz: about the final swing
+KICK = 4.4e-3                        # 0.5 pC differential at 4 GHz: about the final swing
+# the loops' state carried from run to run through .ic: the tail source's
+# gate, L3's tap regulator (its output and its amplifier's) and the tail
+# source's drain on Ct, which take 20-200 ns to settle from a DC point
+STATE = (("vt", "xv.vt"), ("gb", "xv.gbias"), ("gg", "xv.gg"), ("tr", "xv.tr"))
 
 # every terminal pair of the core devices, varactors and bank switches
 _CORE = [("outp", "xv.gn", "xv.tail"), ("outn", "xv.gp", "xv.tail"),
@@ -215,12 +219,23 @@ def _dyn_bits(var, vdd):
     return out + " alterparam tsw = 1\n"
 
 
+def _set_state(src):
+    """Control lines that make the state saved under suffix src the next
+    run's starting state."""
+    return "".join(f" set {n}prev = ${n}{src}\n" for n, _ in STATE)
+
+
+def _read_state(dst, at):
+    """Control lines that save the state at time `at` under suffix dst."""
+    return "".join(f" meas tran {n}x find v({node}) at={at:.4g}\n set {n}{dst} = $&{n}x\n"
+                   for n, node in STATE)
+
+
 def _dyn_state(var):
     """Loop state saved at vmid for the code held in var."""
     out = f" let sel = ${var}\n"
     for k in range(16):
-        out += (f" if sel eq {k}\n  set vgprev = $vgm{k}\n  set gbprev = $gbm{k}\n"
-                f"  set ggprev = $ggm{k}\n end\n")
+        out += f" if sel eq {k}\n" + _set_state(f"m{k}") + " end\n"
     return out
 
 
@@ -232,17 +247,17 @@ def _stress_lines(tag, t0, t1):
     return body + f' echo "stress {tag} {vals}"\n'
 
 
-def _run(tag, bits, vcs, vdd, segs, state="$vgprev $gbprev $ggprev", vint_c=True, temp=None,
-         save_id=False, stress=False, step=STEP):
-    """A kicked transient from a loop state, vctrl stepped through vcs, one
-    segment each; prints frequency, state and currents of every segment."""
-    vg, gb, gg = state.split()
+def _run(tag, bits, vcs, vdd, segs, vint_c=True, temp=None, save_id=False, stress=False,
+         step=STEP):
+    """A kicked transient from the loop state in the prev variables, vctrl
+    stepped through vcs, one segment each; prints frequency, state and
+    currents of every segment and leaves its final state as the next."""
     cls = f"{vdd:.4f}" if vint_c else "0"
     vc = list(vcs) + [vcs[-1]] * (3 - len(vcs))
     t1 = segs[0][2] if len(segs) > 1 else segs[-1][2] + 1e-9
     t2 = segs[1][2] if len(segs) > 2 else segs[-1][2] + 2e-9
-    out = (f"* run {tag}\n alterparam vgic = {vg}\n alterparam gbic = {gb}\n alterparam ggic = {gg}\n"
-           f" alterparam en0 = {vdd:.4f}\n alterparam vc0 = {cls}\n alterparam vc1 = {cls}\n"
+    out = (f"* run {tag}\n" + "".join(f" alterparam {n}ic = ${n}prev\n" for n, _ in STATE)
+           + f" alterparam en0 = {vdd:.4f}\n alterparam vc0 = {cls}\n alterparam vc1 = {cls}\n"
            f" alterparam kb = $kick\n alterparam ks = 0\n"
            f" alterparam vca = {vc[0]:.4f}\n alterparam vcb = {vc[1]:.4f}\n alterparam vcc = {vc[2]:.4f}\n"
            f" alterparam t1 = {t1:.4g}\n alterparam t2 = {t2:.4g}\n alterparam rh = 1m\n"
@@ -255,18 +270,15 @@ def _run(tag, bits, vcs, vdd, segs, state="$vgprev $gbprev $ggprev", vint_c=True
     for k, (t0, tm, t1) in enumerate(segs):
         out += (f" meas tran tpx trig vd val=0 td={tm:.4g} rise=1 targ vd val=0 td={tm:.4g} rise=5\n"
                 f" let fx = 4/tpx\n"
-                f" meas tran vge find v(xv.vt) at={t1 - 0.05e-9:.4g}\n"
-                f" meas tran gbe find v(xv.gbias) at={t1 - 0.05e-9:.4g}\n"
-                f" meas tran gge find v(xv.gg) at={t1 - 0.05e-9:.4g}\n"
+                + _read_state("prev", t1 - 0.05e-9) +
                 f" meas tran ic avg icore from={tm:.4g} to={t1:.4g}\n"
                 f" meas tran iv avg i(vdv) from={tm:.4g} to={t1:.4g}\n")
         if stress:
             out += _stress_lines(f"{tag}.{k}", tm, t1)
-        out += f' echo "seg {tag}.{k} $&fx $&vge $&gbe $&ic $&iv"\n'
+        out += f' echo "seg {tag}.{k} $&fx $vtprev $gbprev $&ic $&iv"\n'
     cols = "vd icore " + CORE_IDS[0] if save_id else "vd"
     out += f" wrdata {tag}.dat {cols}\n"
-    out += (" set vgprev = $&vge\n set gbprev = $&gbe\n set ggprev = $&gge\n"
-            f" let kk = {KICK:.4g}*(4e9/fx)^2\n set kick = $&kk\n")
+    out += (f" let kk = {KICK:.4g}*(4e9/fx)^2\n set kick = $&kk\n")
     return out
 
 
@@ -274,10 +286,10 @@ def deck(c):
     vdd = c.vdd
     vcs = [VC_MARGIN, vdd / 2, vdd - VC_MARGIN]
     saves = sorted({x for _, a, b in PAIRS for x in (a, b) if x != "0"}
-                   | {"outp", "outn", "xv.vt", "xv.gbias", "xv.gg", "xv.tail"})
+                   | {"outp", "outn", "xv.tail"} | {node for _, node in STATE})
     head = f"""* vco bench at {c.name} {c.temp:g} C
 {c.includes()}.include {level("vco")}
-.param en0=0 vc0=0 vc1={vdd} kb=0 ks=0.1m vgic=0 gbic=0 ggic={vdd} rh=1m
+.param en0=0 vc0=0 vc1={vdd} kb=0 ks=0.1m vtic=0 gbic=0 ggic={vdd} tric=0 rh=1m
 .param vca={vdd / 2} vcb={vdd / 2} vcc={vdd / 2} t1=1 t2=2
 .param b0a=0 b1a=0 b2a=0 b3a=0 b0b=0 b1b=0 b2b=0 b3b=0 tsw=1
 Vdd vdd 0 {vdd}
@@ -322,9 +334,8 @@ Ikp outp 0 pulse(0 {{kb}} 0.1n 10p 10p 100p 1)
 Ikn 0 outn pulse(0 {{kb}} 0.1n 10p 10p 100p 1)
 * tail impedance probe, on only in the ac run
 Iz 0 xv.tail dc 0 ac 0
-* the loops' state from the run before: the tail source's gate, and L3's
-* tap regulator (its output and its amplifier's), which take some 100 ns
-.ic v(xv.vt)={{vgic}} v(xv.gbias)={{gbic}} v(xv.gg)={{ggic}}
+* the loops' state from the run before
+.ic {" ".join(f"v({node})={{{n}ic}}" for n, node in STATE)}
 .option method=trap klu
 .save {" ".join(f"v({x})" for x in saves)} i(vdv) {" ".join(CORE_IDS)}
 """
@@ -335,16 +346,10 @@ Iz 0 xv.tail dc 0 ac 0
     s += f" tran {STEP_START:.4g} {T_START:.4g}\n let vd = v(outp)-v(outn)\n"
     s += " wrdata start.dat vd\n"
     s += _stress_lines("start", 0, T_START)
-    s += (f" meas tran vgb find v(xv.vt) at={T_CLASS_C - 4e-9:.4g}\n"
-          f" meas tran gbb find v(xv.gbias) at={T_CLASS_C - 4e-9:.4g}\n"
-          f" meas tran vge find v(xv.vt) at={T_WINDOW - 0.1e-9:.4g}\n"
-          f" meas tran gbe find v(xv.gbias) at={T_WINDOW - 0.1e-9:.4g}\n"
-          f" meas tran ggb find v(xv.gg) at={T_CLASS_C - 4e-9:.4g}\n"
-          f" meas tran gge find v(xv.gg) at={T_WINDOW - 0.1e-9:.4g}\n"
-          f' echo "state $&vgb $&gbb $&vge $&gbe"\n'
-          f" set vgb = $&vgb\n set gbb = $&gbb\n set ggb = $&ggb\n"
-          f" set vgprev = $&vge\n set gbprev = $&gbe\n set ggprev = $&gge\n"
-          f" set kick = {KICK:.4g}\n")
+    s += (_read_state("b", T_CLASS_C - 4e-9) + _read_state(f"s{CODE_START}", T_WINDOW - 0.1e-9)
+          + _read_state(f"s{CODE_TRIAL}", T_START - 0.1e-9)
+          + f' echo "state $vtb $gbb $vts{CODE_START} $gbs{CODE_START}"\n'
+          + _set_state(f"s{CODE_START}") + f" set kick = {KICK:.4g}\n")
 
     # every code over the window, each point from the previous point's loop
     # state and its own operating point (the varactor gates' bias settles
@@ -359,8 +364,8 @@ Iz 0 xv.tail dc 0 ac 0
             tag = f"c{code:02d}v{j}"
             s += _run(tag, _bits(code, vdd), [vcs[j]], vdd, [seg], save_id=(j == 1))
             if j == 1:
-                s += (" set fm{0} = $&fx\n set vgm{0} = $&vge\n set gbm{0} = $&gbe\n set ggm{0} = $&gge\n"
-                      .format(code))
+                s += f" set fm{code} = $&fx\n" + "".join(f" set {n}m{code} = ${n}prev\n"
+                                                          for n, _ in STATE)
             plan.append((tag, code, j, seg))
 
     # lock codes as the band search lands them, nearest at vmid
@@ -382,20 +387,20 @@ Iz 0 xv.tail dc 0 ac 0
     # settled class C at the 4.00 GHz lock code and at both ends of the band
     s += _dyn_state("c4") + f" set kick = {KICK:.4g}\n"
     s += _run("lock", _dyn_bits("c4", vdd), [vdd / 2], vdd, [SETTLED], save_id=True, stress=True)
-    s += " set vgprev = $vgm0\n set gbprev = $gbm0\n set ggprev = $ggm0\n" + f" set kick = {KICK:.4g}\n"
+    s += _set_state("m0") + f" set kick = {KICK:.4g}\n"
     s += _run("edge0", _bits(0, vdd), [vcs[2]], vdd, [SETTLED], stress=True)
-    s += " set vgprev = $vgm15\n set gbprev = $gbm15\n set ggprev = $ggm15\n" + f" set kick = {KICK:.4g}\n"
+    s += _set_state("m15") + f" set kick = {KICK:.4g}\n"
     s += _run("edge15", _bits(15, vdd), [vcs[0]], vdd, [SETTLED], stress=True)
 
     # class B at the 4.00 GHz lock code, from the start-up's class-B state
-    s += f" set kick = {0.86 * KICK:.4g}\n"
-    s += _run("classb", _dyn_bits("c4", vdd), [vdd / 2], vdd, [CLASS_B],
-              state="$vgb $gbb $ggb", vint_c=False, save_id=True)
+    s += _set_state("b") + f" set kick = {0.86 * KICK:.4g}\n"
+    s += _run("classb", _dyn_bits("c4", vdd), [vdd / 2], vdd, [CLASS_B], vint_c=False,
+              save_id=True)
 
-    # the start-up's two codes settled, at the start-up's step
+    # the start-up's two codes, each from the loops' state where it was read
+    # and every other node at its operating point, at the start-up's step
     for code in (CODE_START, CODE_TRIAL):
-        s += (f" set vgprev = $vgm{code}\n set gbprev = $gbm{code}\n set ggprev = $ggm{code}\n"
-              f" set kick = {KICK:.4g}\n")
+        s += _set_state(f"s{code}") + f" set kick = {KICK:.4g}\n"
         s += _run(f"ref{code}", _bits(code, vdd), [vdd / 2], vdd, [REFERENCE], step=STEP_START)
 
     # drift: the 4.00 GHz code at vmid at the other temperatures
@@ -409,8 +414,8 @@ Iz 0 xv.tail dc 0 ac 0
         drift_runs.append((tag, temp))
 
     # tail impedance, core off (en low), couplings included
-    s += (" alterparam en0 = 0\n alterparam vgic = 0\n alterparam gbic = 0\n"
-          f" alterparam ggic = {vdd:.4f}\n"
+    s += (" alterparam en0 = 0\n alterparam vtic = 0\n alterparam gbic = 0\n"
+          f" alterparam ggic = {vdd:.4f}\n alterparam tric = 0\n"
           " alterparam kb = 0\n alterparam ks = 0\n reset\n alter iz acmag = 1\n"
           " ac lin 401 2e9 10e9\n wrdata ztail.dat mag(v(xv.tail))\n")
     s += ".endc\n.end\n"
