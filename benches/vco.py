@@ -15,11 +15,10 @@ DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 
 # RUNS
 STEP = 5e-12                         # 50 steps a cycle at 4 GHz
-POINT = (0.0, 2.5e-9, 4.5e-9)        # kicked point: start, measured from, end
-FIRST = (0.0, 12.5e-9, 16e-9)        # the first point also settles the loop from the start-up
-SETTLED = (0.0, 16e-9, 22e-9)        # amplitude points: the loop settles from a neighbour
+POINT = (0.0, 0.3e-9, 2.0e-9)        # kicked point: start, measured from, end
+SETTLED = (0.0, 90e-9, 100e-9)       # amplitude points at the start-up's step: the loops settle in 50-100 ns
 CLASS_B = (0.0, 9e-9, 15e-9)
-T_DRIFT, T_DRIFT_MEAS = 16e-9, 9e-9
+T_DRIFT, T_DRIFT_MEAS = 40e-9, 30e-9   # at the start-up's step, each temperature
 STEP_START = 12.5e-12                # start-up run: 20 steps a cycle
 T_EN, T_CLASS_C = 2e-9, 130e-9       # en rises, then vint_c 128 ns later
 T_WINDOW = T_EN + 320e-9             # the search's first count window opens
@@ -30,10 +29,17 @@ T_START = T_TRIAL + T_READ
 REFERENCE = (0.0, 10e-9, 16e-9)      # settled points at the start-up's step
 CODE_START, CODE_TRIAL = 8, 4        # the reset code, then the trial after it at 4.00 GHz
 R_HOLD = 500.0                       # the pump's hold on vctrl and c1 while the search runs
-KICK = 4.4e-3                        # 0.5 pC differential at 4 GHz: about the final swing
-# the loops' state carried from run to run through .ic: the tail source's
-# gate, L3's tap regulator (its output and its amplifier's) and the tail
-# source's drain on Ct, which take 20-200 ns to settle from a DC point
+# The kick sets the swing near its settled 0.85 V, and a point reads the
+# frequency in the 2 ns after it. Later the swing drifts toward the level
+# the loop's state gives at that code (1.1 V at code 4, vdd - 0.4 V, ss
+# 125 C) long before the loop pulls it back, and at the top of the window
+# the varactors turn 0.3 V of swing into 18 MHz.
+KICK = 5.3e-3                        # 0.6 pC differential at 4 GHz
+KICK_SLOPE = 4.3                     # the swing a kick leaves rises as f^4.3 (fitted)
+# the loops' state that every run takes by .ic from the start-up's settled
+# reset code: the tail source's gate, L3's tap regulator (its output and
+# its amplifier's) and the tail source's drain on Ct, which take 20-200 ns
+# to settle from a DC point
 STATE = (("vt", "xv.vt"), ("gb", "xv.gbias"), ("gg", "xv.gg"), ("tr", "xv.tr"))
 
 # every terminal pair of the core devices, varactors and bank switches
@@ -70,6 +76,18 @@ def frequency(t, v, t0, t1, cycles=8):
     return (len(x) - 1) / (x[-1] - x[0])
 
 
+def _extreme(t, v, k):
+    """Peak of v near sample k from a parabola through it and its
+    neighbours (20 samples a cycle leave a sampled peak 1 % low)."""
+    if k == 0 or k == len(v) - 1:
+        return float(v[k])
+    a = np.polyfit(t[k - 1:k + 2] - t[k], v[k - 1:k + 2], 2)
+    if a[0] == 0:
+        return float(v[k])
+    x = min(max(-a[1] / (2 * a[0]), t[k - 1] - t[k]), t[k + 1] - t[k])
+    return float(np.polyval(a, x))
+
+
 def amplitude(t, v, t0, t1):
     """Mean peak of v over the whole cycles in [t0, t1]: half the mean
     peak-to-peak between successive rising crossings."""
@@ -79,8 +97,9 @@ def amplitude(t, v, t0, t1):
         raise SimError("no whole cycle to take the amplitude from")
     swings = []
     for a, b in zip(x[:-1], x[1:]):
-        m = (t >= a) & (t <= b)
-        swings.append(v[m].max() - v[m].min())
+        idx = np.where((t >= a) & (t <= b))[0]
+        hi, lo = idx[np.argmax(v[idx])], idx[np.argmin(v[idx])]
+        swings.append(_extreme(t, v, hi) - _extreme(t, v, lo))
     return 0.5 * float(np.mean(swings))
 
 
@@ -231,14 +250,6 @@ def _read_state(dst, at):
                    for n, node in STATE)
 
 
-def _dyn_state(var):
-    """Loop state saved at vmid for the code held in var."""
-    out = f" let sel = ${var}\n"
-    for k in range(16):
-        out += f" if sel eq {k}\n" + _set_state(f"m{k}") + " end\n"
-    return out
-
-
 def _stress_lines(tag, t0, t1):
     body = "".join(f" let q = abs(v({a}){'' if b == '0' else f'-v({b})'})\n"
                    f" meas tran q{i} max q from={t0:.4g} to={t1:.4g}\n"
@@ -251,7 +262,7 @@ def _run(tag, bits, vcs, vdd, segs, vint_c=True, temp=None, save_id=False, stres
          step=STEP):
     """A kicked transient from the loop state in the prev variables, vctrl
     stepped through vcs, one segment each; prints frequency, state and
-    currents of every segment and leaves its final state as the next."""
+    currents of every segment."""
     cls = f"{vdd:.4f}" if vint_c else "0"
     vc = list(vcs) + [vcs[-1]] * (3 - len(vcs))
     t1 = segs[0][2] if len(segs) > 1 else segs[-1][2] + 1e-9
@@ -278,7 +289,6 @@ def _run(tag, bits, vcs, vdd, segs, vint_c=True, temp=None, save_id=False, stres
         out += f' echo "seg {tag}.{k} $&fx $vtprev $gbprev $&ic $&iv"\n'
     cols = "vd icore " + CORE_IDS[0] if save_id else "vd"
     out += f" wrdata {tag}.dat {cols}\n"
-    out += (f" let kk = {KICK:.4g}*(4e9/fx)^2\n set kick = $&kk\n")
     return out
 
 
@@ -349,48 +359,52 @@ Iz 0 xv.tail dc 0 ac 0
     s += (_read_state("b", T_CLASS_C - 4e-9) + _read_state(f"s{CODE_START}", T_WINDOW - 0.1e-9)
           + _read_state(f"s{CODE_TRIAL}", T_START - 0.1e-9)
           + f' echo "state $vtb $gbb $vts{CODE_START} $gbs{CODE_START}"\n'
-          + _set_state(f"s{CODE_START}") + f" set kick = {KICK:.4g}\n")
+          + f" set kick = {KICK:.4g}\n")
+    settled = _set_state(f"s{CODE_START}")
 
-    # every code over the window, each point from the previous point's loop
-    # state and its own operating point (the varactor gates' bias settles
-    # in about 30 ns after a vctrl step, longer than a point)
+    def kick_for(var):
+        return f" let kk = {KICK:.4g}*(4e9/${var})^{KICK_SLOPE:g}\n set kick = $&kk\n"
+
+    # every code over the window, each point from its own operating point
+    # (the varactor gates' bias settles in about 30 ns after a vctrl step,
+    # longer than a point) and the loops' settled state: a state carried
+    # from point to point drifted, and the swing after the kick with it
+    # (each kick from the code before's frequency at that vctrl)
     plan = []
-    first = True
+    s += " set fj0 = 4.3e9\n set fj1 = 4.45e9\n set fj2 = 4.6e9\n"
     for code in range(16):
-        order = (0, 1, 2) if code % 2 == 0 else (2, 1, 0)
-        for j in order:
-            seg = FIRST if first else POINT
-            first = False
+        for j in range(3):
             tag = f"c{code:02d}v{j}"
-            s += _run(tag, _bits(code, vdd), [vcs[j]], vdd, [seg], save_id=(j == 1))
+            s += settled + kick_for(f"fj{j}")
+            s += _run(tag, _bits(code, vdd), [vcs[j]], vdd, [POINT], save_id=(j == 1))
+            s += f" set fj{j} = $&fx\n"
             if j == 1:
-                s += f" set fm{code} = $&fx\n" + "".join(f" set {n}m{code} = ${n}prev\n"
-                                                          for n, _ in STATE)
-            plan.append((tag, code, j, seg))
+                s += f" set fm{code} = $&fx\n"
+            plan.append((tag, code, j, POINT))
 
     # lock codes as the band search lands them, nearest at vmid
     for name, target in (("c4", F_HI), ("c38", F_LO)):
         s += " let best = -1\n let bd = 1e15\n"
         for k in range(16):
             s += (f" let d = abs($fm{k} - {target:.0f}e6)\n"
-                  f" if d < bd\n  let bd = d\n  let best = {k}\n end\n")
+                  f" if d < bd\n  let bd = d\n  let best = {k}\n  set f{name} = $fm{k}\n end\n")
         s += f" set {name} = $&best\n"
     s += ' echo "lockcodes $c4 $c38"\n'
 
     # two more points at each lock code for Kvco
     for name in ("c4", "c38"):
-        s += _dyn_state(name) + f" set kick = {KICK:.4g}\n"
         for j, dv in enumerate((-KVCO_OFFSET, KVCO_OFFSET)):
+            s += settled + kick_for(f"f{name}")
             s += _run(f"k{name}{j}", _dyn_bits(name, vdd), [vdd / 2 + dv], vdd, [POINT])
-            s += _dyn_state(name) + f" set kick = {KICK:.4g}\n"
 
     # settled class C at the 4.00 GHz lock code and at both ends of the band
-    s += _dyn_state("c4") + f" set kick = {KICK:.4g}\n"
-    s += _run("lock", _dyn_bits("c4", vdd), [vdd / 2], vdd, [SETTLED], save_id=True, stress=True)
-    s += _set_state("m0") + f" set kick = {KICK:.4g}\n"
-    s += _run("edge0", _bits(0, vdd), [vcs[2]], vdd, [SETTLED], stress=True)
-    s += _set_state("m15") + f" set kick = {KICK:.4g}\n"
-    s += _run("edge15", _bits(15, vdd), [vcs[0]], vdd, [SETTLED], stress=True)
+    s += settled + f" set kick = {KICK:.4g}\n"
+    s += _run("lock", _dyn_bits("c4", vdd), [vdd / 2], vdd, [SETTLED], save_id=True, stress=True,
+              step=STEP_START)
+    s += settled + f" set kick = {KICK:.4g}\n"
+    s += _run("edge0", _bits(0, vdd), [vcs[2]], vdd, [SETTLED], stress=True, step=STEP_START)
+    s += settled + f" set kick = {KICK:.4g}\n"
+    s += _run("edge15", _bits(15, vdd), [vcs[0]], vdd, [SETTLED], stress=True, step=STEP_START)
 
     # class B at the 4.00 GHz lock code, from the start-up's class-B state
     s += _set_state("b") + f" set kick = {0.86 * KICK:.4g}\n"
@@ -403,14 +417,13 @@ Iz 0 xv.tail dc 0 ac 0
         s += _set_state(f"s{code}") + f" set kick = {KICK:.4g}\n"
         s += _run(f"ref{code}", _bits(code, vdd), [vdd / 2], vdd, [REFERENCE], step=STEP_START)
 
-    # drift: the 4.00 GHz code at vmid at the other temperatures
+    # drift: the 4.00 GHz code at vmid at each temperature
     drift_runs = []
     for temp in DRIFT_TEMPS:
-        if abs(temp - c.temp) < 0.5:
-            continue
-        s += _dyn_state("c4") + f" set kick = {KICK:.4g}\n"
+        s += settled + f" set kick = {KICK:.4g}\n"
         tag = f"t{int(temp + 100):03d}"
-        s += _run(tag, _dyn_bits("c4", vdd), [vdd / 2], vdd, [(0.0, T_DRIFT_MEAS, T_DRIFT)], temp=temp)
+        s += _run(tag, _dyn_bits("c4", vdd), [vdd / 2], vdd, [(0.0, T_DRIFT_MEAS, T_DRIFT)], temp=temp,
+                  step=STEP_START)
         drift_runs.append((tag, temp))
 
     # tail impedance, core off (en low), couplings included
@@ -485,7 +498,7 @@ def body(c):
     f = np.zeros((16, 3))
     for tag, code, j, (t0, tm, t1) in plan:
         t, (vd,) = wave(tag)
-        f[code, j] = frequency(t, vd, tm, t1, cycles=5) / 1e6
+        f[code, j] = frequency(t, vd, tm, t1, cycles=4) / 1e6
     lines = [f"# vco codes at {c.name} {c.temp:g} C, vdd {vdd:g} V: f in MHz",
              "# code  " + "  ".join(f"vc={v:.3f}" for v in vcs)]
     for k in range(16):
@@ -508,7 +521,7 @@ def body(c):
         for j in range(2):
             t, (vd,) = wave(f"k{name}{j}")
             pts.append((vdd / 2 + (2 * j - 1) * KVCO_OFFSET,
-                        frequency(t, vd, POINT[1], POINT[2], cycles=5) / 1e6))
+                        frequency(t, vd, POINT[1], POINT[2], cycles=4) / 1e6))
         vl, kv = lock_point([p[0] for p in pts], [p[1] for p in pts], target)
         fig[f"kvco_{tag}_mhz_per_v"] = kv
         fig[f"vctrl_{tag}_v"] = vl
@@ -567,7 +580,7 @@ def body(c):
         fig[f"stress_start_{g}_v"] = st[g]
 
     # drift at the 4.00 GHz code, vmid
-    fd = [f[k4, 1]]
+    fd = []
     for tag, temp in drift_runs:
         t, (vd,) = wave(tag)
         fd.append(frequency(t, vd, T_DRIFT_MEAS, T_DRIFT) / 1e6)

@@ -30,18 +30,24 @@ XMt tr vt vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd
 XMd ivco ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * REFERENCE LADDER
-* Always on (18 uA), so its filtered taps are settled before en rises.
-* vb4 0.86, vb3 0.72, vb2 0.58, vsel 0.528, vb1 0.44 of vdd at 27 C. The
-* top and middle are xhigh poly (-1.5e-3/K) and the bottom ndiff
-* (+1.4e-3/K), so the taps of the groups working near vmid rise by about
-* 1.1 mV/K: that pulls their varactors toward accumulation as the
-* temperature rises and offsets part of the tank's drift.
-XRr1 vdd vb4 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
-XRr3 vb4 vb3 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
-XRr4 vb3 vb2 vss sky130_fd_pr__res_xhigh_po_1p41 l=9.45
-XRr6a vb2 vsel vss sky130_fd_pr__res_xhigh_po_1p41 l=3.5
-XRr6b vsel vb1 vss sky130_fd_pr__res_xhigh_po_1p41 l=5.95
-XRr7 vb1 vss vss sky130_fd_pr__res_generic_nd w=0.5 l=190
+* Always on, so its filtered taps are settled before en rises.
+* vb4 0.86, vb3 0.72, vb2 0.58, vb1 0.44 of vdd at 27 C, hung from vpt, the
+* source of a pfet diode one pfet threshold under vdd. The threshold falls
+* about 1.6 mV/K, so vpt rises, and each tap with it by its distance from
+* vdd (vb1 1.4, vb2 1.0, vb3 0.7, vb4 0.3 mV/K): the varactors' C-V moves
+* down in vctrl as they warm, and the taps follow it, which holds both the
+* frequency at a fixed vctrl and the tuning curve's centre near vmid. Rr7 is
+* ndiff (+1.4e-3/K), so the diode's current falls as it warms and adds to
+* the slope. The ratiometric class reference vsel has its own divider.
+XRr1 vdd vb4 vss sky130_fd_pr__res_xhigh_po_1p41 l=13.1
+XRr3 vb4 vb3 vss sky130_fd_pr__res_xhigh_po_1p41 l=13.1
+XRr4 vb3 vb2 vss sky130_fd_pr__res_xhigh_po_1p41 l=13.1
+XRr5 vb2 vb1 vss sky130_fd_pr__res_generic_nd w=0.5 l=83.6
+XRr6 vb1 vpt vss sky130_fd_pr__res_xhigh_po_1p41 l=1.7
+XMtd vpt vpt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRr7 vpt vss vss sky130_fd_pr__res_generic_nd w=0.5 l=138
+XRs1 vdd vsel vss sky130_fd_pr__res_xhigh_po_0p35 l=15.8
+XRs2 vsel vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.7
 * 30 pF on each varactor tap
 XCrb4 vss vb4 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
 XCrb3 vss vb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
@@ -51,12 +57,14 @@ XCrb1 vss vb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd
 
 * RAIL
 * L1's tap from a native-device follower, stiff at the core's current
-* steps and with no loop to settle. Its gate is a replica (20 uA, 1/200 of
-* the follower's width at 4 mA) on Rrr, so the tap sits near 20 uA * Rrr,
-* 0.68 vdd with the V/R current. The native device keeps the gate under
+* steps and with no loop to settle. Its gate is a replica (15 uA, 1/200 of
+* the follower's width at 3 mA) on Rrr, so the tap sits near 15 uA * Rrr,
+* 0.64 vdd with the V/R current. The native device keeps the gate under
 * vdd - 0.25 V at ss. Rf and Cf take the replica's noise off the gate.
-* Always on, like the ladder.
-XMpu pu ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Always on, like the ladder. Mpu is 2 um long: at 0.5 um its drain (up
+* to 1.37 V at ff 125 C) gave 25 % more current than at tt and the tap
+* 0.69 vdd.
+XMpu pu ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMpd pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMps vrd pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The replica's drain stands 0.15 V above its gate (5 uA through Rs): a
@@ -136,7 +144,7 @@ XMs2 vdd outn pk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XMsk pk ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCpk pk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMdl vdr pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRdl vdr vct vss sky130_fd_pr__res_high_po_0p35 l=8.2
+XRdl vdr vct vss sky130_fd_pr__res_high_po_0p35 l=8.8
 XCdl vdr vct sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 XMr vdd vdr rp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrk rp ivco sen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -153,11 +161,11 @@ XMlc la la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMld vt la vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CURRENT LIMIT
-* vt is held under vmx, the gate of a 1/160 replica of Mt at 53 uA (8.5 mA
+* vt is held under vmx, the gate of a 1/160 replica of Mt at 63 uA (10 mA
 * in Mt at the V/R current), so a swing under target (start-up, a band end, the
 * DC operating point) cannot take the core past it. The clamp pfet is 8x its
 * diode, so it takes the amplifier's 80 uA within about 40 mV of vmx.
-XMcs vmx pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18
+XMcs vmx pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.9 l=0.5 ad=4.321 as=4.321 pd=30.38 ps=30.38
 XMmx vmx vmx vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMpdc vgc vgc vmx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMks vgc ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -43,6 +43,13 @@ def test_amplitude_of_a_known_sine():
     assert vco.amplitude(t, v, 2e-9, 10e-9) == pytest.approx(0.35, rel=2e-3)
 
 
+def test_amplitude_at_twenty_samples_a_cycle():
+    # the settled runs take 20 steps a cycle: the parabolic peaks must not read 1 % low
+    for phase in (0.0, 0.7, 1.9):
+        t, v = sine(4.0e9, 0.9, step=12.5e-12, phase=phase)
+        assert vco.amplitude(t, v, 2e-9, 10e-9) == pytest.approx(0.9, rel=1e-3)
+
+
 def test_short_or_garbled_waveforms_fail():
     t, v = sine(4.0e9, 0.8, t_end=1e-9)
     with pytest.raises(SimError):
@@ -107,6 +114,28 @@ def test_no_oscillation_fails():
     t = np.arange(0.0, 300e-9, 10e-12)
     with pytest.raises(SimError):
         vco.settle_time(t, 0.01 * np.sin(2 * np.pi * 4e9 * t), 0, (270e-9, 300e-9))
+
+
+# FREQUENCY WHEN THE LOGIC COUNTS
+def test_settling_error_of_a_known_chirp():
+    # 4.000 GHz until 20 ns, 4.010 GHz after: read at 24 ns against 4.000
+    t = np.arange(0.0, 40e-9, 5e-12)
+    f = np.where(t < 20e-9, 4.000e9, 4.010e9)
+    v = np.sin(2 * np.pi * np.cumsum(f) * 5e-12)
+    assert vco.settling_error(t, v, 24e-9, 4000.0) == pytest.approx(10.0, abs=0.3)
+    assert vco.settling_error(t, v, 24e-9, 4020.0) == pytest.approx(-10.0, abs=0.3)
+    assert vco.settling_error(t, v, 2e-9, 4000.0) == pytest.approx(0.0, abs=0.3)
+
+
+def test_settling_error_needs_its_inputs():
+    t, v = sine(4.0e9, 0.8)
+    with pytest.raises(SimError):
+        vco.settling_error(t, v, 2e-9, float("nan"))
+    with pytest.raises(SimError):
+        vco.settling_error(t, v, 9e-9, 4000.0)          # window past the waveform's end
+    v[300] = np.nan
+    with pytest.raises(SimError):
+        vco.settling_error(t, v, 1e-9, 4000.0)
 
 
 # COVER AND OVERLAP
