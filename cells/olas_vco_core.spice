@@ -37,34 +37,35 @@ XCbl vdd vlo vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=3 ad=11.6 as=11.6 pd=8
 * pfet_01v8 with S=D=B on vctrl, gate AC-coupled to the tank and biased
 * from its group's tap vbk. Accumulation side of the C-V, so C falls as
 * vctrl rises. Four staggered groups flatten Kvco over the window. The
-* gate resistors are 8 kOhm: their noise through the group's gain sets
-* the floor of the tuning path, and lower values load the tank. The top
+* gate resistors are 4 kOhm: their noise through the group's gain sets
+* the floor of the tuning path (8 kOhm gave 2.3 dB more FM noise at ss),
+* and lower values load the tank. The top
 * group is 1.25x the others: when hot the C-V sits lowest in vctrl and the
 * top of the window tunes least.
 XCvp1 outp gvp1 sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XCvn1 outn gvn1 sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XVp1 vctrl gvp1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 XVn1 vctrl gvn1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-XRvp1 gvp1 vb1 vss sky130_fd_pr__res_high_po_0p35 l=7.1
-XRvn1 gvn1 vb1 vss sky130_fd_pr__res_high_po_0p35 l=7.1
+XRvp1 gvp1 vb1 vss sky130_fd_pr__res_high_po_0p35 l=3.45
+XRvn1 gvn1 vb1 vss sky130_fd_pr__res_high_po_0p35 l=3.45
 XCvp2 outp gvp2 sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XCvn2 outn gvn2 sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XVp2 vctrl gvp2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 XVn2 vctrl gvn2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-XRvp2 gvp2 vb2 vss sky130_fd_pr__res_high_po_0p35 l=7.1
-XRvn2 gvn2 vb2 vss sky130_fd_pr__res_high_po_0p35 l=7.1
+XRvp2 gvp2 vb2 vss sky130_fd_pr__res_high_po_0p35 l=3.45
+XRvn2 gvn2 vb2 vss sky130_fd_pr__res_high_po_0p35 l=3.45
 XCvp3 outp gvp3 sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XCvn3 outn gvn3 sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 XVp3 vctrl gvp3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 XVn3 vctrl gvn3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-XRvp3 gvp3 vb3 vss sky130_fd_pr__res_high_po_0p35 l=7.1
-XRvn3 gvn3 vb3 vss sky130_fd_pr__res_high_po_0p35 l=7.1
+XRvp3 gvp3 vb3 vss sky130_fd_pr__res_high_po_0p35 l=3.45
+XRvn3 gvn3 vb3 vss sky130_fd_pr__res_high_po_0p35 l=3.45
 XCvp4 outp gvp4 sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 XCvn4 outn gvn4 sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 XVp4 vctrl gvp4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 XVn4 vctrl gvn4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
-XRvp4 gvp4 vb4 vss sky130_fd_pr__res_high_po_0p35 l=7.1
-XRvn4 gvn4 vb4 vss sky130_fd_pr__res_high_po_0p35 l=7.1
+XRvp4 gvp4 vb4 vss sky130_fd_pr__res_high_po_0p35 l=3.45
+XRvn4 gvn4 vb4 vss sky130_fd_pr__res_high_po_0p35 l=3.45
 
 * FIXED TANK CAPACITORS
 XCfp outp vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7

@@ -19,10 +19,14 @@ The vco bench carried only Mt's gate from run to run, so its settled
 figures (amplitude 0.92 V and 4.69 mA at ss 125 C) were read with the tap
 still 0.1 V high.
 
-**Fix.** The bench carries the regulator's state (gbias and gg) with Mt's
-gate from each run into the next through `.ic`, as it did for Mt's gate
-alone. In the level, Mt's gate is held under a replica's (about 8.5 mA at
+**Fix.** In the level, Mt's gate is held under a replica's (about 10 mA at
 the V/R current), so the DC operating point no longer runs the core at its
-rail: at ss 125 C it drew 5.8 mA with the tap 11 mV from its level, and
-the pn bench's FM runs start from a sane point. With both, the vco bench
-at ss 125 C read 0.72 V and 3.62 mA at the 4.00 GHz lock.
+rail: at ss 125 C it drew 5.8 mA there with the tap 11 mV from its level,
+and the pn bench's FM runs start from a sane point. In the bench, every run
+takes the loops' state (Mt's gate and drain, gbias and gg) by `.ic` from the
+start-up run at the first count window, where the reset code has been in
+class C for 190 ns. A state carried from each short point to the next
+drifted instead: the swing after each kick grew to 1.1-1.4 V, and at the
+top of the window the varactors turned that into 15-25 MHz. The runs that
+report the swing and current (the 4.00 GHz code and the band's ends) are
+100 ns long at the start-up's step.

@@ -25,3 +25,10 @@ MSB's nodes), and vh and vlo hold 10 pF each (MOS, inverted at their own
 level). The same development step then put the MSB's nodes at 0.71 V after
 24 ns and the frequency within 0.2 MHz of its final value 32 ns after the
 change. The bench's figure after the fix is in the VCO document.
+
+With the fix the vco bench reads the trial code (8 to 4) within 0.5-5.4 MHz
+of its settled frequency 32 ns after the change, and the reset code within
+0.9-5.1 MHz of its own when the first window opens (tt 27 C, ss 125 C,
+ff 125 C, ff -40 C, `signoff sim signoff/olas.toml vco --corner C --at
+temp=T`); one count of a 128-cycle window is 31 MHz. The 9-point figures
+are in the VCO document.

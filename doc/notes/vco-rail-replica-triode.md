@@ -25,3 +25,10 @@ Rs, sunk from the gate node), so the replica is saturated like the
 follower, and Rrr is 88 um for 0.63 vdd at tt. The operating points then
 gave vct 1.133 V (tt 27 C), 1.135 V (ss 125 C) and 1.335 V (ff 125 C). The
 pump's own spread at ff 125 C is left.
+
+**Follow-up.** The pump's own spread then set the rail at ff 125 C (vsr
+0.68 vdd against 0.62 vdd at tt). Mpu is now 4.8 um by 2 um, which gives
+the same 17.7 uA at tt: the operating points put vct at 1.135 V (tt 27 C),
+1.162 V (ss 125 C), 1.188 V (ff 125 C) and 1.135 V (ff -40 C). The same
+mirror feeds the detector's offset, the class-B diode, the loop's
+amplifier and the current limit, which all track vdd the better for it.

@@ -1,4 +1,4 @@
-# VCO: reach from vmid and Kvco at 3.84 GHz at the hot and cold ends (open)
+# VCO: reach from vmid and Kvco at 3.84 GHz at the hot and cold ends
 
 **Seen.** The vco bench at the 9 points (`signoff sim signoff/olas.toml vco
 --corner C`):
@@ -20,7 +20,23 @@ window: hot, the top of the window runs flat; cold, the bottom does. The
 temperature-weighted ladder (vco-drift, attempt 2) moves the taps the
 other way but by less than the C-V moves.
 
-**Attempts.** 1: the staggered taps of the first landing with the new core
-and bank (these figures). Next: spread the groups wider (five groups, or
-taps 0.40-0.90 vdd) so the window keeps a group in its steep part at both
-ends, and recheck Kvco at the lock points.
+**Attempts.**
+
+1. The staggered taps of the first landing with the new core and bank
+   (the figures above).
+2. The taps hung from a pfet diode, so they rise 0.4-1.4 mV/K and follow
+   the C-V (vco-drift, attempt 3). Development sweeps of vctrl (seven
+   settled 14 ns points at the lock code): ss 125 C, code 4, up 90 to
+   110 MHz; ff -40 C, code 10, down 92 to 100 MHz; tt -40 C, code 7, up
+   140, down 110 MHz. Spreading the top tap either way (vb4 0.79 or
+   0.92 vdd) lost 2-5 MHz of reach up at ss 125 C, code 6.
+3. The top varactor group 1.25 times the others, for the top of the
+   window when hot: the vco bench at ss 125 C then read up 102.5 MHz at
+   code 6 and Kvco 332 / 307 MHz/V (`signoff sim signoff/olas.toml vco
+   --corner ss --at temp=125`).
+
+The vco bench's own reading of the window's top had been 15-25 MHz low:
+its points read the frequency 2.5-4.5 ns after a kick, while the swing
+grew past its settled value and the varactors turned it into frequency.
+The points now read in the 2 ns after the kick, with the kick sized to
+the settled swing. The 9-point figures are in the VCO document.
