@@ -1,24 +1,20 @@
-* outbuf bench: olas_outbuf from an ideal tank signal into the ADC clock load
-* Input: differential sine, 0.35 V peak a side (the VCO's 0.7 V diff
-* minimum), common mode vdd - 0.1 V; first at 4.00 GHz, then at 3.84 GHz
-* (the two sampling clocks); ibias an ideal 50 uA into the pin;
-* 200 fF (150 fF ADC + 50 fF route) on each output.
-* Prints, at 4.00 GHz: rise_ps fall_ps (20-80 %, worse of clkp/clkn),
-* duty_pct (clkp), duty_n_pct (clkn), skew_ps (clkp rise to clkn fall),
-* delay_ps (input crossing to clkp crossing), outbuf_mw (vdd power over 20
-* whole cycles; the 50 uA into ibias comes from an ideal source, not from
-* vdd), settle_mv (drift of the duty loop's control vc over the last 10 ns:
-* the figures are taken with the loop settled);
-* at 3.84 GHz: rise384_ps fall384_ps duty384_pct duty_n384_pct
-* outbuf384_mw (over 19 whole cycles);
-* then cin_ff (input capacitance a side, small-signal at 4 GHz), off_ua (vdd
-* current with en = 0).
-Xdut inp inn clkp clkn en ibias vdd 0 olas_outbuf
+* olas_outbuf from a tank-like source, ibuf from olas_bias, into the ADC clock load
+Vbias vbias 0 {vdd}
+Xb vbias rdy ivco icml ibuf iref vmid vint vbias 0 0 olas_bias
+Vmibuf ibuf ibias 0
+Xlv ivco ivco 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ VCO, divider and pump diodes
+Xlc icml icml 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xlr iref iref 0 0 sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* 0.35 V peak a side (0.7 V differential, the VCO's minimum) through the
+* tank's ~150 Ohm a side; 200 fF a side (150 fF ADC + 50 fF route)
+Vsp sp 0 dc 1.2 ac 0.5 sin(1.2 0.35 4g 0 0 0)
+Vsn sn 0 dc 1.2 ac 0.5 180 sin(1.2 0.35 4g 0 0 180)
+Rsp sp inp 150
+Rsn sn inn 150
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Iib 0 ibias 50u
-Vinp inp 0 dc {vdd-0.1} ac 0.5 sin({vdd-0.1} 0.35 4g 0 0 0)
-Vinn inn 0 dc {vdd-0.1} ac 0.5 180 sin({vdd-0.1} 0.35 4g 0 0 180)
+Xdut inp inn clkp clkn en ibias vdd 0 olas_outbuf
 Clp clkp 0 200f
 Cln clkn 0 200f
 .option method=trap
@@ -77,17 +73,18 @@ let delay_ps = (tck-tin)*1e12
 print delay_ps
 * supply power over 20 whole cycles
 meas tran iavg avg i(vdd) from=95n to=100n
-let outbuf_mw = -iavg*v(vdd)[0]*1e3
-print outbuf_mw
+meas tran ibav avg i(vmibuf) from=95n to=100n
+let outbuf_mw = (-iavg + ibav)*v(vdd)[0]*1e3
+let ibuf_ua = ibav*1e6
+print outbuf_mw ibuf_ua
 * duty loop settled: vc drift over the last 10 ns
 meas tran vc90 find v(xdut.vc) at=90n
 meas tran vc100 find v(xdut.vc) at=100n
 let settle_mv = abs(vc100-vc90)*1e3
 print settle_mv
 * ---- 3.84 GHz: same input amplitude and common mode --------------------------
-let vcm = v(vdd)[0]-0.1
-alter @vinp[sin] = [ $&vcm 0.35 3.84e9 0 0 0 ]
-alter @vinn[sin] = [ $&vcm 0.35 3.84e9 0 0 180 ]
+alter @vsp[sin] = [ 1.2 0.35 3.84e9 0 0 0 ]
+alter @vsn[sin] = [ 1.2 0.35 3.84e9 0 0 180 ]
 tran 1p 100n 0 1p
 let vh = v(vdd)[0]*0.5
 let v2 = v(vdd)[0]*0.2
@@ -120,16 +117,17 @@ let duty_n384_pct = (unf1-unr1)/((unr6-unr1)/5)*100
 print duty384_pct duty_n384_pct
 * supply power over 19 whole cycles (4.948 ns)
 meas tran javg avg i(vdd) from=95n to=99.948n
-let outbuf384_mw = -javg*v(vdd)[0]*1e3
+meas tran jbav avg i(vmibuf) from=95n to=99.948n
+let outbuf384_mw = (-javg + jbav)*v(vdd)[0]*1e3
 print outbuf384_mw
 * input capacitance a side: differential 1 V small signal at the operating point
 ac lin 1 4e9 4e9
-let cin_ff = abs(imag(i(vinp)))/(2*pi*4e9*0.5)*1e15
+let cin_ff = abs(imag(i(vsp)))/(2*pi*4e9*0.5)*1e15
 print cin_ff
 * disabled
 alter ven dc=0
 op
-let off_ua = abs(i(vdd))*1e6
+let off_ua = (abs(i(vdd)) + abs(i(vmibuf)))*1e6
 print off_ua
 .endc
 .end

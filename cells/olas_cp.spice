@@ -1,28 +1,13 @@
-* olas_cp: current-steering charge pump of the Olas PLL.
-*
-* Icp = 20 uA x (code+1), code = icp3..icp0 (default 6: 140 uA), built from
-* unit cells of 20 uA mirrored from iref (20 uA, V/R from the bias, sourced
-* into the diode here), so Icp.R follows the filter resistor (DR-1).  While the
-* pump runs, the up source and the dn sink never turn off: the steering pairs
-* send their current
-* either to out or to a dump node that a unity-gain replica amplifier holds at
-* out, so the sources' drains do not move when they switch (no charge sharing).
-* Cascodes with wide-swing bias keep up and dn equal from out = 0.4 V to
-* vdd - 0.4 V (mismatch <= 2 %).  hold = 1 stops the pump output and drives
-* out and c1 (the filter's R-C1 node) from a buffered vmid (DR-8); hold = 1 or
-* en = 0 turn the sources off, without a switch in series with out.  All lengths are long enough for matching;
-* all widths put the unit cells near weak inversion for headroom.
 .subckt olas_cp up upb dn dnb out c1 vmid hold icp3 icp2 icp1 icp0 en iref vdd vss
 
-* ---- static control (kit cells) -----------------------------------------
-* run = en . not hold; s0..s3 = icp_k . run select the switched units and the
-* always-on unit follows run: hold or en = 0 stops the pump by turning its
-* sources off, not by a switch in series with out (a series switch's drop moved
-* its drain node by 0.16 V each pulse: notes cp-charge-sharing)
-Xien  en   vss vss vdd vdd enb  sky130_fd_sc_hd__inv_1
+* ---- STATIC CONTROL ------------------------------------------------------------
+* run = en and not hold starts the output segments; act = en or hold keeps the
+* references and the dump amplifier up, so they are settled when hold falls
 Xiho  hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
 Xnrun en holdb vss vss vdd vdd runb sky130_fd_sc_hd__nand2_1
-Xirun runb vss vss vdd vdd run  sky130_fd_sc_hd__inv_1
+Xirun runb vss vss vdd vdd run sky130_fd_sc_hd__inv_1
+Xnact en hold vss vss vdd vdd actb sky130_fd_sc_hd__nor2_1
+Xiact actb vss vss vdd vdd act sky130_fd_sc_hd__inv_1
 Xns0 icp0 run vss vss vdd vdd s0b sky130_fd_sc_hd__nand2_1
 Xns1 icp1 run vss vss vdd vdd s1b sky130_fd_sc_hd__nand2_1
 Xns2 icp2 run vss vss vdd vdd s2b sky130_fd_sc_hd__nand2_1
@@ -32,138 +17,161 @@ Xis1 s1b vss vss vdd vdd s1 sky130_fd_sc_hd__inv_1
 Xis2 s2b vss vss vdd vdd s2 sky130_fd_sc_hd__inv_1
 Xis3 s3b vss vss vdd vdd s3 sky130_fd_sc_hd__inv_1
 
-* ---- reference and wide-swing cascode bias --------------------------------
-* iref (20 uA) into a wide-swing diode: unit sink + unit cascode, gate at the top
-XnCr iref vbnc nr vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ unit cascode (W/L 10)
-XnSr nr iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ unit sink (W/L 10, Vov ~0.12 V)
-XCvbn iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30          $ ~1.8 pF: 1/gm.C pole ~ 15 MHz filters the mirror's noise
-* vbnc: 5 uA into a long diode, one Vov above the unit's Vgs (sink Vds ~ 0.2 V);
-* its current comes straight from iref through a plain mirror, so the bias has
-* no zero-current state (a vbp-fed branch here would need vbnc to start)
-XnBx pbx iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58       $ 1/4 unit: 5 uA
-XpBx pbx pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ pfet diode, 1/4 of a pfet unit
-XpBn vbnc pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 5 uA into the vbnc diode
-XnBn vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ W/L 1/3: Vgs = Vt + ~0.35 V at 5 uA
-* up-side reference: one nfet unit pulls 20 uA out of the pfet wide-swing diode
-XnCu vbp vbnc nc1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ unit cascode
-XnSu nc1 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ unit sink: exactly one unit
-XpCr vbp vbpc pr vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ pfet unit cascode
-XpSr pr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58          $ pfet unit source (W/L 40, Vov ~0.12 V)
-XCvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30           $ ~1.8 pF, as Cvbn
+* ---- REFERENCE AND CASCODE BIAS ------------------------------------------------
+* Units: nfet 30/3 and pfet 80/2 at 20 uA (Vov ~0.12 V), long for matching;
+* cascodes 10/0.5 and 20/0.5 a unit, wide so they stay saturated at out =
+* 0.4 V and vdd - 0.4 V at ss. The unit gates never switch: segments are
+* selected on their cascode gates, so no gate charge moves at a code or run
+* change.
+XnCr iref vbnc nr vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide-swing diode: unit cascode
+XnSr nr iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ unit sink
+XCir iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                      $ 1.8 pF on top of ~13 pF of unit gates
+* vbnc: 5 uA into a long diode, sink Vds ~0.2 V
+XnBx pbx iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/4 unit
+XpBx pbx pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XpBn vbnc pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XnBn vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs = Vt + ~0.35 V at 5 uA
+XCbn vbnc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                      $ holds vbnc while segment cascodes switch on
 * vbpc: 5 uA out of a long pfet diode
-XnBp vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58     $ 1/4 unit: 5 uA
-XpBp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ W/L 2/3: |Vgs| = |Vt| + ~0.35 V at 5 uA
+XnBp vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/4 unit
+XpBp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCbp vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* up reference at full scale: 8 nfet units pull 160 uA out of 8 pfet units,
+* so neither mirror of the up path is a single unit (R-6)
+XgRn gRn act vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XgRp gRn actb vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XgRz gRn actb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XnCu vbp gRn nc1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 unit cascodes, off with act
+XnSu nc1 iref vss vss sky130_fd_pr__nfet_01v8 w=240 l=3 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ 8 unit sinks
+XpCr vbp vbpc pr vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 8 pfet unit cascodes
+XpSr pr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=16 ad=92.8 as=104.4 pd=644.6 ps=725.2 $ 8 pfet units
+XCvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ---- dn sink: 1 + 1 + 2 + 4 + 8 units, gates switched by the code ------------
-* unit gate gn_k = iref (selected) or vss (off); transmission gates are static
-XgnA  gnA run  iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XgnAp gnA runb iref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XgnAz gnA runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn0  gn0 s0  iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn0p gn0 s0b iref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn0z gn0 s0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn1  gn1 s1  iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn1p gn1 s1b iref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn1z gn1 s1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn2  gn2 s2  iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn2p gn2 s2b iref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn2z gn2 s2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn3  gn3 s3  iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn3p gn3 s3b iref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgn3z gn3 s3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* each segment has its own cascode so every unit runs at the reference's
-* current density and drain voltage, whatever the code
-XnSA nsA gnA vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1     $ always-on unit
-XnS0 ns0 gn0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1     $ icp0: 1 unit
-XnS1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2     $ icp1: 2 units
-XnS2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4     $ icp2: 4 units
-XnS3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8     $ icp3: 8 units
-XnCA nd vbnc nsA vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1     $ unit cascodes
-XnC0 nd vbnc ns0 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
-XnC1 nd vbnc ns1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
-XnC2 nd vbnc ns2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
-XnC3 nd vbnc ns3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
-* steering: dn -> out path, dnb -> dump; standard-Vt switches leak little
-XsdO out dn nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ ~0.1 ns at 320 uA, small gate load
-XsdD dump dnb nd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ its twin
+* ---- DN SINK: 1 + 1 + 2 + 4 + 8 UNITS ---------------------------------------------
+* segment cascode gates: vbnc when selected, vss when not
+XcnA  cnA run  vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XcnAp cnA runb vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XcnAz cnA runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcn0  cn0 s0  vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcn0p cn0 s0b vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcn0z cn0 s0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcn1  cn1 s1  vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcn1p cn1 s1b vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcn1z cn1 s1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcn2  cn2 s2  vbnc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcn2p cn2 s2b vbnc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcn2z cn2 s2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcn3  cn3 s3  vbnc vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcn3p cn3 s3b vbnc vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcn3z cn3 s3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XnSA nsA iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ always-on unit
+XnS0 ns0 iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ icp0: 1 unit
+XnS1 ns1 iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=3 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.2 $ icp1: 2 units
+XnS2 ns2 iref vss vss sky130_fd_pr__nfet_01v8 w=120 l=3 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7 $ icp2: 4 units
+XnS3 ns3 iref vss vss sky130_fd_pr__nfet_01v8 w=240 l=3 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ icp3: 8 units
+XnCA nd cnA nsA vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XnC0 nd cn0 ns0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XnC1 nd cn1 ns1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XnC2 nd cn2 ns2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XnC3 nd cn3 ns3 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* steering: dn to out, dnb to the dump
+XsdO out dn nd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ lvt, 2 um: less channel charge into out, ~80 mV at 320 uA
+XsdD dump dnb nd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- up source: the same, in pfets -------------------------------------
-XgpA  gpA runb vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XgpAn gpA run  vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XgpAz gpA run  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp0  gp0 s0b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp0n gp0 s0  vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp0z gp0 s0  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp1  gp1 s1b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp1n gp1 s1  vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp1z gp1 s1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp2  gp2 s2b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp2n gp2 s2  vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp2z gp2 s2  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp3  gp3 s3b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp3n gp3 s3  vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xgp3z gp3 s3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XpSA psA gpA vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1
-XpS0 ps0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1
-XpS1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2
-XpS2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=4
-XpS3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8
-XpCA pu vbpc psA vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
-XpC0 pu vbpc ps0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
-XpC1 pu vbpc ps1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
-XpC2 pu vbpc ps2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
-XpC3 pu vbpc ps3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
-XsuO out upb pu vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58       $ 3x the nfet switch: pfet mobility, 1.3 V headroom budget
-XsuD dump up pu vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* ---- UP SOURCE: THE SAME IN PFETS ------------------------------------------------
+XcpA  cpA runb vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XcpAn cpA run  vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XcpAz cpA run  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp0  cp0 s0b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp0n cp0 s0  vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp0z cp0 s0  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp1  cp1 s1b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp1n cp1 s1  vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp1z cp1 s1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp2  cp2 s2b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcp2n cp2 s2  vbpc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcp2z cp2 s2  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp3  cp3 s3b vbpc vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcp3n cp3 s3  vbpc vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcp3z cp3 s3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XpSA psA vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.2
+XpS0 ps0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.2
+XpS1 ps1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=4 ad=23.2 as=34.8 pd=161.2 ps=241.7
+XpS2 ps2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=8 ad=46.4 as=58 pd=322.3 ps=402.9
+XpS3 ps3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=16 ad=92.8 as=104.4 pd=644.6 ps=725.2
+XpCA pu cpA psA vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XpC0 pu cp0 ps0 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XpC1 pu cp1 ps1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XpC2 pu cp2 ps2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+XpC3 pu cp3 ps3 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+XsuO out upb pu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 8 um: less channel charge into out than 12 um
+XsuD dump up pu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- dump replica amplifier: unity gain, dump follows out -------------------
-* rail-to-rail input (an nfet and a pfet pair) into a symmetric mirror OTA,
-* mirror gain B = 7: it sources or sinks up to 7 x 20 uA = 140 uA, the
-* default Icp, when one side of the pump is steered to out alone.
-XaTn atn iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ half a unit: 10 uA tail
-XaTns atn2 en atn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ en switch
-XaN1 pa out  atn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ input pair, weak inversion
-XaN2 pb dump atn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XaTp atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ half a pfet unit: 10 uA tail
-XaTps atp2 enb atp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XaP1 na out  atp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XaP2 nb dump atp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* mirror cells: pfet diodes pa/pb, nfet diodes na/nb, cross 1:1 mirrors
-XaPA pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ long and wide: low Vov, low lambda (offset)
-XaPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XaNA na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XaNB nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XaXB pa nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ adds I(P2) to pa: source grows with out
-XaXA na pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ adds I(N2) to na: sink grows with dump
-XaOP dump pa vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6        $ B = 7
-XaON dump na vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58         $ B = 7
-XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3     $ ~5.5 pF: dominant pole (~60 MHz unity gain, below the mirrors' ~150 MHz), holds dump through 1 ns steps
+* ---- DUMP AMPLIFIER: CLASS-AB FOLLOWER, DUMP = OUT --------------------------------
+* Rail-to-rail input (nfet and pfet pairs) summed in the lvt diodes pa and na
+* (lvt, so the nfet pair keeps its drain headroom at vdd - 0.4 V),
+* mirrored into the output gates a and b, which a floating pair (Mpf, Mnf)
+* holds apart. Translinear loops through Mp4-Mp3 and Mn4-Mn3 set 8 x 2.5 uA
+* of quiescent current; the output carries the 320 uA of code 15 either way
+* at out = 0.4 V and vdd - 0.4 V (R-8).
+XaTn atn iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/4 unit: 5 uA
+XaTns atn2 act atn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XaN1 pa dump atn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XaN2 pb out  atn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XaTp atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1/4 unit: 5 uA
+XaTps atp2 actb atp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XaP1 na dump atp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XaP2 nb out  atp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XaPA pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XaPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XaNA na na vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XaNB nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XaXB pa nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ adds I(P2) to pa
+XaXA na pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ adds I(N2) to na
+XaMA a pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 into a
+XaMB b na vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 out of b
+XaPf b vbp2 a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floating pair
+XaNf a vbn2 b vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XaOP dump a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 x Mp4
+XaON dump b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 x Mn4
+* translinear bias, 2.5 uA each
+XaBp vbp2 iref vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=3 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ 1/8 unit
+XaP3 vbp2 vbp2 q1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Mpf
+XaP4 q1 q1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Mop / 8
+XaBn vbn2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/8 unit
+XaN3 vbn2 vbn2 q2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Mnf
+XaN4 q2 q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mon / 8
+XaCa dump a sky130_fd_pr__cap_mim_m3_1 w=20 l=20                        $ Miller, ~0.8 pF each side
+XaCb dump b sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xaoff1 a act vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: output gates to the rails
+Xaoff2 b actb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                $ 5.5 pF: holds dump through the short pulses of lock
 
-* ---- hold driver: vmid buffer, on only while hold = 1 ----------------------
-* symmetric OTA, tail 100 uA, mirror gain 8: slews 800 uA into C1 + C2
-* (55 pF, ~60 ns for 0.9 V) and, as a follower, has ~1/(4 gm) ~ 150 ohm
-XhT  htn iref vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6       $ 5 units: 100 uA
-XhTs htn2 hold htn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ hold switch of the tail
-XhN1 ha vmid htn2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ input pair, vmid ~0.9 V suits nfets
+* ---- HOLD DRIVER: VMID BUFFER, ON ONLY WHILE HOLD = 1 ------------------------------
+* symmetric OTA, mirror gain 8, ~100 uA tail set by a resistor so it starts as
+* soon as vmid does (the unit gates on iref take ~0.5 us to charge)
+XhTs htn2 hold htn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XhTr htn vss vss sky130_fd_pr__res_high_po_0p35 l=4.5                   $ ~5 kOhm under a ~0.45 V source node
+XhN1 ha vmid htn2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XhN2 hb hbuf htn2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XhPA ha ha vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XhPB hb hb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XhOP hbuf ha vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.6 ps=128.6      $ x8 source
-XhMP hm hb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.6 ps=128.6        $ x8 into the nfet mirror
+XhOP hbuf ha vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XhMP hm hb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.6 ps=128.6
 XhMN hm hm vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XhON hbuf hm vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58      $ x1 of the x8 branch: sink
-Xhoff1 ha hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: mirrors' gates to the rails
+XhON hbuf hm vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xhoff1 ha hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhoff2 hb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhoff3 hm holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_hbuf hbuf vss 20f   $ wire estimate to the two hold switches
-* hold switches: ~80 ohm transmission gates to out and to c1, standard Vt so
-* they leak little when off
+Cw_hbuf hbuf vss 20f                                                    $ wire to the two hold switches
+* hold switches, ~80 Ohm, standard Vt for low leakage when off
 XhSo  out  hold  hbuf vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XhSop out  holdb hbuf vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XhSc  c1   hold  hbuf vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XhScp c1   holdb hbuf vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
-Cw_out out vss 15f   $ wire estimates
+Cw_out out vss 15f                                                      $ wire estimates
 Cw_pu pu vss 5f
 Cw_nd nd vss 5f
+Cw_dump dump vss 5f
 .ends olas_cp
