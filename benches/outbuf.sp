@@ -20,9 +20,9 @@ Cln clkn 0 200f
 .option method=trap
 .control
 set num_threads=1
-* 1 ps steps (1/250 of a cycle) for the edges; 100 ns lets the AC couplings
+* 2 ps steps (1/125 of a cycle, ~13 points on a 20-80 % edge); 100 ns lets the AC couplings
 * and the duty loop (slowest at ss, -40 C) settle; figures from 95 ns on
-tran 1p 100n 0 1p
+tran 2p 100n 0 2p
 let vh = v(vdd)[0]*0.5
 let v2 = v(vdd)[0]*0.2
 let v8 = v(vdd)[0]*0.8
@@ -85,7 +85,7 @@ print settle_mv
 * ---- 3.84 GHz: same input amplitude and common mode --------------------------
 alter @vsp[sin] = [ 1.2 0.35 3.84e9 0 0 0 ]
 alter @vsn[sin] = [ 1.2 0.35 3.84e9 0 0 180 ]
-tran 1p 100n 0 1p
+tran 2p 100n 0 2p
 let vh = v(vdd)[0]*0.5
 let v2 = v(vdd)[0]*0.2
 let v8 = v(vdd)[0]*0.8

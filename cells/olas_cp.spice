@@ -148,10 +148,10 @@ Xaoff2 b actb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                $ 5.5 pF: holds dump through the short pulses of lock
 
 * ---- HOLD DRIVER: VMID BUFFER, ON ONLY WHILE HOLD = 1 ------------------------------
-* symmetric OTA, mirror gain 8, ~100 uA tail set by a resistor so it starts as
-* soon as vmid does (the unit gates on iref take ~0.5 us to charge)
+* symmetric OTA, mirror gain 8, tail set by a resistor so it starts as soon as
+* vmid does (the unit gates on iref take ~0.5 us to charge)
 XhTs htn2 hold htn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XhTr htn vss vss sky130_fd_pr__res_high_po_0p35 l=4.5                   $ ~5 kOhm under a ~0.45 V source node
+XhTr htn vss vss sky130_fd_pr__res_high_po_1p41 l=9.6                    $ ~2.5 kOhm
 XhN1 ha vmid htn2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XhN2 hb hbuf htn2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XhPA ha ha vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -164,10 +164,11 @@ Xhoff1 ha hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 Xhoff2 hb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhoff3 hm holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_hbuf hbuf vss 20f                                                    $ wire to the two hold switches
-* hold switches, ~80 Ohm, standard Vt for low leakage when off
-XhSo  out  hold  hbuf vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* hold switches: lvt nfets, since at ss -40 C the standard pair is nearly off
+* at mid-rail; off, both sides sit near vctrl, so they leak little
+XhSo  out  hold  hbuf vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XhSop out  holdb hbuf vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XhSc  c1   hold  hbuf vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XhSc  c1   hold  hbuf vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XhScp c1   holdb hbuf vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 Cw_out out vss 15f                                                      $ wire estimates
