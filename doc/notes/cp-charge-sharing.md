@@ -28,6 +28,7 @@ two inverters (~35 ps) after the dn flop's. pfd_cp bench, offset_charge_ps
 5.5, 1.6 ps).
 
 **Open.** The balance is a timing trim: 1 fF more on the up flop's RESET_B moved
-it by ~5 ps, and the schematic's custom devices carry no junction areas. It must
-be re-trimmed on the extracted PFD and pump. The up/upb rails are deliberately
-50–80 ps apart at their vdd/2 crossings.
+it by ~5 ps. It must be re-trimmed on the extracted PFD and pump. The up/upb
+rails are deliberately 50–80 ps apart at their vdd/2 crossings. The pump of
+R-6 and R-8 and the balance over vctrl are in the note on the static offset
+over vctrl.

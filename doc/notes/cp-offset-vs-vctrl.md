@@ -1,0 +1,55 @@
+# cp: static offset changes with vctrl and temperature
+
+**Seen.** Open item from the first landing: static ref–fb offset +1.6 ps at
+the tt lock point (vctrl 0.92 V) but −23 ps in a bring-up run locked at
+0.50 V. With the pump of R-6 and R-8 and the pfd_cp bench's charge balance
+(PFD and pump with aligned edges, out held at 0.4 V, vmid and vdd − 0.4 V,
+offset = edge delay − net charge / Icp), the first tt run gave −0.3, +20.2 and
++7.7 ps.
+
+**Cause.** The pump's output switches hand over where their gates cross
+their thresholds, and the thresholds move with out. The pfet switch needs
+its gate within ~0.1 V of vss under a source pu pinned at ~1.1 V by its own
+|Vt| (~1 V) for out below ~1 V, but pu follows out at vdd − 0.4 V; the nfet
+switch's source nd is pinned at ~0.76 V for out above ~0.8 V but follows out
+at 0.4 V. Each regime change moves that side's effective pulse by 10–20 ps
+at 140 µA. The same |Vt| sets how much of the up pulse counts, so the
+balance also moves with temperature (pfet |Vt| falls when hot).
+
+A measurement fault was found on the way: the net charge a cycle depends on
+the time step. At 25 ps maximum step the tt offsets read −11.7, +7.2, −5.0 ps;
+at 10 ps −0.2, −3.1, −1.3 fC (within 1 ps of the 2 ps and 5 ps runs). The
+edge deck now steps at 10 ps. The PFD's flip-flops also came out of the
+operating point in a set state, which left the dump amplifier recovering
+through the measured cycles; the deck now releases the PFD's enable at 1 ns.
+
+**Attempts** (pfd_cp edge deck, `benches/pfd_cp_edges.sp` by hand with the
+corner's header, offsets at 0.4 V / vmid / vdd − 0.4 V):
+
+1. Faster slow edges in the PFD's splitters (pfet 1.4 → 2.4 µm on up/upb,
+   nfet 0.7 → 1.2 µm on dn/dnb): tt spread 14.3 → 12.8 ps; kept. Faster still
+   (3.6/1.8 µm) gave 15.3 ps.
+2. Cross-coupled NOR/NAND splitters, so each rail rises only two gate delays
+   after the other has fallen (make before break at any threshold): tt
+   −10.0 / −17.3 / −36.6 ps, spread 27 ps; not kept.
+3. Smaller output switches (nfet 4 → 2 µm, pfet 12 → 8 µm) for less channel
+   charge into out, nfet switches lvt: tt spread 20 → 14 ps; kept. A dummy
+   nfet on out moved all three by −2.5 ps and was not kept.
+4. Wider cascodes (nfet 10/0.5, pfet 20/0.5 a unit), which keep the DC
+   currents at the window's ends: ss spread 21 → 15 ps; kept.
+5. lvt pfet switches (8/0.35): tt 0.5 / 2.3 / −15.9 ps and t_on 0.608 ns at
+   ss; not kept.
+
+The up flop's reset trim (two weak inverters, the first at l = 0.17 µm) then
+centres tt. Removing the PFD's reset delay line shortened t_on at ss to
+0.54 ns but moved every offset +10 to +20 ps and left ff's t_on at 0.25 ns;
+not kept.
+
+**Result** (pfd_cp bench at each point, see Olas blocks, Pump and PFD):
+tt 0.1 / 6.2 / −2.8 ps, ss 125 °C −9.8 / 5.0 / −10.0 ps, ff −40 °C
+RESULT_FF. The design target of 10 ps is met at tt, met within 0.1 ps at ss
+and missed at ff; at the other temperatures the offset runs from
+RESULT_RANGE. Still open: the pfet switches' conduction window is the cause,
+and a pump whose switches keep the same overdrive at every vctrl (or a
+replica that trims the balance at vctrl) would remove it. The balance is a
+timing trim and must be redone on the extracted PFD and pump.
