@@ -1,21 +1,20 @@
-* Olas behavioural blocks: ideal stand-ins with exactly the ports of the
-* transistor blocks (architecture, Blocks and ports), so that one block at a
-* time can be swapped in the transistor loop, and the behavioural loop
-* (loop_behav bench) can be built from them.
+* Olas behavioural blocks: stand-ins with the ports of the transistor blocks
+* (architecture, Blocks and ports), for the behavioural loop (loop_behav) and
+* the loop bench's run A.
 *
-* Conventions used throughout:
+* CONVENTIONS
 * - Timing by algebra, state by latches: every edge that sets a phase (fb's
 *   rising edge, up and dn) is an algebraic, smooth function of the input
 *   edge that causes it, centred on its vdd/2 (or zero) crossing and a few
 *   time steps wide; latches and counters only arm or hold it, settled
-*   before the edge arrives.  So no edge carries a latch delay or the time
-*   grid (doc/notes: model-divider-edge-jitter, model-pfd-partial-reset).
+*   before the edge arrives, so no edge carries a latch delay or the time
+*   grid (notes model-divider-edge-jitter, model-pfd-partial-reset).
 * - Logic pins are read against vdd/2 of the block's own supply pins.
 * - Internal states are normalised to 0..1 V on 100 pF nodes (charge far
 *   above ngspice's chgtol, so its truncation control sees them), driven by
 *   conductances that give tau = 4 to 5 ps.  Edges use olas_sstep, a
 *   polynomial smooth step that is exactly 0 and 1 outside its window, so
-*   no state creeps between edges (doc/notes: model-pfd-creep).
+*   no state creeps between edges (note model-pfd-creep).
 * - State that must start defined is forced at the operating point with
 *   (time > 0 ? 0 : 1): time is 0 in the DC solution, so the forcing term
 *   vanishes in the transient (ngspice's u(0) is 0.5, so u(time) is not
@@ -37,7 +36,7 @@
 
 *------------------------------------------------------------------------------
 * olas_vco_bhv: phase-integrating VCO.
-*   f = f8 + fstep*(8 - code) + kvco*(vctrl - vdd/2)
+*   f = f8 + fstep*(8 - code) + kvco*(vctrl - vdd/2) + kvco2*(vctrl - vdd/2)^2
 *   code = 8*b3 + 4*b2 + 2*b1 + b0 (code 0 the highest frequency).
 * The phase is held as theta = integral of (f - fnom) dt, in cycles, on a
 * 1 pF capacitor (1 V = 1 cycle); the output phase is fnom*time + theta.
@@ -51,12 +50,17 @@
 * clean low input and its first rising crossing is 1/4 cycle in.
 *------------------------------------------------------------------------------
 .subckt olas_vco_bhv outp outn vctrl b3 b2 b1 b0 en vdd vss ivco vint
-+ f8=4e9 kvco=300e6 fstep=60e6 fnom=4e9 aout=0.5 vcm_drop=0.2 phi0=0.75
++ f8=4e9 kvco=300e6 kvco2=0 fstep=60e6 fnom=4e9 aout=0.5 vcm_drop=0.2 phi0=0.75
++ cvctrl=1e-18
 * bank code from the CMOS pins, binary, b3 the MSB
 Bcode code vss V = 8*u(V(b3,vss)-V(vdd,vss)/2) + 4*u(V(b2,vss)-V(vdd,vss)/2)
 + + 2*u(V(b1,vss)-V(vdd,vss)/2) + u(V(b0,vss)-V(vdd,vss)/2)
-* frequency offset from fnom, in GHz (node volts); vmid taken as vdd/2
-Bdf df vss V = (f8 + fstep*(8 - V(code)) + kvco*(V(vctrl,vss) - V(vdd,vss)/2) - fnom)*1e-9
+* frequency offset from fnom, in GHz (node volts); vmid taken as vdd/2;
+* kvco2 (Hz/V2) bends the tuning law as a fit of the transistor VCO does
+Bdf df vss V = (f8 + fstep*(8 - V(code)) + kvco*(V(vctrl,vss) - V(vdd,vss)/2)
++ + kvco2*(V(vctrl,vss) - V(vdd,vss)/2)**2 - fnom)*1e-9
+* the varactors' load on vctrl, measured with the tank running (R-9)
+Cvc vctrl vss {cvctrl}
 * phase integrator: 1 pF, 1 mA per GHz gives 1 V (one cycle) per ns per GHz;
 * zero current at the operating point so theta starts at 0
 Cth th vss 1p
@@ -70,6 +74,31 @@ Bn outn vss V = V(vdd,vss) - vcm_drop - aout*V(ena)*sin(6.283185307179586*(fnom*
 Rivco ivco vss 1e12
 Rvint vint vss 1e12
 .ends olas_vco_bhv
+
+*------------------------------------------------------------------------------
+* olas_vcodiv_bhv: VCO and divide-by-32 in one, for a loop whose VCO and
+* divider are fitted to their benches (the loop bench's run A).
+*   f = f0 + k1*(vctrl - vfit) + k2*(vctrl - vfit)^2, the fit at one code
+* The VCO's excess phase is integrated as in olas_vco_bhv; fb is the divided
+* phase, (fnom*(time - tdiv) + theta)/n cycles, with a tanh edge (edge 0.02
+* gives ~56 ps at 125 MHz) through rout.  The divider's delay tdiv is a fixed phase: theta is
+* not delayed with it, which moves the edge by (f - fnom)*tdiv/f (under 1 ps
+* 10 MHz away from lock) and leaves out 0.4 ns of the loop's 4.4 ns delay.
+* No 4 GHz node, so the time step follows the PFD and the pump alone.
+* The load on vctrl is the measured C(vctrl) (R-9).
+*------------------------------------------------------------------------------
+.subckt olas_vcodiv_bhv vctrl en fb vdd vss
++ f0=4e9 k1=300e6 k2=0 vfit=0.9 fnom=4e9 tdiv=0.45n n=32 phi0=0 cvctrl=1p rout=300 edge=0.02
+Cvc vctrl vss {cvctrl}
+Bdf df vss V = (f0 + k1*(V(vctrl,vss) - vfit) + k2*(V(vctrl,vss) - vfit)**2 - fnom)*1e-9
+Cth th vss 1p
+Bth vss th I = (time > 0 ? 1 : 0)*V(df)*1e-3
+Rth th vss 1e12
+Ben ena vss V = u(V(en,vss)-V(vdd,vss)/2)
+Bfb fbi vss V = V(vdd,vss)*V(ena)*0.5*(1 + tanh(sin(6.283185307179586*((fnom*(time - tdiv)
++ + V(th))/n + phi0))/edge))
+Rfb fbi fb {rout}
+.ends olas_vcodiv_bhv
 
 *------------------------------------------------------------------------------
 * olas_divider_bhv: ideal divide-by-32.

@@ -1,321 +1,976 @@
-"""Bench `loop`: the whole transistor loop of Olas at one corner.
-
-Every block is the transistor circuit from cells/ (olas_pll and its levels);
-the test around it is ideal: supplies, the 125 MHz reference, the logic's
-static outputs and the ADC's 200 fF clock load on each side.
-
-Runs, all at this corner and temperature, one ngspice thread each:
-  1. preset decks: the VCO level and the bias alone (the divider's and the
-     buffer's inputs as capacitors), kicked, at two trial vctrl for the
-     preset code: the free-running frequency gives the vctrl near lock and,
-     when that lies more than PRESET_NEAR from vmid, the next code to try;
-     the preset is the code whose lock point lies nearest vmid, as the band
-     search would leave it (at most MAX_PRESET_TRIES codes);
-  2. the whole loop, open (pump off), vctrl held by the filter at that
-     voltage, to time the divider's edges;
-  3. the same deck with the loop closed at T_CLOSE and the reference placed
-     PHASE_STEP ahead of fb: a 0.5 ns reference phase step.
-The VCO starts in class C from a tank set 0.8 V out of balance; its start-up
-from en (class B, then class C) is measured by the vco bench.
-From run 3 it prints:
-  lock_err_ps       largest distance of the ref-to-fb edge offset from its
-                    settled value over the last 20 reference cycles, where
-                    the settled value is the offset's mean over those cycles
-  static_offset_ps  that settled value (fb after ref is positive; DR-10)
-  settle_us         time from the step until the offset stays within 5 ps
-                    of its settled value
-  power_mw          supply power of every block in lock, over the last 20
-                    reference cycles, and p_<block>_mw for each (DR-9)
-
-While the loop was brought up, blocks were swapped one at a time for their
-behavioural models (benches/behavioural.spice): OLAS_SWAP="vco,divider"
-in the environment does that for a run and says so on stderr and in the
-figure behavioural_blocks. The sign-off run never sets it.
-"""
-import math
 import os
+import re
+import resource
+import subprocess
 import sys
+import threading
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import blocks  # noqa: E402
+import olas_model  # noqa: E402
 import olas_spice as sp  # noqa: E402
 
-FREF = 125e6                 # ref_b: 4.00 GHz with N = 32
-N_DIV = 32
-PHASE_STEP = 0.5e-9          # reference leads fb by this at the step
-T_CLOSE = 100e-9             # loop closes (en_cp) here: VCO and divider settled
-T_LOCKED = 1.7e-6            # closed-loop run after the step (the model
-                             # settles a 0.5 ns step to 5 ps in 1.42 us)
-T_PRESET = 25e-9             # preset deck: kicked VCO, frequency from 15 ns on
-C_TANK_LOAD = 40e-15         # preset deck: divider (32 fF) and buffer (8 fF)
-                             # inputs on each tank side
-STEP_MAX = 5e-12             # 50 steps a cycle of the 4 GHz VCO
-CODE_GUESS = 6               # preset code tried first: nearest 4.00 GHz at
-                             # vmid in the vco bench at tt
-MAX_PRESET_TRIES = 6         # codes tried, at most, for the preset
-PRESET_NEAR = 0.12           # V: half a code step (70 MHz at ~300 MHz/V)
-VCTRL_TRIAL = (-0.1, 0.1)    # trial vctrl around vmid for the preset
-C_ADC = 200e-15              # ADC clock pin + wire, per side
+# NODES AND PROBES RELIED ON
+# Inside olas_pll: the tank and the supply probes of each block (vam_<block>,
+# vdd to the block's rail). Outside it: the PFD's two inputs as the deck names
+# them.
+TANK = ("xpll.outp", "xpll.outn")
+C1_NODE = "xpll.c1"
+PFD_RESET = ("xpll.xpfd.rstb", "xpll.xpfd.rstbu")   # the PFD's flop resets
+PROBE = "v.xpll.vam_{}#branch"
 BLOCKS = ("bias", "vco", "div", "buf", "pfd", "cp")
-WINDOW = 20                  # reference cycles judged at the end
-SWAPPABLE = ("vco", "divider", "pfd", "cp")
+REF_PIN, FB_PIN = "ref", "fb"
+
+# LOOP
+FREF = 125e6                  # ref_b: 4.00 GHz with N = 32
+TREF = 1 / FREF
+N_DIV = 32
+F_TARGET = N_DIV * FREF
+ICP_CODE = 6                  # 140 uA, the register's default
+C_ADC = 200e-15               # ADC clock pin and wire, a side
+
+# SIMULATION
+STEP = 5e-12                  # 50 steps a cycle at 4 GHz
+STEP_A = 40e-12               # run A: no 4 GHz node, so the PFD's edges set the step
+TOL_A = "trtol=1 chgtol=1e-16"  # run A: ff bounced +-6 ps near zero offset at the defaults
+KICK = 0.05                   # V: tank .ic each side off its operating point
+T_ALIGN = 28e-9               # pre-roll pause: fb timed, the reference placed
+T_LEAD = 6e-9                 # first fb edge of the closed loop at least this after it
+EDGE_A = 0.02                 # stimulus: tanh(sin/EDGE_A), ~56 ps edges
+EDGE_RUN_A = 0.08             # run A: ~220 ps edges for the stimulus and fb, five steps each
+T_DIV = 24e-9                 # run B: the divider starts (its first fb edge ~20 ns later)
+T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T_DIV
+
+# RUNS
+PHASE_ERROR = 0.25e-9         # runs T and A: ref ahead of fb when the loop closes
+CYCLES_T = 200                # run T after closing (1.6 us)
+CYCLES_A = 375                # run A after closing (3.0 us)
+PRE_B, POST_B = 4, 12         # run B: cycles before and after the step
+STEP_B = 0.5e-9               # run B: reference step (later)
+WINDOW = 20                   # reference cycles judged at the end
+STILL = 1e-12                 # settled: at most this left to go at the end
+TAIL_SPAN = (300, 900)        # model cycles whose log-slope gives the slowest mode
+BAND = 5e-12                  # lock band
+VC_POINTS = (-0.15, 0.0, 0.15)  # vco_points around vmid for the preset's fit
+
+# RUN 0
+BRACKET = 200e-12             # static offset searched within +-BRACKET
+REFINE = 2                    # false-position steps inside the bracket (Illinois)
+CYCLES_0 = 4                  # reference cycles a trial; the PFD is on from the second
+STEP_0 = 10e-12               # 5 ps moved the offset by 0.04 ps
+
+# REFERENCE AND FB ROUTES (R-10)
+# 150 um of met2 at 0.14 um: the kit's res_generic_m2 gives 184 ohm; the kit's
+# met2-to-field 17.5 aF/um2 and 0.108 fF/um a side give 33 fF, split at the ends.
+ROUTE_L_UM, ROUTE_W_UM, ROUTE_C = 150, 0.14, 33e-15
+FB_FLOPS = 6                  # the fb-clocked counter and watchdog
 
 
-def swapped():
-    """Blocks to run as behavioural models (bring-up only, see above)."""
-    names = [s.strip() for s in os.environ.get("OLAS_SWAP", "").split(",") if s.strip()]
-    bad = [n for n in names if n not in SWAPPABLE]
-    if bad:
-        raise sp.SimError(f"OLAS_SWAP names {bad}; swappable blocks: {SWAPPABLE}")
-    return names
+# MEASUREMENTS
+
+def rising_edges(t, v, level):
+    """Rising crossings of v through level, interpolated (the model bench's)."""
+    return np.asarray(blocks.crossings(t, v, level, rising=True))
 
 
-def pll_level(corner):
-    """The pll level as the deck includes it: the committed one, or a copy
-    with the OLAS_SWAP blocks replaced by their behavioural models."""
-    names = swapped()
-    if not names:
-        return f".include {sp.level('pll')}\n"
-    with open(sp.level("pll")) as f:
-        text = f.read()
-    for n in names:
-        text = text.replace(f" olas_{n}\n", f" olas_{n}_bhv\n")
-    path = os.path.join(corner.dir, "pll_swapped.spice")
-    with open(path, "w") as f:
+def pair_offsets(ref_edges, fb_edges, t_from, tref=TREF):
+    """fb minus ref (s) for every ref edge after t_from, edge k of ref with
+    edge k of fb from the first pair on. A slipped cycle, a missing edge or
+    an extra one puts a pair beyond half a period and raises."""
+    ref = np.asarray(ref_edges, float)
+    fb = np.asarray(fb_edges, float)
+    ref = ref[ref > t_from]
+    if len(ref) < 2 or len(fb) < 2:
+        raise sp.SimError(f"only {len(ref)} ref and {len(fb)} fb edges after {t_from * 1e9:.2f} ns")
+    k0 = int(np.argmin(np.abs(fb - ref[0])))
+    n = min(len(ref), len(fb) - k0)
+    if n < len(ref) - 1:
+        raise sp.SimError(f"fb stops: {len(fb) - k0} fb edges for {len(ref)} ref edges")
+    ref, fb = ref[:n], fb[k0:k0 + n]
+    offsets = fb - ref
+    bad = np.nonzero(np.abs(offsets) >= tref / 2)[0]
+    if len(bad):
+        raise sp.SimError(f"the loop slipped a cycle: fb is {offsets[bad[0]] * 1e9:.2f} ns from "
+                          f"the ref edge at {ref[bad[0]] * 1e9:.2f} ns")
+    return ref, offsets
+
+
+def lock_error(offsets, tail, window=WINDOW, still=STILL):
+    """Largest distance of the offset from its settled value over the last
+    window. The settled value is the last window's mean moved on by what the
+    loop's slowest mode (time constant `tail` cycles) still has to go, as the
+    change from the window before shows; more than `still` left means the
+    run has not settled. Returns (lock_err, settled, left)."""
+    x = np.asarray(offsets, float)
+    if len(x) < 2 * window or not np.all(np.isfinite(x)) or not tail > 0:
+        raise sp.SimError(f"{len(x)} offsets, tail {tail}: {2 * window} finite offsets and a tail needed")
+    last = x[-window:].mean()
+    change = last - x[-2 * window:-window].mean()
+    r = np.exp(-window / tail)
+    left = change * r / (1 - r)
+    if abs(left) > still:
+        raise sp.SimError(f"the offset still moves: {change * 1e12:+.2f} ps between the last two "
+                          f"{window}-cycle windows, {left * 1e12:+.2f} ps left to go "
+                          f"(limit {still * 1e12:.2f} ps)")
+    settled = last + left
+    return float(np.abs(x[-window:] - settled).max()), float(settled), float(left)
+
+
+def tail_cycles(params):
+    """Time constant, in reference cycles, of the slowest mode of the
+    model's loop at params: the log-slope of its phase-step response's tail."""
+    step = 0.05 / params["fref"]
+    _, off, _ = olas_model.step_response(step=step, cycles_before=0, cycles_after=TAIL_SPAN[1], **params)
+    k = np.arange(TAIL_SPAN[0], TAIL_SPAN[1])
+    y = np.abs(off[k])
+    if np.any(y <= 0):
+        raise sp.SimError("the model's step response crosses zero in its tail")
+    slope = np.polyfit(k, np.log(y), 1)[0]
+    if not slope < 0:
+        raise sp.SimError("the model's step response does not decay")
+    return float(-1 / slope)
+
+
+def fit_points(points, f_target=F_TARGET):
+    """Quadratic f(vctrl) through the VCO points, the vctrl where it meets
+    f_target (rising, at most half the points' span outside them), and the
+    slope, curvature, C(vctrl) and amplitude there."""
+    v = np.array([p["vctrl"] for p in points], float)
+    f = np.array([p["f_hz"] for p in points], float)
+    if len(v) < 3 or len(set(v)) < 3:
+        raise sp.SimError(f"{len(v)} VCO points: three distinct ones needed for the fit")
+    c2, c1, c0 = np.polyfit(v, f, 2)
+    span = v.max() - v.min()
+    roots = [r.real for r in np.roots([c2, c1, c0 - f_target]) if abs(r.imag) < 1e-12]
+    roots = [r for r in roots if v.min() - span / 2 <= r <= v.max() + span / 2 and 2 * c2 * r + c1 > 0]
+    if not roots:
+        raise sp.SimError(f"the code's f(vctrl) does not reach {f_target / 1e6:.0f} MHz near "
+                          f"{v.min():.3f}-{v.max():.3f} V ({f.min() / 1e6:.0f}-{f.max() / 1e6:.0f} MHz)")
+    v_lock = min(roots, key=lambda r: abs(r - v.mean()))
+    order = np.argsort(v)
+    return dict(v_lock=float(v_lock), k1=float(2 * c2 * v_lock + c1), k2=float(c2),
+                c_vctrl=float(np.interp(v_lock, v[order], [points[i]["c_vctrl_f"] for i in order])),
+                amp=float(np.interp(v_lock, v[order], [points[i]["amp_v"] for i in order])))
+
+
+def settle_time(ref_times, offsets, settled, band=BAND):
+    """Time from the first edge until the offset stays within band of its
+    settled value."""
+    t = np.asarray(ref_times, float)
+    out = np.nonzero(np.abs(np.asarray(offsets, float) - settled) > band)[0]
+    if len(out) == 0:
+        return 0.0
+    if out[-1] == len(t) - 1:
+        raise sp.SimError("the offset is outside its band at the run's last edge")
+    return float(t[out[-1] + 1] - t[0])
+
+
+def count_errors(tank_rise, fb_edges, n_div=N_DIV):
+    """fb periods that do not hold exactly n_div tank periods. Each window
+    runs from one fb edge to the next, moved by a fixed amount so that its
+    ends fall half a tank period from the tank's edges. Returns (errors,
+    counts)."""
+    tc = np.asarray(tank_rise, float)
+    fb = np.asarray(fb_edges, float)
+    fb = fb[(fb > tc[0]) & (fb < tc[-1])] if len(tc) else fb
+    if len(fb) < 2 or len(tc) < n_div:
+        raise sp.SimError(f"{len(fb)} fb edges and {len(tc)} tank edges: nothing to count")
+    k = np.searchsorted(tc, fb) - 1
+    phase = (fb - tc[k]) / (tc[k + 1] - tc[k])
+    mean = np.angle(np.exp(2j * np.pi * phase).mean()) / (2 * np.pi) % 1.0
+    period = np.median(np.diff(tc))
+    ends = fb - (mean - 0.5) * period
+    counts = np.diff(np.searchsorted(tc, ends))
+    return int(np.count_nonzero(counts != n_div)), counts
+
+
+def mean_over(t, i, t0, t1):
+    """Mean of i over [t0, t1], trapezoids, the ends interpolated."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise sp.SimError(f"power window {t0 * 1e9:.2f}-{t1 * 1e9:.2f} ns outside the run")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    ii = np.concatenate([[np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]])
+    return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def find_step(ref_times, tref=TREF, least=0.1e-9):
+    """The reference step as the run made it: the index of the first ref edge
+    after it and its size (one interval longer than tref)."""
+    gaps = np.diff(np.asarray(ref_times, float)) - tref
+    k = int(np.argmax(np.abs(gaps)))
+    if abs(gaps[k]) < least:
+        raise sp.SimError(f"no reference step in the run (largest interval change {gaps[k] * 1e12:.1f} ps)")
+    others = np.delete(gaps, k)
+    if len(others) and np.abs(others).max() > 0.1 * abs(gaps[k]):
+        raise sp.SimError("the reference moves outside its step")
+    return k + 1, float(gaps[k])
+
+
+def step_gap(offsets, k_step, step, params, before=None):
+    """Largest gap between the run's response to the reference step and the
+    model's step_response at params, in percent of the step. The run's
+    response is taken from the mean of the `before` cycles ahead of the step
+    (all of them by default)."""
+    x = np.asarray(offsets, float)
+    before = k_step if before is None else before
+    if k_step < 1 or before < 1 or before > k_step or len(x) <= k_step:
+        raise sp.SimError(f"step at cycle {k_step} of {len(x)}: no cycles on one side")
+    after = x[k_step:] - x[k_step - before:k_step].mean()
+    _, model, _ = olas_model.step_response(step=step, cycles_before=0,
+                                           cycles_after=len(after), **params)
+    return float(100 * np.max(np.abs(after - model)) / abs(step))
+
+
+# RUNNING NGSPICE
+
+CPU = {}
+CPU_LOCK = threading.Lock()
+
+
+def book(label, seconds):
+    with CPU_LOCK:
+        CPU[label] = CPU.get(label, 0.0) + seconds
+
+
+def run_deck(folder, name, text, label, stops=0):
+    """Run one deck in its own folder as olas_spice.run does, allowing the
+    `stops` pauses that the deck asks for, and book its CPU seconds under
+    `label`. Returns (figures, log)."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(sp.SPICEINIT)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as f:
         f.write(text)
-    print(f"behavioural blocks in this run: {', '.join(names)}", file=sys.stderr)
-    bhv = os.path.join(sp.ROOT, "benches", "behavioural.spice")
-    return f".include {bhv}\n.include {path}\n"
+    proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    out = proc.stdout.read()
+    proc.stdout.close()
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    book(label, usage.ru_utime + usage.ru_stime)
+    with open(os.path.join(folder, name + ".log"), "w") as f:
+        f.write(out)
+    lines = out.splitlines()
+    paused = sum("condition met: stop" in ln for ln in lines)
+    if paused != stops:
+        raise sp.SimError(f"{deck}: {paused} pauses, {stops} expected")
+    # a pause the deck asked for prints these two; nothing else may
+    expected = re.compile(r"^\s*(doAnalyses: pause requested|((run|tran) )?simulation interrupted)\s*$")
+    problems = [ln for ln in lines
+                if re.search(r"\berror\b|failed|simulation interrupted|timestep too small"
+                             r"|could not find a valid modelname", ln, re.I)
+                and not expected.match(ln)
+                and "no error" not in ln.lower()
+                and not ln.lstrip().lower().startswith("warning")]
+    if proc.returncode != 0 or problems:
+        tail = "\n".join(problems[:8] or lines[-8:])
+        raise sp.SimError(f"{deck} failed (exit {proc.returncode}):\n{tail}")
+    figures = {}
+    for ln in lines:
+        m = sp.LINE.match(ln)
+        if m:
+            figures[m.group(1).lower()] = float(m.group(2))
+    return figures, out
 
 
-def deck(corner, code, vctrl, t_stop, t_save, ref_delay=None):
-    """The whole-loop deck. ref_delay None leaves the loop open (pump off)."""
+# DECK PIECES
+
+def kit_cells(corner, names):
+    """Subcircuits of the kit's standard cells that the cells list does not
+    pull in already, taken from the kit's own library netlist."""
+    with open(corner.netlist) as f:
+        have = set(re.findall(r"^\.subckt\s+(\S+)", f.read(), re.M | re.I))
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        with open(corner.header) as f:
+            m = re.search(r"(\S+)/sky130A/libs\.tech/", f.read())
+        root = m.group(1) if m else None
+    if not root:
+        raise sp.SimError("no PDK_ROOT and no kit path in the header: the mux cell cannot be found")
+    path = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    if not os.path.exists(path):
+        raise sp.SimError(f"missing kit library {path}")
+    with open(path) as f:
+        text = f.read()
+    out = []
+    for name in names:
+        if name in have:
+            continue
+        m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S)
+        if not m:
+            raise sp.SimError(f"{name} is not in {path}")
+        out.append(m.group(0))
+    return "\n".join(out) + "\n"
+
+
+def stimulus(name, node, freq, delay, vdd, step=None, freq_node=None, edge=EDGE_A):
+    """A clock from the bench: tanh-shaped edges (~56 ps with EDGE_A), low
+    until its phase passes 3/4 of a cycle so the operating point sees it
+    low. `delay` is an expression in seconds (a source's volts moved by the
+    control block, for one); step=(size in s, node with its time in ns)
+    moves the clock later from that time on; freq_node's volts offset the
+    frequency in ppm."""
+    d = delay
+    if step:
+        d += f" + {step[0]:.4e}*(time*1e9 > V({step[1]}) ? 1 : 0)"
+    rate = f"{freq:.9e}" if freq_node is None else f"{freq:.9e}*(1 + 1e-6*V({freq_node}))"
+    phase = f"{rate}*(time - ({d}))"
+    clock = (f"({phase} > 0.75) ? "
+             f"{vdd:.4f}*0.5*(1 + tanh(sin(6.283185307179586*{phase})/{edge})) : 0")
+    return f"B{name} {node} 0 V = {clock}\n"
+
+
+def ref_path(stim):
+    """The reference from the bench through the logic's mux output cell
+    (ref = ref_a.en_a + ref_b.en_b, ref_b selected) and the route to the PFD."""
+    return f"""* REFERENCE: kit buffer as its source, the mux's output cell, route to the PFD
+{stim}Xrin refs 0 0 vddl vddl refb sky130_fd_sc_hd__buf_1
+Xmux 0 0 refb vddl 0 0 vddl vddl refm sky130_fd_sc_hd__a22o_1
+Cw_refm refm 0 {ROUTE_C / 2:.4g}
+Rw_ref refm {REF_PIN} sky130_fd_pr__res_generic_m2 w={ROUTE_W_UM} l={ROUTE_L_UM}
+Cw_ref {REF_PIN} 0 {ROUTE_C / 2:.4g}
+"""
+
+
+def fb_load():
+    """fb's route to the logic and the clock pins of its fb-clocked flops."""
+    flops = "\n".join(f"Xff{k} fbl 0 vddl 0 0 vddl vddl qff{k} sky130_fd_sc_hd__dfrtp_1"
+                      for k in range(1, FB_FLOPS + 1))
+    return f"""* FB LOAD: route to the logic, its counter and watchdog flops
+Cw_fb {FB_PIN} 0 {ROUTE_C / 2:.4g}
+Rw_fb {FB_PIN} fbl sky130_fd_pr__res_generic_m2 w={ROUTE_W_UM} l={ROUTE_L_UM}
+Cw_fbl fbl 0 {ROUTE_C / 2:.4g}
+{flops}
+"""
+
+
+def levels(vdd, code, icp_code=ICP_CODE):
+    """The logic's static outputs as levels."""
+    bits = [f"Vb{k} b{k} 0 {((code >> k) & 1) * vdd:g}" for k in range(4)]
+    bits += [f"Vicp{k} icp{k} 0 {((icp_code >> k) & 1) * vdd:g}" for k in range(4)]
+    return "\n".join(bits) + "\n"
+
+
+def bias_loads(pins=("ivco", "icml", "ibuf")):
+    """nfet diodes for the bias outputs whose blocks are not in the deck."""
+    return "".join(f"Xl{k} {pin} {pin} 0 0 {blocks.DIODE}\n" for k, pin in enumerate(pins, 1))
+
+
+# RUN 0: STATIC OFFSET
+
+def deck_run0(corner, v_lock):
     vdd = corner.vdd
-    bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
-    icp_code = 6                                   # 140 uA, the default
-    icp_bits = [(icp_code >> k) & 1 for k in (3, 2, 1, 0)]
-    tref = 1.0 / FREF
-    lines = ["* Olas whole transistor loop", corner.includes(),
-             f".include {sp.level('vco')}", f".include {sp.level('divider')}",
-             pll_level(corner),
-             "vdd vdd 0 {vdd}"]
-    for name, b in zip(("b3", "b2", "b1", "b0"), bits):
-        lines.append(f"v{name} {name} 0 {b * vdd}")
-    for name, b in zip(("icp3", "icp2", "icp1", "icp0"), icp_bits):
-        lines.append(f"v{name} {name} 0 {b * vdd}")
-    lines += [
-        "ven_bias en_bias 0 {vdd}",
-        "ven_vco en_vco 0 {vdd}",
-        "ven_div en_div 0 {vdd}",
-        "ven_buf en_buf 0 {vdd}",
-        "vhold hold 0 0",
-        # class C from the start: the tank starts near its amplitude (the
-        # start-up from en, class B then class C, is the vco bench's)
-        "vvint_c vint_c 0 {vdd}",
-    ]
-    if ref_delay is None:
-        lines += ["ven_cp en_cp 0 0", "vref ref 0 0"]
-    else:
-        lines += [f"ven_cp en_cp 0 pwl(0 0 {T_CLOSE - 1e-9:.4g} 0 {T_CLOSE:.4g} {vdd})",
-                  f"vref ref 0 pulse(0 {vdd} {ref_delay:.6g} 30p 30p "
-                  f"{tref / 2 - 30e-12:.6g} {tref:.6g})"]
-    lines += [
-        "xpll ref fb clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0",
-        "+ en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll",
-        f"cadc_p clkp 0 {C_ADC:.4g}",
-        f"cadc_n clkn 0 {C_ADC:.4g}",
-        # vctrl and the filter's R-C1 node start at the preset voltage; the
-        # tank starts 0.8 V differential out of balance, near its amplitude,
-        # so the VCO settles in tens of ns.
-        f".ic v(vctrl)={vctrl:.5f} v(xpll.c1)={vctrl:.5f}",
-        ".ic v(xpll.outp)={vtank+0.4} v(xpll.outn)={vtank-0.4}",
-        ".option method=trap",
-        f".tran {STEP_MAX:.3g} {t_stop:.6g} {t_save:.6g} {STEP_MAX:.3g}",
-        ".control",
-        "save ref fb vctrl " + " ".join(f"v.xpll.vam_{b}#branch" for b in BLOCKS),
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata waves.txt ref fb vctrl " + " ".join(f"v.xpll.vam_{b}#branch" for b in BLOCKS),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def preset_deck(corner, code, vctrl):
-    """VCO level and bias alone, the divider's and buffer's inputs as
-    capacitors: a kicked class-C transient whose period, counted over the
-    last 10 ns, gives the free-running frequency at this code and vctrl."""
-    vdd = corner.vdd
-    bits = "\n".join(f"vb{k} b{k} 0 {((code >> k) & 1) * vdd}" for k in range(4))
-    vco, bhv = "olas_vco", ""
-    if "vco" in swapped():
-        vco = "olas_vco_bhv"
-        bhv = f".include {os.path.join(sp.ROOT, 'benches', 'behavioural.spice')}\n"
-    return f"""* Olas loop bench: preset, code {code}, vctrl {vctrl:.3f} V
-{corner.includes()}{bhv}.include {sp.level("vco")}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vvint_c vint_c 0 {{vdd}}
-xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
-xl1 icml icml 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv outp outn vctrl b3 b2 b1 b0 en vdd 0 ivco vint {vco}
-{bits}
-vvc vctrl 0 {vctrl:.5f}
-cldp outp 0 {C_TANK_LOAD:.3g}
-cldn outn 0 {C_TANK_LOAD:.3g}
-ikick outp 0 pulse(0 5m 0.1n 10p 10p 100p 1)
+    t_end = CYCLES_0 * TREF + 4e-9
+    t_k = 2e-9 + (CYCLES_0 - 1) * TREF
+    t_on = 2e-9 + 1.5 * TREF          # PFD on between two pairs
+    # the reference's first edge at 2 ns; the fb clock starts at 0.5 ns
+    ref = stimulus("refs", "refs", FREF, "-6e-9", vdd)
+    clock = stimulus("fbs", "fbs", 4 * FREF, "1e-12*V(dfb) - 1.5e-9", vdd)
+    return f"""* Olas loop bench: run 0, static ref-fb offset for zero net charge a cycle
+{corner.includes()}{kit_cells(corner, ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__a22o_1"))}
+Vdd vdd 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
+Ven en 0 {{vdd}}
+Ven_pfd en_pfd 0 pwl(0 0 {t_on:.4g} 0 {t_on + 0.1e-9:.4g} {{vdd}})
+Vhold hold 0 0
+Vvint_c vint_c 0 {{vdd}}
+{levels(vdd, 0)}
+Xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+{bias_loads()}{ref_path(ref)}
+* FB: the divider's last two stages from a 500 MHz clock (dfb in ps)
+Vdfb dfb 0 0
+{clock}Xfin fbs 0 0 vdd vdd k2 sky130_fd_sc_hd__inv_1
+Xt3 k2 q3 k3 vdd 0 olas_tspc_div2
+Xt4 k3 q4 {FB_PIN} vdd 0 olas_tspc_div2
+{fb_load()}
+* PFD, pump and filter; C1's node held at the lock point, the pump's
+* charge counted at its output (Vcps)
+Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_pfd vdd 0 olas_pfd
+Xcp up upb dn dnb cpo c1 vmid hold icp3 icp2 icp1 icp0 en iref vdd 0 olas_cp
+Vcps cpo vctrl 0
+Xlpf vctrl c1 0 olas_lpf
+Vc1 c1 0 {v_lock:.5f}
 .option method=trap
-.save v(outp) v(outn)
 .control
-tran {STEP_MAX:.3g} {T_PRESET:.4g}
-let vd = v(outp) - v(outn)
-meas tran vtank find v(outp) at=0
-meas tran tp trig vd val=0 td={T_PRESET - 10e-9:.4g} rise=1 targ vd val=0 td={T_PRESET - 10e-9:.4g} rise=31
-let fvco = 30 / tp
-echo "fvco = $&fvco"
-echo "vtank = $&vtank"
+let vth = {vdd / 2:.4f}
+set pass = 0
+set dlo = 0
+set dhi = 0
+set side = 0
+while $pass < {REFINE + 3}
+  let dm = 0
+  if $pass = 1
+    let dm = $dlo
+  end
+  if $pass = 2
+    let dm = $dhi
+  end
+  if $pass > 2
+    let dm = $dlo - $qlo*($dhi - $dlo)/($qhi - $qlo)
+  end
+  alter vdfb dc = $&dm
+  tran {STEP_0:g} {t_end:.6g} 0 {STEP_0:g}
+  let off = 1
+  let q1 = 1
+  let q2 = 1
+  meas tran off trig v({REF_PIN}) val=vth rise={CYCLES_0} targ v({FB_PIN}) val=vth rise=1 td={t_k - TREF / 2:.6g}
+  meas tran q1 integ i(vcps) from={t_end - 2 * TREF:.6g} to={t_end - TREF:.6g}
+  meas tran q2 integ i(vcps) from={t_end - TREF:.6g} to={t_end:.6g}
+  echo "trial $&dm $&off $&q1 $&q2"
+  if $pass = 0
+    let path = -1
+    meas tran path trig v(refs) val=vth rise={CYCLES_0} targ v({REF_PIN}) val=vth rise={CYCLES_0}
+    echo "ref_path_s = $&path"
+    let s0 = (-{BRACKET:.4e} - off) - {TREF:.6e}*floor((-{BRACKET:.4e} - off)/{TREF:.6e})
+    let lo = s0*1e12
+    let hi = (s0 + {2 * BRACKET:.4e})*1e12
+    set dlo = "$&lo"
+    set dhi = "$&hi"
+  end
+  if $pass = 1
+    set qlo = "$&q2"
+  end
+  if $pass = 2
+    set qhi = "$&q2"
+  end
+  if $pass > 2
+    if q2 < 0
+      set dlo = "$&dm"
+      set qlo = "$&q2"
+      if $side = -1
+        let half = $qhi/2
+        set qhi = "$&half"
+      end
+      set side = -1
+    else
+      set dhi = "$&dm"
+      set qhi = "$&q2"
+      if $side = 1
+        let half = $qlo/2
+        set qlo = "$&half"
+      end
+      set side = 1
+    end
+  end
+  let next = $pass + 1
+  set pass = "$&next"
+  destroy all
+end
 .endc
 .end
 """
 
 
-def with_kick(text, vtank):
-    return text.replace("{vtank+0.4}", f"{vtank + 0.4:.5f}").replace(
-        "{vtank-0.4}", f"{vtank - 0.4:.5f}")
+def parse_trials(log):
+    """(fb stimulus delay in ps, offset in s, charge of the last cycle but
+    one and of the last, in C) of each run-0 trial."""
+    rows = []
+    for line in log.splitlines():
+        m = re.match(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line)
+        if m:
+            rows.append(tuple(float(x) for x in m.groups()))
+    return rows
 
 
-def waves(folder):
-    cols = {}
-    with open(os.path.join(folder, "waves.txt")) as f:
+def zero_charge_offset(trials):
+    """The offset of zero net charge a cycle: between the trial of the
+    largest negative charge's offset and the one of the smallest positive
+    charge's, linearly. The charge must rise with the offset (fb later gives
+    up the longer pulse)."""
+    rows = sorted((off, q) for _, off, _, q in trials if abs(off) < 1 and abs(q) < 1)
+    if len(rows) < 2:
+        raise sp.SimError(f"{len(rows)} usable trials in run 0")
+    offs = np.array([r[0] for r in rows])
+    qs = np.array([r[1] for r in rows])
+    if np.any(np.diff(qs) < 0):
+        raise sp.SimError("run 0: the net charge does not rise with the fb delay")
+    neg = np.nonzero(qs < 0)[0]
+    pos = np.nonzero(qs >= 0)[0]
+    if not len(neg) or not len(pos):
+        raise sp.SimError(f"run 0: the charge keeps its sign from {offs[0] * 1e12:+.0f} to "
+                          f"{offs[-1] * 1e12:+.0f} ps")
+    i, j = neg[-1], pos[0]
+    return float(offs[i] - qs[i] * (offs[j] - offs[i]) / (qs[j] - qs[i]))
+
+
+def run0(corner, v_lock):
+    """Run 0. Returns the static offset (fb - ref, s), the reference path's
+    delay from the stimulus to the PFD pin and the trials."""
+    folder = os.path.join(corner.dir, "run0")
+    figures, log = run_deck(folder, "run0", deck_run0(corner, v_lock), "run_0")
+    trials = parse_trials(log)
+    if len(trials) != REFINE + 3:
+        raise sp.SimError(f"run 0 printed {len(trials)} trials, {REFINE + 3} expected")
+    path = sp.need(figures, "ref_path_s")[0]
+    if not 0 < path < TREF / 2:
+        raise sp.SimError(f"run 0: reference path delay {path * 1e12:.0f} ps")
+    return dict(static_offset_s=zero_charge_offset(trials), path_s=path, trials=trials)
+
+
+# WHOLE LOOP: RUNS T AND B
+
+def align(target, vdd, pre=None):
+    """Control lines run at the T_ALIGN pause: fb's period and phase from its
+    last two edges, the reference path's delay from the stimulus and the PFD
+    pin, then the stimulus moved so that the first ref edge after the loop
+    closes lands `target` before fb's (fb - ref = target), en_cp set half a
+    period ahead of it, and with pre, the step placed after `pre` cycles."""
+    lines = f"""let vth = {vdd / 2:.4f}
+let fa = -1
+let fz = -1
+let rs = -1
+let rp = -1
+meas tran fa when v({FB_PIN})=vth rise=1 from={T_ALIGN - 2.1 * TREF:.6g}
+meas tran fz when v({FB_PIN})=vth rise=2 from={T_ALIGN - 2.1 * TREF:.6g}
+meas tran rs when v(refs)=vth rise=last
+meas tran rp when v({REF_PIN})=vth rise=last
+let per = fz - fa
+let k = ceil(({T_ALIGN + T_LEAD:.6e} - fz)/per)
+let tfb = fz + k*per
+let path = rp - rs
+if path < 0
+  let path = path + {TREF:.6e}
+end
+let tst = tfb - ({target:.6e}) - path
+let dly = (tst - {TREF:.6e}*floor(tst/{TREF:.6e}))*1e9
+let tcl = (tst - {TREF / 2:.6e})*1e9
+alter vdly dc = $&dly
+alter vtcl dc = $&tcl
+echo "align_fb_period_s = $&per"
+echo "align_path_s = $&path"
+echo "align_first_fb_s = $&tfb"
+echo "align_close_ns = $&tcl"
+"""
+    if pre is not None:
+        lines += f"""let tstp = (tst + {(pre - 1 + 0.6) * TREF:.6e})*1e9
+alter vstp dc = $&tstp
+echo "align_step_ns = $&tstp"
+"""
+    return lines
+
+
+def loop_top(corner, title, code, v_preset, started=False):
+    """The whole loop as olas_pll, its reference path and fb load, the ADC's
+    clock load and the logic's levels; the control block starts with the
+    tank's common mode from the operating point, so the .ic kick is a
+    differential one. started=True holds the divider off until T_DIV and
+    leaves en_cp to the control block (run B); otherwise en_cp rises at tcl,
+    set at the pause."""
+    vdd = corner.vdd
+    ref = stimulus("refs", "refs", FREF, "1e-9*V(dly)", vdd, step=(STEP_B, "stp"), freq_node="frq")
+    if started:
+        enables = (f"Ven_div en_div 0 pwl(0 0 {T_DIV:.4g} 0 {T_DIV + 0.1e-9:.4g} {{vdd}})\n"
+                   "Ven_cp en_cp 0 {pcp*vdd}\n")
+    else:
+        enables = ("Ven_div en_div 0 {vdd}\n"
+                   "* en_cp: the logic's CLOSE, 100 ps edge at tcl (ns), placed at the pause\n"
+                   "Vtcl tcl 0 1e6\n"
+                   f"Ben_cp en_cp 0 V = {vdd:.4f}*min(1, max(0, (time*1e9 - V(tcl))/0.1))\n")
+    return f"""* Olas loop bench: {title}
+{corner.includes()}{kit_cells(corner, ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__a22o_1"))}.include {sp.level("vco")}
+.include {sp.level("divider")}
+.include {sp.level("pll")}
+.param vtp = {vdd:.4f} vtn = {vdd:.4f} vpre = {v_preset:.5f}
+.param pdly = -6 pfrq = 0 pstp = 1e6 pcp = 0
+Vdd vdd 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
+{levels(vdd, code)}Ven_bias en_bias 0 {{vdd}}
+Ven_vco en_vco 0 {{vdd}}
+Ven_buf en_buf 0 {{vdd}}
+Vhold hold 0 0
+Vvint_c vint_c 0 {{vdd}}
+{enables}* reference stimulus: delay dly (ns), frequency offset frq (ppm) and step
+* time stp (ns), set by the control block
+Vdly dly 0 {{pdly}}
+Vfrq frq 0 {{pfrq}}
+Vstp stp 0 {{pstp}}
+{ref_path(ref)}
+xpll {REF_PIN} {FB_PIN} clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0
++ en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll
+{fb_load()}Cadc_p clkp 0 {C_ADC:.4g}
+Cadc_n clkn 0 {C_ADC:.4g}
+* preset: vctrl and C1 at vpre, the PFD's flops held in reset at the
+* operating point (with en_cp high and fb high there, their state would be
+* undefined); the tank KICK V each side off its operating point (an .ic on
+* the tank alone, not a current into it)
+.ic v(vctrl)={{vpre}} v({C1_NODE})={{vpre}} v({PFD_RESET[0]})=0 v({PFD_RESET[1]})=0
+.ic v({TANK[0]})={{vtp + {KICK}}} v({TANK[1]})={{vtn - {KICK}}}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vcp = v({TANK[0]})
+let vcn = v({TANK[1]})
+alterparam vtp = $&vcp
+alterparam vtn = $&vcn
+echo "tank_cm_p_v = $&vcp"
+echo "tank_cm_n_v = $&vcn"
+"""
+
+
+def deck_run_t(corner, code, v_preset, cycles=CYCLES_T):
+    t_end = T_ALIGN + T_LEAD + 1e-9 + cycles * TREF
+    return loop_top(corner, "run T, whole transistor loop from the preset, reference ahead of fb",
+                    code, v_preset) + f"""reset
+save {REF_PIN} {FB_PIN} refs vctrl
+stop when time = {T_ALIGN:.6g}
+tran {STEP:g} {t_end:.6g} 0 {STEP:g}
+{align(PHASE_ERROR, corner.vdd)}resume
+wrdata run_t.txt {REF_PIN} {FB_PIN} vctrl
+.endc
+.end
+"""
+
+
+def deck_run_b(corner, code, v_preset, offset, path):
+    """Run B in two transients from the same start, the pump on from the
+    operating point (its sources settled) and the PFD idle until the divider
+    starts at T_DIV. The first, with no reference, times fb's first edge and
+    the tank's frequency before it; the second places the reference's first
+    edge `offset` ahead of that fb edge (`path`: stimulus to PFD pin), at
+    fb's own frequency, with the step after PRE_B cycles."""
+    vdd = corner.vdd
+    probes = " ".join(PROBE.format(b) for b in BLOCKS)
+    return loop_top(corner, "run B, whole transistor loop started in lock, reference step",
+                    code, v_preset, started=True) + f"""alterparam pcp = 0
+alterparam pdly = 1e6
+reset
+save {FB_PIN} {TANK[0]} {TANK[1]}
+tran {STEP:g} {T_DIV + T_REPLAY:.6g} 0 {STEP:g}
+let vth = {vdd / 2:.4f}
+let f1 = -1
+let ca = -1
+let cb = -1
+meas tran f1 when v({FB_PIN})=vth rise=1 from={T_DIV:.6g}
+meas tran ca when v({FB_PIN})=vth rise=2 from={T_DIV:.6g}
+meas tran cb when v({FB_PIN})=vth rise=5 from={T_DIV:.6g}
+let per = (cb - ca)/3
+let frq = ({TREF:.6e}/per - 1)*1e6
+let tst = f1 - ({offset:.6e}) - ({path:.6e})
+let dly = (tst - per)*1e9
+let tstp = (tst + {PRE_B - 1 + 0.6}*per)*1e9
+let tend = f1 + {PRE_B + POST_B + 0.5}*per
+echo "replay_first_fb_s = $&f1"
+echo "replay_fb_period_s = $&per"
+echo "ref_ppm = $&frq"
+alterparam pfrq = $&frq
+alterparam pdly = $&dly
+alterparam pstp = $&tstp
+alterparam pcp = 1
+set tend = "$&tend"
+destroy all
+reset
+save {REF_PIN} {FB_PIN} refs vctrl {TANK[0]} {TANK[1]} {probes}
+tran {STEP:g} $tend 0 {STEP:g}
+wrdata run_b.txt {REF_PIN} {FB_PIN} vctrl {TANK[0]} {TANK[1]} {probes}
+.endc
+.end
+"""
+
+
+# RESULTS OF A RUN
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    by name."""
+    if not os.path.exists(path):
+        raise sp.SimError(f"missing waveform file {path}")
+    with open(path) as f:
         names = f.readline().split()
-        data = [list(map(float, ln.split())) for ln in f if ln.strip()]
-    if not data:
-        raise sp.SimError(f"{folder}/waves.txt holds no data")
-    for i, name in enumerate(names):
-        cols[name] = [row[i] for row in data]
-    return cols
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as err:
+            raise sp.SimError(f"{path}: unreadable data ({err})")
+    if not names or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise sp.SimError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def rising_edges(t, v, level):
-    """Times where v rises through level, by linear interpolation."""
-    out = []
-    for i in range(1, len(v)):
-        if v[i - 1] < level <= v[i]:
-            out.append(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+def closed_offsets(waves, vdd, t_close):
+    """Edge times at the PFD's pins and their pairs after the loop closed."""
+    t = waves["time"]
+    refs = rising_edges(t, waves[REF_PIN], vdd / 2)
+    fbs = rising_edges(t, waves[FB_PIN], vdd / 2)
+    ref, offsets = pair_offsets(refs, fbs, t_close)
+    return ref, offsets, fbs
+
+
+def write_offsets(path, ref, offsets, title):
+    with open(path, "w") as f:
+        f.write(f"# {title}: ref edge time (s), fb minus ref (s)\n")
+        for tr, x in zip(ref, offsets):
+            f.write(f"{tr:.9e},{x:.6e}\n")
+
+
+def run_t(corner, code, v_preset, cycles=CYCLES_T):
+    """Run T. Returns the closed loop's ref edge times, offsets and the
+    waveforms."""
+    folder = os.path.join(corner.dir, "run_t")
+    figures, _ = run_deck(folder, "run_t", deck_run_t(corner, code, v_preset, cycles), "run_t", stops=1)
+    t_close = sp.need(figures, "align_close_ns")[0] * 1e-9
+    waves = read_waves(os.path.join(folder, "run_t.txt"))
+    ref, offsets, _ = closed_offsets(waves, corner.vdd, t_close)
+    write_offsets(os.path.join(corner.dir, "offsets_run_t.csv"), ref, offsets,
+                  f"loop bench, run T, {corner.name}")
+    return dict(ref=ref, offsets=offsets, waves=waves, t_close=t_close, align=figures)
+
+
+def run_b(corner, code, v_preset, offset, path):
+    """Run B. Returns the closed loop's ref edge times and offsets, the count
+    of fb periods that are not N_DIV tank periods, the reference step as the
+    run made it, the power of each block over the cycles before the step,
+    and the run's own figures."""
+    folder = os.path.join(corner.dir, "run_b")
+    figures, _ = run_deck(folder, "run_b", deck_run_b(corner, code, v_preset, offset, path), "run_b")
+    if "replay_window_short" in figures:
+        raise sp.SimError("run B: fb's first edge came before the tank was timed")
+    t1, period = sp.need(figures, "replay_first_fb_s", "replay_fb_period_s")
+    waves = read_waves(os.path.join(folder, "run_b.txt"))
+    t = waves["time"]
+    ref, offsets, fbs = closed_offsets(waves, corner.vdd, t1 - TREF / 2)
+    write_offsets(os.path.join(corner.dir, "offsets_run_b.csv"), ref, offsets,
+                  f"loop bench, run B, {corner.name}")
+    k_step, step = find_step(ref, tref=period)
+    tank = rising_edges(t, waves[TANK[0]] - waves[TANK[1]], 0.0)
+    count_err, counts = count_errors(tank, fbs[fbs >= t1 - 1e-12])
+    power = {b: corner.vdd * mean_over(t, waves[PROBE.format(b)], ref[0], ref[k_step])
+             for b in BLOCKS}
+    return dict(ref=ref, offsets=offsets, k_step=k_step, step=step, period=period,
+                count_err=count_err, counts=counts, power=power, replay=figures)
+
+
+# RUN A: BEHAVIOURAL VCO AND DIVIDER, TRANSISTOR BIAS, PFD, PUMP, FILTER
+
+def deck_run_a(corner, fit, cycles=CYCLES_A):
+    """fit: v_lock, k1, k2 (the preset code's f(vctrl) about v_lock), c_vctrl,
+    t_div."""
+    vdd = corner.vdd
+    t_end = T_ALIGN + T_LEAD + 1e-9 + cycles * TREF
+    ref = stimulus("refs", "refs", FREF, "1e-9*V(dly)", vdd, edge=EDGE_RUN_A)
+    behavioural = os.path.join(sp.ROOT, "benches", "behavioural.spice")
+    return f"""* Olas loop bench: run A, behavioural VCO and divider fitted at this corner
+{corner.includes()}{kit_cells(corner, ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__a22o_1"))}.include {behavioural}
+Vdd vdd 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
+{levels(vdd, 0)}Ven en 0 {{vdd}}
+Vhold hold 0 0
+Vvint_c vint_c 0 {{vdd}}
+* en_cp: the logic's CLOSE, 100 ps edge at tcl (ns), placed at the pause
+Vtcl tcl 0 1e6
+Ben_cp en_cp 0 V = {vdd:.4f}*min(1, max(0, (time*1e9 - V(tcl))/0.1))
+Vdly dly 0 -6
+{ref_path(ref)}
+Xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+{bias_loads()}Xvd vctrl en {FB_PIN} vdd 0 olas_vcodiv_bhv f0={F_TARGET:.6e} fnom={F_TARGET:.6e}
++ vfit={fit["v_lock"]:.5f} k1={fit["k1"]:.5e} k2={fit["k2"]:.5e} tdiv={fit["t_div"]:.4e}
++ cvctrl={fit["c_vctrl"]:.4e} n={N_DIV} edge={EDGE_RUN_A}
+Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_cp vdd 0 olas_pfd
+Xcp up upb dn dnb vctrl c1 vmid hold icp3 icp2 icp1 icp0 en_cp iref vdd 0 olas_cp
+Xlpf vctrl c1 0 olas_lpf
+{fb_load()}.ic v(vctrl)={fit["v_lock"]:.5f} v(c1)={fit["v_lock"]:.5f}
+.option method=trap {TOL_A}
+.control
+set wr_singlescale
+set wr_vecnames
+save {REF_PIN} {FB_PIN} refs vctrl
+stop when time = {T_ALIGN:.6g}
+tran {STEP_A:g} {t_end:.6g} 0 {STEP_A:g}
+{align(PHASE_ERROR, vdd)}resume
+wrdata run_a.txt {REF_PIN} {FB_PIN} vctrl
+.endc
+.end
+"""
+
+
+def run_a(corner, fit, cycles=CYCLES_A):
+    folder = os.path.join(corner.dir, "run_a")
+    figures, _ = run_deck(folder, "run_a", deck_run_a(corner, fit, cycles), "run_a", stops=1)
+    t_close = sp.need(figures, "align_close_ns")[0] * 1e-9
+    waves = read_waves(os.path.join(folder, "run_a.txt"))
+    ref, offsets, _ = closed_offsets(waves, corner.vdd, t_close)
+    write_offsets(os.path.join(corner.dir, "offsets_run_a.csv"), ref, offsets,
+                  f"loop bench, run A, {corner.name}")
+    return dict(ref=ref, offsets=offsets, waves=waves, t_close=t_close, align=figures)
+
+
+# THE BLOCKS AT THIS CORNER (model bench's measurements)
+
+def preset(corner):
+    """The preset as the logic leaves it: the band search on the code table
+    at vmid, then the chosen code's f(vctrl) fitted from three VCO points."""
+    vmid = corner.vdd / 2
+    table = blocks.code_table(corner, os.path.join(corner.dir, "codes"))
+    params = olas_model.rtl_params()
+
+    def count(code, window):
+        return olas_model.window_count(olas_model.vco_frequency(table, code, vmid), FREF, window, N_DIV)
+
+    code, fail = olas_model.band_search(count, params)
+    if fail:
+        raise sp.SimError(f"band search: no code brackets {F_TARGET / 1e6:.0f} MHz")
+    points = blocks.vco_points(corner, os.path.join(corner.dir, "points"), code,
+                               [vmid + dv for dv in VC_POINTS])
+    fit = fit_points(points)
+    if not 0.4 <= fit["v_lock"] <= corner.vdd - 0.4:
+        raise sp.SimError(f"code {code} locks at {fit['v_lock']:.3f} V, outside the vctrl window")
+    return dict(code=code, f_vmid=olas_model.vco_frequency(table, code, vmid), **fit)
+
+
+def loop_params(pre, pump, divider, fref=FREF):
+    """The model's parameters at this corner, from the blocks' measurements."""
+    return dict(icp=0.5 * (pump["icp_up_a"] + pump["icp_dn_a"]), r=pump["r_ohm"], c1=pump["c1_f"],
+                c2=pump["c2_f"] + pre["c_vctrl"], kvco=pre["k1"], n=N_DIV, fref=fref,
+                t_div=divider["delay_s"])
+
+
+# THE BENCH
+
+class Lane(threading.Thread):
+    """Steps run one after the other in a thread of their own, each result
+    stored under its name as soon as it is there; a step that fails is kept
+    for the report, and the steps that need its result fail in turn."""
+
+    def __init__(self, steps, results, errors):
+        super().__init__()
+        self.steps, self.results, self.errors = steps, results, errors
+
+    def run(self):
+        for name, step in self.steps:
+            try:
+                self.results[name] = step()
+            except (sp.SimError, ValueError, OSError) as err:
+                self.errors.append(f"{name}: {err}")
+            except KeyError as err:
+                self.errors.append(f"{name}: no result from {err}")
+
+
+def run_lanes(lanes, parallel, results, errors):
+    threads = [Lane(steps, results, errors) for steps in lanes if steps]
+    if parallel:
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join()
+    else:
+        for t in threads:
+            t.run()
+
+
+def closed_loop_figures(run, tail, offset0, key):
+    """Lock figures of a closed-loop run (T or A), named after it."""
+    lock_err, settled, left = lock_error(run["offsets"], tail)
+    out = {f"lock_err_run_{key}_ps": lock_err * 1e12,
+           f"settled_offset_run_{key}_ps": settled * 1e12,
+           f"left_run_{key}_ps": left * 1e12,
+           f"settle_run_{key}_us": settle_time(run["ref"], run["offsets"], settled) * 1e6,
+           f"tail_run_{key}_cycles": tail}
+    if offset0 is not None:
+        out[f"settled_vs_run0_run_{key}_ps"] = (settled - offset0) * 1e12
     return out
 
 
-def preset(corner):
-    """Preset code and vctrl near lock, from the preset decks: as the band
-    search would leave it, the code whose lock point lies nearest vmid,
-    taken as soon as that is within PRESET_NEAR of vmid (half a code step in
-    vctrl), the vctrl near lock interpolated between two trial points."""
-    vmid = corner.vdd / 2
-    target = FREF * N_DIV
-    code = CODE_GUESS
-    tried = {}
-    for _ in range(MAX_PRESET_TRIES):
-        vs = [vmid + dv for dv in VCTRL_TRIAL]
-        jobs = [(os.path.join(corner.dir, f"preset_c{code}_{i}"), "preset.sp",
-                 preset_deck(corner, code, v)) for i, v in enumerate(vs)]
-        (r0, _), (r1, _) = sp.run_many(jobs)
-        (f0, vtank), (f1, _) = sp.need(r0, "fvco", "vtank"), sp.need(r1, "fvco", "vtank")
-        slope = (f1 - f0) / (vs[1] - vs[0])
-        print(f"preset code {code}: {f0 / 1e6:.1f} MHz at {vs[0]:.3f} V, "
-              f"{f1 / 1e6:.1f} MHz at {vs[1]:.3f} V", file=sys.stderr)
-        if slope <= 0:
-            raise sp.SimError(f"code {code}: frequency does not rise with vctrl")
-        vlock = vs[0] + (target - f0) / slope
-        tried[code] = (vlock, slope, vtank, f0, f1)
-        if abs(vlock - vmid) <= PRESET_NEAR:
-            break
-        # the next code toward the target (code 0 is the highest frequency)
-        nxt = code - 1 if vlock > vmid else code + 1
-        if not 0 <= nxt <= 15 or nxt in tried:
-            break
-        code = nxt
-    code = min(tried, key=lambda c: abs(tried[c][0] - vmid))
-    vlock, slope, vtank, _, _ = tried[code]
-    if not 0.4 <= vlock <= corner.vdd - 0.4:
-        raise sp.SimError("no preset code reaches 4.00 GHz inside the vctrl window: "
-                          + "; ".join(f"code {c}: {t[3] / 1e6:.0f}-{t[4] / 1e6:.0f} MHz"
-                                      for c, t in sorted(tried.items())))
-    print(f"preset: code {code}, vctrl {vlock:.3f} V", file=sys.stderr)
-    return code, vlock, slope, vtank
-
-
 def body(corner):
-    code, vlock, kvco, vtank = preset(corner)
-    # Run 2: time the divider's edges at the preset, loop still open.
-    folder2 = os.path.join(corner.dir, "edges")
-    sp.run(folder2, "open.sp",
-           with_kick(deck(corner, code, vlock, T_CLOSE + 3 / FREF, T_CLOSE - 20e-9), vtank))
-    w2 = waves(folder2)
-    edges = rising_edges(w2["time"], w2["fb"], corner.vdd / 2)
-    after = [t for t in edges if t > T_CLOSE + 1e-9]
-    if not after:
-        raise sp.SimError("no fb edge after the loop closes")
-    ref_delay = after[0] - PHASE_STEP
-    # Run 3: the loop closes at T_CLOSE with the reference 0.5 ns ahead.
-    t_stop = T_CLOSE + T_LOCKED
-    folder3 = os.path.join(corner.dir, "locked")
-    text3 = with_kick(deck(corner, code, vlock, t_stop, T_CLOSE - 10e-9, ref_delay), vtank)
-    sp.run(folder3, "loop.sp", text3)
-    w = waves(folder3)
-    t = w["time"]
-    refs = rising_edges(t, w["ref"], corner.vdd / 2)
-    fbs = rising_edges(t, w["fb"], corner.vdd / 2)
-    tref = 1.0 / FREF
-    offsets = []                                   # (ref time, fb - ref)
-    for tr in refs:
-        near = min(fbs, key=lambda tf: abs(tf - tr)) if fbs else None
-        if near is None or abs(near - tr) > tref / 2:
-            raise sp.SimError(f"no fb edge within half a period of the ref edge at {tr * 1e9:.2f} ns:"
-                              " the loop slipped a cycle")
-        offsets.append((tr, near - tr))
-    if len(offsets) < WINDOW + 10:
-        raise sp.SimError(f"only {len(offsets)} reference edges in the closed-loop run")
-    last = [x for _, x in offsets[-WINDOW:]]
-    settled = sum(last) / len(last)
-    lock_err = max(abs(x - settled) for x in last)
-    outside = [tr for tr, x in offsets if abs(x - settled) > 5e-12]
-    settle = (outside[-1] - offsets[0][0] + tref) if outside else 0.0
-    with open(os.path.join(corner.dir, "offsets.csv"), "w") as f:
-        f.write("# ref edge time (s), fb minus ref (s): loop bench, closed-loop run\n")
-        for tr, x in offsets:
-            f.write(f"{tr:.6e},{x:.6e}\n")
-    # Power over the last WINDOW reference cycles. vam_<block> runs from vdd
-    # (+) to the block's supply (-): its branch current is the block's
-    # supply current.
-    t_from = refs[-1] - WINDOW * tref
-    k0 = next(k for k in range(1, len(t)) if t[k] > t_from)
-    power = {}
-    for b in BLOCKS:
-        i_sup = w[f"v.xpll.vam_{b}#branch"]
-        acc = 0.0
-        for k in range(k0, len(t)):
-            acc += 0.5 * (i_sup[k] + i_sup[k - 1]) * (t[k] - t[k - 1])
-        power[b] = corner.vdd * acc / (t[-1] - t_from)
-    vctrl_end = sum(w["vctrl"][-200:]) / 200
-    figures = {
-        "lock_err_ps": lock_err * 1e12,
-        "static_offset_ps": settled * 1e12,
-        "settle_us": settle * 1e6,
-        "power_mw": sum(power.values()) * 1e3,
-    }
-    figures.update({f"p_{b}_mw": p * 1e3 for b, p in power.items()})
-    figures.update({
-        "preset_code": code,
-        "vctrl_preset_v": vlock,
-        "vctrl_lock_v": vctrl_end,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "fb_edges": len(offsets),
-        "behavioural_blocks": len(swapped()),
-    })
-    sp.report(figures)
+    full = os.environ.get("OLAS_LOOP_FULL", "") == "1"
+    parallel = sp.workers() >= 2
+    do_t = corner.name == "tt" or full
+    do_a = corner.name != "tt"
+    figures, errors, got = {}, [], {}
+
+    # preset: code table, band search, the code's f(vctrl)
+    try:
+        pre = preset(corner)
+    except (sp.SimError, ValueError, OSError) as err:
+        report_cpu({})
+        raise sp.SimError(f"preset: {err}")
+    figures.update(preset_code=pre["code"], vctrl_lock_v=pre["v_lock"],
+                   kvco_mhz_per_v=pre["k1"] / 1e6, c_vctrl_pf=pre["c_vctrl"] * 1e12,
+                   f_vmid_mhz=pre["f_vmid"] / 1e6)
+
+    # run T first, in a lane of its own; the blocks, runs 0, B (and A) in the other
+    main = [("runt", lambda: run_t(corner, pre["code"], pre["v_lock"]))] if do_t else []
+    side = [("pump", lambda: blocks.pump(corner, os.path.join(corner.dir, "pump"), pre["v_lock"])),
+            ("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))),
+            ("run0", lambda: run0(corner, pre["v_lock"])),
+            ("runb", lambda: run_b(corner, pre["code"], pre["v_lock"], got["run0"]["static_offset_s"],
+                                   got["run0"]["path_s"]))]
+    if do_a:
+        side.append(("runa", lambda: run_a(corner, dict(pre, t_div=got["divider"]["delay_s"]))))
+    run_lanes([main, side], parallel, got, errors)
+
+    # blocks and the model's parameters
+    params = None
+    if "pump" in got and "divider" in got:
+        pump, div = got["pump"], got["divider"]
+        fref_b = 1 / got["runb"]["period"] if "runb" in got else FREF
+        params = loop_params(pre, pump, div, fref_b)
+        figures.update(icp_ua=params["icp"] * 1e6, icp_up_ua=pump["icp_up_a"] * 1e6,
+                       icp_dn_ua=pump["icp_dn_a"] * 1e6, r_kohm=params["r"] / 1e3,
+                       c1_pf=params["c1"] * 1e12, c2_pf=pump["c2_f"] * 1e12,
+                       t_div_ps=params["t_div"] * 1e12, divider_ratio=div["ratio"])
+    offset0 = None
+    if "run0" in got:
+        offset0 = got["run0"]["static_offset_s"]
+        figures.update(static_offset_ps=offset0 * 1e12, ref_path_ps=got["run0"]["path_s"] * 1e12)
+
+    # lock: run T at tt (and wherever the whole loop is asked for), run A elsewhere
+    for name, key in (("runt", "t"), ("runa", "a")):
+        if name not in got:
+            continue
+        if params is None:
+            errors.append(f"run {key.upper()}: no model parameters for the loop's slowest mode")
+            continue
+        try:
+            figures.update(closed_loop_figures(got[name], tail_cycles(dict(params, fref=FREF)),
+                                               offset0, key))
+        except sp.SimError as err:
+            errors.append(f"run {key.upper()}: {err}")
+    if "lock_err_run_t_ps" in figures:
+        figures.update(lock_err_ps=figures["lock_err_run_t_ps"], settle_us=figures["settle_run_t_us"],
+                       lock_run_transistor=1)
+    elif "lock_err_run_a_ps" in figures:
+        figures.update(lock_err_ps=figures["lock_err_run_a_ps"], settle_us=figures["settle_run_a_us"],
+                       lock_run_behavioural=1)
+
+    # run B: count, the step against the model, power
+    if "runb" in got:
+        b = got["runb"]
+        before = b["offsets"][:b["k_step"]]
+        figures.update(count_err=b["count_err"], fb_periods_counted=len(b["counts"]),
+                       step_run_b_ps=b["step"] * 1e12,
+                       pre_step_offset_ps=float(np.mean(before)) * 1e12,
+                       pre_step_spread_ps=float(np.ptp(before)) * 1e12,
+                       ref_ppm_run_b=b["replay"]["ref_ppm"])
+        if params is not None:
+            figures["step_gap_pct"] = step_gap(b["offsets"], b["k_step"], b["step"], params)
+        figures["power_mw"] = sum(b["power"].values()) * 1e3
+        figures.update({f"p_{k}_mw": v * 1e3 for k, v in b["power"].items()})
+
+    report_cpu(figures)
+    if errors:
+        raise sp.SimError("; ".join(errors))
+
+
+def report_cpu(figures):
+    """Print the figures with the CPU seconds of every run and the bench's
+    own, its ngspice children included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total_children = children.ru_utime + children.ru_stime
+    mine = sum(CPU.values())
+    out = dict(figures)
+    for label in ("run_0", "run_t", "run_a", "run_b"):
+        if label in CPU:
+            out[f"cpu_s_{label}"] = CPU[label]
+    out["cpu_s_blocks"] = total_children - mine
+    out["cpu_s"] = own.ru_utime + own.ru_stime + total_children
+    sp.report(out)
 
 
 if __name__ == "__main__":

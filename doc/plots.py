@@ -3,7 +3,7 @@
     python3 doc/plots.py    (after `make test`, or `make vco` and `make loop` at tt)
 
 It reads the vco bench's code table at tt 27 C (vco_codes.txt) and the loop
-bench's edge offsets at tt (offsets.csv) from the run folders under
+bench's edge offsets of run T at tt (offsets_run_t.csv) from the run folders under
 build/signoff, and writes doc/tuning_tt.png and doc/lock_tt.png. The PNGs are generated
 files, committed with this generator; each names its run in its title.
 """
@@ -48,20 +48,21 @@ def tuning(path, out, run):
 
 
 def lock(path, out, run):
-    """The ref-to-fb edge offset after the 0.5 ns step (loop bench)."""
+    """The ref-to-fb edge offset of the loop bench's run T: the whole
+    transistor loop closed with the reference ahead of fb."""
     data = np.loadtxt(path, delimiter=",", comments="#")
     t_us = (data[:, 0] - data[0, 0]) * 1e6
     x_ps = data[:, 1] * 1e12
-    settled = x_ps[-20:].mean()
+    final = x_ps[-20:].mean()
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(t_us, x_ps, lw=1)
     a1.set_ylabel("fb - ref (ps)")
-    a1.set_title(f"Transistor loop, 0.5 ns reference step, loop bench, tt ({run})", fontsize=9)
-    a2.plot(t_us, x_ps - settled, lw=1)
-    a2.axhspan(-5, 5, color="g", alpha=0.15, label="within 5 ps of settled")
+    a1.set_title(f"Transistor loop from the preset, loop bench run T, tt ({run})", fontsize=9)
+    a2.plot(t_us, x_ps - final, lw=1)
+    a2.axhspan(-5, 5, color="g", alpha=0.15, label="within 5 ps of the last 20 cycles' mean")
     a2.set_ylim(-25, 25)
-    a2.set_xlabel("time after the step (us)")
-    a2.set_ylabel("offset - settled (ps)")
+    a2.set_xlabel("time after the loop closes (us)")
+    a2.set_ylabel("offset - final (ps)")
     a2.legend(fontsize=7)
     for a in (a1, a2):
         a.grid(alpha=0.3)
@@ -80,8 +81,8 @@ def main():
     spec = os.path.join(RUNS, "olas", "spec")          # make test (signoff run)
     vco = first(os.path.join(spec, "vco", "tt_temp_27", "vco_codes.txt"),
                 os.path.join(RUNS, "olas.sim.vco", "spec", "vco", "tt_temp_27.0", "vco_codes.txt"))
-    loop = first(os.path.join(spec, "loop", "tt", "offsets.csv"),
-                 os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets.csv"))
+    loop = first(os.path.join(spec, "loop", "tt", "offsets_run_t.csv"),
+                 os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets_run_t.csv"))
     print(f"tuning from {vco}\nlock from {loop}")
     def run(path):
         return "signoff run" if path.startswith(spec) else "signoff sim"

@@ -1,0 +1,338 @@
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import loop  # noqa: E402
+import olas_model  # noqa: E402
+from olas_spice import SimError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+T = loop.TREF
+PARAMS = dict(icp=140e-6, r=9.6e3, c1=54.5e-12, c2=1.5e-12, kvco=300e6, n=32, fref=loop.FREF,
+              t_div=0.45e-9)
+
+
+# EDGE TIMES
+
+def clock(edges_up, edges_down, t_end, step=5e-12, rise=40e-12, vdd=1.8):
+    """A sampled clock with linear edges centred on the given times."""
+    t = np.arange(0, t_end, step)
+    v = np.zeros_like(t)
+    for t_up in edges_up:
+        v += np.clip((t - t_up) / rise + 0.5, 0, 1)
+    for t_down in edges_down:
+        v -= np.clip((t - t_down) / rise + 0.5, 0, 1)
+    return t, vdd * v
+
+
+def test_rising_edges_are_interpolated_between_samples():
+    ups = [1.0123e-9, 9.0071e-9, 17.0004e-9]
+    t, v = clock(ups, [5e-9, 13e-9], 20e-9)
+    got = loop.rising_edges(t, v, 0.9)
+    assert got == pytest.approx(ups, abs=1e-15)
+
+
+def test_falling_edges_are_not_rising_ones():
+    t, v = clock([1e-9], [5e-9], 8e-9)
+    assert len(loop.rising_edges(t, v, 0.9)) == 1
+    assert len(loop.rising_edges(t, 1.8 - v, 0.9)) == 1
+    assert loop.rising_edges(t, 1.8 - v, 0.9)[0] == pytest.approx(5e-9, abs=1e-15)
+
+
+# PAIRING REF AND FB EDGES
+
+def test_offsets_pair_edge_k_with_edge_k():
+    ref = np.arange(10) * T + 40e-9
+    fb = ref + np.linspace(30e-12, -20e-12, 10)
+    times, offsets = loop.pair_offsets(ref, np.concatenate([[ref[0] - T + 1e-12], fb]), 35e-9)
+    assert offsets == pytest.approx(np.linspace(30e-12, -20e-12, 10), abs=1e-18)
+    assert times[0] == ref[0]
+
+
+def test_a_slipped_cycle_raises():
+    ref = np.arange(12) * T
+    fb = ref + 0.3e-9
+    fb[6:] += T * 0.4 * np.arange(1, 7) / 3       # fb walks away and loses a cycle
+    fb = np.delete(fb, 8)
+    with pytest.raises(SimError, match="slipped"):
+        loop.pair_offsets(ref, fb, -1e-9)
+
+
+def test_a_missing_fb_edge_raises():
+    ref = np.arange(12) * T
+    fb = np.delete(ref + 0.1e-9, 5)
+    with pytest.raises(SimError):
+        loop.pair_offsets(ref, fb, -1e-9)
+
+
+def test_fb_that_stops_raises():
+    ref = np.arange(12) * T
+    with pytest.raises(SimError, match="stops"):
+        loop.pair_offsets(ref, ref[:4] + 1e-11, -1e-9)
+
+
+# LOCK ERROR AGAINST THE SETTLED VALUE
+
+def tail(final, amplitude, tau, n=200, noise=None):
+    x = final + amplitude * np.exp(-np.arange(n) / tau)
+    return x if noise is None else x + noise
+
+
+def test_a_decaying_tail_finds_its_final_value():
+    # 37 ps final, 2 ps left at cycle 120 and decaying with tau = 60 cycles:
+    # the last window's mean alone would be 0.3 ps short
+    x = tail(37e-12, 2e-12 * math.exp(120 / 60), 60, n=200)
+    lock_err, settled, left = loop.lock_error(x, tail=60)
+    assert settled == pytest.approx(37e-12, abs=0.01e-12)
+    assert lock_err == pytest.approx(abs(x[-20] - 37e-12), rel=1e-3)
+    assert left < 0
+
+
+def test_a_tail_from_below_moves_the_other_way():
+    x = tail(-12e-12, -2e-12 * math.exp(120 / 60), 60, n=200)
+    _, settled, left = loop.lock_error(x, tail=60)
+    assert settled == pytest.approx(-12e-12, abs=0.01e-12)
+    assert left > 0
+
+
+def test_the_largest_distance_wherever_it_falls():
+    # pairs that leave the window's mean alone: the largest first, then last
+    early, late = np.full(60, 5e-12), np.full(60, 5e-12)
+    early[[-20, -19, -2, -1]] += np.array([3, -3, -1, 1]) * 1e-12
+    late[[-20, -19, -2, -1]] += np.array([1, -1, 3, -3]) * 1e-12
+    for x in (early, late):
+        lock_err, settled, left = loop.lock_error(x, tail=60)
+        assert lock_err == pytest.approx(3e-12, abs=1e-18)
+        assert settled == pytest.approx(5e-12, abs=1e-18) and abs(left) < 1e-20
+
+
+def test_a_run_still_moving_raises():
+    x = tail(0.0, 30e-12, 60, n=100)
+    with pytest.raises(SimError, match="still moves"):
+        loop.lock_error(x, tail=60)
+
+
+def test_too_short_or_garbled_offsets_raise():
+    with pytest.raises(SimError):
+        loop.lock_error(np.zeros(30), tail=60)
+    x = np.zeros(60)
+    x[-3] = np.nan
+    with pytest.raises(SimError):
+        loop.lock_error(x, tail=60)
+
+
+def test_settle_time_counts_from_the_first_edge():
+    times = np.arange(100) * T
+    x = np.zeros(100)
+    x[:40] = 20e-12
+    x[30] = 0.0
+    assert loop.settle_time(times, x, 0.0) == pytest.approx(40 * T)
+    x[-1] = 6e-12
+    with pytest.raises(SimError):
+        loop.settle_time(times, x, 0.0)
+
+
+def test_the_slowest_mode_of_a_fast_sampled_loop_is_the_continuous_one():
+    # with a reference far above the loop the sampled model is the
+    # continuous loop: N C1 C2 R s^3 + N (C1 + C2) s^2 + Icp Kvco R C1 s + Icp Kvco = 0
+    p = dict(PARAMS, fref=4e9, t_div=0.0)
+    poly = [p["n"] * p["c1"] * p["c2"] * p["r"], p["n"] * (p["c1"] + p["c2"]),
+            p["icp"] * p["kvco"] * p["r"] * p["c1"], p["icp"] * p["kvco"]]
+    slow = max(r.real for r in np.roots(poly) if abs(r.imag) < 1)
+    loop.TAIL_SPAN = (3000, 12000)
+    try:
+        got = loop.tail_cycles(p)
+    finally:
+        loop.TAIL_SPAN = (300, 900)
+    assert got / p["fref"] == pytest.approx(-1 / slow, rel=0.02)
+
+
+# COUNTING VCO PERIODS IN EVERY FB PERIOD
+
+def divided(tank_period=0.25e-9, periods=(32,) * 12, delay=0.45e-9, jitter=0.0):
+    tank = np.arange(sum(periods) + 40) * tank_period
+    marks = np.concatenate([[0], np.cumsum(periods)])
+    fb = tank[marks] + delay + jitter * np.sin(np.arange(len(marks)))
+    return tank, fb
+
+
+@pytest.mark.parametrize("delay", [0.45e-9, 0.5e-9, 0.25e-9 * 2])
+def test_every_period_holds_32(delay):
+    tank, fb = divided(delay=delay, jitter=2e-12)
+    errors, counts = loop.count_errors(tank, fb)
+    assert errors == 0 and np.all(counts == 32) and len(counts) == 12
+
+
+def test_a_divide_by_31_period_counts():
+    periods = [32] * 5 + [31] + [32] * 6
+    tank, fb = divided(periods=periods, delay=0.5e-9, jitter=2e-12)
+    errors, counts = loop.count_errors(tank, fb)
+    assert errors == 1 and counts[5] == 31
+
+
+def test_too_few_edges_to_count_raise():
+    with pytest.raises(SimError):
+        loop.count_errors(np.arange(10) * 0.25e-9, [0.1e-9])
+
+
+# POWER
+
+def test_mean_of_a_known_current():
+    t = np.linspace(0, 16e-9, 3201)
+    i = 2e-3 + 1e-3 * (np.sin(2 * np.pi * t / 4e-9) > 0)      # 2 mA plus 1 mA half the time
+    assert loop.mean_over(t, i, 0.0, 16e-9) == pytest.approx(2.5e-3, rel=2e-3)
+    assert loop.mean_over(t, i, 0.5e-9, 1.5e-9) == pytest.approx(3.0e-3, rel=1e-9)
+
+
+def test_a_power_window_outside_the_run_raises():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(SimError):
+        loop.mean_over(t, np.ones(11), 0.5e-9, 2e-9)
+
+
+# THE STEP AND ITS GAP TO THE MODEL
+
+def model_run(step, before=4, after=16, scale=1.0, base=30e-12):
+    _, off, _ = olas_model.step_response(step=step, cycles_before=before, cycles_after=after, **PARAMS)
+    ref = np.arange(before + after) * T + np.where(np.arange(before + after) >= before, step, 0.0)
+    return ref, base + scale * off
+
+
+def test_the_step_is_taken_from_the_run():
+    ref, _ = model_run(0.6e-9)
+    k, step = loop.find_step(ref)
+    assert k == 4 and step == pytest.approx(0.6e-9, rel=1e-9)
+
+
+def test_no_step_or_two_steps_raise():
+    ref = np.arange(20) * T
+    with pytest.raises(SimError, match="no reference step"):
+        loop.find_step(ref)
+    ref2 = ref + np.where(np.arange(20) >= 4, 0.5e-9, 0) + np.where(np.arange(20) >= 9, 0.3e-9, 0)
+    with pytest.raises(SimError):
+        loop.find_step(ref2)
+
+
+def test_the_models_own_response_has_no_gap():
+    ref, off = model_run(0.5e-9)
+    k, step = loop.find_step(ref)
+    assert loop.step_gap(off, k, step, PARAMS) < 0.01
+
+
+def test_a_response_twice_the_models_has_a_full_gap():
+    ref, off = model_run(0.5e-9, scale=2.0, base=0.0)
+    k, step = loop.find_step(ref)
+    assert loop.step_gap(off, k, step, PARAMS) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_a_correction_of_the_wrong_sign_shows():
+    ref, off = model_run(0.5e-9, base=0.0)
+    k, step = loop.find_step(ref)
+    wrong = off.copy()
+    wrong[k:] = -off[k] + (off[k] - off[k:])            # moves away instead of back
+    assert loop.step_gap(wrong, k, step, PARAMS) > 100
+
+
+def test_a_step_with_no_cycle_before_it_raises():
+    ref, off = model_run(0.5e-9)
+    with pytest.raises(SimError):
+        loop.step_gap(off, 0, 0.5e-9, PARAMS)
+
+
+# RUN 0: ZERO NET CHARGE
+
+def trials(zero, order):
+    offs = np.array([-200, 200, 30, 40, 35, 33]) * 1e-12
+    q = 0.14e-15 * (offs - zero) / 1e-12
+    rows = [(0.0, o, 0.0, c) for o, c in zip(offs, q)]
+    return rows if order else rows[::-1]
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_zero_charge_offset_of_a_linear_pump(order):
+    assert loop.zero_charge_offset(trials(33.7e-12, order)) == pytest.approx(33.7e-12, abs=1e-16)
+
+
+def test_a_charge_of_one_sign_or_falling_raises():
+    rows = trials(-300e-12, True)
+    with pytest.raises(SimError, match="sign"):
+        loop.zero_charge_offset(rows)
+    rows = [(a, b, c, -d) for a, b, c, d in trials(0.0, True)]
+    with pytest.raises(SimError, match="rise"):
+        loop.zero_charge_offset(rows)
+
+
+def test_run0_trials_are_read_from_the_log():
+    log = "x\ntrial 12.5 3.2e-11 1e-16 -2e-16\nnoise\ntrial 13 3.3e-11 1e-16 2e-16\n"
+    assert loop.parse_trials(log) == [(12.5, 3.2e-11, 1e-16, -2e-16), (13.0, 3.3e-11, 1e-16, 2e-16)]
+
+
+# THE PRESET'S FIT
+
+def test_fit_finds_the_lock_point_of_a_known_law():
+    law = lambda v: 3.95e9 + 320e6 * (v - 0.9) - 80e6 * (v - 0.9) ** 2
+    points = [dict(vctrl=v, f_hz=law(v), c_vctrl_f=1e-12 + 0.2e-12 * v, amp_v=0.9) for v in (0.75, 0.9, 1.05)]
+    fit = loop.fit_points(points)
+    assert law(fit["v_lock"]) == pytest.approx(4e9, abs=1.0)
+    assert fit["k1"] == pytest.approx(320e6 - 160e6 * (fit["v_lock"] - 0.9), rel=1e-9)
+    assert fit["c_vctrl"] == pytest.approx(1e-12 + 0.2e-12 * fit["v_lock"], rel=1e-9)
+
+
+def test_a_law_that_never_reaches_the_target_raises():
+    points = [dict(vctrl=v, f_hz=3.5e9 + 1e8 * v, c_vctrl_f=1e-12, amp_v=0.9) for v in (0.75, 0.9, 1.05)]
+    with pytest.raises(SimError):
+        loop.fit_points(points)
+
+
+# WAVEFORM FILES
+
+def test_waves_are_read_by_name():
+    w = loop.read_waves(os.path.join(CASES, "loop_waves_good.txt"))
+    assert set(w) == {"time", "ref", "fb"}
+    assert loop.rising_edges(w["time"], w["ref"], 0.9)[0] == pytest.approx(1.5e-10)
+    assert loop.rising_edges(w["time"], w["fb"], 0.9)[0] == pytest.approx(2.5e-10)
+
+
+@pytest.mark.parametrize("name", ["loop_waves_garbled.txt", "loop_waves_missing_column.txt",
+                                  "no_such_file.txt"])
+def test_bad_waveform_files_raise(name):
+    with pytest.raises(SimError):
+        loop.read_waves(os.path.join(CASES, name))
+
+
+# PAUSED RUNS
+
+DECK = """* paused run
+v1 a 0 1
+r1 a b 1k
+c1 b 0 1p
+.control
+stop when time = 5n
+tran 10p 10n
+{extra}resume
+meas tran vb find v(b) at=9n
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_a_pause_the_deck_asks_for_is_no_failure(tmp_path):
+    figures, _ = loop.run_deck(str(tmp_path), "p", DECK.format(extra=""), "test", stops=1)
+    assert figures["vb"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_an_unexpected_pause_or_failed_measure_raises(tmp_path):
+    with pytest.raises(SimError, match="pauses"):
+        loop.run_deck(str(tmp_path / "a"), "p", DECK.format(extra=""), "test", stops=0)
+    bad = DECK.format(extra="meas tran q find v(nowhere) at=1n\n")
+    with pytest.raises(SimError):
+        loop.run_deck(str(tmp_path / "b"), "p", bad, "test", stops=1)

@@ -41,3 +41,8 @@ The preset now takes the code whose lock point lies nearest vmid, as the band
 search would: code 4 at 0.81 V at ss and code 8 at 0.92 V at ff, where both
 lock (ss lock_err 1.29 ps, ff 0.01 ps; `signoff sim signoff/olas.toml loop
 --corner ss|ff`); tt keeps code 6 at 0.92 V and the same figures.
+
+The swap option (OLAS_SWAP) has since left the loop bench: the behavioural
+blocks stay in benches/behavioural.spice for the behavioural loop and for
+run A, and the bench itself is described in the loop bench's own note
+(Loop bench), whose runs replace the 1.7 µs run above.
