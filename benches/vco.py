@@ -11,6 +11,7 @@ from olas_spice import SimError, level, main, read_wrdata, report, run  # noqa: 
 F_LO, F_HI = 3840.0, 4000.0          # MHz
 VC_MARGIN = 0.4                      # vctrl window is VC_MARGIN .. vdd - VC_MARGIN
 KVCO_OFFSET = 0.2                    # extra vctrl points at the lock codes, from vmid
+LOCK_TIE = 2.0                       # MHz: in-deck and waveform readings of a code may differ this much
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 
 # RUNS
@@ -186,6 +187,22 @@ def lock_code(fmid, f_target):
     if fmid.ndim != 1 or len(fmid) < 2 or not np.all(np.isfinite(fmid)):
         raise SimError("middle frequencies missing or garbled")
     return int(np.argmin(np.abs(fmid - f_target)))
+
+
+def run_lock_code(fmid, f_target, run_code, tie=LOCK_TIE):
+    """The run's own lock code, which its Kvco points were simulated at,
+    checked against the table: the run picks from its in-deck readings,
+    which differ from the waveform counts by a fraction of a MHz, so two
+    codes near a tie may swap. A run's code more than `tie` MHz further
+    from the target than the nearest is a wrong pick and raises."""
+    best = lock_code(fmid, f_target)
+    if not 0 <= run_code < len(fmid):
+        raise SimError(f"the run's lock code {run_code} is not a bank code")
+    gap = abs(fmid[run_code] - f_target) - abs(fmid[best] - f_target)
+    if gap > tie:
+        raise SimError(f"lock code {run_code} in the run is {gap:.1f} MHz further from "
+                       f"{f_target:.0f} MHz than code {best}")
+    return int(run_code)
 
 
 def lock_point(vc, f, f_target):
@@ -512,9 +529,7 @@ def body(c):
     fig["cover_margin_mhz"], fig["overlap_min_pct"] = cover_overlap(f)
 
     # lock points, Kvco and reach
-    k4, k38 = lock_code(f[:, 1], F_HI), lock_code(f[:, 1], F_LO)
-    if [k4, k38] != locks:
-        raise SimError(f"lock codes {k4}, {k38} here but {locks} in the run")
+    k4, k38 = run_lock_code(f[:, 1], F_HI, locks[0]), run_lock_code(f[:, 1], F_LO, locks[1])
     reach_up, reach_down = [], []
     for name, code, target, tag in (("c4", k4, F_HI, "4000"), ("c38", k38, F_LO, "3840")):
         pts = [(vcs[j], f[code, j]) for j in range(3)]

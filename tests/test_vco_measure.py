@@ -185,6 +185,24 @@ def test_lock_code_is_the_nearest_at_vmid():
         vco.lock_code(np.array([4000.0]), 4000.0)
 
 
+def test_run_lock_code_near_a_tie_either_way():
+    fmid = np.array([4160.0, 4100.0, 4000.8, 3999.5])
+    assert vco.run_lock_code(fmid, 4000.0, 2) == 2
+    assert vco.run_lock_code(fmid, 4000.0, 3) == 3
+    assert vco.run_lock_code(fmid[::-1], 4000.0, 0) == 0
+    assert vco.run_lock_code(fmid[::-1], 4000.0, 1) == 1
+
+
+def test_run_lock_code_wrong_pick_or_garbled_fails():
+    fmid = np.array([4160.0, 4100.0, 4040.0, 3980.0])
+    with pytest.raises(SimError):
+        vco.run_lock_code(fmid, 4000.0, 2)
+    with pytest.raises(SimError):
+        vco.run_lock_code(fmid, 4000.0, 7)
+    with pytest.raises(SimError):
+        vco.run_lock_code(np.array([4000.0, np.nan]), 4000.0, 0)
+
+
 def test_lock_point_slope_of_a_known_curve():
     vc = np.array([0.4, 0.7, 0.9, 1.1, 1.4])
     f = 3900 + 300 * (vc - 0.9) - 100 * (vc - 0.9) ** 2
