@@ -176,8 +176,8 @@ missed by 6.9 dB. To reach the target, every part must move:
   start-up time that its note records.
 - **White part (−113.5 dBc/Hz).** The amplitude at ss (0.53 V) is under the
   0.7 V minimum. Each dB of amplitude is a dB here, so 0.7 V gives −115.9
-  and 1.0 V −119 with the same devices. The amplitude loop of the design
-  review does this.
+  and 1.0 V −119 with the same devices. The amplitude loop asked for by
+  R-1 does this.
 
 ## Limits of the estimate
 

@@ -52,7 +52,7 @@ areas and wire loads.
 | VCO supply current at lock, tt 27 C | - | 4.04 mA (7.3 mW) | 7.5 + 0.5 mW |
 | largest terminal pair, in operation | Vds 2.01, Vgd 2.06 V (ff -40 C) | 1.90 V drain to vss (ff 125 C); 1.82 V elsewhere at most | 1.89 V |
 | largest terminal pair, start-up | not measured | 2.03 V drain to vss (ff 125 C); bank switch gate 1.894 V at ff | 1.89 V |
-| conduction of M1, class B / C | not measured (no change by review) | 55-65 % / 55-59 % | must differ |
+| conduction of M1, class B / C | not measured (R-2) | 55-65 % / 55-59 % | must differ |
 | swing per mA, class B / C | 0.210 / 0.206 V/mA (tt) | 0.197-0.228 / 0.207-0.234 V/mA | class C higher |
 | tail impedance at f0 / 2f0 | notch at about 7.2 GHz | 14-16 / 118-164 Ohm | high at 2f0 |
 | drift, -40 to 125 C | about 80 MHz | 49-57 MHz | <= 40 MHz |

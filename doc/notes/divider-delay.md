@@ -1,8 +1,7 @@
 # Divider: input-to-fb delay over budget
 
 **Seen.** `signoff sim signoff/olas.toml divider --corner tt` (first complete
-run): delay_ns = 0.68 ns against the 0.6 ns budget (architecture, Blocks and
-ports); the converter took ~185 ps and each TSPC stage ~95-130 ps.
+run): delay_ns = 0.68 ns against the 0.6 ns budget; the converter took ~185 ps and each TSPC stage ~95-130 ps.
 
 **Cause.** The converter's amplifier ran at ~0.2 mA with 3 um devices, and
 each TSPC stage's clock-to-qb path ended in a 0.6/1.2 um inverter whose weak

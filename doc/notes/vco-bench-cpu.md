@@ -23,8 +23,8 @@ cycle.
 | 2 | points read in the 2 ns after their kick (4.5 ns, then 2 ns, against 6 ns); no settling run before the first point | 223-280 s at tt 27, ss 125, ff 125 C with the loads |
 | 3 | solver and options on a 6 ns point: KLU or Sparse 2.5 s either way; `reltol` 2e-3 or 3e-3 no faster; device bypass 20 % faster but 54 MHz off | not adopted |
 
-The points cannot go below 50 steps a cycle (tool notes), and the loads
-must stay transistors, so the bench stays over 180 s. The architecture's
-budget for this bench is 5 minutes a point, which the runs above keep
+The points cannot go below 50 steps a cycle, the least the project's
+frequency figures use, and the loads must stay transistors, so the bench
+stays over 180 s. The sign-off's budget for this bench is 5 minutes a point, which the runs above keep
 except under load from other benches on the machine (one ff -40 C run read
 404 s). Best figure: 223 s (ss 125 C).

@@ -33,6 +33,6 @@ ss 125 C against 0.19 V/mA at the lock.
 With attempt 3 the ss 125 C lock holds 0.85 V on 4.44 mA and the band's
 ends keep 0.70 V. The price is power at tt: 4.74 mA in the core and
 5.17 mA for the whole VCO at 27 C (9.3 mW, against 7.5 + 0.5 mW in the
-architecture's power budget), because the detector's target is the same
+power budget), because the detector's target is the same
 single-ended peak everywhere and tt and ff settle higher (0.97 V) than ss.
 The 9-point figures are in the VCO document.

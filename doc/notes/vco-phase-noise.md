@@ -2,7 +2,7 @@
 
 **Seen.** `signoff sim signoff/olas.toml pn --corner ss` (schematic, ss
 1.71 V 125 C, coil Q 10), the row vco_phase_noise (-106 dBc/Hz) and the
-design target of the architecture (-114 dBc/Hz):
+VCO's design target (-114 dBc/Hz):
 
 | design | run | code, vctrl | swing | L(1 MHz) | FM part | largest sources |
 |---|---|---|---|---|---|---|
