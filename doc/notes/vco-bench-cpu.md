@@ -25,6 +25,6 @@ cycle.
 
 The points cannot go below 50 steps a cycle, the least the project's
 frequency figures use, and the loads must stay transistors, so the bench
-stays over 180 s. The sign-off's budget for this bench is 5 minutes a point, which the runs above keep
-except under load from other benches on the machine (one ff -40 C run read
-404 s). Best figure: 223 s (ss 125 C).
+stays over 180 s. The sign-off's budget for this bench is 5 minutes a
+point, which the runs above keep except under load from other benches on
+the machine (one ff -40 C run read 404 s). Best figure: 223 s (ss 125 C).
