@@ -3,7 +3,7 @@
 * LOW-FREQUENCY NOISE NODES
 * Their noise near the offset frequency-modulates the VCO, so the phase
 * noise estimate adds (df/dv)^2 S_v for each, names below this instance:
-*   varactor gates    xcore.gvp1..4, xcore.gvn1..4 (8 kOhm to the taps)
+*   varactor gates    xcore.gvp1..4, xcore.gvn1..4 (4 kOhm to the taps)
 *   varactor taps     vb1 vb2 vb3 vb4 (30 pF each)
 *   gate bias         gtap (L3's tap), gbias, and the bias's vint that sets it
 *   rail              vct, its reference vgf

@@ -98,7 +98,7 @@ switch toggle is seen (u_sync_switch), about four cycles of the new
 reference.
 
 A clear that lands while the old reference is high cuts its pulse short,
-and that runt reaches `ref` (second review of the plan, case 1). The
+and that runt reaches `ref` (DR2-1 in doc/design_review.rst). The
 ref/2 divider and every clk_half flip-flop are therefore held in
 asynchronous reset from before the old enable clears until the new
 reference runs:
@@ -174,7 +174,7 @@ flagged (also in WAIT_LOCK) and the sum and the good count restart. In
 exact lock the sum stays within ±1 whatever the phase at CLOSE, because it
 counts whole fb edges and the loop settles onto one.
 
-LOCK_WINDOWS is 12, not the 4 of the first plan. A 1e-3 error drifts
+LOCK_WINDOWS is 12, not 4. A 1e-3 error drifts
 0.26 counts a window, and the loop's pull-in after CLOSE can move the sum
 by up to one count, so 2 counts of loss are certain only after 12 windows
 (doc/notes/logic-lock-windows.md). locked therefore rises 12 windows,
