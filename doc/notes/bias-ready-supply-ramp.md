@@ -35,4 +35,5 @@ is in Olas blocks (Bias).
 **Limit.** The detector sees ramps faster than one unit over 4 pF, about
 0.03 V/µs (0 to 1.8 V in ~60 µs). A slower supply raises ready while the
 currents still follow it; the chip's reset must cover such a supply. After a
-ramp the timer waits 2.3–7.6 µs for the detector to recover.
+ramp the timer waits 2.3–7.6 µs for the detector to recover, against the
+400 ns budget (note on the ready wait after a supply ramp).

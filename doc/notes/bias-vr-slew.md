@@ -16,4 +16,6 @@ a core-mirrored pull-down on gvr while a 1/8-unit sense pfet carries less than a
 small core-mirrored sink, which carries it across the dead zone. The vmid
 follower's tail also went to 20 µA. With the later compensation (the note on the V/R
 loop's phase margin: 2 pF, boost 50 µA until ≈¼ of final), ss at −40 °C gives
-ready 192 ns and settles in 116 ns; tt gives 112 and 69 ns.
+ready 192 ns and settles in 116 ns; tt gives 112 and 69 ns. The cells of
+commit 6c8dd08 give 203 and 122 ns at the ss_cold crossing (the same
+point) and 118 and 70 ns at tt (Olas blocks).

@@ -23,7 +23,9 @@ code 15, one side held on at DC: dump within 1–12 mV of out at 0.4 V and at
 vdd − 0.4 V at every point run (dump15_dc_*). In the pulse deck (one-sided
 pulses of 2 and 4 ns at code 15) dump moves 160–210 mV during a 4 ns pulse,
 set by the 5.5 pF and the output stage's slew, and each pulse leaves a fixed
-charge of up to ~40 fC beside its ~1.3 pC (qfix15_*). These pulses only occur
+charge of up to ~40 fC beside its ~1.3 pC (qfix15_*). The cells of commit
+6c8dd08 give 176–199 mV and up to 50 fC (ss, dn at 0.4 V) at tt, ss and
+ff, and 153–228 mV and up to 42 fC at the crossings (Olas blocks). These pulses only occur
 during acquisition; in lock up and dn overlap and dump sees only the net
 offset's charge. Doubling the output devices cut the drift from 258 to
 190 mV at tt; doubling the first stage's current as well gave 186 mV and was

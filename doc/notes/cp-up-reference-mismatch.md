@@ -22,6 +22,7 @@ built: with cascoded units the systematic part is already ≤ 0.6 % over the
 window, and the replica's own units set the random part just as the
 full-scale reference does.
 
-**Result.** `signoff sim signoff/olas.toml pfd_cp --corner tt --samples 10`:
-see Olas blocks (Pump and PFD, mismatch samples). Nominal mismatch over
-out = 0.4 V, vmid, vdd − 0.4 V: 0.37 % at tt.
+**Result.** Nominal mismatch over out = 0.4 V, vmid, vdd − 0.4 V: 0.37 % at
+tt (Olas blocks, Pump and PFD). The mismatch samples,
+`signoff sim signoff/olas.toml pfd_cp --corner tt --samples 10`, have not
+been run, so the 3σ figure is still open.

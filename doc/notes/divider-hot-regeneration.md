@@ -11,4 +11,6 @@ corner takes R down with it): the hold phase no longer regenerated.
 
 **Fix.** Cross-coupled pairs 10 um (five 2 um fingers) and loads ~940 Ohm
 (res_high_po 2.85 x 6). The bench divides by 32 at tt, ss, ff, ss at -40 C,
-ff at 125 C and tt at -40 and 125 C; the CML power stays 2.3-2.6 mW.
+ff at 125 C and tt at -40 and 125 C; the CML power stayed 2.3-2.6 mW with
+the ideal 50 uA of that deck. With icml from olas_bias it reaches 3.17 mW
+at ff (note on the CML power at ff).
