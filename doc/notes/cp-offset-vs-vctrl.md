@@ -45,11 +45,28 @@ centres tt. Removing the PFD's reset delay line shortened t_on at ss to
 0.54 ns but moved every offset +10 to +20 ps and left ff's t_on at 0.25 ns;
 not kept.
 
-**Result** (pfd_cp bench at each point, see Olas blocks, Pump and PFD):
-tt 0.1 / 6.2 / −2.8 ps, ss 125 °C −9.8 / 5.0 / −10.0 ps, ff −40 °C
-RESULT_FF. The design target of 10 ps is met at tt, met within 0.1 ps at ss
-and missed at ff; at the other temperatures the offset runs from
-RESULT_RANGE. Still open: the pfet switches' conduction window is the cause,
-and a pump whose switches keep the same overdrive at every vctrl (or a
-replica that trims the balance at vctrl) would remove it. The balance is a
-timing trim and must be redone on the extracted PFD and pump.
+**Result** (pfd_cp bench, `signoff sim signoff/olas.toml pfd_cp --corner C`
+and `signoff sim benches/crossings.toml pfd_cp --corner X`, cells of commit
+6c8dd08; offsets at 0.4 V / vmid / vdd − 0.4 V, table in Olas blocks, Pump
+and PFD):
+
+| point | offset, ps | t_on up / dn, ns |
+|---|---|---|
+| tt | 0.1 / 6.2 / −2.8 | 0.42 / 0.37 |
+| ss (125 °C) | −9.8 / 5.0 / −10.0 | 0.59 / 0.52 |
+| ff (−40 °C) | 5.4 / 14.0 / 7.8 | 0.31 / 0.28 |
+| ss_cold | 16.2 / 26.2 / 31.3 | 0.51 / 0.55 |
+| ff_hot_low | −8.5 / 2.3 / −2.8 | 0.40 / 0.36 |
+| ff_rc_high | 6.9 / 14.8 / 6.3 | 0.31 / 0.28 |
+| ss_rc_low | −19.0 / 5.3 / −5.8 | 0.59 / 0.52 |
+
+The design value of 10 ps is met at tt and missed at ss (by 0.03 ps at
+vdd − 0.4 V), at ff and at three of the four crossings. ss_cold is the worst
+point and the only one where the dn pulse is longer than the up pulse: the
+up flop's reset trim, which leaves up 30–70 ps longer everywhere else, falls
+short there and the net charge is 8–9 fC a cycle towards dn. The other
+temperatures of the corners (`--at temp=T`) were not run. Still open: the
+pfet switches' conduction window is the cause, and a pump whose switches
+keep the same overdrive at every vctrl (or a replica that trims the balance
+at vctrl) would remove it. The balance is a timing trim and must be redone
+on the extracted PFD and pump.
