@@ -1,4 +1,4 @@
-# outbuf: the chain stops at ss, −40 °C (closed)
+# outbuf: the chain stops at ss, −40 °C
 
 **Seen.** `signoff sim signoff/olas.toml outbuf --corner ss --at temp=-40`
 on the first cut. clkp stays at 0 V and outbuf_mw is 3.67, so no figure
@@ -78,5 +78,43 @@ settle_mv 3.1. The same bench at every corner and cross temperature
 
 clkn's duty equals clkp's within 0.05 %. The tt power was 13.63 mW before
 the fix and is 13.90 mW after it. The pre-amplifier adds 0.32 mW and S1
-adds 0.34 mW; the smaller S3 and S4 save 0.41 mW. That is 0.9 mW over the
-13 mW budget, inside the 14.5 mW the team accepts.
+adds 0.34 mW; the smaller S3 and S4 save 0.41 mW. That was 0.9 mW over the
+13 mW budget. The deck of commit 6c8dd08 (2 ps steps, bias block's current)
+gives 14.31 mW at tt, in the note on the buffer's power.
+
+The table above was made with the deck of that time: an ideal 50 µA into
+ibias, an ideal source at vdd − 0.1 V common mode and 1 ps steps.
+
+**Seen again (not mended).** The deck now takes ibuf from olas_bias and
+drives the input through 150 Ω a side at 1.2 V common mode.
+`signoff sim benches/crossings.toml outbuf --corner ss_cold` (ss, 1.71 V,
+−40 °C, high resistors and capacitors, which is also ss at −40 °C), cells
+of commit 6c8dd08, failed: clkp crosses vdd/2 fewer than six times from
+95 to 100 ns at 4.00 GHz, so the duty is not measured. The figures that
+come out are rise 245 ps, fall 260 ps, 5.9 mW and vc still moving 52 mV in
+the last 10 ns. At 3.84 GHz the duty is 29.5 % (clkp) and 41.3 % (clkn),
+and the rise is 299 ps. ibuf is 43.5 µA.
+
+Two copies of that run's deck were run by hand in ngspice to find the
+cause:
+
+| change to the crossing's deck | at 4.00 GHz | at 3.84 GHz |
+|---|---|---|
+| none (the bench's run) | no duty, rise 245 ps, vc drift 52 mV | duty 29.5 %, rise 299 ps |
+| ideal 50 µA into ibias | duty 36.2 %, rise 314 ps, vc drift 44 mV | duty 52.0 %, rise 51 ps |
+| 1 ps steps | rise 270 ps, fall 1020 ps, vc drift 41 mV | not read |
+
+The step size is not the cause. With 50 µA the buffer works at 3.84 GHz
+but not at 4.00 GHz, so the 13 % lower bias current is only part of it.
+The duty loop does not settle in either copy, as it did not before the
+first fix, and the chain is again short of gain at this point with the
+present source.
+
+**Proposed fix.** The cell needs gain at cold ss that does not depend on
+the duty loop. Either the pre-amplifier's tail is raised by the ratio of
+50 µA to the cold ibuf (from 16 to 19 units) with its loads cut to match, or S1's
+lvt pfet is widened. Both add power at tt, which is already over budget,
+and S3 and S4 cannot shrink again without losing the 40 ps edge at tt
+(39.8 ps now). The power and this case have to be solved together. The fix must be shown at
+ss_cold and at ss with the temperature at −40 °C, both at 4.00 and
+3.84 GHz.
