@@ -1,0 +1,168 @@
+# Olas blocks
+
+Each analog block of the loop is held to its own budget, which splits the
+specification's limits between the blocks (architecture, Blocks and ports,
+and Budgets). The budgets are stated once, in the table below, for the
+benches and notes to cite. No row of the specification reads these
+figures. They come from the block decks, bias, divider, pfd_cp, outbuf and
+loop_behav of `signoff/olas.toml`. The VCO's figures are in VCO and in VCO
+at the crossings of the ranges.
+
+## Budgets
+
+A budget holds at every corner, temperature and crossing unless the table
+says at tt. The power budgets at tt are those of the architecture's power
+split.
+
+| block | figure (bench) | budget |
+|---|---|---|
+| bias | ready after en (bias.ready_ns) | ≤ 400 ns |
+| bias | ready only once iref, ivco, icml and ibuf are within 2 % of final (bias.ready_margin_ns) | ≥ 0 |
+| bias | ready after a supply ramp of 1 µs and of 20 µs with en tied to the supply, from the ramp's end (bias.ramp1_ready_ns, ramp20_ready_ns) | ≤ 400 ns, and after the currents settle (ramp1_margin_ns, ramp20_margin_ns ≥ 0) |
+| bias | Icp·R at code 6, 7 × iref × the filter's R (bias.icp_r_v, pfd_cp.icp_r_v) | within ±10 % of tt |
+| bias | own power, without the currents it hands out (bias.bias_mw) | ≤ 0.7 mW at tt |
+| divider | ratio from 0.3 V differential peak at 4.0 and 4.6 GHz (divider.div_ratio, div_ratio_46) | 32 exactly |
+| divider | first TSPC stage from a kit-inverter clock at 2.6 GHz (divider.tspc_ratio_26) | 2 exactly |
+| divider | input to fb delay (divider.delay_ns, delay_ns_46) | ≤ 0.6 ns |
+| divider | CML divide-by-2 power (divider.cml_mw, cml_mw_46) | ≤ 3 mW at every point |
+| divider | converter and TSPC power, with fb's load (divider.digital_mw) | ≤ 1.5 mW at tt |
+| PFD | reset pulse seen by the pump, both rails (pfd_cp.pfd_ton_min_ns, pfd_ton_ns) | 0.25 to 0.6 ns |
+| pump | Icp at code 6 (pfd_cp.icp_mid_ua) | 20 µA × (code + 1), Icp·R as above |
+| pump | up/dn mismatch at out 0.4 V, vmid, vdd − 0.4 V (pfd_cp.mismatch_pct) | ≤ 2 %, 3σ with device mismatch |
+| pump | static offset at the same three levels (pfd_cp.offset_max_ps) | ≤ 10 ps (design value) |
+| pump | hold driver output resistance on out and c1 (pfd_cp.hold_rout_ohm) | ≤ 500 Ω |
+| pump | leakage into out while enabled and idle (pfd_cp.leak_idle_na) | ≤ 10 nA |
+| PFD and pump | power at vmid in lock (pfd_cp.pfdcp_power_mw) | ≤ 1 mW at tt |
+| output buffer | duty of clkp and clkn at 4.00 and 3.84 GHz (outbuf.duty_pct, duty_n_pct, duty384_pct, duty_n384_pct) | 50 ± 3 % |
+| output buffer | 20–80 % edges on 200 fF (outbuf.rise_ps, fall_ps, rise384_ps, fall384_ps) | ≤ 40 ps at tt |
+| output buffer | power at 4.00 GHz (outbuf.outbuf_mw) | ≤ 13 mW at tt |
+| output buffer | additive jitter | ≤ 50 fs |
+| behavioural loop with the filter cell | distance from the settled offset over the last 20 cycles (loop_behav.lock_err_ps) | ≤ 5 ps |
+| behavioural loop with the filter cell | ref edges without an fb edge within half a period (loop_behav.n_unpaired) | 0 |
+
+Every transistor bench feeds its block through a real source impedance
+with real edges, takes its currents from olas_bias, and loads the block
+with its next stage.
+No block bench measures the PFD's linear range (±2π), the buffer's additive
+jitter or the pump's mismatch with device mismatch. These three budgets are
+open.
+
+## Runs
+
+Each bench was run once a corner with `signoff sim signoff/olas.toml BENCH
+--corner C`, on the schematics of commit 6c8dd08 with junction areas and
+wire loads. CPU is user plus system time of the whole command, in seconds.
+The crossings of the same cells are in Blocks at the crossings of the
+ranges.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| bias | 61 | 67 | 65 |
+| divider | 198 | 174 | 211 |
+| pfd_cp | 267 | 282 | 339 |
+| outbuf | 180 | 193 | 219 |
+| loop_behav | 158 | 140 | 156 |
+
+## Bias
+
+| figure | tt | ss | ff | budget | holds |
+|---|---|---|---|---|---|
+| ready after en | 118 ns | 149 ns | 93 ns | ≤ 400 ns | yes |
+| ready after the 2 % settling | +48 ns | +67 ns | +35 ns | ≥ 0 | yes |
+| ready after a 1 µs ramp | 5.19 µs | 7.63 µs | 3.54 µs | ≤ 400 ns | no |
+| ready after a 20 µs ramp | 3.66 µs | 5.70 µs | 2.34 µs | ≤ 400 ns | no |
+| supply when ready rises on a ramp | 100 % | 100 % | 100 % | after settling | yes |
+| Icp·R (bias bench) | 1.341 V | 1.271 V (−5.2 %) | 1.412 V (+5.3 %) | ±10 % of tt | yes |
+| own power | 0.27 mW | 0.23 mW | 0.31 mW | ≤ 0.7 mW at tt | yes |
+| iref, icml, ibuf, ivco | 19.9, 51.6, 50.2, 100.0 µA | 15.8, 43.0, 41.8, 79.4 µA | 25.1, 62.2, 60.5, 125.6 µA | | |
+| vmid, vint_b, vint_c | 0.900, 1.100, 0.800 V | 0.856, 1.045, 0.760 V | 0.946, 1.155, 0.840 V | | |
+
+On a supply ramp ready waits for the currents, but then the ramp detector
+holds it for 2.3 to 7.6 µs more (note on the ready wait after a supply
+ramp).
+
+## Divider
+
+| figure | tt | ss | ff | budget | holds |
+|---|---|---|---|---|---|
+| ratio at 4.0 / 4.6 GHz | 32 / 32 | 32 / 32 | 32 / 32 | 32 | yes |
+| first TSPC stage at 2.6 GHz | 2 | 2 | 2 | 2 | yes |
+| delay at 4.0 / 4.6 GHz | 0.484 / 0.486 ns | 0.641 / 0.640 ns | 0.366 / 0.368 ns | ≤ 0.6 ns | no at ss |
+| CML power | 2.53 mW | 2.02 mW | 3.17 mW | ≤ 3 mW | no at ff |
+| converter and TSPC power at 4.0 GHz | 1.17 mW | 1.02 mW | 1.41 mW | ≤ 1.5 mW at tt | yes |
+| icml from the bias | 51.5 µA | 42.9 µA | 62.1 µA | | |
+| fb duty | 51.2 % | 51.7 % | 50.9 % | any | |
+| first fb edge after en | 17.7 ns | 24.7 ns | 11.8 ns | | |
+| input capacitance a side | 31.2 fF | 31.8 fF | 30.2 fF | | |
+| supply current with en low | 489 µA | 381 µA | 845 µA | | |
+
+The misses are in the notes on the divider's delay and on its CML power at
+ff. The converter has no enable, so the
+divider draws 0.4 to 0.8 mA with en low. No budget covers that current.
+
+## Pump and PFD
+
+| figure | tt | ss | ff | budget | holds |
+|---|---|---|---|---|---|
+| reset pulse, shortest / longest rail | 0.372 / 0.425 ns | 0.520 / 0.597 ns | 0.281 / 0.317 ns | 0.25 to 0.6 ns | yes |
+| Icp at code 6 | 140.4 µA | 111.3 µA | 176.5 µA | | |
+| Icp at code 0 / 15 | 20.1 / 320.8 µA | 15.9 / 254.4 µA | 25.2 / 403.4 µA | | |
+| Icp·R (pump bench) | 1.349 V | 1.280 V (−5.1 %) | 1.417 V (+5.1 %) | ±10 % of tt | yes |
+| mismatch, worst level | 0.37 % | 0.49 % | 0.38 % | ≤ 2 % | yes (nominal) |
+| static offset at 0.4 V / vmid / vdd − 0.4 V | 0.1 / 6.2 / −2.8 ps | −9.8 / 5.0 / −10.0 ps | 5.4 / 14.0 / 7.8 ps | ≤ 10 ps | no at ss and ff |
+| hold output resistance | 151 Ω | 248 Ω | 84 Ω | ≤ 500 Ω | yes |
+| hold settling from 0 V to within 5 mV of vmid | 98 ns | 146 ns | 65 ns | | |
+| leakage enabled, idle | 0.003 nA | 0.29 nA | 0.004 nA | ≤ 10 nA | yes |
+| leakage with en low | 0.30 nA | 7.5 nA | 0.05 nA | | |
+| PFD and pump power | 0.71 mW | 0.55 mW | 0.93 mW | ≤ 1 mW at tt | yes |
+| dump node excursion in a 4 ns pulse at code 15, 0.4 V / vdd − 0.4 V | 190 / 178 mV | 179 / 176 mV | 199 / 184 mV | | |
+
+The ss offset misses by 0.03 ps. The offset over vctrl is in the
+note on the static offset over vctrl. The mismatch here is the nominal one. The
+3σ figure needs `signoff sim signoff/olas.toml pfd_cp --corner tt --samples
+10`, which was not run.
+
+## Output buffer
+
+| figure | tt | ss | ff | budget | holds |
+|---|---|---|---|---|---|
+| duty clkp / clkn at 4.00 GHz | 50.3 / 50.3 % | 49.7 / 49.7 % | 50.5 / 50.5 % | 50 ± 3 % | yes |
+| duty clkp / clkn at 3.84 GHz | 50.3 / 50.3 % | 50.0 / 50.0 % | 50.5 / 50.5 % | 50 ± 3 % | yes |
+| rise / fall at 4.00 GHz | 39.8 / 36.6 ps | 51.3 / 52.2 ps | 33.2 / 29.2 ps | ≤ 40 ps at tt | yes |
+| rise / fall at 3.84 GHz | 39.8 / 36.6 ps | 49.7 / 50.8 ps | 33.2 / 29.2 ps | ≤ 40 ps at tt | yes |
+| power at 4.00 / 3.84 GHz | 14.31 / 13.95 mW | 11.43 / 11.38 mW | 16.80 / 16.29 mW | ≤ 13 mW at tt | no |
+| ibuf from the bias | 50.2 µA | 41.8 µA | 60.5 µA | | |
+| duty loop drift over the last 10 ns | 0.0 mV | 1.0 mV | 0.0 mV | | |
+| input to clk delay | 216 ps | 257 ps | 174 ps | | |
+| input capacitance a side | 7.8 fF | 7.6 fF | 7.8 fF | | |
+
+The tt rise time has 0.2 ps of margin. The power miss is in the
+note on the buffer's power. The buffer stops toggling cleanly at the ss_cold
+crossing (Blocks at the crossings of the ranges).
+
+## Behavioural loop with the filter cell
+
+The loop_behav deck closes the behavioural VCO, divider, PFD and pump
+around olas_lpf, so only the filter follows the corner.
+
+| figure | tt | ss | ff | budget | holds |
+|---|---|---|---|---|---|
+| filter R (bias bench) | 9.61 kΩ | 11.50 kΩ | 8.03 kΩ | | |
+| lock error from the settled value | 0.33 ps | 0.42 ps | 0.10 ps | ≤ 5 ps | yes |
+| unpaired ref edges | 0 | 0 | 0 | 0 | yes |
+| settled offset | 1.75 ps | 3.37 ps | 0.27 ps | | |
+| settling within 5 ps after the 0.5 ns step | 1.33 µs | 1.34 µs | 1.19 µs | | |
+| overshoot past the settled value | 10.0 % | 6.7 % | 14.2 % | | |
+
+## Misses
+
+| key | figure | point | run |
+|---|---|---|---|
+| divider_delay_ss | 0.641 ns (≤ 0.6 ns) | ss | divider, ss |
+| divider_cml_power_ff | 3.17 mW (≤ 3 mW) | ff | divider, ff |
+| cp_offset_vs_vctrl | 10.03 and 13.97 ps (≤ 10 ps) | ss, ff | pfd_cp, ss and ff |
+| outbuf_power | 14.31 mW (≤ 13 mW) | tt | outbuf, tt |
+| dr8_ready_on_supply_ramp | ready 2.3–7.6 µs after a ramp (≤ 400 ns) | tt, ss, ff | bias, tt, ss and ff |
+
+Each miss has its key in `signoff/pending`. The misses at the crossings are listed
+in Blocks at the crossings of the ranges.
