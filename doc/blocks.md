@@ -43,9 +43,8 @@ split.
 Every transistor bench feeds its block through a real source impedance
 with real edges, takes its currents from olas_bias, and loads the block
 with its next stage.
-No block bench measures the PFD's linear range (±2π), the buffer's additive
-jitter or the pump's mismatch with device mismatch. These three budgets are
-open.
+No block bench measures the PFD's linear range (±2π) or the buffer's
+additive jitter. These two budgets are open.
 
 ## Runs
 
@@ -118,9 +117,30 @@ divider draws 0.4 to 0.8 mA with en low. No budget covers that current.
 | dump node excursion in a 4 ns pulse at code 15, 0.4 V / vdd − 0.4 V | 190 / 178 mV | 179 / 176 mV | 199 / 184 mV | | |
 
 The ss offset misses by 0.03 ps. The offset over vctrl is in the
-note on the static offset over vctrl. The mismatch here is the nominal one. The
-3σ figure needs `signoff sim signoff/olas.toml pfd_cp --corner tt --samples
-10`, which was not run.
+note on the static offset over vctrl.
+
+### Mismatch samples
+
+`signoff sim signoff/olas.toml pfd_cp --corner tt --samples 10 -j 2`, the
+kit's device mismatch with fixed seeds 1 to 10, same cells (3749 CPU
+seconds for the ten). The 3σ figure is the mean's magnitude plus three
+standard deviations of the signed value at each level.
+
+| figure | 0.4 V | vmid | vdd − 0.4 V | budget | holds |
+|---|---|---|---|---|---|
+| mismatch, mean | −0.25 % | −0.47 % | −0.78 % | | |
+| mismatch, σ | 0.37 % | 0.38 % | 0.40 % | | |
+| mismatch, 3σ | 1.37 % | 1.60 % | 1.97 % | ≤ 2 % | yes |
+| mismatch, worst sample | −1.11 % | −1.34 % | −1.73 % | | |
+| static offset, worst sample | −23.8 ps | −15.4 ps | +45.9 ps | ≤ 10 ps | no |
+| static offset, σ | 20.5 ps | 10.0 ps | 30.5 ps | | |
+
+The 3σ mismatch holds with 0.03 % to spare, which ten samples cannot
+resolve. Nine of the ten samples have a static offset over 10 ps (6.96 to
+45.9 ps). The current mismatch alone accounts for 1.7 % × 0.42 ns ≈ 7 ps,
+so most of the spread is in the timing of the reset and the switches. Over
+the samples Icp at code 6 runs 134.8 to 151.6 µA (σ 4.0 %) and t_on 0.34 to
+0.45 ns.
 
 ## Output buffer
 
@@ -161,6 +181,7 @@ around olas_lpf, so only the filter follows the corner.
 | divider_delay_ss | 0.641 ns (≤ 0.6 ns) | ss | divider, ss |
 | divider_cml_power_ff | 3.17 mW (≤ 3 mW) | ff | divider, ff |
 | cp_offset_vs_vctrl | 10.03 and 13.97 ps (≤ 10 ps) | ss, ff | pfd_cp, ss and ff |
+| cp_offset_mismatch | 6.96 to 45.9 ps over 10 samples, 9 over 10 ps | tt, mismatch | pfd_cp, tt, 10 samples |
 | outbuf_power | 14.31 mW (≤ 13 mW) | tt | outbuf, tt |
 | dr8_ready_on_supply_ramp | ready 2.3–7.6 µs after a ramp (≤ 400 ns) | tt, ss, ff | bias, tt, ss and ff |
 

@@ -65,7 +65,14 @@ vdd − 0.4 V), at ff and at three of the four crossings. ss_cold is the worst
 point and the only one where the dn pulse is longer than the up pulse: the
 up flop's reset trim, which leaves up 30–70 ps longer everywhere else, falls
 short there and the net charge is 8–9 fC a cycle towards dn. The other
-temperatures of the corners (`--at temp=T`) were not run. Still open: the
+temperatures of the corners (`--at temp=T`) were not run.
+
+With device mismatch (`signoff sim signoff/olas.toml pfd_cp --corner tt
+--samples 10 -j 2`) the worst level's offset is 6.96 to 45.9 ps over the ten
+samples, nine of them over 10 ps, while their current mismatch is at most
+1.7 % (about 7 ps at t_on 0.42 ns). The rest comes from mismatch in the
+reset timing and in the switches' thresholds, so a trim of the nominal
+balance alone will not hold 10 ps on silicon. Still open: the
 pfet switches' conduction window is the cause, and a pump whose switches
 keep the same overdrive at every vctrl (or a replica that trims the balance
 at vctrl) would remove it. The balance is a timing trim and must be redone

@@ -23,6 +23,8 @@ window, and the replica's own units set the random part just as the
 full-scale reference does.
 
 **Result.** Nominal mismatch over out = 0.4 V, vmid, vdd − 0.4 V: 0.37 % at
-tt (Olas blocks, Pump and PFD). The mismatch samples,
-`signoff sim signoff/olas.toml pfd_cp --corner tt --samples 10`, have not
-been run, so the 3σ figure is still open.
+tt. `signoff sim signoff/olas.toml pfd_cp --corner tt --samples 10 -j 2`
+(cells of commit 6c8dd08): 3σ mismatch 1.37, 1.60 and 1.97 % at the three
+levels, against 2 %, worst sample −1.73 % (Olas blocks, Pump and PFD,
+mismatch samples). The static offset of the same samples runs 7 to 46 ps,
+which is in the note on the static offset over vctrl.
