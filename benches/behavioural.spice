@@ -1,5 +1,5 @@
 * Olas behavioural blocks: stand-ins with the ports of the transistor blocks
-* (architecture, Blocks and ports), for the behavioural loop (loop_behav) and
+* (Olas blocks), for the behavioural loop (loop_behav) and
 * the loop bench's run A.
 *
 * CONVENTIONS

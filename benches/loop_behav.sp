@@ -1,6 +1,6 @@
 * loop_behav: the behavioural Olas loop at 4.00 GHz.
 * Behavioural VCO, ideal divide-by-32, ideal tri-state PFD and pump (the
-* behavioural blocks) around the filter cell olas_lpf (architecture, Loop
+* behavioural blocks) around the filter cell olas_lpf (Loop model, Loop
 * design: R 9.6 kohm, C1 54 pF, C2 1.5 pF at tt; Icp 140 uA, Kvco
 * 300 MHz/V, N 32, 125 MHz reference).  The filter is the kit cell, so
 * the run follows the corner's R and C; at tt it compares with the model

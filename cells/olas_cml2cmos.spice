@@ -7,7 +7,7 @@
 * the first TSPC clock. No bias pin and no enable: while the CML /2 is off its
 * inputs rest at vdd and the block still draws its amplifier current and the
 * self-biased inverters' through current (the divider bench's off_ua).
-* Budget (architecture, Blocks and ports): 2.3 GHz at ss.
+* Budget (Olas blocks): 2.3 GHz at ss.
 .subckt olas_cml2cmos inp inn out vdd vss
 * self-biased differential amplifier
 Xm1 a inp s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ input pair: gain ~3 on the CML swing

@@ -1,7 +1,7 @@
 * olas_cml_div2: CML divide-by-2, a master-slave pair of CML D-latches on lvt
 * nfets with poly load resistors, clocked through on-cell coupling capacitors
 * from the VCO tank (whose DC level is near vdd), so the clock pair sits at its
-* own bias level. Budget (architecture, Blocks and ports): toggles at 4.6 GHz
+* own bias level. Budget (Olas blocks): toggles at 4.6 GHz
 * at ss with 0.3 V differential peak in; <= 3 mW.
 * ibias: icml from the bias, 50 uA sourced into the diode Mb0.
 * en = 0: the diode is cut from the pin and its gate grounded, so the tails and

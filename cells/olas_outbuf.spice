@@ -1,5 +1,5 @@
-* olas_outbuf: the ADC clock buffer of Olas (architecture, Blocks and ports;
-* design review DR-9).
+* olas_outbuf: the ADC clock buffer of Olas (Olas blocks;
+* DR-9 in doc/design_review.rst).
 *   tank -> MIM coupling -> CML pre-amplifier (lvt pair, res_high_po loads,
 *   tail mirrored x16 from ibias) -> MIM coupling -> S1, an inverter biased at
 *   its own threshold through Rf (the CML-to-CMOS step; its pull-up is a

@@ -3,7 +3,7 @@
 * fed back to its input, so each rising clk edge toggles q; qb is q buffered
 * and drives the next stage. nfets lvt; pfets are pfet_01v8 at 0.15 um (the lvt
 * pfet's 0.35 um minimum length would halve its drive).
-* Budget (architecture, Blocks and ports): the first stage toggles at >= 2.6 GHz at ss.
+* Budget (Olas blocks): the first stage toggles at >= 2.6 GHz at ss.
 .subckt olas_tspc_div2 clk q qb vdd vss
 * stage 1, p-latch: n1 = not q while clk is low
 Xm1 p1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ series pfet pair: 1.5 um each for a fast n1 rise

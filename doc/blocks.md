@@ -1,8 +1,7 @@
 # Olas blocks
 
 Each analog block of the loop is held to its own budget, which splits the
-specification's limits between the blocks (architecture, Blocks and ports,
-and Budgets). The budgets are stated once, in the table below, for the
+specification's limits between the blocks. The budgets are stated once, in the table below, for the
 benches and notes to cite. No row of the specification reads these
 figures. They come from the block decks, bias, divider, pfd_cp, outbuf and
 loop_behav of `signoff/olas.toml`. The VCO's figures are in VCO and in VCO
@@ -11,8 +10,8 @@ at the crossings of the ranges.
 ## Budgets
 
 A budget holds at every corner, temperature and crossing unless the table
-says at tt. The power budgets at tt are those of the architecture's power
-split.
+says at tt. The power budgets at tt split the 32 mW of the power row between the
+blocks.
 
 | block | figure (bench) | budget |
 |---|---|---|
