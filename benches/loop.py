@@ -98,12 +98,20 @@ def pair_offsets(ref_edges, fb_edges, t_from, tref=TREF):
     return ref, offsets
 
 
-def lock_error(offsets, tail, window=WINDOW, still=STILL):
+def lock_error(offsets, settled, window=WINDOW):
     """Largest distance of the offset from its settled value over the last
-    window. The settled value is the last window's mean moved on by what the
-    loop's slowest mode (time constant `tail` cycles) still has to go, as the
-    change from the window before shows; more than `still` left means the
-    run has not settled. Returns (lock_err, settled, left)."""
+    window."""
+    x = np.asarray(offsets, float)[-window:]
+    if len(x) < window or not np.all(np.isfinite(x)) or not np.isfinite(settled):
+        raise sp.SimError(f"{len(x)} finite offsets and settled value {settled}: {window} needed")
+    return float(np.abs(x - settled).max())
+
+
+def final_stretch(offsets, tail, window=WINDOW):
+    """The run's own estimate of its final offset: the last window's mean
+    moved on by what the loop's slowest mode (time constant `tail` cycles)
+    still has to go, as the change from the window before shows. Returns
+    (final, left)."""
     x = np.asarray(offsets, float)
     if len(x) < 2 * window or not np.all(np.isfinite(x)) or not tail > 0:
         raise sp.SimError(f"{len(x)} offsets, tail {tail}: {2 * window} finite offsets and a tail needed")
@@ -111,12 +119,7 @@ def lock_error(offsets, tail, window=WINDOW, still=STILL):
     change = last - x[-2 * window:-window].mean()
     r = np.exp(-window / tail)
     left = change * r / (1 - r)
-    if abs(left) > still:
-        raise sp.SimError(f"the offset still moves: {change * 1e12:+.2f} ps between the last two "
-                          f"{window}-cycle windows, {left * 1e12:+.2f} ps left to go "
-                          f"(limit {still * 1e12:.2f} ps)")
-    settled = last + left
-    return float(np.abs(x[-window:] - settled).max()), float(settled), float(left)
+    return float(last + left), float(left)
 
 
 def tail_cycles(params):
@@ -158,13 +161,14 @@ def fit_points(points, f_target=F_TARGET):
 
 def settle_time(ref_times, offsets, settled, band=BAND):
     """Time from the first edge until the offset stays within band of its
-    settled value."""
+    settled value, or None when it is outside the band at the run's last
+    edge."""
     t = np.asarray(ref_times, float)
     out = np.nonzero(np.abs(np.asarray(offsets, float) - settled) > band)[0]
     if len(out) == 0:
         return 0.0
     if out[-1] == len(t) - 1:
-        raise sp.SimError("the offset is outside its band at the run's last edge")
+        return None
     return float(t[out[-1] + 1] - t[0])
 
 
@@ -863,16 +867,28 @@ def run_lanes(lanes, parallel, results, errors):
             t.run()
 
 
-def closed_loop_figures(run, tail, offset0, key):
-    """Lock figures of a closed-loop run (T or A), named after it."""
-    lock_err, settled, left = lock_error(run["offsets"], tail)
-    out = {f"lock_err_run_{key}_ps": lock_err * 1e12,
-           f"settled_offset_run_{key}_ps": settled * 1e12,
+def closed_loop_figures(run, tail, key, offset0=None, against_run0=True):
+    """Lock figures of a closed-loop run (T or A), named after it. The lock
+    error is printed against run 0's static offset and against the run's
+    own final stretch; the settling time is taken against run 0's when
+    against_run0 is set, else against the run's own."""
+    offsets = run["offsets"]
+    final, left = final_stretch(offsets, tail)
+    out = {f"lock_err_run_{key}_vs_own_ps": lock_error(offsets, final) * 1e12,
+           f"final_run_{key}_own_ps": final * 1e12,
            f"left_run_{key}_ps": left * 1e12,
-           f"settle_run_{key}_us": settle_time(run["ref"], run["offsets"], settled) * 1e6,
-           f"tail_run_{key}_cycles": tail}
+           f"tail_run_{key}_cycles": tail,
+           f"cycles_run_{key}": len(offsets)}
     if offset0 is not None:
-        out[f"settled_vs_run0_run_{key}_ps"] = (settled - offset0) * 1e12
+        out[f"lock_err_run_{key}_vs_run0_ps"] = lock_error(offsets, offset0) * 1e12
+        out[f"final_vs_run0_run_{key}_ps"] = (final - offset0) * 1e12
+    if against_run0 and offset0 is None:
+        raise sp.SimError("no static offset from run 0 to judge the run by")
+    settled = offset0 if against_run0 else final
+    settle = settle_time(run["ref"], offsets, settled)
+    out[f"in_band_run_{key}"] = int(settle is not None)
+    if settle is not None:
+        out[f"settle_run_{key}_us"] = settle * 1e6
     return out
 
 
@@ -919,7 +935,9 @@ def body(corner):
         offset0 = got["run0"]["static_offset_s"]
         figures.update(static_offset_ps=offset0 * 1e12, ref_path_ps=got["run0"]["path_s"] * 1e12)
 
-    # lock: run T at tt (and wherever the whole loop is asked for), run A elsewhere
+    # lock: run T against run 0's static offset (the loop started in lock);
+    # run A against its own final stretch, because its behavioural fb edge is
+    # not the one run 0 times
     for name, key in (("runt", "t"), ("runa", "a")):
         if name not in got:
             continue
@@ -927,16 +945,18 @@ def body(corner):
             errors.append(f"run {key.upper()}: no model parameters for the loop's slowest mode")
             continue
         try:
-            figures.update(closed_loop_figures(got[name], tail_cycles(dict(params, fref=FREF)),
-                                               offset0, key))
+            figures.update(closed_loop_figures(got[name], tail_cycles(dict(params, fref=FREF)), key,
+                                               offset0, against_run0=(key == "t")))
         except sp.SimError as err:
             errors.append(f"run {key.upper()}: {err}")
-    if "lock_err_run_t_ps" in figures:
-        figures.update(lock_err_ps=figures["lock_err_run_t_ps"], settle_us=figures["settle_run_t_us"],
-                       lock_run_transistor=1)
-    elif "lock_err_run_a_ps" in figures:
-        figures.update(lock_err_ps=figures["lock_err_run_a_ps"], settle_us=figures["settle_run_a_us"],
-                       lock_run_behavioural=1)
+    if "lock_err_run_t_vs_run0_ps" in figures:
+        figures.update(lock_err_ps=figures["lock_err_run_t_vs_run0_ps"], lock_run_transistor=1)
+        if "settle_run_t_us" in figures:
+            figures["settle_us"] = figures["settle_run_t_us"]
+    elif "lock_err_run_a_vs_own_ps" in figures:
+        figures.update(lock_err_ps=figures["lock_err_run_a_vs_own_ps"], lock_run_behavioural=1)
+        if "settle_run_a_us" in figures:
+            figures["settle_us"] = figures["settle_run_a_us"]
 
     # run B: count, the step against the model, power
     if "runb" in got:

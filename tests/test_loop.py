@@ -89,17 +89,28 @@ def test_a_decaying_tail_finds_its_final_value():
     # 37 ps final, 2 ps left at cycle 120 and decaying with tau = 60 cycles:
     # the last window's mean alone would be 0.3 ps short
     x = tail(37e-12, 2e-12 * math.exp(120 / 60), 60, n=200)
-    lock_err, settled, left = loop.lock_error(x, tail=60)
-    assert settled == pytest.approx(37e-12, abs=0.01e-12)
-    assert lock_err == pytest.approx(abs(x[-20] - 37e-12), rel=1e-3)
+    final, left = loop.final_stretch(x, tail=60)
+    assert final == pytest.approx(37e-12, abs=0.01e-12)
     assert left < 0
+    assert loop.lock_error(x, final) == pytest.approx(abs(x[-20] - 37e-12), rel=1e-3)
 
 
 def test_a_tail_from_below_moves_the_other_way():
     x = tail(-12e-12, -2e-12 * math.exp(120 / 60), 60, n=200)
-    _, settled, left = loop.lock_error(x, tail=60)
-    assert settled == pytest.approx(-12e-12, abs=0.01e-12)
+    final, left = loop.final_stretch(x, tail=60)
+    assert final == pytest.approx(-12e-12, abs=0.01e-12)
     assert left > 0
+
+
+def test_the_lock_error_is_the_distance_from_the_given_settled_value():
+    x = np.full(60, 30e-12)
+    x[-7] = 33e-12
+    assert loop.lock_error(x, 30e-12) == pytest.approx(3e-12, abs=1e-18)
+    assert loop.lock_error(x, 25e-12) == pytest.approx(8e-12, abs=1e-18)
+    assert loop.lock_error(x, 35e-12) == pytest.approx(5e-12, abs=1e-18)
+    # only the last window counts
+    x[-21] = 90e-12
+    assert loop.lock_error(x, 30e-12) == pytest.approx(3e-12, abs=1e-18)
 
 
 def test_the_largest_distance_wherever_it_falls():
@@ -108,24 +119,36 @@ def test_the_largest_distance_wherever_it_falls():
     early[[-20, -19, -2, -1]] += np.array([3, -3, -1, 1]) * 1e-12
     late[[-20, -19, -2, -1]] += np.array([1, -1, 3, -3]) * 1e-12
     for x in (early, late):
-        lock_err, settled, left = loop.lock_error(x, tail=60)
-        assert lock_err == pytest.approx(3e-12, abs=1e-18)
-        assert settled == pytest.approx(5e-12, abs=1e-18) and abs(left) < 1e-20
+        final, left = loop.final_stretch(x, tail=60)
+        assert final == pytest.approx(5e-12, abs=1e-18) and abs(left) < 1e-20
+        assert loop.lock_error(x, final) == pytest.approx(3e-12, abs=1e-18)
 
 
-def test_a_run_still_moving_raises():
+def test_a_run_still_moving_shows_its_distance_and_what_is_left():
+    # 30 ps decaying with tau = 60 cycles over 100 cycles: 5.7 ps at the
+    # window's start and about 4 ps still to go by the run's own estimate
     x = tail(0.0, 30e-12, 60, n=100)
-    with pytest.raises(SimError, match="still moves"):
-        loop.lock_error(x, tail=60)
+    assert loop.lock_error(x, 0.0) == pytest.approx(30e-12 * math.exp(-80 / 60), rel=1e-9)
+    final, left = loop.final_stretch(x, tail=60)
+    assert final == pytest.approx(0.0, abs=0.01e-12)
+    assert left == pytest.approx(-x[-20:].mean(), rel=1e-3)
 
 
 def test_too_short_or_garbled_offsets_raise():
     with pytest.raises(SimError):
-        loop.lock_error(np.zeros(30), tail=60)
+        loop.final_stretch(np.zeros(30), tail=60)
+    with pytest.raises(SimError):
+        loop.lock_error(np.zeros(10), 0.0)
+    with pytest.raises(SimError):
+        loop.final_stretch(np.zeros(60), tail=0)
     x = np.zeros(60)
     x[-3] = np.nan
     with pytest.raises(SimError):
-        loop.lock_error(x, tail=60)
+        loop.final_stretch(x, tail=60)
+    with pytest.raises(SimError):
+        loop.lock_error(x, 0.0)
+    with pytest.raises(SimError):
+        loop.lock_error(np.zeros(60), float("nan"))
 
 
 def test_settle_time_counts_from_the_first_edge():
@@ -135,8 +158,21 @@ def test_settle_time_counts_from_the_first_edge():
     x[30] = 0.0
     assert loop.settle_time(times, x, 0.0) == pytest.approx(40 * T)
     x[-1] = 6e-12
-    with pytest.raises(SimError):
-        loop.settle_time(times, x, 0.0)
+    assert loop.settle_time(times, x, 0.0) is None
+
+
+def test_closed_loop_figures_name_their_reference():
+    x = tail(32e-12, 3e-12, 30, n=120)
+    run = dict(ref=np.arange(120) * T, offsets=x)
+    got = loop.closed_loop_figures(run, 30.0, "t", offset0=30e-12)
+    assert got["lock_err_run_t_vs_run0_ps"] == pytest.approx(2.0 + 3 * math.exp(-100 / 30), abs=0.01)
+    assert got["lock_err_run_t_vs_own_ps"] == pytest.approx(3 * math.exp(-100 / 30), abs=0.01)
+    assert got["final_vs_run0_run_t_ps"] == pytest.approx(2.0, abs=0.01)
+    assert got["in_band_run_t"] == 1
+    with pytest.raises(SimError, match="run 0"):
+        loop.closed_loop_figures(run, 30.0, "t")
+    own = loop.closed_loop_figures(run, 30.0, "a", against_run0=False)
+    assert "lock_err_run_a_vs_run0_ps" not in own and own["in_band_run_a"] == 1
 
 
 def test_the_slowest_mode_of_a_fast_sampled_loop_is_the_continuous_one():
