@@ -45,8 +45,13 @@ T_DIV = 24e-9                 # run B: the divider starts (its first fb edge ~20
 T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T_DIV
 
 # RUNS
-PHASE_ERROR = 0.25e-9         # runs T and A: ref ahead of fb when the loop closes
-CYCLES_T = 200                # run T after closing (1.6 us)
+PHASE_ERROR = 0.25e-9         # run A: ref ahead of fb when the loop closes
+# Run T: the model's step response at the tt parameters (slow mode 54 cycles)
+# leaves 5.9 % of a phase step in the window after 100 cycles, so 30 ps
+# leaves 1.8 ps. The pump's enable kick (about +240 ps, not in the model)
+# comes on top. 100 cycles is what 30 CPU-minutes allow at 2 CPU-s a ns.
+PHASE_ERROR_T = 30e-12        # run T: ref ahead of fb when the loop closes
+CYCLES_T = 100                # run T after closing (0.8 us)
 CYCLES_A = 375                # run A after closing (3.0 us)
 PRE_B, POST_B = 4, 12         # run B: cycles before and after the step
 STEP_B = 0.5e-9               # run B: reference step (later)
@@ -55,6 +60,16 @@ STILL = 1e-12                 # settled: at most this left to go at the end
 TAIL_SPAN = (300, 900)        # model cycles whose log-slope gives the slowest mode
 BAND = 5e-12                  # lock band
 VC_POINTS = (-0.15, 0.0, 0.15)  # vco_points around vmid for the preset's fit
+
+# RUN T'S PRESET FROM THE WHOLE DECK
+# The whole deck's VCO runs about 0.5 % off the VCO-only fit, which would start
+# run T 20 MHz off and leave the slow mode tens of ps to go. Two open-loop runs
+# of run T's own deck (pump off) measure the tank over SEED_SPAN, the second at
+# the first's correction by the fit's Kvco; the secant of the two sets vctrl.
+# Run T still closes at T_ALIGN: the tank is then 1 MHz under its final
+# frequency for about 30 ns, a few ps of phase.
+SEED_SPAN = (50e-9, 80e-9)    # amplitude loop settled from 50 ns (tt: within 0.1 MHz)
+SEED_LEAST = 0.02             # V: the second point at least this far from the first
 
 # RUN 0
 BRACKET = 200e-12             # static offset searched within +-BRACKET
@@ -619,6 +634,52 @@ echo "tank_cm_n_v = $&vcn"
 """
 
 
+def deck_seed(corner, code, v_preset):
+    return loop_top(corner, "run T's preset, open loop at the preset vctrl", code, v_preset) + f"""reset
+save {TANK[0]} {TANK[1]} vctrl
+tran {STEP:g} {SEED_SPAN[1]:.6g} {SEED_SPAN[0]:.6g} {STEP:g}
+wrdata run_s.txt {TANK[0]} {TANK[1]} vctrl
+.endc
+.end
+"""
+
+
+def tank_frequency(waves, t_from=SEED_SPAN[0]):
+    """The tank's mean frequency from its first to its last rising crossing
+    after t_from."""
+    t = waves["time"]
+    edges = rising_edges(t, waves[TANK[0]] - waves[TANK[1]], 0.0)
+    edges = edges[edges >= t_from]
+    if len(edges) < 20:
+        raise sp.SimError(f"{len(edges)} tank edges after {t_from * 1e9:.0f} ns")
+    return float((len(edges) - 1) / (edges[-1] - edges[0]))
+
+
+def seed_vctrl(v_first, f_first, v_second, f_second, f_target=F_TARGET):
+    """vctrl of f_target on the secant through two measured points."""
+    slope = (f_second - f_first) / (v_second - v_first)
+    if not slope > 0:
+        raise sp.SimError(f"the whole deck's VCO does not rise with vctrl: {f_first / 1e6:.2f} MHz at "
+                          f"{v_first:.4f} V, {f_second / 1e6:.2f} MHz at {v_second:.4f} V")
+    return v_second + (f_target - f_second) / slope, slope
+
+
+def run_seed(corner, code, v_preset, kvco):
+    """Run T's preset vctrl from two open-loop runs of its own deck."""
+    points = []
+    v = v_preset
+    for k in (1, 2):
+        folder = os.path.join(corner.dir, f"run_s{k}")
+        run_deck(folder, "run_s", deck_seed(corner, code, v), "run_t_seed")
+        f = tank_frequency(read_waves(os.path.join(folder, "run_s.txt")))
+        points.append((v, f))
+        step = (F_TARGET - f) / kvco
+        v = v + np.copysign(max(abs(step), SEED_LEAST), step)
+    (v1, f1), (v2, f2) = points
+    v_seed, slope = seed_vctrl(v1, f1, v2, f2)
+    return dict(v_seed=v_seed, f_preset=f1, v_second=v2, f_second=f2, kvco=slope)
+
+
 def deck_run_t(corner, code, v_preset, cycles=CYCLES_T):
     t_end = T_ALIGN + T_LEAD + 1e-9 + cycles * TREF
     return loop_top(corner, "run T, whole transistor loop from the preset, reference ahead of fb",
@@ -626,7 +687,7 @@ def deck_run_t(corner, code, v_preset, cycles=CYCLES_T):
 save {REF_PIN} {FB_PIN} refs vctrl
 stop when time = {T_ALIGN:.6g}
 tran {STEP:g} {t_end:.6g} 0 {STEP:g}
-{align(PHASE_ERROR, corner.vdd)}resume
+{align(PHASE_ERROR_T, corner.vdd)}resume
 wrdata run_t.txt {REF_PIN} {FB_PIN} vctrl
 .endc
 .end
@@ -910,7 +971,8 @@ def body(corner):
                    f_vmid_mhz=pre["f_vmid"] / 1e6)
 
     # run T first, in a lane of its own; the blocks, runs 0, B (and A) in the other
-    main = [("runt", lambda: run_t(corner, pre["code"], pre["v_lock"]))] if do_t else []
+    main = [("seed", lambda: run_seed(corner, pre["code"], pre["v_lock"], pre["k1"])),
+            ("runt", lambda: run_t(corner, pre["code"], got["seed"]["v_seed"]))] if do_t else []
     side = [("pump", lambda: blocks.pump(corner, os.path.join(corner.dir, "pump"), pre["v_lock"])),
             ("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))),
             ("run0", lambda: run0(corner, pre["v_lock"])),
@@ -930,6 +992,11 @@ def body(corner):
                        icp_dn_ua=pump["icp_dn_a"] * 1e6, r_kohm=params["r"] / 1e3,
                        c1_pf=params["c1"] * 1e12, c2_pf=pump["c2_f"] * 1e12,
                        t_div_ps=params["t_div"] * 1e12, divider_ratio=div["ratio"])
+    if "seed" in got:
+        seed = got["seed"]
+        figures.update(vctrl_seed_v=seed["v_seed"], f_preset_whole_mhz=seed["f_preset"] / 1e6,
+                       vctrl_second_v=seed["v_second"], f_second_whole_mhz=seed["f_second"] / 1e6,
+                       kvco_whole_mhz_per_v=seed["kvco"] / 1e6)
     offset0 = None
     if "run0" in got:
         offset0 = got["run0"]["static_offset_s"]
@@ -985,7 +1052,7 @@ def report_cpu(figures):
     total_children = children.ru_utime + children.ru_stime
     mine = sum(CPU.values())
     out = dict(figures)
-    for label in ("run_0", "run_t", "run_a", "run_b"):
+    for label in ("run_0", "run_t_seed", "run_t", "run_a", "run_b"):
         if label in CPU:
             out[f"cpu_s_{label}"] = CPU[label]
     out["cpu_s_blocks"] = total_children - mine

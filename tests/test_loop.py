@@ -327,6 +327,30 @@ def test_a_law_that_never_reaches_the_target_raises():
         loop.fit_points(points)
 
 
+# RUN T'S PRESET
+
+def test_the_seed_lands_on_the_target_of_a_linear_law():
+    law = lambda v: 3.98e9 + 300e6 * (v - 0.77)
+    v, slope = loop.seed_vctrl(0.77, law(0.77), 0.85, law(0.85))
+    assert law(v) == pytest.approx(4e9, abs=1.0) and slope == pytest.approx(300e6, rel=1e-9)
+    v2, _ = loop.seed_vctrl(0.85, law(0.85), 0.77, law(0.77))
+    assert v2 == pytest.approx(v, abs=1e-12)
+
+
+def test_a_falling_law_raises():
+    with pytest.raises(SimError, match="does not rise"):
+        loop.seed_vctrl(0.77, 4.01e9, 0.85, 3.99e9)
+
+
+def test_the_tank_frequency_of_a_known_sine():
+    t = np.arange(0, 80e-9, 5e-12)
+    f = 3.9817e9
+    w = {"time": t, loop.TANK[0]: 0.5 * np.sin(2 * np.pi * f * t + 0.3), loop.TANK[1]: np.zeros_like(t)}
+    assert loop.tank_frequency(w, t_from=50e-9) == pytest.approx(f, rel=2e-6)
+    with pytest.raises(SimError):
+        loop.tank_frequency(w, t_from=79e-9)
+
+
 # WAVEFORM FILES
 
 def test_waves_are_read_by_name():
