@@ -46,10 +46,11 @@ T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T
 
 # RUNS
 PHASE_ERROR = 0.25e-9         # run A: ref ahead of fb when the loop closes
-# Run T: the model's step response at the tt parameters (slow mode 54 cycles)
-# leaves 5.9 % of a phase step in the window after 100 cycles, so 30 ps
-# leaves 1.8 ps. The pump's enable kick (about +240 ps, not in the model)
-# comes on top. 100 cycles is what 30 CPU-minutes allow at 2 CPU-s a ns.
+# Run T: the model's step response at the parameters the bench measured at tt
+# (code 4, Kvco 245 MHz/V, slow mode 50 cycles) leaves 8.6 % of a phase step
+# in the window after 100 cycles, so 30 ps leaves 2.6 ps. The pump's enable
+# kick (not in the model) comes on top. 100 cycles is what 30 CPU-minutes
+# allow at 2 CPU-s a ns.
 PHASE_ERROR_T = 30e-12        # run T: ref ahead of fb when the loop closes
 CYCLES_T = 100                # run T after closing (0.8 us)
 CYCLES_A = 375                # run A after closing (3.0 us)

@@ -39,13 +39,15 @@ run T's deck at code 5 and 0.769 V held its frequency within 0.2 MHz from 60
 to 300 ns, so the offset is static, not a drift. The difference was not
 traced: the divider and the output buffer load the tank in this deck and not
 in the VCO bench's. A loop closed 18 MHz off has to move C1 by about 65 mV,
-which the slow mode (54 cycles at tt) carries for most of a microsecond, so
+which the slow mode (50 cycles at tt) carries for most of a microsecond, so
 run T takes its vctrl from its own deck. The two open-loop runs took about 6
 CPU-minutes each at tt.
 
-Run T's phase error and length come from the model's step response at the tt
-parameters: after 100 cycles 5.9 % of a phase step is still in the last
-window, so 30 ps leaves 1.8 ps. The pump's enable kick (note
+Run T's phase error and length come from the model's step response at the
+parameters the bench measured at tt (code 4, Kvco 245 MHz/V, Icp 140.4 µA, R
+9.61 kΩ, C1 54.5 pF, C2 with C(vctrl) 1.81 pF, t_div 0.46 ns): after 100
+cycles 8.6 % of a phase step is still in the last window, so 30 ps leaves
+2.6 ps. The pump's enable kick (note
 loop-pump-enable-delay) is not in the model and comes on top: it drives the
 offset a few hundred ps late in the first 100 ns whatever the phase error.
 
@@ -107,8 +109,9 @@ each at the bench's 75-minute time-out (note loop-bench-time-out).
 | ff | 80fbf97 | 1 | run A, after runs 0 and B | FF_CPU |
 
 The figures below were read afterwards from the tt run's folders with the
-bench's own functions (zero_charge_offset, count_errors, mean_over); signoff
-did not see them, and step_gap_pct was not computed.
+bench's own functions (preset, blocks' pump and divider_delay, zero_charge_offset,
+count_errors, step_gap, mean_over) on the files the run had written;
+signoff did not see them.
 
 | figure | tt |
 |---|---|
@@ -118,6 +121,7 @@ did not see them, and step_gap_pct was not computed.
 | run T's vctrl, whole deck's Kvco | 0.599 V, 285 MHz/V |
 | static offset (run 0) | −3.27 ps |
 | count_err (run B, 16 fb periods) | 0 |
+| step_gap_pct (run B against the model) | 4.32 % |
 | run B's reference against 125 MHz | +4554 ppm |
 | power_mw (run B, 4 cycles before the step) | 28.53 mW |
 | bias, VCO, divider, buffer, PFD, pump | 0.67, 9.47, 3.35, 14.32, 0.06, 0.66 mW |

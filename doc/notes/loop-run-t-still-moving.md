@@ -13,7 +13,7 @@ were lost as well.
   preset is code 4 at 0.663 V, and run T's own deck with the pump off runs
   at 4018.3 MHz there (50 to 80 ns), 0.46 % above 4.00 GHz. Closing the loop
   18 MHz off makes the filter move C1 by about 65 mV, and that charge comes
-  through the loop's slow mode (54 cycles at tt), which by the bench's
+  through the loop's slow mode (50 cycles at tt), which by the bench's
   estimate still had 14 ps to go after 200 cycles.
 - The bench treated a run that had not settled as a failed simulation, so
   every other figure of the run was thrown away with it.
@@ -30,7 +30,8 @@ were lost as well.
   printed beside it. A large lock error is reported as a figure and the
   bench exits 0.
 - Run T's phase error (30 ps) and length (100 cycles) follow from the
-  model's step response, which leaves 1.8 ps of the step in the last window.
+  model's step response at the measured tt parameters, which leaves 2.6 ps
+  of the step in the last window.
 
 **Attempts** (`signoff sim signoff/olas.toml loop --corner tt` in the
 branch's worktree at 80fbf97, two workers, load average near 8 on 8
