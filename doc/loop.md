@@ -108,23 +108,27 @@ each at the bench's 75-minute time-out (note loop-bench-time-out).
 | ss | 81b6102 | 1 | run A, after runs 0 and B | run A about 49 CPU-minutes |
 | ff | 80fbf97 | 1 | run A, after runs 0 and B | FF_CPU |
 
-The figures below were read afterwards from the tt run's folders with the
-bench's own functions (preset, blocks' pump and divider_delay, zero_charge_offset,
-count_errors, step_gap, mean_over) on the files the run had written;
-signoff did not see them.
+The figures below were read afterwards from each run's folders with the
+bench's own functions (preset, blocks' pump and divider_delay,
+zero_charge_offset, count_errors, step_gap, mean_over) on the files the run
+had written; signoff did not see them. The tt open-loop runs gave 4018.3 MHz
+at the preset vctrl and 3997.0 MHz at 0.588 V, so run T started at 0.599 V
+(the whole deck's Kvco 285 MHz/V).
 
-| figure | tt |
-|---|---|
-| preset | code 4, 0.663 V |
-| whole deck at the preset vctrl | 4018.3 MHz |
-| second open-loop run | 3997.0 MHz at 0.588 V |
-| run T's vctrl, whole deck's Kvco | 0.599 V, 285 MHz/V |
-| static offset (run 0) | −3.27 ps |
-| count_err (run B, 16 fb periods) | 0 |
-| step_gap_pct (run B against the model) | 4.32 % |
-| run B's reference against 125 MHz | +4554 ppm |
-| power_mw (run B, 4 cycles before the step) | 28.53 mW |
-| bias, VCO, divider, buffer, PFD, pump | 0.67, 9.47, 3.35, 14.32, 0.06, 0.66 mW |
+| figure | tt 27 °C | ss 125 °C | ff −40 °C |
+|---|---|---|---|
+| preset code, vctrl | 4, 0.663 V | 3, 0.763 V | 7, 0.914 V |
+| Kvco of the fit | 245 MHz/V | 297 MHz/V | 186 MHz/V |
+| slowest mode (model) | 49.5 cycles | 75.9 cycles | 52.0 cycles |
+| static offset (run 0) | −3.27 ps | +2.41 ps | +1.94 ps |
+| count_err (run B, 16 fb periods) | 0 | 0 | 0 |
+| step_gap_pct (run B against the model) | 4.32 % | 7.55 % | 23.32 % |
+| run B's reference against 125 MHz | +4554 ppm | +3547 ppm | +6241 ppm |
+| power_mw (run B, 4 cycles before the step) | 28.53 mW | 23.41 mW | 32.80 mW |
+
+At tt the power divides into bias 0.67, VCO 9.47, divider 3.35, buffer
+14.32, PFD 0.06 and pump 0.66 mW. step_gap_pct misses its 20 % at ff (note
+loop-step-gap-ff).
 
 At this load the whole deck costs about 4 CPU-s a simulated ns, against 1.25
 in the note loop-klu-slow, so 100 cycles of run T need over an hour, twice
