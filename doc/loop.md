@@ -127,8 +127,9 @@ at the preset vctrl and 3997.0 MHz at 0.588 V, so run T started at 0.599 V
 | power_mw (run B, 4 cycles before the step) | 28.53 mW | 23.41 mW | 32.80 mW |
 
 At tt the power divides into bias 0.67, VCO 9.47, divider 3.35, buffer
-14.32, PFD 0.06 and pump 0.66 mW. step_gap_pct misses its 20 % at ff (note
-loop-step-gap-ff).
+14.32, PFD 0.06 and pump 0.66 mW. step_gap_pct misses its 20 % at ff, where the
+fit's Kvco is 40 % under the whole deck's; with the whole deck's 308 MHz/V the
+same run B reads 2.69 % (note loop-step-gap-ff).
 
 At this load the whole deck costs about 4 CPU-s a simulated ns, against 1.25
 in the note loop-klu-slow, so 100 cycles of run T need over an hour, twice
