@@ -106,7 +106,7 @@ each at the bench's 75-minute time-out (note loop-bench-time-out).
 |---|---|---|---|---|
 | tt | 80fbf97 | 2 | run T, after both open-loop runs | run T about 58 CPU-minutes (100 cycles asked for), the open-loop runs about 6 each |
 | ss | 81b6102 | 1 | run A, after runs 0 and B | run A about 49 CPU-minutes |
-| ff | 80fbf97 | 1 | run A, after runs 0 and B | FF_CPU |
+| ff | 80fbf97 | 1 | run A, after runs 0 and B | run A about 38 CPU-minutes |
 
 The figures below were read afterwards from each run's folders with the
 bench's own functions (preset, blocks' pump and divider_delay,

@@ -9,7 +9,7 @@ stopped each bench at 75 minutes, so none printed a figure:
 |---|---|---|
 | tt | run T (100 cycles) | about 58 CPU-minutes |
 | ss | run A (375 cycles) | about 49 CPU-minutes |
-| ff | run A (375 cycles) | FF_CPU |
+| ff | run A (375 cycles) | about 38 CPU-minutes |
 
 **Cause.** The decks cost two to four times the CPU recorded in the notes
 loop-klu-slow and loop-run-a-coincident-edges (1.25 CPU-s a ns for the whole
