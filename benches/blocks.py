@@ -480,9 +480,14 @@ wrdata pump_pfd.txt v(up) v(dn) i(vout)
 T_QUIET = 600e-9              # bias and hold run, VCO off
 STEP_QUIET = 0.5e-9
 T_TAIL = 40e-9                # VCO run: this long after the first window opens
-T_CLASS_SETTLE = 30e-9        # tail fitted from this long after the class step
-T_REFERENCE = 16e-9           # settled VCO for the count's reference
+T_REFERENCE = 100e-9          # settled VCO for the count's reference
+T_REFERENCE_FROM = 60e-9      # its frequency from here on
 F_BIN = 10e-9                 # frequency bins of the start-up run
+F_RESOLUTION = 1e6            # bins closer than this count as equal
+
+# The settled run's amplitude loop rings for about 50 ns after the start
+# (tt -40 C), and its 10 ns bins then scatter by 0.4 MHz. An error of
+# F_RESOLUTION over the first window is 0.016 count.
 HOLD_BAND = 5e-3              # vctrl and c1 within 5 mV of their final values
 START_CODE = 8                # the search's first trial code
 
@@ -510,22 +515,47 @@ def envelope(t, v, width=2e-9):
     return edges[1:], peaks
 
 
-def tail_fit(centres, df, t_end):
-    """Fit df = a exp(-(t - t_end)/tau) to a frequency error that decays
-    towards the reference; returns (a, tau).  An error under 0.5 MHz in
-    every bin is kept as a constant (tau infinite); one that grows or
-    changes sign above that cannot be fitted and fails."""
-    df = np.asarray(df, float)
-    if len(df) < 3:
-        raise SimError("too few frequency bins to fit the start-up tail")
-    if np.all(np.abs(df) < 0.5e6):
-        return float(df[-1]), np.inf
-    if not (np.all(df > 0) or np.all(df < 0)):
-        raise SimError("the start-up frequency error changes sign in its tail: no decay to fit")
-    slope, icpt = np.polyfit(np.asarray(centres) - t_end, np.log(np.abs(df)), 1)
+def settled_frequency(tc, t0, t1, resolution=F_RESOLUTION):
+    """Frequency of a VCO that must have settled by t0, from a straight-line
+    fit of its rising crossings between t0 and t1; a bin of F_BIN that is
+    off it by more than resolution fails."""
+    tc = np.asarray(tc, float)
+    span = tc[(tc >= t0) & (tc <= t1)]
+    if len(span) < 8 or not np.all(np.isfinite(span)):
+        raise SimError(f"the settled run has {len(span)} usable crossings between "
+                       f"{t0 * 1e9:.0f} and {t1 * 1e9:.0f} ns")
+    f = 1.0 / np.polyfit(np.arange(len(span)), span, 1)[0]
+    _, bins = frequency_bins(span, t0, t1)
+    if len(bins) < 2:
+        raise SimError("the settled run is too short for its frequency bins")
+    off = bins - f
+    if np.any(np.abs(off) > resolution):
+        raise SimError(f"the settled run has not settled: its bins are {np.round(off / 1e6, 2).tolist()} MHz "
+                       f"off {f / 1e6:.2f} MHz between {t0 * 1e9:.0f} and {t1 * 1e9:.0f} ns")
+    return float(f)
+
+
+def tail_fit(centres, df, t_end, resolution=F_RESOLUTION):
+    """The start-up's frequency error df at the end of its run, as
+    (a, tau) for df = a exp(-(t - t_end)/tau).  Bins that all lie within
+    resolution of their mean are a settled error (their mean, tau
+    infinite).  Otherwise the bins more than resolution from zero must
+    share one sign and fall; a tail that swings or grows fails."""
+    centres, df = np.asarray(centres, float), np.asarray(df, float)
+    if len(df) < 3 or len(centres) != len(df):
+        raise SimError("the start-up tail has too few bins, or centres and errors of unequal length")
+    if not np.all(np.isfinite(df)) or not np.all(np.isfinite(centres)):
+        raise SimError("the start-up tail holds a value that is not a number")
+    listed = f"{np.round(df / 1e6, 2).tolist()} MHz"
+    if np.all(np.abs(df - df.mean()) <= resolution):
+        return float(df.mean()), np.inf
+    big = np.abs(df) > resolution
+    if not (np.all(df[big] > 0) or np.all(df[big] < 0)) or big.sum() < 2:
+        raise SimError(f"the start-up frequency error swings in its tail: {listed}")
+    slope, icpt = np.polyfit(centres[big] - t_end, np.log(np.abs(df[big])), 1)
     if slope >= 0:
-        raise SimError(f"the start-up frequency error grows in its tail ({df[-1] / 1e6:.2f} MHz at the end)")
-    return float(np.sign(df[-1]) * np.exp(icpt)), -1.0 / slope
+        raise SimError(f"the start-up frequency error grows in its tail: {listed}")
+    return float(np.sign(df[big][-1]) * np.exp(icpt)), -1.0 / slope
 
 
 def window_cycles(tc, t_open, t_close, f_ref, tail):
@@ -552,13 +582,16 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     for VCO_WAIT reference cycles, then class C; the first count window
     opens W_GAP cycles later.  The tank must run from en on: its swing
     shifts the varactors' bias, which then settles through the ladder over
-    hundreds of ns.  Run 3: the VCO settled from its operating point, the
-    count's reference, at the same step.  Runs 2 and 3 take 12.5 steps a
-    cycle: the count error is a difference of frequencies at equal steps,
-    and came within 20 % of a run at 20 steps a cycle (tt 27 C, ff 27 C).
+    hundreds of ns.  Run 3: the VCO from its operating point in class C,
+    the count's reference, at the same step; its frequency is read from
+    T_REFERENCE_FROM on, after its amplitude loop has rung out.  Runs 2 and
+    3 take 12.5 steps a cycle: the count error is a difference of
+    frequencies at equal steps, and came within 20 % of a run at 20 steps
+    a cycle (tt 27 C, ff 27 C).
     Returns {ready_s, hold_settled_s, hold_offset_v, vctrl_hold_v,
     vco_start_s, class_b_amp_v, class_c_amp_v, vco_settled_s, first_window_count_err,
-    first_window_tail_share, f_settled_hz}."""
+    first_window_tail_share, first_window_tail_hz, first_window_tail_settled,
+    f_settled_hz}."""
     p = olas_model.rtl_params() if params is None else params
     tref = 1 / fref
     n = p["N_DIV"]
@@ -632,14 +665,18 @@ wrdata settled.txt v(outp)-v(outn)
     # VCO: class B, then class C, against the settled VCO
     ts, vd = read_columns(os.path.join(folder, "start.txt"), 2)
     tr, vr = read_columns(os.path.join(folder, "settled.txt"), 2)
-    f_ref = frequency(tr, vr, 6e-9, T_REFERENCE)
+    f_ref = settled_frequency(crossings(tr, vr), T_REFERENCE_FROM, T_REFERENCE)
     ends, env = envelope(ts, vd)
     amp_b = float(env[(ends > t_class - 10e-9) & (ends <= t_class)].mean())
     amp_c = float(env[ends > t_run - 20e-9].mean())
     if amp_b < 0.1 or amp_c < 0.1:
         raise SimError(f"start-up: no oscillation ({amp_b:.3f} V in class B, {amp_c:.3f} V in class C)")
     tc = crossings(ts, vd)
-    centres, freqs = frequency_bins(tc, t_class + T_CLASS_SETTLE, t_run)
+
+    # Fit the window's own bins only. The class step rings before the
+    # window opens, which no exponential follows, and that stretch is
+    # counted, not extrapolated.
+    centres, freqs = frequency_bins(tc, t_open, t_run)
     tail = tail_fit(centres, freqs - f_ref, tc[-1])
     cycles = window_cycles(tc, t_open, t_close, f_ref, tail)
     err_cycles = cycles - f_ref * (t_close - t_open)
@@ -666,4 +703,5 @@ wrdata settled.txt v(outp)-v(outn)
                 hold_offset_v=float(vctrl[-1] - vmid[-1]), vctrl_hold_v=float(vctrl[-1]),
                 vco_start_s=vco_start, class_b_amp_v=amp_b, class_c_amp_v=amp_c, vco_settled_s=float(settled - 1e-9),
                 first_window_count_err=float(err_cycles / n),
-                first_window_tail_share=float(tail_share), f_settled_hz=float(f_ref))
+                first_window_tail_share=float(tail_share), first_window_tail_hz=float(a),
+                first_window_tail_settled=int(np.isinf(tau)), f_settled_hz=float(f_ref))

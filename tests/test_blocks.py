@@ -116,20 +116,73 @@ def test_tail_fit_of_an_exponential(a):
     assert tau == pytest.approx(200e-9, rel=1e-6)
 
 
-@pytest.mark.parametrize("df", [np.array([5e6, -5e6, 5e6]), np.array([1e6, 2e6, 4e6])])
+@pytest.mark.parametrize("df", [np.array([5e6, -5e6, 5e6]), np.array([1e6, 2e6, 4e6]),
+                                np.array([3e6, -3e6, 3e6, -3e6])])
 def test_tail_that_does_not_decay_fails(df):
+    t = np.arange(len(df)) * 10e-9
     with pytest.raises(SimError):
-        blocks.tail_fit(np.array([1e-9, 2e-9, 3e-9]), df, 3e-9)
+        blocks.tail_fit(t, df, t[-1])
 
 
-def test_window_cycles_counts_past_the_run_with_its_tail():
-    f_ref, a, tau = 3.8e9, -20e6, 200e-9
-    t_last = 400e-9
-    tc = np.arange(0, t_last, 1 / f_ref)
-    got = blocks.window_cycles(tc, 100e-9, 900e-9, f_ref, (a, tau))
-    span = 900e-9 - tc[-1]
-    want = (tc[-1] - 100e-9) * f_ref + f_ref * span + a * tau * (1 - math.exp(-span / tau))
-    assert got == pytest.approx(want, abs=1e-6)
+SCATTER = np.array([0.4e6, -0.3e6, 0.2e6, -0.3e6])
+
+
+@pytest.mark.parametrize("offset", [1.7e6, -1.7e6, 0.0])
+def test_tail_settled_within_resolution_is_its_mean(offset):
+    t = 326e-9 + np.arange(4) * 10e-9
+    a, tau = blocks.tail_fit(t, offset + SCATTER, 361e-9)
+    assert a == pytest.approx(offset, abs=1e3)
+    assert math.isinf(tau)
+
+
+def test_tail_decay_crossing_zero_within_resolution():
+    t = np.arange(6) * 10e-9
+    df = np.array([-12e6, -6e6, -3e6, -1.5e6, -0.4e6, 0.3e6])
+    a, tau = blocks.tail_fit(t, df, t[-1])
+    assert a < 0 and 5e-9 < tau < 40e-9
+
+
+@pytest.mark.parametrize("centres, df", [
+    (np.array([0.0, 10e-9, 20e-9]), np.array([1e6, np.nan, 1e6])),
+    (np.array([0.0, 10e-9]), np.array([1e6, 1e6, 1e6])),
+    (np.array([0.0, 10e-9]), np.array([1e6, 1e6]))])
+def test_garbled_tail_fails(centres, df):
+    with pytest.raises(SimError):
+        blocks.tail_fit(centres, df, 20e-9)
+
+
+def test_window_cycles_with_a_settled_error():
+    f_ref, a = 3.8e9, 1.7e6
+    tc = np.arange(0, 400e-9, 1 / (f_ref + a))
+    got = blocks.window_cycles(tc, 100e-9, 900e-9, f_ref, (a, math.inf))
+    assert got == pytest.approx(800e-9 * (f_ref + a), abs=0.02)
+
+
+def jittered_crossings(f, t_end, rms=0.2e-12, seed=3):
+    n = int(t_end * f)
+    return np.arange(n) / f + np.random.default_rng(seed).normal(0, rms, n)
+
+
+def test_settled_frequency_known():
+    tc = jittered_crossings(3.8e9, 100e-9)
+    assert blocks.settled_frequency(tc, 60e-9, 100e-9) == pytest.approx(3.8e9, rel=2e-5)
+
+
+@pytest.mark.parametrize("swing", [5e6, -5e6])
+def test_settled_frequency_of_a_run_still_moving_fails(swing):
+    t = np.arange(0, 100e-9, 1e-12)
+    f = 3.8e9 + swing * np.cos(2 * np.pi * t / 40e-9)
+    phase = np.cumsum(f) * 1e-12
+    tc = blocks.crossings(t, np.sin(2 * np.pi * phase))
+    with pytest.raises(SimError):
+        blocks.settled_frequency(tc, 60e-9, 100e-9)
+
+
+def test_settled_frequency_without_crossings_fails():
+    with pytest.raises(SimError):
+        blocks.settled_frequency(np.array([1e-9, 2e-9]), 60e-9, 100e-9)
+    with pytest.raises(SimError):
+        blocks.settled_frequency(np.full(400, np.nan), 60e-9, 100e-9)
 
 
 # DIVIDER WALK
