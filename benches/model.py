@@ -89,6 +89,9 @@ def body(corner):
     est = pnoise.estimate(corner, os.path.join(folder, "pn"), pm["code"],
                           pm["point"]["vctrl_lock"], effort="model")
     mark = stage("VCO noise", mark)
+    if est["fm_unresolved"]:
+        print(f"VCO noise: FM entries with no measurable sensitivity: {', '.join(est['fm_unresolved'])}",
+              file=sys.stderr)
 
     # MODEL AT EACH FREQUENCY
     for mode, m in modes.items():
@@ -166,6 +169,7 @@ def body(corner):
         "first_window_tail_settled": st["first_window_tail_settled"],
         "f_settled_mhz": st["f_settled_hz"] / 1e6,
         "pn_flicker_corner_khz": est["flicker_corner_hz"] / 1e3, "pn_amp_v": est["amp_v"],
+        "pn_fm_unresolved": len(est["fm_unresolved"]),
         "n_div": n, "vco_wait_cycles": params["VCO_WAIT"], "search_cycles": om.search_cycles(params),
         "assumed_seq_cycles": om.SEQ_CYCLES, "assumed_ref_l_10k_dbc": om.REF_L_10K,
         "assumed_ref_floor_dbc": om.REF_L_FLOOR, "assumed_div_jitter_fs": om.DIV_EDGE_JITTER * 1e15,

@@ -84,7 +84,7 @@ def body(corner):
     fig = {"pn_1mhz_dbc": est["pn_1mhz_dbc"]}
     for name, value in est["sources"].items():
         fig[f"pn_src_{name}_dbc"] = value
-    fig.update(pn_fm_total_dbc=est["fm_total_dbc"],
+    fig.update(pn_fm_total_dbc=est["fm_total_dbc"], pn_fm_unresolved=len(est["fm_unresolved"]),
                isf_rms=est["isf_rms"], isf_dc=est["isf_dc"],
                q_max_fc=est["q_max_c"] * 1e15,
                flicker_corner_khz=est["flicker_corner_hz"] / 1e3,

@@ -280,6 +280,20 @@ def fm_l(k_hz_per_unit, noise_density, f_off=F_OFF):
     return (k_hz_per_unit * noise_density) ** 2 / (2 * f_off ** 2)
 
 
+def fm_sources(fm_each, k_fm):
+    """dBc/Hz at F_OFF of each FM entry from its (white, flicker) frequency
+    noise, and the entries whose sensitivity came out exactly 0."""
+    sources, unresolved = {}, []
+    for name, (white, flicker) in fm_each.items():
+        if not all(math.isfinite(x) and x >= 0 for x in (white, flicker)):
+            raise SimError(f"FM entry {name}: frequency noise {white!r}, {flicker!r}")
+        if k_fm.get(name) == 0:
+            unresolved.append(name)
+            continue
+        sources[f"fm_{name}"] = dbc(fm_l(1.0, white) + fm_l(1.0, flicker))
+    return sources, unresolved
+
+
 def flicker_corner(l_white, l_flicker, f_off=F_OFF):
     """Offset where the 1/f^3 part meets the 1/f^2 part, both given at f_off."""
     if l_white <= 0 or l_flicker < 0:
@@ -862,13 +876,17 @@ def estimate(corner, folder, code, vctrl, effort="full"):
     sources = {g: dbc(l_white.get(g, 0.0) + l_flick.get(g, 0.0))
                for g in sorted(set(l_white) | set(l_flick))
                if l_white.get(g, 0.0) + l_flick.get(g, 0.0) > 0}
-    for n, (w, f) in fm_each.items():
-        sources[f"fm_{n}"] = dbc(fm_l(1.0, w) + fm_l(1.0, f))
+
+    # An entry whose step left the frequency unchanged to the last digit
+    # that meas keeps has a sensitivity of exactly 0. It is reported by
+    # name and adds nothing, where dBc/Hz would fail on it.
+    fm_src, unresolved = fm_sources(fm_each, k_fm)
+    sources.update(fm_src)
     g_all = periodic_interp(*res["tank"][:2], np.linspace(0, 2 * math.pi, 720, endpoint=False),
                             half=res["tank"][2])
     return {"pn_1mhz_dbc": dbc(w_total + f_total), "f_hz": f_win, "amp_v": res["amp"],
             "flicker_corner_hz": flicker_corner(w_total, f_total),
             "sources": sources, "q_max_c": q,
             "isf_rms": float(np.sqrt(np.mean(g_all ** 2))), "isf_dc": float(np.mean(g_all)),
-            "fm_k": k_fm, "fm_total_dbc": dbc(l_fm_w + l_fm_f), "i_core_a": i_core,
+            "fm_k": k_fm, "fm_unresolved": unresolved, "fm_total_dbc": dbc(l_fm_w + l_fm_f), "i_core_a": i_core,
             "isf_tank": res["tank"][:2], "isf_gate": res["gate"][:2], "effort": effort}

@@ -233,3 +233,20 @@ def test_no_phase_noise_in_dbc():
     for bad in (0.0, -1e-12, float("nan")):
         with pytest.raises(SimError):
             pnoise.dbc(bad)
+
+
+def test_fm_sources_known_and_unresolved():
+    each = {"tail": (0.0, 0.0), "rail": (1e3, 0.0), "gtap": (0.0, 2e3)}
+    got, unresolved = pnoise.fm_sources(each, {"tail": 0.0, "rail": 2e6, "gtap": -1e6})
+    assert unresolved == ["tail"]
+    assert got["fm_rail"] == pytest.approx(10 * math.log10(1e6 / 2e12), abs=1e-9)
+    assert got["fm_gtap"] == pytest.approx(10 * math.log10(4e6 / 2e12), abs=1e-9)
+
+
+def test_fm_sources_without_noise_or_garbled_fail():
+    with pytest.raises(SimError):
+        pnoise.fm_sources({"rail": (0.0, 0.0)}, {"rail": 2e6})
+    with pytest.raises(SimError):
+        pnoise.fm_sources({"rail": (float("nan"), 1.0)}, {"rail": 2e6})
+    with pytest.raises(SimError):
+        pnoise.fm_sources({"rail": (-1.0, 1.0)}, {"rail": 2e6})
