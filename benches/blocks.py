@@ -480,14 +480,16 @@ wrdata pump_pfd.txt v(up) v(dn) i(vout)
 T_QUIET = 600e-9              # bias and hold run, VCO off
 STEP_QUIET = 0.5e-9
 T_TAIL = 40e-9                # VCO run: this long after the first window opens
-T_REFERENCE = 100e-9          # settled VCO for the count's reference
-T_REFERENCE_FROM = 60e-9      # its frequency from here on
+T_REFERENCE = 120e-9          # settled VCO for the count's reference
+T_REFERENCE_FROM = 80e-9      # its frequency from here on
 F_BIN = 10e-9                 # frequency bins of the start-up run
 F_RESOLUTION = 1e6            # bins closer than this count as equal
 
-# The settled run's amplitude loop rings for about 50 ns after the start
-# (tt -40 C), and its 10 ns bins then scatter by 0.4 MHz. An error of
-# F_RESOLUTION over the first window is 0.016 count.
+# The settled run starts in class C from rest, so its amplitude overshoots
+# and its frequency then falls for 50 ns (tt -40 C) to 70 ns (tt 125 C)
+# while the amplitude loop and the varactor bias recover. Settled, its 10 ns
+# bins scatter by 0.4 MHz. An error of F_RESOLUTION over the first window
+# is 0.016 count.
 HOLD_BAND = 5e-3              # vctrl and c1 within 5 mV of their final values
 START_CODE = 8                # the search's first trial code
 
