@@ -479,7 +479,8 @@ wrdata pump_pfd.txt v(up) v(dn) i(vout)
 
 T_QUIET = 600e-9              # bias and hold run, VCO off
 STEP_QUIET = 0.5e-9
-T_TAIL = 40e-9                # VCO run: this long after the first window opens
+T_TAIL = 120e-9               # VCO run: this long after the first window opens
+T_FIT = 40e-9                 # its last stretch, fitted for the rest of the window
 T_REFERENCE = 120e-9          # settled VCO for the count's reference
 T_REFERENCE_FROM = 80e-9      # its frequency from here on
 F_BIN = 10e-9                 # frequency bins of the start-up run
@@ -675,10 +676,10 @@ wrdata settled.txt v(outp)-v(outn)
         raise SimError(f"start-up: no oscillation ({amp_b:.3f} V in class B, {amp_c:.3f} V in class C)")
     tc = crossings(ts, vd)
 
-    # Fit the window's own bins only. The class step rings before the
-    # window opens, which no exponential follows, and that stretch is
-    # counted, not extrapolated.
-    centres, freqs = frequency_bins(tc, t_open, t_run)
+    # Fit the run's last stretch only. After the class step the amplitude
+    # loop can still slew and overshoot inside the window (ss -40 C), which
+    # no exponential follows, so that part is counted from the crossings.
+    centres, freqs = frequency_bins(tc, t_run - T_FIT, t_run)
     tail = tail_fit(centres, freqs - f_ref, tc[-1])
     cycles = window_cycles(tc, t_open, t_close, f_ref, tail)
     err_cycles = cycles - f_ref * (t_close - t_open)
