@@ -54,7 +54,7 @@ transistors (tt 27 °C, code 6, vctrl 0.9 V) ran 0.9 MHz faster.
 | lock point | the chosen code at vmid moved by the frequency error: two runs at ± 25 mV give f and Kvco; each run then steps vctrl by 50 mV, and the charge that vctrl delivers over 10 ns, read at the tank's crossings, gives C(vctrl); the lock vctrl follows from f and Kvco |
 | pump and filter | the pump with the real bias's iref and its output held at each lock vctrl: up, dn, leakage, and the output current noise with both on (`.noise` on a current sense); the PFD driving the pump with ref and fb aligned: the reset pulse t_on and the net charge a cycle; R, C1, C2 by AC |
 | divider | the divider with the real bias driven by the tank's measured swing at 4.00 GHz through 200 Ω a side, fb on the PFD, a logic flop and 10 fF: the delay from the tank's edge to fb, walked back stage by stage, and the ratio |
-| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B for VCO_WAIT cycles, class C, against the settled VCO: the frequency error over the first count window |
+| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B for VCO_WAIT cycles, class C, run 120 ns into the first count window; against the same VCO started in class C and read from 80 to 120 ns, the count error of the first window |
 | VCO noise | `pnoise.estimate(effort="model")` at the 4.00 GHz lock point (impulse sensitivity and `.noise`, by the phase-noise bench's method) |
 
 Kvco and C(vctrl) are the values at the loop's own frequencies. Kvco comes
@@ -203,9 +203,14 @@ own stages 87 to 118 s):
   point); the real f(vctrl) curve bends over that span.
 - t_div and t_on are measured at 125 MHz and 4.00 GHz and used for both
   frequencies.
-- The first window's count error is printed, not added to the landing;
-  about 80 % of it comes from an exponential fitted to the last part of the
-  start-up run.
+- The first window's count error is printed, not added to the landing.
+  Its first 120 ns are counted from the start-up run's crossings and the
+  rest is extrapolated from the run's last 40 ns. When those bins agree
+  within 1 MHz they are taken as a constant error, otherwise as a decaying
+  exponential, and a tail that swings fails the bench. The reference run
+  settles within 1 MHz, but the varactor taps' 30 pF keep both runs
+  drifting by a few tenths of a MHz per 100 ns, which is about
+  0.01 count over the window.
 - Frequencies are those of the trapezoidal rule at 5 ps steps (about
   0.13 % low, as in the vco bench and the transistor loop).
 
