@@ -95,89 +95,71 @@ corner.
 ## Results at ss
 
 `signoff sim signoff/olas.toml pn --corner ss` (ss, 1.71 V, 125 °C, R and C
-high, coil Q 10), schematic, 321 CPU-seconds. The band search chose code 4
-(3990.8 MHz at vmid), and vctrl 0.883 V gives 4000.1 MHz at 0.532 V
-differential peak.
+high, coil Q 10), schematic, commit 1c07edb, 1678 CPU-seconds. The band
+search tried codes 8, 4, 2 and 3 at vmid and chose code 3 (4037.0 MHz at
+vmid). The secant put its lock point at vctrl 0.742 V, within 3 MHz of
+4.00 GHz in its short runs. The estimate's own settled run reads
+4012.0 MHz there, at 0.86 V differential peak.
 
 | source | L(1 MHz), dBc/Hz | part |
 |---|---|---|
-| fm_var3 | −111.6 | FM |
-| fm_var4 | −116.4 | FM |
-| core_m12 | −117.2 | ISF |
-| fm_tail | −118.7 | FM |
-| fm_var2 | −119.2 | FM |
-| coil | −119.8 | ISF |
-| core_m34 | −120.6 | ISF |
-| tail (current source at the carrier) | −124.9 | ISF |
-| bank | −128.3 | ISF |
-| varactor (devices and gate resistors at the carrier) | −128.9 | ISF |
-| fm_bank0, fm_bank1, fm_var1 | −129.6, −130.0, −129.7 | FM |
-| fm_vint | −134.8 | FM |
-| loads (divider and buffer inputs) | −137.4 | ISF |
-| all ISF sources | −113.5 | |
-| all FM terms, correlations kept | −108.3 | |
-| **total** | **−107.1** | limit −106, design target −114 |
+| core_m12 | −119.1 | ISF |
+| coil | −121.0 | ISF |
+| core_m34 | −121.7 | ISF |
+| fm_tail (core current) | −122.9 | FM |
+| fm_var2 | −123.1 | FM |
+| fm_var1 | −125.4 | FM |
+| fm_var3 | −126.5 | FM |
+| fm_var4 | −127.6 | FM |
+| varactor (devices and gate resistors at the carrier) | −128.7 | ISF |
+| amplitude_loop | −130.4 | ISF |
+| fm_gtap, fm_bank2 | −130.9, −131.2 | FM |
+| bank | −132.1 | ISF |
+| fm_rail, rail | −133.7, −134.3 | FM, ISF |
+| bias, fm_bank3, loads, gate_bias | −137.4, −137.9, −140.5, −146.3 | |
+| all ISF sources | −115.2 | |
+| all FM terms, correlations kept | −117.4 | |
+| **total** | **−113.1** | limit −106, design target −114 |
 
 | figure | value |
 |---|---|
-| ISF rms, DC (tank) | 0.692, 0.0026 |
-| q_max | 0.561 pC |
-| 1/f³ corner | 3.4 kHz |
-| sensitivities (MHz/V) | var1 −10.0, var2 −34.5, var3 −80.0, var4 −47.9 a node; vint 4.4 |
-| tail sensitivity | −3.0 MHz/mA |
+| ISF rms, DC (tank) | 0.735, −0.0065 |
+| q_max | 0.902 pC |
+| 1/f³ corner | 58.7 kHz |
+| sensitivities (MHz/V) | var1 −37.9, var2 −58.7, var3 −45.8, var4 −41.1 a node; bank2 9.4, bank3 4.5; gtap −5.8; rail 16.5 |
+| tail sensitivity | 0.80 MHz/mA |
+| FM entries with a sensitivity of exactly 0 | none |
 
 ![VCO phase noise by source at ss](pn_ss.png)
 
 `doc/plot_pn.py` draws the plot from the bench's `pn_sources.txt` in its run
-folder.
+folder, here the run above.
 
-The model's effort ("model": 64 steps a cycle, 6 kicks a port over half a
-period at 2 % of q_max with no reference run, 12 bias points, shorter
-settle and FM runs) gave −107.3 dBc/Hz at the same point in 43
-CPU-seconds, with an ISF rms of 0.696. That was a hand call of
-`estimate(..., effort="model")` on the same header and netlist. Its ISF
-sources lie within 0.4 dB of the full estimate and its three largest FM
-entries within 1.5 dB. The FM entries below −128 dBc/Hz scatter by several
-dB between the two, because their sensitivities are small differences in
-the joint solve, and they move neither total.
+The row holds by 7.1 dB and the design target is missed by 0.9 dB. What
+is left is mostly the tank's own (M1/M2, the coils and M3/M4), as the
+note on the VCO's phase noise records. The model effort, which the model
+bench runs at its own lock point, gave −108.6 dBc/Hz at ss 125 °C (model
+bench, commit 9c62fab, code 3, vctrl 0.764 V). The 4.5 dB between the two
+efforts has not been traced. The model effort resolves its FM
+sensitivities only to about 6 MHz/V (see the note on an FM sensitivity of
+exactly zero), which is one candidate.
 
 ## Checks
 
-- The coil's resistors alone give −119.8 dBc/Hz. Leeson's minimum for L1
+These were made on the first landing's run (code 4, vctrl 0.883 V,
+0.532 V differential peak, −107.1 dBc/Hz in all) and have not been redone
+for the run above.
+
+- The coil's resistors alone gave −119.8 dBc/Hz. Leeson's minimum for L1
   alone (Rp = Q·ω0·L1 = 377 Ω, C = 1/(ω0²L1), A = 0.532 V, 125 °C) is
   −119.3 dBc/Hz, which checks the ISF's normalisation and the frozen noise
-  chain together. All ISF sources together are 5.8 dB above that (an
-  effective noise factor, mostly M1/M2 and M3/M4).
+  chain together.
 - The nested-gm paper's VCO ("A 28-GHz–195-dB FoM_A 3.72-GHz/V Class-B/C
   Nested-gm VCO With Coupled Tail Filtering in a 65-nm CMOS", Section III
   and Table 1) measures −105.3 dBc/Hz at 1 MHz from 29.12 GHz with 16.8 mW
   and a primary coil Q of 25. Scaled to 4.0 GHz (−17.2 dB), to the core's
   4.5 mW (+5.7 dB) and to a coil Q of 10 (+8 dB), that is −108.9 dBc/Hz.
-  Our ISF part (−113.5) is better than that. The paper's VCO has no bank and
-  no bias ladder, and our FM terms cost 6.4 dB.
-- FoM at ss with the total: −172.7 dB (the paper's −182.4 dB at Q 25).
-
-## What the VCO must change
-
-The row's limit (−106) holds by 1.1 dB, and the design target (−114) is
-missed by 6.9 dB. To reach the target, every part must move:
-
-- **Varactor bias network (FM, −108.7 dBc/Hz for var and bank together).**
-  The ladder's resistors give 67 % of it (−110.4 dBc/Hz), unfiltered at
-  1 MHz by its 0.5 pF caps. The varactor gate resistors give 26 %
-  (−117.5 dBc/Hz for each side), because 20 kΩ on about 0.8 pF at the gate
-  passes 1 MHz. At least 30 pF on each tap (a corner near 200 kHz) brings the
-  ladder's part down by about 14 dB. The gate resistors' own noise must
-  fall some 7 dB (a lower resistance, or a capacitor across it), weighed
-  against the tank's Q and the tuning range. This is the first item.
-- **Core current (FM, −118.7 dBc/Hz).** The mirror's gate filter (5 kΩ on
-  the legs' 3 pF, 10 MHz) passes the bias's and its own resistor's noise
-  at 1 MHz. A corner near 100 kHz removes most of it, at the cost of the
-  start-up time that its note records.
-- **White part (−113.5 dBc/Hz).** The amplitude at ss (0.53 V) is under the
-  0.7 V minimum. Each dB of amplitude is a dB here, so 0.7 V gives −115.9
-  and 1.0 V −119 with the same devices. The amplitude loop of the design
-  review does this.
+  The paper's VCO has no bank and no bias ladder.
 
 ## Limits of the estimate
 
