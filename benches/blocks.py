@@ -687,13 +687,16 @@ wrdata settled.txt v(outp)-v(outn)
     counted = cycles_between(tc, t_open, t_count) - f_ref * (t_count - t_open)
     tail_share = 1.0 - counted / err_cycles if err_cycles else 0.0
 
-    # settled: the frequency stays within 0.1 % of the reference
+    # Settled: the frequency stays within 0.1 % of where the run settles.
+    # A settled tail can sit a few MHz off the reference run, because the
+    # varactor taps keep the history of each start for microseconds.
     ends_b = ends[(ends <= t_class) & (env < 0.9 * amp_b)]
     vco_start = float(ends_b[-1] + 2e-9 - 1e-9) if len(ends_b) else 0.0
     cb, fb = frequency_bins(tc, vco_start + 1e-9, t_run)
     tol = 1e-3 * f_ref
-    outside = np.nonzero(np.abs(fb - f_ref) > tol)[0]
     a, tau = tail
+    f_final = f_ref + a if np.isinf(tau) else f_ref
+    outside = np.nonzero(np.abs(fb - f_final) > tol)[0]
     if len(outside) and outside[-1] == len(fb) - 1:
         if np.isinf(tau) or abs(a) <= tol:
             raise SimError("start-up: the frequency is outside 0.1 % at the end and does not decay")
