@@ -220,4 +220,8 @@ own stages 87 to 118 s):
 temperatures of a corner; `--at temp=T` runs one. The unit tests are in
 `tests/test_model.py` and `tests/test_blocks.py`. The fault
 `tests/faults/lpf_c1_plates.patch` (C1 with 3 plates for 30) must fail the
-peaking row.
+peaking row. With the patch applied to a copy of the tree at commit
+1c07edb, the bench at tt 27 °C measured C1 as 5.46 pF and gave peaking of
+9.18 / 9.17 dB at a phase margin of 21°, so the peaking row fails. The
+bandwidth (3.25 / 3.32 MHz), jitter and lock-time rows still pass, which is
+why the fault is aimed at peaking.

@@ -41,8 +41,16 @@ step, inside the overshoot, which no exponential follows.
 3. The VCO run goes on 120 ns past the window's opening (to 441 ns), the
    swing is counted from the crossings, and only the run's last 40 ns are
    fitted for the rest of the window.
+4. tt 125 °C then stopped in the settling time: its start-up settles at
+   0.888 V, the settled run's amplitude, but 4.8 MHz (0.13 %) above the
+   settled run, past the 0.1 % band that vco_settled_ns is read in. Both
+   runs are flat within 0.4 MHz over their last 40 ns. The 30 pF varactor
+   taps keep the history of each start (a class-B start at 0.41 V against
+   a class-C start that overshoots to 1.5 V) for microseconds. The
+   settling time is now read against the frequency the start-up run itself
+   settles at, and the offset stays in the count error.
 
-**Fix.** Attempts 2 and 3 together, in `benches/blocks.py`. A tail that
+**Fix.** Attempts 2 to 4 together, in `benches/blocks.py`. A tail that
 swings by more than 1 MHz in the run's last 40 ns still fails the bench
 with its bins in the message. The start-up deck costs about a fifth more
 CPU time than before.
