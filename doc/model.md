@@ -30,12 +30,13 @@ where |H| falls through −3 dB above its peak.
 | t_div | ≤ 0.6 ns | divider | divider deck |
 
 The loop crosses over near 2 MHz with the zero at 0.3 MHz and the pole near
-11 MHz. The VCO's varactors load vctrl with 0.75 to 1.13 pF, so the C2 plate
-was cut from 1.5 to 0.5 pF (see the note on the VCO's vctrl load); R and C1
-keep their design values, because every point meets the rows with margin.
-Peaking grows as Kvco falls: at ff −40 °C, where Kvco is lowest (213 MHz/V
-at 3.84 GHz) and C1 is at its low corner, peaking reaches 2 dB only if Kvco
-drops to about 150 MHz/V.
+11 MHz. The VCO's varactors load vctrl with 1.06 to 1.34 pF at the lock
+points, so the C2 plate was cut from 1.5 to 0.5 pF (see the note on the
+VCO's vctrl load). R and C1 keep their design values. Peaking grows as
+Kvco falls, and Kvco at lock now runs from 174 to 297 MHz/V, under the
+design's 300 MHz/V at every point. At ff −40 °C, where Kvco is lowest
+(174 MHz/V at 3.84 GHz) and C1 is at its low corner, peaking is 1.83 dB,
+0.17 dB under the row's limit.
 
 ## Blocks measured at each point
 
@@ -109,89 +110,94 @@ lower bound. Kvco is held at its lock value over the excursion.
 ## Results
 
 Each point is its own run of bench `model`, `signoff sim
-signoff/olas.toml model --corner C --at temp=T` (2026-12-22), on the
-schematic cells as they stand in this tree; every figure is a model figure
-and each pair is 3.84 / 4.00 GHz. The rows: bandwidth 1.5 to 4.5 MHz,
-peaking ≤ 2 dB, jitter ≤ 1.5 ps (stretch 1.2 ps), lock ≤ 12 µs.
+signoff/olas.toml model --corner C --at temp=T`, on the schematic cells as
+they stand in this tree, at the commit given in the first table. Every
+figure is a model figure and each pair is 3.84 / 4.00 GHz. The rows:
+bandwidth 1.5 to 4.5 MHz, peaking ≤ 2 dB, jitter ≤ 1.5 ps (stretch
+1.2 ps), lock ≤ 12 µs.
 
-The ff −40 °C row comes from the bench's previous state (divider driven by
-the VCO instead of a source, C(vctrl) read 12 ns after its step, start-up
-run 20 ns longer), because the last run there stopped in the VCO noise
-estimate, whose fm_tail term came out zero. Between the two states the
-bandwidth, peaking and lock time moved by 0.1 % or less at the other seven
-points; the jitter moved by up to 5 %, following changes in the VCO noise
-estimate made in the meantime.
+Between those commits only the start-up deck's settled run, its VCO run
+and its settling time, and the VCO noise estimate's handling of an FM
+entry of zero sensitivity changed. The rows read neither, apart from
+ready, which comes from the start-up deck's first run and did not change.
+No FM entry came out zero at the points run before that handling existed.
+It left out the core current (tail) at tt −40 °C and the rail at
+ff −40 °C.
 
-| point | bw 3.84 / 4.00 (MHz) | peaking (dB) | jitter (ps rms) | lock (µs) |
-|---|---|---|---|---|
-| tt −40 °C | 2.42 / 3.01 | 1.16 / 1.00 | 0.360 / 0.364 | 7.88 / 7.70 |
-| tt 27 °C | 2.74 / 3.04 | 1.03 / 0.97 | 0.387 / 0.390 | 7.96 / 7.77 |
-| tt 125 °C | 2.74 / 2.99 | 0.98 / 0.91 | 0.427 / 0.429 | 8.14 / 7.94 |
-| ss −40 °C | 2.88 / 2.76 | 0.85 / 0.89 | 0.554 / 0.549 | 8.78 / 8.59 |
-| ss 27 °C | 2.89 / 3.36 | 0.83 / 0.75 | 0.518 / 0.527 | 8.86 / 8.63 |
-| ss 125 °C | 2.74 / 3.33 | 0.80 / 0.72 | 0.548 / 0.564 | 9.07 / 8.85 |
-| ff −40 °C | 2.15 / 2.27 | 1.58 / 1.52 | 0.278 / 0.276 | 6.86 / 6.74 |
-| ff 27 °C | 2.43 / 2.73 | 1.39 / 1.29 | 0.314 / 0.315 | 7.09 / 6.94 |
-| ff 125 °C | 2.47 / 2.44 | 1.31 / 1.30 | 0.365 / 0.360 | 7.25 / 7.05 |
+| point | commit | bw 3.84 / 4.00 (MHz) | peaking (dB) | jitter (ps rms) | lock (µs) |
+|---|---|---|---|---|---|
+| tt −40 °C | 1c07edb | 1.81 / 1.98 | 1.44 / 1.37 | 0.303 / 0.300 | 7.70 / 7.57 |
+| tt 27 °C | 9c62fab | 2.04 / 2.15 | 1.29 / 1.26 | 0.317 / 0.316 | 7.88 / 7.71 |
+| tt 125 °C | | no run | | | |
+| ss −40 °C | 47d8a4a | 1.97 / 2.07 | 1.11 / 1.09 | 0.327 / 0.330 | 8.77 / 8.58 |
+| ss 27 °C | 2151150 | 2.28 / 2.29 | 0.99 / 0.98 | 0.397 / 0.389 | 8.88 / 8.67 |
+| ss 125 °C | 9c62fab | 2.66 / 2.73 | 0.86 / 0.84 | 0.453 / 0.446 | 9.09 / 8.88 |
+| ff −40 °C | 1c07edb | 1.79 / 1.94 | 1.83 / 1.74 | 0.302 / 0.293 | 7.18 / 6.49 |
+| ff 27 °C | f51babb | 1.98 / 2.14 | 1.66 / 1.57 | 0.313 / 0.308 | 6.79 / 6.73 |
+| ff 125 °C | 2151150 | 2.20 / 2.37 | 1.47 / 1.39 | 0.339 / 0.336 | 7.16 / 7.02 |
 
 Jitter by source, fs rms (10 kHz to 60 MHz):
 
 | point | vco | pump | filter_r | reference | divider | outbuf |
 |---|---|---|---|---|---|---|
-| tt −40 °C | 209 / 191 | 267 / 281 | 115 / 123 | 35 / 37 | 24 / 25 | 9 / 9 |
-| tt 27 °C | 201 / 195 | 296 / 304 | 141 / 142 | 37 / 37 | 25 / 25 | 9 / 9 |
-| tt 125 °C | 213 / 205 | 327 / 334 | 167 / 167 | 37 / 36 | 25 / 25 | 9 / 9 |
-| ss −40 °C | 309 / 318 | 435 / 426 | 141 / 132 | 37 / 35 | 25 / 24 | 9 / 9 |
-| ss 27 °C | 263 / 248 | 413 / 432 | 161 / 166 | 37 / 38 | 25 / 26 | 9 / 9 |
-| ss 125 °C | 264 / 252 | 440 / 463 | 188 / 195 | 36 / 37 | 25 / 26 | 9 / 9 |
-| ff −40 °C | 165 / 161 | 199 / 200 | 94 / 93 | 34 / 33 | 23 / 23 | 9 / 9 |
-| ff 27 °C | 186 / 177 | 221 / 227 | 116 / 118 | 36 / 36 | 24 / 25 | 9 / 9 |
-| ff 125 °C | 228 / 227 | 245 / 242 | 139 / 133 | 36 / 34 | 24 / 24 | 9 / 9 |
+| tt −40 °C | 215 / 204 | 185 / 192 | 98 / 99 | 31 / 31 | 21 / 21 | 9 / 9 |
+| tt 27 °C | 181 / 177 | 227 / 230 | 120 / 119 | 32 / 32 | 22 / 22 | 9 / 9 |
+| ss −40 °C | 197 / 194 | 230 / 238 | 116 / 114 | 32 / 31 | 21 / 21 | 9 / 9 |
+| ss 27 °C | 241 / 238 | 279 / 272 | 143 / 138 | 33 / 32 | 23 / 22 | 9 / 9 |
+| ss 125 °C | 220 / 215 | 349 / 346 | 181 / 177 | 35 / 34 | 24 / 24 | 9 / 9 |
+| ff −40 °C | 236 / 223 | 164 / 167 | 85 / 85 | 31 / 31 | 21 / 21 | 9 / 9 |
+| ff 27 °C | 219 / 208 | 194 / 197 | 103 / 104 | 33 / 32 | 22 / 22 | 9 / 9 |
+| ff 125 °C | 207 / 199 | 231 / 234 | 130 / 130 | 34 / 34 | 23 / 23 | 9 / 9 |
 
 Parameters measured at each point (the pump at the 4.00 GHz lock point):
 
 | point | codes 3.84 / 4.00 | vctrl at lock (V) | Kvco (MHz/V) | C(vctrl) (pF) | Icp (µA) | R (kΩ) | C1 (pF) | C2 plate (pF) | t_div (ns) | t_on (ns) | VCO at 1 MHz, 4.00 GHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt −40 °C | 7 / 5 | 0.76 / 0.86 | 256 / 314 | 1.07 / 1.01 | 143.6 | 9.34 | 54.5 | 0.533 | 0.458 | 0.347 | -109.3 |
-| tt 27 °C | 8 / 5 | 0.88 / 0.77 | 289 / 316 | 0.91 / 1.00 | 139.9 | 9.61 | 54.5 | 0.533 | 0.463 | 0.362 | -109.1 |
-| tt 125 °C | 8 / 6 | 0.74 / 0.85 | 289 / 314 | 0.88 / 0.81 | 132.2 | 10.18 | 54.5 | 0.533 | 0.483 | 0.379 | -108.6 |
-| ss −40 °C | 5 / 2 | 0.88 / 0.70 | 317 / 303 | 0.97 / 1.13 | 120.0 | 10.55 | 61.2 | 0.600 | 0.642 | 0.459 | -105.4 |
-| ss 27 °C | 5 / 3 | 0.79 / 0.84 | 317 / 363 | 0.95 / 0.91 | 117.1 | 10.85 | 61.2 | 0.600 | 0.623 | 0.474 | -106.8 |
-| ss 125 °C | 6 / 3 | 0.86 / 0.70 | 306 / 357 | 0.75 / 0.91 | 110.8 | 11.50 | 61.2 | 0.600 | 0.621 | 0.493 | -106.8 |
-| ff −40 °C | 10 / 7 | 0.76 / 0.70 | 213 / 225 | 1.07 / 1.09 | 176.1 | 8.03 | 48.2 | 0.471 | 0.348 | 0.273 | -111.8 |
-| ff 27 °C | 11 / 8 | 0.89 / 0.86 | 243 / 272 | 0.93 / 0.96 | 171.5 | 8.26 | 48.2 | 0.471 | 0.360 | 0.285 | -110.1 |
-| ff 125 °C | 11 / 9 | 0.74 / 0.93 | 248 / 246 | 0.90 / 0.80 | 162.0 | 8.75 | 48.2 | 0.471 | 0.387 | 0.301 | -108.3 |
+| tt −40 °C | 7 / 4 | 0.85 / 0.69 | 191 / 208 | 1.20 / 1.34 | 144.3 | 9.34 | 54.5 | 0.533 | 0.454 | 0.360 | -110.1 |
+| tt 27 °C | 7 / 4 | 0.80 / 0.66 | 215 / 226 | 1.16 / 1.26 | 140.4 | 9.61 | 54.5 | 0.533 | 0.462 | 0.373 | -111.0 |
+| ss −40 °C | 5 / 2 | 0.83 / 0.59 | 222 / 231 | 1.13 / 1.27 | 121.0 | 10.55 | 61.2 | 0.600 | 0.640 | 0.479 | -110.5 |
+| ss 27 °C | 5 / 3 | 0.77 / 0.86 | 253 / 255 | 1.14 / 1.08 | 117.8 | 10.85 | 61.2 | 0.600 | 0.624 | 0.492 | -108.2 |
+| ss 125 °C | 5 / 3 | 0.69 / 0.76 | 288 / 297 | 1.14 / 1.06 | 111.3 | 11.50 | 61.2 | 0.600 | 0.623 | 0.508 | -108.6 |
+| ff −40 °C | 10 / 7 | 0.94 / 0.91 | 174 / 189 | 1.23 / 1.30 | 176.5 | 8.03 | 48.2 | 0.471 | 0.347 | 0.281 | -109.2 |
+| ff 27 °C | 10 / 7 | 0.91 / 0.88 | 194 / 211 | 1.22 / 1.22 | 171.8 | 8.26 | 48.2 | 0.471 | 0.360 | 0.293 | -109.4 |
+| ff 125 °C | 10 / 7 | 0.85 / 0.83 | 217 / 234 | 1.19 / 1.18 | 162.2 | 8.75 | 48.2 | 0.471 | 0.384 | 0.309 | -109.6 |
 
 Landing, settling and start-up (the static offset is the net charge of the
-second of two aligned cycles on the PFD and pump, over Icp):
+second of two aligned cycles on the PFD and pump, over Icp; the tail is the
+start-up's frequency error against the settled run at the end of the VCO
+run, a constant where its last 40 ns agree within 1 MHz; the VCO is
+settled once its frequency stays within 0.1 % of where its own run
+settles):
 
-| point | Icp·R (V) | landing 3.84 / 4.00 (MHz) | bound (MHz) | settling (µs) | ready (ns) | hold (ns) | VCO settled (ns) | first window (counts) | static offset (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt −40 °C | 1.341 | +38.3 / +11.7 | 62.5 / 67.0 | 2.78 / 2.80 | 132 | 173 | 810 | -0.24 | -8.1 |
-| tt 27 °C | 1.344 | +5.7 / +42.7 | 60.6 / 67.7 | 2.88 / 2.89 | 112 | 180 | 811 | -0.26 | -9.3 |
-| tt 125 °C | 1.346 | +45.6 / +16.3 | 61.4 / 67.0 | 3.08 / 3.07 | 100 | 165 | 761 | -0.23 | -1.9 |
-| ss −40 °C | 1.266 | -7.7 / +52.5 | 66.1 / 73.1 | 3.62 / 3.63 | 192 | 364 | 939 | -0.31 | -37.2 |
-| ss 27 °C | 1.271 | +22.5 / +5.8 | 66.8 / 72.2 | 3.73 / 3.70 | 162 | 293 | 925 | -0.33 | -10.5 |
-| ss 125 °C | 1.274 | -2.4 / +56.2 | 65.4 / 73.5 | 3.97 / 3.94 | 141 | 250 | 867 | -0.31 | -4.3 |
-| ff −40 °C | 1.414 | +41.1 / +60.0 | 58.5 / 63.3 | 1.80 / 1.88 | 89 | 104 | 682 | -0.15 | -12.7 |
-| ff 27 °C | 1.416 | +12.7 / +24.4 | 57.3 / 63.6 | 2.04 / 2.10 | 77 | 109 | 695 | -0.16 | -3.9 |
-| ff 125 °C | 1.418 | +48.9 / +3.4 | 57.9 / 61.7 | 2.22 / 2.21 | 71 | 114 | 642 | -0.14 | -1.7 |
+| point | Icp·R (V) | landing 3.84 / 4.00 (MHz) | bound (MHz) | settling (µs) | ready (ns) | hold (ns) | VCO settled (ns) | first window (counts) | tail at the run's end (MHz) | static offset (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt −40 °C | 1.347 | +10.1 / +44.6 | 61.0 / 65.3 | 2.59 / 2.66 | 138 | 113 | 303 | +0.020 | +1.18 | -33.7 |
+| tt 27 °C | 1.348 | +20.5 / +56.3 | 61.3 / 65.5 | 2.80 / 2.82 | 117 | 114 | 307 | +0.036 | +2.24 | -31.6 |
+| ss −40 °C | 1.276 | +5.4 / +61.3 | 66.0 / 71.5 | 3.60 / 3.61 | 201 | 179 | 355 | +0.028 | +1.52 | -62.9 |
+| ss 27 °C | 1.278 | +22.0 / -0.4 | 66.2 / 70.9 | 3.74 / 3.74 | 170 | 175 | 349 | +0.055 | +3.44 | -51.7 |
+| ss 125 °C | 1.280 | +47.8 / +26.5 | 66.4 / 70.9 | 3.98 / 3.97 | 147 | 167 | 265 | +0.044 | +2.78 | -48.9 |
+| ff −40 °C | 1.417 | +1.1 / +5.9 | 56.4 / 60.7 | 2.12 / 1.62 | 94 | 76 | 271 | +0.036 | +2.27 | -9.0 |
+| ff 27 °C | 1.418 | +7.3 / +13.0 | 56.6 / 61.0 | 1.74 / 1.88 | 80 | 78 | 259 | +0.032 | +1.99 | -11.3 |
+| ff 125 °C | 1.420 | +20.8 / +27.8 | 56.8 / 61.3 | 2.12 / 2.18 | 73 | 82 | 265 | +0.047 | +2.92 | -17.3 |
 
-CPU seconds by stage (the VCO noise estimate is the phase-noise bench's
-method; it took 38 to 93 s as it changed during these runs, and the bench's
-own stages 87 to 118 s):
+CPU seconds by stage. The runs shared the machine with other work, every
+core busy (load near 8 on 8 cores), so the same decks can cost less on an
+idle machine. The start-up deck takes the largest share, then the VCO
+noise estimate and the code table. The runs at 9c62fab, f51babb and
+2151150 had the shorter start-up deck (VCO run to 361 ns, settled run 100
+or 120 ns), the later runs the deck described above (441 and 120 ns).
+Before 47d8a4a the settling time was read against the settled run.
 
 | point | code table | VCO points | pump and filter | divider | start-up | VCO noise | model | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| tt −40 °C | 35 | 20 | 10 | 10 | 38 | 85 | 3 | 203 |
-| tt 27 °C | 25 | 17 | 9 | 9 | 34 | 52 | 2 | 149 |
-| tt 125 °C | 20 | 15 | 7 | 8 | 34 | 40 | 2 | 128 |
-| ss −40 °C | 29 | 17 | 9 | 8 | 34 | 38 | 2 | 137 |
-| ss 27 °C | 20 | 16 | 8 | 8 | 31 | 38 | 2 | 125 |
-| ss 125 °C | 24 | 19 | 10 | 11 | 33 | 41 | 3 | 142 |
-| ff −40 °C | 30 | 20 | 8 | 12 | 46 | 93 | 2 | 212 |
-| ff 27 °C | 26 | 19 | 8 | 9 | 40 | 44 | 2 | 149 |
-| ff 125 °C | 21 | 16 | 8 | 8 | 37 | 42 | 2 | 135 |
+| tt −40 °C | 184 | 135 | 34 | 46 | 524 | 224 | 8 | 1156 |
+| tt 27 °C | 92 | 80 | 32 | 35 | 345 | 186 | 7 | 776 |
+| ss −40 °C | 103 | 61 | 26 | 28 | 315 | 146 | 5 | 685 |
+| ss 27 °C | 112 | 117 | 42 | 35 | 292 | 207 | 8 | 814 |
+| ss 125 °C | 91 | 64 | 29 | 26 | 194 | 157 | 6 | 567 |
+| ff −40 °C | 103 | 59 | 21 | 20 | 579 | 176 | 6 | 966 |
+| ff 27 °C | 122 | 79 | 30 | 32 | 479 | 195 | 6 | 942 |
+| ff 125 °C | 131 | 88 | 42 | 42 | 487 | 232 | 6 | 1029 |
 
 ## What the model leaves out
 
