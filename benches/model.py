@@ -89,6 +89,9 @@ def body(corner):
     est = pnoise.estimate(corner, os.path.join(folder, "pn"), pm["code"],
                           pm["point"]["vctrl_lock"], effort="model")
     mark = stage("VCO noise", mark)
+    if est["fm_unresolved"]:
+        print(f"VCO noise: FM entries with no measurable sensitivity: {', '.join(est['fm_unresolved'])}",
+              file=sys.stderr)
 
     # MODEL AT EACH FREQUENCY
     for mode, m in modes.items():
@@ -162,7 +165,11 @@ def body(corner):
         "class_b_amp_v": st["class_b_amp_v"], "class_c_amp_v": st["class_c_amp_v"],
         "first_window_count_err": st["first_window_count_err"],
         "first_window_tail_share": st["first_window_tail_share"],
+        "first_window_tail_mhz": st["first_window_tail_hz"] / 1e6,
+        "first_window_tail_settled": st["first_window_tail_settled"],
+        "f_settled_mhz": st["f_settled_hz"] / 1e6,
         "pn_flicker_corner_khz": est["flicker_corner_hz"] / 1e3, "pn_amp_v": est["amp_v"],
+        "pn_fm_unresolved": len(est["fm_unresolved"]),
         "n_div": n, "vco_wait_cycles": params["VCO_WAIT"], "search_cycles": om.search_cycles(params),
         "assumed_seq_cycles": om.SEQ_CYCLES, "assumed_ref_l_10k_dbc": om.REF_L_10K,
         "assumed_ref_floor_dbc": om.REF_L_FLOOR, "assumed_div_jitter_fs": om.DIV_EDGE_JITTER * 1e15,
