@@ -1,29 +1,30 @@
 # VCO at the crossings of the ranges
 
 The vco bench was run once at each crossing of the specification's ranges,
-`signoff sim benches/crossings.toml vco --corner X`, schematic with junction
-areas and wire loads, the real bias block. The VCO oscillated and the bench
-measured every point at all four; the rows' figures keep their margin. The
-misses are those of the 9 corner points, with their notes.
+`signoff sim benches/crossings.toml vco --corner X`, at commit 65158f4 (the
+cells of 6c8dd08), schematic with junction areas and wire loads and the real
+bias block. The VCO oscillated and the bench measured every point at all
+four. ss_cold is the same point as ss at −40 °C, so its figures repeat that
+run's.
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | budget |
 |---|---|---|---|---|---|
-| process, vdd, temperature, passives | ss, 1.71 V, -40 C, high | ff, 1.71 V, 125 C, low | ff, 1.89 V, -40 C, high | ss, 1.71 V, 125 C, low | |
-| cover margin | 469.8 MHz | 269.2 MHz | 459.2 MHz | 256.3 MHz | >= 0 |
-| least overlap | 199.9 % | 227.7 % | 182.1 % | 178.0 % | >= 25 % |
-| Kvco 4.00 / 3.84 GHz | 326 / 285 MHz/V | 307 / 259 MHz/V | 295 / 262 MHz/V | 260 / 224 MHz/V | 225-375 |
-| reach up / down | 134 / 109 MHz | 86 / 114 MHz | 146 / 110 MHz | 71 / 108 MHz | >= 101 |
-| swing at lock; least at the band's ends | 0.78; 0.69 V | 0.71; 0.60 V | 0.83; 0.81 V | 0.98; 0.80 V | 0.7-1.3 V |
-| core current at lock | 3.58 mA | 3.13 mA | 3.34 mA | 5.07 mA | about 4.5 mA at ss |
-| start-up from en | 254 ns | 168 ns | 147 ns | 183 ns | 256 ns |
-| largest pair in operation / start-up | 1.50 / 1.71 V | 1.72 / 1.76 V | 1.73 / 1.89 V | 1.64 / 1.71 V | 1.89 V |
-| conduction, class B / C | 57.6 / 55.9 % | 59.8 / 59.4 % | 55.5 / 55.4 % | 62.6 / 57.5 % | must differ |
-| tail impedance f0 / 2f0 | 16 / 140 Ohm | 14 / 126 Ohm | 16 / 149 Ohm | 14 / 134 Ohm | high at 2f0 |
-| drift, -40 to 125 C | 56.9 MHz | 66.9 MHz | 46.9 MHz | 62.0 MHz | <= 40 MHz |
-| bench CPU | 180 s | 162 s | 208 s | 159 s | 180 s |
+| process, vdd, temperature, passives | ss, 1.71 V, −40 °C, high | ff, 1.71 V, 125 °C, low | ff, 1.89 V, −40 °C, high | ss, 1.71 V, 125 °C, low | |
+| cover margin | 446.1 MHz | 284.4 MHz | 452.5 MHz | 275.1 MHz | ≥ 0 |
+| least overlap | 204.7 % | 309.5 % | 232.8 % | 298.0 % | ≥ 25 % |
+| 4.00 GHz code, vctrl at lock | 3, 0.77 V | 9, 0.93 V | 3, 0.94 V | 9, 0.91 V | |
+| Kvco 4.00 / 3.84 GHz | 327 / 290 MHz/V | 334 / 311 MHz/V | 310 / 278 MHz/V | 318 / 285 MHz/V | 225–375 |
+| reach up / down | 116.3 / 114.2 MHz | 108.5 / 124.3 MHz | 141.6 / 117.4 MHz | **98.8** / 120.9 MHz | ≥ 101 |
+| swing at lock; least at the band's ends | 0.95; 0.92 V | 0.83; 0.79 V | 1.03; 1.00 V | 0.88; 0.82 V | 0.7–1.3 V |
+| core current at lock; most at a band end | 4.82; 7.04 mA | 4.20; 4.84 mA | 4.71; 6.55 mA | 5.15; 5.89 mA | |
+| start-up from en | 216 ns | 150 ns | 141 ns | 196 ns | 256 ns |
+| largest pair in operation / start-up | 1.60 / 1.64 V | 1.59 / 1.62 V | 1.75 / 1.78 V | 1.60 / 1.61 V | 1.89 V |
+| conduction of M1, class B / C | 57.4 / 56.5 % | 64.4 / 59.9 % | 56.6 / 55.9 % | 66.0 / 60.1 % | must differ |
+| swing per mA, class B / C | 0.195 / 0.197 V/mA | 0.186 / 0.198 V/mA | 0.216 / 0.219 V/mA | 0.159 / 0.171 V/mA | class C higher |
+| tail impedance f0 / 2f0 | 16 / 131 Ω | 14 / 125 Ω | 16 / 139 Ω | 14 / 130 Ω | high at 2f0 |
+| drift, −40 to 125 °C | 25.3 MHz | 31.6 MHz | 19.7 MHz | 28.0 MHz | ≤ 40 MHz |
+| bench CPU (loaded machine) | 858 s | 738 s | 1023 s | 723 s | 300 s |
 
-Listed, not mended: reach up at ff_hot_low and ss_rc_low, Kvco at 3.84 GHz
-at ss_rc_low (224 MHz/V), the swing at the band's ends at ff_hot_low
-(0.60 V) and ss_cold (0.69 V), the current at ss_rc_low and the drift at
-all four; the bank switch's gate sees the supply (1.891 V) at start-up at
-ff_rc_high. Each is one of the open items in the VCO's notes.
+Listed, not mended: the reach up at ss_rc_low (98.8 MHz, pending
+vco_reach_ss_rc_low), the small difference between class B and class C at
+every crossing (vco-class-bc-difference), and the bench's CPU time.

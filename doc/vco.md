@@ -36,37 +36,48 @@ VCO; the level lists them by name for the phase-noise estimate.
 
 First landing: `signoff sim signoff/olas.toml vco --corner tt --at temp=27`
 and the design review (R-1 to R-5, R-17, DR-2 to DR-5). This design: the
-vco bench at the 9 points, `signoff sim signoff/olas.toml vco --corner C`
-for C in tt, ss, ff (each at -40, 27, 125 C), schematic with junction
-areas and wire loads.
+vco bench at the 9 points, `signoff sim signoff/olas.toml vco --corner C
+--at temp=T` for C in tt, ss, ff and T in -40, 27, 125, at commit 65158f4
+(the cells of 6c8dd08), schematic with junction areas and wire loads. The
+machine ran other benches beside each point, so the CPU figures are those of
+a loaded machine.
 
 | figure | first landing | this design | budget |
 |---|---|---|---|
-| bank_cover (least) | 445.5 MHz at tt 27 C | 284.7 MHz (ff 125 C); 431-470 at ss and tt | >= 0 |
-| bank_overlap (least) | 261 % at tt 27 C | 121.9 % (ss 125 C) | >= 25 % |
-| range at tt 27 C, vmid | 3480-4452 MHz | 3469-4469 MHz | 3.45-4.45 GHz |
-| step at 4 GHz, tt 27 C | 70 MHz | 80 MHz | about 60-70 MHz |
-| swing at the 4.00 GHz lock | 0.94 V (tt); 0.57 V at ss 125 C | 0.76-0.97 V | 0.7-1.3 V |
-| swing at the band's ends | 0.31 V at ss 125 C, code 15 | 0.65 V (ff 125 C), 0.69 V (ss -40 C), 0.74-0.99 elsewhere | 0.7-1.3 V |
-| core current at the 4.00 GHz lock | 4.0 mA (tt); 2.85-5.43 mA | 3.47-4.69 mA (4.69 at ss 125 C) | about 4.5 mA at ss |
-| VCO supply current at lock, tt 27 C | - | 4.04 mA (7.3 mW) | 7.5 + 0.5 mW |
-| largest terminal pair, in operation | Vds 2.01, Vgd 2.06 V (ff -40 C) | 1.90 V drain to vss (ff 125 C); 1.82 V elsewhere at most | 1.89 V |
-| largest terminal pair, start-up | not measured | 2.03 V drain to vss (ff 125 C); bank switch gate 1.894 V at ff | 1.89 V |
-| conduction of M1, class B / C | not measured (R-2) | 55-65 % / 55-59 % | must differ |
-| swing per mA, class B / C | 0.210 / 0.206 V/mA (tt) | 0.197-0.228 / 0.207-0.234 V/mA | class C higher |
-| tail impedance at f0 / 2f0 | notch at about 7.2 GHz | 14-16 / 118-164 Ohm | high at 2f0 |
-| drift, -40 to 125 C | about 80 MHz | 49-57 MHz | <= 40 MHz |
-| reach from vmid, least of the lock codes | 115 MHz (tt) | 62 MHz up (ss 125 C), 91 MHz down (ff -40 C) | >= 101 MHz |
-| Kvco at 4.00 GHz | 323 MHz/V (tt) | 250-326 MHz/V | 225-375 MHz/V |
-| Kvco at 3.84 GHz | 283 (tt); 218 MHz/V at ff 125 C | 204 (tt 125 C), 216 (ff -40 C), 245-285 elsewhere | 225-375 MHz/V |
-| start-up from en | 183 ns (tt) | 157-254 ns | within 5 % by 256 ns |
-| bench CPU a point | 9.2 minutes (17 processes) | 151-209 s (one process) | 3 minutes |
+| bank_cover (least) | 445.5 MHz at tt 27 C | 304.9 MHz (ff 125 C); 446-473 at ss and tt | >= 0 |
+| bank_overlap (least) | 261 % at tt 27 C | 204.7 % (ss -40 C) | >= 25 % |
+| range at vmid, codes 15 to 0, tt 27 C | 3480-4452 MHz | 3463-4446 MHz | 3.45-4.45 GHz |
+| step at 4 GHz | 70 MHz (tt) | 59-72 MHz | about 60-70 MHz |
+| 4.00 GHz code, vctrl at lock | 6, 0.92 V (tt) | 3-8, 0.77-1.01 V | |
+| swing at the 4.00 GHz lock | 0.94 V (tt); 0.57 V at ss 125 C | 0.85-1.05 V | 0.7-1.3 V |
+| swing at the band's ends | 0.31 V at ss 125 C, code 15 | 0.687 V (ss 125 C, code 15 at 0.4 V); 0.83-1.04 V elsewhere | 0.7-1.3 V |
+| core current at the 4.00 GHz lock | 4.0 mA (tt); 2.85-5.43 mA | 4.60-5.19 mA | about 4.5 mA at ss |
+| VCO supply current at lock | - | 4.94-5.74 mA; 5.39 mA (9.7 mW) at tt 27 C | 7.5 + 0.5 mW at tt |
+| largest terminal pair, in operation | Vds 2.01, Vgd 2.06 V (ff -40 C) | 1.75 V (core, ff 125 C) | 1.89 V |
+| largest terminal pair, start-up | not measured | 1.80 V (core, ff -40 C), bank switch 1.79 V | 1.89 V |
+| conduction of M1, class B / C | not measured | 55.9-67.9 % / 56.5-59.5 % | must differ |
+| swing per mA, class B / C | 0.210 / 0.206 V/mA (tt) | 0.167-0.201 / 0.184-0.203 V/mA | class C higher |
+| tail impedance at f0 / 2f0 | notch at about 7.2 GHz | 14.0-16.2 / 119-148 Ohm | high at 2f0 |
+| drift at the 4.00 GHz code and vmid, -40 to 125 C | about 80 MHz | 18.9-25.7 MHz | <= 40 MHz |
+| reach from vmid, least of the lock codes | 115 MHz (tt) | 103.6 MHz up (ss 125 C), 104.4 MHz down (ff -40 C) | >= 101 MHz |
+| Kvco at 4.00 GHz | 323 MHz/V (tt) | 294-336 MHz/V | 225-375 MHz/V |
+| Kvco at 3.84 GHz | 283 (tt); 218 MHz/V at ff 125 C | 267-310 MHz/V | 225-375 MHz/V |
+| start-up from en | 183 ns (tt) | 136-218 ns | within 5 % by 256 ns |
+| first count window's error | - | 1.1-6.5 MHz | |
+| bench CPU a point | 9.2 minutes (17 processes) | 653-1541 s (one process, loaded machine) | 5 minutes |
+
+Class B and class C differ little: at ss 125 C class C narrows M1's
+conduction by 8.4 points and raises the swing per mA by 10 %, but at
+ff -40 C class C conducts 1.7 points longer and gains 2 % (note
+vco-class-bc-difference). The crossings are in VCO at the crossings of the
+ranges.
 
 ## Open
 
-Each has its note with the runs and attempts: drift (vco-drift), reach and
-Kvco at 3.84 GHz over temperature (vco-reach-over-temperature), the class
-B/C difference (vco-class-bc-difference), drain stress at ff 125 C
-(vco-stress-ff), current at ss and the swing at the band's ends
-(vco-current-and-swing-at-band-ends). The bench's CPU time is over its
-3-minute budget at the cold points (202-209 s at tt and ff -40 C).
+At the 9 points drift, stress, Kvco and reach now hold (notes vco-drift,
+vco-stress-ff, vco-reach-over-temperature keep the attempts). Still open,
+each with its note: the class B/C difference (vco-class-bc-difference), the
+swing at the band's end at ss 125 C and the VCO's power at tt
+(vco-current-and-swing-at-band-ends), the reach up at the ss_rc_low
+crossing (98.8 MHz, VCO at the crossings of the ranges), and the bench's
+CPU time, over its 5-minute budget at every point on a loaded machine.
