@@ -72,7 +72,10 @@ are files in ``doc/notes``.
      - vco bench, 9 points (f0552ec): core 3.47–4.69 mA at the 4.00 GHz
        lock, start-up 157–254 ns. After the rail fix, vco bench at ff
        125 °C (8ce406d): 1.76 V largest pair in operation and through
-       start-up, bank switch 1.80 V. vco bench, 9 points (65158f4, the cells of 6c8dd08): core 4.60–5.19 mA at the 4.00 GHz lock, start-up 136–218 ns, largest pair 1.75 V in operation (ff 125 °C) and 1.80 V through start-up (ff −40 °C); 1.59–1.64 V at the three crossings run.
+       start-up, bank switch 1.80 V. vco bench, 9 points (65158f4, the cells
+       of 6c8dd08): core 4.60–5.19 mA at the 4.00 GHz lock, start-up 136–218
+       ns, largest pair 1.75 V in operation (ff 125 °C) and 1.80 V through
+       start-up (ff −40 °C); 1.59–1.64 V at the three crossings run.
    * - DR-3
      - A core current that follows ivco's corner spread gives 1.77 times the
        ss swing hot with low R at 1.89 V (drains near 2.9 V) and 0.6 times
@@ -103,7 +106,10 @@ are files in ``doc/notes``.
        (12e58ba): every landing inside its bound, closest +60.0 against
        63.3 MHz (ff −40 °C, 4.00 GHz). vco bench reach, 9 points (f0552ec):
        62 MHz up at ss 125 °C and 91 MHz down at ff −40 °C, then 102.5 MHz
-       up at ss 125 °C with the larger top varactor group (8ce406d). vco bench, 9 points (65158f4): 103.6 MHz up (ss 125 °C) and 104.4 MHz down (ff −40 °C) at least. Crossing ss_rc_low: 98.8 MHz up, a miss (pending vco_reach_ss_rc_low).
+       up at ss 125 °C with the larger top varactor group (8ce406d). vco
+       bench, 9 points (65158f4): 103.6 MHz up (ss 125 °C) and 104.4 MHz down
+       (ff −40 °C) at least. Crossing ss_rc_low: 98.8 MHz up, a miss (pending
+       vco_reach_ss_rc_low).
    * - DR-5
      - Calibrated at −40 °C and warmed to 125 °C, the varactors move about
        70 MHz and the tank drifts. With a 61–91 MHz landing vctrl reaches
@@ -115,7 +121,8 @@ are files in ``doc/notes``.
      - vco bench ``drift_mhz``: the 4.00 GHz code at vmid, at −40, 27 and
        125 °C inside each point's run (budget 40 MHz).
      - vco bench (a38f068): 26.8 MHz at tt 27 °C, 30.0 MHz at ss 125 °C,
-       24.1 MHz at ff −40 °C. The 9 points (65158f4): 18.9–25.7 MHz. Crossings ss_cold, ff_hot_low, ss_rc_low: 25.3, 31.6, 28.0 MHz.
+       24.1 MHz at ff −40 °C. The 9 points (65158f4): 18.9–25.7 MHz. Crossings
+       ss_cold, ff_hot_low, ss_rc_low: 25.3, 31.6, 28.0 MHz.
    * - DR-6
      - With ±1 count in 256 a 0.4 % (15 MHz) error asserts locked, and a
        slip under one count a window never adds up, so a loop parked at a
@@ -162,7 +169,9 @@ are files in ``doc/notes``.
        en, and after a 1 µs or 20 µs ramp only once the currents are within
        2 %. pfd_cp (3b00273): 301 Ω and 116 ns at tt, 358 Ω and 144 ns at
        ss, 159 Ω and 86 ns at ff. Model bench (12e58ba): first window
-       −0.14 to −0.33 count (budget 0.5). pfd_cp hold at tt, ss, ff and the crossings (6c8dd08): at most 309 Ω. Model bench, 9 points (9c62fab to 47d8a4a): first window +0.020 to +0.077 count.
+       −0.14 to −0.33 count (budget 0.5). pfd_cp hold at tt, ss, ff and the
+       crossings (6c8dd08): at most 309 Ω. Model bench, 9 points (9c62fab to
+       47d8a4a): first window +0.020 to +0.077 count.
    * - DR-9
      - The ADC load alone takes 5.6 mW, so the buffer needs 12–14 mW, and a
        core of at least 4.3 mA brings the sum to 28–33 mW against 32 mW.
@@ -224,7 +233,10 @@ are files in ``doc/notes``.
        125 °C). Crossings (f0552ec): 0.60 V at a band's end
        (ff_hot_low). With the detector at 0.95 V and the rail fixed
        (8ce406d): 0.85 V at 4.44 mA and 0.70 V at the band's ends at
-       ss 125 °C, 1.76 V largest pair at ff 125 °C. vco bench, 9 points (65158f4): swing at lock 0.85–1.05 V; least at the band's ends 0.687 V (ss 125 °C, code 15 at 0.4 V), a miss (pending vco_band_end_swing_ss_hot).
+       ss 125 °C, 1.76 V largest pair at ff 125 °C. vco bench, 9 points
+       (65158f4): swing at lock 0.85–1.05 V; least at the band's ends 0.687 V
+       (ss 125 °C, code 15 at 0.4 V), a miss (pending
+       vco_band_end_swing_ss_hot).
    * - R-2
      - All four gates sit on L3 at vint and the sources share one current-fed
        tail, so the tail follows vint and the swing per mA stayed 0.210 to
@@ -272,7 +284,9 @@ are files in ``doc/notes``.
        and fingers.
      - ``tests/test_junctions.py``. vco bench range, rows bank_cover and
        bank_overlap.
-     - vco bench, 9 points (65158f4): cover margin 304.9 MHz least (ff 125 °C), overlap 204.7 % least (ss −40 °C), Kvco 267–336 MHz/V. ``tests/test_junctions.py`` passes (pytest at 2c41608).
+     - vco bench, 9 points (65158f4): cover margin 304.9 MHz least (ff 125
+       °C), overlap 204.7 % least (ss −40 °C), Kvco 267–336 MHz/V.
+       ``tests/test_junctions.py`` passes (pytest at 2c41608).
    * - R-6
      - The up side is mirrored through one 10 µm² nfet and one 40 µm² pfet
        diode near weak inversion, so σ of the mismatch is about 2.4 % against
@@ -283,7 +297,10 @@ are files in ``doc/notes``.
        about 0.4 % at code 6. A replica loop at vctrl was not built.
      - Row ref_spur_mismatch (10 samples at tt). pfd_cp bench with
        ``--samples 10``.
-     - pfd_cp at tt (e55c6b3): 0.37 % nominal. pfd_cp at tt with 10 mismatch samples (d25dba8): 3σ mismatch 1.97 %, static offset 7–46 ps over the samples (pending cp_offset_mismatch). The spur bench behind ref_spur_mismatch is not built.
+     - pfd_cp at tt (e55c6b3): 0.37 % nominal. pfd_cp at tt with 10 mismatch
+       samples (d25dba8): 3σ mismatch 1.97 %, static offset 7–46 ps over the
+       samples (pending cp_offset_mismatch). The spur bench behind
+       ref_spur_mismatch is not built.
    * - R-7
      - The divider and buffer decks used an ideal 50 µA while the
        constant-gm outputs run 0.6 to 1.9 times it. The buffer's tail falls
@@ -296,7 +313,10 @@ are files in ``doc/notes``.
      - Bias bench ``icml_ua``, ``ibuf_ua``. Divider and outbuf benches at
        the 9 points and the crossings.
      - Bias bench, 9 points (e55c6b3): icml 43.0–62.2 µA, 0.83 to 1.21
-       times tt. Divider and outbuf benches on the bias at tt, ss, ff and the crossings (6c8dd08): ÷32 everywhere. Delay 0.641 ns at ss and CML 3.17 mW at ff miss their budgets, and the output buffer fails at ss_cold (Olas blocks).
+       times tt. Divider and outbuf benches on the bias at tt, ss, ff and the
+       crossings (6c8dd08): ÷32 everywhere. Delay 0.641 ns at ss and CML 3.17
+       mW at ff miss their budgets, and the output buffer fails at ss_cold
+       (Olas blocks).
    * - R-8
      - The dump amplifier sources at most 140 µA, half that with vctrl under
        0.55 V or over 1.2 V, while the register allows 320 µA (code 15). The
@@ -419,7 +439,8 @@ are files in ``doc/notes``.
        estimate carries the noise of vint, the rail and the loop's nodes.
      - vco bench ``stress_*_v`` and ``stress_start_*_v`` at the 9 points.
      - vco bench at ff 125 °C (8ce406d): 1.76 V in operation and through
-       start-up, bank switch 1.80 V. vco bench, 9 points (65158f4): 1.75 V in operation (ff 125 °C), 1.80 V through start-up (ff −40 °C).
+       start-up, bank switch 1.80 V. vco bench, 9 points (65158f4): 1.75 V in
+       operation (ff 125 °C), 1.80 V through start-up (ff −40 °C).
    * - R-18
      - loop_lock at tt would be judged on the behavioural run whenever the
        whole loop ran past 30 minutes, and it took 40 CPU-minutes for

@@ -27,7 +27,51 @@ watches lock and the reference, and holds the registers behind an SPI port.
 
 ## Results
 
-@@RESULTS@@
+Every figure is from a simulation named beside it: schematic (the
+transistor cells with junction areas and wire loads) or model (the
+phase-domain model fitted to transistor block runs at the same point). No
+block is drawn yet, so there are no extracted figures. A point is a
+corner (tt 1.80 V, ss 1.71 V with resistors and capacitors high, ff 1.89 V
+with them low) at −40, 27 or 125 °C. `signoff sim` is one bench at one
+point (`signoff sim signoff/olas.toml BENCH --corner C --at temp=T`), and
+the commit is the tree it ran on.
+
+| row | limit | result | kind | run |
+|---|---|---|---|---|
+| bank_cover | ≥ 0 MHz | 304.9 MHz least (ff 125 °C), 446–473 MHz at tt and ss | schematic | vco bench, 9 points, signoff sim at 65158f4 |
+| bank_overlap | ≥ 25 % | 204.7 % least (ss −40 °C) | schematic | the same runs |
+| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.1 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise) | schematic | pn bench, ss, signoff sim at 1c07edb |
+| bandwidth | 1.5–4.5 MHz | 1.79–2.73 MHz | model | model bench, 9 points, signoff sim at 9c62fab to 47d8a4a |
+| peaking | ≤ 2 dB | 1.83 dB most (ff −40 °C) | model | the same runs |
+| jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.293–0.454 ps | model | the same runs |
+| lock_time | ≤ 12 µs | 9.09 µs most (ss 125 °C) | model | the same runs |
+@@LOOPROWS@@
+| logic_bench | 0 failures | @@LOGIC@@ | RTL | logic bench (cocotb, Icarus), @@CIRUN@@ |
+| logic_reset | 0 unknown outputs | @@RESET@@ | RTL | the same run |
+| ref_spur, ref_spur_mismatch | ≤ −42 dBc | not built yet | | |
+| flow_setup, flow_hold, flow_drc, flow_lvs | | not built yet | | |
+
+@@LOOPTEXT@@
+
+The VCO at the 9 points (vco bench, signoff sim at 65158f4): 3463–4446 MHz
+over codes 15 to 0 at vmid at tt 27 °C, Kvco 267–336 MHz/V at the lock
+points, 0.85–1.05 V differential peak at lock, largest device pair 1.80 V
+through start-up, drift 18.9–25.7 MHz from −40 to 125 °C, reach from vmid
+at least 103.6 MHz, tail impedance 14–16 Ω at f0 and 119–148 Ω at 2f0. The
+phase noise at ss by source (pn bench): M1/M2 −119.1, coil −121.0, M3/M4
+−121.7, core-current FM −122.9 dBc/Hz. The documents: doc/vco.md,
+doc/phase-noise.md, doc/model.md, doc/loop.md, doc/blocks.md (the block
+budgets and their figures), doc/crossings-vco.md and
+doc/crossings-blocks.md (the crossings of the ranges), and
+doc/design_review.rst (each review finding, its fix, its test and its
+last result).
+
+What is not met or not built is listed in `signoff/pending`, each with its
+figure and run. Among the block budgets: the VCO takes 9.7 mW at tt (7.5 +
+0.5 mW), the output buffer 14.31 mW (13 mW) and it fails at ss −40 °C with
+high passives, the divider's delay is 0.641 ns at ss (0.6 ns), the pump's
+static offset exceeds its 10 ps design value at ss, ff, the crossings and
+with mismatch, and class B and class C of the VCO differ too little.
 
 ## Plots
 
