@@ -22,8 +22,9 @@ check-corner:
 	  *) echo "unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
 # WHOLE TRANSISTOR LOOP
-# The sign-off runs the whole loop's settling at tt only; OLAS_LOOP_FULL asks
-# the bench for it at any corner (about 30 CPU-minutes more).
+# The sign-off runs the loop bench without its settling runs; OLAS_LOOP_FULL
+# adds run T (the whole transistor loop from the preset with a phase error)
+# at the corner, and run A at ss and ff, about an hour each on a loaded machine.
 loop: check-corner
 	OLAS_LOOP_FULL=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 

@@ -955,10 +955,17 @@ def closed_loop_figures(run, tail, key, offset0=None, against_run0=True):
 
 
 def body(corner):
+    # The settling runs T and A need about an hour each on a fully loaded
+    # machine, past what the sign-off run can give a corner, so they run
+    # only when asked for (make loop); without them the bench prints no
+    # lock_err_ps and the lock rows stay open.
     full = os.environ.get("OLAS_LOOP_FULL", "") == "1"
     parallel = sp.workers() >= 2
-    do_t = corner.name == "tt" or full
-    do_a = corner.name != "tt"
+    do_t = full
+    do_a = full and corner.name != "tt"
+    if not full:
+        sys.stderr.write("loop: runs T and A not run (OLAS_LOOP_FULL unset): no lock_err_ps; "
+                         "make loop CORNER=c runs them\n")
     figures, errors, got = {}, [], {}
 
     # preset: code table, band search, the code's f(vctrl)
