@@ -5,9 +5,16 @@ closed loop on transistors at each corner. It measures the blocks as the model
 bench does, finds the preset the logic would leave, and runs four decks: run 0
 for the static offset, run T (the whole transistor loop from the preset), run A
 (the same settling with a behavioural VCO and divider fitted at the corner) and
-run B (the whole transistor loop started in lock, with a reference step). Run T
-runs at tt, run A at ss and ff; `OLAS_LOOP_FULL=1` in the environment adds run T
-at ss and ff as well.
+run B (the whole transistor loop started in lock, with a reference step).
+
+The sign-off runs the blocks, run 0 and run B at tt, ss and ff, which give
+count_err, step_gap_pct, the power and the static offset. Runs T and A each
+needed about an hour a corner on a machine with every hardware thread busy
+(note loop-bench-time-out), more than the sign-off run can give a corner, so
+they run only with `OLAS_LOOP_FULL=1` in the environment, as `make loop
+CORNER=c` sets it: run T at the corner, and run A as well at ss and ff.
+Without them the bench prints no lock_err_ps, and rows loop_lock and
+loop_lock_corners stay open.
 
 ## Decks
 

@@ -18,8 +18,10 @@ deck, 1063 s for 2 µs of run A): an open-loop copy of run T's deck took
 thread busy. With one worker the bench also runs its lanes one after the
 other, so at ss and ff run A waits for runs 0 and B.
 
-**Fix.** None in the bench yet. The time-out (the bench's `minutes`) and run
-T's 30 CPU-minutes held at the CPU rates of those notes. At the rates seen
-here the tt bench needs well over 75 minutes. The CPU of every run is printed only when
-the bench ends, so a run stopped by the time-out leaves its CPU to be read
-from the process table, as here.
+**Fix.** The sign-off no longer runs T and A: the bench runs the blocks,
+run 0 and run B at every corner (count_err, step_gap_pct, power and the
+static offset) under a 50-minute time-out, and runs T and A only with
+`OLAS_LOOP_FULL=1`, which `make loop CORNER=c` sets. Rows loop_lock and
+loop_lock_corners stay open until run T fits the sign-off run. The CPU of
+every run is printed only when the bench ends, so a run stopped by the
+time-out leaves its CPU to be read from the process table, as here.
