@@ -360,13 +360,17 @@ are files in ``doc/notes``.
        distance from the final value was 3.6 ps, and 0.89 against 5.0 ps at
        225 MHz/V.
      - high
-     - The settled value is the last 20 cycles' mean moved on by what the
-       model's slowest mode still has to go, and more than 1 ps left fails
-       the run. Run T runs 200 cycles (1.6 µs) after closing, run A 375
-       (3.0 µs).
+     - Run T's lock error is the largest distance over its last 20 cycles
+       from run 0's static offset, the value of a loop started in lock.
+       Run A, whose fb edge is behavioural, is judged against its own final
+       stretch (the last 20 cycles' mean moved on by what the model's
+       slowest mode still has to go), printed beside run T's. A run still
+       moving shows a large error, not a crash. Run T runs 100 cycles after
+       closing, run A 375 (3.0 µs).
      - Loop bench ``lock_err_ps``. ``tests/test_loop.py``
        (test_a_decaying_tail_finds_its_final_value,
-       test_a_run_still_moving_raises).
+       test_the_lock_error_is_the_distance_from_the_given_settled_value,
+       test_a_run_still_moving_shows_its_distance_and_what_is_left).
      - Not run yet @@R-11@@.
    * - R-12
      - The pump turned on with the first reference edge 0.5–8.5 ns later,
@@ -393,8 +397,10 @@ are files in ``doc/notes``.
      - The loop ran at ss and ff in CI but no row judged it. In that run ss
        slipped a cycle and ff ran to the rail.
      - high
-     - Row loop_lock_corners reads run A at ss and ff (run T with
-       ``OLAS_LOOP_FULL=1``). The preset takes the code whose lock point
+     - Row loop_lock_corners reads run T at tt and run A at ss and ff.
+       Both need about an hour a corner on a loaded machine, so they run
+       with ``make loop`` (``OLAS_LOOP_FULL=1``) and not in the sign-off,
+       where the row stays open. The preset takes the code whose lock point
        lies nearest vmid (note loop-preset-at-window-edge).
      - Row loop_lock_corners at ss and ff.
      - First-landing bench with the new preset (df6ab8f): 1.29 ps at ss,
@@ -446,11 +452,13 @@ are files in ``doc/notes``.
        whole loop ran past 30 minutes, and it took 40 CPU-minutes for
        1.8 µs.
      - medium
-     - Run T, the whole transistor loop, runs at tt in every sign-off,
-       first and in its own lane, with ngspice's default solver (KLU ran
-       four times slower, note loop-klu-slow). loop_lock reads it and the
-       bench prints ``lock_run_transistor`` = 1. Run T is estimated at
-       about 40 CPU-minutes, over the 30 aimed at.
+     - Only run T, the whole transistor loop, gives loop_lock, with
+       ``lock_run_transistor`` = 1, and run A never stands in for it. Run T
+       runs with ngspice's default solver (KLU ran four times slower, note
+       loop-klu-slow), from a vctrl its own deck measures, for 100 cycles.
+       It needed over 58 CPU-minutes on a loaded machine against the 30
+       aimed at, so it runs with ``make loop`` only and loop_lock stays
+       open.
      - Row loop_lock at tt with ``lock_run_transistor``.
      - Not run yet @@R-18@@.
    * - R-19

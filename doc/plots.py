@@ -3,8 +3,9 @@
     python3 doc/plots.py    (after `make test`, or `make vco` and `make loop` at tt)
 
 It reads the vco bench's code table at tt 27 C (vco_codes.txt) and the loop
-bench's edge offsets of run T at tt (offsets_run_t.csv) from the run folders under
-build/signoff, and writes doc/tuning_tt.png and doc/lock_tt.png. The PNGs are generated
+bench's edge offsets of run B at tt (offsets_run_b.csv) from the run folders under
+build/signoff, and writes doc/tuning_tt.png and doc/step_tt.png. `lock` draws
+run T's offsets (offsets_run_t.csv, from make loop) the same way. The PNGs are generated
 files, committed with this generator; each names its run in its title.
 """
 import os
@@ -70,6 +71,23 @@ def lock(path, out, run):
     fig.savefig(out)
 
 
+def step(path, out, run):
+    """The ref-to-fb edge offset of the loop bench's run B: the whole
+    transistor loop started in lock, then a later reference edge."""
+    data = np.loadtxt(path, delimiter=",", comments="#")
+    k = np.arange(len(data))
+    x_ps = data[:, 1] * 1e12
+    fig, ax = plt.subplots(figsize=(6, 3.5), dpi=100)
+    ax.plot(k, x_ps, marker=".", lw=1)
+    ax.set_xlabel("reference cycle")
+    ax.set_ylabel("fb - ref (ps)")
+    ax.set_title(f"Transistor loop in lock, 0.5 ns reference step, loop bench run B, tt ({run})",
+                 fontsize=9)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def first(*paths):
     for path in paths:
         if os.path.exists(path):
@@ -81,13 +99,13 @@ def main():
     spec = os.path.join(RUNS, "olas", "spec")          # make test (signoff run)
     vco = first(os.path.join(spec, "vco", "tt_temp_27", "vco_codes.txt"),
                 os.path.join(RUNS, "olas.sim.vco", "spec", "vco", "tt_temp_27.0", "vco_codes.txt"))
-    loop = first(os.path.join(spec, "loop", "tt", "offsets_run_t.csv"),
-                 os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets_run_t.csv"))
-    print(f"tuning from {vco}\nlock from {loop}")
+    loop = first(os.path.join(spec, "loop", "tt", "offsets_run_b.csv"),
+                 os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets_run_b.csv"))
+    print(f"tuning from {vco}\nstep from {loop}")
     def run(path):
         return "signoff run" if path.startswith(spec) else "signoff sim"
     tuning(vco, os.path.join(ROOT, "doc", "tuning_tt.png"), run(vco))
-    lock(loop, os.path.join(ROOT, "doc", "lock_tt.png"), run(loop))
+    step(loop, os.path.join(ROOT, "doc", "step_tt.png"), run(loop))
 
 
 if __name__ == "__main__":
