@@ -81,8 +81,7 @@ def step(path, out, run):
     ax.plot(k, x_ps, marker=".", lw=1)
     ax.set_xlabel("reference cycle")
     ax.set_ylabel("fb - ref (ps)")
-    ax.set_title(f"Transistor loop in lock, 0.5 ns reference step, loop bench run B, tt ({run})",
-                 fontsize=9)
+    ax.set_title(f"Loop in lock, 0.5 ns reference step, run B, tt ({run})", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)

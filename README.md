@@ -38,20 +38,32 @@ the commit is the tree it ran on.
 
 | row | limit | result | kind | run |
 |---|---|---|---|---|
-| bank_cover | ≥ 0 MHz | 304.9 MHz least (ff 125 °C), 446–473 MHz at tt and ss | schematic | vco bench, 9 points, signoff sim at 65158f4 |
+| bank_cover | ≥ 0 MHz | 304.9 MHz least (ff 125 °C), 446–473 MHz at tt and ss | schematic | vco bench, 9 points, sign-off run at 363348a (`.ci/run` on a clean clone) |
 | bank_overlap | ≥ 25 % | 204.7 % least (ss −40 °C) | schematic | the same runs |
-| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.1 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise) | schematic | pn bench, ss, signoff sim at 1c07edb |
-| bandwidth | 1.5–4.5 MHz | 1.79–2.73 MHz | model | model bench, 9 points, signoff sim at 9c62fab to 47d8a4a |
+| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.1 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise) | schematic | pn bench, ss, the same run |
+| bandwidth | 1.5–4.5 MHz | 1.79–2.73 MHz | model | model bench, 9 points, the same run |
 | peaking | ≤ 2 dB | 1.83 dB most (ff −40 °C) | model | the same runs |
 | jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.293–0.454 ps | model | the same runs |
 | lock_time | ≤ 12 µs | 9.09 µs most (ss 125 °C) | model | the same runs |
-@@LOOPROWS@@
-| logic_bench | 0 failures | @@LOGIC@@ | RTL | logic bench (cocotb, Icarus), @@CIRUN@@ |
-| logic_reset | 0 unknown outputs | @@RESET@@ | RTL | the same run |
+| power (tt) | ≤ 32 mW | 28.53 mW: buffer 14.32, VCO 9.47, divider 3.35, bias 0.67, pump 0.66, PFD 0.06 | schematic | loop bench run B, tt, the same run |
+| loop_count | 0 | 0 at tt, ss and ff (16 fb periods each) | schematic | loop bench run B, the same run |
+| step_agreement | ≤ 20 % | 4.32 % (tt), 7.55 % (ss), **23.32 % (ff), a miss** | schematic against model | loop bench run B, the same run |
+| loop_lock (tt), loop_lock_corners | ≤ 5 ps | not measured in the sign-off (open) | | run T and run A run with `make loop` only |
+| logic_bench | 0 failures | 0 failures | RTL | logic bench (cocotb, Icarus), the same run |
+| logic_reset | 0 unknown outputs | 0 | RTL | the same run |
 | ref_spur, ref_spur_mismatch | ≤ −42 dBc | not built yet | | |
 | flow_setup, flow_hold, flow_drc, flow_lvs | | not built yet | | |
 
-@@LOOPTEXT@@
+The lock rows are open. Run T (the whole transistor loop at tt from its
+preset with a 30 ps phase error, 100 cycles) and run A (the settling with a
+behavioural VCO and divider at ss and ff) each took about an hour a corner
+on a loaded machine, past what the sign-off run can give them, so they run
+with `make loop CORNER=c` only, and no run of them has finished on the
+present cells (doc/loop.md). The step gap at ff comes from the Kvco that
+the bench's model takes (186 MHz/V from the preset's three-point fit, where
+the whole deck runs at 308 MHz/V and the gap would be 2.7 %). The static
+offset of a loop started in lock (run 0) is −3.27 ps at tt, +2.41 ps at ss
+and +1.94 ps at ff.
 
 The VCO at the 9 points (vco bench, signoff sim at 65158f4): 3463–4446 MHz
 over codes 15 to 0 at vmid at tt 27 °C, Kvco 267–336 MHz/V at the lock
@@ -76,14 +88,14 @@ with mismatch, and class B and class C of the VCO differ too little.
 ## Plots
 
 ![VCO tuning by bank code, tt 27 °C](doc/tuning_tt.png)
-![Lock transient of the transistor loop, tt](doc/lock_transient.png)
+![Transistor loop in lock with a 0.5 ns reference step, tt](doc/step_tt.png)
 ![VCO phase noise by source, ss](doc/pn_ss.png)
 
 The plots are generated files: `python3 doc/plots.py` draws the tuning
-curves and the lock transient from the run folders of the vco and loop
-benches (or from the committed `doc/lock_transient_tt.csv`), and
-`python3 doc/plot_pn.py` the phase noise from the pn bench's run folder.
-Each names its run in its title.
+curves and run B's step from the run folders of the vco and loop benches,
+and `python3 doc/plot_pn.py` the phase noise by source from the pn bench's
+run folder. Each names its run in its title. The lock transient of run T is
+not drawn yet, because no run T has finished on the present cells.
 
 ## Set-up
 
