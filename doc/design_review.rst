@@ -183,7 +183,9 @@ are files in ``doc/notes``.
        tt). outbuf bench ``outbuf_mw``.
      - Loop bench of the first landing, sign-off run of 2026-12-21 at tt:
        25.26 mW in all, buffer 13.90 mW, VCO 6.93 mW. Since then the VCO
-       takes 9.3 mW at tt 27 °C (vco bench, 8ce406d). Run B at tt, sign-off run at 363348a: 28.53 mW in all, buffer 14.32, VCO 9.47, divider 3.35 mW.
+       takes 9.3 mW at tt 27 °C (vco bench, 8ce406d). Run B at tt, sign-off
+       run at 363348a: 28.53 mW in all, buffer 14.32, VCO 9.47, divider 3.35
+       mW.
    * - DR-10
      - Kit flip-flops make the reset pulse at least 0.26 ns at tt and 0.5 ns
        at ss. With 3 % mismatch the settled ref–fb offset is 9–15 ps, so a
@@ -201,7 +203,9 @@ are files in ``doc/notes``.
        ss 125 °C, 0.28–0.34 ns at ff. Mismatch 0.37 % at tt. Offset over
        vctrl 0.1, 6.2 and −2.8 ps at tt, −9.8, 5.0 and −10.0 ps at
        ss 125 °C. Loop bench run 0 (b356216): +32.1 ps at tt and +50.2 ps
-       at ss (see R-10). Loop bench run 0, sign-off run at 363348a: −3.27 ps at tt, +2.41 ps at ss, +1.94 ps at ff. lock_err_ps is not measured in the sign-off (runs T and A with make loop only).
+       at ss (see R-10). Loop bench run 0, sign-off run at 363348a: −3.27 ps
+       at tt, +2.41 ps at ss, +1.94 ps at ff. lock_err_ps is not measured in
+       the sign-off (runs T and A with make loop only).
    * - DR2-1
      - The old mux enable clears at a time unrelated to its reference. A
        clear while that reference is high cuts its pulse short, and the
@@ -369,7 +373,9 @@ are files in ``doc/notes``.
        (test_a_decaying_tail_finds_its_final_value,
        test_the_lock_error_is_the_distance_from_the_given_settled_value,
        test_a_run_still_moving_shows_its_distance_and_what_is_left).
-     - No run T or run A has finished on the present cells: both were stopped at 75 minutes on a loaded machine (note loop-bench-time-out). Row loop_lock is open.
+     - No run T or run A has finished on the present cells: both were stopped
+       at 75 minutes on a loaded machine (note loop-bench-time-out). Row
+       loop_lock is open.
    * - R-12
      - The pump turned on with the first reference edge 0.5–8.5 ns later,
        and the offset rose from 490 to 600 ps before falling, about 85 % of
@@ -381,7 +387,8 @@ are files in ``doc/notes``.
        does, and the up current needs 80–150 ns after en_cp. The pump change
        that removes that kick is not built (note loop-pump-enable-delay).
      - Row step_agreement (loop bench ``step_gap_pct``, run B).
-     - Run B, sign-off run at 363348a: step_gap_pct 4.32 % (tt), 7.55 % (ss), 23.32 % (ff, a miss from the model's Kvco, note loop-step-gap-ff).
+     - Run B, sign-off run at 363348a: step_gap_pct 4.32 % (tt), 7.55 % (ss),
+       23.32 % (ff, a miss from the model's Kvco, note loop-step-gap-ff).
    * - R-13
      - Nothing checked the division ratio. A ÷31 divider pulls the VCO to
        3875 MHz at vctrl ≈ 0.50 V, inside the window, and its lock error
@@ -390,7 +397,8 @@ are files in ``doc/notes``.
      - Run B counts the tank periods in every fb period.
      - Row loop_count (loop bench ``count_err``). ``tests/test_loop.py``
        (test_every_period_holds_32, test_a_divide_by_31_period_counts).
-     - Run B, sign-off run at 363348a: count_err 0 at tt, ss and ff, 16 fb periods each.
+     - Run B, sign-off run at 363348a: count_err 0 at tt, ss and ff, 16 fb
+       periods each.
    * - R-14
      - The loop ran at ss and ff in CI but no row judged it. In that run ss
        slipped a cycle and ff ran to the rail.
@@ -402,7 +410,9 @@ are files in ``doc/notes``.
        lies nearest vmid (note loop-preset-at-window-edge).
      - Row loop_lock_corners at ss and ff.
      - First-landing bench with the new preset (df6ab8f): 1.29 ps at ss,
-       0.01 ps at ff. Run A deck copies at ff (b356216): 0.33 ps. Not measured in the sign-off; run A at ss and ff stopped at 75 minutes (note loop-bench-time-out). Row loop_lock_corners is open.
+       0.01 ps at ff. Run A deck copies at ff (b356216): 0.33 ps. Not measured
+       in the sign-off; run A at ss and ff stopped at 75 minutes (note
+       loop-bench-time-out). Row loop_lock_corners is open.
    * - R-15
      - The vco bench started 32 ngspice processes on 8 cores (about 2.3
        CPU-hours for 9 points) and the loop took about 40 minutes a corner,
@@ -412,7 +422,11 @@ are files in ``doc/notes``.
        only with run A at ss and ff. Every bench prints ``cpu_s``, and
        ``.ci/run`` prints them for each bench run with the wall time.
      - CI wall time and the printed ``cpu_s``.
-     - @@CPU@@
+     - Sign-off rehearsal, .ci/run on a clean clone of 363348a: 4763 s wall on
+       8 hardware threads (rows 3034 s, faults 1713 s), 427 CPU-minutes
+       printed (vco 704–1183 s a point, model 573–935, pn 1379, loop 1249–1321
+       a corner, logic 84; the fault's model runs 94 CPU-minutes), over the
+       250 aimed at (pending ci_cpu_budget).
    * - R-16
      - The step comparison assumed 20 locked cycles before a later step.
        Fed the bench's own closing it returned NaN or 200 % on a perfect
@@ -425,7 +439,8 @@ are files in ``doc/notes``.
        test_a_response_twice_the_models_has_a_full_gap,
        test_a_correction_of_the_wrong_sign_shows). ``tests/test_model.py``
        (test_step_gap_of_the_models_own_response_is_zero).
-     - Run B, sign-off run at 363348a: the step taken from the run 500.0 ps at every corner, gaps 4.32–23.32 %.
+     - Run B, sign-off run at 363348a: the step taken from the run 500.0 ps at
+       every corner, gaps 4.32–23.32 %.
    * - R-17
      - An amplitude loop on vint fails with either tail. With the
        current-fed tail 0.3 V of vint moved the swing per mA by 2 %, where
@@ -454,7 +469,8 @@ are files in ``doc/notes``.
        aimed at, so it runs with ``make loop`` only and loop_lock stays
        open.
      - Row loop_lock at tt with ``lock_run_transistor``.
-     - Run T at tt (80fbf97) stopped at 75 minutes with over 58 CPU-minutes used (note loop-bench-time-out). Row loop_lock is open.
+     - Run T at tt (80fbf97) stopped at 75 minutes with over 58 CPU-minutes
+       used (note loop-bench-time-out). Row loop_lock is open.
    * - R-19
      - The CPU budgets summed to 160 CPU-minutes against the 150 stated,
        and the landing's rates put the benches at 250–330 CPU-minutes.
@@ -462,7 +478,11 @@ are files in ``doc/notes``.
      - Every bench prints ``cpu_s``, the loop bench each run's as well, and
        ``.ci/run`` prints them with their total and the wall time.
      - CI's printed ``cpu_s`` total and wall time.
-     - @@CPU@@
+     - The same run: sign-off rehearsal, .ci/run on a clean clone of 363348a:
+       4763 s wall on 8 hardware threads (rows 3034 s, faults 1713 s), 427
+       CPU-minutes printed (vco 704–1183 s a point, model 573–935, pn 1379,
+       loop 1249–1321 a corner, logic 84; the fault's model runs 94
+       CPU-minutes), over the 250 aimed at (pending ci_cpu_budget).
    * - R-20
      - Run B started at an imposed alignment, and 30 % of any misalignment
        was left after ten cycles. A true +25 ps offset read about 17 ps, so
@@ -474,4 +494,5 @@ are files in ``doc/notes``.
        steps. Run B starts at that offset and steps 0.5 ns.
      - Loop bench ``static_offset_ps`` and ``settled_vs_run0_run_t_ps`` at
        tt.
-     - Loop bench run 0 (b356216): +32.1 ps at tt. Run 0, sign-off run at 363348a: −3.27 ps at tt. Run 0 against run T: no run T has finished.
+     - Loop bench run 0 (b356216): +32.1 ps at tt. Run 0, sign-off run at
+       363348a: −3.27 ps at tt. Run 0 against run T: no run T has finished.
