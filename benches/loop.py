@@ -57,7 +57,6 @@ CYCLES_A = 375                # run A after closing (3.0 us)
 PRE_B, POST_B = 4, 12         # run B: cycles before and after the step
 STEP_B = 0.5e-9               # run B: reference step (later)
 WINDOW = 20                   # reference cycles judged at the end
-STILL = 1e-12                 # settled: at most this left to go at the end
 TAIL_SPAN = (300, 900)        # model cycles whose log-slope gives the slowest mode
 BAND = 5e-12                  # lock band
 VC_POINTS = (-0.15, 0.0, 0.15)  # vco_points around vmid for the preset's fit
@@ -646,14 +645,10 @@ wrdata run_s.txt {TANK[0]} {TANK[1]} vctrl
 
 
 def tank_frequency(waves, t_from=SEED_SPAN[0]):
-    """The tank's mean frequency from its first to its last rising crossing
-    after t_from."""
+    """The tank's mean frequency over its rising crossings after t_from
+    (at least 20 of them)."""
     t = waves["time"]
-    edges = rising_edges(t, waves[TANK[0]] - waves[TANK[1]], 0.0)
-    edges = edges[edges >= t_from]
-    if len(edges) < 20:
-        raise sp.SimError(f"{len(edges)} tank edges after {t_from * 1e9:.0f} ns")
-    return float((len(edges) - 1) / (edges[-1] - edges[0]))
+    return float(blocks.frequency(t, waves[TANK[0]] - waves[TANK[1]], t_from, t[-1], min_cycles=19))
 
 
 def seed_vctrl(v_first, f_first, v_second, f_second, f_target=F_TARGET):
