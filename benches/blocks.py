@@ -18,9 +18,9 @@ DIV_CML = ("xdiv.xdiv.c2p", "xdiv.xdiv.c2n")
 # SIMULATION SETTINGS
 STEP = 5e-12                  # 50 steps a cycle at 4 GHz, as the vco bench
 STEP_START = 20e-12           # start-up deck, 12.5 steps a cycle (see startup)
-KICK = "pulse(0 5m 0.1n 10p 10p 100p 1)"          # 0.5 pC into outp starts the tank
 NOISE_KICK = "pulse(0 0.1m {t} 10p 10p 100p 10n)"  # 10 fC every 10 ns stands for noise
-T_SETTLE, T_FREQ = 2.5e-9, 5e-9  # frequency counted from T_SETTLE to T_FREQ (10 cycles)
+T_SETTLE = 2.5e-9             # vco_points: leakage fitted from here to the vctrl step
+T_READ = (0.3e-9, 2.8e-9)     # frequency after a kick from the settled state (7 cycles or more)
 DV_POINT = 0.025              # vco_points: runs at vctrl -+ DV_POINT
 T_STEP = 5.5e-9               # vco_points: vctrl steps here (0.5 ns ramp)
 T_CHARGE = 10e-9              # charge counted this long after the step
@@ -191,50 +191,133 @@ Cbn outn 0 {C_BUF_IN:g}
 """
 
 
+# SETTLED STATE
+# A kicked run from a DC point reads the VCO with its amplitude loop wide
+# open: 2.5 to 5 ns after the kick the swing is near 2 V against about 1 V
+# settled, which pulls the high codes down by up to 90 MHz and Kvco down by
+# a third. Every short run therefore starts from the loops' state of one
+# settled run (the tail source's gate, L3's tap regulator and the tail
+# node on Ct, which take 20 to 65 ns) and gets a kick near its settled swing.
+STATE = (("vt", "xv.vt"), ("gb", "xv.gbias"), ("gg", "xv.gg"), ("tr", "xv.tr"))
+T_STATE = 80e-9               # settling run; its last 20 ns must agree within F_RESOLUTION
+STEP_STATE = 12.5e-12
+KICK = 5.3e-3                 # differential kick at 4 GHz: 0.53 pC over 100 ps
+KICK_SLOPE = 4.3              # the swing a kick leaves rises as f^4.3 (vco bench's fit)
+F_GUESS = 4e9                 # kick of the settling run, before any frequency is read
+
+
+def _state_netlist():
+    """Parameters, .ic and the differential kick that every run from the
+    settled state shares."""
+    return (".param kb = 0 " + " ".join(f"{n}ic = 0" for n, _ in STATE) + "\n"
+            + ".ic " + " ".join(f"v({node}) = {{{n}ic}}" for n, node in STATE) + "\n"
+            + "Ikp outp 0 pulse(0 {kb} 0.1n 10p 10p 100p 1)\n"
+            + "Ikn 0 outn pulse(0 {kb} 0.1n 10p 10p 100p 1)\n"
+            + ".save " + " ".join(f"v({node})" for _, node in STATE) + "\n")
+
+
+def _kick(frequency_var):
+    """Control lines that size the next kick for the frequency held in a
+    control variable."""
+    return (f"let kick = {KICK:g} * ({F_GUESS:g} / ${frequency_var}) ^ {KICK_SLOPE:g}\n"
+            "alterparam kb = $&kick\n")
+
+
+def _settle(params="", alters=""):
+    """Control lines of the settling run: the loops' state at the DC point
+    as its own .ic, then a kick and T_STATE at STEP_STATE; afterwards the
+    state at its end is in the ic parameters and its frequency in the
+    variable fstate.  `params` (alterparam) and `alters` (alter) set the
+    code and vctrl; alter must follow reset, which drops it.  The waveform
+    goes to state.txt."""
+    t_read = T_STATE - 0.05e-9
+    lines = [params, "reset", alters, "op"]
+    for n, node in STATE:
+        lines += [f"let x = v({node})", f"alterparam {n}ic = $&x"]
+    lines += ["destroy all", f"set fstate = {F_GUESS:g}", _kick("fstate").rstrip(), "reset", alters,
+              f"tran {STEP_STATE:g} {T_STATE:g} 0 {STEP_STATE:g}",
+              "wrdata state.txt v(outp)-v(outn)",
+              "let vd = v(outp) - v(outn)",
+              f"meas tran tcycles trig vd val=0 td={T_STATE - 3e-9:g} rise=1 targ vd val=0 "
+              f"td={T_STATE - 3e-9:g} rise=9",
+              "let fx = 8 / tcycles", "set fstate = $&fx"]
+    for n, node in STATE:
+        lines += [f"meas tran {n}x find v({node}) at={t_read:g}", f"alterparam {n}ic = $&{n}x"]
+    lines += [" ".join(["echo", "state"] + [f"$&{n}x" for n, _ in STATE]), "destroy all"]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def check_state(folder):
+    """The settling run's frequency, which must have settled over its last
+    two F_BIN."""
+    t, vd = read_columns(os.path.join(folder, "state.txt"), 2)
+    return settled_frequency(crossings(t, vd), T_STATE - 2 * F_BIN, T_STATE)
+
+
 # CODE TABLE
 
+STATE_CODE = 8                # the table's settling run, the band search's first trial
+
+
+def _read_frequency(var):
+    """Control lines that put the frequency over T_READ in a variable."""
+    t0 = T_READ[0]
+    return (f"let vd = v(outp) - v(outn)\n"
+            f"meas tran tcycles trig vd val=0 td={t0:g} rise=1 targ vd val=0 td={t0:g} rise=7\n"
+            f"let fx = 6 / tcycles\nset {var} = $&fx\n")
+
+
 def code_table(corner, folder, vctrls=None):
-    """f(vctrl) of every bank code, kicked transients at STEP; vctrl
-    defaults to vmid alone.  Returns (vctrl points in V, array [16, points]
-    of f in Hz)."""
+    """f(vctrl) of every bank code from the settled state of STATE_CODE at
+    vmid, a kick sized by the next code's frequency, read over T_READ at
+    STEP; vctrl defaults to vmid alone.  The codes run outwards from
+    STATE_CODE.  Returns (vctrl points in V, array [16, points] of f in
+    Hz)."""
     vmid = corner.vdd / 2
     vcs = [vmid] if vctrls is None else [float(v) for v in vctrls]
-    body = []
-    for code in range(16):
-        for j, vc in enumerate(vcs):
-            body.append("reset")
-            body += [f"alter vb{k} dc = {((code >> k) & 1) * corner.vdd:g}" for k in range(4)]
-            body.append(f"alter vvc dc = {vc:.5f}")
-            body.append(f"tran {STEP:g} {T_FREQ:g} 0 {STEP:g}")
-            body.append(f"wrdata code{code:02d}_{j}.txt v(outp)-v(outn)")
-            body.append("destroy all")
+
+    def bits(code):
+        return "\n".join(f"alter vb{k} dc = {((code >> k) & 1) * corner.vdd:g}" for k in range(4))
+
+    body = [_settle(alters=bits(STATE_CODE) + f"\nalter vvc dc = {vmid:.5f}")]
+    order = list(range(STATE_CODE, -1, -1)) + list(range(STATE_CODE + 1, 16))
+    for j, vc in enumerate(vcs):
+        for code in order:
+            near = "fstate" if code == STATE_CODE else f"f{code + 1 if code < STATE_CODE else code - 1}_{j}"
+            body += [_kick(near), "reset", bits(code), f"alter vvc dc = {vc:.5f}",
+                     f"tran {STEP:g} {T_READ[1]:g} 0 {STEP:g}",
+                     f"wrdata code{code:02d}_{j}.txt v(outp)-v(outn)",
+                     _read_frequency(f"f{code}_{j}"), "destroy all"]
     deck = (_vco_top(corner, "model bench: code table")
             + _bits("b", 0, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
-            + f"vvc vctrl 0 {vmid:.5f}\nIkick outp 0 {KICK}\n"
+            + f"vvc vctrl 0 {vmid:.5f}\n" + _state_netlist()
             + ".save v(outp) v(outn)\n.control\nset wr_singlescale\n"
             + "\n".join(body) + "\n.endc\n.end\n")
     run(folder, "codes.sp", deck)
+    check_state(folder)
     f = np.zeros((16, len(vcs)))
     for code in range(16):
         for j in range(len(vcs)):
             t, vd = read_columns(os.path.join(folder, f"code{code:02d}_{j}.txt"), 2)
-            f[code, j] = frequency(t, vd, T_SETTLE, T_FREQ)
+            f[code, j] = frequency(t, vd, *T_READ)
     return np.array(vcs), f
 
 
 # VCO POINTS: f, amplitude, Kvco and C(vctrl)
 
 def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
-    """For one code, at each vctrl: two kicked runs, one from vctrl - dv
+    """For one code, at each vctrl: two kicked runs from the settled state
+    (settling run at the code and the middle of vctrls), one from vctrl - dv
     stepped up by 2 dv, the other from vctrl + dv stepped down.  f and the
-    amplitude come from the same window before the steps in both runs, so a
-    drift after the kick cancels in Kvco; the charge that vctrl delivers at
-    the steps gives C(vctrl), and the two runs' settling after the kick
-    cancels in their difference.
+    amplitude come from T_READ before the steps in both runs, so a drift
+    after the kick cancels in Kvco; the charge that vctrl delivers at the
+    steps gives C(vctrl), and the two runs' settling after the kick cancels
+    in their difference.
     Returns a list of dicts {vctrl, f_hz, amp_v, c_vctrl_f, kvco_hz_per_v,
     c_vctrl_fast_f}."""
     t_end = T_STEP + 0.5e-9 + T_CHARGE
-    body = []
+    v_state = 0.5 * (min(vctrls) + max(vctrls))
+    body = [_settle(params=f"alterparam v0 = {v_state:.5f}\nalterparam v1 = {v_state:.5f}"), _kick("fstate")]
     for j, vc in enumerate(vctrls):
         for name, v0, v1 in (("a", vc - dv, vc + dv), ("b", vc + dv, vc - dv)):
             body += [f"alterparam v0 = {v0:.5f}", f"alterparam v1 = {v1:.5f}", "reset",
@@ -244,10 +327,11 @@ def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
             + _bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
             + ".param v0 = 0.9 v1 = 0.9\n"
             + f"vvc vctrl 0 pwl(0 {{v0}} {T_STEP:g} {{v0}} {T_STEP + 0.5e-9:g} {{v1}})\n"
-            + f"Ikick outp 0 {KICK}\n"
+            + _state_netlist()
             + ".save v(outp) v(outn) i(vvc)\n.control\nset wr_singlescale\n"
             + "\n".join(body) + "\n.endc\n.end\n")
     run(folder, f"points{code:02d}.sp", deck)
+    check_state(folder)
     out = []
     for j, vc in enumerate(vctrls):
         runs = {}
@@ -255,7 +339,7 @@ def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
             t, vd, i = read_columns(os.path.join(folder, f"point{j}{name}.txt"), 3)
             slow, _ = step_capacitance(t, vd, i, T_SETTLE, T_STEP, t_end, sign * 2 * dv)
             fast, _ = step_capacitance(t, vd, i, T_SETTLE, T_STEP, T_STEP + 2.5e-9, sign * 2 * dv)
-            runs[name] = (frequency(t, vd, T_SETTLE, T_FREQ), peak(t, vd, T_SETTLE, T_FREQ), slow, fast)
+            runs[name] = (frequency(t, vd, *T_READ), peak(t, vd, *T_READ), slow, fast)
         (fa, amp_a, slow_a, fast_a), (fb, amp_b, slow_b, fast_b) = runs["a"], runs["b"]
         kvco = (fb - fa) / (2 * dv)
         if not kvco > 0:

@@ -185,6 +185,40 @@ def test_settled_frequency_without_crossings_fails():
         blocks.settled_frequency(np.full(400, np.nan), 60e-9, 100e-9)
 
 
+# SETTLED STATE
+
+def write_state(folder, f, drift=0.0, step=12.5e-12):
+    t = np.arange(0, blocks.T_STATE, step)
+    phase = np.cumsum(f + drift * t / blocks.T_STATE) * step
+    np.savetxt(os.path.join(folder, "state.txt"), np.column_stack([t, 0.9 * np.sin(2 * np.pi * phase)]))
+
+
+@pytest.mark.parametrize("f", [3.46e9, 4.45e9])
+def test_check_state_reads_the_settled_frequency(tmp_path, f):
+    write_state(str(tmp_path), f)
+    assert blocks.check_state(str(tmp_path)) == pytest.approx(f, rel=1e-4)
+
+
+@pytest.mark.parametrize("drift", [20e6, -20e6])
+def test_check_state_of_a_run_still_moving_fails(tmp_path, drift):
+    write_state(str(tmp_path), 3.8e9, drift=drift)
+    with pytest.raises(SimError):
+        blocks.check_state(str(tmp_path))
+
+
+def test_check_state_without_its_file_fails(tmp_path):
+    with pytest.raises(SimError):
+        blocks.check_state(str(tmp_path))
+
+
+def test_settling_run_sets_the_code_after_each_reset():
+    lines = blocks._settle(params="alterparam v0 = 0.9", alters="alter vb3 dc = 1.8").splitlines()
+    resets = [k for k, line in enumerate(lines) if line == "reset"]
+    alters = [k for k, line in enumerate(lines) if line.startswith("alter vb3")]
+    assert len(resets) == 2 and [k - 1 for k in alters] == resets
+    assert lines.index("alterparam v0 = 0.9") < resets[0]
+
+
 # DIVIDER WALK
 
 def test_divider_walk_adds_each_stage():
