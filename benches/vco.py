@@ -435,8 +435,13 @@ Iz 0 xv.tail dc 0 ac 0
         s += _run(f"ref{code}", _bits(code, vdd), [vdd / 2], vdd, [REFERENCE], step=STEP_START)
 
     # drift: the 4.00 GHz code at vmid at each temperature
+    # The lock run above is this run at the corner's own temperature, step by
+    # step up to T_DRIFT, so its reading is taken from there.
     drift_runs = []
     for temp in DRIFT_TEMPS:
+        if abs(temp - c.temp) < 1e-6:
+            drift_runs.append(("lock", temp))
+            continue
         s += settled + f" set kick = {KICK:.4g}\n"
         tag = f"t{int(temp + 100):03d}"
         s += _run(tag, _dyn_bits("c4", vdd), [vdd / 2], vdd, [(0.0, T_DRIFT_MEAS, T_DRIFT)], temp=temp,
@@ -501,7 +506,7 @@ def body(c):
     tags = [f"{p[0]}.0" for p in plan]
     tags += ["kc40.0", "kc41.0", "kc380.0", "kc381.0", "lock.0", "edge0.0", "edge15.0", "classb.0",
              f"ref{CODE_START}.0", f"ref{CODE_TRIAL}.0"]
-    tags += [f"{t}.0" for t, _ in drift_runs]
+    tags += [f"{t}.0" for t, _ in drift_runs if t != "lock"]
     missing = [t for t in tags if t not in segs]
     missing += [t for t in ("lock.0", "edge0.0", "edge15.0", "start") if t not in stress]
     if missing:

@@ -251,3 +251,29 @@ def test_log_parses_and_rejects_garbage():
         vco.parse_log(good.replace("0.0036", "nan"))
     with pytest.raises(SimError):
         vco.parse_log(good.replace("lockcodes 6 8", ""))
+
+
+# DECK
+class FakeCorner:
+    name, vdd, dir = "tt", 1.8, "."
+
+    def __init__(self, temp):
+        self.temp = temp
+
+    def includes(self):
+        return ".include header.spice\n.include cells.spice\n"
+
+
+def test_drift_at_the_corner_temperature_reads_the_lock_run():
+    text, _, drift_runs = vco.deck(FakeCorner(27.0))
+    assert ("lock", 27.0) in drift_runs
+    assert "* run t127" not in text
+    assert "* run t060" in text and "* run t225" in text
+    assert vco.SETTLED[2] >= vco.T_DRIFT     # the lock run must reach the drift window
+    assert sorted(temp for _, temp in drift_runs) == sorted(vco.DRIFT_TEMPS)
+
+
+def test_drift_off_the_three_temperatures_runs_all_three():
+    text, _, drift_runs = vco.deck(FakeCorner(60.0))
+    assert [tag for tag, _ in drift_runs] == ["t060", "t127", "t225"]
+    assert all(f"* run {tag}" in text for tag, _ in drift_runs)
