@@ -5,10 +5,11 @@ import resource
 from olas_spice import SimError, main, need, report, run
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
-DECKS = ("pfd_cp_dc", "pfd_cp_edges", "pfd_cp_dump", "pfd_cp_hold")
+DECKS = ("pfd_cp_dc", "pfd_cp_edges", "pfd_cp_dump", "pfd_cp_hold", "pfd_cp_enable")
 LEVELS = ("lo", "mid", "hi")   # out at 0.4 V, vmid, vdd - 0.4 V
 RELAYED = ("icp", "icp15", "ton", "d0", "qnet", "qfix15", "dump", "dump15", "leak",
-           "hold", "pfdcp", "r", "iref")  # the decks' own figures, by first word
+           "hold", "pfdcp", "r", "iref", "idd", "en")  # the decks' own figures, by first word
+ENABLE = ("en_up_settle_ns", "en_dn_settle_ns", "en_close_up_settle_ns", "en_close_dn_settle_ns")
 
 
 def kit_cells():
@@ -60,6 +61,7 @@ def body(corner):
     for name in DECKS:
         figures, _ = run(os.path.join(corner.dir, name), name + ".sp", deck_text(corner, name))
         got.update(figures)
+    need(got, *ENABLE, "idd_off_ua", "idd_idle_ua")
     out = {name: got[name] for name in got if name.split("_")[0] in RELAYED}
 
     # MISMATCH AND ICP.R

@@ -131,6 +131,16 @@ alter vb2 = $vd
 alter vb1 = $vd
 alter vb0 = 0
 
+* ---- SUPPLY CURRENT AT VMID, IDLE AND WITH EN = 0 --------------------------------
+op
+let t = -i(vdd)*1e6
+set idd_on = "$&t"
+alter ven = 0
+op
+let t = -i(vdd)*1e6
+set idd_off = "$&t"
+alter ven = $vd
+
 * ---- HOLD: PUMP STOPPED, DRIVER RESISTANCE AT OUT AND C1 (+-10 MV) ----------------
 alter vhold = $vd
 op
@@ -193,6 +203,8 @@ let hr[1] = $rout_c1
 let hold_rout_ohm = vecmax(hr)
 let hold_pump_na = $hold_pump
 let iref_pin_v = $vir
+let idd_idle_ua = $idd_on
+let idd_off_ua = $idd_off
 print icp_up_lo_ua icp_dn_lo_ua icp_up_mid_ua icp_dn_mid_ua icp_up_hi_ua icp_dn_hi_ua
 let dump15_dc_up_lo_mv = $dcu_0
 let dump15_dc_dn_lo_mv = $dcd_0
@@ -200,6 +212,7 @@ let dump15_dc_up_hi_mv = $dcu_1
 let dump15_dc_dn_hi_mv = $dcd_1
 print dump15_dc_up_lo_mv dump15_dc_dn_lo_mv dump15_dc_up_hi_mv dump15_dc_dn_hi_mv
 print dump_idle_mv leak_idle_na leak_off_na r_lpf_kohm hold_rout_ohm hold_pump_na iref_pin_v
+print idd_idle_ua idd_off_ua
 compose icv values $icl
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t = icv[$k]

@@ -1,13 +1,11 @@
 .subckt olas_cp up upb dn dnb out c1 vmid hold icp3 icp2 icp1 icp0 en iref vdd vss
 
 * ---- STATIC CONTROL ------------------------------------------------------------
-* run = en and not hold starts the output segments; act = en or hold keeps the
-* references and the dump amplifier up, so they are settled when hold falls
+* run = en and not hold moves the selected segments from the dump to the
+* output; the references and the dump amplifier stay on whatever en and hold
 Xiho  hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
 Xnrun en holdb vss vss vdd vdd runb sky130_fd_sc_hd__nand2_1
 Xirun runb vss vss vdd vdd run sky130_fd_sc_hd__inv_1
-Xnact en hold vss vss vdd vdd actb sky130_fd_sc_hd__nor2_1
-Xiact actb vss vss vdd vdd act sky130_fd_sc_hd__inv_1
 Xns0 icp0 run vss vss vdd vdd s0b sky130_fd_sc_hd__nand2_1
 Xns1 icp1 run vss vss vdd vdd s1b sky130_fd_sc_hd__nand2_1
 Xns2 icp2 run vss vss vdd vdd s2b sky130_fd_sc_hd__nand2_1
@@ -16,13 +14,22 @@ Xis0 s0b vss vss vdd vdd s0 sky130_fd_sc_hd__inv_1
 Xis1 s1b vss vss vdd vdd s1 sky130_fd_sc_hd__inv_1
 Xis2 s2b vss vss vdd vdd s2 sky130_fd_sc_hd__inv_1
 Xis3 s3b vss vss vdd vdd s3 sky130_fd_sc_hd__inv_1
+Xnd0 icp0 runb vss vss vdd vdd d0b sky130_fd_sc_hd__nand2_1
+Xnd1 icp1 runb vss vss vdd vdd d1b sky130_fd_sc_hd__nand2_1
+Xnd2 icp2 runb vss vss vdd vdd d2b sky130_fd_sc_hd__nand2_1
+Xnd3 icp3 runb vss vss vdd vdd d3b sky130_fd_sc_hd__nand2_1
+Xid0 d0b vss vss vdd vdd d0 sky130_fd_sc_hd__inv_1
+Xid1 d1b vss vss vdd vdd d1 sky130_fd_sc_hd__inv_1
+Xid2 d2b vss vss vdd vdd d2 sky130_fd_sc_hd__inv_1
+Xid3 d3b vss vss vdd vdd d3 sky130_fd_sc_hd__inv_1
 
 * ---- REFERENCE AND CASCODE BIAS ------------------------------------------------
 * Units: nfet 30/3 and pfet 80/2 at 20 uA (Vov ~0.12 V), long for matching;
 * cascodes 10/0.5 and 20/0.5 a unit, wide so they stay saturated at out =
 * 0.4 V and vdd - 0.4 V at ss. The unit gates never switch: segments are
-* selected on their cascode gates, so no gate charge moves at a code or run
-* change.
+* selected on their cascode gates. A selected unit never stops either, because
+* a unit leaving saturation puts ~1/3 of its channel charge on iref or vbp,
+* which their own references take 100-300 ns to remove.
 XnCr iref vbnc nr vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide-swing diode: unit cascode
 XnSr nr iref vss vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ unit sink
 XCir iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                      $ 1.8 pF on top of ~13 pF of unit gates
@@ -31,17 +38,14 @@ XnBx pbx iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 ad=2.175 as=2.175 pd=15.
 XpBx pbx pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XpBn vbnc pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XnBn vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs = Vt + ~0.35 V at 5 uA
-XCbn vbnc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                      $ holds vbnc while segment cascodes switch on
+XCbn vbnc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4                 $ 7.2 pF: the cascode change-over at run moves vbnc < 30 mV
 * vbpc: 5 uA out of a long pfet diode
 XnBp vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/4 unit
 XpBp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCbp vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbp vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4                 $ 7.2 pF, as XCbn
 * up reference at full scale: 8 nfet units pull 160 uA out of 8 pfet units,
 * so neither mirror of the up path is a single unit (R-6)
-XgRn gRn act vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XgRp gRn actb vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XgRz gRn actb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XnCu vbp gRn nc1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 unit cascodes, off with act
+XnCu vbp vbnc nc1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 unit cascodes
 XnSu nc1 iref vss vss sky130_fd_pr__nfet_01v8 w=240 l=3 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ 8 unit sinks
 XpCr vbp vbpc pr vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 8 pfet unit cascodes
 XpSr pr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=16 ad=92.8 as=104.4 pd=644.6 ps=725.2 $ 8 pfet units
@@ -74,6 +78,27 @@ XnC0 nd cn0 ns0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 XnC1 nd cn1 ns1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XnC2 nd cn2 ns2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XnC3 nd cn3 ns3 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* dump cascodes: the selected segments' current into the dump while run = 0
+XcdA  cdA runb vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XcdAp cdA run  vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XcdAz cdA run  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd0  cd0 d0  vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd0p cd0 d0b vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd0z cd0 d0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd1  cd1 d1  vbnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd1p cd1 d1b vbnc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd1z cd1 d1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd2  cd2 d2  vbnc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcd2p cd2 d2b vbnc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcd2z cd2 d2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcd3  cd3 d3  vbnc vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcd3p cd3 d3b vbnc vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcd3z cd3 d3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XnDA dump cdA nsA vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XnD0 dump cd0 ns0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XnD1 dump cd1 ns1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XnD2 dump cd2 ns2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XnD3 dump cd3 ns3 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * steering: dn to out, dnb to the dump
 XsdO out dn nd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ lvt, 2 um: less channel charge into out, ~80 mV at 320 uA
 XsdD dump dnb nd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -104,6 +129,26 @@ XpC0 pu cp0 ps0 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps
 XpC1 pu cp1 ps1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XpC2 pu cp2 ps2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
 XpC3 pu cp3 ps3 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+XcqA  cqA run  vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XcqAn cqA runb vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XcqAz cqA runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq0  cq0 d0b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq0n cq0 d0  vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq0z cq0 d0  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq1  cq1 d1b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq1n cq1 d1  vbpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq1z cq1 d1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq2  cq2 d2b vbpc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcq2n cq2 d2  vbpc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcq2z cq2 d2  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq3  cq3 d3b vbpc vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcq3n cq3 d3  vbpc vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xcq3z cq3 d3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XpDA dump cqA psA vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XpD0 dump cq0 ps0 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XpD1 dump cq1 ps1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XpD2 dump cq2 ps2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+XpD3 dump cq3 ps3 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
 XsuO out upb pu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 8 um: less channel charge into out than 12 um
 XsuD dump up pu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -115,13 +160,11 @@ XsuD dump up pu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 * of quiescent current; the output carries the 320 uA of code 15 either way
 * at out = 0.4 V and vdd - 0.4 V (R-8).
 XaTn atn iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/4 unit: 5 uA
-XaTns atn2 act atn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XaN1 pa dump atn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XaN2 pb out  atn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XaN1 pa dump atn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XaN2 pb out  atn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XaTp atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1/4 unit: 5 uA
-XaTps atp2 actb atp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XaP1 na dump atp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XaP2 nb out  atp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XaP1 na dump atp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XaP2 nb out  atp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XaPA pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XaPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XaNA na na vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -143,8 +186,6 @@ XaN3 vbn2 vbn2 q2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XaN4 q2 q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mon / 8
 XaCa dump a sky130_fd_pr__cap_mim_m3_1 w=20 l=20                        $ Miller, ~0.8 pF each side
 XaCb dump b sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Xaoff1 a act vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: output gates to the rails
-Xaoff2 b actb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3                $ 5.5 pF: holds dump through the short pulses of lock
 
 * ---- HOLD DRIVER: VMID BUFFER, ON ONLY WHILE HOLD = 1 ------------------------------
