@@ -38,11 +38,11 @@ XnBx pbx iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 ad=2.175 as=2.175 pd=15.
 XpBx pbx pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XpBn vbnc pbx vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XnBn vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs = Vt + ~0.35 V at 5 uA
-XCbn vbnc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4                 $ 7.2 pF: the cascode change-over at run moves vbnc < 30 mV
+XCbn vbnc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4                 $ 7.2 pF: the cascode change-over at run moves vbnc ~20 mV
 * vbpc: 5 uA out of a long pfet diode
 XnBp vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1/4 unit
 XpBp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCbp vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4                 $ 7.2 pF, as XCbn
+XCbp vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4                 $ 7.2 pF: vbpc moves ~45 mV
 * up reference at full scale: 8 nfet units pull 160 uA out of 8 pfet units,
 * so neither mirror of the up path is a single unit (R-6)
 XnCu vbp vbnc nc1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 unit cascodes

@@ -22,7 +22,8 @@ out.
 dn/dnb rise fast and fall slow, so each pair makes before it breaks
 (−8.4 → −6.4 fC). (2) Amplifier mirrors at l = 1 µm and 4× width, dump
 capacitor 5.5 pF for phase margin (offset 11 mV). (3) No series switch: hold and
-en stop the pump by turning its unit sources off. (4) The up flop's reset comes
+en move the selected segments' current between the output and the dump (see
+the note on the pump's enable delay). (4) The up flop's reset comes
 two inverters (~35 ps) after the dn flop's. pfd_cp bench, offset_charge_ps
 +5.8 tt, +6.4 ss, +2.8 ff (net up charge; mismatch × t_on gives 2.1,
 5.5, 1.6 ps).
