@@ -26,11 +26,12 @@ current overshoots by about 15 % straight away.
    about 60 ns.
 2. A segment that is off has no current, so its units sit in triode at
    Vds = 0. When the segment turns on, each unit gives back about a third of
-   its channel charge to its gate node. iref rose 24 mV and vbp moved by a
-   similar amount, and only the 20 µA of the bias and the 160 µA of the up
-   reference remove it, so the currents ran 15 % high for 100 ns or more.
-   The deck with hold falling shows this alone, because hold = 1 already kept
-   the up reference on.
+   its channel charge to its gate node. iref rose 14 to 24 mV and vbp fell
+   16 mV, and only the 20 µA of the bias and the 160 µA of the up reference
+   remove it, so the currents ran 15 % high for 100 ns or more. The deck
+   with hold falling shows this without the first cause, because hold = 1
+   already kept the up reference on. There the change-over of the segments'
+   cascode gates also stepped vbpc by +0.14 V and vbnc by −0.06 V.
 
 Keeping the up reference on while the pump is off fixes only the first
 cause. The second remains whenever the units stop, whatever holds their
