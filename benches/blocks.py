@@ -223,6 +223,19 @@ def _kick(frequency_var):
             "alterparam kb = $&kick\n")
 
 
+def _state_from_op():
+    """Control lines that make the DC point's state the .ic of the next
+    run, so that the .ic changes nothing."""
+    return "".join(f"let x = v({node})\nalterparam {n}ic = $&x\n" for n, node in STATE)
+
+
+def _state_at(t):
+    """Control lines that make the state at time t of the last run the
+    .ic of the next and echo it."""
+    return ("".join(f"meas tran {n}x find v({node}) at={t:g}\nalterparam {n}ic = $&{n}x\n" for n, node in STATE)
+            + " ".join(["echo", "state"] + [f"$&{n}x" for n, _ in STATE]) + "\n")
+
+
 def _settle(params="", alters=""):
     """Control lines of the settling run: the loops' state at the DC point
     as its own .ic, then a kick and T_STATE at STEP_STATE; afterwards the
@@ -230,21 +243,47 @@ def _settle(params="", alters=""):
     variable fstate.  `params` (alterparam) and `alters` (alter) set the
     code and vctrl; alter must follow reset, which drops it.  The waveform
     goes to state.txt."""
-    t_read = T_STATE - 0.05e-9
-    lines = [params, "reset", alters, "op"]
-    for n, node in STATE:
-        lines += [f"let x = v({node})", f"alterparam {n}ic = $&x"]
-    lines += ["destroy all", f"set fstate = {F_GUESS:g}", _kick("fstate").rstrip(), "reset", alters,
-              f"tran {STEP_STATE:g} {T_STATE:g} 0 {STEP_STATE:g}",
-              "wrdata state.txt v(outp)-v(outn)",
-              "let vd = v(outp) - v(outn)",
-              f"meas tran tcycles trig vd val=0 td={T_STATE - 3e-9:g} rise=1 targ vd val=0 "
-              f"td={T_STATE - 3e-9:g} rise=9",
-              "let fx = 8 / tcycles", "set fstate = $&fx"]
-    for n, node in STATE:
-        lines += [f"meas tran {n}x find v({node}) at={t_read:g}", f"alterparam {n}ic = $&{n}x"]
-    lines += [" ".join(["echo", "state"] + [f"$&{n}x" for n, _ in STATE]), "destroy all"]
+    lines = [params, "reset", alters, "op", _state_from_op().rstrip(), "destroy all",
+             f"set fstate = {F_GUESS:g}", _kick("fstate").rstrip(), "reset", alters,
+             f"tran {STEP_STATE:g} {T_STATE:g} 0 {STEP_STATE:g}",
+             "wrdata state.txt v(outp)-v(outn)",
+             "let vd = v(outp) - v(outn)",
+             f"meas tran tcycles trig vd val=0 td={T_STATE - 3e-9:g} rise=1 targ vd val=0 "
+             f"td={T_STATE - 3e-9:g} rise=9",
+             "let fx = 8 / tcycles", "set fstate = $&fx",
+             _state_at(T_STATE - 0.05e-9).rstrip(), "destroy all"]
     return "\n".join(line for line in lines if line) + "\n"
+
+
+def read_state(log):
+    """The loops' state that a settling run echoed into its log, as
+    {name: volts}; a missing or garbled line fails."""
+    lines = [ln.split() for ln in log.splitlines() if ln.startswith("state ")]
+    if len(lines) != 1 or len(lines[0]) != len(STATE) + 1:
+        raise SimError("the settling run printed no single state line of four values")
+    try:
+        values = [float(w) for w in lines[0][1:]]
+    except ValueError:
+        raise SimError(f"unparsed state line: {' '.join(lines[0])}")
+    if not np.all(np.isfinite(values)):
+        raise SimError(f"state not finite: {values}")
+    return {n: v for (n, _), v in zip(STATE, values)}
+
+
+def table_state(folder):
+    """The loops' state of the code table's settling run in folder."""
+    try:
+        with open(os.path.join(folder, "codes.log")) as f:
+            return read_state(f.read())
+    except OSError as err:
+        raise SimError(f"no code table log in {folder}: {err}")
+
+
+def _take_state(state, f_hz):
+    """Control lines that start the next runs from a state read before,
+    with the kick for f_hz."""
+    lines = [f"alterparam {n}ic = {state[n]:.6g}" for n, _ in STATE]
+    return "\n".join(lines) + f"\nset fstate = {f_hz:.6g}\n"
 
 
 def check_state(folder):
@@ -305,19 +344,26 @@ def code_table(corner, folder, vctrls=None):
 
 # VCO POINTS: f, amplitude, Kvco and C(vctrl)
 
-def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
+def vco_points(corner, folder, code, vctrls, dv=DV_POINT, state=None, f_hz=None):
     """For one code, at each vctrl: two kicked runs from the settled state
     (settling run at the code and the middle of vctrls), one from vctrl - dv
     stepped up by 2 dv, the other from vctrl + dv stepped down.  f and the
     amplitude come from T_READ before the steps in both runs, so a drift
     after the kick cancels in Kvco; the charge that vctrl delivers at the
     steps gives C(vctrl), and the two runs' settling after the kick cancels
-    in their difference.
+    in their difference.  A state read before (read_state) with the
+    code's frequency f_hz stands in for the settling run.
     Returns a list of dicts {vctrl, f_hz, amp_v, c_vctrl_f, kvco_hz_per_v,
     c_vctrl_fast_f}."""
     t_end = T_STEP + 0.5e-9 + T_CHARGE
     v_state = 0.5 * (min(vctrls) + max(vctrls))
-    body = [_settle(params=f"alterparam v0 = {v_state:.5f}\nalterparam v1 = {v_state:.5f}"), _kick("fstate")]
+    if state is None:
+        body = [_settle(params=f"alterparam v0 = {v_state:.5f}\nalterparam v1 = {v_state:.5f}")]
+    elif f_hz is None:
+        raise SimError("vco_points: a state without the code's frequency for its kick")
+    else:
+        body = [_take_state(state, f_hz)]
+    body.append(_kick("fstate"))
     for j, vc in enumerate(vctrls):
         for name, v0, v1 in (("a", vc - dv, vc + dv), ("b", vc + dv, vc - dv)):
             body += [f"alterparam v0 = {v0:.5f}", f"alterparam v1 = {v1:.5f}", "reset",
@@ -331,7 +377,8 @@ def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
             + ".save v(outp) v(outn) i(vvc)\n.control\nset wr_singlescale\n"
             + "\n".join(body) + "\n.endc\n.end\n")
     run(folder, f"points{code:02d}.sp", deck)
-    check_state(folder)
+    if state is None:
+        check_state(folder)
     out = []
     for j, vc in enumerate(vctrls):
         runs = {}
@@ -561,20 +608,19 @@ wrdata pump_pfd.txt v(up) v(dn) i(vout)
 
 # START-UP
 
-T_QUIET = 600e-9              # bias and hold run, VCO off
+T_QUIET = 400e-9              # bias and hold run, VCO off
 STEP_QUIET = 0.5e-9
-T_TAIL = 120e-9               # VCO run: this long after the first window opens
+T_TAIL = 100e-9               # VCO run: this long after the first window opens
 T_FIT = 40e-9                 # its last stretch, fitted for the rest of the window
-T_REFERENCE = 120e-9          # settled VCO for the count's reference
-T_REFERENCE_FROM = 80e-9      # its frequency from here on
+T_REFERENCE = 50e-9           # settled VCO for the count's reference
+T_REFERENCE_FROM = 20e-9      # its frequency from here on
 F_BIN = 10e-9                 # frequency bins of the start-up run
 F_RESOLUTION = 1e6            # bins closer than this count as equal
 
-# The settled run starts in class C from rest, so its amplitude overshoots
-# and its frequency then falls for 50 ns (tt -40 C) to 70 ns (tt 125 C)
-# while the amplitude loop and the varactor bias recover. Settled, its 10 ns
-# bins scatter by 0.4 MHz. An error of F_RESOLUTION over the first window
-# is 0.016 count.
+# The settled run starts from the loops' state at the end of the VCO run,
+# with the tank kicked near its swing, so only the tank and the varactor
+# gates settle. From 20 ns its 10 ns bins lie within 0.6 MHz of their fit
+# (tt 27 C). An error of F_RESOLUTION over the first window is 0.016 count.
 HOLD_BAND = 5e-3              # vctrl and c1 within 5 mV of their final values
 START_CODE = 8                # the search's first trial code
 
@@ -669,9 +715,10 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     for VCO_WAIT reference cycles, then class C; the first count window
     opens W_GAP cycles later.  The tank must run from en on: its swing
     shifts the varactors' bias, which then settles through the ladder over
-    hundreds of ns.  Run 3: the VCO from its operating point in class C,
+    hundreds of ns.  Run 3: the VCO in class C from its operating point
+    with the loops' state at the end of run 2 and a kick near its swing,
     the count's reference, at the same step; its frequency is read from
-    T_REFERENCE_FROM on, after its amplitude loop has rung out.  Runs 2 and
+    T_REFERENCE_FROM on.  Runs 2 and
     3 take 12.5 steps a cycle: the count error is a difference of
     frequencies at equal steps, and came within 20 % of a run at 20 steps
     a cycle (tt 27 C, ff 27 C).
@@ -695,7 +742,8 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     vco += (_bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
             + ".param ev0 = 0 vc0 = 0 tc = 1 vhold = 0.9\n"
             + "vvc vctrl 0 {vhold}\n"
-            + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n.end\n")
+            + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n"
+            + _state_netlist() + ".save v(outp) v(outn)\n.end\n")
     with open(os.path.join(folder, "startup_vco.cir"), "w") as f:
         f.write(vco)
     quiet = f"""* model bench: start-up, bias and hold
@@ -723,22 +771,42 @@ source startup_vco.cir
 alterparam vhold = $vhold
 alterparam tc = {t_class:.6g}
 reset
+op
+{_state_from_op()}destroy all
+reset
 tran {STEP_START:g} {t_run:.6g} 0 {STEP_START:g}
 wrdata start.txt v(outp)-v(outn)
-destroy all
+let vd = v(outp) - v(outn)
+meas tran tcycles trig vd val=0 td={t_run - 3e-9:.6g} rise=1 targ vd val=0 td={t_run - 3e-9:.6g} rise=9
+let fx = 8 / tcycles
+set fstate = $&fx
+{_state_at(t_run - 0.05e-9)}destroy all
 alterparam ev0 = {corner.vdd:g}
 alterparam vc0 = {corner.vdd:g}
-reset
+{_kick("fstate")}reset
 tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
 wrdata settled.txt v(outp)-v(outn)
 .endc
 .end
 """
     run(folder, "startup.sp", quiet)
+    return startup_figures(folder, corner.vdd, p, fref)
+
+
+def startup_figures(folder, vdd, params, fref=125e6, t_tail=T_TAIL):
+    """The start-up deck's figures from its three waveforms in folder
+    (see startup); t_tail shorter than the run reads only its first part."""
+    p = params
+    tref = 1 / fref
+    n = p["N_DIV"]
+    t_class = 1e-9 + p["VCO_WAIT"] * tref
+    t_open = t_class + p["W_GAP"] * tref
+    t_close = t_open + p["W_COARSE"] * tref
+    t_run = t_open + t_tail
 
     # bias ready and hold
     t, ready, vctrl, c1, vmid = read_columns(os.path.join(folder, "quiet.txt"), 5)
-    up = crossings(t, ready, corner.vdd / 2)
+    up = crossings(t, ready, vdd / 2)
     if not len(up):
         raise SimError("start-up: ready never rose")
     t = np.asarray(t)
@@ -751,6 +819,8 @@ wrdata settled.txt v(outp)-v(outn)
 
     # VCO: class B, then class C, against the settled VCO
     ts, vd = read_columns(os.path.join(folder, "start.txt"), 2)
+    keep = np.asarray(ts) <= t_run + 1e-12
+    ts, vd = np.asarray(ts)[keep], np.asarray(vd)[keep]
     tr, vr = read_columns(os.path.join(folder, "settled.txt"), 2)
     f_ref = settled_frequency(crossings(tr, vr), T_REFERENCE_FROM, T_REFERENCE)
     ends, env = envelope(ts, vd)

@@ -32,13 +32,14 @@ def stage(label, began):
     return now
 
 
-def lock_point(corner, folder, code, f_mid, target):
+def lock_point(corner, folder, code, f_mid, target, state):
     """The code's lock point: one VCO point at vmid moved by the frequency
-    error at KVCO_GUESS, then its own Kvco gives vctrl at the target."""
+    error at KVCO_GUESS, from the code table's settled state, then its own
+    Kvco gives vctrl at the target."""
     vmid = corner.vdd / 2
     lo, hi = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
     v_try = float(np.clip(vmid + (target - f_mid) / KVCO_GUESS, lo, hi))
-    point = blocks.vco_points(corner, folder, code, [v_try])[0]
+    point = blocks.vco_points(corner, folder, code, [v_try], state=state, f_hz=f_mid)[0]
     v_lock = v_try + (target - point["f_hz"]) / point["kvco_hz_per_v"]
     if not lo <= v_lock <= hi:
         raise sp.SimError(f"code {code}: {target / 1e6:.0f} MHz needs vctrl {v_lock:.3f} V, "
@@ -58,6 +59,7 @@ def body(corner):
     # BLOCKS AT THIS CORNER
     mark = cpu_seconds()
     _, table = blocks.code_table(corner, os.path.join(folder, "codes"))
+    state = blocks.table_state(os.path.join(folder, "codes"))
     mark = stage("code table", mark)
     f_mid = table[:, 0]
     modes = {}
@@ -68,7 +70,7 @@ def body(corner):
             return om.window_count(f_mid[code], fref, window, n)
 
         code, fail = om.band_search(count, params)
-        point = lock_point(corner, os.path.join(folder, f"vco{mode}"), code, f_mid[code], target)
+        point = lock_point(corner, os.path.join(folder, f"vco{mode}"), code, f_mid[code], target, state)
         modes[mode] = dict(fref=fref, target=target, code=code, fail=fail, point=point,
                            landing=f_mid[code] - target,
                            bound=om.landing_bound(f_mid, code, fref, params))

@@ -219,6 +219,28 @@ def test_settling_run_sets_the_code_after_each_reset():
     assert lines.index("alterparam v0 = 0.9") < resets[0]
 
 
+def test_read_state_known_line():
+    log = "Note: op\nstate 0.7198 1.2131 0.8833 0.4162\ntcycles = 1.5e-09\n"
+    assert blocks.read_state(log) == pytest.approx({"vt": 0.7198, "gb": 1.2131, "gg": 0.8833, "tr": 0.4162})
+
+
+@pytest.mark.parametrize("log", ["no state here\n", "state 0.7 1.2 0.8\n", "state 0.7 1.2 x 0.4\n",
+                                 "state 0.7 1.2 0.8 0.4\nstate 0.7 1.2 0.8 0.4\n", "state 0.7 nan 0.8 0.4\n"])
+def test_read_state_missing_or_garbled_fails(log):
+    with pytest.raises(SimError):
+        blocks.read_state(log)
+
+
+def test_table_state_without_a_log_fails(tmp_path):
+    with pytest.raises(SimError):
+        blocks.table_state(str(tmp_path))
+
+
+def test_points_from_a_state_need_the_frequency_for_the_kick():
+    with pytest.raises(SimError):
+        blocks.vco_points(None, "unused", 6, [0.9], state={"vt": 0.7, "gb": 1.2, "gg": 0.9, "tr": 0.4})
+
+
 # DIVIDER WALK
 
 def test_divider_walk_adds_each_stage():
