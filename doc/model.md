@@ -33,10 +33,11 @@ The loop crosses over near 2 MHz with the zero at 0.3 MHz and the pole near
 11 MHz. The VCO's varactors load vctrl with 1.06 to 1.34 pF at the lock
 points, so the C2 plate was cut from 1.5 to 0.5 pF (see the note on the
 VCO's vctrl load). R and C1 keep their design values. Peaking grows as
-Kvco falls, and Kvco at lock now runs from 174 to 297 MHz/V, under the
-design's 300 MHz/V at every point. At ff −40 °C, where Kvco is lowest
-(174 MHz/V at 3.84 GHz) and C1 is at its low corner, peaking is 1.83 dB,
-0.17 dB under the row's limit.
+Kvco falls. The results below were measured before the VCO was read from
+its settled state, when Kvco at lock read 174 to 297 MHz/V, a quarter to
+two fifths low. Read from the settled state, Kvco at lock is 274 / 317
+MHz/V at tt 27 °C and 318 / 356 MHz/V at ss 125 °C (runs at 674dd96); the
+other points have not been rerun.
 
 ## Blocks measured at each point
 
@@ -111,7 +112,11 @@ lower bound. Kvco is held at its lock value over the excursion.
 
 Each point is its own run of bench `model`, `signoff sim
 signoff/olas.toml model --corner C --at temp=T`, on the schematic cells as
-they stand in this tree, at the commit given in the first table. Every
+they stand in this tree, at the commit given in the first table. These
+runs predate the settled-state VCO measurement. At 674dd96 tt 27 °C gives
+2.66 / 3.11 MHz, 1.10 / 0.99 dB, 0.347 / 0.349 ps and 7.97 / 7.78 µs at
+codes 7 / 5, and ss 125 °C gives 2.94 / 3.40 MHz, 0.79 / 0.75 dB,
+0.457 / 0.469 ps and 9.06 / 8.86 µs at codes 6 / 3. Every
 figure is a model figure and each pair is 3.84 / 4.00 GHz. The rows:
 bandwidth 1.5 to 4.5 MHz, peaking ≤ 2 dB, jitter ≤ 1.5 ps (stretch
 1.2 ps), lock ≤ 12 µs.

@@ -78,6 +78,14 @@ and 308, 4 to 5 % low.
 | 2 | `alter` after `reset`, frequency in the deck over 8 cycles | the run failed at code 14 (8 rising edges do not fit in 2.5 ns below 3.6 GHz) |
 | 3 | 6 cycles in the deck, 7 or more in the waveform fit | the tables and Kvco above |
 
+The whole model bench at tt 27 °C with this fix (`signoff sim
+signoff/olas.toml model --corner tt --at temp=27` at 6668602) chose codes
+7 / 5 (the vco bench chose 8 / 6, and code 5 lies 31.6 MHz above 4.00 GHz
+against code 6's 38.8 MHz below) and read Kvco 274.0 / 322.0 MHz/V at
+0.713 / 0.799 V, against 214.9 / 225.9 MHz/V before. Bandwidth rose from
+2.04 / 2.15 to 2.66 / 3.17 MHz and peaking fell from 1.29 / 1.26 to
+1.10 / 0.98 dB.
+
 CPU of the code table on this machine: 62 s at tt 27 °C, 76 s at ss
 125 °C and 106 s at ff −40 °C (hand runs, two at a time), against 95, 72
 and 121 s in the rehearsal. One VCO point with its settling run took
