@@ -23,8 +23,9 @@ and Kvco falls by a third. The varactor ladder's taps moved by under 3 mV,
 so the filtered bias network was not the cause.
 
 **Fix.** Every deck first runs the VCO for 80 ns at 12.5 ps steps from its
-DC point (the code table at code 8 and vmid, the points at their own code
-and the middle of their vctrl span) and reads the loops' state at its end
+DC point (the code table at code 8 and vmid; the loop bench's points at
+their own code and the middle of their vctrl span, while the model bench's
+lock points take the code table's state) and reads the loops' state at its end
 (vt, gbias, gg and tr). Every later run takes that state through `.ic`,
 gets a differential kick sized as in the vco bench (0.53 pC at 4 GHz,
 scaled as f^4.3 by the neighbouring code's frequency) and is read from 0.3
