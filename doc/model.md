@@ -33,10 +33,11 @@ The loop crosses over near 2 MHz with the zero at 0.3 MHz and the pole near
 11 MHz. The VCO's varactors load vctrl with 1.06 to 1.34 pF at the lock
 points, so the C2 plate was cut from 1.5 to 0.5 pF (see the note on the
 VCO's vctrl load). R and C1 keep their design values. Peaking grows as
-Kvco falls, and Kvco at lock now runs from 174 to 297 MHz/V, under the
-design's 300 MHz/V at every point. At ff −40 °C, where Kvco is lowest
-(174 MHz/V at 3.84 GHz) and C1 is at its low corner, peaking is 1.83 dB,
-0.17 dB under the row's limit.
+Kvco falls. The results below were measured before the VCO was read from
+its settled state, when Kvco at lock read 174 to 297 MHz/V, a quarter to
+two fifths low. Read from the settled state, Kvco at lock is 274 / 317
+MHz/V at tt 27 °C and 318 / 356 MHz/V at ss 125 °C (runs at 674dd96); the
+other points have not been rerun.
 
 ## Blocks measured at each point
 
@@ -52,10 +53,10 @@ transistors (tt 27 °C, code 6, vctrl 0.9 V) ran 0.9 MHz faster.
 |---|---|
 | code table | an 80 ns run at code 8 and vmid gives the loops' settled state; then every bank code at vmid from that state, kicked near its settled swing, 5 ps steps, the frequency counted from 0.3 to 2.8 ns |
 | band search | `band_search` on the table as the logic runs it (windows from `rtl/olas_pkg.sv`): the code for each frequency and its landing |
-| lock point | the chosen code at vmid moved by the frequency error: a settling run at that vctrl, then two runs from its state at ± 25 mV give f and Kvco; each run then steps vctrl by 50 mV, and the charge that vctrl delivers over 10 ns, read at the tank's crossings, gives C(vctrl); the lock vctrl follows from f and Kvco |
+| lock point | the chosen code at vmid moved by the frequency error: two runs from the code table's settled state at ± 25 mV give f and Kvco; each run then steps vctrl by 50 mV, and the charge that vctrl delivers over 10 ns, read at the tank's crossings, gives C(vctrl); the lock vctrl follows from f and Kvco |
 | pump and filter | the pump with the real bias's iref and its output held at each lock vctrl: up, dn, leakage, and the output current noise with both on (`.noise` on a current sense); the PFD driving the pump with ref and fb aligned: the reset pulse t_on and the net charge a cycle; R, C1, C2 by AC |
 | divider | the divider with the real bias driven by the tank's measured swing at 4.00 GHz through 200 Ω a side, fb on the PFD, a logic flop and 10 fF: the delay from the tank's edge to fb, walked back stage by stage, and the ratio |
-| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B for VCO_WAIT cycles, class C, run 120 ns into the first count window; against the same VCO started in class C and read from 80 to 120 ns, the count error of the first window |
+| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B for VCO_WAIT cycles, class C, run 100 ns into the first count window; against the same VCO in class C from that run's final loop state, kicked near its swing and read from 20 to 50 ns, the count error of the first window |
 | VCO noise | `pnoise.estimate(effort="model")` at the 4.00 GHz lock point (impulse sensitivity and `.noise`, by the phase-noise bench's method) |
 
 Kvco and C(vctrl) are the values at the loop's own frequencies. Kvco comes
@@ -111,7 +112,11 @@ lower bound. Kvco is held at its lock value over the excursion.
 
 Each point is its own run of bench `model`, `signoff sim
 signoff/olas.toml model --corner C --at temp=T`, on the schematic cells as
-they stand in this tree, at the commit given in the first table. Every
+they stand in this tree, at the commit given in the first table. These
+runs predate the settled-state VCO measurement. At 674dd96 tt 27 °C gives
+2.66 / 3.11 MHz, 1.10 / 0.99 dB, 0.347 / 0.349 ps and 7.97 / 7.78 µs at
+codes 7 / 5, and ss 125 °C gives 2.94 / 3.40 MHz, 0.79 / 0.75 dB,
+0.457 / 0.469 ps and 9.06 / 8.86 µs at codes 6 / 3. Every
 figure is a model figure and each pair is 3.84 / 4.00 GHz. The rows:
 bandwidth 1.5 to 4.5 MHz, peaking ≤ 2 dB, jitter ≤ 1.5 ps (stretch
 1.2 ps), lock ≤ 12 µs.

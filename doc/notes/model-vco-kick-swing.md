@@ -23,8 +23,9 @@ and Kvco falls by a third. The varactor ladder's taps moved by under 3 mV,
 so the filtered bias network was not the cause.
 
 **Fix.** Every deck first runs the VCO for 80 ns at 12.5 ps steps from its
-DC point (the code table at code 8 and vmid, the points at their own code
-and the middle of their vctrl span) and reads the loops' state at its end
+DC point (the code table at code 8 and vmid; the loop bench's points at
+their own code and the middle of their vctrl span, while the model bench's
+lock points take the code table's state) and reads the loops' state at its end
 (vt, gbias, gg and tr). Every later run takes that state through `.ic`,
 gets a differential kick sized as in the vco bench (0.53 pC at 4 GHz,
 scaled as f^4.3 by the neighbouring code's frequency) and is read from 0.3
@@ -77,6 +78,14 @@ and 308, 4 to 5 % low.
 | 1 | settling run and `.ic` of the loops' state, bits set with `alter` before `reset` | every code read as code 0, because `reset` drops an `alter` |
 | 2 | `alter` after `reset`, frequency in the deck over 8 cycles | the run failed at code 14 (8 rising edges do not fit in 2.5 ns below 3.6 GHz) |
 | 3 | 6 cycles in the deck, 7 or more in the waveform fit | the tables and Kvco above |
+
+The whole model bench at tt 27 °C with this fix (`signoff sim
+signoff/olas.toml model --corner tt --at temp=27` at 6668602) chose codes
+7 / 5 (the vco bench chose 8 / 6, and code 5 lies 31.6 MHz above 4.00 GHz
+against code 6's 38.8 MHz below) and read Kvco 274.0 / 322.0 MHz/V at
+0.713 / 0.799 V, against 214.9 / 225.9 MHz/V before. Bandwidth rose from
+2.04 / 2.15 to 2.66 / 3.17 MHz and peaking fell from 1.29 / 1.26 to
+1.10 / 0.98 dB.
 
 CPU of the code table on this machine: 62 s at tt 27 °C, 76 s at ss
 125 °C and 106 s at ff −40 °C (hand runs, two at a time), against 95, 72
