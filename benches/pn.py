@@ -85,7 +85,7 @@ def body(corner):
     for name, value in est["sources"].items():
         fig[f"pn_src_{name}_dbc"] = value
     fig.update(pn_fm_total_dbc=est["fm_total_dbc"], pn_fm_unresolved=len(est["fm_unresolved"]),
-               isf_rms=est["isf_rms"], isf_dc=est["isf_dc"],
+               isf_rms=est["isf_rms"],
                q_max_fc=est["q_max_c"] * 1e15,
                flicker_corner_khz=est["flicker_corner_hz"] / 1e3,
                f_mhz=est["f_hz"] / 1e6, amp_vpk_diff=est["amp_v"],

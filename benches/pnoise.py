@@ -84,12 +84,13 @@ FM_EXCLUDE = r"^xv\.xcore\.xm[1-4]\."
 # Kicks are given as (count, span): span 1 covers a whole period, 0.5 half
 # of it, the other half following from the circuit's symmetry. kick is the
 # charge, a share of the tank's charge swing.
-# Without a reference run the kicks are larger, to stand above the
-# integration's own phase error.
+# The full effort has no reference run. Its first kick waits 12 ns, because
+# the phase still bends for about 15 ns after the .ic start and that bend
+# would bias the steps of the early kicks.
 EFFORTS = {
-    "full": dict(steps=200, tank=(24, 1.0), gate=(12, 0.5), gap=2.5e-9, kick=0.01,
-                 settle=1.5e-9, reference=True, points=24, settle_run=100e-9,
-                 settle_step=5e-12, fm_warm=5e-9, fm_window=6e-9, warm=5e-9),
+    "full": dict(steps=100, tank=(12, 0.5), gate=(12, 0.5), gap=2.0e-9, kick=0.01,
+                 settle=1.2e-9, reference=False, points=24, settle_run=100e-9,
+                 settle_step=5e-12, fm_warm=4e-9, fm_window=4e-9, warm=12e-9),
     "model": dict(steps=64, tank=(6, 0.5), gate=(6, 0.5), gap=2.0e-9, kick=0.02,
                   settle=1.2e-9, reference=False, points=12, settle_run=25e-9,
                   settle_step=10e-12, fm_warm=2e-9, fm_window=1.5e-9, warm=3e-9),
@@ -540,7 +541,7 @@ def frequency(corner, folder, code, vctrls, tag=""):
     """Free-running frequency (Hz, trap's phase error at 50 steps a cycle
     removed) at each vctrl, one short run each in one session."""
     h = 1 / F_NOM / 50
-    t0, t1 = 8e-9, 16e-9
+    t0, t1 = 6e-9, 12e-9
     ncyc = int((t1 - t0) * F_NOM * 0.85)
     ctl = []
     for k, vc in enumerate(vctrls):
@@ -579,18 +580,19 @@ def fm_sensitivities(corner, folder, code, vctrl, ic, steps, shifts, effort):
         ctl = [f"tran {h:.4g} {t1:.4g} 0 {h:.4g}", "let vd = v(outp)-v(outn)",
                f"meas tran ta when vd=0 rise=1 td={t0:.4g}",
                f"meas tran tz when vd=0 rise={ncyc + 1} td={t0:.4g}",
+               f"let df = {ncyc} / (tz - ta) - {F_NOM:g}",
                f"meas tran amp max vd from={t0:.4g} to={t1:.4g}"]
         ctl += [f"meas tran a{j} avg v({nd}) from={t0:.4g} to={t1:.4g}"
                 for j, nd in enumerate(nodes)]
-        ctl.append("echo fm $&ta $&tz $&amp " + " ".join(f"$&a{j}" for j in range(len(nodes))))
+        ctl.append("echo fm $&df $&amp " + " ".join(f"$&a{j}" for j in range(len(nodes))))
         text = (f"* pn: FM sensitivity, {run or 'reference'}\n{top_deck(corner, code, vctrl)}"
                 f"{tests}{start_kick()}" + ic_line(start) + ".option method=trap\n"
                 f".save v(outp) v(outn) {' '.join(f'v({nd})' for nd in nodes)}\n.control\n"
                 + "\n".join(ctl) + "\n.endc\n.end\n")
-        got = echoed(ngspice(folder, f"fm_{run or 'ref'}.sp", text), "fm", 3 + len(nodes))
+        got = echoed(ngspice(folder, f"fm_{run or 'ref'}.sp", text), "fm", 2 + len(nodes))
         if len(got) != 1:
             raise SimError(f"FM run {run or 'reference'} printed {len(got)} results")
-        rows.append([ncyc / (got[0][1] - got[0][0])] + got[0][2:])
+        rows.append([F_NOM + got[0][0]] + got[0][1:])
     return true_frequency(1 / rows[0][0], 50), rows[0][1], rows
 
 
@@ -887,6 +889,6 @@ def estimate(corner, folder, code, vctrl, effort="full"):
     return {"pn_1mhz_dbc": dbc(w_total + f_total), "f_hz": f_win, "amp_v": res["amp"],
             "flicker_corner_hz": flicker_corner(w_total, f_total),
             "sources": sources, "q_max_c": q,
-            "isf_rms": float(np.sqrt(np.mean(g_all ** 2))), "isf_dc": float(np.mean(g_all)),
+            "isf_rms": float(np.sqrt(np.mean(g_all ** 2))),
             "fm_k": k_fm, "fm_unresolved": unresolved, "fm_total_dbc": dbc(l_fm_w + l_fm_f), "i_core_a": i_core,
             "isf_tank": res["tank"][:2], "isf_gate": res["gate"][:2], "effort": effort}
