@@ -35,18 +35,17 @@ tank near its amplitude.
 
 Small triangular charge kicks (1 % of q_max, two time steps wide) are
 injected differentially into the tank (outp to outn) and into the gate coil
-(gp to gn) at successive phases, 2.5 ns apart, in one transient at 200 steps
-a cycle. A second run with the same sources at zero amplitude shares the
-time grid. The amplitude recovers with a time constant near 1.2 ns, so the
-zero crossings of the kicked run against the reference are fitted with a
-line between 1.5 ns after a kick and the next one, and a kick's phase step
-is the jump between the lines on either side of it. Then
+(gp to gn) at successive phases, 2.0 ns apart, in one transient at 100
+steps a cycle. The phase has settled 1.0 ns after a kick, so the zero
+crossings are fitted with a line between 1.2 ns after a kick and the next
+one, against a line through all crossings of the run. A kick's phase step
+is the jump between the lines on either side of it. The phase of the
+unkicked oscillator still bends for about 15 ns after the .ic start, and
+the first kick therefore comes at 12 ns. Then
 Γ = Δφ·q_max/Δq, with q_max = A/(ω0²·L1), the charge swing on the
 capacitance that resonates L1 (1.5 nH) at the carrier. q_max cancels in L;
-it only scales the printed ISF. The tank is kicked at 24 phases over the
-whole period, and its DC value shows the circuit's symmetry. The gate coil
-is kicked at 12 phases over half a period, the other half following from
-Γ(x + π) = −Γ(x).
+it only scales the printed ISF. Each port is kicked at 12 phases over half
+a period, the other half following from Γ(x + π) = −Γ(x).
 
 ## Device noise
 
@@ -71,7 +70,9 @@ effective ISF's DC value turns into 1/f³ noise.
 These nodes move the frequency at low offsets, which the kicks at the tank
 miss. Each has a DC step in its own short run from the steady state (that
 run's `.ic` carries the step's DC shift), and a run without steps as
-reference.
+reference. Each run measures 13 cycles after 4 ns and forms the frequency
+inside ngspice as its deviation from 4 GHz, which it prints to about
+10 Hz.
 
 | entry | nodes | kind | sensitivity |
 |---|---|---|---|
@@ -95,39 +96,40 @@ corner.
 ## Results at ss
 
 `signoff sim signoff/olas.toml pn --corner ss` (ss, 1.71 V, 125 °C, R and C
-high, coil Q 10), schematic, commit 1c07edb, 1678 CPU-seconds. The band
-search tried codes 8, 4, 2 and 3 at vmid and chose code 3 (4037.0 MHz at
-vmid). The secant put its lock point at vctrl 0.742 V, within 3 MHz of
-4.00 GHz in its short runs. The estimate's own settled run reads
-4012.0 MHz there, at 0.86 V differential peak.
+high, coil Q 10), schematic, commit beccd62, 700 CPU-seconds on a machine
+that other benches loaded (about 475 s at the speed of an earlier run, see
+the note on the pn bench's CPU). The band search tried codes 8, 4, 2 and 3
+at vmid and chose code 3 (4034.1 MHz at vmid). The secant put its lock
+point at vctrl 0.745 V, within 3 MHz of 4.00 GHz in its short runs. The
+estimate's own window reads 4011.5 MHz there, at 0.86 V differential peak.
 
 | source | L(1 MHz), dBc/Hz | part |
 |---|---|---|
-| core_m12 | −119.1 | ISF |
-| coil | −121.0 | ISF |
+| core_m12 | −118.9 | ISF |
+| coil | −120.9 | ISF |
 | core_m34 | −121.7 | ISF |
-| fm_tail (core current) | −122.9 | FM |
-| fm_var2 | −123.1 | FM |
-| fm_var1 | −125.4 | FM |
-| fm_var3 | −126.5 | FM |
-| fm_var4 | −127.6 | FM |
-| varactor (devices and gate resistors at the carrier) | −128.7 | ISF |
-| amplitude_loop | −130.4 | ISF |
-| fm_gtap, fm_bank2 | −130.9, −131.2 | FM |
-| bank | −132.1 | ISF |
-| fm_rail, rail | −133.7, −134.3 | FM, ISF |
-| bias, fm_bank3, loads, gate_bias | −137.4, −137.9, −140.5, −146.3 | |
+| fm_var2 | −122.9 | FM |
+| fm_var3 | −125.2 | FM |
+| fm_var1 | −125.5 | FM |
+| varactor (devices and gate resistors at the carrier) | −128.6 | ISF |
+| fm_var4 | −128.6 | FM |
+| fm_tail (core current) | −130.2 | FM |
+| bank | −132.0 | ISF |
+| fm_gtap, fm_bank3 | −133.6, −135.2 | FM |
+| amplitude_loop | −137.5 | ISF |
+| rail, loads, fm_bank2, fm_rail | −140.3, −140.4, −140.4, −141.4 | |
+| gate_bias, bias | −146.3, −161.1 | ISF |
 | all ISF sources | −115.2 | |
-| all FM terms, correlations kept | −117.4 | |
-| **total** | **−113.1** | limit −106, design target −114 |
+| all FM terms, correlations kept | −118.8 | |
+| **total** | **−113.6** | limit −106, design target −114 |
 
 | figure | value |
 |---|---|
-| ISF rms, DC (tank) | 0.735, −0.0065 |
-| q_max | 0.902 pC |
-| 1/f³ corner | 58.7 kHz |
-| sensitivities (MHz/V) | var1 −37.9, var2 −58.7, var3 −45.8, var4 −41.1 a node; bank2 9.4, bank3 4.5; gtap −5.8; rail 16.5 |
-| tail sensitivity | 0.80 MHz/mA |
+| ISF rms (tank) | 0.744 |
+| q_max | 0.900 pC |
+| 1/f³ corner | 16.2 kHz |
+| sensitivities (MHz/V) | var1 −37.1, var2 −60.4, var3 −53.6, var4 −36.8 a node; bank2 3.2, bank3 6.2; gtap −4.3; rail 6.8 |
+| tail sensitivity | 0.35 MHz/mA |
 | FM entries with a sensitivity of exactly 0 | none |
 
 ![VCO phase noise by source at ss](pn_ss.png)
@@ -135,14 +137,21 @@ vmid). The secant put its lock point at vctrl 0.742 V, within 3 MHz of
 `doc/plot_pn.py` draws the plot from the bench's `pn_sources.txt` in its run
 folder, here the run above.
 
-The row holds by 7.1 dB and the design target is missed by 0.9 dB. What
-is left is mostly the tank's own (M1/M2, the coils and M3/M4), as the
-note on the VCO's phase noise records. The model effort, which the model
-bench runs at its own lock point, gave −108.6 dBc/Hz at ss 125 °C (model
-bench, commit 9c62fab, code 3, vctrl 0.764 V). The 4.5 dB between the two
-efforts has not been traced. The model effort resolves its FM
-sensitivities only to about 6 MHz/V (see the note on an FM sensitivity of
-exactly zero), which is one candidate.
+The row holds by 7.6 dB and the design target is missed by 0.4 dB. What
+is left is mostly the tank's own (M1/M2, the coils and M3/M4) and the
+varactor groups' FM terms, as the note on the VCO's phase noise records.
+
+The sign-off run at 363348a gave −113.1 dBc/Hz with a whole-period tank
+ISF, a reference run and FM frequencies printed to 80 kHz. Its ISF
+sources add up to the same −115.2 dBc/Hz. Its FM terms (−117.4 dBc/Hz)
+were quantised, and the amplitude loop, the rail and the bias read 6 to
+24 dB higher through the DC value of that ISF. The note on the pn bench's
+CPU has the comparison.
+
+The model effort, which the model bench runs at its own lock point, gave
+−108.6 dBc/Hz at ss 125 °C (model bench, commit 9c62fab, code 3, vctrl
+0.764 V), with FM frequencies printed to about 32 kHz. The gap to the full
+effort has not been traced.
 
 ## Checks
 
@@ -161,6 +170,12 @@ for the run above.
   4.5 mW (+5.7 dB) and to a coil Q of 10 (+8 dB), that is −108.9 dBc/Hz.
   The paper's VCO has no bank and no bias ladder.
 
+The half-period kicks rest on the circuit's symmetry. The sign-off run at
+363348a kicked the tank at 24 phases over the whole period. That ISF had
+a DC value of −0.9 % of its rms, and either half of it, completed by
+symmetry, gave an rms within 1 % of the whole (0.730 and 0.742 against
+0.735).
+
 ## Limits of the estimate
 
 - Each device's noise through the frozen circuit is taken at the carrier
@@ -171,6 +186,9 @@ for the run above.
 - The flicker part signs each device's 1 MHz noise by the ISF of the port
   its channel feeds. Where the transfer itself changes sign over the cycle
   (the tail source), the DC value comes out near zero, as symmetry demands.
+- Both ISFs are antisymmetric by construction. A source that feeds both
+  sides alike adds no flicker through them, and an asymmetry of the
+  circuit or its loads does not show in them.
 - Common-mode kicks are not made: the tank's common-mode ISF is taken as
   zero.
 - The FM terms of the amplitude entries (vint, tail) are added without

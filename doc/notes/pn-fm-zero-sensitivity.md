@@ -22,10 +22,9 @@ bench prints the count as well. An entry below the resolution adds less
 than it would at one step: the tail's −118.7 dBc/Hz at 3.0 MHz/mA in the
 first landing's pn run at ss scales to about −132 dBc/Hz at 0.64 MHz/mA.
 
-**Open.** The same quantisation applies to every FM entry of the model
-effort. A 5 mV step of a varactor or bank node resolves 6.4 MHz/V, where
-the varactor groups' sensitivities are 10 to 80 MHz/V. The full effort's
-6 ns window is 4 times finer. Forming the period inside ngspice (one
-`meas ... trig ... targ`, as the loop bench does for its edge offsets)
-and printing it with more digits would remove this. That changes every
-point's VCO noise, so it was not done in this round.
+**Later fix.** The same quantisation applied to every FM entry, and at
+the full effort it was coarser than it looked: its later crossing time
+passed 10 ns and was printed to 0.1 ps, which gave steps of 80 kHz. Each
+FM run now forms its frequency inside ngspice as the deviation from
+4 GHz and prints that to about 10 Hz (see the note on the pn bench's
+CPU). The handling of an exact zero above stays.
