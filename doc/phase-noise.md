@@ -150,8 +150,12 @@ CPU has the comparison.
 
 The model effort, which the model bench runs at its own lock point, gave
 −108.6 dBc/Hz at ss 125 °C (model bench, commit 9c62fab, code 3, vctrl
-0.764 V), with FM frequencies printed to about 32 kHz. The gap to the full
-effort has not been traced.
+0.764 V), with FM frequencies printed to about 32 kHz. At the pn bench's
+own point the model effort gives −108.9 dBc/Hz, 4.8 dB above the full
+effort, and nearly all of the difference is in the FM terms of the entries
+that move the amplitude (gtap, tail, rail), which the model effort
+measures 2 ns after its start over 1.5 ns. The note on the pn bench's CPU
+has the figures.
 
 ## Checks
 

@@ -30,9 +30,9 @@ phase steps recomputed with `phase_steps`), then in whole runs.
   0.53 %. The kicks are now 2.0 ns apart, with the fit from 1.2 ns.
 - Both ports are kicked at 12 phases over half a period and
   Γ(x + π) = −Γ(x) gives the rest. The first 12 tank kicks of the
-  sign-off run, which land exactly where the new schedule puts them, give
-  an ISF rms of 0.7299 this way, against 0.7351 from all 24 (curves 1.3 %
-  rms apart). The last 12 give 0.7415. The whole-period ISF had a DC value
+  sign-off run, scheduled at the phases the new schedule asks for, give
+  an ISF rms of 0.7299 this way, against 0.7351 from all 24 recomputed
+  the same way (curves 1.3 % rms apart). The last 12 give 0.7415. The whole-period ISF had a DC value
   of −0.0088 of its rms.
 - Without the reference run, a line through all crossings stands in for
   it. The steps then differ by 4.7 % rms, almost all in the kicks of the
@@ -107,3 +107,25 @@ sensitivities are now resolved, where the old steps of 80 kHz were as
 large as the smaller ones: the tail's went from 0.80 to
 0.35 MHz/mA, the rail's from 16.5 to 6.8 MHz/V and bank2's from 9.4 to
 3.2 MHz/V, while the four varactor groups moved by 2 to 17 %.
+
+**Model effort.** Its CPU was not cut. The only change it takes is the FM
+frequency formed inside ngspice. `pnoise.estimate` at model effort was run
+by hand at run 1's point and corner (code 3, vctrl 0.7452 V, the header
+and netlist of run 1), once with the code of this branch and once with the
+code before it. The model bench itself was not run.
+
+| code | CPU-s | pn_1mhz_dbc | ISF sources | FM terms | gtap, MHz/V | rail, MHz/V | tail, MHz/mA |
+|---|---|---|---|---|---|---|---|
+| before | 192 | −108.93 | −116.0 | −109.89 | −57.0 | 22.8 | 1.28 |
+| this branch | 173 | −108.85 | −116.0 | −109.79 | −56.2 | 25.8 | 1.48 |
+| full effort, run 2 | | −113.64 | −115.2 | −118.77 | −4.3 | 6.8 | 0.35 |
+
+Both runs did the same work, so the CPU difference is the machine's load.
+At the same point the model effort reads 4.8 dB above the full effort, and
+nearly all of it is in the three entries that move the amplitude: fm_gtap
+gives −111.2 dBc/Hz against −133.6, fm_tail −117.6 against −130.2. Their
+sensitivities are total derivatives, with the amplitude loop's nodes
+following the step, and the model effort measures them 2 ns after the
+start over 1.5 ns, where the full effort waits 4 ns and measures over 4 ns.
+The varactor groups agree within 8 %. Which window gives the settled value
+of the amplitude entries has not been measured.
