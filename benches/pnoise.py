@@ -84,15 +84,16 @@ FM_EXCLUDE = r"^xv\.xcore\.xm[1-4]\."
 # Kicks are given as (count, span): span 1 covers a whole period, 0.5 half
 # of it, the other half following from the circuit's symmetry. kick is the
 # charge, a share of the tank's charge swing.
-# The full effort has no reference run. Its first kick waits 12 ns, because
-# the phase still bends for about 15 ns after the .ic start and that bend
-# would bias the steps of the early kicks.
+# No unkicked run is made: a line through the kicked run's crossings stands
+# in for one. The full effort's first kick waits 12 ns, because the phase
+# still bends for about 15 ns after the .ic start and that bend would bias
+# the steps of the early kicks.
 EFFORTS = {
     "full": dict(steps=100, tank=(12, 0.5), gate=(12, 0.5), gap=2.0e-9, kick=0.01,
-                 settle=1.2e-9, reference=False, points=24, settle_run=100e-9,
+                 settle=1.2e-9, points=24, settle_run=100e-9,
                  settle_step=5e-12, fm_warm=4e-9, fm_window=4e-9, warm=12e-9),
     "model": dict(steps=64, tank=(6, 0.5), gate=(6, 0.5), gap=2.0e-9, kick=0.02,
-                  settle=1.2e-9, reference=False, points=12, settle_run=25e-9,
+                  settle=1.2e-9, points=12, settle_run=25e-9,
                   settle_step=10e-12, fm_warm=2e-9, fm_window=1.5e-9, warm=3e-9),
 }
 START_Q = 0.5e-12          # differential start kick
@@ -710,18 +711,17 @@ def kick_schedule(period, effort):
     return kicks, gap
 
 
-def pwl(times, peak, h, scale="ka"):
+def pwl(times, peak, h):
     pts = ["0 0"]
     for t in times:
-        pts.append(f"{t - h:.6e} 0 {t:.6e} {{{scale}*{peak:.6g}}} {t + h:.6e} 0")
+        pts.append(f"{t - h:.6e} 0 {t:.6e} {peak:.6g} {t + h:.6e} 0")
     return "pwl(" + " ".join(pts) + ")"
 
 
 def isf(corner, folder, code, vctrl, ic, f_hz, amp, effort, mos):
-    """Charge kicks into the tank and the gate coil in one transient (and,
-    at full effort, a run without them on the same time grid). Returns the
-    ISFs (phase, Gamma) of both ports, q_max and a window of every MOSFET
-    node over two periods before the first kick."""
+    """Charge kicks into the tank and the gate coil in one transient.
+    Returns the ISFs (phase, Gamma) of both ports, q_max and a window of
+    every MOSFET node over two periods before the first kick."""
     e = EFFORTS[effort]
     period = trap_period(1 / f_hz, e["steps"])
     h = period / e["steps"]
@@ -734,15 +734,11 @@ def isf(corner, folder, code, vctrl, ic, f_hz, amp, effort, mos):
     t_win = kicks[0][0] - 4 * h
     count = int(2.2 * period / h)
     dump = list(mos) + list(TANK) + list(GATE)
-    runs = [("ref", 0), ("kick", 1)] if e["reference"] else [("kick", 1)]
-    ctl = []
-    for name, ka in runs:
-        ctl += [f"alterparam ka={ka}", "reset", f"stop when time > {t_win:.6e}",
-                f"tran {h:.6e} {t_end:.6e} 0 {h:.6e}",
-                window_dump(dump, count, f"win_{name}.dat").rstrip(), "delete all", "resume",
-                "let vd = v(outp)-v(outn)", f"let vg = v({GATE[0]})-v({GATE[1]})",
-                f"wrdata isf_{name}.dat vd vg", "destroy all"]
-    text = (f"* pn: impulse sensitivity, {effort}\n.param ka = 1\n{top_deck(corner, code, vctrl)}"
+    ctl = [f"stop when time > {t_win:.6e}", f"tran {h:.6e} {t_end:.6e} 0 {h:.6e}",
+           window_dump(dump, count, "win_kick.dat").rstrip(), "delete all", "resume",
+           "let vd = v(outp)-v(outn)", f"let vg = v({GATE[0]})-v({GATE[1]})",
+           "wrdata isf_kick.dat vd vg"]
+    text = (f"* pn: impulse sensitivity, {effort}\n{top_deck(corner, code, vctrl)}"
             f"{start_kick()}Ikt {TANK[1]} {TANK[0]} {pwl(tank, peak, h)}\n"
             f"Ikg {GATE[1]} {GATE[0]} {pwl(gate, peak, h)}\n" + ic_line(ic)
             + ".option method=trap\n"
@@ -755,22 +751,17 @@ def isf(corner, folder, code, vctrl, ic, f_hz, amp, effort, mos):
 def read_isf(folder, kicks, period, h, dq, effort, dump):
     """The ISF run's waveforms turned into both ports' ISFs."""
     e = EFFORTS[effort]
-    runs = ["ref", "kick"] if e["reference"] else ["kick"]
     t_end = kicks[-1][0] + max(1, round(e["gap"] / period)) * period
     t, vd, vg = read_columns(os.path.join(folder, "isf_kick.dat"), 2)
     if t[-1] < t_end * 0.999:
         raise SimError(f"the ISF run stopped at {t[-1]:.4g} s of {t_end:.4g} s")
     cross = zero_crossings(t, vd)
     rising = zero_crossings(t, vd, +1)
-    ref_cross = None
-    if e["reference"]:
-        tr, vdr, _ = read_columns(os.path.join(folder, "isf_ref.dat"), 2)
-        ref_cross = zero_crossings(tr, vdr)
     times = np.array([k for k, _ in kicks])
-    steps = phase_steps(cross, times, e["settle"], period, ref_cross)
+    steps = phase_steps(cross, times, e["settle"], period)
     phases = phase_at(rising, times)
 
-    win = read_columns(os.path.join(folder, f"win_{runs[0]}.dat"), len(dump) + 1)
+    win = read_columns(os.path.join(folder, "win_kick.dat"), len(dump) + 1)
     wt, wv = win[1], dict(zip(dump, win[2:]))
     wd = wv[TANK[0]] - wv[TANK[1]]
     a_win = float(np.max(np.abs(wd)))
