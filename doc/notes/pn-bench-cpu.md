@@ -40,7 +40,9 @@ phase steps recomputed with `phase_steps`), then in whole runs.
   the phase of the unkicked run still bends after the .ic start. From the
   kick at 15 ns on they differ by 1.1 %, and by 0.65 % from 20 ns. The
   first kick now comes at 12 ns. Neither effort makes the unkicked run
-  any more, so the code for it was removed.
+  any more, so the code for it was removed. The ISF at 100 steps a cycle,
+  rerun by hand at run 1's point after that removal, gave the same samples
+  to the last printed digit.
 - The ISF transient runs at 100 steps a cycle. At run 1's point (tank
   and gate ISFs of run 1, then the same deck at 100 steps a cycle by hand)
   the tank ISF rms was 0.7437 against 0.7391 and the gate's 0.6915
