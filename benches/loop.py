@@ -34,6 +34,7 @@ C_ADC = 200e-15               # ADC clock pin and wire, a side
 
 # SIMULATION
 STEP = 5e-12                  # 50 steps a cycle at 4 GHz
+STEP_T = 10e-12               # run T and its seeds, the step run 0 takes
 STEP_A = 40e-12               # run A: no 4 GHz node, so the PFD's edges set the step
 TOL_A = "trtol=1 chgtol=1e-16"  # run A: ff bounced +-6 ps near zero offset at the defaults
 KICK = 0.05                   # V: tank .ic each side off its operating point
@@ -45,15 +46,15 @@ T_DIV = 24e-9                 # run B: the divider starts (its first fb edge ~20
 T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T_DIV
 
 # RUNS
-PHASE_ERROR = 0.25e-9         # run A: ref ahead of fb when the loop closes
-# Run T: the model's step response at the parameters the bench measured at tt
-# (code 4, Kvco 245 MHz/V, slow mode 50 cycles) leaves 8.6 % of a phase step
-# in the window after 100 cycles, so 30 ps leaves 2.6 ps. The pump's enable
-# kick (not in the model) comes on top. 100 cycles is what 30 CPU-minutes
-# allow at 2 CPU-s a ns.
-PHASE_ERROR_T = 30e-12        # run T: ref ahead of fb when the loop closes
-CYCLES_T = 100                # run T after closing (0.8 us)
-CYCLES_A = 375                # run A after closing (3.0 us)
+# Runs T and A start as run B does, with the pump's sources settled, and the
+# first pair lands PHASE_ERROR_T beyond run 0's static offset (ref ahead).
+# The model's step response at the tt parameters with the whole deck's Kvco
+# (285 MHz/V) leaves 2.1 ps of that step in the last window after CYCLES_T
+# cycles; at ff the fit's Kvco gives the slowest tail, 1.7 ps after CYCLES_A.
+PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0's offset
+CYCLES_T = 100                # run T after the first pair (0.8 us)
+CYCLES_A = 130                # run A after the first pair (1.04 us)
+T_FIRST = 36e-9               # run T: fb's first edge within this of T_DIV (ss 25 ns)
 PRE_B, POST_B = 4, 12         # run B: cycles before and after the step
 STEP_B = 0.5e-9               # run B: reference step (later)
 WINDOW = 20                   # reference cycles judged at the end
@@ -66,8 +67,6 @@ VC_POINTS = (-0.15, 0.0, 0.15)  # vco_points around vmid for the preset's fit
 # run T 20 MHz off and leave the slow mode tens of ps to go. Two open-loop runs
 # of run T's own deck (pump off) measure the tank over SEED_SPAN, the second at
 # the first's correction by the fit's Kvco; the secant of the two sets vctrl.
-# Run T still closes at T_ALIGN: the tank is then 1 MHz under its final
-# frequency for about 30 ns, a few ps of phase.
 SEED_SPAN = (50e-9, 80e-9)    # amplitude loop settled from 50 ns (tt: within 0.1 MHz)
 SEED_LEAST = 0.02             # V: the second point at least this far from the first
 
@@ -534,13 +533,13 @@ def run0(corner, v_lock):
 
 # WHOLE LOOP: RUNS T AND B
 
-def align(target, vdd, pre=None):
-    """Control lines run at the T_ALIGN pause: fb's period and phase from its
-    last two edges, the reference path's delay from the stimulus and the PFD
-    pin, then the stimulus moved so that the first ref edge after the loop
-    closes lands `target` before fb's (fb - ref = target), en_cp set half a
-    period ahead of it, and with pre, the step placed after `pre` cycles."""
-    lines = f"""let vth = {vdd / 2:.4f}
+def align(target, vdd):
+    """Control lines run at the T_ALIGN pause of run A: fb's period and phase
+    from its last two edges, the reference path's delay from the stimulus to
+    the PFD pin, then the stimulus moved so that the first ref edge after the
+    pause lands `target` before fb's (fb - ref = target), and the PFD
+    enabled half a period ahead of it."""
+    return f"""let vth = {vdd / 2:.4f}
 let fa = -1
 let fz = -1
 let rs = -1
@@ -566,12 +565,6 @@ echo "align_path_s = $&path"
 echo "align_first_fb_s = $&tfb"
 echo "align_close_ns = $&tcl"
 """
-    if pre is not None:
-        lines += f"""let tstp = (tst + {(pre - 1 + 0.6) * TREF:.6e})*1e9
-alter vstp dc = $&tstp
-echo "align_step_ns = $&tstp"
-"""
-    return lines
 
 
 def loop_top(corner, title, code, v_preset, started=False):
@@ -579,18 +572,15 @@ def loop_top(corner, title, code, v_preset, started=False):
     clock load and the logic's levels; the control block starts with the
     tank's common mode from the operating point, so the .ic kick is a
     differential one. started=True holds the divider off until T_DIV and
-    leaves en_cp to the control block (run B); otherwise en_cp rises at tcl,
-    set at the pause."""
+    leaves en_cp to the control block (runs T and B); otherwise the loop
+    stays open (the seed runs)."""
     vdd = corner.vdd
     ref = stimulus("refs", "refs", FREF, "1e-9*V(dly)", vdd, step=(STEP_B, "stp"), freq_node="frq")
     if started:
         enables = (f"Ven_div en_div 0 pwl(0 0 {T_DIV:.4g} 0 {T_DIV + 0.1e-9:.4g} {{vdd}})\n"
                    "Ven_cp en_cp 0 {pcp*vdd}\n")
     else:
-        enables = ("Ven_div en_div 0 {vdd}\n"
-                   "* en_cp: the logic's CLOSE, 100 ps edge at tcl (ns), placed at the pause\n"
-                   "Vtcl tcl 0 1e6\n"
-                   f"Ben_cp en_cp 0 V = {vdd:.4f}*min(1, max(0, (time*1e9 - V(tcl))/0.1))\n")
+        enables = "Ven_div en_div 0 {vdd}\nVen_cp en_cp 0 0\n"
     return f"""* Olas loop bench: {title}
 {corner.includes()}{kit_cells(corner, ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__a22o_1"))}.include {sp.level("vco")}
 .include {sp.level("divider")}
@@ -637,7 +627,7 @@ echo "tank_cm_n_v = $&vcn"
 def deck_seed(corner, code, v_preset):
     return loop_top(corner, "run T's preset, open loop at the preset vctrl", code, v_preset) + f"""reset
 save {TANK[0]} {TANK[1]} vctrl
-tran {STEP:g} {SEED_SPAN[1]:.6g} {SEED_SPAN[0]:.6g} {STEP:g}
+tran {STEP_T:g} {SEED_SPAN[1]:.6g} {SEED_SPAN[0]:.6g} {STEP_T:g}
 wrdata run_s.txt {TANK[0]} {TANK[1]} vctrl
 .endc
 .end
@@ -676,14 +666,33 @@ def run_seed(corner, code, v_preset, kvco):
     return dict(v_seed=v_seed, f_preset=f1, v_second=v2, f_second=f2, kvco=slope)
 
 
-def deck_run_t(corner, code, v_preset, cycles=CYCLES_T):
-    t_end = T_ALIGN + T_LEAD + 1e-9 + cycles * TREF
-    return loop_top(corner, "run T, whole transistor loop from the preset, reference ahead of fb",
-                    code, v_preset) + f"""reset
+def deck_run_t(corner, code, v_preset, offset, path, cycles=CYCLES_T):
+    """Run T in two transients from the same start, as run B. The first,
+    with the pump off and no reference, times fb's first edge; the second
+    has the pump on from the operating point and places the reference's
+    first edge `offset` + PHASE_ERROR_T ahead of that fb edge (`path`:
+    stimulus to PFD pin), at exactly FREF."""
+    vdd = corner.vdd
+    return loop_top(corner, "run T, whole transistor loop from the preset with a phase error",
+                    code, v_preset, started=True) + f"""alterparam pcp = 0
+alterparam pdly = 1e6
+reset
+save {FB_PIN}
+tran {STEP_T:g} {T_DIV + T_FIRST:.6g} 0 {STEP_T:g}
+let vth = {vdd / 2:.4f}
+let f1 = -1
+meas tran f1 when v({FB_PIN})=vth rise=1 from={T_DIV:.6g}
+let tst = f1 - ({offset + PHASE_ERROR_T:.6e}) - ({path:.6e})
+let dly = (tst - {TREF:.6e})*1e9
+let tend = f1 + {cycles + 0.5}*{TREF:.6e}
+echo "first_fb_s = $&f1"
+alterparam pdly = $&dly
+alterparam pcp = 1
+set tend = "$&tend"
+destroy all
+reset
 save {REF_PIN} {FB_PIN} refs vctrl
-stop when time = {T_ALIGN:.6g}
-tran {STEP:g} {t_end:.6g} 0 {STEP:g}
-{align(PHASE_ERROR_T, corner.vdd)}resume
+tran {STEP_T:g} $tend 0 {STEP_T:g}
 wrdata run_t.txt {REF_PIN} {FB_PIN} vctrl
 .endc
 .end
@@ -770,17 +779,19 @@ def write_offsets(path, ref, offsets, title):
             f.write(f"{tr:.9e},{x:.6e}\n")
 
 
-def run_t(corner, code, v_preset, cycles=CYCLES_T):
-    """Run T. Returns the closed loop's ref edge times, offsets and the
-    waveforms."""
+def run_t(corner, code, v_seed, offset, path, cycles=CYCLES_T):
+    """Run T. Returns the closed loop's ref edge times and offsets, and fb's
+    first edge."""
     folder = os.path.join(corner.dir, "run_t")
-    figures, _ = run_deck(folder, "run_t", deck_run_t(corner, code, v_preset, cycles), "run_t", stops=1)
-    t_close = sp.need(figures, "align_close_ns")[0] * 1e-9
+    figures, _ = run_deck(folder, "run_t", deck_run_t(corner, code, v_seed, offset, path, cycles), "run_t")
+    t1 = sp.need(figures, "first_fb_s")[0]
+    if not T_DIV < t1 < T_DIV + T_FIRST:
+        raise sp.SimError(f"run T: no fb edge within {T_FIRST * 1e9:.0f} ns of the divider's start")
     waves = read_waves(os.path.join(folder, "run_t.txt"))
-    ref, offsets, _ = closed_offsets(waves, corner.vdd, t_close)
+    ref, offsets, _ = closed_offsets(waves, corner.vdd, t1 - TREF / 2)
     write_offsets(os.path.join(corner.dir, "offsets_run_t.csv"), ref, offsets,
                   f"loop bench, run T, {corner.name}")
-    return dict(ref=ref, offsets=offsets, waves=waves, t_close=t_close, align=figures)
+    return dict(ref=ref, offsets=offsets, first_fb=t1)
 
 
 def run_b(corner, code, v_preset, offset, path):
@@ -809,9 +820,11 @@ def run_b(corner, code, v_preset, offset, path):
 
 # RUN A: BEHAVIOURAL VCO AND DIVIDER, TRANSISTOR BIAS, PFD, PUMP, FILTER
 
-def deck_run_a(corner, fit, cycles=CYCLES_A):
+def deck_run_a(corner, fit, offset, cycles=CYCLES_A):
     """fit: v_lock, k1, k2 (the preset code's f(vctrl) about v_lock), c_vctrl,
-    t_div."""
+    t_div. The pump is on from the operating point and the PFD is enabled
+    at the pause, half a period ahead of the first pair, which lands
+    `offset` + PHASE_ERROR_T."""
     vdd = corner.vdd
     t_end = T_ALIGN + T_LEAD + 1e-9 + cycles * TREF
     ref = stimulus("refs", "refs", FREF, "1e-9*V(dly)", vdd, edge=EDGE_RUN_A)
@@ -823,16 +836,17 @@ Vddl vddl 0 {{vdd}}
 {levels(vdd, 0)}Ven en 0 {{vdd}}
 Vhold hold 0 0
 Vvint_c vint_c 0 {{vdd}}
-* en_cp: the logic's CLOSE, 100 ps edge at tcl (ns), placed at the pause
+Ven_cp en_cp 0 {{vdd}}
+* PFD enable, 100 ps edge at tcl (ns), placed at the pause
 Vtcl tcl 0 1e6
-Ben_cp en_cp 0 V = {vdd:.4f}*min(1, max(0, (time*1e9 - V(tcl))/0.1))
+Ben_pfd en_pfd 0 V = {vdd:.4f}*min(1, max(0, (time*1e9 - V(tcl))/0.1))
 Vdly dly 0 -6
 {ref_path(ref)}
 Xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
 {bias_loads()}Xvd vctrl en {FB_PIN} vdd 0 olas_vcodiv_bhv f0={F_TARGET:.6e} fnom={F_TARGET:.6e}
 + vfit={fit["v_lock"]:.5f} k1={fit["k1"]:.5e} k2={fit["k2"]:.5e} tdiv={fit["t_div"]:.4e}
 + cvctrl={fit["c_vctrl"]:.4e} n={N_DIV} edge={EDGE_RUN_A}
-Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_cp vdd 0 olas_pfd
+Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_pfd vdd 0 olas_pfd
 Xcp up upb dn dnb vctrl c1 vmid hold icp3 icp2 icp1 icp0 en_cp iref vdd 0 olas_cp
 Xlpf vctrl c1 0 olas_lpf
 {fb_load()}.ic v(vctrl)={fit["v_lock"]:.5f} v(c1)={fit["v_lock"]:.5f}
@@ -843,16 +857,16 @@ set wr_vecnames
 save {REF_PIN} {FB_PIN} refs vctrl
 stop when time = {T_ALIGN:.6g}
 tran {STEP_A:g} {t_end:.6g} 0 {STEP_A:g}
-{align(PHASE_ERROR, vdd)}resume
+{align(offset + PHASE_ERROR_T, vdd)}resume
 wrdata run_a.txt {REF_PIN} {FB_PIN} vctrl
 .endc
 .end
 """
 
 
-def run_a(corner, fit, cycles=CYCLES_A):
+def run_a(corner, fit, offset, cycles=CYCLES_A):
     folder = os.path.join(corner.dir, "run_a")
-    figures, _ = run_deck(folder, "run_a", deck_run_a(corner, fit, cycles), "run_a", stops=1)
+    figures, _ = run_deck(folder, "run_a", deck_run_a(corner, fit, offset, cycles), "run_a", stops=1)
     t_close = sp.need(figures, "align_close_ns")[0] * 1e-9
     waves = read_waves(os.path.join(folder, "run_a.txt"))
     ref, offsets, _ = closed_offsets(waves, corner.vdd, t_close)
@@ -898,9 +912,9 @@ class Lane(threading.Thread):
     stored under its name as soon as it is there; a step that fails is kept
     for the report, and the steps that need its result fail in turn."""
 
-    def __init__(self, steps, results, errors):
+    def __init__(self, steps, results, errors, waits=None):
         super().__init__()
-        self.steps, self.results, self.errors = steps, results, errors
+        self.steps, self.results, self.errors, self.waits = steps, results, errors, waits
 
     def run(self):
         for name, step in self.steps:
@@ -910,10 +924,13 @@ class Lane(threading.Thread):
                 self.errors.append(f"{name}: {err}")
             except KeyError as err:
                 self.errors.append(f"{name}: no result from {err}")
+            finally:
+                if self.waits is not None:
+                    self.waits.event(name).set()
 
 
-def run_lanes(lanes, parallel, results, errors):
-    threads = [Lane(steps, results, errors) for steps in lanes if steps]
+def run_lanes(lanes, parallel, results, errors, waits=None):
+    threads = [Lane(steps, results, errors, waits) for steps in lanes if steps]
     if parallel:
         for t in threads:
             t.start()
@@ -949,19 +966,30 @@ def closed_loop_figures(run, tail, key, offset0=None, against_run0=True):
     return out
 
 
+class Waits:
+    """Results that a step of one lane needs from another: need() blocks
+    until the named step has ended, then returns its result."""
+
+    def __init__(self, results, parallel):
+        self.results, self.parallel = results, parallel
+        self.done = {}
+
+    def event(self, name):
+        return self.done.setdefault(name, threading.Event())
+
+    def need(self, name):
+        if self.parallel:
+            self.event(name).wait()
+        elif not self.event(name).is_set():
+            raise sp.SimError(f"{name} has not run before the step that needs it")
+        return self.results[name]
+
+
 def body(corner):
-    # The settling runs T and A need about an hour each on a fully loaded
-    # machine, past what the sign-off run can give a corner, so they run
-    # only when asked for (make loop); without them the bench prints no
-    # lock_err_ps and the lock rows stay open.
-    full = os.environ.get("OLAS_LOOP_FULL", "") == "1"
     parallel = sp.workers() >= 2
-    do_t = full
-    do_a = full and corner.name != "tt"
-    if not full:
-        sys.stderr.write("loop: runs T and A not run (OLAS_LOOP_FULL unset): no lock_err_ps; "
-                         "make loop CORNER=c runs them\n")
+    do_a = corner.name != "tt"
     figures, errors, got = {}, [], {}
+    waits = Waits(got, parallel)
 
     # preset: code table, band search, the code's f(vctrl)
     try:
@@ -973,17 +1001,26 @@ def body(corner):
                    kvco_mhz_per_v=pre["k1"] / 1e6, c_vctrl_pf=pre["c_vctrl"] * 1e12,
                    f_vmid_mhz=pre["f_vmid"] / 1e6)
 
-    # run T first, in a lane of its own; the blocks, runs 0, B (and A) in the other
-    main = [("seed", lambda: run_seed(corner, pre["code"], pre["v_lock"], pre["k1"])),
-            ("runt", lambda: run_t(corner, pre["code"], got["seed"]["v_seed"]))] if do_t else []
-    side = [("pump", lambda: blocks.pump(corner, os.path.join(corner.dir, "pump"), pre["v_lock"])),
-            ("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))),
-            ("run0", lambda: run0(corner, pre["v_lock"])),
-            ("runb", lambda: run_b(corner, pre["code"], pre["v_lock"], got["run0"]["static_offset_s"],
-                                   got["run0"]["path_s"]))]
+    # settling run (T at tt, A elsewhere) in one lane, started first; run 0,
+    # the blocks and run B in the other
+    def run0_result():
+        return waits.need("run0")
+
     if do_a:
-        side.append(("runa", lambda: run_a(corner, dict(pre, t_div=got["divider"]["delay_s"]))))
-    run_lanes([main, side], parallel, got, errors)
+        settling = [("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))),
+                    ("runa", lambda: run_a(corner, dict(pre, t_div=got["divider"]["delay_s"]),
+                                           run0_result()["static_offset_s"]))]
+    else:
+        settling = [("seed", lambda: run_seed(corner, pre["code"], pre["v_lock"], pre["k1"])),
+                    ("runt", lambda: run_t(corner, pre["code"], got["seed"]["v_seed"],
+                                           run0_result()["static_offset_s"], run0_result()["path_s"]))]
+    side = [("run0", lambda: run0(corner, pre["v_lock"])),
+            ("pump", lambda: blocks.pump(corner, os.path.join(corner.dir, "pump"), pre["v_lock"]))]
+    if not do_a:
+        side.append(("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))))
+    side.append(("runb", lambda: run_b(corner, pre["code"], pre["v_lock"], got["run0"]["static_offset_s"],
+                                       got["run0"]["path_s"])))
+    run_lanes([settling, side] if parallel else [side, settling], parallel, got, errors, waits)
 
     # blocks and the model's parameters
     params = None
