@@ -666,6 +666,24 @@ def run_seed(corner, code, v_preset, kvco):
     return dict(v_seed=v_seed, f_preset=f1, v_second=v2, f_second=f2, kvco=slope)
 
 
+def first_pair(vdd, target, path, cycles):
+    """Control lines after run T's first transient: fb's first edge after
+    T_DIV, then the reference stimulus delayed so that its first edge
+    reaches the PFD pin `target` ahead of it (fb - ref = target), the pump
+    switched on and the run's end `cycles` periods later."""
+    return f"""let vth = {vdd / 2:.4f}
+let f1 = -1
+meas tran f1 when v({FB_PIN})=vth rise=1 from={T_DIV:.6g}
+let tst = f1 - ({target:.6e}) - ({path:.6e})
+let dly = (tst - {TREF:.6e})*1e9
+let tend = f1 + {cycles + 0.5}*{TREF:.6e}
+echo "first_fb_s = $&f1"
+alterparam pdly = $&dly
+alterparam pcp = 1
+set tend = "$&tend"
+"""
+
+
 def deck_run_t(corner, code, v_preset, offset, path, cycles=CYCLES_T):
     """Run T in two transients from the same start, as run B. The first,
     with the pump off and no reference, times fb's first edge; the second
@@ -679,17 +697,7 @@ alterparam pdly = 1e6
 reset
 save {FB_PIN}
 tran {STEP_T:g} {T_DIV + T_FIRST:.6g} 0 {STEP_T:g}
-let vth = {vdd / 2:.4f}
-let f1 = -1
-meas tran f1 when v({FB_PIN})=vth rise=1 from={T_DIV:.6g}
-let tst = f1 - ({offset + PHASE_ERROR_T:.6e}) - ({path:.6e})
-let dly = (tst - {TREF:.6e})*1e9
-let tend = f1 + {cycles + 0.5}*{TREF:.6e}
-echo "first_fb_s = $&f1"
-alterparam pdly = $&dly
-alterparam pcp = 1
-set tend = "$&tend"
-destroy all
+{first_pair(vdd, offset + PHASE_ERROR_T, path, cycles)}destroy all
 reset
 save {REF_PIN} {FB_PIN} refs vctrl
 tran {STEP_T:g} $tend 0 {STEP_T:g}

@@ -396,3 +396,56 @@ def test_an_unexpected_pause_or_failed_measure_raises(tmp_path):
     bad = DECK.format(extra="meas tran q find v(nowhere) at=1n\n")
     with pytest.raises(SimError):
         loop.run_deck(str(tmp_path / "b"), "p", bad, "test", stops=1)
+
+
+# RUN T'S FIRST PAIR
+
+PAIR_DECK = """* first pair placed against a known fb edge
+.param pdly = 1e6 pcp = 0
+Vfb fb 0 pwl(0 0 30n 0 30.05n 1.8)
+Vdly dly 0 {{pdly}}
+{stimulus}.control
+reset
+tran 10p 40n 0 10p
+{lines}destroy all
+reset
+tran 10p 50n 0 10p
+meas tran first_ref when v(ref)=0.9 rise=1
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+@pytest.mark.parametrize("target, path", [(26.7e-12, 0.0), (-40e-12, 0.0), (26.7e-12, 100e-12)])
+def test_the_first_reference_edge_lands_the_target_ahead_of_fb(tmp_path, target, path):
+    stim = loop.stimulus("refs", "ref", loop.FREF, "1e-9*V(dly)", 1.8)
+    deck = PAIR_DECK.format(stimulus=stim, lines=loop.first_pair(1.8, target, path, 2))
+    figures, _ = loop.run_deck(str(tmp_path), "pair", deck, "test")
+    fb = 30.025e-9
+    assert figures["first_fb_s"] == pytest.approx(fb, abs=0.2e-12)
+    # with a path, the stimulus leads the pin by that much
+    assert fb - figures["first_ref"] == pytest.approx(target + path, abs=0.5e-12)
+
+
+def test_run_t_without_an_fb_edge_after_the_divider_starts_fails(monkeypatch, tmp_path):
+    class Corner:
+        dir, name, vdd = str(tmp_path), "tt", 1.8
+
+    monkeypatch.setattr(loop, "deck_run_t", lambda *args: "")
+    for first in (-1.0, loop.T_DIV + loop.T_FIRST + 1e-9):
+        monkeypatch.setattr(loop, "run_deck", lambda *args, first=first: ({"first_fb_s": first}, ""))
+        with pytest.raises(SimError, match="no fb edge"):
+            loop.run_t(Corner(), 4, 0.6, -3e-12, 0.37e-9)
+
+
+def test_a_step_that_needs_a_later_lanes_result_fails_when_serial():
+    got, errors = {}, []
+    waits = loop.Waits(got, parallel=False)
+    lanes = [[("user", lambda: waits.need("maker") * 2)], [("maker", lambda: 21)]]
+    loop.run_lanes(lanes, False, got, errors, waits)
+    assert got == {"maker": 21} and "user" in errors[0]
+    got, errors = {}, []
+    waits = loop.Waits(got, parallel=True)
+    loop.run_lanes(lanes, True, got, errors, waits)
+    assert got == {"maker": 21, "user": 42} and not errors
