@@ -48,11 +48,13 @@ T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T
 # RUNS
 # Runs T and A start as run B does, with the pump's sources settled, and the
 # first pair lands PHASE_ERROR_T beyond run 0's static offset (ref ahead).
-# The model's step response at the tt parameters with the whole deck's Kvco
-# (285 MHz/V) leaves 2.1 ps of that step in the last window after CYCLES_T
-# cycles; at ff the fit's Kvco gives the slowest tail, 1.7 ps after CYCLES_A.
+# Run T's length is cut to 80 cycles to fit its CPU budget. The model at the
+# tt parameters leaves 2.9 ps of the step in the last window there, and the
+# 100-cycle run at tt read 0.31 ps at cycle 80 and held its own final value
+# from then on. At ff the fit's Kvco gives the slowest tail, 1.7 ps after
+# CYCLES_A.
 PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0's offset
-CYCLES_T = 100                # run T after the first pair (0.8 us)
+CYCLES_T = 80                 # run T after the first pair (0.64 us)
 CYCLES_A = 130                # run A after the first pair (1.04 us)
 T_FIRST = 36e-9               # run T: fb's first edge within this of T_DIV (ss 25 ns)
 PRE_B, POST_B = 4, 12         # run B: cycles before and after the step
@@ -691,7 +693,7 @@ def deck_run_t(corner, code, v_preset, offset, path, cycles=CYCLES_T):
     first edge `offset` + PHASE_ERROR_T ahead of that fb edge (`path`:
     stimulus to PFD pin), at exactly FREF."""
     vdd = corner.vdd
-    return loop_top(corner, "run T, whole transistor loop from the preset with a phase error",
+    return loop_top(corner, "run T, whole transistor loop from the preset, reference ahead of fb",
                     code, v_preset, started=True) + f"""alterparam pcp = 0
 alterparam pdly = 1e6
 reset

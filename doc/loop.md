@@ -7,14 +7,11 @@ for the static offset, run T (the whole transistor loop from the preset), run A
 (the same settling with a behavioural VCO and divider fitted at the corner) and
 run B (the whole transistor loop started in lock, with a reference step).
 
-The sign-off runs the blocks, run 0 and run B at tt, ss and ff, which give
-count_err, step_gap_pct, the power and the static offset. Runs T and A each
-needed about an hour a corner on a machine with every hardware thread busy
-(note loop-bench-time-out), more than the sign-off run can give a corner, so
-they run only with `OLAS_LOOP_FULL=1` in the environment, as `make loop
-CORNER=c` sets it: run T at the corner, and run A as well at ss and ff.
-Without them the bench prints no lock_err_ps, and rows loop_lock and
-loop_lock_corners stay open.
+The sign-off runs every part of the bench at every corner: the settling run
+is run T at tt and run A at ss and ff, each in a lane of its own started
+first, with the blocks, run 0 and run B in a second lane beside it (`make loop
+CORNER=c` runs the same). lock_err_ps is printed at every corner with the run
+that made it.
 
 ## Decks
 
@@ -34,9 +31,9 @@ PFD's pins.
 | preset | the model bench's code table at vmid, the logic's band search (model), three VCO points of the chosen code at vmid and vmid ± 0.15 V | code, vctrl of 4.00 GHz from a quadratic fit, Kvco, C(vctrl) |
 | blocks | the model bench's pump and divider decks | Icp, R, C1, C2, divider delay |
 | run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
-| run T's preset | run T's deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
-| run T | olas_pll from that vctrl, tank kicked 50 mV a side off its operating point; at 28 ns fb is timed and the reference placed 30 ps ahead of it; en_cp rises half a period before the first pair; 100 cycles | lock error, settling, the run's own final offset |
-| run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay), the same closing, 375 cycles (3.0 µs) | lock error, settling |
+| run T's preset | the whole deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
+| run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump off times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 100 cycles at 10 ps steps | lock error, settling, the run's own final offset |
+| run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 130 cycles | lock error, settling |
 | run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after | VCO periods in every fb period, the step response against the model, power per block |
 
 The whole deck's VCO does not run where the VCO bench's points put it. At tt
@@ -50,13 +47,21 @@ which the slow mode (50 cycles at tt) carries for most of a microsecond, so
 run T takes its vctrl from its own deck. The two open-loop runs took about 6
 CPU-minutes each at tt.
 
-Run T's phase error and length come from the model's step response at the
-parameters the bench measured at tt (code 4, Kvco 245 MHz/V, Icp 140.4 µA, R
-9.61 kΩ, C1 54.5 pF, C2 with C(vctrl) 1.81 pF, t_div 0.46 ns): after 100
-cycles 8.6 % of a phase step is still in the last window, so 30 ps leaves
-2.6 ps. The pump's enable kick (note
-loop-pump-enable-delay) is not in the model and comes on top: it drives the
-offset a few hundred ps late in the first 100 ns whatever the phase error.
+Runs T and A start from preset codes and voltages with a phase error, and
+nothing else. The pump's sources need about 100 ns to come on after en_cp
+rises (note loop-pump-enable-delay), which kicks the loop as a phase step of
+about +250 ps would. That kick belongs to the pump's close-loop sequence and
+to the model's lock time, not to the lock error, so both runs start with the
+pump's sources settled and the PFD idle until the first pair. The phase error
+is 30 ps beyond run 0's static offset, the reference ahead of fb.
+
+The run lengths come from the model's step response at the parameters the
+bench measured. At tt (Kvco 245 MHz/V from the fit, 285 MHz/V in the whole
+deck, Icp 140.4 µA, R 9.61 kΩ, C1 54.5 pF, C2 with C(vctrl) 1.81 pF, t_div
+0.46 ns) the slowest mode has a time constant of about 50 cycles, and 30 ps
+leaves at most 2.6 ps (fit) or 2.1 ps (whole deck) in the last window after
+100 cycles. Run A runs 130 cycles because at ff the fit's Kvco (186 MHz/V)
+gives the slowest tail, 1.7 ps after 130 cycles.
 
 Run B needs two transients because the pump's up current takes about 100 ns to
 come up after en_cp (note loop-pump-enable-delay): the pump is therefore on from

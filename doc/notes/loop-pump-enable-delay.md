@@ -19,14 +19,17 @@ net down charge, so closing the loop kicks it as a phase step of about
 **Fix.** In the pump (its owner's cell): keep the sources biased while the
 loop is open and steer their current to the dump node, or hold the unit
 gates at vbp and vbn with their own switches, so that en_cp only starts the
-PFD and the steering. Until then the loop bench keeps the kick where it is
-real and avoids it where it is not:
+PFD and the steering. Until then the loop bench keeps the kick out of the
+lock error, which judges a loop started from preset codes and voltages with
+a phase error:
 
-- run T and run A close the loop with en_cp as the logic does, kick
-  included;
-- run B starts in lock, so its operating point has en_cp high (the pump's
-  sources settled) with the divider held off until the PFD has a reference
-  to pair with fb's first edge.
+- runs B and T start with en_cp high from the operating point (the pump's
+  sources settled) and the divider held off until the reference can be
+  placed against fb's first edge;
+- run A has the PFD's enable apart from the pump's, so its pump is on from
+  the operating point and its PFD is enabled half a period before the first
+  pair.
 
-The kick stays open until the pump is changed; it lengthens the lock time
-the model predicts, which has no term for it.
+The kick stays open until the pump is changed. It belongs to the pump's
+close-loop sequence and lengthens the lock time the model predicts, which
+has no term for it.
