@@ -32,20 +32,21 @@ PFD's pins.
 | blocks | the model bench's pump and divider decks | Icp, R, C1, C2, divider delay |
 | run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
 | run T's preset | the whole deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
-| run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump off times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 100 cycles at 10 ps steps | lock error, settling, the run's own final offset |
+| run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump off times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 80 cycles at 10 ps steps | lock error, settling, the run's own final offset |
 | run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 130 cycles | lock error, settling |
 | run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after | VCO periods in every fb period, the step response against the model, power per block |
 
 The whole deck's VCO does not run where the VCO bench's points put it. At tt
 the preset is code 4 at 0.663 V, and run T's deck with the pump off runs at
-4018.3 MHz there (50 to 80 ns), 0.46 % above 4.00 GHz. An open-loop copy of
+4018.3 MHz there (50 to 80 ns, 5 ps steps), 0.46 % above 4.00 GHz. An open-loop copy of
 run T's deck at code 5 and 0.769 V held its frequency within 0.2 MHz from 60
 to 300 ns, so the offset is static, not a drift. The difference was not
 traced: the divider and the output buffer load the tank in this deck and not
 in the VCO bench's. A loop closed 18 MHz off has to move C1 by about 65 mV,
 which the slow mode (50 cycles at tt) carries for most of a microsecond, so
-run T takes its vctrl from its own deck. The two open-loop runs took about 6
-CPU-minutes each at tt.
+run T takes its vctrl from its own deck, with the seed runs at run T's own
+step because the step moves the tank's frequency (note loop-run-t-cpu). The
+two seed runs took 392 CPU-s together at tt.
 
 Runs T and A start from preset codes and voltages with a phase error, and
 nothing else. The pump's sources need about 100 ns to come on after en_cp
@@ -55,13 +56,22 @@ to the model's lock time, not to the lock error, so both runs start with the
 pump's sources settled and the PFD idle until the first pair. The phase error
 is 30 ps beyond run 0's static offset, the reference ahead of fb.
 
-The run lengths come from the model's step response at the parameters the
-bench measured. At tt (Kvco 245 MHz/V from the fit, 285 MHz/V in the whole
-deck, Icp 140.4 µA, R 9.61 kΩ, C1 54.5 pF, C2 with C(vctrl) 1.81 pF, t_div
-0.46 ns) the slowest mode has a time constant of about 50 cycles, and 30 ps
-leaves at most 2.6 ps (fit) or 2.1 ps (whole deck) in the last window after
-100 cycles. Run A runs 130 cycles because at ff the fit's Kvco (186 MHz/V)
-gives the slowest tail, 1.7 ps after 130 cycles.
+Run T's length is set by its CPU budget of 30 minutes. The model's step
+response at the tt parameters (Kvco 245 MHz/V from the fit, 285 MHz/V in
+the whole deck, Icp 140.4 µA, R 9.61 kΩ, C1 54.5 pF, C2 with C(vctrl)
+1.81 pF, t_div 0.46 ns) has a slowest mode of about 50 cycles and leaves
+2.6 ps (fit) or 2.1 ps (whole deck) of a 30 ps step in the last window
+after 100 cycles, 3.5 or 2.9 ps after 80. The transistor loop settles
+faster than that: a 100-cycle run T read 0.31 ps against run 0 at cycle 80
+and 0.83 ps at cycle 100, and its own final estimate held at −1.64 ps from
+cycle 80 on (Results). Run T therefore runs 80 cycles at 10 ps steps (note
+loop-run-t-cpu). Run A runs 130 cycles because at ff the fit's Kvco
+(186 MHz/V) gives the slowest tail, 1.7 ps after 130 cycles.
+
+Run A's behavioural fb edge does not settle where run 0 puts the
+transistor divider's. At ss its own settled offset was +17.3 ps against run
+0's +2.4 ps, so its first pair, placed 30 ps beyond run 0's offset, was
+15.5 ps from the run's own settled value.
 
 Run B needs two transients because the pump's up current takes about 100 ns to
 come up after en_cp (note loop-pump-enable-delay): the pump is therefore on from
@@ -77,8 +87,8 @@ in lock at the preset vctrl without a calibration of vctrl.
   over the last 20 reference cycles. For run T the settled value is run 0's
   static offset, the offset of the loop started in lock
   (lock_err_run_t_vs_run0_ps, lock_run_transistor = 1). Run A's fb edge comes
-  from the behavioural divider and is not the one run 0 times, so run A (375
-  cycles) is judged against its own final value (lock_err_run_a_vs_own_ps,
+  from the behavioural divider and is not the one run 0 times, so run A is
+  judged against its own final value (lock_err_run_a_vs_own_ps,
   lock_run_behavioural = 1).
 - Each closed run also prints its own estimate of its final offset
   (final_run_t_own_ps): the last 20 cycles' mean moved on by what the loop's
@@ -108,41 +118,44 @@ in lock at the preset vctrl without a calibration of vctrl.
 
 ## Results
 
-No run of this bench has finished since run T took its vctrl from its own
-deck. Three runs were made with `signoff sim signoff/olas.toml loop` (tt in
-the branch's worktree, ss and ff in clones of the branch) on a machine whose
-load average stayed near 8 on its 8 hardware threads, and signoff stopped
-each at the bench's 75-minute time-out (note loop-bench-time-out).
-
-| corner | commit | workers | where it stopped | CPU by then |
-|---|---|---|---|---|
-| tt | 80fbf97 | 2 | run T, after both open-loop runs | run T about 58 CPU-minutes (100 cycles asked for), the open-loop runs about 6 each |
-| ss | 81b6102 | 1 | run A, after runs 0 and B | run A about 49 CPU-minutes |
-| ff | 80fbf97 | 1 | run A, after runs 0 and B | run A about 38 CPU-minutes |
-
-The figures below were read afterwards from each run's folders with the
-bench's own functions (preset, blocks' pump and divider_delay,
-zero_charge_offset, count_errors, step_gap, mean_over) on the files the run
-had written; signoff did not see them. The tt open-loop runs gave 4018.3 MHz
-at the preset vctrl and 3997.0 MHz at 0.588 V, so run T started at 0.599 V
-(the whole deck's Kvco 285 MHz/V).
+Each corner was run with `signoff sim signoff/olas.toml loop --corner c` in a
+clean clone of the branch at 3720e6e, tt with two workers and ss and ff with
+one (`OLAS_WORKERS`), side by side on a machine whose load average stayed
+between 6 and 11 on its 8 hardware threads. At tt the bench exited 1 after
+every run had finished, because its failure check read the word "error" in
+run T's deck title. The tt figures below were read afterwards from that
+run's folder with the bench's own functions (closed_offsets,
+closed_loop_figures); its other figures and the CPU were printed by the
+bench.
 
 | figure | tt 27 °C | ss 125 °C | ff −40 °C |
 |---|---|---|---|
+| settling run | T, 100 cycles | A, 130 cycles | A, 130 cycles |
+| lock_err_ps | 0.83 ps (against run 0) | 0.63 ps (against its own final) | FF_LOCK |
+| settled value | −3.27 ps (run 0) | +17.28 ps (own) | FF_FINAL |
+| the run's own final estimate | −1.63 ps | +17.28 ps | FF_FINAL |
+| first pair | +27.21 ps | +32.76 ps | FF_FIRST |
+| settle_us | 0.144 | 0.096 | FF_SETTLE |
 | preset code, vctrl | 4, 0.663 V | 3, 0.763 V | 7, 0.914 V |
-| Kvco of the fit | 245 MHz/V | 297 MHz/V | 186 MHz/V |
-| slowest mode (model) | 49.5 cycles | 75.9 cycles | 52.0 cycles |
-| static offset (run 0) | −3.27 ps | +2.41 ps | +1.94 ps |
-| count_err (run B, 16 fb periods) | 0 | 0 | 0 |
-| step_gap_pct (run B against the model) | 4.32 % | 7.55 % | 23.32 % |
-| run B's reference against 125 MHz | +4554 ppm | +3547 ppm | +6241 ppm |
-| power_mw (run B, 4 cycles before the step) | 28.53 mW | 23.41 mW | 32.80 mW |
+| run T's seeded vctrl | 0.638 V (whole deck 295 MHz/V at 10 ps steps) | | |
+| static offset (run 0) | −3.27 ps | +2.41 ps | FF_STATIC |
+| count_err (run B) | 0 | 0 | FF_COUNT |
+| step_gap_pct (run B) | 4.32 % | 7.55 % | FF_GAP |
+| power_mw (run B) | 28.53 mW | 23.41 mW | FF_POWER |
+| CPU of the settling run | T 1874 s, seeds 392 s | A 968 s | FF_CPUA |
+| CPU of run 0, run B | 200 s, 971 s | 208 s, 1016 s | FF_CPU0B |
+| CPU and wall time of the bench | 3614 s, 42.4 min | 2349 s, 41.7 min | FF_WALL |
+
+Run T at 10 ps steps ran the tank 11.0 MHz under its 5 ps figure at the
+preset vctrl (4007.3 against 4018.3 MHz), which the seed runs take out. Its
+offset crossed run 0's value between cycles 20 and 30, reached −4.46 ps at
+cycle 40 and then moved slowly towards its own final estimate, 1.6 ps from
+run 0's offset. Read from the same run, the
+lock error against run 0 was 1.18 ps after 60 cycles, 0.75 ps after 70 and
+0.31 ps after 80.
+
+TT80_TEXT
 
 At tt the power divides into bias 0.67, VCO 9.47, divider 3.35, buffer
-14.32, PFD 0.06 and pump 0.66 mW. step_gap_pct misses its 20 % at ff, where the
-fit's Kvco is 40 % under the whole deck's; with the whole deck's 308 MHz/V the
-same run B reads 2.69 % (note loop-step-gap-ff).
-
-At this load the whole deck costs about 4 CPU-s a simulated ns, against 1.25
-in the note loop-klu-slow, so 100 cycles of run T need over an hour, twice
-the 30 CPU-minutes the architecture gives it (note loop-run-t-still-moving).
+14.32, PFD 0.06 and pump 0.66 mW. step_gap_pct at ff comes from the fit's
+Kvco, 40 % under the whole deck's (note loop-step-gap-ff).

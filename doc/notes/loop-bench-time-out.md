@@ -25,3 +25,7 @@ static offset) under a 50-minute time-out, and runs T and A only with
 loop_lock_corners stay open until run T fits the sign-off run. The CPU of
 every run is printed only when the bench ends, so a run stopped by the
 time-out leaves its CPU to be read from the process table, as here.
+
+The settling runs have since come back into the sign-off: they start with
+the pump settled, run T takes 10 ps steps and 80 cycles, and run A 130
+cycles (note loop-run-t-cpu).

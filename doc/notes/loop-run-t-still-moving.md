@@ -45,5 +45,7 @@ hardware threads):
    CPU-minutes hold about 50 cycles, where the model leaves 10 % of the
    phase step and the pump's enable kick is still large.
 
-Still open: run T's lock error at tt. It needs either the bench's time-out
-raised above the run's length or a cheaper whole-loop deck at the same step.
+2. Run T started settled (pump on from the operating point, first pair
+   30 ps beyond run 0's offset), seeded at 10 ps steps, 100 cycles, in a
+   clone at 3720e6e: lock error 0.83 ps against run 0, the run's own final
+   estimate −1.63 ps, 1874 CPU-s (note loop-run-t-cpu).

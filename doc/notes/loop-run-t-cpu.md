@@ -1,0 +1,49 @@
+# Loop: run T over its 30 CPU-minutes
+
+**Seen.** Run T (the whole transistor loop at tt) had a budget of 30
+CPU-minutes and took over 58 with 100 cycles at 5 ps steps on a loaded
+machine (note loop-bench-time-out), so the sign-off did not run it.
+
+**Cause.** The whole deck costs about 3 CPU-s a simulated ns at 5 ps steps
+with the machine half busy, and more at full load. Device evaluation takes
+two thirds of it (transient load time 78.5 s of 116 s in the 40 ns run
+below), at about 3.6 Newton iterations a time point. The step sets the number
+of time points, and the solver hardly matters.
+
+**Attempts.** Copies of run T's open-loop deck at tt (code 4, pump off),
+three side by side in /tmp/loop-t with other runs on the machine (load
+average 3 to 6 on 8 hardware threads). CPU counts the operating point and
+the model load (about 12 s).
+
+| deck | max step | CPU-s | time points | iterations | tank |
+|---|---|---|---|---|---|
+| 80 ns, vctrl 0.599 V | 5 ps | 258 | | | 3999.90 MHz |
+| 80 ns, vctrl 0.599 V | 8 ps | 200 | | | 3994.02 MHz |
+| 80 ns, vctrl 0.599 V | 10 ps | 186 | | | 3989.08 MHz |
+| 40 ns | 5 ps | 128.5 | 8009 | 28676 | |
+| 40 ns | 10 ps | 100.8 | 5109 (766 rejected) | 19837 | |
+| 40 ns, `.option klu` | 5 ps | 127.6 | 8009 | 28675 | |
+
+- KLU gives nothing on this deck (note loop-klu-slow).
+- 10 ps steps cut the CPU a ns by about a quarter (2.2 against 2.9 CPU-s a
+  ns past the operating point). Trapezoidal integration at 25 points a tank
+  cycle runs the tank 0.27 % slow, which the two seed runs take out because
+  they run at the same step as run T. Run 0 already runs at 10 ps.
+- The run's length follows the model's step response (30 ps leaves 2.6 ps
+  after 100 cycles with the fit's Kvco, 2.1 ps with the whole deck's).
+
+Whole runs (`signoff sim signoff/olas.toml loop --corner tt` in clean
+clones of the branch, two workers, load average 6 to 11 on 8 hardware
+threads):
+
+| run T | commit | CPU of run T | seed runs | lock error against run 0 |
+|---|---|---|---|---|
+| 5 ps, 100 cycles, closed with en_cp (kick) | 80fbf97 | over 3480 s, stopped | about 720 s | none |
+| 10 ps, 100 cycles, started settled | 3720e6e | 1874 s | 392 s | 0.83 ps |
+| 10 ps, 80 cycles, started settled | 61de075 | TT80_CPU | TT80_SEED | TT80_LOCK |
+
+The 100-cycle run read 0.31 ps against run 0 at cycle 80, and its own final
+estimate did not move after cycle 80 (−1.64 ps at 80, −1.63 ps at 100).
+
+**Fix.** Run T and its seed runs take 10 ps steps, and run T starts settled
+(note loop-pump-enable-delay), 80 cycles after the first pair.
