@@ -449,3 +449,18 @@ def test_a_step_that_needs_a_later_lanes_result_fails_when_serial():
     waits = loop.Waits(got, parallel=True)
     loop.run_lanes(lanes, True, got, errors, waits)
     assert got == {"maker": 21, "user": 42} and not errors
+
+
+def test_run_a_places_its_first_pair_beyond_run0s_offset(monkeypatch):
+    class Corner:
+        vdd = 1.8
+
+        def includes(self):
+            return ""
+
+    monkeypatch.setattr(loop, "kit_cells", lambda *args: "")
+    fit = dict(v_lock=0.9, k1=300e6, k2=0.0, c_vctrl=1e-12, t_div=0.45e-9)
+    for offset in (2.4e-12, -40e-12):
+        deck = loop.deck_run_a(Corner(), fit, offset)
+        assert f"let tst = tfb - ({offset + loop.PHASE_ERROR_T:.6e})" in deck
+    assert "en_cp 0 {vdd}" in deck and "en_pfd vdd 0 olas_pfd" in deck

@@ -131,20 +131,20 @@ bench.
 | figure | tt 27 °C | ss 125 °C | ff −40 °C |
 |---|---|---|---|
 | settling run | T, 100 cycles | A, 130 cycles | A, 130 cycles |
-| lock_err_ps | 0.83 ps (against run 0) | 0.63 ps (against its own final) | FF_LOCK |
-| settled value | −3.27 ps (run 0) | +17.28 ps (own) | FF_FINAL |
-| the run's own final estimate | −1.63 ps | +17.28 ps | FF_FINAL |
-| first pair | +27.21 ps | +32.76 ps | FF_FIRST |
-| settle_us | 0.144 | 0.096 | FF_SETTLE |
+| lock_err_ps | 0.83 ps (against run 0) | 0.63 ps (against its own final) | 1.78 ps (against its own final) |
+| settled value | −3.27 ps (run 0) | +17.28 ps (own) | +7.04 ps (own) |
+| the run's own final estimate | −1.63 ps | +17.28 ps | +7.04 ps |
+| first pair | +27.21 ps | +32.76 ps | +31.87 ps |
+| settle_us | 0.144 | 0.096 | 0.128 |
 | preset code, vctrl | 4, 0.663 V | 3, 0.763 V | 7, 0.914 V |
 | run T's seeded vctrl | 0.638 V (whole deck 295 MHz/V at 10 ps steps) | | |
-| static offset (run 0) | −3.27 ps | +2.41 ps | FF_STATIC |
-| count_err (run B) | 0 | 0 | FF_COUNT |
-| step_gap_pct (run B) | 4.32 % | 7.55 % | FF_GAP |
-| power_mw (run B) | 28.53 mW | 23.41 mW | FF_POWER |
-| CPU of the settling run | T 1874 s, seeds 392 s | A 968 s | FF_CPUA |
-| CPU of run 0, run B | 200 s, 971 s | 208 s, 1016 s | FF_CPU0B |
-| CPU and wall time of the bench | 3614 s, 42.4 min | 2349 s, 41.7 min | FF_WALL |
+| static offset (run 0) | −3.27 ps | +2.41 ps | +1.94 ps |
+| count_err (run B) | 0 | 0 | 0 |
+| step_gap_pct (run B) | 4.32 % | 7.55 % | 23.32 % |
+| power_mw (run B) | 28.53 mW | 23.41 mW | 32.80 mW |
+| CPU of the settling run | T 1874 s, seeds 392 s | A 968 s | A 1408 s |
+| CPU of run 0, run B | 200 s, 971 s | 208 s, 1016 s | 265 s, 1014 s |
+| CPU and wall time of the bench | 3614 s, 42.4 min | 2349 s, 41.7 min | 2961 s, 51.7 min |
 
 Run T at 10 ps steps ran the tank 11.0 MHz under its 5 ps figure at the
 preset vctrl (4007.3 against 4018.3 MHz), which the seed runs take out. Its
@@ -155,6 +155,14 @@ lock error against run 0 was 1.18 ps after 60 cycles, 0.75 ps after 70 and
 0.31 ps after 80.
 
 TT80_TEXT
+
+At ff run A was still moving at its end, by 0.5 ps over the last 20
+cycles, with 1.52 ps left by its own estimate. Its tail was smooth (at most
+0.11 ps from one cycle to the next over the last 40), so the bounce near
+zero offset of note loop-run-a-coincident-edges did not come back with
+trtol=1 and chgtol=1e-16 kept. Against run 0's offset, run A read 14.46 ps
+at ss and 3.84 ps at ff, which only says where the behavioural fb edge
+settles.
 
 At tt the power divides into bias 0.67, VCO 9.47, divider 3.35, buffer
 14.32, PFD 0.06 and pump 0.66 mW. step_gap_pct at ff comes from the fit's
