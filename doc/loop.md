@@ -154,7 +154,11 @@ run 0's offset. Read from the same run, the
 lock error against run 0 was 1.18 ps after 60 cycles, 0.75 ps after 70 and
 0.31 ps after 80.
 
-TT80_TEXT
+With 80 cycles (61de075, the bench's present length, run the same way with
+two workers) run T read 0.32 ps against run 0 (lock_err_ps, lock_run_transistor
+= 1), the run's own final estimate −1.64 ps, settle_us 0.144, and took
+1561 CPU-s, with 562 CPU-s for the seed runs and 3868 CPU-s and 39.4 minutes
+for the bench. Its other figures matched the 100-cycle run's.
 
 At ff run A was still moving at its end, by 0.5 ps over the last 20
 cycles, with 1.52 ps left by its own estimate. Its tail was smooth (at most

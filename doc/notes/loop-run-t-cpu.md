@@ -40,10 +40,12 @@ threads):
 |---|---|---|---|---|
 | 5 ps, 100 cycles, closed with en_cp (kick) | 80fbf97 | over 3480 s, stopped | about 720 s | none |
 | 10 ps, 100 cycles, started settled | 3720e6e | 1874 s | 392 s | 0.83 ps |
-| 10 ps, 80 cycles, started settled | 61de075 | TT80_CPU | TT80_SEED | TT80_LOCK |
+| 10 ps, 80 cycles, started settled | 61de075 | 1561 s | 562 s | 0.32 ps |
 
 The 100-cycle run read 0.31 ps against run 0 at cycle 80, and its own final
 estimate did not move after cycle 80 (−1.64 ps at 80, −1.63 ps at 100).
 
 **Fix.** Run T and its seed runs take 10 ps steps, and run T starts settled
-(note loop-pump-enable-delay), 80 cycles after the first pair.
+(note loop-pump-enable-delay), 80 cycles after the first pair. Run T alone
+then fits its 30 CPU-minutes with 13 % to spare at this load, but with its
+two seed runs it needs 35 CPU-minutes.
