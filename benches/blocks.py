@@ -18,9 +18,9 @@ DIV_CML = ("xdiv.xdiv.c2p", "xdiv.xdiv.c2n")
 # SIMULATION SETTINGS
 STEP = 5e-12                  # 50 steps a cycle at 4 GHz, as the vco bench
 STEP_START = 20e-12           # start-up deck, 12.5 steps a cycle (see startup)
-KICK = "pulse(0 5m 0.1n 10p 10p 100p 1)"          # 0.5 pC into outp starts the tank
 NOISE_KICK = "pulse(0 0.1m {t} 10p 10p 100p 10n)"  # 10 fC every 10 ns stands for noise
-T_SETTLE, T_FREQ = 2.5e-9, 5e-9  # frequency counted from T_SETTLE to T_FREQ (10 cycles)
+T_SETTLE = 2.5e-9             # vco_points: leakage fitted from here to the vctrl step
+T_READ = (0.3e-9, 2.8e-9)     # frequency after a kick from the settled state (7 cycles or more)
 DV_POINT = 0.025              # vco_points: runs at vctrl -+ DV_POINT
 T_STEP = 5.5e-9               # vco_points: vctrl steps here (0.5 ns ramp)
 T_CHARGE = 10e-9              # charge counted this long after the step
@@ -191,50 +191,179 @@ Cbn outn 0 {C_BUF_IN:g}
 """
 
 
+# SETTLED STATE
+# A kicked run from a DC point reads the VCO with its amplitude loop wide
+# open: 2.5 to 5 ns after the kick the swing is near 2 V against about 1 V
+# settled, which pulls the high codes down by up to 90 MHz and Kvco down by
+# a third. Every short run therefore starts from the loops' state of one
+# settled run (the tail source's gate, L3's tap regulator and the tail
+# node on Ct, which take 20 to 65 ns) and gets a kick near its settled swing.
+STATE = (("vt", "xv.vt"), ("gb", "xv.gbias"), ("gg", "xv.gg"), ("tr", "xv.tr"))
+T_STATE = 80e-9               # settling run; its last 20 ns must agree within F_RESOLUTION
+STEP_STATE = 12.5e-12
+KICK = 5.3e-3                 # differential kick at 4 GHz: 0.53 pC over 100 ps
+KICK_SLOPE = 4.3              # the swing a kick leaves rises as f^4.3 (vco bench's fit)
+F_GUESS = 4e9                 # kick of the settling run, before any frequency is read
+
+
+def _state_netlist():
+    """Parameters, .ic and the differential kick that every run from the
+    settled state shares."""
+    return (".param kb = 0 " + " ".join(f"{n}ic = 0" for n, _ in STATE) + "\n"
+            + ".ic " + " ".join(f"v({node}) = {{{n}ic}}" for n, node in STATE) + "\n"
+            + "Ikp outp 0 pulse(0 {kb} 0.1n 10p 10p 100p 1)\n"
+            + "Ikn 0 outn pulse(0 {kb} 0.1n 10p 10p 100p 1)\n"
+            + ".save " + " ".join(f"v({node})" for _, node in STATE) + "\n")
+
+
+def _kick(frequency_var):
+    """Control lines that size the next kick for the frequency held in a
+    control variable."""
+    return (f"let kick = {KICK:g} * ({F_GUESS:g} / ${frequency_var}) ^ {KICK_SLOPE:g}\n"
+            "alterparam kb = $&kick\n")
+
+
+def _state_from_op():
+    """Control lines that make the DC point's state the .ic of the next
+    run, so that the .ic changes nothing."""
+    return "".join(f"let x = v({node})\nalterparam {n}ic = $&x\n" for n, node in STATE)
+
+
+def _state_at(t):
+    """Control lines that make the state at time t of the last run the
+    .ic of the next and echo it."""
+    return ("".join(f"meas tran {n}x find v({node}) at={t:g}\nalterparam {n}ic = $&{n}x\n" for n, node in STATE)
+            + " ".join(["echo", "state"] + [f"$&{n}x" for n, _ in STATE]) + "\n")
+
+
+def _settle(params="", alters=""):
+    """Control lines of the settling run: the loops' state at the DC point
+    as its own .ic, then a kick and T_STATE at STEP_STATE; afterwards the
+    state at its end is in the ic parameters and its frequency in the
+    variable fstate.  `params` (alterparam) and `alters` (alter) set the
+    code and vctrl; alter must follow reset, which drops it.  The waveform
+    goes to state.txt."""
+    lines = [params, "reset", alters, "op", _state_from_op().rstrip(), "destroy all",
+             f"set fstate = {F_GUESS:g}", _kick("fstate").rstrip(), "reset", alters,
+             f"tran {STEP_STATE:g} {T_STATE:g} 0 {STEP_STATE:g}",
+             "wrdata state.txt v(outp)-v(outn)",
+             "let vd = v(outp) - v(outn)",
+             f"meas tran tcycles trig vd val=0 td={T_STATE - 3e-9:g} rise=1 targ vd val=0 "
+             f"td={T_STATE - 3e-9:g} rise=9",
+             "let fx = 8 / tcycles", "set fstate = $&fx",
+             _state_at(T_STATE - 0.05e-9).rstrip(), "destroy all"]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def read_state(log):
+    """The loops' state that a settling run echoed into its log, as
+    {name: volts}; a missing or garbled line fails."""
+    lines = [ln.split() for ln in log.splitlines() if ln.startswith("state ")]
+    if len(lines) != 1 or len(lines[0]) != len(STATE) + 1:
+        raise SimError("the settling run printed no single state line of four values")
+    try:
+        values = [float(w) for w in lines[0][1:]]
+    except ValueError:
+        raise SimError(f"unparsed state line: {' '.join(lines[0])}")
+    if not np.all(np.isfinite(values)):
+        raise SimError(f"state not finite: {values}")
+    return {n: v for (n, _), v in zip(STATE, values)}
+
+
+def table_state(folder):
+    """The loops' state of the code table's settling run in folder."""
+    try:
+        with open(os.path.join(folder, "codes.log")) as f:
+            return read_state(f.read())
+    except OSError as err:
+        raise SimError(f"no code table log in {folder}: {err}")
+
+
+def _take_state(state, f_hz):
+    """Control lines that start the next runs from a state read before,
+    with the kick for f_hz."""
+    lines = [f"alterparam {n}ic = {state[n]:.6g}" for n, _ in STATE]
+    return "\n".join(lines) + f"\nset fstate = {f_hz:.6g}\n"
+
+
+def check_state(folder):
+    """The settling run's frequency, which must have settled over its last
+    two F_BIN."""
+    t, vd = read_columns(os.path.join(folder, "state.txt"), 2)
+    return settled_frequency(crossings(t, vd), T_STATE - 2 * F_BIN, T_STATE)
+
+
 # CODE TABLE
 
+STATE_CODE = 8                # the table's settling run, the band search's first trial
+
+
+def _read_frequency(var):
+    """Control lines that put the frequency over T_READ in a variable."""
+    t0 = T_READ[0]
+    return (f"let vd = v(outp) - v(outn)\n"
+            f"meas tran tcycles trig vd val=0 td={t0:g} rise=1 targ vd val=0 td={t0:g} rise=7\n"
+            f"let fx = 6 / tcycles\nset {var} = $&fx\n")
+
+
 def code_table(corner, folder, vctrls=None):
-    """f(vctrl) of every bank code, kicked transients at STEP; vctrl
-    defaults to vmid alone.  Returns (vctrl points in V, array [16, points]
-    of f in Hz)."""
+    """f(vctrl) of every bank code from the settled state of STATE_CODE at
+    vmid, a kick sized by the next code's frequency, read over T_READ at
+    STEP; vctrl defaults to vmid alone.  The codes run outwards from
+    STATE_CODE.  Returns (vctrl points in V, array [16, points] of f in
+    Hz)."""
     vmid = corner.vdd / 2
     vcs = [vmid] if vctrls is None else [float(v) for v in vctrls]
-    body = []
-    for code in range(16):
-        for j, vc in enumerate(vcs):
-            body.append("reset")
-            body += [f"alter vb{k} dc = {((code >> k) & 1) * corner.vdd:g}" for k in range(4)]
-            body.append(f"alter vvc dc = {vc:.5f}")
-            body.append(f"tran {STEP:g} {T_FREQ:g} 0 {STEP:g}")
-            body.append(f"wrdata code{code:02d}_{j}.txt v(outp)-v(outn)")
-            body.append("destroy all")
+
+    def bits(code):
+        return "\n".join(f"alter vb{k} dc = {((code >> k) & 1) * corner.vdd:g}" for k in range(4))
+
+    body = [_settle(alters=bits(STATE_CODE) + f"\nalter vvc dc = {vmid:.5f}")]
+    order = list(range(STATE_CODE, -1, -1)) + list(range(STATE_CODE + 1, 16))
+    for j, vc in enumerate(vcs):
+        for code in order:
+            near = "fstate" if code == STATE_CODE else f"f{code + 1 if code < STATE_CODE else code - 1}_{j}"
+            body += [_kick(near), "reset", bits(code), f"alter vvc dc = {vc:.5f}",
+                     f"tran {STEP:g} {T_READ[1]:g} 0 {STEP:g}",
+                     f"wrdata code{code:02d}_{j}.txt v(outp)-v(outn)",
+                     _read_frequency(f"f{code}_{j}"), "destroy all"]
     deck = (_vco_top(corner, "model bench: code table")
             + _bits("b", 0, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
-            + f"vvc vctrl 0 {vmid:.5f}\nIkick outp 0 {KICK}\n"
+            + f"vvc vctrl 0 {vmid:.5f}\n" + _state_netlist()
             + ".save v(outp) v(outn)\n.control\nset wr_singlescale\n"
             + "\n".join(body) + "\n.endc\n.end\n")
     run(folder, "codes.sp", deck)
+    check_state(folder)
     f = np.zeros((16, len(vcs)))
     for code in range(16):
         for j in range(len(vcs)):
             t, vd = read_columns(os.path.join(folder, f"code{code:02d}_{j}.txt"), 2)
-            f[code, j] = frequency(t, vd, T_SETTLE, T_FREQ)
+            f[code, j] = frequency(t, vd, *T_READ)
     return np.array(vcs), f
 
 
 # VCO POINTS: f, amplitude, Kvco and C(vctrl)
 
-def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
-    """For one code, at each vctrl: two kicked runs, one from vctrl - dv
+def vco_points(corner, folder, code, vctrls, dv=DV_POINT, state=None, f_hz=None):
+    """For one code, at each vctrl: two kicked runs from the settled state
+    (settling run at the code and the middle of vctrls), one from vctrl - dv
     stepped up by 2 dv, the other from vctrl + dv stepped down.  f and the
-    amplitude come from the same window before the steps in both runs, so a
-    drift after the kick cancels in Kvco; the charge that vctrl delivers at
-    the steps gives C(vctrl), and the two runs' settling after the kick
-    cancels in their difference.
+    amplitude come from T_READ before the steps in both runs, so a drift
+    after the kick cancels in Kvco; the charge that vctrl delivers at the
+    steps gives C(vctrl), and the two runs' settling after the kick cancels
+    in their difference.  A state read before (read_state) with the
+    code's frequency f_hz stands in for the settling run.
     Returns a list of dicts {vctrl, f_hz, amp_v, c_vctrl_f, kvco_hz_per_v,
     c_vctrl_fast_f}."""
     t_end = T_STEP + 0.5e-9 + T_CHARGE
-    body = []
+    v_state = 0.5 * (min(vctrls) + max(vctrls))
+    if state is None:
+        body = [_settle(params=f"alterparam v0 = {v_state:.5f}\nalterparam v1 = {v_state:.5f}")]
+    elif f_hz is None:
+        raise SimError("vco_points: a state without the code's frequency for its kick")
+    else:
+        body = [_take_state(state, f_hz)]
+    body.append(_kick("fstate"))
     for j, vc in enumerate(vctrls):
         for name, v0, v1 in (("a", vc - dv, vc + dv), ("b", vc + dv, vc - dv)):
             body += [f"alterparam v0 = {v0:.5f}", f"alterparam v1 = {v1:.5f}", "reset",
@@ -244,10 +373,12 @@ def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
             + _bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
             + ".param v0 = 0.9 v1 = 0.9\n"
             + f"vvc vctrl 0 pwl(0 {{v0}} {T_STEP:g} {{v0}} {T_STEP + 0.5e-9:g} {{v1}})\n"
-            + f"Ikick outp 0 {KICK}\n"
+            + _state_netlist()
             + ".save v(outp) v(outn) i(vvc)\n.control\nset wr_singlescale\n"
             + "\n".join(body) + "\n.endc\n.end\n")
     run(folder, f"points{code:02d}.sp", deck)
+    if state is None:
+        check_state(folder)
     out = []
     for j, vc in enumerate(vctrls):
         runs = {}
@@ -255,7 +386,7 @@ def vco_points(corner, folder, code, vctrls, dv=DV_POINT):
             t, vd, i = read_columns(os.path.join(folder, f"point{j}{name}.txt"), 3)
             slow, _ = step_capacitance(t, vd, i, T_SETTLE, T_STEP, t_end, sign * 2 * dv)
             fast, _ = step_capacitance(t, vd, i, T_SETTLE, T_STEP, T_STEP + 2.5e-9, sign * 2 * dv)
-            runs[name] = (frequency(t, vd, T_SETTLE, T_FREQ), peak(t, vd, T_SETTLE, T_FREQ), slow, fast)
+            runs[name] = (frequency(t, vd, *T_READ), peak(t, vd, *T_READ), slow, fast)
         (fa, amp_a, slow_a, fast_a), (fb, amp_b, slow_b, fast_b) = runs["a"], runs["b"]
         kvco = (fb - fa) / (2 * dv)
         if not kvco > 0:
@@ -477,20 +608,19 @@ wrdata pump_pfd.txt v(up) v(dn) i(vout)
 
 # START-UP
 
-T_QUIET = 600e-9              # bias and hold run, VCO off
+T_QUIET = 400e-9              # bias and hold run, VCO off
 STEP_QUIET = 0.5e-9
-T_TAIL = 120e-9               # VCO run: this long after the first window opens
+T_TAIL = 100e-9               # VCO run: this long after the first window opens
 T_FIT = 40e-9                 # its last stretch, fitted for the rest of the window
-T_REFERENCE = 120e-9          # settled VCO for the count's reference
-T_REFERENCE_FROM = 80e-9      # its frequency from here on
+T_REFERENCE = 50e-9           # settled VCO for the count's reference
+T_REFERENCE_FROM = 20e-9      # its frequency from here on
 F_BIN = 10e-9                 # frequency bins of the start-up run
 F_RESOLUTION = 1e6            # bins closer than this count as equal
 
-# The settled run starts in class C from rest, so its amplitude overshoots
-# and its frequency then falls for 50 ns (tt -40 C) to 70 ns (tt 125 C)
-# while the amplitude loop and the varactor bias recover. Settled, its 10 ns
-# bins scatter by 0.4 MHz. An error of F_RESOLUTION over the first window
-# is 0.016 count.
+# The settled run starts from the loops' state at the end of the VCO run,
+# with the tank kicked near its swing, so only the tank and the varactor
+# gates settle. From 20 ns its 10 ns bins lie within 0.6 MHz of their fit
+# (tt 27 C). An error of F_RESOLUTION over the first window is 0.016 count.
 HOLD_BAND = 5e-3              # vctrl and c1 within 5 mV of their final values
 START_CODE = 8                # the search's first trial code
 
@@ -585,9 +715,10 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     for VCO_WAIT reference cycles, then class C; the first count window
     opens W_GAP cycles later.  The tank must run from en on: its swing
     shifts the varactors' bias, which then settles through the ladder over
-    hundreds of ns.  Run 3: the VCO from its operating point in class C,
+    hundreds of ns.  Run 3: the VCO in class C from its operating point
+    with the loops' state at the end of run 2 and a kick near its swing,
     the count's reference, at the same step; its frequency is read from
-    T_REFERENCE_FROM on, after its amplitude loop has rung out.  Runs 2 and
+    T_REFERENCE_FROM on.  Runs 2 and
     3 take 12.5 steps a cycle: the count error is a difference of
     frequencies at equal steps, and came within 20 % of a run at 20 steps
     a cycle (tt 27 C, ff 27 C).
@@ -611,7 +742,8 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     vco += (_bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
             + ".param ev0 = 0 vc0 = 0 tc = 1 vhold = 0.9\n"
             + "vvc vctrl 0 {vhold}\n"
-            + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n.end\n")
+            + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n"
+            + _state_netlist() + ".save v(outp) v(outn)\n.end\n")
     with open(os.path.join(folder, "startup_vco.cir"), "w") as f:
         f.write(vco)
     quiet = f"""* model bench: start-up, bias and hold
@@ -639,22 +771,42 @@ source startup_vco.cir
 alterparam vhold = $vhold
 alterparam tc = {t_class:.6g}
 reset
+op
+{_state_from_op()}destroy all
+reset
 tran {STEP_START:g} {t_run:.6g} 0 {STEP_START:g}
 wrdata start.txt v(outp)-v(outn)
-destroy all
+let vd = v(outp) - v(outn)
+meas tran tcycles trig vd val=0 td={t_run - 3e-9:.6g} rise=1 targ vd val=0 td={t_run - 3e-9:.6g} rise=9
+let fx = 8 / tcycles
+set fstate = $&fx
+{_state_at(t_run - 0.05e-9)}destroy all
 alterparam ev0 = {corner.vdd:g}
 alterparam vc0 = {corner.vdd:g}
-reset
+{_kick("fstate")}reset
 tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
 wrdata settled.txt v(outp)-v(outn)
 .endc
 .end
 """
     run(folder, "startup.sp", quiet)
+    return startup_figures(folder, corner.vdd, p, fref)
+
+
+def startup_figures(folder, vdd, params, fref=125e6, t_tail=T_TAIL):
+    """The start-up deck's figures from its three waveforms in folder
+    (see startup); t_tail shorter than the run reads only its first part."""
+    p = params
+    tref = 1 / fref
+    n = p["N_DIV"]
+    t_class = 1e-9 + p["VCO_WAIT"] * tref
+    t_open = t_class + p["W_GAP"] * tref
+    t_close = t_open + p["W_COARSE"] * tref
+    t_run = t_open + t_tail
 
     # bias ready and hold
     t, ready, vctrl, c1, vmid = read_columns(os.path.join(folder, "quiet.txt"), 5)
-    up = crossings(t, ready, corner.vdd / 2)
+    up = crossings(t, ready, vdd / 2)
     if not len(up):
         raise SimError("start-up: ready never rose")
     t = np.asarray(t)
@@ -667,6 +819,8 @@ wrdata settled.txt v(outp)-v(outn)
 
     # VCO: class B, then class C, against the settled VCO
     ts, vd = read_columns(os.path.join(folder, "start.txt"), 2)
+    keep = np.asarray(ts) <= t_run + 1e-12
+    ts, vd = np.asarray(ts)[keep], np.asarray(vd)[keep]
     tr, vr = read_columns(os.path.join(folder, "settled.txt"), 2)
     f_ref = settled_frequency(crossings(tr, vr), T_REFERENCE_FROM, T_REFERENCE)
     ends, env = envelope(ts, vd)
