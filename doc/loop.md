@@ -128,6 +128,10 @@ run's folder with the bench's own functions (closed_offsets,
 closed_loop_figures); its other figures and the CPU were printed by the
 bench.
 
+Every figure here comes from the cells and the blocks' VCO measurement as
+they were before the merge of main at 0d76aa8, which changed the pump cell
+and blocks.vco_points. The bench has not been rerun since that merge.
+
 | figure | tt 27 °C | ss 125 °C | ff −40 °C |
 |---|---|---|---|
 | settling run | T, 100 cycles | A, 130 cycles | A, 130 cycles |
