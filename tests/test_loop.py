@@ -383,16 +383,81 @@ meas tran vb find v(b) at=9n
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_a_pause_the_deck_asks_for_is_no_failure(tmp_path):
     figures, _ = loop.run_deck(str(tmp_path), "p", DECK.format(extra=""), "test", stops=1)
     assert figures["vb"] == pytest.approx(1.0, abs=0.01)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_an_unexpected_pause_or_failed_measure_raises(tmp_path):
     with pytest.raises(SimError, match="pauses"):
         loop.run_deck(str(tmp_path / "a"), "p", DECK.format(extra=""), "test", stops=0)
     bad = DECK.format(extra="meas tran q find v(nowhere) at=1n\n")
     with pytest.raises(SimError):
         loop.run_deck(str(tmp_path / "b"), "p", bad, "test", stops=1)
+
+
+# RUN T'S FIRST PAIR
+
+PAIR_DECK = """* first pair placed against a known fb edge
+.param pdly = 1e6 pcp = 0
+Vfb fb 0 pwl(0 0 30n 0 30.05n 1.8)
+Vdly dly 0 {{pdly}}
+{stimulus}.control
+reset
+tran 10p 40n 0 10p
+{lines}destroy all
+reset
+tran 10p 50n 0 10p
+meas tran first_ref when v(ref)=0.9 rise=1
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("target, path", [(26.7e-12, 0.0), (-40e-12, 0.0), (26.7e-12, 100e-12)])
+def test_the_first_reference_edge_lands_the_target_ahead_of_fb(tmp_path, target, path):
+    stim = loop.stimulus("refs", "ref", loop.FREF, "1e-9*V(dly)", 1.8)
+    deck = PAIR_DECK.format(stimulus=stim, lines=loop.first_pair(1.8, target, path, 2))
+    figures, _ = loop.run_deck(str(tmp_path), "pair", deck, "test")
+    fb = 30.025e-9
+    assert figures["first_fb_s"] == pytest.approx(fb, abs=0.2e-12)
+    # with a path, the stimulus leads the pin by that much
+    assert fb - figures["first_ref"] == pytest.approx(target + path, abs=0.5e-12)
+
+
+def test_run_t_without_an_fb_edge_after_the_divider_starts_fails(monkeypatch, tmp_path):
+    class Corner:
+        dir, name, vdd = str(tmp_path), "tt", 1.8
+
+    monkeypatch.setattr(loop, "deck_run_t", lambda *args: "")
+    for first in (-1.0, loop.T_DIV + loop.T_FIRST + 1e-9):
+        monkeypatch.setattr(loop, "run_deck", lambda *args, first=first: ({"first_fb_s": first}, ""))
+        with pytest.raises(SimError, match="no fb edge"):
+            loop.run_t(Corner(), 4, 0.6, -3e-12, 0.37e-9)
+
+
+def test_a_step_that_needs_a_later_lanes_result_fails_when_serial():
+    got, errors = {}, []
+    waits = loop.Waits(got, parallel=False)
+    lanes = [[("user", lambda: waits.need("maker") * 2)], [("maker", lambda: 21)]]
+    loop.run_lanes(lanes, False, got, errors, waits)
+    assert got == {"maker": 21} and "user" in errors[0]
+    got, errors = {}, []
+    waits = loop.Waits(got, parallel=True)
+    loop.run_lanes(lanes, True, got, errors, waits)
+    assert got == {"maker": 21, "user": 42} and not errors
+
+
+def test_run_a_places_its_first_pair_beyond_run0s_offset(monkeypatch):
+    class Corner:
+        vdd = 1.8
+
+        def includes(self):
+            return ""
+
+    monkeypatch.setattr(loop, "kit_cells", lambda *args: "")
+    fit = dict(v_lock=0.9, k1=300e6, k2=0.0, c_vctrl=1e-12, t_div=0.45e-9)
+    for offset in (2.4e-12, -40e-12):
+        deck = loop.deck_run_a(Corner(), fit, offset)
+        assert f"let tst = tfb - ({offset + loop.PHASE_ERROR_T:.6e})" in deck
+    assert "en_cp 0 {vdd}" in deck and "en_pfd vdd 0 olas_pfd" in deck
