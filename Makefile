@@ -22,9 +22,9 @@ check-corner:
 	  *) echo "unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
 # WHOLE TRANSISTOR LOOP
-# The sign-off runs the loop bench without its settling runs; OLAS_LOOP_FULL
-# adds run T (the whole transistor loop from the preset with a phase error)
-# at the corner, and run A at ss and ff, about an hour each on a loaded machine.
+# The sign-off's loop bench runs the whole transistor loop (run T) at tt and
+# the behavioural settling run (run A) at ss and ff; OLAS_LOOP_FULL adds run T
+# at ss and ff, about 40 minutes more on a loaded machine.
 loop: check-corner
 	OLAS_LOOP_FULL=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 

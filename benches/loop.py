@@ -1016,14 +1016,18 @@ def body(corner):
     def run0_result():
         return waits.need("run0")
 
+    whole = [("seed", lambda: run_seed(corner, pre["code"], pre["v_lock"], pre["k1"])),
+             ("runt", lambda: run_t(corner, pre["code"], got["seed"]["v_seed"],
+                                    run0_result()["static_offset_s"], run0_result()["path_s"]))]
     if do_a:
         settling = [("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))),
                     ("runa", lambda: run_a(corner, dict(pre, t_div=got["divider"]["delay_s"]),
                                            run0_result()["static_offset_s"]))]
+        # make loop: the whole transistor loop at ss and ff as well, after run A
+        if os.environ.get("OLAS_LOOP_FULL", "") == "1":
+            settling += whole
     else:
-        settling = [("seed", lambda: run_seed(corner, pre["code"], pre["v_lock"], pre["k1"])),
-                    ("runt", lambda: run_t(corner, pre["code"], got["seed"]["v_seed"],
-                                           run0_result()["static_offset_s"], run0_result()["path_s"]))]
+        settling = whole
     side = [("run0", lambda: run0(corner, pre["v_lock"])),
             ("pump", lambda: blocks.pump(corner, os.path.join(corner.dir, "pump"), pre["v_lock"]))]
     if not do_a:
