@@ -3,10 +3,10 @@
     python3 doc/plots.py    (after `make test`, or `make vco` and `make loop` at tt)
 
 It reads the vco bench's code table at tt 27 C (vco_codes.txt) and the loop
-bench's edge offsets of run B at tt (offsets_run_b.csv) from the run folders under
-build/signoff, and writes doc/tuning_tt.png and doc/step_tt.png. `lock` draws
-run T's offsets (offsets_run_t.csv, from make loop) the same way. The PNGs are generated
-files, committed with this generator; each names its run in its title.
+bench's edge offsets of runs B and T at tt (offsets_run_b.csv, offsets_run_t.csv)
+from the run folders under build/signoff, and writes doc/tuning_tt.png,
+doc/step_tt.png and doc/lock_tt.png. The PNGs are generated files, committed
+with this generator; each names its run in its title.
 """
 import os
 import sys
@@ -58,7 +58,7 @@ def lock(path, out, run):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(t_us, x_ps, lw=1)
     a1.set_ylabel("fb - ref (ps)")
-    a1.set_title(f"Transistor loop from the preset, loop bench run T, tt ({run})", fontsize=9)
+    a1.set_title(f"Transistor loop from the preset, 30 ps phase error, run T, tt ({run})", fontsize=9)
     a2.plot(t_us, x_ps - final, lw=1)
     a2.axhspan(-5, 5, color="g", alpha=0.15, label="within 5 ps of the last 20 cycles' mean")
     a2.set_ylim(-25, 25)
@@ -100,11 +100,14 @@ def main():
                 os.path.join(RUNS, "olas.sim.vco", "spec", "vco", "tt_temp_27.0", "vco_codes.txt"))
     loop = first(os.path.join(spec, "loop", "tt", "offsets_run_b.csv"),
                  os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets_run_b.csv"))
-    print(f"tuning from {vco}\nstep from {loop}")
+    lock_t = first(os.path.join(spec, "loop", "tt", "offsets_run_t.csv"),
+                   os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets_run_t.csv"))
+    print(f"tuning from {vco}\nstep from {loop}\nlock from {lock_t}")
     def run(path):
         return "signoff run" if path.startswith(spec) else "signoff sim"
     tuning(vco, os.path.join(ROOT, "doc", "tuning_tt.png"), run(vco))
     step(loop, os.path.join(ROOT, "doc", "step_tt.png"), run(loop))
+    lock(lock_t, os.path.join(ROOT, "doc", "lock_tt.png"), run(lock_t))
 
 
 if __name__ == "__main__":

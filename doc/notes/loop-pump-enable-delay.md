@@ -8,20 +8,20 @@ bias's iref, up held on, out held at 0.98 V, en stepped at 5 ns, tt) gave an
 up current of 0.1 µA at 20 ns, 1.5 µA at 40 ns, 103 µA at 80 ns and
 139.6 µA at 150 ns, against 140 µA settled.
 
-**Cause.** en = 0 (and hold = 1) turn the pump's sources off by switching the
-unit gates to the rails. When en rises, the gates of all the up units (about
-5 pF at the default code) are connected to vbp, which holds 1.8 pF, and the
-20 µA reference has to recharge them: the up side comes back in roughly
-100 ns, the down side faster. For those 100 ns every PFD reset pulse gives
-net down charge, so closing the loop kicks it as a phase step of about
-+250 ps would.
+**Cause.** Traced in the pump's own enable deck (note cp-enable-kick). The
+unit gates were never switched to the rails, as this note first said. With
+en and hold both low the up reference was off and vbp rose to 1.39 V, and a
+segment that stops gives back part of its channel charge to its bias nodes
+when it starts again. The loop bench held hold low while en_cp was low, which
+the sequencer never does, so the kick it saw was mostly the first cause.
 
-**Fix.** In the pump (its owner's cell): keep the sources biased while the
-loop is open and steer their current to the dump node, or hold the unit
-gates at vbp and vbn with their own switches, so that en_cp only starts the
-PFD and the steering. Until then the loop bench keeps the kick out of the
-lock error, which judges a loop started from preset codes and voltages with
-a phase error:
+**Fix.** The pump now keeps its selected units running into the dump while
+en is low, so en only moves them to the output (note cp-enable-kick). With
+en alone the up current is within 1 % 28 ns after en at tt (was 293 ns).
+With hold falling as en rises, as the logic's CLOSE does, it still takes
+96 ns at tt, 185 ns at ss and over 300 ns at ff, which stays open. The loop
+bench keeps the kick out of the lock error, which judges a loop started from
+preset codes and voltages with a phase error:
 
 - runs B and T start with en_cp high from the operating point (the pump's
   sources settled) and the divider held off until the reference can be
@@ -30,6 +30,5 @@ a phase error:
   the operating point and its PFD is enabled half a period before the first
   pair.
 
-The kick stays open until the pump is changed. It belongs to the pump's
-close-loop sequence and lengthens the lock time the model predicts, which
-has no term for it.
+What is left of the kick belongs to the pump's close-loop sequence and
+lengthens the lock time the model predicts, which has no term for it.
