@@ -727,12 +727,7 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     first_window_tail_share, first_window_tail_hz, first_window_tail_settled,
     f_settled_hz}."""
     p = olas_model.rtl_params() if params is None else params
-    tref = 1 / fref
-    n = p["N_DIV"]
-    t_class = 1e-9 + p["VCO_WAIT"] * tref
-    t_open = t_class + p["W_GAP"] * tref
-    t_close = t_open + p["W_COARSE"] * tref
-    t_run = t_open + T_TAIL
+    t_class, t_open, t_close, t_run = startup_times(p, fref, T_TAIL)
     os.makedirs(folder, exist_ok=True)
 
     # run 2 and 3: a second circuit, vctrl held where run 1 leaves it
@@ -793,16 +788,22 @@ wrdata settled.txt v(outp)-v(outn)
     return startup_figures(folder, corner.vdd, p, fref)
 
 
+def startup_times(params, fref, t_tail):
+    """Class switch, first window's open and close, and the VCO run's end,
+    as the sequencer times them from en_vco at 1 ns."""
+    tref = 1 / fref
+    t_class = 1e-9 + params["VCO_WAIT"] * tref
+    t_open = t_class + params["W_GAP"] * tref
+    t_close = t_open + params["W_COARSE"] * tref
+    return t_class, t_open, t_close, t_open + t_tail
+
+
 def startup_figures(folder, vdd, params, fref=125e6, t_tail=T_TAIL):
     """The start-up deck's figures from its three waveforms in folder
     (see startup); t_tail shorter than the run reads only its first part."""
     p = params
-    tref = 1 / fref
     n = p["N_DIV"]
-    t_class = 1e-9 + p["VCO_WAIT"] * tref
-    t_open = t_class + p["W_GAP"] * tref
-    t_close = t_open + p["W_COARSE"] * tref
-    t_run = t_open + t_tail
+    t_class, t_open, t_close, t_run = startup_times(p, fref, t_tail)
 
     # bias ready and hold
     t, ready, vctrl, c1, vmid = read_columns(os.path.join(folder, "quiet.txt"), 5)

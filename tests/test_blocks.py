@@ -287,3 +287,19 @@ def test_garbled_wrdata_fails():
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(SimError):
         blocks.read_columns(str(tmp_path / "none.txt"), 2)
+
+
+def test_startup_times_follow_the_sequencer_windows():
+    p = dict(VCO_WAIT=2, W_GAP=1, W_COARSE=4)
+    t_class, t_open, t_close, t_run = blocks.startup_times(p, 125e6, 100e-9)
+    assert t_class == pytest.approx(17e-9)
+    assert t_open == pytest.approx(25e-9)
+    assert t_close == pytest.approx(57e-9)
+    assert t_run == pytest.approx(125e-9)
+    slower = blocks.startup_times(p, 62.5e6, 100e-9)
+    assert slower[2] - slower[1] == pytest.approx(2 * (t_close - t_open))
+
+
+def test_startup_times_need_the_window_lengths():
+    with pytest.raises(KeyError):
+        blocks.startup_times(dict(VCO_WAIT=2, W_GAP=1), 125e6, 100e-9)
