@@ -612,15 +612,17 @@ T_QUIET = 400e-9              # bias and hold run, VCO off
 STEP_QUIET = 0.5e-9
 T_TAIL = 100e-9               # VCO run: this long after the first window opens
 T_FIT = 40e-9                 # its last stretch, fitted for the rest of the window
-T_REFERENCE = 50e-9           # settled VCO for the count's reference
-T_REFERENCE_FROM = 20e-9      # its frequency from here on
+T_REFERENCE = 120e-9          # settled VCO for the count's reference
+T_REFERENCE_FROM = 80e-9      # its frequency from here on
 F_BIN = 10e-9                 # frequency bins of the start-up run
 F_RESOLUTION = 1e6            # bins closer than this count as equal
 
-# The settled run starts from the loops' state at the end of the VCO run,
-# with the tank kicked near its swing, so only the tank and the varactor
-# gates settle. From 20 ns its 10 ns bins lie within 0.6 MHz of their fit
-# (tt 27 C). An error of F_RESOLUTION over the first window is 0.016 count.
+# The settled run starts in class C from rest, so its amplitude overshoots
+# and its frequency then falls for 50 ns (tt -40 C) to 70 ns (tt 125 C)
+# while the amplitude loop and the varactor bias recover. Settled, its 10 ns
+# bins scatter by 0.4 MHz. A start from the VCO run's final state, read from
+# 20 ns, was still 1.7 MHz off at tt 125 C. An error of F_RESOLUTION over
+# the first window is 0.016 count.
 HOLD_BAND = 5e-3              # vctrl and c1 within 5 mV of their final values
 START_CODE = 8                # the search's first trial code
 
@@ -715,10 +717,9 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     for VCO_WAIT reference cycles, then class C; the first count window
     opens W_GAP cycles later.  The tank must run from en on: its swing
     shifts the varactors' bias, which then settles through the ladder over
-    hundreds of ns.  Run 3: the VCO in class C from its operating point
-    with the loops' state at the end of run 2 and a kick near its swing,
+    hundreds of ns.  Run 3: the VCO in class C from its operating point,
     the count's reference, at the same step; its frequency is read from
-    T_REFERENCE_FROM on.  Runs 2 and
+    T_REFERENCE_FROM on, after its amplitude loop has rung out.  Runs 2 and
     3 take 12.5 steps a cycle: the count error is a difference of
     frequencies at equal steps, and came within 20 % of a run at 20 steps
     a cycle (tt 27 C, ff 27 C).
@@ -771,14 +772,13 @@ op
 reset
 tran {STEP_START:g} {t_run:.6g} 0 {STEP_START:g}
 wrdata start.txt v(outp)-v(outn)
-let vd = v(outp) - v(outn)
-meas tran tcycles trig vd val=0 td={t_run - 3e-9:.6g} rise=1 targ vd val=0 td={t_run - 3e-9:.6g} rise=9
-let fx = 8 / tcycles
-set fstate = $&fx
-{_state_at(t_run - 0.05e-9)}destroy all
+destroy all
 alterparam ev0 = {corner.vdd:g}
 alterparam vc0 = {corner.vdd:g}
-{_kick("fstate")}reset
+reset
+op
+{_state_from_op()}destroy all
+reset
 tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
 wrdata settled.txt v(outp)-v(outn)
 .endc
