@@ -20,10 +20,14 @@ VCO (note on the VCO read at twice its swing) added a settling run of
   bench's Kvco points do, so they need no settling run of their own. At
   tt 27 °C this gave 273.5 / 316.6 MHz/V against 274.0 / 322.0 from their
   own settling runs (same codes and vctrl).
-- The start-up's reference run starts from the loops' state at the end of
-  the VCO run with the tank kicked near its swing, and is read from 20 to
-  50 ns instead of from rest over 80 to 120 ns. At tt 27 °C it read
-  3793.55 MHz against 3793.03 MHz, 0.008 count over the first window.
+- The start-up's reference run started from the loops' state at the end
+  of the VCO run with the tank kicked near its swing, and was read from 20
+  to 50 ns instead of from rest over 80 to 120 ns. At tt 27 °C it read
+  3793.55 MHz against 3793.03 MHz, 0.008 count over the first window. In
+  the sign-off rehearsal at 30e4771 it failed at tt 125 °C: its 10 ns bins
+  from 20 ns lay 1.68, −0.43 and −0.74 MHz off their fit, so the bench's
+  settling check stopped the point. The reference runs from rest over 80
+  to 120 ns again (attempt 4).
 - The VCO run ends 100 ns after the first window opens instead of 120 ns.
   Reading the rehearsal's nine start-up waveforms only up to that time
   changed the first window's count error by at most 0.003 count and left
@@ -39,6 +43,7 @@ VCO (note on the VCO read at twice its swing) added a settling run of
 | 1 | `.option klu` on the code table deck (tt 27 °C) | 136 CPU-s against 86 s with the default solver, same frequencies within 0.2 kHz; dropped |
 | 2 | `.option klu` on the bias and hold run | 28.8 against 28.8 CPU-s; dropped |
 | 3 | the four changes above | the figures below |
+| 4 | the reference from the VCO run's final state withdrawn (sign-off rehearsal at 30e4771: not settled at tt 125 °C) | tt 125 °C at 8d88608 (`signoff sim`, loaded machine): settled reference 3803.81 MHz, first window's count error 0.077, bw 3.11 / 3.33 MHz, peaking 0.91 / 0.93 dB, jitter 0.412 ps, lock 7.94 / 8.14 µs; start-up 366.6 CPU-s, bench 823.6 CPU-s |
 
 CPU-s by stage, `signoff sim signoff/olas.toml model --corner C --at
 temp=T`. Every run shared the machine with other benches (load average 6
