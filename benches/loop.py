@@ -54,6 +54,7 @@ T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T
 # from then on. At ff the fit's Kvco gives the slowest tail, 1.7 ps after
 # CYCLES_A.
 PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0's offset
+PLACE_TOL = 10e-12            # a first pair further than this from its placement fails the run
 CYCLES_T = 80                 # run T after the first pair (0.64 us)
 CYCLES_A = 130                # run A after the first pair (1.04 us)
 T_FIRST = 36e-9               # run T: fb's first edge within this of T_DIV (ss 25 ns)
@@ -686,15 +687,26 @@ set tend = "$&tend"
 """
 
 
+def check_first_pair(offsets, target, run, tol=PLACE_TOL):
+    """Fails when the first pair of a closed run is not where the run placed
+    it (fb - ref = target within tol)."""
+    if not len(offsets):
+        raise sp.SimError(f"{run}: no ref and fb pair after the loop closed")
+    if not abs(offsets[0] - target) <= tol:
+        raise sp.SimError(f"{run}: first pair at {offsets[0] * 1e12:+.1f} ps where it was placed at "
+                          f"{target * 1e12:+.1f} ps")
+
+
 def deck_run_t(corner, code, v_preset, offset, path, cycles=CYCLES_T):
     """Run T in two transients from the same start, as run B. The first,
-    with the pump off and no reference, times fb's first edge; the second
-    has the pump on from the operating point and places the reference's
-    first edge `offset` + PHASE_ERROR_T ahead of that fb edge (`path`:
-    stimulus to PFD pin), at exactly FREF."""
+    with no reference, times fb's first edge; the second places the
+    reference's first edge `offset` + PHASE_ERROR_T ahead of that fb edge
+    (`path`: stimulus to PFD pin), at exactly FREF. The pump is on from the
+    operating point in both: with it off in the first, the divider started
+    one tank cycle apart in the two (tt, code 5), 250 ps off the target."""
     vdd = corner.vdd
     return loop_top(corner, "run T, whole transistor loop from the preset, reference ahead of fb",
-                    code, v_preset, started=True) + f"""alterparam pcp = 0
+                    code, v_preset, started=True) + f"""alterparam pcp = 1
 alterparam pdly = 1e6
 reset
 save {FB_PIN}
@@ -801,6 +813,7 @@ def run_t(corner, code, v_seed, offset, path, cycles=CYCLES_T):
     ref, offsets, _ = closed_offsets(waves, corner.vdd, t1 - TREF / 2)
     write_offsets(os.path.join(corner.dir, "offsets_run_t.csv"), ref, offsets,
                   f"loop bench, run T, {corner.name}")
+    check_first_pair(offsets, offset + PHASE_ERROR_T, "run T")
     return dict(ref=ref, offsets=offsets, first_fb=t1)
 
 
@@ -819,6 +832,7 @@ def run_b(corner, code, v_preset, offset, path):
     ref, offsets, fbs = closed_offsets(waves, corner.vdd, t1 - TREF / 2)
     write_offsets(os.path.join(corner.dir, "offsets_run_b.csv"), ref, offsets,
                   f"loop bench, run B, {corner.name}")
+    check_first_pair(offsets, offset, "run B")
     k_step, step = find_step(ref, tref=period)
     tank = rising_edges(t, waves[TANK[0]] - waves[TANK[1]], 0.0)
     count_err, counts = count_errors(tank, fbs[fbs >= t1 - 1e-12])

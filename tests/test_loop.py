@@ -461,3 +461,20 @@ def test_run_a_places_its_first_pair_beyond_run0s_offset(monkeypatch):
         deck = loop.deck_run_a(Corner(), fit, offset)
         assert f"let tst = tfb - ({offset + loop.PHASE_ERROR_T:.6e})" in deck
     assert "en_cp 0 {vdd}" in deck and "en_pfd vdd 0 olas_pfd" in deck
+
+
+def test_a_first_pair_where_it_was_placed_passes():
+    loop.check_first_pair(np.array([31e-12, 20e-12]), 30.7e-12, "run T")
+    loop.check_first_pair(np.array([-5e-12, 0.0]), -1e-12, "run T")
+
+
+def test_a_first_pair_one_tank_cycle_off_fails_on_either_side():
+    with pytest.raises(SimError, match="first pair"):
+        loop.check_first_pair(np.array([-219e-12, -210e-12]), 30.7e-12, "run T")
+    with pytest.raises(SimError, match="first pair"):
+        loop.check_first_pair(np.array([280e-12]), 30.7e-12, "run T")
+
+
+def test_no_pair_after_closing_fails():
+    with pytest.raises(SimError, match="no ref and fb pair"):
+        loop.check_first_pair(np.array([]), 30e-12, "run T")
