@@ -110,6 +110,28 @@ lower bound. Kvco is held at its lock value over the excursion.
 
 ## Results
 
+The sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) ran the
+bench at every point on the settled-state VCO measurement. At tt 125 °C
+the start-up's reference run of that tree failed the bench's own settling
+check, so that point comes from `signoff sim` at 8d88608, where the
+reference runs from rest again (note model-bench-cpu); only the figures
+that run printed to its summary were kept. Each pair is 3.84 / 4.00 GHz,
+and every figure is a model figure.
+
+| point | commit | code | Kvco (MHz/V) | bw (MHz) | peaking (dB) | jitter (ps rms) | lock (µs) |
+|---|---|---|---|---|---|---|---|
+| tt −40 °C | 30e4771 | 7 / 5 | 266 / 304 | 2.57 / 2.97 | 1.15 / 1.04 | 0.337 / 0.329 | 7.90 / 7.71 |
+| tt 27 °C | 30e4771 | 7 / 5 | 274 / 317 | 2.66 / 3.11 | 1.10 / 0.99 | 0.351 / 0.353 | 7.97 / 7.78 |
+| tt 125 °C | 8d88608 | – | 317 / – | 3.11 / 3.33 | 0.93 / 0.91 | 0.412 / 0.412 | 8.14 / 7.94 |
+| ss −40 °C | 30e4771 | 5 / 3 | 290 / 322 | 2.67 / 3.00 | 0.93 / 0.85 | 0.358 / 0.357 | 8.80 / 8.59 |
+| ss 27 °C | 30e4771 | 5 / 3 | 300 / 337 | 2.78 / 3.16 | 0.88 / 0.81 | 0.393 / 0.397 | 8.88 / 8.67 |
+| ss 125 °C | 30e4771 | 6 / 3 | 318 / 356 | 2.94 / 3.40 | 0.79 / 0.75 | 0.458 / 0.469 | 9.06 / 8.86 |
+| ff −40 °C | 30e4771 | 10 / 7 | 252 / 264 | 2.58 / 2.71 | 1.42 / 1.39 | 0.262 / 0.260 | 7.05 / 6.87 |
+| ff 27 °C | 30e4771 | 10 / 7 | 261 / 273 | 2.67 / 2.81 | 1.36 / 1.33 | 0.287 / 0.285 | 7.13 / 6.94 |
+| ff 125 °C | 30e4771 | 10 / 8 | 274 / 334 | 2.82 / 3.46 | 1.26 / 1.08 | 0.387 / 0.389 | 7.30 / 7.13 |
+
+The runs below are older.
+
 Each point is its own run of bench `model`, `signoff sim
 signoff/olas.toml model --corner C --at temp=T`, on the schematic cells as
 they stand in this tree, at the commit given in the first table. These
