@@ -203,9 +203,9 @@ are files in ``doc/notes``.
        ss 125 °C, 0.28–0.34 ns at ff. Mismatch 0.37 % at tt. Offset over
        vctrl 0.1, 6.2 and −2.8 ps at tt, −9.8, 5.0 and −10.0 ps at
        ss 125 °C. Loop bench run 0 (b356216): +32.1 ps at tt and +50.2 ps
-       at ss (see R-10). Loop bench run 0, sign-off run at 363348a: −3.27 ps
-       at tt, +2.41 ps at ss, +1.94 ps at ff. lock_err_ps is not measured in
-       the sign-off (runs T and A with make loop only).
+       at ss (see R-10). Loop bench run 0, sign-off rehearsal, .ci/run on a clean clone of 30e4771:
+       +0.74 ps at tt, +0.81 ps at ss, −1.32 ps at ff. lock_err_ps: see R-11
+       and R-14.
    * - DR2-1
      - The old mux enable clears at a time unrelated to its reference. A
        clear while that reference is high cuts its pulse short, and the
@@ -367,15 +367,20 @@ are files in ``doc/notes``.
        Run A, whose fb edge is behavioural, is judged against its own final
        stretch (the last 20 cycles' mean moved on by what the model's
        slowest mode still has to go), printed beside run T's. A run still
-       moving shows a large error, not a crash. Run T runs 100 cycles after
-       closing, run A 375 (3.0 µs).
+       moving shows a large error, not a crash. Runs T and A start with the
+       pump's sources settled and the first pair 30 ps beyond run 0's
+       offset; run T runs 80 cycles at 10 ps steps, run A 130 cycles. A
+       first pair more than 10 ps from where the run placed it fails the
+       run.
      - Loop bench ``lock_err_ps``. ``tests/test_loop.py``
        (test_a_decaying_tail_finds_its_final_value,
        test_the_lock_error_is_the_distance_from_the_given_settled_value,
        test_a_run_still_moving_shows_its_distance_and_what_is_left).
-     - No run T or run A has finished on the present cells: both were stopped
-       at 75 minutes on a loaded machine (note loop-bench-time-out). Row
-       loop_lock is open.
+     - sign-off rehearsal, .ci/run on a clean clone of 30e4771: run A 0.54 ps at ss and 0.59 ps at ff; run T at tt read
+       17.80 ps because its divider started one tank cycle earlier in the
+       closed run than in the run that timed it (first pair −219 ps, placed
+       at +30.7 ps). Fixed at 93c246a (fb timed with the pump on, first-pair
+       check): run T at tt 1.32 ps against run 0's offset (signoff sim at 93c246a; run T 1257 CPU-s, seeds 401 CPU-s).
    * - R-12
      - The pump turned on with the first reference edge 0.5–8.5 ns later,
        and the offset rose from 490 to 600 ps before falling, about 85 % of
@@ -383,12 +388,16 @@ are files in ``doc/notes``.
      - medium
      - Run B starts in lock, the pump on from the operating point and the
        reference at run 0's offset at fb's own frequency, and steps 0.5 ns
-       after 4 cycles. Runs T and A still close with en_cp as the logic
-       does, and the up current needs 80–150 ns after en_cp. The pump change
-       that removes that kick is not built (note loop-pump-enable-delay).
+       after 4 cycles. Runs T and A start the same way. The pump now keeps
+       its units running into the dump while en is low (note
+       cp-enable-kick): with en alone the up current is within 1 % 28 ns
+       after en at tt; with hold falling as the logic closes the loop it
+       still takes 96 ns at tt and over 300 ns at ff (pending
+       cp_close_turn_on).
      - Row step_agreement (loop bench ``step_gap_pct``, run B).
-     - Run B, sign-off run at 363348a: step_gap_pct 4.32 % (tt), 7.55 % (ss),
-       23.32 % (ff, a miss from the model's Kvco, note loop-step-gap-ff).
+     - Run B, sign-off rehearsal, .ci/run on a clean clone of 30e4771: step_gap_pct 4.96 % (tt), 10.66 % (ss),
+       3.78 % (ff). The ff miss of the previous run (23.32 %) came from the
+       blocks' Kvco read at twice the swing (note model-vco-kick-swing).
    * - R-13
      - Nothing checked the division ratio. A ÷31 divider pulls the VCO to
        3875 MHz at vctrl ≈ 0.50 V, inside the window, and its lock error
@@ -397,22 +406,20 @@ are files in ``doc/notes``.
      - Run B counts the tank periods in every fb period.
      - Row loop_count (loop bench ``count_err``). ``tests/test_loop.py``
        (test_every_period_holds_32, test_a_divide_by_31_period_counts).
-     - Run B, sign-off run at 363348a: count_err 0 at tt, ss and ff, 16 fb
+     - Run B, sign-off rehearsal, .ci/run on a clean clone of 30e4771: count_err 0 at tt, ss and ff, 16 fb
        periods each.
    * - R-14
      - The loop ran at ss and ff in CI but no row judged it. In that run ss
        slipped a cycle and ff ran to the rail.
      - high
-     - Row loop_lock_corners reads run T at tt and run A at ss and ff.
-       Both need about an hour a corner on a loaded machine, so they run
-       with ``make loop`` (``OLAS_LOOP_FULL=1``) and not in the sign-off,
-       where the row stays open. The preset takes the code whose lock point
+     - Row loop_lock_corners reads run T at tt and run A at ss and ff,
+       both in the sign-off. ``make loop CORNER=c`` (``OLAS_LOOP_FULL=1``)
+       adds run T at ss and ff. The preset takes the code whose lock point
        lies nearest vmid (note loop-preset-at-window-edge).
      - Row loop_lock_corners at ss and ff.
      - First-landing bench with the new preset (df6ab8f): 1.29 ps at ss,
-       0.01 ps at ff. Run A deck copies at ff (b356216): 0.33 ps. Not measured
-       in the sign-off; run A at ss and ff stopped at 75 minutes (note
-       loop-bench-time-out). Row loop_lock_corners is open.
+       0.01 ps at ff. sign-off rehearsal, .ci/run on a clean clone of 30e4771: run A 0.54 ps at ss, 0.59 ps
+       at ff; run T at tt 1.32 ps against run 0's offset (signoff sim at 93c246a; run T 1257 CPU-s, seeds 401 CPU-s) (see R-11).
    * - R-15
      - The vco bench started 32 ngspice processes on 8 cores (about 2.3
        CPU-hours for 9 points) and the loop took about 40 minutes a corner,
@@ -422,10 +429,11 @@ are files in ``doc/notes``.
        only with run A at ss and ff. Every bench prints ``cpu_s``, and
        ``.ci/run`` prints them for each bench run with the wall time.
      - CI wall time and the printed ``cpu_s``.
-     - Sign-off rehearsal, .ci/run on a clean clone of 363348a: 4763 s wall on
-       8 hardware threads (rows 3034 s, faults 1713 s), 427 CPU-minutes
-       printed (vco 704–1183 s a point, model 573–935, pn 1379, loop 1249–1321
-       a corner, logic 84; the fault's model runs 94 CPU-minutes), over the
+     - Sign-off rehearsal, .ci/run on a clean clone of 30e4771:
+       5294 s wall on 8 hardware threads (rows 3881 s, faults 1402 s), 480
+       CPU-minutes printed with two model points missing (vco 704–1200 s a
+       point, model 479–808, pn 581, loop 3014–3915 a corner with runs T
+       and A, logic 52; the fault's model runs 78 CPU-minutes), over the
        250 aimed at (pending ci_cpu_budget).
    * - R-16
      - The step comparison assumed 20 locked cycles before a later step.
@@ -464,13 +472,12 @@ are files in ``doc/notes``.
      - Only run T, the whole transistor loop, gives loop_lock, with
        ``lock_run_transistor`` = 1, and run A never stands in for it. Run T
        runs with ngspice's default solver (KLU ran four times slower, note
-       loop-klu-slow), from a vctrl its own deck measures, for 100 cycles.
-       It needed over 58 CPU-minutes on a loaded machine against the 30
-       aimed at, so it runs with ``make loop`` only and loop_lock stays
-       open.
+       loop-klu-slow), from a vctrl its own deck measures, 80 cycles at
+       10 ps steps, started with the pump settled (note loop-run-t-cpu).
      - Row loop_lock at tt with ``lock_run_transistor``.
-     - Run T at tt (80fbf97) stopped at 75 minutes with over 58 CPU-minutes
-       used (note loop-bench-time-out). Row loop_lock is open.
+     - sign-off rehearsal, .ci/run on a clean clone of 30e4771: run T 1782 CPU-s and its two seed runs 426 CPU-s
+       on a loaded machine, 2208 CPU-s together against 30 minutes (pending
+       loop_run_t_cpu). Its lock error: see R-11.
    * - R-19
      - The CPU budgets summed to 160 CPU-minutes against the 150 stated,
        and the landing's rates put the benches at 250–330 CPU-minutes.
@@ -478,11 +485,12 @@ are files in ``doc/notes``.
      - Every bench prints ``cpu_s``, the loop bench each run's as well, and
        ``.ci/run`` prints them with their total and the wall time.
      - CI's printed ``cpu_s`` total and wall time.
-     - The same run: sign-off rehearsal, .ci/run on a clean clone of 363348a:
-       4763 s wall on 8 hardware threads (rows 3034 s, faults 1713 s), 427
-       CPU-minutes printed (vco 704–1183 s a point, model 573–935, pn 1379,
-       loop 1249–1321 a corner, logic 84; the fault's model runs 94
-       CPU-minutes), over the 250 aimed at (pending ci_cpu_budget).
+     - Sign-off rehearsal, .ci/run on a clean clone of 30e4771:
+       5294 s wall on 8 hardware threads (rows 3881 s, faults 1402 s), 480
+       CPU-minutes printed with two model points missing (vco 704–1200 s a
+       point, model 479–808, pn 581, loop 3014–3915 a corner with runs T
+       and A, logic 52; the fault's model runs 78 CPU-minutes), over the
+       250 aimed at (pending ci_cpu_budget).
    * - R-20
      - Run B started at an imposed alignment, and 30 % of any misalignment
        was left after ten cycles. A true +25 ps offset read about 17 ps, so
@@ -494,5 +502,5 @@ are files in ``doc/notes``.
        steps. Run B starts at that offset and steps 0.5 ns.
      - Loop bench ``static_offset_ps`` and ``settled_vs_run0_run_t_ps`` at
        tt.
-     - Loop bench run 0 (b356216): +32.1 ps at tt. Run 0, sign-off run at
-       363348a: −3.27 ps at tt. Run 0 against run T: no run T has finished.
+     - Loop bench run 0 (b356216): +32.1 ps at tt. Run 0, sign-off rehearsal, .ci/run on a clean clone of 30e4771:
+       +0.74 ps at tt. Run T against run 0: 1.32 ps against run 0's offset (signoff sim at 93c246a; run T 1257 CPU-s, seeds 401 CPU-s) (see R-11).

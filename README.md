@@ -38,40 +38,44 @@ the commit is the tree it ran on.
 
 | row | limit | result | kind | run |
 |---|---|---|---|---|
-| bank_cover | ≥ 0 MHz | 304.9 MHz least (ff 125 °C), 446–473 MHz at tt and ss | schematic | vco bench, 9 points, sign-off run at 363348a (`.ci/run` on a clean clone) |
+| bank_cover | ≥ 0 MHz | 304.9 MHz least (ff 125 °C), 446–473 MHz at tt and ss | schematic | vco bench, 9 points, sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) |
 | bank_overlap | ≥ 25 % | 204.7 % least (ss −40 °C) | schematic | the same runs |
-| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.1 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise) | schematic | pn bench, ss, the same run |
-| bandwidth | 1.5–4.5 MHz | 1.79–2.73 MHz | model | model bench, 9 points, the same run |
-| peaking | ≤ 2 dB | 1.83 dB most (ff −40 °C) | model | the same runs |
-| jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.293–0.454 ps | model | the same runs |
-| lock_time | ≤ 12 µs | 9.09 µs most (ss 125 °C) | model | the same runs |
-| power (tt) | ≤ 32 mW | 28.53 mW: buffer 14.32, VCO 9.47, divider 3.35, bias 0.67, pump 0.66, PFD 0.06 | schematic | loop bench run B, tt, the same run |
+| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.6 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise) | schematic | pn bench, ss, the same run |
+| bandwidth | 1.5–4.5 MHz | 2.57–3.46 MHz | model | model bench, 8 points of the same run; tt 125 °C (3.11–3.33 MHz) from `signoff sim` at 8d88608 |
+| peaking | ≤ 2 dB | 1.42 dB most (ff −40 °C) | model | the same runs |
+| jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.260–0.469 ps | model | the same runs |
+| lock_time | ≤ 12 µs | 9.06 µs most (ss 125 °C) | model | the same runs |
+| power (tt) | ≤ 32 mW | 28.37 mW: buffer 14.26, VCO 9.38, divider 3.34, bias 0.67, pump 0.66, PFD 0.06 | schematic | loop bench run B, tt, sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) |
 | loop_count | 0 | 0 at tt, ss and ff (16 fb periods each) | schematic | loop bench run B, the same run |
-| step_agreement | ≤ 20 % | 4.32 % (tt), 7.55 % (ss), **23.32 % (ff), a miss** | schematic against model | loop bench run B, the same run |
-| loop_lock (tt), loop_lock_corners | ≤ 5 ps | not measured in the sign-off (open) | | run T and run A run with `make loop` only |
-| logic_bench | 0 failures | 0 failures | RTL | logic bench (cocotb, Icarus), the same run |
+| step_agreement | ≤ 20 % | 4.96 % (tt), 10.66 % (ss), 3.78 % (ff) | schematic against model | loop bench run B, the same run |
+| loop_lock (tt) | ≤ 5 ps | 1.32 ps (against run 0's static offset +0.74 ps; run T's own final estimate +2.34 ps) | schematic | loop bench run T at tt, `signoff sim` at 93c246a (after the rehearsal's fix) |
+| loop_lock_corners | ≤ 5 ps | tt as loop_lock; 0.54 ps (ss), 0.59 ps (ff) | schematic (tt); behavioural VCO and divider with transistor bias, PFD, pump and filter (ss, ff) | loop bench run A at ss and ff, sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) |
+| logic_bench | 0 failures | 0 failures | RTL | logic bench (cocotb, Icarus), sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) |
 | logic_reset | 0 unknown outputs | 0 | RTL | the same run |
 | ref_spur, ref_spur_mismatch | ≤ −42 dBc | not built yet | | |
 | flow_setup, flow_hold, flow_drc, flow_lvs | | not built yet | | |
 
-The lock rows are open. Run T (the whole transistor loop at tt from its
-preset with a 30 ps phase error, 100 cycles) and run A (the settling with a
-behavioural VCO and divider at ss and ff) each took about an hour a corner
-on a loaded machine, past what the sign-off run can give them, so they run
-with `make loop CORNER=c` only, and no run of them has finished on the
-present cells (doc/loop.md). The step gap at ff comes from the Kvco that
-the bench's model takes (186 MHz/V from the preset's three-point fit, where
-the whole deck runs at 308 MHz/V and the gap would be 2.7 %). The static
-offset of a loop started in lock (run 0) is −3.27 ps at tt, +2.41 ps at ss
-and +1.94 ps at ff.
+The lock error is the largest distance over a run's last 20 reference
+cycles from its settled value. Run T (the whole transistor loop at tt, from
+the preset code and a vctrl its own deck measures, the pump's sources
+settled and the reference 30 ps ahead of run 0's offset, 80 cycles) is
+judged against run 0's static offset, the offset of a loop started in lock.
+Run A (the same start with a behavioural VCO and divider fitted at ss and
+ff) is judged against its own final value, because its fb edge is not the
+transistor divider's. The static offset is +0.74 ps at tt, +0.81 ps at ss
+and −1.32 ps at ff (run 0 of the rehearsal at 30e4771). In that rehearsal run T at tt read
+17.8 ps, because its divider started one tank cycle earlier in the closed
+run than in the run that timed it; the model bench at tt 125 °C stopped on
+its own settling check. Both were fixed after it (doc/loop.md, note
+model-bench-cpu) and rerun with `signoff sim` as the table says.
 
 The VCO at the 9 points (vco bench, signoff sim at 65158f4): 3463–4446 MHz
 over codes 15 to 0 at vmid at tt 27 °C, Kvco 267–336 MHz/V at the lock
 points, 0.85–1.05 V differential peak at lock, largest device pair 1.80 V
 through start-up, drift 18.9–25.7 MHz from −40 to 125 °C, reach from vmid
 at least 103.6 MHz, tail impedance 14–16 Ω at f0 and 119–148 Ω at 2f0. The
-phase noise at ss by source (pn bench): M1/M2 −119.1, coil −121.0, M3/M4
-−121.7, core-current FM −122.9 dBc/Hz. The documents: doc/vco.md,
+phase noise at ss by source (pn bench, the rehearsal at 30e4771): M1/M2
+−118.9, coil −120.9, M3/M4 −121.7 dBc/Hz, the FM terms together −118.8. The documents: doc/vco.md,
 doc/phase-noise.md, doc/model.md, doc/loop.md, doc/blocks.md (the block
 budgets and their figures), doc/crossings-vco.md and
 doc/crossings-blocks.md (the crossings of the ranges), and
@@ -88,14 +92,14 @@ with mismatch, and class B and class C of the VCO differ too little.
 ## Plots
 
 ![VCO tuning by bank code, tt 27 °C](doc/tuning_tt.png)
+![Transistor loop from the preset with a 30 ps phase error, run T, tt](doc/lock_tt.png)
 ![Transistor loop in lock with a 0.5 ns reference step, tt](doc/step_tt.png)
 ![VCO phase noise by source, ss](doc/pn_ss.png)
 
 The plots are generated files: `python3 doc/plots.py` draws the tuning
 curves and run B's step from the run folders of the vco and loop benches,
 and `python3 doc/plot_pn.py` the phase noise by source from the pn bench's
-run folder. Each names its run in its title. The lock transient of run T is
-not drawn yet, because no run T has finished on the present cells.
+run folder. Each names its run in its title.
 
 ## Set-up
 

@@ -118,6 +118,38 @@ in lock at the preset vctrl without a calibration of vctrl.
 
 ## Results
 
+The sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone, the
+machine's 8 hardware threads busy) ran the bench at tt, ss and ff with runs
+T and A in it. Run T at tt read 17.80 ps there. Its first pair landed at
+−219 ps where it was placed at +30.7 ps: the transient that timed fb's
+first edge had the pump off and the closed run had it on, and the divider
+started one tank cycle (250 ps) earlier in the closed run. Run T now times
+fb with the pump on, as its closed run starts, and runs T and B fail when
+their first pair lands more than 10 ps from its placement. The tt column
+below is the rerun with `signoff sim signoff/olas.toml loop --corner tt`
+(two workers) at 93c246a.
+
+| figure | tt 27 °C (93c246a) | ss 125 °C (30e4771) | ff −40 °C (30e4771) |
+|---|---|---|---|
+| settling run | T, 80 cycles | A, 130 cycles | A, 130 cycles |
+| lock_err_ps | 1.32 ps (against run 0) | 0.54 ps (against its own final) | 0.59 ps (against its own final) |
+| settled value | +0.74 ps (run 0) | +16.18 ps (own) | +3.71 ps (own) |
+| first pair | +31.4 ps | | |
+| settle_us | 0.128 | 0.080 | 0.104 |
+| preset code, Kvco of the fit | 5, 326 MHz/V | 3, 396 MHz/V | 7, 271 MHz/V |
+| run T's seeded vctrl | 0.862 V (3978.2 MHz at the preset 0.797 V) | | |
+| static offset (run 0) | +0.74 ps | +0.81 ps | −1.32 ps |
+| count_err (run B) | 0 | 0 | 0 |
+| step_gap_pct (run B) | 4.96 % | 10.66 % | 3.78 % |
+| power_mw (run B) | 28.37 mW | 23.52 mW | 32.90 mW |
+| CPU of the settling run | T 1257 s, seeds 401 s | A 1335 s | A 1458 s |
+| CPU of the bench | 2960 s | 3014 s | 3356 s |
+
+In the rehearsal run T at tt took 1782 CPU-s and its seed runs 426 CPU-s,
+over the 30 minutes aimed at, on a busier machine than the rerun's.
+
+### Earlier runs
+
 Each corner was run with `signoff sim signoff/olas.toml loop --corner c` in a
 clean clone of the branch at 3720e6e, tt with two workers and ss and ff with
 one (`OLAS_WORKERS`), side by side on a machine whose load average stayed
