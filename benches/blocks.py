@@ -738,8 +738,7 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     vco += (_bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
             + ".param ev0 = 0 vc0 = 0 tc = 1 vhold = 0.9\n"
             + "vvc vctrl 0 {vhold}\n"
-            + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n"
-            + _state_netlist() + ".save v(outp) v(outn)\n.end\n")
+            + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n.end\n")
     with open(os.path.join(folder, "startup_vco.cir"), "w") as f:
         f.write(vco)
     quiet = f"""* model bench: start-up, bias and hold
@@ -767,17 +766,11 @@ source startup_vco.cir
 alterparam vhold = $vhold
 alterparam tc = {t_class:.6g}
 reset
-op
-{_state_from_op()}destroy all
-reset
 tran {STEP_START:g} {t_run:.6g} 0 {STEP_START:g}
 wrdata start.txt v(outp)-v(outn)
 destroy all
 alterparam ev0 = {corner.vdd:g}
 alterparam vc0 = {corner.vdd:g}
-reset
-op
-{_state_from_op()}destroy all
 reset
 tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
 wrdata settled.txt v(outp)-v(outn)

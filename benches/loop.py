@@ -672,8 +672,8 @@ def run_seed(corner, code, v_preset, kvco):
 def first_pair(vdd, target, path, cycles):
     """Control lines after run T's first transient: fb's first edge after
     T_DIV, then the reference stimulus delayed so that its first edge
-    reaches the PFD pin `target` ahead of it (fb - ref = target), the pump
-    switched on and the run's end `cycles` periods later."""
+    reaches the PFD pin `target` ahead of it (fb - ref = target) and the
+    run's end `cycles` periods later."""
     return f"""let vth = {vdd / 2:.4f}
 let f1 = -1
 meas tran f1 when v({FB_PIN})=vth rise=1 from={T_DIV:.6g}
@@ -682,7 +682,6 @@ let dly = (tst - {TREF:.6e})*1e9
 let tend = f1 + {cycles + 0.5}*{TREF:.6e}
 echo "first_fb_s = $&f1"
 alterparam pdly = $&dly
-alterparam pcp = 1
 set tend = "$&tend"
 """
 
