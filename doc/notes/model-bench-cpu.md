@@ -44,6 +44,7 @@ VCO (note on the VCO read at twice its swing) added a settling run of
 | 2 | `.option klu` on the bias and hold run | 28.8 against 28.8 CPU-s; dropped |
 | 3 | the four changes above | the figures below |
 | 4 | the reference from the VCO run's final state withdrawn (sign-off rehearsal at 30e4771: not settled at tt 125 °C) | tt 125 °C at 8d88608 (`signoff sim`, loaded machine): settled reference 3803.81 MHz, first window's count error 0.077, bw 3.11 / 3.33 MHz, peaking 0.91 / 0.93 dB, jitter 0.412 ps, lock 7.94 / 8.14 µs; start-up 366.6 CPU-s, bench 823.6 CPU-s |
+| 5 | the start-up deck's .ic of the loops' state at its own operating point removed (left by attempt 4, no effect) | tt 125 °C at cc9f98b (`signoff sim`, light machine): bw, peaking, jitter and lock the same to every printed digit as attempt 4; 368 CPU-s |
 
 CPU-s by stage, `signoff sim signoff/olas.toml model --corner C --at
 temp=T`. Every run shared the machine with other benches (load average 6
