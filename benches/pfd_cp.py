@@ -5,10 +5,13 @@ import resource
 from olas_spice import SimError, main, need, report, run
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
-DECKS = ("pfd_cp_dc", "pfd_cp_edges", "pfd_cp_dump", "pfd_cp_hold", "pfd_cp_enable")
+DECKS = ("pfd_cp_dc", "pfd_cp_edges", "pfd_cp_dump", "pfd_cp_hold", "pfd_cp_enable",
+         "pfd_cp_range")
 LEVELS = ("lo", "mid", "hi")   # out at 0.4 V, vmid, vdd - 0.4 V
 RELAYED = ("icp", "icp15", "ton", "d0", "qnet", "qfix15", "dump", "dump15", "leak",
-           "hold", "pfdcp", "r", "iref", "idd", "en")  # the decks' own figures, by first word
+           "hold", "pfdcp", "r", "iref", "idd", "en", "range")  # the decks' own figures, by first word
+INNER = 0.6        # the line is fitted to |fb lag| <= 0.6 periods
+LINEARITY = 0.05   # of the line's charge over one period
 ENABLE = ("en_up_settle_ns", "en_dn_settle_ns", "en_close_up_settle_ns", "en_close_dn_settle_ns")
 
 
@@ -56,6 +59,53 @@ def worst(values):
     return max(values, key=abs)
 
 
+def fit_line(points, inner=INNER):
+    """Mean phase, mean charge and slope (charge a period) of the points with |x| <= inner."""
+    fit = [(x, q) for x, q in points if abs(x) <= inner]
+    if len(fit) < 3:
+        raise SimError(f"fewer than 3 points within {inner} periods of zero: {points}")
+    mean_x = sum(x for x, _ in fit) / len(fit)
+    mean_q = sum(q for _, q in fit) / len(fit)
+    slope = (sum((x - mean_x) * (q - mean_q) for x, q in fit)
+             / sum((x - mean_x) ** 2 for x, _ in fit))
+    return mean_x, mean_q, slope
+
+
+def linear_range_rad(points, inner=INNER, linearity=LINEARITY):
+    """The PFD and pump's linear range in rad: the smaller side, fb lagging, fb leading.
+
+    points are (x, q): the fb lag in reference periods and the net charge
+    into out a cycle. Each side runs out from the point nearest zero while
+    the charge rises with x and stays within linearity of the line's full
+    scale (its charge over one period). The sweep must end past both edges.
+    """
+    points = sorted(points)
+    xs = [x for x, _ in points]
+    if any(math.isnan(v) for point in points for v in point) or len(set(xs)) != len(xs):
+        raise SimError(f"phase sweep with a missing or repeated point: {points}")
+    mean_x, mean_q, slope = fit_line(points, inner)
+    if not slope > 0:
+        raise SimError(f"net charge does not rise with the fb lag (slope {slope} a period)")
+
+    def good(i):
+        x, q = points[i]
+        return abs(q - mean_q - slope * (x - mean_x)) <= linearity * slope
+
+    centre = min(range(len(points)), key=lambda i: abs(xs[i]))
+    if not good(centre):
+        raise SimError(f"the point nearest zero is off the line: {points[centre]}")
+    sides = []
+    for step in (1, -1):
+        i = centre
+        while 0 <= i + step < len(points) and good(i + step) \
+                and (points[i + step][1] - points[i][1]) * step > 0:
+            i += step
+        if not 0 <= i + step < len(points):
+            raise SimError(f"the sweep ends at {xs[i]} periods inside the linear range")
+        sides.append(abs(xs[i]) * 2 * math.pi)
+    return min(sides), sides[0], sides[1]
+
+
 def body(corner):
     got = {}
     for name in DECKS:
@@ -84,6 +134,13 @@ def body(corner):
     ton = need(got, *[f"ton_{side}_{level}_ns" for side in ("up", "dn") for level in LEVELS])
     out["pfd_ton_ns"] = max(ton)
     out["pfd_ton_min_ns"] = min(ton)
+
+    # LINEAR RANGE
+    count, per_ns = need(got, "range_points", "range_per_ns")
+    points = [tuple(need(got, f"range_x_{k}", f"range_fc_{k}")) for k in range(int(count))]
+    out["linear_range_rad"], out["linear_range_up_rad"], out["linear_range_dn_rad"] = \
+        linear_range_rad(points)
+    out["range_icp_ua"] = fit_line(points)[2] / per_ns
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     out["cpu_s"] = sum(u.ru_utime + u.ru_stime for u in usage)
