@@ -29,7 +29,11 @@ Voutb outb 0 0.98
 Voutc outc 0 0.98
 Voutd outd 0 0.98
 
-.option method=trap
+* Gear, because trap integration leaves the hold switches' gate charge
+* ringing step by step through the ideal out source (+-1.4 uA at tt 50 ns
+* after hold falls, alternating sign each step), which the 1 % test reads as
+* a current still settling.
+.option method=gear
 .control
 set num_threads=1
 op

@@ -108,11 +108,11 @@ the output cascodes are now the only path to out.
   amplifier's tail switches, tied on, gave −10.38 ps at 0.4 V, so most of
   the change comes from the dump cascodes or the larger bias capacitors.
   The worst fixed charge at ss (qfix15, dn at 0.4 V) grew from 50 to 57 fC.
-- With hold falling, the currents stay outside 1 % for 185 ns at ss and
-  beyond 300 ns at ff. At ff (enable deck by hand, commit 8626da1) the up
-  current is 3 % high and the down current 4 to 5 % low from 8 to 40 ns, and
-  they are 1.6 % and 1.1 % off at 300 ns, while vbpc recovers from a 45 mV
-  step through its 5 µA diode. With hold low the up current is within 1 %
-  at 54 ns. Why hold makes this difference was not found. More capacitance or more bias current on vbpc and vbnc was not
-  tried.
+- With hold falling, the currents stayed outside 1 % for 185 ns at ss and
+  beyond 300 ns at ff. That was trapezoidal ringing of the hold switches'
+  gate charge through the deck's ideal sources, and with Gear in the enable
+  deck the same cells settle within 24 ns at tt, ss and ff (note on the
+  turn-on with hold falling). The vbpc tail described there is real but
+  stays inside 1 %. More capacitance or more bias current on vbpc and vbnc
+  was not tried.
 - The loop's run T has not been rerun with this pump.
