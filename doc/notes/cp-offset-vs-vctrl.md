@@ -77,3 +77,14 @@ pfet switches' conduction window is the cause, and a pump whose switches
 keep the same overdrive at every vctrl (or a replica that trims the balance
 at vctrl) would remove it. The balance is a timing trim and must be redone
 on the extracted PFD and pump.
+
+**Integration method.** The enable deck read trap ringing as a slow
+turn-on (note on the turn-on with hold falling), so the edge deck was run
+once by hand at tt with Gear in place of trap, on the cells of commit
+8626da1 with the corner's header. The offsets came out −2.1 / 4.2 / −4.4 ps
+against −0.1 / 6.0 / −3.1 ps of the bench's trap run (edge delay d0 −0.81
+against −1.76 ps), so the spread over vctrl (8.6 against 9.1 ps) holds but
+each level moves by 1 to 2 ps with the method. The offset figures therefore
+carry about 2 ps of numerical uncertainty. The bench keeps trap here, and ss
+and ff were not run with Gear. No new design attempt on the offset was made
+with this pump, so the misses above stand.
