@@ -18,8 +18,11 @@ the sequencer never does, so the kick it saw was mostly the first cause.
 **Fix.** The pump now keeps its selected units running into the dump while
 en is low, so en only moves them to the output (note cp-enable-kick). With
 en alone the up current is within 1 % 28 ns after en at tt (was 293 ns).
-With hold falling as en rises, as the logic's CLOSE does, it still takes
-96 ns at tt, 185 ns at ss and over 300 ns at ff, which stays open. The loop
+With hold falling as en rises, as the logic's CLOSE does, the enable deck
+first read 96 ns at tt, 185 ns at ss and over 300 ns at ff. That was the
+trapezoidal integration ringing on the hold switches' gate charge; with Gear
+integration the same deck reads 19.6, 23.2 and 23.0 ns (note
+cp-close-turn-on, pfd_cp bench at d6fb6ea). The loop
 bench keeps the kick out of the lock error, which judges a loop started from
 preset codes and voltages with a phase error:
 
