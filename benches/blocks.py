@@ -612,17 +612,22 @@ T_QUIET = 400e-9              # bias and hold run, VCO off
 STEP_QUIET = 0.5e-9
 T_TAIL = 100e-9               # VCO run: this long after the first window opens
 T_FIT = 40e-9                 # its last stretch, fitted for the rest of the window
-T_REFERENCE = 120e-9          # settled VCO for the count's reference
-T_REFERENCE_FROM = 80e-9      # its frequency from here on
+T_REFERENCE = 70e-9           # settled VCO for the count's reference
+T_REFERENCE_FROM = 30e-9      # its frequency from here on
 F_BIN = 10e-9                 # frequency bins of the start-up run
 F_RESOLUTION = 1e6            # bins closer than this count as equal
+FIXED_STEPS = "trtol=1000"    # start-up runs: the step never falls below STEP_START
 
-# The settled run starts in class C from rest, so its amplitude overshoots
-# and its frequency then falls for 50 ns (tt -40 C) to 70 ns (tt 125 C)
-# while the amplitude loop and the varactor bias recover. Settled, its 10 ns
-# bins scatter by 0.4 MHz. A start from the VCO run's final state, read from
-# 20 ns, was still 1.7 MHz off at tt 125 C. An error of F_RESOLUTION over
-# the first window is 0.016 count.
+# The settled run starts from the code table's state (the same code and deck
+# at vmid) with the tank kicked near its swing, so only the varactor bias
+# and the hold's few mV of vctrl settle. Its 10 ns bins lie within 0.6 MHz
+# of their fit from 30 ns at every point tried, and up to 2.1 MHz off at
+# 20 to 30 ns (tt 125 C). It reads about 1 MHz above a start from rest read
+# over 80 to 120 ns, because the varactor taps keep the history of each
+# start. An error of F_RESOLUTION over the first window is 0.016 count.
+# Both runs take fixed steps: with truncation control the step followed the
+# waveform (10 to 20 ps), and the trap's phase error with it, which the
+# count error only cancels at equal steps.
 HOLD_BAND = 5e-3              # vctrl and c1 within 5 mV of their final values
 START_CODE = 8                # the search's first trial code
 
@@ -708,7 +713,7 @@ def window_cycles(tc, t_open, t_close, f_ref, tail):
     return counted + f_ref * span + extra
 
 
-def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
+def startup(corner, folder, state, f_state, params=None, fref=125e6, code=START_CODE):
     """Start-up from en on the bias, the VCO, the pump in hold and the filter.
 
     Run 1 (quiet): en_bias rises at 1 ns with hold asserted: ready and the
@@ -717,12 +722,12 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     for VCO_WAIT reference cycles, then class C; the first count window
     opens W_GAP cycles later.  The tank must run from en on: its swing
     shifts the varactors' bias, which then settles through the ladder over
-    hundreds of ns.  Run 3: the VCO in class C from its operating point,
-    the count's reference, at the same step; its frequency is read from
-    T_REFERENCE_FROM on, after its amplitude loop has rung out.  Runs 2 and
-    3 take 12.5 steps a cycle: the count error is a difference of
-    frequencies at equal steps, and came within 20 % of a run at 20 steps
-    a cycle (tt 27 C, ff 27 C).
+    hundreds of ns.  Run 3: the VCO in class C at the hold's vctrl from the
+    loops' state of the code table (state, with the code's frequency
+    f_state for the kick), the count's reference; its frequency is read
+    from T_REFERENCE_FROM on.  Runs 2 and 3 take fixed steps of 12.5 a
+    cycle: the count error is a difference of frequencies at equal steps,
+    and came within 20 % of a run at 20 steps a cycle (tt 27 C, ff 27 C).
     Returns {ready_s, hold_settled_s, hold_offset_v, vctrl_hold_v,
     vco_start_s, class_b_amp_v, class_c_amp_v, vco_settled_s, first_window_count_err,
     first_window_tail_share, first_window_tail_hz, first_window_tail_settled,
@@ -731,16 +736,20 @@ def startup(corner, folder, params=None, fref=125e6, code=START_CODE):
     t_class, t_open, t_close, t_run = startup_times(p, fref, T_TAIL)
     os.makedirs(folder, exist_ok=True)
 
-    # run 2 and 3: a second circuit, vctrl held where run 1 leaves it
+    # run 2 and 3: second and third circuits, vctrl held where run 1 leaves it
+    common = (_bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
+              + ".param vhold = 0.9\nvvc vctrl 0 {vhold}\n"
+              + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n"
+              + f".option {FIXED_STEPS}\n")
     vco = _vco_top(corner, "model bench: start-up, VCO",
-                   en_vco="pwl(0 {ev0} 1n {ev0} 1.1n {vdd})",
-                   vint_c="pwl(0 {vc0} {tc} {vc0} {tc + 1n} {vdd})")
-    vco += (_bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
-            + ".param ev0 = 0 vc0 = 0 tc = 1 vhold = 0.9\n"
-            + "vvc vctrl 0 {vhold}\n"
-            + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n.end\n")
-    with open(os.path.join(folder, "startup_vco.cir"), "w") as f:
-        f.write(vco)
+                   en_vco="pwl(0 0 1n 0 1.1n {vdd})",
+                   vint_c="pwl(0 0 {tc} 0 {tc + 1n} {vdd})")
+    vco += common + ".param tc = 1\n.end\n"
+    reference = (_vco_top(corner, "model bench: start-up, settled reference")
+                 + common + _state_netlist() + ".save v(outp) v(outn)\n.end\n")
+    for name, text in (("startup_vco.cir", vco), ("startup_ref.cir", reference)):
+        with open(os.path.join(folder, name), "w") as f:
+            f.write(text)
     quiet = f"""* model bench: start-up, bias and hold
 {corner.includes()}.include {level("vco")}
 Vdd vdd 0 {{vdd}}
@@ -769,9 +778,9 @@ reset
 tran {STEP_START:g} {t_run:.6g} 0 {STEP_START:g}
 wrdata start.txt v(outp)-v(outn)
 destroy all
-alterparam ev0 = {corner.vdd:g}
-alterparam vc0 = {corner.vdd:g}
-reset
+source startup_ref.cir
+alterparam vhold = $vhold
+{_take_state(state, f_state)}{_kick("fstate")}reset
 tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
 wrdata settled.txt v(outp)-v(outn)
 .endc

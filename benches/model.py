@@ -85,7 +85,7 @@ def body(corner):
     if abs(div["ratio"] - n) > 0.01:
         raise sp.SimError(f"divider ratio {div['ratio']:.3f}, not {n}")
     mark = stage("divider", mark)
-    st = blocks.startup(corner, os.path.join(folder, "startup"), params)
+    st = blocks.startup(corner, os.path.join(folder, "startup"), state, f_mid[blocks.STATE_CODE], params)
     mark = stage("start-up", mark)
     pm = modes[PN_MODE]
     est = pnoise.estimate(corner, os.path.join(folder, "pn"), pm["code"],

@@ -178,6 +178,22 @@ def test_settled_frequency_of_a_run_still_moving_fails(swing):
         blocks.settled_frequency(tc, 60e-9, 100e-9)
 
 
+def reference_crossings(offset, tau, f=3.8e9, t_end=blocks.T_REFERENCE, step=1e-12):
+    t = np.arange(0, t_end, step)
+    cycles = f * t + offset * tau * (1 - np.exp(-t / tau))
+    return blocks.crossings(t, np.sin(2 * np.pi * cycles))
+
+
+@pytest.mark.parametrize("offset", [160e6, -160e6])
+def test_reference_read_after_its_start(offset):
+    # 2.5 MHz off in the 20 to 30 ns bin, as the start from the table's state at tt 125 C
+    tc = reference_crossings(offset, 6e-9)
+    f = blocks.settled_frequency(tc, blocks.T_REFERENCE_FROM, blocks.T_REFERENCE)
+    assert f == pytest.approx(3.8e9, abs=0.4e6)
+    with pytest.raises(SimError):
+        blocks.settled_frequency(tc, 20e-9, blocks.T_REFERENCE)
+
+
 def test_settled_frequency_without_crossings_fails():
     with pytest.raises(SimError):
         blocks.settled_frequency(np.array([1e-9, 2e-9]), 60e-9, 100e-9)
