@@ -616,13 +616,13 @@ T_REFERENCE = 70e-9           # settled VCO for the count's reference
 T_REFERENCE_FROM = 30e-9      # its frequency from here on
 F_BIN = 10e-9                 # frequency bins of the start-up run
 F_RESOLUTION = 1e6            # bins closer than this count as equal
-FIXED_STEPS = "trtol=1000"    # start-up runs: the step never falls below STEP_START
+FIXED_STEPS = "trtol=1000"    # start-up runs: no truncation control, steps of STEP_START
 
 # The settled run starts from the code table's state (the same code and deck
 # at vmid) with the tank kicked near its swing, so only the varactor bias
 # and the hold's few mV of vctrl settle. Its 10 ns bins lie within 0.6 MHz
-# of their fit from 30 ns at every point tried, and up to 2.1 MHz off at
-# 20 to 30 ns (tt 125 C). It reads about 1 MHz above a start from rest read
+# of their fit from 30 ns at tt 27 C, tt 125 C, ss -40 C, ss 125 C and
+# ff -40 C, and up to 2.1 MHz off at 20 to 30 ns (tt 125 C). It reads about 1 MHz above a start from rest read
 # over 80 to 120 ns, because the varactor taps keep the history of each
 # start. An error of F_RESOLUTION over the first window is 0.016 count.
 # Both runs take fixed steps: with truncation control the step followed the
@@ -726,8 +726,9 @@ def startup(corner, folder, state, f_state, params=None, fref=125e6, code=START_
     loops' state of the code table (state, with the code's frequency
     f_state for the kick), the count's reference; its frequency is read
     from T_REFERENCE_FROM on.  Runs 2 and 3 take fixed steps of 12.5 a
-    cycle: the count error is a difference of frequencies at equal steps,
-    and came within 20 % of a run at 20 steps a cycle (tt 27 C, ff 27 C).
+    cycle, so the trap's phase error cancels in the count error, which
+    came within 20 % of a run at 20 steps a cycle under truncation control
+    (tt 27 C, ff 27 C).
     Returns {ready_s, hold_settled_s, hold_offset_v, vctrl_hold_v,
     vco_start_s, class_b_amp_v, class_c_amp_v, vco_settled_s, first_window_count_err,
     first_window_tail_share, first_window_tail_hz, first_window_tail_settled,

@@ -56,7 +56,7 @@ transistors (tt 27 °C, code 6, vctrl 0.9 V) ran 0.9 MHz faster.
 | lock point | the chosen code at vmid moved by the frequency error: two runs from the code table's settled state at ± 25 mV give f and Kvco; each run then steps vctrl by 50 mV, and the charge that vctrl delivers over 10 ns, read at the tank's crossings, gives C(vctrl); the lock vctrl follows from f and Kvco |
 | pump and filter | the pump with the real bias's iref and its output held at each lock vctrl: up, dn, leakage, and the output current noise with both on (`.noise` on a current sense); the PFD driving the pump with ref and fb aligned: the reset pulse t_on and the net charge a cycle; R, C1, C2 by AC |
 | divider | the divider with the real bias driven by the tank's measured swing at 4.00 GHz through 200 Ω a side, fb on the PFD, a logic flop and 10 fF: the delay from the tank's edge to fb, walked back stage by stage, and the ratio |
-| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B for VCO_WAIT cycles, class C, run 100 ns into the first count window; against the same VCO in class C from that run's final loop state, kicked near its swing and read from 20 to 50 ns, the count error of the first window |
+| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B for VCO_WAIT cycles, class C, run 100 ns into the first count window; against the same VCO in class C from the code table's settled state, kicked near its swing and read from 30 to 70 ns, the count error of the first window; both runs at fixed 20 ps steps |
 | VCO noise | `pnoise.estimate(effort="model")` at the 4.00 GHz lock point (impulse sensitivity and `.noise`, by the phase-noise bench's method) |
 
 Kvco and C(vctrl) are the values at the loop's own frequencies. Kvco comes

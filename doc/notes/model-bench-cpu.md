@@ -45,6 +45,12 @@ VCO (note on the VCO read at twice its swing) added a settling run of
 | 3 | the four changes above | the figures below |
 | 4 | the reference from the VCO run's final state withdrawn (sign-off rehearsal at 30e4771: not settled at tt 125 °C) | tt 125 °C at 8d88608 (`signoff sim`, loaded machine): settled reference 3803.81 MHz, first window's count error 0.077, bw 3.11 / 3.33 MHz, peaking 0.91 / 0.93 dB, jitter 0.412 ps, lock 7.94 / 8.14 µs; start-up 366.6 CPU-s, bench 823.6 CPU-s |
 | 5 | the start-up deck's .ic of the loops' state at its own operating point removed (left by attempt 4, no effect) | tt 125 °C at cc9f98b (`signoff sim`, light machine): bw, peaking, jitter and lock the same to every printed digit as attempt 4; 368 CPU-s |
+| 6 | the reference from the code table's state (code 8 at vmid, same deck) with the kick near its swing, 60 to 80 ns, by hand on the tree's start-up deck | settled within 1 MHz from 30 ns at tt 27 °C, tt 125 °C, ss −40 °C, ss 125 °C and ff −40 °C (from 20 ns it failed at tt 125 °C, 2.09 MHz off); 28.7 CPU-s for 80 ns at tt 27 °C |
+| 7 | `.option trtol=14` on that reference (tt 27 °C, by hand) | 20.5 against 27.7 CPU-s, but the frequency moved by 17.5 MHz as the steps grew; dropped |
+| 8 | fixed 20 ps steps (`trtol=1000`) on that reference (tt 27 °C, by hand) | 17.6 against 27.7 CPU-s, frequency 20.5 MHz lower, the trap's phase error at 20 ps; kept for the VCO run and the reference together |
+| 9 | attempts 6 (70 ns, read from 30 ns) and 8 in the bench (33735f4) | tt 27 °C: rows the same to every printed digit, first window 0.016 against 0.037 count, start-up 171.6 against 268.2 CPU-s; the runs at the other points are below |
+| 10 | the VCO noise estimate at model effort settled for 60 ns at fixed 20 ps steps from the code table's state (note pn-model-effort-gap) | stopped the bench at tt 27 °C on its FM step check; withdrawn |
+| 11 | the bias and hold run cut to 300 ns, read on the rehearsal's nine waveforms at 30e4771 | vctrl or c1 moves 1.95 mV in the last 100 ns at ss −40 °C, 1.57 at ss 27 °C and 1.03 at ss 125 °C against the 1 mV limit; 400 ns kept |
 
 CPU-s by stage, `signoff sim signoff/olas.toml model --corner C --at
 temp=T`. Every run shared the machine with other benches (load average 6
@@ -85,3 +91,88 @@ Every figure is inside its row (bandwidth 1.5 to 4.5 MHz, peaking at most
 2 dB, jitter at most 1.5 ps, lock at most 12 µs). The changes at 6668602
 come from the VCO fix (Kvco and the chosen codes), and those at 674dd96
 from the lock points' shared state.
+
+**Second round.** The bench took 609.7 CPU-s at tt 27 °C at 665f22a
+(`signoff sim signoff/olas.toml model --corner tt --at temp=27`, load
+average 5 to 7 on 8 hardware threads): code table 71.0, VCO points 52.1,
+pump and filter 30.9, divider 27.9, start-up 268.2, VCO noise 151.3 and
+model 7.6 s. By the file times of that run the start-up deck split into
+the bias and hold run (23 s), the VCO run (168 s) and the reference from
+rest (78 s).
+
+The VCO run wrote 25 562 time points where its 20 ps steps give 21 050,
+and the reference 9 155 for 6 000. The truncation control chose the
+step, not the 20 ps limit: at tt 27 °C the median step in the first
+window was 15 ps, and at ff −40 °C 10.7 ps (38 002 points in the
+rehearsal at 30e4771). The count error is a difference of two runs'
+frequencies, and the trap's phase error (about 1 % at these steps)
+cancels in it only where both runs take the same steps. With fixed
+steps it cancels by construction, and the runs cost less. A looser
+truncation control (attempt 7) kept the coupling of step and frequency,
+so it was dropped.
+
+The reference from rest spent 80 ns on its amplitude overshoot. From the
+code table's state only the varactor bias and the hold's few mV of vctrl
+are left to settle, and 30 ns is enough at every point tried (attempt 6).
+It reads about 1 MHz above the start from rest at tt 27 °C (3793.6
+against 3792.9 MHz, both under truncation control) and tt 125 °C
+(3804.8 against 3803.8 MHz), because the varactor taps keep the history
+of each start. That is the bench's resolution, 0.016 count, and the
+first window's count error at tt 27 °C fell from 0.037 to 0.016 count
+with both changes.
+
+The start-up deck by hand at tt 27 °C with both changes: bias and hold
+21 s, VCO run 148 s (21 700 points), reference 17 s (3 628 points). The
+VCO run is left as the largest single run of the bench. Its steps are now
+the 20 ps that an earlier note found to be the coarsest usable.
+
+Start-up figures at tt 27 °C, before (665f22a) and after (33735f4):
+
+| figure | before | after |
+|---|---|---|
+| first_window_count_err | 0.0370 | 0.0157 |
+| first_window_tail_mhz | 2.33 | 0.97 |
+| f_settled_mhz | 3792.95 | 3773.11 |
+| vco_start_ns | 57 | 59 |
+| vco_settled_ns | 287 | 249 |
+| class_b_amp_v | 0.479 | 0.482 |
+| class_c_amp_v | 0.955 | 0.960 |
+| ready_ns, hold_ns | 117.5, 114.0 | 117.5, 114.0 |
+
+f_settled_mhz is the trap's frequency at 20 ps steps and is not
+comparable between the two. vco_settled_ns moved with the reference,
+because the 0.1 % band is drawn around it.
+
+CPU-s by stage in the second round (`signoff sim signoff/olas.toml model
+--corner C --at temp=T`, load average 6 to 7 on 8 hardware threads):
+
+| point | tree | code table | VCO points | pump | divider | start-up | VCO noise | model | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 °C | 665f22a | 71.0 | 52.1 | 30.9 | 27.9 | 268.2 | 151.3 | 7.6 | 609.7 |
+| tt 27 °C | 33735f4 | 71.4 | 51.3 | 29.8 | 20.8 | 171.6 | 145.1 | 4.5 | 495.5 |
+| ss 125 °C | 30e4771 (rehearsal) | 74.2 | 58.3 | 26.1 | 20.4 | 159.2 | 134.7 | 4.7 | 478.8 |
+| ss 125 °C | 33735f4 | 58.5 | 47.4 | 25.5 | 22.0 | 163.1 | 142.5 | 5.3 | 465.3 |
+| tt 125 °C | cc9f98b (attempt 5, light machine) | 52.2 | 35.6 | 15.1 | 12.0 | 158.3 | 89.9 | 4.6 | 368.2 |
+| tt 125 °C | 33735f4 | 86.9 | 50.8 | 26.4 | 22.6 | 161.2 | 133.4 | 4.4 | 486.5 |
+
+The load moved the unchanged stages by up to 70 % between these runs
+(the code table at tt 125 °C), so the time points of the start-up's runs
+are the better measure:
+
+| point | tree | VCO run | reference | first window (count) | tail (MHz) | VCO settled (ns) |
+|---|---|---|---|---|---|---|
+| tt 27 °C | 665f22a | 25 562 | 9 155 (from rest, 120 ns) | 0.037 | 2.33 | 287 |
+| tt 27 °C | 33735f4 | 21 700 | 3 628 | 0.016 | 0.97 | 249 |
+| ss 125 °C | 30e4771 | 22 608 | 2 901 (from the VCO run's state, 50 ns) | 0.033 | 2.06 | 285 |
+| ss 125 °C | 33735f4 | 21 700 | 3 628 | 0.031 | 1.90 | 85 |
+| tt 125 °C | cc9f98b | 24 640 | 8 651 (from rest, 120 ns) | 0.074 | 4.71 | 289 |
+| tt 125 °C | 33735f4 | 21 700 | 3 628 | 0.024 | 1.50 | 59 |
+
+At ss 125 °C and tt 125 °C every 10 ns bin of the new run from the VCO's
+start lay within 0.1 % of the reference, so vco_settled_ns reads the
+start itself (85 and 59 ns). Before, a bin a few MHz outside that band
+set it near 285 ns. The figure follows the reference by about a MHz at
+the band's edge, and is printed, not judged by a row. bw, peaking,
+jitter and lock are the same to every printed digit as the tree before
+at all three points, and the settling checks passed at each, tt 125 °C
+included.
