@@ -154,6 +154,8 @@ CPU-s by stage in the second round (`signoff sim signoff/olas.toml model
 | ss 125 °C | 33735f4 | 58.5 | 47.4 | 25.5 | 22.0 | 163.1 | 142.5 | 5.3 | 465.3 |
 | tt 125 °C | cc9f98b (attempt 5, light machine) | 52.2 | 35.6 | 15.1 | 12.0 | 158.3 | 89.9 | 4.6 | 368.2 |
 | tt 125 °C | 33735f4 | 86.9 | 50.8 | 26.4 | 22.6 | 161.2 | 133.4 | 4.4 | 486.5 |
+| ff −40 °C | 30e4771 (rehearsal) | 129.1 | 62.1 | 31.1 | 24.5 | 386.3 | 168.2 | 6.3 | 808.4 |
+| ff −40 °C | 33735f4 | 117.1 | 68.9 | 35.9 | 23.4 | 177.7 | 160.7 | 4.7 | 589.1 |
 
 The load moved the unchanged stages by up to 70 % between these runs
 (the code table at tt 125 °C), so the time points of the start-up's runs
@@ -167,12 +169,18 @@ are the better measure:
 | ss 125 °C | 33735f4 | 21 700 | 3 628 | 0.031 | 1.90 | 85 |
 | tt 125 °C | cc9f98b | 24 640 | 8 651 (from rest, 120 ns) | 0.074 | 4.71 | 289 |
 | tt 125 °C | 33735f4 | 21 700 | 3 628 | 0.024 | 1.50 | 59 |
+| ff −40 °C | 30e4771 | 38 002 | 4 707 (from the VCO run's state, 50 ns) | 0.017 | 1.05 | 51 |
+| ff −40 °C | 33735f4 | 21 700 | 3 628 | 0.007 | 0.45 | 261 |
 
 At ss 125 °C and tt 125 °C every 10 ns bin of the new run from the VCO's
 start lay within 0.1 % of the reference, so vco_settled_ns reads the
 start itself (85 and 59 ns). Before, a bin a few MHz outside that band
-set it near 285 ns. The figure follows the reference by about a MHz at
-the band's edge, and is printed, not judged by a row. bw, peaking,
-jitter and lock are the same to every printed digit as the tree before
-at all three points, and the settling checks passed at each, tt 125 °C
-included.
+set it near 285 ns. At ff −40 °C it moved the other way, from 51 to
+261 ns. The figure follows the reference by about a MHz at the band's
+edge, and is printed, not judged by a row. bw, peaking, jitter and lock
+are the same to every printed digit as the tree before at all four
+points, and the settling checks passed at each, tt 125 °C included. The
+start-up deck falls most where the truncation control had cut the steps
+most, at ff −40 °C from 386 to 178 CPU-s. The bench stays over the
+250 to 300 CPU-s a point that the CI budget needs: the VCO run (about
+150 s) and the VCO noise estimate (about 145 s) are what remain.
