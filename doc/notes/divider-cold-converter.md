@@ -12,3 +12,6 @@ tail's gate, so the branch fell to ~60 uA and lost its gain.
 **Fix.** Mirror devices pfet_01v8_lvt 6/0.35: the diode node rises, the branch
 runs at ~0.3 mA at ss -40 C, and the converter output is rail-to-rail
 (1.82 V peak-to-peak) at 4.0 and 4.6 GHz.
+
+The self-biased amplifier was later removed for speed (note on the divider's
+delay).

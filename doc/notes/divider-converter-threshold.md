@@ -13,3 +13,6 @@ two do not track over corners either.
 at its own trip point by a ~45 kOhm poly feedback resistor; a second inverter
 drives the TSPC clock. The decision level now is the inverter's own trip
 point at every corner.
+
+The self-biased amplifier was later removed for speed (note on the divider's
+delay).

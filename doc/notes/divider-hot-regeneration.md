@@ -14,3 +14,8 @@ corner takes R down with it): the hold phase no longer regenerated.
 ff at 125 C and tt at -40 and 125 C; the CML power stayed 2.3-2.6 mW with
 the ideal 50 uA of that deck. With icml from olas_bias it reaches 3.17 mW
 at ff (note on the CML power at ff).
+
+With 12 tail units and ~1.1 kOhm loads (note on the CML power at ff) the
+latches still regenerate at tt and ff at 125 C (`signoff sim
+signoff/olas.toml divider --corner tt --at temp=125`, and `--corner ff`, cells
+of commit 17786db: ratio 32 at 4.0 and 4.6 GHz).
