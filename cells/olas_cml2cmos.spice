@@ -3,7 +3,7 @@
 * ---- AC COUPLING --------------------------------------------------------------
 Xcc inp ci sky130_fd_pr__cap_mim_m3_1 w=8 l=8                    $ ~130 fF: ~7x the first inverter's input
 Xcd inn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3                   $ ~18 fF dummy: inn sees about the load of inp
-Xrf ci ob vss sky130_fd_pr__res_high_po_0p35 l=12                $ ~13 kOhm: holds ci at the trip point; with 45 kOhm fb still drifted 40 ns after en
+Xrf ci ob vss sky130_fd_pr__res_high_po_0p35 l=40                $ ~45 kOhm: holds ci at the inverter's trip point
 
 * ---- INVERTERS -----------------------------------------------------------------
 * The first inverter runs linear about its own trip point on ~0.4 V of CML

@@ -95,3 +95,6 @@ The worst is 0.473 ns, at ss_cold and 4.6 GHz. The delay at tt is 176 ps
 shorter than before, which the model and the loop bench take from the
 divider at each point.
 
+
+At ss and ss_cold run A reads a ratio of 31.999 with these cells (note on
+the divider's ratio in run A).
