@@ -33,20 +33,22 @@ stages before it. icml is 42.9 uA at ss and 44.7 uA at ss_cold in these runs,
 against the 50 uA the cells were sized on. The runs do not separate the
 effect of the lower current from that of the load and the source.
 
-**Cause.** The amplifier's single-ended output is slewed by its mirror, and
-at ss and at ss_cold its branch current is lowest. Waveforms of the
-exploration runs below show the two inverters after it waiting on a slow
-ramp. In each TSPC stage the clock-to-q fall took about 35 ps at ss and the
-3 um pfet of the qb inverter about 50 ps into the next stage's clock, and
-86 ps into fb's two flip-flops and 20 fF.
+**Cause.** Replacing the amplifier by an inverter (E1 below) took the
+converter from 222 to 138 ps at ss, so most of its delay was in the
+amplifier. In a rerun of E2 (ss_cold) with waveforms saved, the first
+inverter's output swung only 0.32-1.08 V, at a rate set by its own current
+near the trip point. In a rerun of E8 (ss, run A) with waveforms saved, each
+TSPC stage took about 35 ps from clock to the fall of q, and the 3 um pfet
+of the qb inverter took about 50 ps into the next stage's clock and 86 ps
+into fb's two flip-flops and 20 fF.
 
 **Fix.**
 
 - The amplifier is removed. inp is AC-coupled (~130 fF) into an inverter
-  held at its own trip point by a feedback resistor (4.5/9 um). A second
+  (4.5/9 um) held at its own trip point by a feedback resistor. A second
   inverter (1/6 um, standard-Vt nfet) drives the first TSPC clock. Its
-  sizes come from the note on the converter's rest state. inn carries an 18 fF dummy
-  capacitor in place of the converter's input.
+  sizes come from the note on the converter's rest state. inn carries an
+  18 fF dummy capacitor in place of the converter's input.
 - The first inverter is wide for its load, because at ss_cold the current it
   has near the trip point sets how fast its output moves.
 - In each TSPC stage the q pull-down pair is 3 um (was 2 um) and the qb pfet

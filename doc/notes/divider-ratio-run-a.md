@@ -15,11 +15,16 @@ attempts below: a 1 ps time step gave the same figure, so the bench's 4 ps
 step is not the cause, and a resistor of about a third of the value
 removed most of the drift.
 
-**Attempts.** The ~13 kOhm resistor (res_high_po_0p35 at l = 12) brought
-run A to 32 at ss and ss_cold, but at ss_cold run B (4.6 GHz, started from
-the DC point) had its third fb rise only at 42 ns and no seventh rise by
-72 ns, so the bench printed no ratio. We kept ~45 kOhm. An intermediate
-value, or a smaller coupling capacitor with it, has not been tried.
+**Attempts.** The ~13 kOhm resistor (res_high_po_0p35 at l = 12) brought run
+A to 31.9999 at ss and 31.9996 at ss_cold, but at ss_cold run B (4.6 GHz,
+started from the DC point) had its third fb rise only at 42 ns and no
+seventh rise by 72 ns, so the bench printed no ratio. At ~25 kOhm (l = 24)
+run A read 31.99955 at ss_cold, which is still 0.45 ps short, and run B
+divided but its first TSPC stage took 119 ps (0.485 ns in all, against 0.473
+ns at 45 kOhm). We kept ~45 kOhm. A smaller coupling capacitor with a
+shorter resistor has not been tried. Note that at ss_cold the 4.6 GHz delay
+is 39 ps longer than the 4.0 GHz delay (0.473 against 0.434 ns) with the
+cells as they are.
 
 | attempt | run | point | div_ratio, run A | delay | CPU |
 |---|---|---|---|---|---|
@@ -28,3 +33,4 @@ value, or a smaller coupling capacitor with it, has not been tried.
 | 45 kOhm | exploration deck, run A, 1 ps step | ss | 31.99951 | 0.406 ns | 334 s |
 | ~13 kOhm | exploration deck, run A, 4 ps step | ss | 31.99992 | 0.385 ns | 75 s |
 | ~13 kOhm | `signoff sim benches/crossings.toml divider --corner ss_cold`, commit 4c29fb2 | ss_cold | 31.99962 in run A; run B found no 7th fb rise | 0.414 ns | 149 s |
+| ~25 kOhm | exploration deck, runs A and B, 4 ps step | ss_cold | 31.99955 in run A, 32.00027 in run B | 0.425 / 0.485 ns | 150 s |
