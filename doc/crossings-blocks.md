@@ -51,8 +51,8 @@ the other three.
 ## Divider
 
 `signoff sim benches/crossings.toml divider --corner X`, on the divider's
-cells of commit 17786db (the other rows of this section are from commit
-6c8dd08).
+cells of commit 17786db. The other blocks' sections are from commit
+6c8dd08.
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | budget |
 |---|---|---|---|---|---|
