@@ -24,3 +24,24 @@ bias over a grounded tail the class-C state had no stable swing
 **Attempts.** 1: gate-biased core over a grounded or resistor tail: 50-60 %
 in both classes, unstable below threshold. 2: current-fed tail under the
 tail tank with the class level on L3's tap (these figures). Open.
+
+**Attempt 3.** The class-C level moved either way from 0.80 V. Development
+decks cut from the vco bench (its start-up, then the lock and class-B
+runs at code 4 and vmid, which is 4.23 GHz at ff -40 C, so not the lock
+code), and the vco bench at ss 125 C:
+
+| class-C level | run | conduction B / C | swing per mA B / C | core in class C |
+|---|---|---|---|---|
+| 0.80 V (landed) | dev deck, ff -40 C | 55.2 / 56.1 % | 0.215 / 0.223 V/mA | 4.71 mA |
+| 0.70 V | dev deck, ff -40 C | 55.2 / 54.9 % | 0.215 / 0.229 V/mA | 4.64 mA |
+| 0.85 V | `signoff sim signoff/olas.toml vco --corner ss --at temp=125` | 67.8 / 59.3 % | 0.167 / 0.184 V/mA | 4.62 mA |
+
+At ff -40 C a lower level turns the widening into a narrowing of 0.3
+points and raises the swing per mA by 6.5 % over class B, against 3.7 %.
+The same step lowers the tail with the tap, and at ss 125 C the tail
+source is already in triode at the band's end (vco-current-and-swing-at-band-ends),
+where the higher level is what gives the swing. The class level cannot
+serve both, and none of the three changes is landed. The conduction in
+class C stays near half the cycle in every run, which fits the cause
+above.
+

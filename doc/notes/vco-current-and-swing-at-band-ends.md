@@ -36,3 +36,29 @@ ends keep 0.70 V. The price is power at tt: 4.74 mA in the core and
 power budget), because the detector's target is the same
 single-ended peak everywhere and tt and ff settle higher (0.97 V) than ss.
 The 9-point figures are in the VCO document.
+
+**Band's end at ss 125 C (open).** The vco bench at ss 125 C reads 0.687 V
+at code 15, vctrl 0.4 V, against 0.7 V. A development deck cut from the
+bench (its start-up, then the edge15 run, ss 125 C) gives the same 0.687 V and
+shows why: the tail source's gate sits 48 mV under the current limit's
+level (vt 0.791 V against vmx 0.839 V), so the clamp already takes part of
+the amplifier's current, and the source's drain is at 0.21 V, in triode,
+with the detector still 84 mV under its target (pk 0.645 V, rp 0.729 V).
+The tail stands a core Vgs under L3's tap, and the tap is 1.3 times the
+class-C level, so that level sets the source's headroom.
+
+| # | what | run | result |
+|---|---|---|---|
+| 4 | class-C level 0.80 to 0.85 V (RVC_BOT l = 17.99 um) | dev deck, ss 125 C, edge15 | 0.723 V, core 6.17 mA, the source's drain at 0.25 V |
+| 4 | the same | `signoff sim signoff/olas.toml vco --corner ss --at temp=125` (508 CPU-s) | band's ends 0.723 V at least, lock 0.849 V on 4.62 mA (VCO 4.97 mA), reach up 103.1 MHz, Kvco 333 / 308 MHz/V, bank_cover 455.2 MHz, bank_overlap 217.5 %, start-up 208 ns, largest core pair 1.63 V |
+| 4 | the same | `signoff sim signoff/olas.toml pn --corner ss` (526 CPU-s) | -111.58 dBc/Hz against -113.64 before; the FM part -114.0 against -118.8, with the tail's term -116.2 dBc/Hz (fm_k_tail 1.51 MHz/mA) |
+| 5 | class-C level 0.85 V and ivco 4.5 units instead of 5 (Xmpivco w = 36 um), for the power | dev deck, tt 27 C, code 6 at vmid | VCO 5.13 mA (9.2 mW), core 4.72 mA, swing 0.916 V |
+| 5 | the same | dev deck, ss 125 C, edge15 | 0.695 V, core 5.96 mA |
+
+Attempt 4 meets the band's end, but it takes 2.1 dB off the phase noise
+at ss: with the source out of triode its own noise reaches the core as
+current, and the current moves the frequency. It is not landed. The row's
+limit (-106 dBc/Hz) would still hold by 5.6 dB, but the VCO's design
+target of -114 dBc/Hz moves further away, and the other seven points and
+the loop were not run with it. Best figure on the landed design: 0.687 V.
+
