@@ -28,3 +28,12 @@ run's.
 Listed, not mended: the reach up at ss_rc_low (98.8 MHz, pending
 vco_reach_ss_rc_low), the small difference between class B and class C at
 every crossing (vco-class-bc-difference), and the bench's CPU time.
+
+The ss_rc_low crossing was run again on the cells of 093d13f (the vco
+level's varactor gate resistors at 4 kOhm), `signoff sim benches/crossings.toml
+vco --corner ss_rc_low`, 493 CPU-s. It read the same reach, 98.77 MHz up
+and 120.88 MHz down, with cover margin 275.1 MHz, least overlap 298.0 %,
+lock at code 9 and 0.908 V, swing 0.88 V at the lock and 0.82 V at least,
+and start-up 196 ns. The attempts on the reach are in
+vco-reach-over-temperature.
+

@@ -40,3 +40,23 @@ its points read the frequency 2.5-4.5 ns after a kick, while the swing
 grew past its settled value and the varactors turned it into frequency.
 The points now read in the 2 ns after the kick, with the kick sized to
 the settled swing. The 9-point figures are in the VCO document.
+
+**The ss_rc_low crossing (open).** `signoff sim benches/crossings.toml vco
+--corner ss_rc_low` on the landed cells reads 98.77 MHz up from vmid at
+code 9, against 101 MHz. The crossing is ss 125 C with low resistors and
+capacitors, the hot end of attempt 3 above with a tank that sits higher in
+frequency, so the lock code is 9 rather than 4.
+
+Attempt 4 made the top varactor group 1.5 times the others instead of
+1.25 times (MIM 21.7 um, varactor w = 72 um, nf = 36). It was run in
+development decks cut from the vco bench (its start-up, then kicked points
+at code 9, vctrl 0.4 V, vmid and vdd - 0.4 V, ss_rc_low). The decks kick
+every point with the same charge, where the bench sizes each kick from the
+code before, so their readings are compared with each other only: the
+landed group read 109.8 MHz up and 134.9 MHz down, the larger group
+118.9 MHz up and 135.4 MHz down, with vmid 27 MHz lower (3957 against
+3984 MHz). That shift moves the lock codes, the cover, the overlap and
+Kvco at every point, so it was not
+landed without the vco bench at the 9 points, the pn bench and the loop.
+Best figure on the landed cells: 98.77 MHz.
+
