@@ -54,6 +54,18 @@ class-C level, so that level sets the source's headroom.
 | 4 | the same | `signoff sim signoff/olas.toml pn --corner ss` (526 CPU-s) | -111.58 dBc/Hz against -113.64 in run 2 of pn-bench-cpu (landed cells); the FM part -114.0 against -118.8, with the tail's term -116.2 dBc/Hz (fm_k_tail 1.51 MHz/mA) |
 | 5 | class-C level 0.85 V and ivco 4.5 units instead of 5 (Xmpivco w = 36 um), for the power | dev deck, tt 27 C, code 6 at vmid | VCO 5.13 mA (9.2 mW), core 4.72 mA, swing 0.916 V |
 | 5 | the same | dev deck, ss 125 C, edge15 | 0.695 V, core 5.96 mA |
+| 6 | ivco 4.5 units, class-C level 0.80 V (landed) | dev deck, tt 27 C, code 6 at vmid | VCO 5.12 mA (9.2 mW), core 4.72 mA, swing 0.919 V |
+| 7 | class-C level 0.70 V, ivco 5 units | dev deck, tt 27 C, code 6 at vmid | VCO 5.35 mA (9.6 mW), core 4.92 mA, swing 0.964 V |
+
+The tt 27 C figures compare with 5.39 mA (9.7 mW) from the vco bench at
+tt 27 C on the landed cells. The power needs the core near 4.0 mA at tt,
+about 0.24 V/mA at the present swing against 0.19-0.20 V/mA in these runs.
+The bias's two levers do not reach it. ivco moves the detector's target
+with the current, so 10 % less ivco saves 5 % of the VCO's current at tt
+and costs 3.9 % of the swing at the band's end at ss 125 C (attempt 5
+against 4). The class-C level changes the current by less than 1 %. The
+power stays open with its best figure, 9.2 mW (attempt 6), which the band's
+end at ss 125 C cannot afford on the landed class-C level.
 
 Attempt 4 meets the band's end, but it takes 2.1 dB off the phase noise
 at ss: with the source out of triode its own noise reaches the core as
