@@ -51,7 +51,7 @@ class-C level, so that level sets the source's headroom.
 |---|---|---|---|
 | 4 | class-C level 0.80 to 0.85 V (RVC_BOT l = 17.99 um) | dev deck, ss 125 C, edge15 | 0.723 V, core 6.17 mA, the source's drain at 0.25 V |
 | 4 | the same | `signoff sim signoff/olas.toml vco --corner ss --at temp=125` (508 CPU-s) | band's ends 0.723 V at least, lock 0.849 V on 4.62 mA (VCO 4.97 mA), reach up 103.1 MHz, Kvco 333 / 308 MHz/V, bank_cover 455.2 MHz, bank_overlap 217.5 %, start-up 208 ns, largest core pair 1.63 V |
-| 4 | the same | `signoff sim signoff/olas.toml pn --corner ss` (526 CPU-s) | -111.58 dBc/Hz against -113.64 in run 2 of pn-bench-cpu (landed cells); the FM part -114.0 against -118.8, with the tail's term -116.2 dBc/Hz (fm_k_tail 1.51 MHz/mA) |
+| 4 | the same | `signoff sim signoff/olas.toml pn --corner ss` (526 CPU-s) | -111.58 dBc/Hz against -113.64 in run 2 of the note on the pn bench's CPU (landed cells); the FM part -114.0 against -118.8, with the tail's term -116.2 dBc/Hz (fm_k_tail 1.51 MHz/mA) |
 | 5 | class-C level 0.85 V and ivco 4.5 units instead of 5 (Xmpivco w = 36 um), for the power | dev deck, tt 27 C, code 6 at vmid | VCO 5.13 mA (9.2 mW), core 4.72 mA, swing 0.916 V |
 | 5 | the same | dev deck, ss 125 C, edge15 | 0.695 V, core 5.96 mA |
 | 6 | ivco 4.5 units, class-C level 0.80 V (landed) | dev deck, tt 27 C, code 6 at vmid | VCO 5.12 mA (9.2 mW), core 4.72 mA, swing 0.919 V |
