@@ -82,6 +82,29 @@ meas tran vc90 find v(xdut.vc) at=90n
 meas tran vc100 find v(xdut.vc) at=100n
 let settle_mv = abs(vc100-vc90)*1e3
 print settle_mv
+* ---- ADDITIVE JITTER ----------------------------------------------------------
+* Per edge, for the two stages that still switch slowly (the pre-amplifier's
+* output and S1's): the node's noise voltage over its slew at the crossing,
+* summed in power. The noise is .noise at the operating point, integrated from
+* 1 kHz to 40 GHz, where both stages sit at their crossing; the slews come from
+* the 4.00 GHz run above. The tapered stages after S1 are left out, and the
+* 150 Ohm source resistors' noise is counted as the buffer's.
+let jdop = v(xdut.op)-v(xdut.on)
+let jdx1 = v(xdut.x1p)-v(xdut.x1n)
+let jsop = deriv(jdop)
+let jsx1 = deriv(jdx1)
+meas tran jsrop find jsop when jdop=0 rise=1 from=95n
+meas tran jsrx1 find jsx1 when jdx1=0 fall=1 from=95n
+set jsrop_s = "$&jsrop"
+set jsrx1_s = "$&jsrx1"
+noise v(xdut.op,xdut.on) vsp dec 10 1k 40g
+set jvnop_s = "$&onoise_total"
+noise v(xdut.x1p,xdut.x1n) vsp dec 10 1k 40g
+set jvnx1_s = "$&onoise_total"
+let jitter_op_fs = $jvnop_s/abs($jsrop_s)*1e15
+let jitter_x1_fs = $jvnx1_s/abs($jsrx1_s)*1e15
+let jitter_fs = sqrt(jitter_op_fs^2 + jitter_x1_fs^2)
+print jitter_op_fs jitter_x1_fs jitter_fs
 * ---- 3.84 GHz: same input amplitude and common mode --------------------------
 alter @vsp[sin] = [ 1.2 0.35 3.84e9 0 0 0 ]
 alter @vsn[sin] = [ 1.2 0.35 3.84e9 0 0 180 ]
