@@ -118,3 +118,50 @@ and S3 and S4 cannot shrink again without losing the 40 ps edge at tt
 (39.8 ps now). The power and this case have to be solved together. The fix must be shown at
 ss_cold and at ss with the temperature at −40 °C, both at 4.00 and
 3.84 GHz.
+
+**Mended.** The cell now has a wider lvt pfet in S1 (w 8, l 0.35, beside
+the pfet_01v8 of w 10), S1's nfet at 7.5 µm, S1's self-bias resistor at
+40 kΩ, the duty loop's Rc at 150 kΩ with 10 kΩ in series with its 1.6 pF
+capacitor, and no cross-coupled pair on x3. The hand runs below used the
+4.00 GHz part of the outbuf deck (100 ns, 2 ps steps, figures from 95 ns)
+on copies of the cell with olas_bias and the crossing's models, one ngspice
+process at a time, 75–95 CPU-s each. "Toggles" means the deck's duty
+measures found six rising edges.
+
+| run | change from the cell of 665f22a | ss_cold at 4.00 GHz |
+|---|---|---|
+| A | S2 p 8 / n 3, for more S1 gain | no duty, rise 1037 ps |
+| B | S1 pull-up lvt only (w 10, l 0.35), n 4 | duty 49.8 / 51.4 %, vc drift 23.6 mV; a 200 ns run showed s swinging 0.47–0.91 V (loop hunting) |
+| C | B with an lvt pfet (w 4) beside S2's | duty 80 % |
+| D | B, S2 p 12 / n 4.3 | duty 9.6 % |
+| E | B, S2 AC-coupled and self-biased, loop on S2's input | no duty, loop hunting |
+| F | B, S1 nfet 6.5 | duty 52.6 / 52.9 %, s still ringing 0.69–0.91 V |
+| G | F, Rc 300 kΩ, Ci 0.8 pF | duty 46.8 %, vc 1.52 V at the top of its range |
+| G' | G with vc held at 1.52 V | duty 45.5 %, no ringing: the ringing is the duty loop's |
+| H | F, S2 pull-up lvt only (w 9, l 0.35), n 5.8 | duty 53.0 %, ringing |
+| I | H, Ci 3.2 pF, Rf 20 kΩ, Rc 33 kΩ | settled, duty 46.3 %: the OTA's gain into 16.5 kΩ is too low |
+| J | H, pfet current injection from an integrating vc | vc slews from 1.67 V and the chain does not toggle within 100 ns |
+| K | H, Rf 40 kΩ, Rc 200 kΩ, S2 n 4.5 | duty 49.8 %, vc drift 7.7 mV |
+| L | K without the cross-coupled pair | duty 50.0 %, vc drift 14.5 mV (ringing) |
+| M | L, 10 kΩ in series with Ci | duty 48.0 %, vc drift 0.3 mV; at ss 125 °C duty 18.5 % |
+| N | M with S1 pfet_01v8 w 10 beside lvt w 8, n 6, S2 back to p 14 / n 5 | ss 125 °C 48.7 %; ss_cold 42.9 %, vc 1.53 V |
+| O | N, S1 nfet 7.5, Rc 150 kΩ (the cell now) | ss_cold 47.4 %, ss 125 °C 49.4 % |
+
+Runs B to H show the cause of the remaining failure. Once S1 has gain at
+cold, the chain needs S1's rest point moved by 0.1–0.15 V, and at that
+point the duty changes steeply with vc. With Rf 65 kΩ the self-bias settles
+in 10–15 ns (run G'), a pole inside the duty loop, so the loop rang with a
+period near 20 ns. The cure was a lower loop gain (Rc/Rf from 1.5 to 3.75),
+a faster self-bias (40 kΩ) and a zero under Ci. An all-lvt S1 or S2 works
+cold but loses the chain at ss 125 °C (run M), where the l = 0.35 lvt pfet
+is slow, so S1 keeps both pfets.
+
+The duty read at 95–100 ns at ss_cold still moves slowly upward, because
+the bias's currents are still settling there (ready after 203 ns at
+ss_cold).
+
+**Result.** `signoff sim benches/crossings.toml outbuf --corner ss_cold`
+on the cell of run O: duty 47.4 % at 4.00 GHz and 47.3 % at 3.84 GHz
+(clkn the same), rise / fall 52.5 / 43.3 ps, 10.46 mW, vc drift 0.22 mV,
+ibuf 43.5 µA, 190 CPU-s. The margin to the 47 % edge is 0.4 points. The
+other corners are in the note on the buffer's power.
