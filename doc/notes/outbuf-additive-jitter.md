@@ -3,7 +3,9 @@
 **Seen.** The outbuf deck now prints `jitter_fs`, the buffer's additive
 jitter a clock edge. At crossing ss_cold
 (`signoff sim benches/crossings.toml outbuf --corner ss_cold`) it is
-242 fs (pre-amplifier 72 fs, S1 231 fs), against 50 fs.
+242 fs (pre-amplifier 72 fs, S1 231 fs), against 50 fs. At tt
+(`signoff sim signoff/olas.toml outbuf --corner tt`) it is 156 fs
+(74 and 137 fs), at ss 125 °C 274 fs and at ff −40 °C 93 fs.
 
 **What the figure estimates.** ngspice has no periodic noise analysis and
 its devices are silent in transient, so the deck uses the usual threshold
@@ -20,8 +22,8 @@ power. The figure is the noise of every edge over all frequencies, so it is
 larger than the share that falls inside 10 kHz–60 MHz. It also counts the
 150 Ω source resistors and the duty loop's noise at x1, and at the
 operating point S1 has its full small-signal gain, which it has for only
-part of a real edge. S2 to S4 are left out; their slews are 5–10 times
-S1's. It is an upper estimate, not a simulated random jitter.
+part of a real edge. S2 to S4 are left out, so their share is missing. The figure is an
+estimate, not a simulated random jitter.
 
 The measurement has a known-answer test on two RC pairs, where the noise is
 2kT/C and the slew is that of the filtered sine, and a test that a node with

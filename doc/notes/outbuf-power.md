@@ -52,7 +52,7 @@ run here. The cell now spends it, and more, on S1 (0.96 mA at tt against
 0.69 mA), which carries the chain at ss, −40 °C and at ss 125 °C together.
 
 **Where it stands.** `signoff sim signoff/olas.toml outbuf --corner tt` on
-the present cell: 14.36 mW, rise 39.7 ps, fall 36.7 ps, duty 49.7 %,
-186 CPU-s. The buffer is 1.36 mW over its budget. A further cut needs a
+the present cell: 14.36 mW, rise 39.7 ps, fall 36.7 ps, duty 49.7 %
+(14.00 mW at 3.84 GHz), 165 CPU-s. The buffer is 1.36 mW over its budget. A further cut needs a
 front end with more gain per milliampere than a class-A inverter with a
 pfet_01v8 at cold, which was not found in the time of these runs.

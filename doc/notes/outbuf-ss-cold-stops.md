@@ -163,5 +163,25 @@ ss_cold).
 **Result.** `signoff sim benches/crossings.toml outbuf --corner ss_cold`
 on the cell of run O: duty 47.4 % at 4.00 GHz and 47.3 % at 3.84 GHz
 (clkn the same), rise / fall 52.5 / 43.3 ps, 10.46 mW, vc drift 0.22 mV,
-ibuf 43.5 µA, 190 CPU-s. The margin to the 47 % edge is 0.4 points. The
-other corners are in the note on the buffer's power.
+ibuf 43.5 µA, 192 CPU-s. The margin to the 47 % edge is 0.4 points.
+
+The same cell at the corners of the sign-off configuration
+(`signoff sim signoff/olas.toml outbuf --corner C`, `--at temp=-40` for
+ss, −40 °C, which the configuration runs with high resistors, so it gives
+the ss_cold figures again) and at the crossings
+(`signoff sim benches/crossings.toml outbuf --corner X`):
+
+| point | rise / fall ps | duty % 4.00 / 3.84 GHz | mW 4.00 GHz | jitter fs | CPU s |
+|---|---|---|---|---|---|
+| tt 27 °C | 39.7 / 36.7 | 49.7 / 49.7 | 14.36 | 156 | 165 |
+| ss 125 °C | 49.5 / 50.9 | 49.5 / 49.5 | 11.53 | 274 | 183 |
+| ss −40 °C | 52.5 / 43.3 | 47.4 / not kept | 10.46 | 242 | 184 |
+| ff −40 °C | 33.1 / 29.2 | 50.2 / 50.2 | 17.14 | 93 | 193 |
+| ss_cold | 52.5 / 43.3 | 47.4 / 47.3 | 10.46 | 242 | 192 |
+| ss_rc_low | 49.5 / 50.9 | 49.3 / 49.3 | 11.75 | 232 | 179 |
+| ff_hot_low | 38.5 / 39.8 | 50.7 / 50.7 | 14.23 | 152 | 185 |
+| ff_rc_high | 33.1 / 29.2 | 50.3 / 50.3 | 16.71 | 120 | 173 |
+
+clkn's duty equals clkp's within 0.01 points at every point. The 3.84 GHz
+figures of the ss −40 °C run were not kept (its log was overwritten by the
+next run). tt at −40 and 125 °C and ff at 125 °C were not run on this cell.
