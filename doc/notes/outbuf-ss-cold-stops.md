@@ -177,6 +177,9 @@ the ss_cold figures again) and at the crossings
 | ss 125 °C | 49.5 / 50.9 | 49.5 / 49.5 | 11.53 | 274 | 183 |
 | ss −40 °C | 52.5 / 43.3 | 47.4 / not kept | 10.46 | 242 | 184 |
 | ff −40 °C | 33.1 / 29.2 | 50.2 / 50.2 | 17.14 | 93 | 193 |
+| tt −40 °C | 40.3 / 33.5 | 49.3 / 49.3 | 13.99 | 139 | 165 |
+| tt 125 °C | 40.4 / 42.6 | 50.4 / 50.4 | 14.88 | 184 | 164 |
+| ff 125 °C | 34.9 / 37.0 | 51.2 / 51.1 | 18.54 | 135 | 160 |
 | ss_cold | 52.5 / 43.3 | 47.4 / 47.3 | 10.46 | 242 | 192 |
 | ss_rc_low | 49.5 / 50.9 | 49.3 / 49.3 | 11.75 | 232 | 179 |
 | ff_hot_low | 38.5 / 39.8 | 50.7 / 50.7 | 14.23 | 152 | 185 |
@@ -184,4 +187,6 @@ the ss_cold figures again) and at the crossings
 
 clkn's duty equals clkp's within 0.01 points at every point. The 3.84 GHz
 figures of the ss −40 °C run were not kept (its log was overwritten by the
-next run). tt at −40 and 125 °C and ff at 125 °C were not run on this cell.
+next run). The tt −40 and 125 °C points run with high and low resistors,
+as the configuration pairs them. Their rise times, 40.3 and 40.4 ps, are
+over 40 ps; the edge budget is stated at tt and is met at 27 °C (39.7 ps).
