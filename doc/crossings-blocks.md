@@ -14,30 +14,17 @@ Olas blocks and was not run again. The budgets are those of Olas blocks.
 | ff_rc_high | ff | 1.89 V | −40 °C | high |
 | ss_rc_low | ss | 1.71 V | 125 °C | low |
 
-<<<<<<< HEAD
-Every block worked at every crossing except the output buffer at ss_cold.
-The misses are the divider's ratio in run A at ss_cold (31.999, in the note
-on the divider's ratio in run A), the pump's static offset at ss_cold,
-ff_rc_high and ss_rc_low, the bias's wait after a supply ramp at all four,
-and the buffer at ss_cold. None is mended here. The misses other than the
-divider's have their notes and these keys in `signoff/pending`:
-
-| key | figure | crossing |
-|---|---|---|
-| outbuf_ss_cold | no duty at 4.00 GHz, 29.5 % at 3.84 GHz (50 ± 3 %) | ss_cold |
-=======
 Every block worked at every crossing. The output buffer, which stopped at
-ss_cold on those schematics, was mended later and run again (below).
-The misses are the divider's delay at ss_cold and ss_rc_low, the pump's
-static offset at ss_cold, ff_rc_high and ss_rc_low, the bias's wait after a
-supply ramp at all four. None is mended here.
-Each has its note and its key in `signoff/pending`:
+ss_cold on those schematics, was mended later and run again (below), and
+the divider was rebuilt later and run again (below). The misses are the
+divider's ratio in run A at ss_cold (31.999, in the note on the divider's
+ratio in run A), the pump's static offset at ss_cold, ff_rc_high and
+ss_rc_low, and the bias's wait after a supply ramp at all four. None is
+mended here. Each has its note and its key in `signoff/pending`:
 
 | key | figure | crossing |
 |---|---|---|
-| divider_delay_ss_cold | 0.661 ns (≤ 0.6 ns) | ss_cold |
-| divider_delay_ss_rc_low | 0.618 ns (≤ 0.6 ns) | ss_rc_low |
->>>>>>> s6/outbuf
+| divider_ratio_run_a | 31.999 in the run from en (32) | ss_cold |
 | cp_offset_ss_cold | 31.3 ps (≤ 10 ps) | ss_cold |
 | cp_offset_ff_rc_high | 14.8 ps (≤ 10 ps) | ff_rc_high |
 | cp_offset_ss_rc_low | −19.0 ps (≤ 10 ps) | ss_rc_low |
