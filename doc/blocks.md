@@ -35,15 +35,16 @@ blocks.
 | output buffer | duty of clkp and clkn at 4.00 and 3.84 GHz (outbuf.duty_pct, duty_n_pct, duty384_pct, duty_n384_pct) | 50 ± 3 % |
 | output buffer | 20–80 % edges on 200 fF (outbuf.rise_ps, fall_ps, rise384_ps, fall384_ps) | ≤ 40 ps at tt |
 | output buffer | power at 4.00 GHz (outbuf.outbuf_mw) | ≤ 13 mW at tt |
-| output buffer | additive jitter | ≤ 50 fs |
+| output buffer | additive jitter, estimated as noise over slew (outbuf.jitter_fs) | ≤ 50 fs |
+| PFD and pump | linear range of the net charge against the ref-fb phase (pfd_cp.linear_range_rad) | ±2π |
 | behavioural loop with the filter cell | distance from the settled offset over the last 20 cycles (loop_behav.lock_err_ps) | ≤ 5 ps |
 | behavioural loop with the filter cell | ref edges without an fb edge within half a period (loop_behav.n_unpaired) | 0 |
 
 Every transistor bench feeds its block through a real source impedance
 with real edges, takes its currents from olas_bias, and loads the block
 with its next stage.
-No block bench measures the PFD's linear range (±2π) or the buffer's
-additive jitter. These two budgets are open.
+The PFD's linear range and the buffer's additive jitter are measured
+(pfd_cp and outbuf decks) and both miss, as the tables below say.
 
 ## Runs
 
@@ -85,17 +86,18 @@ ramp).
 |---|---|---|---|---|---|
 | ratio at 4.0 / 4.6 GHz | 32 / 32 | 32 / 32 | 32 / 32 | 32 | yes |
 | first TSPC stage at 2.6 GHz | 2 | 2 | 2 | 2 | yes |
-| delay at 4.0 / 4.6 GHz | 0.484 / 0.486 ns | 0.641 / 0.640 ns | 0.366 / 0.368 ns | ≤ 0.6 ns | no at ss |
-| CML power | 2.53 mW | 2.02 mW | 3.17 mW | ≤ 3 mW | no at ff |
-| converter and TSPC power at 4.0 GHz | 1.17 mW | 1.02 mW | 1.41 mW | ≤ 1.5 mW at tt | yes |
-| icml from the bias | 51.5 µA | 42.9 µA | 62.1 µA | | |
-| fb duty | 51.2 % | 51.7 % | 50.9 % | any | |
-| first fb edge after en | 17.7 ns | 24.7 ns | 11.8 ns | | |
-| input capacitance a side | 31.2 fF | 31.8 fF | 30.2 fF | | |
-| supply current with en low | 489 µA | 381 µA | 845 µA | | |
+| delay at 4.0 / 4.6 GHz | 0.308 / 0.310 ns | 0.406 / 0.411 ns | 0.233 / 0.235 ns | ≤ 0.6 ns | yes |
+| CML power | 2.23 mW | 1.78 mW | 2.79 mW | ≤ 3 mW | yes |
+| converter and TSPC power at 4.0 GHz | 1.16 mW | 1.06 mW | 1.39 mW | ≤ 1.5 mW at tt | yes |
+| input capacitance a side | 30–32 fF | 30–32 fF | 30–32 fF | | |
+| supply current with en low | 490 µA | 396 µA | 841 µA | | |
 
-The misses are in the notes on the divider's delay and on its CML power at
-ff. The converter has no enable, so the
+The ratio in the run from en at ss reads 31.999: fb's edge still moves
+about 0.5 ps over the measured periods (note on the divider's ratio in run
+A). Delay and power are from `signoff sim signoff/olas.toml divider
+--corner C` on the cells of commit 17786db (AC-coupled converter, 12 tail
+units a latch); the notes on the divider's delay and on its CML power at ff
+give the attempts. The converter has no enable, so the
 divider draws 0.4 to 0.8 mA with en low. No budget covers that current.
 
 ## Pump and PFD
@@ -147,17 +149,22 @@ the samples Icp at code 6 runs 134.8 to 151.6 µA (σ 4.0 %) and t_on 0.34 to
 |---|---|---|---|---|---|
 | duty clkp / clkn at 4.00 GHz | 50.3 / 50.3 % | 49.7 / 49.7 % | 50.5 / 50.5 % | 50 ± 3 % | yes |
 | duty clkp / clkn at 3.84 GHz | 50.3 / 50.3 % | 50.0 / 50.0 % | 50.5 / 50.5 % | 50 ± 3 % | yes |
-| rise / fall at 4.00 GHz | 39.8 / 36.6 ps | 51.3 / 52.2 ps | 33.2 / 29.2 ps | ≤ 40 ps at tt | yes |
-| rise / fall at 3.84 GHz | 39.8 / 36.6 ps | 49.7 / 50.8 ps | 33.2 / 29.2 ps | ≤ 40 ps at tt | yes |
-| power at 4.00 / 3.84 GHz | 14.31 / 13.95 mW | 11.43 / 11.38 mW | 16.80 / 16.29 mW | ≤ 13 mW at tt | no |
+| rise / fall at 4.00 GHz, cell of b4efbbe | 39.7 / 36.7 ps | 49.5 / 50.9 ps (125 °C) | 33.1 / 29.2 ps (−40 °C) | ≤ 40 ps at tt | yes |
+| power at 4.00 GHz, cell of b4efbbe | 14.36 mW | 11.53 mW (125 °C) | 17.14 mW (−40 °C) | ≤ 13 mW at tt | no |
+| additive jitter estimate, cell of b4efbbe | 156 fs | 274 fs (125 °C) | 93 fs (−40 °C) | ≤ 50 fs | no |
 | ibuf from the bias | 50.2 µA | 41.8 µA | 60.5 µA | | |
 | duty loop drift over the last 10 ns | 0.0 mV | 1.0 mV | 0.0 mV | | |
 | input to clk delay | 216 ps | 257 ps | 174 ps | | |
 | input capacitance a side | 7.8 fF | 7.6 fF | 7.8 fF | | |
 
-The tt rise time has 0.2 ps of margin. The power miss is in the
-note on the buffer's power. The buffer stops toggling cleanly at the ss_cold
-crossing (Blocks at the crossings of the ranges).
+The rows marked with the cell of b4efbbe are from `signoff sim
+signoff/olas.toml outbuf --corner C --at temp=T` on the mended cell (a
+wider lvt pfet in S1, faster self-bias, a zero in the duty loop), which
+toggles at ss_cold with 47.4 % duty (50 ± 3 %). The others are from the
+cell before it. The tt rise time has 0.3 ps of margin. The power miss is
+in the note on the buffer's power, and the jitter estimate (noise voltage
+over slew at the pre-amplifier's and S1's outputs, S2 to S4 left out) in
+the note on the buffer's additive jitter.
 
 ## Behavioural loop with the filter cell
 
@@ -177,11 +184,12 @@ around olas_lpf, so only the filter follows the corner.
 
 | key | figure | point | run |
 |---|---|---|---|
-| divider_delay_ss | 0.641 ns (≤ 0.6 ns) | ss | divider, ss |
-| divider_cml_power_ff | 3.17 mW (≤ 3 mW) | ff | divider, ff |
+| divider_ratio_run_a | 31.999 in the run from en (32) | ss | divider, ss |
 | cp_offset_vs_vctrl | 10.03 and 13.97 ps (≤ 10 ps) | ss, ff | pfd_cp, ss and ff |
 | cp_offset_mismatch | 6.96 to 45.9 ps over 10 samples, 9 over 10 ps | tt, mismatch | pfd_cp, tt, 10 samples |
-| outbuf_power | 14.31 mW (≤ 13 mW) | tt | outbuf, tt |
+| outbuf_power | 14.36 mW (≤ 13 mW) | tt | outbuf, tt |
+| outbuf_additive_jitter | 93–274 fs estimated (≤ 50 fs) | every corner | outbuf |
+| pfd_linear_range | ±5.65 rad at tt and ff, ±5.34 rad at ss (±2π) | tt, ss, ff | pfd_cp |
 | dr8_ready_on_supply_ramp | ready 2.3–7.6 µs after a ramp (≤ 400 ns) | tt, ss, ff | bias, tt, ss and ff |
 
 Each miss has its key in `signoff/pending`. The misses at the crossings are listed
