@@ -33,8 +33,7 @@ ICP_CODE = 6                  # 140 uA, the register's default
 C_ADC = 200e-15               # ADC clock pin and wire, a side
 
 # SIMULATION
-STEP = 5e-12                  # 50 steps a cycle at 4 GHz
-STEP_T = 10e-12               # run T and its seeds, the step run 0 takes
+STEP_T = 10e-12               # runs T and B and T's seeds, the step run 0 takes
 STEP_A = 40e-12               # run A: no 4 GHz node, so the PFD's edges set the step
 TOL_A = "trtol=1 chgtol=1e-16"  # run A: ff bounced +-6 ps near zero offset at the defaults
 KICK = 0.05                   # V: tank .ic each side off its operating point
@@ -51,12 +50,12 @@ T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T
 # Run T's length is cut to 80 cycles to fit its CPU budget. The model at the
 # tt parameters leaves 2.9 ps of the step in the last window there, and the
 # 100-cycle run at tt read 0.31 ps at cycle 80 and held its own final value
-# from then on. At ff the fit's Kvco gives the slowest tail, 1.7 ps after
-# CYCLES_A.
+# from then on. Run A is judged against its own final estimate, which the
+# 130-cycle runs at ss and ff already gave within 1.9 ps at cycle 80.
 PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0's offset
 PLACE_TOL = 10e-12            # a first pair further than this from its placement fails the run
 CYCLES_T = 80                 # run T after the first pair (0.64 us)
-CYCLES_A = 130                # run A after the first pair (1.04 us)
+CYCLES_A = 80                 # run A after the first pair (0.64 us)
 T_FIRST = 36e-9               # run T: fb's first edge within this of T_DIV (ss 25 ns)
 PRE_B, POST_B = 4, 12         # run B: cycles before and after the step
 STEP_B = 0.5e-9               # run B: reference step (later)
@@ -359,15 +358,32 @@ Cw_ref {REF_PIN} 0 {ROUTE_C / 2:.4g}
 """
 
 
-def fb_load():
+def fb_flops(corner, count=FB_FLOPS):
+    """The fb-clocked flops as one copy of the kit's dfrtp_1 with every
+    device at m=count. The flops share clock, data, reset and supply and
+    drive nothing, so they move together, and one copy costs a sixth of the
+    device evaluations. An m= on the cell's own instance line is not passed
+    down to the kit's devices, so it goes on each device line."""
+    name = "sky130_fd_sc_hd__dfrtp_1"
+    with open(corner.netlist) as f:
+        m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*", f.read(), re.M | re.S | re.I)
+    text = m.group(0) if m else kit_cells(corner, (name,)).strip()
+    lines = text.splitlines()
+    body = lines[1:-1]
+    if not body or any(not ln.strip() or ln[0] not in "Xx*" for ln in body):
+        raise sp.SimError(f"{name}: a line other than a device on one line (X...) in its subcircuit")
+    ports = lines[0].split()[2:]
+    devices = [ln if ln.startswith("*") else f"{ln} m={count}" for ln in body]
+    return "\n".join([f".subckt olas_fb_flops {' '.join(ports)}", *devices, ".ends olas_fb_flops"]) + "\n"
+
+
+def fb_load(corner):
     """fb's route to the logic and the clock pins of its fb-clocked flops."""
-    flops = "\n".join(f"Xff{k} fbl 0 vddl 0 0 vddl vddl qff{k} sky130_fd_sc_hd__dfrtp_1"
-                      for k in range(1, FB_FLOPS + 1))
     return f"""* FB LOAD: route to the logic, its counter and watchdog flops
-Cw_fb {FB_PIN} 0 {ROUTE_C / 2:.4g}
+{fb_flops(corner)}Cw_fb {FB_PIN} 0 {ROUTE_C / 2:.4g}
 Rw_fb {FB_PIN} fbl sky130_fd_pr__res_generic_m2 w={ROUTE_W_UM} l={ROUTE_L_UM}
 Cw_fbl fbl 0 {ROUTE_C / 2:.4g}
-{flops}
+Xff fbl 0 vddl 0 0 vddl vddl qff olas_fb_flops
 """
 
 
@@ -409,7 +425,7 @@ Vdfb dfb 0 0
 {clock}Xfin fbs 0 0 vdd vdd k2 sky130_fd_sc_hd__inv_1
 Xt3 k2 q3 k3 vdd 0 olas_tspc_div2
 Xt4 k3 q4 {FB_PIN} vdd 0 olas_tspc_div2
-{fb_load()}
+{fb_load(corner)}
 * PFD, pump and filter; C1's node held at the lock point, the pump's
 * charge counted at its output (Vcps)
 Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_pfd vdd 0 olas_pfd
@@ -605,7 +621,7 @@ Vstp stp 0 {{pstp}}
 {ref_path(ref)}
 xpll {REF_PIN} {FB_PIN} clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0
 + en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll
-{fb_load()}Cadc_p clkp 0 {C_ADC:.4g}
+{fb_load(corner)}Cadc_p clkp 0 {C_ADC:.4g}
 Cadc_n clkn 0 {C_ADC:.4g}
 * preset: vctrl and C1 at vpre, the PFD's flops held in reset at the
 * operating point (with en_cp high and fb high there, their state would be
@@ -734,7 +750,7 @@ def deck_run_b(corner, code, v_preset, offset, path):
 alterparam pdly = 1e6
 reset
 save {FB_PIN} {TANK[0]} {TANK[1]}
-tran {STEP:g} {T_DIV + T_REPLAY:.6g} 0 {STEP:g}
+tran {STEP_T:g} {T_DIV + T_REPLAY:.6g} 0 {STEP_T:g}
 let vth = {vdd / 2:.4f}
 let f1 = -1
 let ca = -1
@@ -759,7 +775,7 @@ set tend = "$&tend"
 destroy all
 reset
 save {REF_PIN} {FB_PIN} refs vctrl {TANK[0]} {TANK[1]} {probes}
-tran {STEP:g} $tend 0 {STEP:g}
+tran {STEP_T:g} $tend 0 {STEP_T:g}
 wrdata run_b.txt {REF_PIN} {FB_PIN} vctrl {TANK[0]} {TANK[1]} {probes}
 .endc
 .end
@@ -872,7 +888,7 @@ Xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
 Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_pfd vdd 0 olas_pfd
 Xcp up upb dn dnb vctrl c1 vmid hold icp3 icp2 icp1 icp0 en_cp iref vdd 0 olas_cp
 Xlpf vctrl c1 0 olas_lpf
-{fb_load()}.ic v(vctrl)={fit["v_lock"]:.5f} v(c1)={fit["v_lock"]:.5f}
+{fb_load(corner)}.ic v(vctrl)={fit["v_lock"]:.5f} v(c1)={fit["v_lock"]:.5f}
 .option method=trap {TOL_A}
 .control
 set wr_singlescale

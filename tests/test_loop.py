@@ -456,6 +456,7 @@ def test_run_a_places_its_first_pair_beyond_run0s_offset(monkeypatch):
             return ""
 
     monkeypatch.setattr(loop, "kit_cells", lambda *args: "")
+    monkeypatch.setattr(loop, "fb_flops", lambda *args: "")
     fit = dict(v_lock=0.9, k1=300e6, k2=0.0, c_vctrl=1e-12, t_div=0.45e-9)
     for offset in (2.4e-12, -40e-12):
         deck = loop.deck_run_a(Corner(), fit, offset)
@@ -478,3 +479,80 @@ def test_a_first_pair_one_tank_cycle_off_fails_on_either_side():
 def test_no_pair_after_closing_fails():
     with pytest.raises(SimError, match="no ref and fb pair"):
         loop.check_first_pair(np.array([]), 30e-12, "run T")
+
+
+# FB LOAD
+
+FLOP = """.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+X0 a_1 a_2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X1 VGND CLK a_1 VNB sky130_fd_pr__nfet_01v8 w=640000u l=150000u
+.ends sky130_fd_sc_hd__dfrtp_1
+"""
+
+
+class NetlistCorner:
+    def __init__(self, path, text):
+        path.write_text(".subckt other a b\nR1 a b 1\n.ends\n" + text)
+        self.netlist = str(path)
+
+
+def test_the_fb_flops_are_one_copy_with_every_device_multiplied(tmp_path):
+    text = loop.fb_flops(NetlistCorner(tmp_path / "cells.spice", FLOP), count=6)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt olas_fb_flops CLK D RESET_B VGND VNB VPB VPWR Q"
+    assert lines[1].endswith("l=150000u m=6") and lines[2].endswith("l=150000u m=6")
+    assert lines[-1] == ".ends olas_fb_flops" and len(lines) == 4
+    assert "Xff fbl 0 vddl 0 0 vddl vddl qff olas_fb_flops" in loop.fb_load(
+        NetlistCorner(tmp_path / "b.spice", FLOP))
+
+
+def test_a_flop_with_a_continued_line_raises(tmp_path):
+    garbled = FLOP.replace("l=150000u\nX1", "\n+ l=150000u\nX1")
+    with pytest.raises(SimError, match="one line"):
+        loop.fb_flops(NetlistCorner(tmp_path / "cells.spice", garbled))
+
+
+SIX_FLOPS = """* six flops against one copy at m=6
+{models}{flops}Vddl vddl 0 1.8
+Vs s 0 pulse(0 1.8 1n 100p 100p 4n 8n)
+Rs s fbl 300
+{load}
+.option method=trap
+.control
+tran 2p 12n 0 2p
+meas tran tr when v(fbl)=0.9 rise=1
+meas tran tf when v(fbl)=0.9 fall=1
+meas tran q integ i(vddl) from=0 to=12n
+echo "charge = $&q"
+.endc
+.end
+"""
+
+
+def kit_models(corner="tt"):
+    root = os.environ.get("PDK_ROOT", "")
+    combined = os.path.join(root, "sky130A", "libs.tech", "combined")
+    assert root and os.path.isdir(combined), f"no kit models under PDK_ROOT ({root!r})"
+    files = [f"continuous/parameters_fet_{corner}.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                             "capacitors")]
+    files += [f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice"]
+    params = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
+    return params + "".join(f".include {os.path.join(combined, f)}\n" for f in files)
+
+
+def test_one_flop_copy_at_m6_loads_fb_as_six_flops(tmp_path):
+    flop = loop.kit_cells(NetlistCorner(tmp_path / "none.spice", ""), ("sky130_fd_sc_hd__dfrtp_1",))
+    copy = loop.fb_flops(NetlistCorner(tmp_path / "cells.spice", flop))
+    six = "\n".join(f"Xff{k} fbl 0 vddl 0 0 vddl vddl q{k} sky130_fd_sc_hd__dfrtp_1" for k in range(6))
+    one = "Xff fbl 0 vddl 0 0 vddl vddl q olas_fb_flops"
+    results = []
+    for name, flops, load in (("six", flop, six), ("one", copy, one), ("none", "", "")):
+        deck = SIX_FLOPS.format(models=kit_models(), flops=flops, load=load)
+        figures, _ = loop.run_deck(str(tmp_path / name), name, deck, "test")
+        results.append(figures)
+    six_q, one_q, none_q = (r["charge"] for r in results)
+    assert one_q == pytest.approx(six_q, rel=1e-6) and abs(six_q) > 3 * abs(none_q) + 1e-14
+    assert results[1]["tr"] == pytest.approx(results[0]["tr"], abs=1e-14)
+    assert results[1]["tf"] == pytest.approx(results[0]["tf"], abs=1e-14)
