@@ -47,14 +47,14 @@ T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T
 # RUNS
 # Runs T and A start as run B does, with the pump's sources settled, and the
 # first pair lands PHASE_ERROR_T beyond run 0's static offset (ref ahead).
-# Run T's length is cut to 80 cycles to fit its CPU budget. The model at the
-# tt parameters leaves 2.9 ps of the step in the last window there, and the
-# 100-cycle run at tt read 0.31 ps at cycle 80 and held its own final value
-# from then on. Run A is judged against its own final estimate, which the
-# 130-cycle runs at ss and ff already gave within 1.9 ps at cycle 80.
+# Run T's length is cut to 70 cycles to fit its CPU budget. Its offset is
+# within 1.4 ps of run 0's from cycle 30 on at tt, and its own final estimate
+# holds within 0.1 ps from cycle 70 on. Run A is judged against its own
+# final estimate, which the 130-cycle runs at ss and ff already gave within
+# 1.9 ps at cycle 80.
 PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0's offset
 PLACE_TOL = 10e-12            # a first pair further than this from its placement fails the run
-CYCLES_T = 80                 # run T after the first pair (0.64 us)
+CYCLES_T = 70                 # run T after the first pair (0.56 us)
 CYCLES_A = 80                 # run A after the first pair (0.64 us)
 T_FIRST = 36e-9               # run T: fb's first edge within this of T_DIV (ss 25 ns)
 PRE_B, POST_B = 4, 12         # run B: cycles before and after the step

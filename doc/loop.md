@@ -19,7 +19,9 @@ Every deck has the paths of R-10 (design review of the first landing): the
 reference comes from the bench through a kit buffer, the mux's output cell
 sky130_fd_sc_hd__a22o_1 (ref_b selected) and 150 µm of met2 to the PFD's pin,
 and fb drives the PFD, 150 µm of met2 and the clock pins of six
-sky130_fd_sc_hd__dfrtp_1 (the logic's fb counter and watchdog). The route is
+sky130_fd_sc_hd__dfrtp_1 (the logic's fb counter and watchdog). The six
+flops move together, so the decks carry them as one copy of the kit's cell
+with every device at m=6 (note loop-run-a-cpu). The route is
 the kit's res_generic_m2 at 0.14 µm (184 Ω) with 33 fF split at its ends (the
 kit's met2-to-field area and fringe values). The logic's cells run from a
 supply of their own, so their current is not in the loop's power. The output
@@ -33,8 +35,8 @@ PFD's pins.
 | run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
 | run T's preset | the whole deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
 | run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump off times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 80 cycles at 10 ps steps | lock error, settling, the run's own final offset |
-| run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 130 cycles | lock error, settling |
-| run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after | VCO periods in every fb period, the step response against the model, power per block |
+| run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 80 cycles at 40 ps largest step, trtol=1 and chgtol=1e-16 | lock error, settling |
+| run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after; both at 10 ps steps | VCO periods in every fb period, the step response against the model, power per block |
 
 The whole deck's VCO does not run where the VCO bench's points put it. At tt
 the preset is code 4 at 0.663 V, and run T's deck with the pump off runs at
@@ -65,8 +67,10 @@ after 100 cycles, 3.5 or 2.9 ps after 80. The transistor loop settles
 faster than that: a 100-cycle run T read 0.31 ps against run 0 at cycle 80
 and 0.83 ps at cycle 100, and its own final estimate held at −1.64 ps from
 cycle 80 on (Results). Run T therefore runs 80 cycles at 10 ps steps (note
-loop-run-t-cpu). Run A runs 130 cycles because at ff the fit's Kvco
-(186 MHz/V) gives the slowest tail, 1.7 ps after 130 cycles.
+loop-run-t-cpu). Run A runs 80 cycles. Its tolerances cannot be eased
+without bringing back the bounce of note loop-run-a-coincident-edges, and
+the 130-cycle runs of the rehearsal at ss and ff, cut at cycle 80, read
+0.72 and 1.84 ps against their own final estimates (note loop-run-a-cpu).
 
 Run A's behavioural fb edge does not settle where run 0 puts the
 transistor divider's. At ss its own settled offset was +17.3 ps against run
