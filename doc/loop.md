@@ -82,7 +82,7 @@ come up after en_cp (note loop-pump-enable-delay): the pump is therefore on from
 the operating point with the PFD idle, fb held off until its first edge can be
 paired, and the replay tells the second transient where that edge falls (the
 two agree to 0.2 ps at tt). Its reference runs at fb's measured frequency
-(+0.46 % off 125 MHz at tt, the whole deck's offset above), so the loop starts
+(−0.55 % off 125 MHz at tt with 10 ps steps), so the loop starts
 in lock at the preset vctrl without a calibration of vctrl.
 
 ## Figures
@@ -121,6 +121,38 @@ in lock at the preset vctrl without a calibration of vctrl.
   _run_t, _run_a, _run_b each run, cpu_s_blocks the model bench's decks.
 
 ## Results
+
+Each corner was run with `signoff sim signoff/olas.toml loop --corner c` in
+a clean clone of the branch, one worker (`OLAS_WORKERS=1`), with two such
+runs side by side and other work on the machine (load average 5 to 7 on
+its 8 hardware threads). ss and ff ran at 012b9c8 (run A 80 cycles), tt at
+801defe (run T 70 cycles). The two commits differ only in run T's length.
+
+| figure | tt 27 °C (801defe) | ss 125 °C (012b9c8) | ff −40 °C (012b9c8) |
+|---|---|---|---|
+| settling run | T, 70 cycles | A, 80 cycles | A, 80 cycles |
+| lock_err_ps | TT_LOCK ps (against run 0) | 0.85 ps (against its own final) | 1.81 ps (against its own final) |
+| settled value | +0.74 ps (run 0) | +16.10 ps (own) | +3.26 ps (own) |
+| the run's own final estimate, what it has left | TT_FINAL | +16.10 ps, +0.72 ps | +3.26 ps, +1.35 ps |
+| settle_us | TT_SETTLE | 0.080 | 0.104 |
+| preset code, Kvco of the fit | 5, 326 MHz/V | 3, 396 MHz/V | 7, 271 MHz/V |
+| static offset (run 0) | +0.74 ps | +0.81 ps | −1.32 ps |
+| count_err (run B) | TT_COUNT | 0 | 0 |
+| step_gap_pct (run B) | TT_GAP | 11.21 % | 4.04 % |
+| power_mw (run B) | TT_POWER | 23.51 mW | 32.94 mW |
+| CPU of run T and its seeds, or run A | TT_CPU_T | A 524 s | A 542 s |
+| CPU of run B, run 0, blocks | TT_CPU_REST | 449 s, 175 s, 199 s | 570 s, 213 s, 337 s |
+| CPU of the bench | TT_CPU | 1347 s | 1663 s |
+
+Against the rehearsal below, run B at 10 ps steps moved step_gap_pct by
++0.5 points at tt and ss and +0.3 at ff, and power by 0.1 % or less. Its
+reference runs 0.48 to 0.55 % under 125 MHz, against 0.28 % at tt with
+5 ps steps, because the tank runs slower at the longer step and the
+reference follows fb's own frequency.
+Run A's tolerances could not be eased (note loop-run-a-cpu), so its CPU
+fell with its length and the flop copy only.
+
+### Sign-off rehearsal at 30e4771
 
 The sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone, the
 machine's 8 hardware threads busy) ran the bench at tt, ss and ff with runs

@@ -73,3 +73,17 @@ devices (the supply charge of one flop came out), so the copy puts it on each
 device line. Six flops and the copy gave the same clock-pin crossings and
 supply charge to all printed digits (ss, 300 Ω drive, 100 ps edges), and a
 test compares them. Run A runs 80 cycles after the first pair.
+
+**Result.** `signoff sim signoff/olas.toml loop --corner ss|ff` in clean
+clones at 012b9c8, one worker each, side by side (load average 5 to 7):
+
+| corner | run A | lock_err against own final | run B | run 0 | blocks | bench |
+|---|---|---|---|---|---|---|
+| ss | 524 s | 0.85 ps | 449 s | 175 s | 199 s | 1347 s |
+| ff | 542 s | 1.81 ps | 570 s | 213 s | 337 s | 1663 s |
+
+The rehearsal had 1335 and 1458 s for run A and 3014 and 3356 s for the
+bench. Both corners are still over 1200 CPU-s. Run B (10 ps steps, two
+transients of 92 and about 175 ns) is now as large as run A, and its length is
+held by step_gap_pct, whose largest gap fell 8 to 10 cycles after the step
+in the rehearsal (12 cycles are run).

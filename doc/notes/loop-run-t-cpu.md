@@ -49,3 +49,38 @@ estimate did not move after cycle 80 (−1.64 ps at 80, −1.63 ps at 100).
 (note loop-pump-enable-delay), 80 cycles after the first pair. Run T alone
 then fits its 30 CPU-minutes with 13 % to spare at this load, but with its
 two seed runs it needs 35 CPU-minutes.
+
+**Later attempts.** In the sign-off rehearsal at 30e4771 (8 busy hardware
+threads) run T took 1782 CPU-s and its seeds 426. The six fb flops then
+became one copy at m=6 (note loop-run-a-cpu), which every whole-loop deck
+carries. Runs with `signoff sim signoff/olas.toml loop --corner tt` in the
+branch's worktree or a clean clone, beside other work (load average 5 to 7
+on 8 hardware threads):
+
+| run T | commit | CPU of run T | seed runs | lock error against run 0 | own final estimate |
+|---|---|---|---|---|---|
+| 80 cycles, six flops (rehearsal) | 30e4771 | 1782 s | 426 s | 17.80 ps (first pair misplaced) | |
+| 80 cycles, six flops, two workers | 93c246a | 1257 s | 401 s | 1.32 ps | +2.34 ps |
+| 80 cycles, one flop copy, two workers | 012b9c8 | 1333 s | 334 s | 1.31 ps | +2.33 ps |
+| 70 cycles, one flop copy, one worker | 801defe | RUN_T_CPU | SEED_CPU | RUN_T_LOCK | RUN_T_FINAL |
+
+The flop copy took a fifth off the seed runs but left run T where the
+lighter machine of the 93c246a rerun had it. In the 012b9c8 run the offset
+stayed within 1.4 ps of run 0's (+0.74 ps) from cycle 30 on and crept
+towards its own final estimate, which read −1.21, +1.05, +2.05, +2.40, +2.37
+and +2.33 ps when cut at cycles 55, 60, 65, 70, 75 and 81. Cut at cycle 70,
+the run read 1.19 ps against run 0. Because the offset still creeps, a
+shorter run reads slightly less against run 0, and final_vs_run0_run_t_ps
+(1.59 ps at 012b9c8) shows what is left. Run T now runs 70 cycles, the
+shortest at which its own estimate had come to rest.
+
+What else was looked at, from the 012b9c8 run's own files:
+
+- The seed runs' tank was still rising by about 0.03 MHz a ns (3978.0 MHz
+  over 50 to 65 ns, 3978.4 MHz over 65 to 80 ns), so a shorter seed window
+  would move the seed away from the tank's frequency during run T. It stays.
+- fb's first edge came 18.2 ns after the divider's start (25 ns at ss), so
+  run T's first transient (36 ns after the start) has about 8 ns to spare,
+  1 % of run T.
+- Both transients repeat the 42 ns before fb's first edge, about 6 % of
+  run T. Starting the second from the first's state was not tried.
