@@ -34,7 +34,7 @@ PFD's pins.
 | blocks | the model bench's pump and divider decks | Icp, R, C1, C2, divider delay |
 | run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
 | run T's preset | the whole deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
-| run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump off times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 80 cycles at 10 ps steps | lock error, settling, the run's own final offset |
+| run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump on and no reference times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 70 cycles at 10 ps steps | lock error, settling, the run's own final offset |
 | run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 80 cycles at 40 ps largest step, trtol=1 and chgtol=1e-16 | lock error, settling |
 | run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after; both at 10 ps steps | VCO periods in every fb period, the step response against the model, power per block |
 
@@ -66,8 +66,10 @@ the whole deck, Icp 140.4 µA, R 9.61 kΩ, C1 54.5 pF, C2 with C(vctrl)
 after 100 cycles, 3.5 or 2.9 ps after 80. The transistor loop settles
 faster than that: a 100-cycle run T read 0.31 ps against run 0 at cycle 80
 and 0.83 ps at cycle 100, and its own final estimate held at −1.64 ps from
-cycle 80 on (Results). Run T therefore runs 80 cycles at 10 ps steps (note
-loop-run-t-cpu). Run A runs 80 cycles. Its tolerances cannot be eased
+cycle 80 on (Results). Run T therefore runs at 10 ps steps. At 80 cycles
+it still took 1333 CPU-s and its seeds 334 with the flop copy (012b9c8), so
+it runs 70 cycles, where that run's own final estimate had come to rest
+(note loop-run-t-cpu). Run A runs 80 cycles. Its tolerances cannot be eased
 without bringing back the bounce of note loop-run-a-coincident-edges, and
 the 130-cycle runs of the rehearsal at ss and ff, cut at cycle 80, read
 0.72 and 1.84 ps against their own final estimates (note loop-run-a-cpu).
@@ -131,20 +133,22 @@ its 8 hardware threads). ss and ff ran at 012b9c8 (run A 80 cycles), tt at
 | figure | tt 27 °C (801defe) | ss 125 °C (012b9c8) | ff −40 °C (012b9c8) |
 |---|---|---|---|
 | settling run | T, 70 cycles | A, 80 cycles | A, 80 cycles |
-| lock_err_ps | TT_LOCK ps (against run 0) | 0.85 ps (against its own final) | 1.81 ps (against its own final) |
+| lock_err_ps | 1.19 ps (against run 0) | 0.85 ps (against its own final) | 1.81 ps (against its own final) |
 | settled value | +0.74 ps (run 0) | +16.10 ps (own) | +3.26 ps (own) |
-| the run's own final estimate, what it has left | TT_FINAL | +16.10 ps, +0.72 ps | +3.26 ps, +1.35 ps |
-| settle_us | TT_SETTLE | 0.080 | 0.104 |
+| the run's own final estimate, what it has left | +2.38 ps, +0.55 ps | +16.10 ps, +0.72 ps | +3.26 ps, +1.35 ps |
+| settle_us | 0.128 | 0.080 | 0.104 |
 | preset code, Kvco of the fit | 5, 326 MHz/V | 3, 396 MHz/V | 7, 271 MHz/V |
 | static offset (run 0) | +0.74 ps | +0.81 ps | −1.32 ps |
-| count_err (run B) | TT_COUNT | 0 | 0 |
-| step_gap_pct (run B) | TT_GAP | 11.21 % | 4.04 % |
-| power_mw (run B) | TT_POWER | 23.51 mW | 32.94 mW |
-| CPU of run T and its seeds, or run A | TT_CPU_T | A 524 s | A 542 s |
-| CPU of run B, run 0, blocks | TT_CPU_REST | 449 s, 175 s, 199 s | 570 s, 213 s, 337 s |
-| CPU of the bench | TT_CPU | 1347 s | 1663 s |
+| count_err (run B) | 0 | 0 | 0 |
+| step_gap_pct (run B) | 5.45 % | 11.21 % | 4.04 % |
+| power_mw (run B) | 28.38 mW | 23.51 mW | 32.94 mW |
+| CPU of run T and its seeds, or run A | T 887 s, seeds 279 s | A 524 s | A 542 s |
+| CPU of run B, run 0, blocks | 443 s, 193 s, 233 s | 449 s, 175 s, 199 s | 570 s, 213 s, 337 s |
+| CPU of the bench | 2036 s | 1347 s | 1663 s |
 
-Against the rehearsal below, run B at 10 ps steps moved step_gap_pct by
+Run T and its seeds took 1166 CPU-s at tt, within the 30 minutes, with
+no other run of the bench beside them (note loop-run-t-cpu). Against the
+rehearsal below, run B at 10 ps steps moved step_gap_pct by
 +0.5 points at tt and ss and +0.3 at ff, and power by 0.1 % or less. Its
 reference runs 0.48 to 0.55 % under 125 MHz, against 0.28 % at tt with
 5 ps steps, because the tank runs slower at the longer step and the
@@ -226,7 +230,7 @@ run 0's offset. Read from the same run, the
 lock error against run 0 was 1.18 ps after 60 cycles, 0.75 ps after 70 and
 0.31 ps after 80.
 
-With 80 cycles (61de075, the bench's present length, run the same way with
+With 80 cycles (61de075, run the same way with
 two workers) run T read 0.32 ps against run 0 (lock_err_ps, lock_run_transistor
 = 1), the run's own final estimate −1.64 ps, settle_us 0.144, and took
 1561 CPU-s, with 562 CPU-s for the seed runs and 3868 CPU-s and 39.4 minutes

@@ -62,10 +62,11 @@ on 8 hardware threads):
 | 80 cycles, six flops (rehearsal) | 30e4771 | 1782 s | 426 s | 17.80 ps (first pair misplaced) | |
 | 80 cycles, six flops, two workers | 93c246a | 1257 s | 401 s | 1.32 ps | +2.34 ps |
 | 80 cycles, one flop copy, two workers | 012b9c8 | 1333 s | 334 s | 1.31 ps | +2.33 ps |
-| 70 cycles, one flop copy, one worker | 801defe | RUN_T_CPU | SEED_CPU | RUN_T_LOCK | RUN_T_FINAL |
+| 70 cycles, one flop copy, one worker | 801defe | 887 s | 279 s | 1.19 ps | +2.38 ps |
 
-The flop copy took a fifth off the seed runs but left run T where the
-lighter machine of the 93c246a rerun had it. In the 012b9c8 run the offset
+With the flop copy the seed runs took 334 CPU-s against 401, but run T
+stayed above the 1257 CPU-s it took on the lighter machine of the 93c246a
+rerun, so the load hides what the copy saves there. In the 012b9c8 run the offset
 stayed within 1.4 ps of run 0's (+0.74 ps) from cycle 30 on and crept
 towards its own final estimate, which read −1.21, +1.05, +2.05, +2.40, +2.37
 and +2.33 ps when cut at cycles 55, 60, 65, 70, 75 and 81. Cut at cycle 70,
@@ -73,6 +74,14 @@ the run read 1.19 ps against run 0. Because the offset still creeps, a
 shorter run reads slightly less against run 0, and final_vs_run0_run_t_ps
 (1.59 ps at 012b9c8) shows what is left. Run T now runs 70 cycles, the
 shortest at which its own estimate had come to rest.
+
+At 801defe run T and its seeds took 1166 CPU-s, under the 30 minutes, and
+read 1.19 ps against run 0 with its own final estimate at +2.38 ps. That
+bench ran its lanes one after the other, so run T had no other run of the
+loop bench beside it, where the 012b9c8 run had run B. The rehearsal took
+1.4 times the 93c246a rerun's CPU for the same run T, and at that ratio the
+1166 CPU-s would be about 1650, so the 30 minutes are met here but not yet
+shown under the sign-off's full load.
 
 What else was looked at, from the 012b9c8 run's own files:
 
