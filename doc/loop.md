@@ -19,7 +19,9 @@ Every deck has the paths of R-10 (design review of the first landing): the
 reference comes from the bench through a kit buffer, the mux's output cell
 sky130_fd_sc_hd__a22o_1 (ref_b selected) and 150 µm of met2 to the PFD's pin,
 and fb drives the PFD, 150 µm of met2 and the clock pins of six
-sky130_fd_sc_hd__dfrtp_1 (the logic's fb counter and watchdog). The route is
+sky130_fd_sc_hd__dfrtp_1 (the logic's fb counter and watchdog). The six
+flops move together, so the decks carry them as one copy of the kit's cell
+with every device at m=6 (note loop-run-a-cpu). The route is
 the kit's res_generic_m2 at 0.14 µm (184 Ω) with 33 fF split at its ends (the
 kit's met2-to-field area and fringe values). The logic's cells run from a
 supply of their own, so their current is not in the loop's power. The output
@@ -32,9 +34,9 @@ PFD's pins.
 | blocks | the model bench's pump and divider decks | Icp, R, C1, C2, divider delay |
 | run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
 | run T's preset | the whole deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
-| run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump off times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 80 cycles at 10 ps steps | lock error, settling, the run's own final offset |
-| run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 130 cycles | lock error, settling |
-| run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after | VCO periods in every fb period, the step response against the model, power per block |
+| run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump on and no reference times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 70 cycles at 10 ps steps | lock error, settling, the run's own final offset |
+| run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 80 cycles at 40 ps largest step, trtol=1 and chgtol=1e-16 | lock error, settling |
+| run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after; both at 10 ps steps | VCO periods in every fb period, the step response against the model, power per block |
 
 The whole deck's VCO does not run where the VCO bench's points put it. At tt
 the preset is code 4 at 0.663 V, and run T's deck with the pump off runs at
@@ -64,9 +66,13 @@ the whole deck, Icp 140.4 µA, R 9.61 kΩ, C1 54.5 pF, C2 with C(vctrl)
 after 100 cycles, 3.5 or 2.9 ps after 80. The transistor loop settles
 faster than that: a 100-cycle run T read 0.31 ps against run 0 at cycle 80
 and 0.83 ps at cycle 100, and its own final estimate held at −1.64 ps from
-cycle 80 on (Results). Run T therefore runs 80 cycles at 10 ps steps (note
-loop-run-t-cpu). Run A runs 130 cycles because at ff the fit's Kvco
-(186 MHz/V) gives the slowest tail, 1.7 ps after 130 cycles.
+cycle 80 on (Results). Run T therefore runs at 10 ps steps. At 80 cycles
+it still took 1333 CPU-s and its seeds 334 with the flop copy (012b9c8), so
+it runs 70 cycles, where that run's own final estimate had come to rest
+(note loop-run-t-cpu). Run A runs 80 cycles. Its tolerances cannot be eased
+without bringing back the bounce of note loop-run-a-coincident-edges, and
+the 130-cycle runs of the rehearsal at ss and ff, cut at cycle 80, read
+0.72 and 1.84 ps against their own final estimates (note loop-run-a-cpu).
 
 Run A's behavioural fb edge does not settle where run 0 puts the
 transistor divider's. At ss its own settled offset was +17.3 ps against run
@@ -78,7 +84,7 @@ come up after en_cp (note loop-pump-enable-delay): the pump is therefore on from
 the operating point with the PFD idle, fb held off until its first edge can be
 paired, and the replay tells the second transient where that edge falls (the
 two agree to 0.2 ps at tt). Its reference runs at fb's measured frequency
-(+0.46 % off 125 MHz at tt, the whole deck's offset above), so the loop starts
+(−0.55 % off 125 MHz at tt with 10 ps steps), so the loop starts
 in lock at the preset vctrl without a calibration of vctrl.
 
 ## Figures
@@ -117,6 +123,40 @@ in lock at the preset vctrl without a calibration of vctrl.
   _run_t, _run_a, _run_b each run, cpu_s_blocks the model bench's decks.
 
 ## Results
+
+Each corner was run with `signoff sim signoff/olas.toml loop --corner c` in
+a clean clone of the branch, one worker (`OLAS_WORKERS=1`), with two such
+runs side by side and other work on the machine (load average 5 to 7 on
+its 8 hardware threads). ss and ff ran at 012b9c8 (run A 80 cycles), tt at
+801defe (run T 70 cycles). The two commits differ only in run T's length.
+
+| figure | tt 27 °C (801defe) | ss 125 °C (012b9c8) | ff −40 °C (012b9c8) |
+|---|---|---|---|
+| settling run | T, 70 cycles | A, 80 cycles | A, 80 cycles |
+| lock_err_ps | 1.19 ps (against run 0) | 0.85 ps (against its own final) | 1.81 ps (against its own final) |
+| settled value | +0.74 ps (run 0) | +16.10 ps (own) | +3.26 ps (own) |
+| the run's own final estimate, what it has left | +2.38 ps, +0.55 ps | +16.10 ps, +0.72 ps | +3.26 ps, +1.35 ps |
+| settle_us | 0.128 | 0.080 | 0.104 |
+| preset code, Kvco of the fit | 5, 326 MHz/V | 3, 396 MHz/V | 7, 271 MHz/V |
+| static offset (run 0) | +0.74 ps | +0.81 ps | −1.32 ps |
+| count_err (run B) | 0 | 0 | 0 |
+| step_gap_pct (run B) | 5.45 % | 11.21 % | 4.04 % |
+| power_mw (run B) | 28.38 mW | 23.51 mW | 32.94 mW |
+| CPU of run T and its seeds, or run A | T 887 s, seeds 279 s | A 524 s | A 542 s |
+| CPU of run B, run 0, blocks | 443 s, 193 s, 233 s | 449 s, 175 s, 199 s | 570 s, 213 s, 337 s |
+| CPU of the bench | 2036 s | 1347 s | 1663 s |
+
+Run T and its seeds took 1166 CPU-s at tt, within the 30 minutes, with
+no other run of the bench beside them (note loop-run-t-cpu). Against the
+rehearsal below, run B at 10 ps steps moved step_gap_pct by
++0.5 points at tt and ss and +0.3 at ff, and power by 0.1 % or less. Its
+reference runs 0.48 to 0.55 % under 125 MHz, against 0.28 % at tt with
+5 ps steps, because the tank runs slower at the longer step and the
+reference follows fb's own frequency.
+Run A's tolerances could not be eased (note loop-run-a-cpu), so its CPU
+fell with its length and the flop copy only.
+
+### Sign-off rehearsal at 30e4771
 
 The sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone, the
 machine's 8 hardware threads busy) ran the bench at tt, ss and ff with runs
@@ -190,7 +230,7 @@ run 0's offset. Read from the same run, the
 lock error against run 0 was 1.18 ps after 60 cycles, 0.75 ps after 70 and
 0.31 ps after 80.
 
-With 80 cycles (61de075, the bench's present length, run the same way with
+With 80 cycles (61de075, run the same way with
 two workers) run T read 0.32 ps against run 0 (lock_err_ps, lock_run_transistor
 = 1), the run's own final estimate −1.64 ps, settle_us 0.144, and took
 1561 CPU-s, with 562 CPU-s for the seed runs and 3868 CPU-s and 39.4 minutes
