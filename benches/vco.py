@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import sys
 
@@ -42,6 +43,11 @@ KICK_SLOPE = 4.3                     # the swing a kick leaves rises as f^4.3 (f
 # its amplifier's) and the tail source's drain on Ct, which take 20-200 ns
 # to settle from a DC point
 STATE = (("vt", "xv.vt"), ("gb", "xv.gbias"), ("gg", "xv.gg"), ("tr", "xv.tr"))
+CARRIED = ("b", f"s{CODE_START}", f"s{CODE_TRIAL}")   # the start-up's states, by suffix
+# Every run after the start-up solves its operating point from nodesets
+# taken at the reset code's: from zero Newton fails and gmin stepping takes
+# about 880 iterations a run against 9.
+NODESET_MIN = 100                    # nodes in a whole operating point
 
 # every terminal pair of the core devices, varactors and bank switches
 _CORE = [("outp", "xv.gn", "xv.tail"), ("outn", "xv.gp", "xv.tail"),
@@ -267,6 +273,12 @@ def _read_state(dst, at):
                    for n, node in STATE)
 
 
+def _cost(tag):
+    """Log lines with the Newton iterations and time points of the run
+    just made, which the machine's load does not change."""
+    return f' echo "cost {tag}"\n rusage totiter traniter accept rejected\n'
+
+
 def _stress_lines(tag, t0, t1):
     body = "".join(f" let q = abs(v({a}){'' if b == '0' else f'-v({b})'})\n"
                    f" meas tran q{i} max q from={t0:.4g} to={t1:.4g}\n"
@@ -293,7 +305,7 @@ def _run(tag, bits, vcs, vdd, segs, vint_c=True, temp=None, save_id=False, stres
     if temp is not None:
         out += f" option temp = {temp:g}\n"
     t_end = segs[-1][2]
-    out += f" tran {step:.4g} {t_end:.4g}\n let vd = v(outp)-v(outn)\n"
+    out += f" tran {step:.4g} {t_end:.4g}\n" + _cost(tag) + " let vd = v(outp)-v(outn)\n"
     out += f" let icore = {'+'.join(CORE_IDS)}\n"
     for k, (t0, tm, t1) in enumerate(segs):
         out += (f" meas tran tpx trig vd val=0 td={tm:.4g} rise=1 targ vd val=0 td={tm:.4g} rise=5\n"
@@ -310,6 +322,8 @@ def _run(tag, bits, vcs, vdd, segs, vint_c=True, temp=None, save_id=False, stres
 
 
 def deck(c):
+    """The start-up deck, and the deck of every later run less its
+    nodesets and the start-up's variables, which come from the first."""
     vdd = c.vdd
     vcs = [VC_MARGIN, vdd / 2, vdd - VC_MARGIN]
     saves = sorted({x for _, a, b in PAIRS for x in (a, b) if x != "0"}
@@ -370,13 +384,25 @@ Iz 0 xv.tail dc 0 ac 0
     # start-up from en, class B then class C, on the reset code; then the
     # search's first trial code, both read when the logic counts them
     s += _bits(CODE_START, vdd, then=CODE_TRIAL) + f" alterparam rh = {R_HOLD:g}\n reset\n"
-    s += f" tran {STEP_START:.4g} {T_START:.4g}\n let vd = v(outp)-v(outn)\n"
+    s += f" tran {STEP_START:.4g} {T_START:.4g}\n" + _cost("start") + " let vd = v(outp)-v(outn)\n"
     s += " wrdata start.dat vd\n"
     s += _stress_lines("start", 0, T_START)
     s += (_read_state("b", T_CLASS_C - 4e-9) + _read_state(f"s{CODE_START}", T_WINDOW - 0.1e-9)
           + _read_state(f"s{CODE_TRIAL}", T_START - 0.1e-9)
-          + f' echo "state $vtb $gbb $vts{CODE_START} $gbs{CODE_START}"\n'
-          + f" set kick = {KICK:.4g}\n")
+          + f' echo "state $vtb $gbb $vts{CODE_START} $gbs{CODE_START}"\n')
+    for n, _ in STATE:
+        for src in CARRIED:
+            s += f' echo "var {n}{src} ${n}{src}"\n'
+
+    # operating point of the later runs, written for their nodesets
+    s += (_set_state(f"s{CODE_START}") + "".join(f" alterparam {n}ic = ${n}prev\n" for n, _ in STATE)
+          + f" alterparam en0 = {vdd:.4f}\n alterparam vc0 = {vdd:.4f}\n alterparam vc1 = {vdd:.4f}\n"
+          f" alterparam kb = 0\n alterparam ks = 0\n alterparam rh = 1m\n"
+          f" alterparam vca = {vdd / 2:.4f}\n alterparam vcb = {vdd / 2:.4f}\n alterparam vcc = {vdd / 2:.4f}\n"
+          + _bits(CODE_START, vdd) + " reset\n tran 1e-12 1e-12\n" + _cost("nodeset") + " wrnodev nodeset.txt\n")
+    start = head + s + ".endc\n.end\n"
+
+    s = f" set kick = {KICK:.4g}\n"
     settled = _set_state(f"s{CODE_START}")
 
     def kick_for(var):
@@ -454,7 +480,44 @@ Iz 0 xv.tail dc 0 ac 0
           " alterparam kb = 0\n alterparam ks = 0\n reset\n alter iz acmag = 1\n"
           " ac lin 401 2e9 10e9\n wrdata ztail.dat mag(v(xv.tail))\n")
     s += ".endc\n.end\n"
-    return head + s, plan, drift_runs
+    return start, head, s, plan, drift_runs
+
+
+def nodesets(text, skip=()):
+    """.nodeset lines from the file ngspice's wrnodev writes (`.ic v(node) =
+    value` a line), leaving out the nodes in skip."""
+    out = []
+    for ln in text.splitlines():
+        ln = ln.strip()
+        if not ln or ln.startswith("*"):
+            continue
+        m = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", ln, re.I)
+        if not m:
+            raise SimError(f"operating point file: unparsed line {ln!r}")
+        node, value = m.group(1).lower(), _floats([m.group(2)], 1, ln)[0]
+        if node not in skip:
+            out.append(f"v({node})={value:.6g}")
+    if len(out) < NODESET_MIN:
+        raise SimError(f"operating point file holds {len(out)} nodes, expected {NODESET_MIN} or more")
+    return "".join(".nodeset " + " ".join(out[k:k + 8]) + "\n" for k in range(0, len(out), 8))
+
+
+def carried(text):
+    """Control lines that set, in the later deck, the state variables that
+    the start-up deck printed as `var NAME VALUE`, each value as printed."""
+    want = {f"{n}{src}" for n, _ in STATE for src in CARRIED}
+    got = {}
+    for ln in text.splitlines():
+        w = ln.split()
+        if w and w[0] == "var":
+            if len(w) != 3 or w[1] not in want:
+                raise SimError(f"start-up: unparsed state line {ln!r}")
+            _floats(w[2:], 1, ln)
+            got[w[1]] = w[2]
+    missing = sorted(want - set(got))
+    if missing:
+        raise SimError(f"start-up printed no {', '.join(missing)}")
+    return "".join(f" set {n} = {got[n]}\n" for n in sorted(got))
 
 
 # RESULTS
@@ -500,9 +563,13 @@ def body(c):
     vdd = c.vdd
     vcs = [VC_MARGIN, vdd / 2, vdd - VC_MARGIN]
     folder = os.path.join(c.dir, "vco")
-    text, plan, drift_runs = deck(c)
+    start, head, control, plan, drift_runs = deck(c)
+    _, log_start = run(folder, "start.sp", start)
+    with open(os.path.join(folder, "nodeset.txt")) as fh:
+        ns = nodesets(fh.read(), skip={node for _, node in STATE})
+    text = head + ns + ".control\n" + carried(log_start) + control
     _, log = run(folder, "vco.sp", text)
-    segs, stress, state, locks = parse_log(log)
+    segs, stress, state, locks = parse_log(log_start + "\n" + log)
     tags = [f"{p[0]}.0" for p in plan]
     tags += ["kc40.0", "kc41.0", "kc380.0", "kc381.0", "lock.0", "edge0.0", "edge15.0", "classb.0",
              f"ref{CODE_START}.0", f"ref{CODE_TRIAL}.0"]

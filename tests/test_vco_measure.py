@@ -265,7 +265,7 @@ class FakeCorner:
 
 
 def test_drift_at_the_corner_temperature_reads_the_lock_run():
-    text, _, drift_runs = vco.deck(FakeCorner(27.0))
+    _, _, text, _, drift_runs = vco.deck(FakeCorner(27.0))
     assert ("lock", 27.0) in drift_runs
     assert "* run t127" not in text
     assert "* run t060" in text and "* run t225" in text
@@ -274,6 +274,60 @@ def test_drift_at_the_corner_temperature_reads_the_lock_run():
 
 
 def test_drift_off_the_three_temperatures_runs_all_three():
-    text, _, drift_runs = vco.deck(FakeCorner(60.0))
+    _, _, text, _, drift_runs = vco.deck(FakeCorner(60.0))
     assert [tag for tag, _ in drift_runs] == ["t060", "t127", "t225"]
     assert all(f"* run {tag}" in text for tag, _ in drift_runs)
+
+
+# NODESETS AND CARRIED STATE
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: * vco bench at tt 27 c
+* Recorded at simulation time: 1e-12
+""" + "".join(f".ic v(xv.n{k}) = {0.5 + k * 1e-3:g}\n" for k in range(vco.NODESET_MIN)) + """.ic v(xv.vt) = 0.72566
+.ic v(outp) = 1.18624
+"""
+
+
+def test_nodesets_from_the_operating_point_file():
+    lines = vco.nodesets(WRNODEV, skip={"xv.vt"})
+    values = dict(x.split("=") for ln in lines.splitlines() for x in ln.split()[1:])
+    assert all(ln.startswith(".nodeset ") for ln in lines.splitlines())
+    assert len(values) == vco.NODESET_MIN + 1
+    assert float(values["v(outp)"]) == pytest.approx(1.18624)
+    assert float(values["v(xv.n7)"]) == pytest.approx(0.507)
+    assert "v(xv.vt)" not in values      # a state node keeps its .ic alone
+
+
+def test_nodesets_reject_a_garbled_or_short_file():
+    with pytest.raises(SimError):
+        vco.nodesets(WRNODEV.replace("= 1.18624", "= 1.1.8624"))
+    with pytest.raises(SimError):
+        vco.nodesets(WRNODEV.replace(".ic v(outp)", ".ic i(outp)"))
+    with pytest.raises(SimError):
+        vco.nodesets("\n".join(WRNODEV.splitlines()[:40]))
+    with pytest.raises(SimError):
+        vco.nodesets("")
+
+
+def test_carried_state_keeps_the_printed_values():
+    names = [f"{n}{src}" for n, _ in vco.STATE for src in vco.CARRIED]
+    log = "".join(f"var {name} {0.25 + k / 64:.6g}\n" for k, name in enumerate(names))
+    lines = vco.carried("noise = 1\n" + log)
+    assert f" set {names[3]} = {0.25 + 3 / 64:.6g}\n" in lines
+    assert len(lines.splitlines()) == len(names)
+    with pytest.raises(SimError):
+        vco.carried(log.replace(f"var {names[0]} ", "var other "))
+    with pytest.raises(SimError):
+        vco.carried("".join(log.splitlines(True)[1:]))
+    with pytest.raises(SimError):
+        vco.carried(log.replace(f"{0.25:.6g}\n", "nan\n", 1))
+
+
+def test_start_deck_prints_what_the_later_deck_reads():
+    start, head, control, _, _ = vco.deck(FakeCorner(27.0))
+    assert "wrnodev nodeset.txt" in start and "wrnodev" not in control
+    for n, _ in vco.STATE:
+        for src in vco.CARRIED:
+            assert f'echo "var {n}{src} ${n}{src}"' in start
+            assert f"${n}{src}" in control
+    assert ".control" not in head and "* run c00v0" not in start
