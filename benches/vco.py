@@ -44,9 +44,11 @@ KICK_SLOPE = 4.3                     # the swing a kick leaves rises as f^4.3 (f
 # to settle from a DC point
 STATE = (("vt", "xv.vt"), ("gb", "xv.gbias"), ("gg", "xv.gg"), ("tr", "xv.tr"))
 CARRIED = ("b", f"s{CODE_START}", f"s{CODE_TRIAL}")   # the start-up's states, by suffix
-# Every run after the start-up solves its operating point from nodesets
+# The table and Kvco points solve their operating point from nodesets
 # taken at the reset code's: from zero Newton fails and gmin stepping takes
-# about 880 iterations a run against 9.
+# about 880 iterations a point against 9. The longer runs keep their own
+# deck without nodesets, because at ff -40 C the op's last digits moved
+# their steps and M1's conduction by 0.6 points.
 NODESET_MIN = 100                    # nodes in a whole operating point
 
 # every terminal pair of the core devices, varactors and bank switches
@@ -440,8 +442,11 @@ Iz 0 xv.tail dc 0 ac 0
             s += settled + kick_for(f"f{name}")
             s += _run(f"k{name}{j}", _dyn_bits(name, vdd), [vdd / 2 + dv], vdd, [POINT])
 
+    s += ' echo "var c4 $c4"\n'
+    table = s
+
     # settled class C at the 4.00 GHz lock code and at both ends of the band
-    s += settled + f" set kick = {KICK:.4g}\n"
+    s = settled + f" set kick = {KICK:.4g}\n"
     s += _run("lock", _dyn_bits("c4", vdd), [vdd / 2], vdd, [SETTLED], save_id=True, stress=True,
               step=STEP_START)
     s += settled + f" set kick = {KICK:.4g}\n"
@@ -480,7 +485,7 @@ Iz 0 xv.tail dc 0 ac 0
           " alterparam kb = 0\n alterparam ks = 0\n reset\n alter iz acmag = 1\n"
           " ac lin 401 2e9 10e9\n wrdata ztail.dat mag(v(xv.tail))\n")
     s += ".endc\n.end\n"
-    return start, head, s, plan, drift_runs
+    return start, head, table, s, plan, drift_runs
 
 
 def nodesets(text, skip=()):
@@ -502,21 +507,22 @@ def nodesets(text, skip=()):
     return "".join(".nodeset " + " ".join(out[k:k + 8]) + "\n" for k in range(0, len(out), 8))
 
 
-def carried(text):
-    """Control lines that set, in the later deck, the state variables that
-    the start-up deck printed as `var NAME VALUE`, each value as printed."""
-    want = {f"{n}{src}" for n, _ in STATE for src in CARRIED}
+def carried(text, want=None):
+    """Control lines that set, in a later deck, the variables (by default
+    the start-up's states) that an earlier deck printed as `var NAME
+    VALUE`, each value as printed."""
+    want = set(want or (f"{n}{src}" for n, _ in STATE for src in CARRIED))
     got = {}
     for ln in text.splitlines():
         w = ln.split()
         if w and w[0] == "var":
             if len(w) != 3 or w[1] not in want:
-                raise SimError(f"start-up: unparsed state line {ln!r}")
+                raise SimError(f"unparsed variable line {ln!r}")
             _floats(w[2:], 1, ln)
             got[w[1]] = w[2]
     missing = sorted(want - set(got))
     if missing:
-        raise SimError(f"start-up printed no {', '.join(missing)}")
+        raise SimError(f"the earlier deck printed no {', '.join(missing)}")
     return "".join(f" set {n} = {got[n]}\n" for n in sorted(got))
 
 
@@ -563,13 +569,15 @@ def body(c):
     vdd = c.vdd
     vcs = [VC_MARGIN, vdd / 2, vdd - VC_MARGIN]
     folder = os.path.join(c.dir, "vco")
-    start, head, control, plan, drift_runs = deck(c)
+    start, head, table_control, control, plan, drift_runs = deck(c)
     _, log_start = run(folder, "start.sp", start)
     with open(os.path.join(folder, "nodeset.txt")) as fh:
         ns = nodesets(fh.read(), skip={node for _, node in STATE})
-    text = head + ns + ".control\n" + carried(log_start) + control
+    state_lines = carried(log_start)
+    _, log_table = run(folder, "table.sp", head + ns + ".control\n" + state_lines + table_control)
+    text = head + ".control\n" + state_lines + carried(log_table, ["c4"]) + control
     _, log = run(folder, "vco.sp", text)
-    segs, stress, state, locks = parse_log(log_start + "\n" + log)
+    segs, stress, state, locks = parse_log("\n".join((log_start, log_table, log)))
     tags = [f"{p[0]}.0" for p in plan]
     tags += ["kc40.0", "kc41.0", "kc380.0", "kc381.0", "lock.0", "edge0.0", "edge15.0", "classb.0",
              f"ref{CODE_START}.0", f"ref{CODE_TRIAL}.0"]

@@ -265,7 +265,7 @@ class FakeCorner:
 
 
 def test_drift_at_the_corner_temperature_reads_the_lock_run():
-    _, _, text, _, drift_runs = vco.deck(FakeCorner(27.0))
+    _, _, _, text, _, drift_runs = vco.deck(FakeCorner(27.0))
     assert ("lock", 27.0) in drift_runs
     assert "* run t127" not in text
     assert "* run t060" in text and "* run t225" in text
@@ -274,7 +274,7 @@ def test_drift_at_the_corner_temperature_reads_the_lock_run():
 
 
 def test_drift_off_the_three_temperatures_runs_all_three():
-    _, _, text, _, drift_runs = vco.deck(FakeCorner(60.0))
+    _, _, _, text, _, drift_runs = vco.deck(FakeCorner(60.0))
     assert [tag for tag, _ in drift_runs] == ["t060", "t127", "t225"]
     assert all(f"* run {tag}" in text for tag, _ in drift_runs)
 
@@ -324,10 +324,20 @@ def test_carried_state_keeps_the_printed_values():
 
 
 def test_start_deck_prints_what_the_later_deck_reads():
-    start, head, control, _, _ = vco.deck(FakeCorner(27.0))
-    assert "wrnodev nodeset.txt" in start and "wrnodev" not in control
+    start, head, table, rest, _, _ = vco.deck(FakeCorner(27.0))
+    assert "wrnodev nodeset.txt" in start and "wrnodev" not in table + rest
     for n, _ in vco.STATE:
         for src in vco.CARRIED:
             assert f'echo "var {n}{src} ${n}{src}"' in start
-            assert f"${n}{src}" in control
+    assert f"${'vt'}s{vco.CODE_START}" in table
+    assert "$trb" in rest and f"$gbs{vco.CODE_TRIAL}" in rest
     assert ".control" not in head and "* run c00v0" not in start
+    assert "* run c15v2" in table and "* run kc381" in table and "* run lock" not in table
+    assert 'echo "var c4 $c4"' in table and "$c4" in rest and "$fm" not in rest
+    assert "ac lin" in rest                 # the tail impedance keeps its op without nodesets
+
+
+def test_carried_lock_code():
+    assert vco.carried("var c4 6\n", ["c4"]) == " set c4 = 6\n"
+    with pytest.raises(SimError):
+        vco.carried("lockcodes 6 8\n", ["c4"])
