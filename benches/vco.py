@@ -443,7 +443,7 @@ Iz 0 xv.tail dc 0 ac 0
             s += _run(f"k{name}{j}", _dyn_bits(name, vdd), [vdd / 2 + dv], vdd, [POINT])
 
     s += ' echo "var c4 $c4"\n'
-    table = s
+    table = s + ".endc\n.end\n"
 
     # settled class C at the 4.00 GHz lock code and at both ends of the band
     s = settled + f" set kick = {KICK:.4g}\n"

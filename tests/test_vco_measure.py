@@ -335,6 +335,8 @@ def test_start_deck_prints_what_the_later_deck_reads():
     assert "* run c15v2" in table and "* run kc381" in table and "* run lock" not in table
     assert 'echo "var c4 $c4"' in table and "$c4" in rest and "$fm" not in rest
     assert "ac lin" in rest                 # the tail impedance keeps its op without nodesets
+    for text in (start, table, rest):
+        assert text.rstrip().endswith(".endc\n.end")
 
 
 def test_carried_lock_code():

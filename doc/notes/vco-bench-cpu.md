@@ -60,6 +60,11 @@ the 12.5 ps limit sets most of their steps.
 | 9 | shorter settled runs | the same runs: the swing of edge15 at ss 125 C still rises 2.5 mV every 10 ns at 90-100 ns, and edge0 there moves 6 mV between the last two windows | 100 ns kept |
 | 10 | no breakpoints from the start-up's kick trains in the later runs | 180 extra time points of 9239 in the lock run (2 %), 634 of 33203 in the start-up, where the trains are needed until 200 ns | not adopted, about 1 % of the bench for a change in every settled figure |
 | 11 | drift at the corner's own temperature read from the lock run, which is the same transient from the same state | 3939.4755 MHz from both at tt 27 C and 3955.2098 MHz at ss 125 C, waveforms equal sample for sample up to 40 ns | adopted (38dc255) |
+| 12 | operating points from nodesets: the start-up deck ends with the reset code's operating point (tran of 1 ps from the state .ic) written by `wrnodev`, and a second deck holds it as `.nodeset` for every later run | development deck of the point c08v1 at tt 27 C: 884 iterations of dynamic gmin stepping against 9, analysis 3.77 s against 1.87 s, frequency, state and currents equal to 6 digits; whole bench (d2bc1a1) in the table below | adopted for the table and Kvco points only (#13) |
+| 13 | #12 for the 100 ns, class B, reference and drift runs and the tail impedance too | d2bc1a1 at ff -40 C: conduction of M1 in class C 57.64 to 57.05 %, first window's error 2.10 to 1.93 MHz, tail impedance at 2f0 118.7 to 117.3 Ohm; those runs reject 9491 of 41659 steps there, so the op's last digits move their step sequence | not adopted: these runs moved to a third deck without nodesets (f5be801) |
+| 14 | settled runs from a state nearer their settled one (idea (a)) | the before run at ss 125 C wrote 20 more nodes of the lock and edge runs: L3's tap regulator (gg, gbias) and the tail source's drain tr settle with a time constant near 30 ns to a state that depends on the code (gbias 1.229 V at the start, 1.195 at 100 ns in the lock run, 1.254 and still rising in edge15; gg 0.658 to 0.871 V in edge0) | not adopted: no earlier run reaches the edge codes' state, and the start-up's states are at codes 8 and 4 |
+| 15 | shorter settled, drift, class B and reference runs (reading one window earlier) | before runs (665f22a): edge0 at ss 125 C reads 896.7 mV over 80-90 ns against 890.9 mV over 90-100 ns; the drift run at -40 C from the 125 C state rises 0.8 MHz every 10 ns at 30-40 ns; class B swing 1.5 mV lower over 7-13 ns than 9-15 ns at ss 125 C; the references move 0.2-0.5 MHz per 2 ns | not adopted, each moves a figure past 5 mV or 0.5 MHz |
+| 16 | a coarser start-up where only the start time and stress are read (idea (b)) | ngspice keeps one maximum step a transient, and a restart from `wrnodev` carries node voltages but not the coils' currents, so the oscillation would restart | not tried by run |
 
 The start-up run keeps its 370 ns because the logic's timing sets it: the
 first count window opens 320 ns after en and the trial code is read
@@ -67,8 +72,8 @@ first count window opens 320 ns after en and the trial code is read
 cannot share a transient, because each starts from the loops' state of its
 own class and the class C swing is read 90-100 ns into its run.
 
-**Result.** Runs before (3b16d0d) and after (38dc255) were started side by
-side so that both saw the same load from other benches.
+**Result of attempt 11.** Runs before (3b16d0d) and after (38dc255) were
+started side by side so that both saw the same load from other benches.
 
 | run | tt 27 C cpu_s | ss 125 C cpu_s |
 |---|---|---|
@@ -76,17 +81,59 @@ side so that both saw the same load from other benches.
 | after | 685.4 | 677.4 |
 
 Every printed figure and the code table came out the same to the last
-printed digit at both points, and bank_cover and bank_overlap pass
-(467.6 MHz and 266.7 % at tt 27 C, 455.9 MHz and 218.1 % at ss 125 C). The
-saving is one 40 ns run, which took 27 s of 766 s at tt 27 C and 26 s
-of 707 s at ss 125 C by the file times of the runs before, about 4 % of
+printed digit at both points. The saving is one 40 ns run, about 4 % of
 the bench. The bench of 3b16d0d read 549.6 cpu_s at tt 27 C with four
 ngspice processes on the machine and 731.3 with about ten, so the
 machine's load moves the figure more than any change above.
+
+**Profile by iterations.** The bench now logs each run's Newton
+iterations and time points (`rusage`), which the load does not change.
+At ss 125 C with nodesets in every later run (d2bc1a1, `signoff sim
+signoff/olas.toml vco --corner ss --at temp=125`):
+
+| runs | count | iterations | of which op | accepted points | rejected |
+|---|---|---|---|---|---|
+| start-up | 1 | 111519 | 202 | 30162 | 13 |
+| nodeset op | 1 | 985 | 863 | 59 | 0 |
+| table | 48 | 61572 | 603 | 20160 | 0 |
+| Kvco | 4 | 5193 | 62 | 1680 | 0 |
+| lock, edge0, edge15 | 3 | 101065 | 42 | 25298 | 1490 |
+| class B | 1 | 9306 | 28 | 3050 | 0 |
+| references | 2 | 10231 | 23 | 2673 | 0 |
+| drift | 2 | 27755 | 809 | 6701 | 289 |
+| total | 62 | 327626 | 2632 | 89783 | 1792 |
+
+Before, each of the 61 later runs spent about 880 iterations on its
+operating point (attempt 12), some 54000 in all, 14 % of the bench's
+iterations. The time points of every run are unchanged by the nodesets.
+At ff -40 C the same runs take 506784 iterations, because the start-up
+rejects 11912 of its 49301 steps and the long runs 13823.
+
+**Result of attempts 12 and 13.** `signoff sim signoff/olas.toml vco
+--corner C --at temp=T`, one run at a time on this worktree, with six to
+eight other ngspice processes on the machine:
+
+| point | before (665f22a) | nodesets everywhere (d2bc1a1) | table and Kvco only (f5be801) |
+|---|---|---|---|
+| tt 27 C | 642.2 | 644.2 | not run |
+| ss 125 C | 595.6 | 529.5 | not run |
+| ff -40 C | 936.6 | 736.9 | FFCPU |
+
+The stage times from the run folder's file times show the saving under a
+varying load. At ss 125 C the start-up took 157.6 s before and 151.5 s
+with nodesets, and the 48 table points 167.6 s and 115.8 s. At tt 27 C the
+start-up ran in 219.2 s under a heavier load, which hid the 48 points'
+saving (131.9 s) in the total. FFSTAGES
+
+Figures held at d2bc1a1 against 665f22a, at tt 27 C and ss 125 C: the
+code table within 0.1 MHz (one printed digit), cover and overlap within
+0.003 MHz and 0.007 %, Kvco within 0.002 MHz/V, every amplitude within
+0.05 mV, stress within 0.1 mV, drift within 0.07 MHz, the code step's
+error within 0.002 MHz, tail impedance equal. FFFIGS
 
 The rest of the time is 61 transients at the resolution the figures use.
 The points cannot go below 50 steps a cycle, the least the project's
 frequency figures use, and the loads must stay transistors, so the bench
 stays over its 5-minute budget. Best figure: 488.8 s at ss 125 C (3b16d0d
-with four ngspice processes on the machine); the runs of 38dc255 were all
-made under heavier load.
+with four ngspice processes on the machine); the best of f5be801 is in
+the table above.
