@@ -86,3 +86,11 @@ loaded machine against its 5-minute budget.
 The bench reads the drift at the corner's own temperature from the settled
 run at the 4.00 GHz code, which is the same transient as a separate drift
 run, so only the other two temperatures get runs of their own.
+
+The bench runs three ngspice decks one after the other. The first holds
+the start-up and writes the reset code's operating point. The second holds
+the 52 table and Kvco points, which start Newton from that operating point
+as nodesets (9 iterations against about 880 of gmin stepping). The third
+holds the settled, class B, reference and drift runs and the tail
+impedance, which solve their own operating points as before, because the
+last digits of a nodeset's solution moved their steps at ff -40 C.

@@ -61,7 +61,7 @@ the 12.5 ps limit sets most of their steps.
 | 10 | no breakpoints from the start-up's kick trains in the later runs | 180 extra time points of 9239 in the lock run (2 %), 634 of 33203 in the start-up, where the trains are needed until 200 ns | not adopted, about 1 % of the bench for a change in every settled figure |
 | 11 | drift at the corner's own temperature read from the lock run, which is the same transient from the same state | 3939.4755 MHz from both at tt 27 C and 3955.2098 MHz at ss 125 C, waveforms equal sample for sample up to 40 ns | adopted (38dc255) |
 | 12 | operating points from nodesets: the start-up deck ends with the reset code's operating point (tran of 1 ps from the state .ic) written by `wrnodev`, and a second deck holds it as `.nodeset` for every later run | development deck of the point c08v1 at tt 27 C: 884 iterations of dynamic gmin stepping against 9, analysis 3.77 s against 1.87 s, frequency, state and currents equal to 6 digits; whole bench (d2bc1a1) in the table below | adopted for the table and Kvco points only (#13) |
-| 13 | #12 for the 100 ns, class B, reference and drift runs and the tail impedance too | d2bc1a1 at ff -40 C: conduction of M1 in class C 57.64 to 57.05 %, first window's error 2.10 to 1.93 MHz, tail impedance at 2f0 118.7 to 117.3 Ohm; those runs reject 9491 of 41659 steps there, so the op's last digits move their step sequence | not adopted: these runs moved to a third deck without nodesets (f5be801) |
+| 13 | #12 for the 100 ns, class B, reference and drift runs and the tail impedance too | d2bc1a1 at ff -40 C: conduction of M1 in class C 57.64 to 57.05 %, first window's error 2.10 to 1.93 MHz, tail impedance at 2f0 118.7 to 117.3 Ohm; those runs reject 9491 of 41659 steps there, so the op's last digits move their step sequence | not adopted: these runs moved to a third deck without nodesets (f5be801, its table deck's control block closed in cdfc8f0) |
 | 14 | settled runs from a state nearer their settled one (idea (a)) | the before run at ss 125 C wrote 20 more nodes of the lock and edge runs: L3's tap regulator (gg, gbias) and the tail source's drain tr settle with a time constant near 30 ns to a state that depends on the code (gbias 1.229 V at the start, 1.195 at 100 ns in the lock run, 1.254 and still rising in edge15; gg 0.658 to 0.871 V in edge0) | not adopted: no earlier run reaches the edge codes' state, and the start-up's states are at codes 8 and 4 |
 | 15 | shorter settled, drift, class B and reference runs (reading one window earlier) | before runs (665f22a): edge0 at ss 125 C reads 896.7 mV over 80-90 ns against 890.9 mV over 90-100 ns; the drift run at -40 C from the 125 C state rises 0.8 MHz every 10 ns at 30-40 ns; class B swing 1.5 mV lower over 7-13 ns than 9-15 ns at ss 125 C; the references move 0.2-0.5 MHz per 2 ns | not adopted, each moves a figure past 5 mV or 0.5 MHz |
 | 16 | a coarser start-up where only the start time and stress are read (idea (b)) | ngspice keeps one maximum step a transient, and a restart from `wrnodev` carries node voltages but not the coils' currents, so the oscillation would restart | not tried by run |
@@ -113,27 +113,38 @@ rejects 11912 of its 49301 steps and the long runs 13823.
 --corner C --at temp=T`, one run at a time on this worktree, with six to
 eight other ngspice processes on the machine:
 
-| point | before (665f22a) | nodesets everywhere (d2bc1a1) | table and Kvco only (f5be801) |
+| point | before (665f22a) | nodesets everywhere (d2bc1a1) | three decks, nodesets in the table and Kvco deck (cdfc8f0) |
 |---|---|---|---|
 | tt 27 C | 642.2 | 644.2 | not run |
 | ss 125 C | 595.6 | 529.5 | not run |
-| ff -40 C | 936.6 | 736.9 | FFCPU |
+| ff -40 C | 936.6 | 736.9 | 600.0 |
 
 The stage times from the run folder's file times show the saving under a
 varying load. At ss 125 C the start-up took 157.6 s before and 151.5 s
 with nodesets, and the 48 table points 167.6 s and 115.8 s. At tt 27 C the
 start-up ran in 219.2 s under a heavier load, which hid the 48 points'
-saving (131.9 s) in the total. FFSTAGES
+saving (131.9 s) in the total. At ff -40 C the three-deck bench took
+230.7 s for the start-up against 282.2 s before, and 99.2 s for the 48
+points against 306.5 s. Its three decks took 196098, 76168 and 254720
+iterations, of which 5788, 599 and 20015 went to operating points. The
+third deck's nine ops averaged 2224 iterations there, so the 52 points'
+ops would have taken about 115000 without nodesets, some 18 % of the
+bench's iterations at that point.
 
 Figures held at d2bc1a1 against 665f22a, at tt 27 C and ss 125 C: the
 code table within 0.1 MHz (one printed digit), cover and overlap within
 0.003 MHz and 0.007 %, Kvco within 0.002 MHz/V, every amplitude within
 0.05 mV, stress within 0.1 mV, drift within 0.07 MHz, the code step's
-error within 0.002 MHz, tail impedance equal. FFFIGS
+error within 0.002 MHz, tail impedance equal. The three-deck bench at ff
+-40 C (cdfc8f0) printed every figure of 665f22a to its last digit except
+Kvco and reach, within 0.001, and the step at 4 GHz, within 0.0003 MHz;
+bank_cover and bank_overlap pass (313.7 MHz and 312.6 %). The three-deck
+bench was not rerun at ss 125 C or tt 27 C.
 
 The rest of the time is 61 transients at the resolution the figures use.
 The points cannot go below 50 steps a cycle, the least the project's
 frequency figures use, and the loads must stay transistors, so the bench
 stays over its 5-minute budget. Best figure: 488.8 s at ss 125 C (3b16d0d
-with four ngspice processes on the machine); the best of f5be801 is in
-the table above.
+with four ngspice processes on the machine). The three-deck bench read
+600.0 s at ff -40 C, its slowest point before (936.6 s), under six to
+eight other ngspice processes.
