@@ -80,8 +80,9 @@ each with its note: the class B/C difference (vco-class-bc-difference), the
 swing at the band's end at ss 125 C and the VCO's power at tt
 (vco-current-and-swing-at-band-ends), the reach up at the ss_rc_low
 crossing (98.8 MHz, VCO at the crossings of the ranges), and the bench's
-CPU time (vco-bench-cpu), 685 s at tt 27 C and 677 s at ss 125 C on a
-loaded machine against its 5-minute budget.
+CPU time (vco-bench-cpu), 389.6 s at tt 27 C and 600.0 s at ff -40 C
+with nodesets in the table's deck (cdfc8f0), on a machine shared with
+other benches, against its 5-minute budget.
 
 The bench reads the drift at the corner's own temperature from the settled
 run at the 4.00 GHz code, which is the same transient as a separate drift

@@ -115,7 +115,7 @@ eight other ngspice processes on the machine:
 
 | point | before (665f22a) | nodesets everywhere (d2bc1a1) | three decks, nodesets in the table and Kvco deck (cdfc8f0) |
 |---|---|---|---|
-| tt 27 C | 642.2 | 644.2 | not run |
+| tt 27 C | 642.2 | 644.2 | 389.6 |
 | ss 125 C | 595.6 | 529.5 | not run |
 | ff -40 C | 936.6 | 736.9 | 600.0 |
 
@@ -139,12 +139,17 @@ error within 0.002 MHz, tail impedance equal. The three-deck bench at ff
 -40 C (cdfc8f0) printed every figure of 665f22a to its last digit except
 Kvco and reach, within 0.001, and the step at 4 GHz, within 0.0003 MHz;
 bank_cover and bank_overlap pass (313.7 MHz and 312.6 %). The three-deck
-bench was not rerun at ss 125 C or tt 27 C.
+bench was not rerun at ss 125 C. At tt 27 C (cdfc8f0) it printed every
+figure of 665f22a to its last digit except the least overlap, 0.002 %
+lower, and the step at 4 GHz, 0.0001 MHz lower. That run met a lighter
+machine (start-up 131.8 s, 48 points 74.6 s), so its 389.6 s is not a
+like-for-like saving.
 
 The rest of the time is 61 transients at the resolution the figures use.
 The points cannot go below 50 steps a cycle, the least the project's
 frequency figures use, and the loads must stay transistors, so the bench
 stays over its 5-minute budget. Best figure: 488.8 s at ss 125 C (3b16d0d
 with four ngspice processes on the machine). The three-deck bench read
-600.0 s at ff -40 C, its slowest point before (936.6 s), under six to
-eight other ngspice processes.
+389.6 s at tt 27 C on a lighter machine and 600.0 s at ff -40 C, its
+slowest point before (936.6 s), under six to eight other ngspice
+processes.
