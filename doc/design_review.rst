@@ -171,7 +171,11 @@ are files in ``doc/notes``.
        ss, 159 Ω and 86 ns at ff. Model bench (12e58ba): first window
        −0.14 to −0.33 count (budget 0.5). pfd_cp hold at tt, ss, ff and the
        crossings (6c8dd08): at most 309 Ω. Model bench, 9 points (9c62fab to
-       47d8a4a): first window +0.020 to +0.077 count.
+       47d8a4a): first window +0.020 to +0.077 count. Ready after a supply
+       ramp comes 2.3–7.6 µs after the ramp ends against 400 ns (pending
+       dr8_ready_on_supply_ramp); three attempts in development decks, the
+       best 591 / 398 ns at tt with a sense loop that rings at ss 125 °C,
+       not landed (note on the ready wait after a supply ramp).
    * - DR-9
      - The ADC load alone takes 5.6 mW, so the buffer needs 12–14 mW, and a
        core of at least 4.3 mA brings the sum to 28–33 mW against 32 mW.
