@@ -347,11 +347,11 @@ Xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 Xv outp outn vctrl b3 b2 b1 b0 en vddv 0 ivco vint olas_vco
 
 * NEXT STAGES
-* the divider's CML /2 (its converter's inputs as 20 fF) and the output
+* the divider's CML /2 (its converter's inputs as 10 fF) and the output
 * buffer on the ADC's 200 fF, on their own supply
 Xdiv outp outn d2p d2n en icml vddl 0 olas_cml_div2
-Cd2p d2p 0 20f
-Cd2n d2n 0 20f
+Cd2p d2p 0 10f
+Cd2n d2n 0 10f
 Xbuf outp outn clkp clkn en ibuf vddl 0 olas_outbuf
 Cadp clkp 0 200f
 Cadn clkn 0 200f

@@ -1,22 +1,29 @@
+* olas_cml2cmos: CML (~0.4 V a side, near vdd) to rail-to-rail CMOS.
+* A self-biased differential amplifier (nfet pair, pfet mirror load, its tail
+* gate on the mirror's diode node, so the branch sets its own current) turns
+* the differential CML into ~0.9 V single-ended; a coupling capacitor hands it
+* to an inverter held at its own trip point by a feedback resistor, so the
+* decision level tracks the inverter at every corner; a second inverter drives
+* the first TSPC clock. No bias pin and no enable: while the CML /2 is off its
+* inputs rest at vdd and the block still draws its amplifier current and the
+* self-biased inverters' through current (the divider bench's off_ua).
+* Budget (Olas blocks): 2.3 GHz at ss.
 .subckt olas_cml2cmos inp inn out vdd vss
-
-* ---- AC COUPLING --------------------------------------------------------------
-Xcc inp ci sky130_fd_pr__cap_mim_m3_1 w=8 l=8                    $ ~130 fF: ~7x the first inverter's input
-Xcd inn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3                   $ ~18 fF dummy: inn sees about the load of inp
-Xrf ci ob vss sky130_fd_pr__res_high_po_0p35 l=40                $ ~45 kOhm: holds ci at the inverter's trip point
-
-* ---- INVERTERS -----------------------------------------------------------------
-* The first inverter runs linear about its own trip point on ~0.4 V of CML
-* swing. It is wide for its load because at ss and -40 C its current near the
-* trip point, not the fan-out, sets how fast ob moves.
-Xmi1n ob ci vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58              $ 3x the second inverter's nfet
-Xmi1p ob ci vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16              $ 2x the nfet
-* The second inverter's trip point is placed 80-150 mV above ob's rest level
-* (standard-Vt nfet, 6:1 pfet). With en low the CML outputs are still, and a
-* TSPC clock left near mid-rail makes the chain a ring oscillator, so out must
-* rest high instead. The skew also makes the timed rising edge early.
-Xmi2n out ob vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ the falling edge sets no delay
-Xmi2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16              $ drives the first TSPC clock (~10 fF)
+* self-biased differential amplifier
+Xm1 a inp s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ input pair: gain ~3 on the CML swing
+Xm2 o inn s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ input pair
+Xm3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ mirror diode, lvt: the 0.15 um pfet starves the branch at ss -40 C
+Xm4 o a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ mirror output
+Xm5 s a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ self-biased tail, ~0.2-0.3 mA: more current pulls a down, less gate
+* AC-coupled inverter at its own trip point
+Xcc o ci sky130_fd_pr__cap_mim_m3_1 w=5 l=5                     $ ~50 fF: 10x the inverter's input, 95 % of the swing
+Xrf ci ob vss sky130_fd_pr__res_high_po_0p35 l=40               $ ~45 kOhm feedback: holds ci at the trip point
+Xmi1n ob ci vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ first inverter
+Xmi1p ob ci vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ first inverter; 2x the nfet
+Xmi2n out ob vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ second inverter: drives the first TSPC clock (~6 fF)
+Xmi2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ second inverter
+Cw_a a vss 3f                                                    $ wire load, short local node
+Cw_o o vss 3f                                                    $ wire load, short local node
 Cw_ci ci vss 3f                                                  $ wire load, short local node
 Cw_ob ob vss 3f                                                  $ wire load, short local node
 Cw_out out vss 3f                                                $ wire load, TSPC node estimate
