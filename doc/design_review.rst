@@ -322,11 +322,13 @@ are files in ``doc/notes``.
        times tt. Divider and outbuf benches on the bias at tt, ss, ff and the
        crossings (6c8dd08): ÷32 everywhere. Delay 0.641 ns at ss and CML 3.17
        mW at ff miss their budgets, and the output buffer fails at ss_cold
-       (Olas blocks). After the AC-coupled converter and 12 tail units a
-       latch (divider bench at tt, ss, ff and the crossings, 17786db): delay
-       0.233–0.434 ns, CML 1.78–2.79 mW. The mended buffer (outbuf bench at
-       the corners and crossings, b4efbbe) toggles at ss_cold with 47.4 %
-       duty; its power (14.36 mW at tt) stays open.
+       (Olas blocks). A divider with an AC-coupled converter and 12 tail
+       units a latch met both at every corner and crossing (divider bench,
+       17786db) and was withdrawn after run T at tt read 8.11 ps on it
+       (sign-off rehearsal at f62aa06, note on the divider's delay). The
+       mended buffer (outbuf bench at the corners and crossings, b4efbbe)
+       toggles at ss_cold with 47.4 % duty; its power (14.36 mW at tt)
+       stays open.
    * - R-8
      - The dump amplifier sources at most 140 µA, half that with vctrl under
        0.55 V or over 1.2 V, while the register allows 320 µA (code 15). The

@@ -86,19 +86,22 @@ ramp).
 |---|---|---|---|---|---|
 | ratio at 4.0 / 4.6 GHz | 32 / 32 | 32 / 32 | 32 / 32 | 32 | yes |
 | first TSPC stage at 2.6 GHz | 2 | 2 | 2 | 2 | yes |
-| delay at 4.0 / 4.6 GHz | 0.308 / 0.310 ns | 0.406 / 0.411 ns | 0.233 / 0.235 ns | ≤ 0.6 ns | yes |
-| CML power | 2.23 mW | 1.78 mW | 2.79 mW | ≤ 3 mW | yes |
-| converter and TSPC power at 4.0 GHz | 1.16 mW | 1.06 mW | 1.39 mW | ≤ 1.5 mW at tt | yes |
-| input capacitance a side | 30–32 fF | 30–32 fF | 30–32 fF | | |
-| supply current with en low | 490 µA | 396 µA | 841 µA | | |
+| delay at 4.0 / 4.6 GHz | 0.484 / 0.486 ns | 0.641 / 0.640 ns | 0.366 / 0.368 ns | ≤ 0.6 ns | no at ss |
+| CML power | 2.53 mW | 2.02 mW | 3.17 mW | ≤ 3 mW | no at ff |
+| converter and TSPC power at 4.0 GHz | 1.17 mW | 1.02 mW | 1.41 mW | ≤ 1.5 mW at tt | yes |
+| icml from the bias | 51.5 µA | 42.9 µA | 62.1 µA | | |
+| fb duty | 51.2 % | 51.7 % | 50.9 % | any | |
+| first fb edge after en | 17.7 ns | 24.7 ns | 11.8 ns | | |
+| input capacitance a side | 31.2 fF | 31.8 fF | 30.2 fF | | |
+| supply current with en low | 489 µA | 381 µA | 845 µA | | |
 
-The ratio in the run from en at ss reads 31.999: fb's edge still moves
-about 0.5 ps over the measured periods (note on the divider's ratio in run
-A). Delay and power are from `signoff sim signoff/olas.toml divider
---corner C` on the cells of commit 17786db (AC-coupled converter, 12 tail
-units a latch); the notes on the divider's delay and on its CML power at ff
-give the attempts. The converter has no enable, so the
+The misses are in the notes on the divider's delay and on its CML power at
+ff. The converter has no enable, so the
 divider draws 0.4 to 0.8 mA with en low. No budget covers that current.
+
+A faster divider (AC-coupled converter, 12 tail units a latch) met the delay
+and the CML power at every corner and crossing and was withdrawn after the
+whole loop missed loop_lock on it (note on the divider's delay).
 
 ## Pump and PFD
 
@@ -184,7 +187,8 @@ around olas_lpf, so only the filter follows the corner.
 
 | key | figure | point | run |
 |---|---|---|---|
-| divider_ratio_run_a | 31.999 in the run from en (32) | ss | divider, ss |
+| divider_delay_ss | 0.641 ns (≤ 0.6 ns) | ss | divider, ss |
+| divider_cml_power_ff | 3.17 mW (≤ 3 mW) | ff | divider, ff |
 | cp_offset_vs_vctrl | 10.03 and 13.97 ps (≤ 10 ps) | ss, ff | pfd_cp, ss and ff |
 | cp_offset_mismatch | 6.96 to 45.9 ps over 10 samples, 9 over 10 ps | tt, mismatch | pfd_cp, tt, 10 samples |
 | outbuf_power | 14.36 mW (≤ 13 mW) | tt | outbuf, tt |

@@ -15,16 +15,16 @@ Olas blocks and was not run again. The budgets are those of Olas blocks.
 | ss_rc_low | ss | 1.71 V | 125 °C | low |
 
 Every block worked at every crossing. The output buffer, which stopped at
-ss_cold on those schematics, was mended later and run again (below), and
-the divider was rebuilt later and run again (below). The misses are the
-divider's ratio in run A at ss_cold (31.999, in the note on the divider's
-ratio in run A), the pump's static offset at ss_cold, ff_rc_high and
-ss_rc_low, and the bias's wait after a supply ramp at all four. None is
-mended here. Each has its note and its key in `signoff/pending`:
+ss_cold on those schematics, was mended later and run again (below). The
+misses are the divider's delay at ss_cold and ss_rc_low, the pump's static
+offset at ss_cold, ff_rc_high and ss_rc_low, and the bias's wait after a
+supply ramp at all four. None is mended here. Each has its note and its key
+in `signoff/pending`:
 
 | key | figure | crossing |
 |---|---|---|
-| divider_ratio_run_a | 31.999 in the run from en (32) | ss_cold |
+| divider_delay_ss_cold | 0.661 ns (≤ 0.6 ns) | ss_cold |
+| divider_delay_ss_rc_low | 0.618 ns (≤ 0.6 ns) | ss_rc_low |
 | cp_offset_ss_cold | 31.3 ps (≤ 10 ps) | ss_cold |
 | cp_offset_ff_rc_high | 14.8 ps (≤ 10 ps) | ff_rc_high |
 | cp_offset_ss_rc_low | −19.0 ps (≤ 10 ps) | ss_rc_low |
@@ -51,27 +51,24 @@ the other three.
 
 ## Divider
 
-`signoff sim benches/crossings.toml divider --corner X`, on the divider's
-cells of commit 17786db. The other blocks' sections are from commit
-6c8dd08.
+`signoff sim benches/crossings.toml divider --corner X`
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | budget |
 |---|---|---|---|---|---|
-| ratio at 4.0 / 4.6 GHz | 31.999 / 32 | 32 / 32 | 32 / 32 | 32 / 32 | 32 |
+| ratio at 4.0 / 4.6 GHz | 32 / 32 | 32 / 32 | 32 / 32 | 32 / 32 | 32 |
 | first TSPC stage at 2.6 GHz | 2 | 2 | 2 | 2 | 2 |
-| delay at 4.0 / 4.6 GHz | 0.434 / 0.473 ns | 0.285 / 0.288 ns | 0.249 / 0.251 ns | 0.385 / 0.391 ns | ≤ 0.6 ns |
-| CML power | 1.80 mW | 2.20 mW | 2.15 mW | 2.24 mW | ≤ 3 mW |
-| converter and TSPC power | 0.87 mW | 1.34 mW | 1.39 mW | 1.06 mW | |
+| delay at 4.0 GHz | 0.661 ns | 0.451 ns | 0.380 ns | 0.618 ns | ≤ 0.6 ns |
+| CML power | 2.05 mW | 2.49 mW | 2.45 mW | 2.53 mW | ≤ 3 mW |
+| converter and TSPC power | 0.88 mW | 1.18 mW | 1.40 mW | 1.02 mW | |
 | icml | 44.7 µA | 53.7 µA | 47.3 µA | 55.8 µA | |
-| first fb edge after en | 20.8 ns | 16.1 ns | 16.5 ns | 18.0 ns | |
-| supply current with en low | 95 µA | 838 µA | 841 µA | 396 µA | |
-| fb with en low, peak to peak | 1.4e-10 V | 3.9e-10 V | 3.3e-10 V | 2.5e-10 V | |
-| CPU | 201 s | 170 s | 204 s | 184 s | |
+| first fb edge after en | 21.4 ns | 17.7 ns | 15.6 ns | 19.1 ns | |
+| CPU | 267 s | 240 s | 270 s | 275 s | |
 
-The stage delays are in the note on the divider's delay. The ratio at
-ss_cold reads 31.999 in run A (4.0 GHz, started from en), which is 0.6 ps
-short over the four fb periods it spans. Its cause is in the note on the
-divider's ratio in run A.
+The delay at 4.6 GHz is within 2 ps of the 4.0 GHz figure at each
+crossing. The stage delays are in the note on the divider's delay. A
+faster divider with an AC-coupled converter met the delay at every
+crossing (0.249–0.434 ns) and was withdrawn, because its delay drifts for
+hundreds of ns after it starts (same note).
 
 ## Pump and PFD
 

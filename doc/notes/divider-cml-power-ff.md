@@ -1,4 +1,4 @@
-# Divider: CML divide-by-2 over 3 mW at ff
+# Divider: CML divide-by-2 over 3 mW at ff (not mended)
 
 **Seen.** `signoff sim signoff/olas.toml divider --corner ff` (1.89 V,
 −40 °C, low resistors), cells of commit 6c8dd08: cml_mw 3.17 at 4.0 and
@@ -12,7 +12,7 @@ bench reads 62.1 µA at ff against 51.5 µA at tt. The latches' tails mirror it
 vdd²/R, 1.25× of tt in this run. The 2.3–2.6 mW of the note on regeneration
 at 125 °C were taken with an ideal 50 µA into ibias.
 
-**Fix.** The tt power must be at most 2.4 mW to hold 3 mW at ff. A
+**Attempt.** The tt power must be at most 2.4 mW to hold 3 mW at ff. A
 tail of 13 units a latch with loads of about 1.0 kΩ keeps the swing and
 gives about 2.35 mW at tt and 2.95 mW at ff, which leaves too little margin;
 12 units with about 1.1 kΩ give about 2.2 and 2.75 mW. Either must be checked
@@ -37,4 +37,10 @@ note on the divider's delay).
 The latches regenerate at 125 °C with low resistors (ff), and run B at ss
 divides 4.6 GHz from 0.3 V differential peak. The highest CML power of the
 runs is 2.79 mW, at ff.
+
+**Withdrawn.** The 12-unit latches came in the same cells as the
+AC-coupled converter (commit 17786db), which was withdrawn after the whole
+loop failed loop_lock at tt on them (note on the divider's delay). The
+cells of 665f22a are back, and with them 3.17 mW at ff. The 12-unit latches
+alone were not run in the loop.
 

@@ -42,7 +42,7 @@ TSPC stage took about 35 ps from clock to the fall of q, and the 3 um pfet
 of the qb inverter took about 50 ps into the next stage's clock and 86 ps
 into fb's two flip-flops and 20 fF.
 
-**Fix.**
+**Attempt, withdrawn.**
 
 - The amplifier is removed. inp is AC-coupled (~130 fF) into an inverter
   (4.5/9 um) held at its own trip point by a feedback resistor. A second
@@ -100,3 +100,28 @@ divider at each point.
 
 At ss and ss_cold run A reads a ratio of 31.999 with these cells (note on
 the divider's ratio in run A).
+
+**Withdrawn in the loop.** The sign-off rehearsal at f62aa06 ran the whole
+loop on these cells. Run 0's static offset moved from +0.74 / +0.81 /
+−1.32 ps (tt / ss / ff, rehearsal at 30e4771) to +16.8 / +24.2 / +8.6 ps,
+because the PFD's up-reset trim was set against the slower fb edge of the
+old TSPC stage. Run T at tt did not settle to it: fb minus ref fell from
++47 to +19 ps in 22 cycles, rose again to +26 ps by cycle 38 and was still
+at +22.4 ps after 70 cycles, so the lock error read 8.11 ps against run 0
+(limit 5 ps). The same run with the old cells (801defe) fell monotonically
+to within 1.2 ps. The rise after cycle 22 is what the divider's own ratio
+in run A shows (note on the divider's ratio in run A): the converter's
+delay keeps moving for hundreds of ns after the divider starts, and the
+loop tracks it. The cells of 665f22a are back, with their delay at ss
+(0.641 ns) and their CML power at ff (3.17 mW) open.
+
+| attempt | cells | result |
+|---|---|---|
+| 1 | E1-E6: inverter converter, block deck | 0.527-0.610 ns at ss_cold |
+| 2 | E8-E15 and 17786db: with 12 CML units and faster TSPC stages, block deck at every corner and crossing | 0.233-0.473 ns, CML 1.78-2.79 mW |
+| 3 | 17786db in the whole loop (sign-off rehearsal at f62aa06) | loop_lock 8.11 ps at tt, static offset +24.2 ps at ss: withdrawn |
+
+A converter whose bias settles within the first fb cycles (a shorter
+feedback resistor with a smaller coupling capacitor, which was not tried)
+and a PFD trim set on the new fb edge would both be needed.
+

@@ -1,4 +1,4 @@
-# Divider: ratio below 32 in run A after the converter change (not mended)
+# Divider: ratio below 32 in run A after the converter change (cells withdrawn)
 
 **Seen.** `signoff sim signoff/olas.toml divider --corner ss` and
 `signoff sim benches/crossings.toml divider --corner ss_cold`, cells of
@@ -34,3 +34,8 @@ cells as they are.
 | ~13 kOhm | exploration deck, run A, 4 ps step | ss | 31.99992 | 0.385 ns | 75 s |
 | ~13 kOhm | `signoff sim benches/crossings.toml divider --corner ss_cold`, commit 4c29fb2 | ss_cold | 31.99962 in run A; run B found no 7th fb rise | 0.414 ns | 149 s |
 | ~25 kOhm | exploration deck, runs A and B, 4 ps step | ss_cold | 31.99955 in run A, 32.00027 in run B | 0.425 / 0.485 ns | 150 s |
+
+The same drift showed in the whole loop: run T at tt on these cells kept
+moving for hundreds of ns and missed loop_lock (note on the divider's
+delay), so the cells were withdrawn and the divider of 665f22a is back.
+
