@@ -444,7 +444,11 @@ are files in ``doc/notes``.
        CPU-minutes printed with two model points missing (vco 704–1200 s a
        point, model 479–808, pn 581, loop 3014–3915 a corner with runs T
        and A, logic 52; the fault's model runs 78 CPU-minutes), over the
-       250 aimed at (pending ci_cpu_budget).
+       250 aimed at (pending ci_cpu_budget). Sign-off rehearsal at f62aa06
+       (nodesets in the vco bench, a shorter start-up deck in the model
+       bench, one flop copy and shorter runs in the loop bench): 4551 s
+       wall (rows 2739 s, faults 1786 s), 358.5 CPU-minutes (vco 89.9,
+       model 79.0, loop 93.5, pn 8.1, logic 0.8, faults 87.2).
    * - R-16
      - The step comparison assumed 20 locked cycles before a later step.
        Fed the bench's own closing it returned NaN or 200 % on a perfect
@@ -500,7 +504,11 @@ are files in ``doc/notes``.
        CPU-minutes printed with two model points missing (vco 704–1200 s a
        point, model 479–808, pn 581, loop 3014–3915 a corner with runs T
        and A, logic 52; the fault's model runs 78 CPU-minutes), over the
-       250 aimed at (pending ci_cpu_budget).
+       250 aimed at (pending ci_cpu_budget). Sign-off rehearsal at f62aa06
+       (nodesets in the vco bench, a shorter start-up deck in the model
+       bench, one flop copy and shorter runs in the loop bench): 4551 s
+       wall (rows 2739 s, faults 1786 s), 358.5 CPU-minutes (vco 89.9,
+       model 79.0, loop 93.5, pn 8.1, logic 0.8, faults 87.2).
    * - R-20
      - Run B started at an imposed alignment, and 30 % of any misalignment
        was left after ten cycles. A true +25 ps offset read about 17 ps, so
