@@ -325,10 +325,11 @@ are files in ``doc/notes``.
        (Olas blocks). A divider with an AC-coupled converter and 12 tail
        units a latch met both at every corner and crossing (divider bench,
        17786db) and was withdrawn after run T at tt read 8.11 ps on it
-       (sign-off rehearsal at f62aa06, note on the divider's delay). The
+       (sign-off rehearsal at f62aa06, note on the divider's delay). A
        mended buffer (outbuf bench at the corners and crossings, b4efbbe)
-       toggles at ss_cold with 47.4 % duty; its power (14.36 mW at tt)
-       stays open.
+       toggled at ss_cold with 47.4 % duty and was withdrawn after the
+       loop's run B at ss could not place its reference with it (note on
+       the chain at ss, −40 °C).
    * - R-8
      - The dump amplifier sources at most 140 µA, half that with vctrl under
        0.55 V or over 1.2 V, while the register allows 320 µA (code 15). The

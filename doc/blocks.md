@@ -44,7 +44,8 @@ Every transistor bench feeds its block through a real source impedance
 with real edges, takes its currents from olas_bias, and loads the block
 with its next stage.
 The PFD's linear range and the buffer's additive jitter are measured
-(pfd_cp and outbuf decks) and both miss, as the tables below say.
+(pfd_cp and outbuf decks) and both miss. The jitter estimate was run only
+on a buffer cell that was later withdrawn.
 
 ## Runs
 
@@ -152,22 +153,22 @@ the samples Icp at code 6 runs 134.8 to 151.6 µA (σ 4.0 %) and t_on 0.34 to
 |---|---|---|---|---|---|
 | duty clkp / clkn at 4.00 GHz | 50.3 / 50.3 % | 49.7 / 49.7 % | 50.5 / 50.5 % | 50 ± 3 % | yes |
 | duty clkp / clkn at 3.84 GHz | 50.3 / 50.3 % | 50.0 / 50.0 % | 50.5 / 50.5 % | 50 ± 3 % | yes |
-| rise / fall at 4.00 GHz, cell of b4efbbe | 39.7 / 36.7 ps | 49.5 / 50.9 ps (125 °C) | 33.1 / 29.2 ps (−40 °C) | ≤ 40 ps at tt | yes |
-| power at 4.00 GHz, cell of b4efbbe | 14.36 mW | 11.53 mW (125 °C) | 17.14 mW (−40 °C) | ≤ 13 mW at tt | no |
-| additive jitter estimate, cell of b4efbbe | 156 fs | 274 fs (125 °C) | 93 fs (−40 °C) | ≤ 50 fs | no |
+| rise / fall at 4.00 GHz | 39.8 / 36.6 ps | 51.3 / 52.2 ps | 33.2 / 29.2 ps | ≤ 40 ps at tt | yes |
+| rise / fall at 3.84 GHz | 39.8 / 36.6 ps | 49.7 / 50.8 ps | 33.2 / 29.2 ps | ≤ 40 ps at tt | yes |
+| power at 4.00 / 3.84 GHz | 14.31 / 13.95 mW | 11.43 / 11.38 mW | 16.80 / 16.29 mW | ≤ 13 mW at tt | no |
 | ibuf from the bias | 50.2 µA | 41.8 µA | 60.5 µA | | |
 | duty loop drift over the last 10 ns | 0.0 mV | 1.0 mV | 0.0 mV | | |
 | input to clk delay | 216 ps | 257 ps | 174 ps | | |
 | input capacitance a side | 7.8 fF | 7.6 fF | 7.8 fF | | |
 
-The rows marked with the cell of b4efbbe are from `signoff sim
-signoff/olas.toml outbuf --corner C --at temp=T` on the mended cell (a
-wider lvt pfet in S1, faster self-bias, a zero in the duty loop), which
-toggles at ss_cold with 47.4 % duty (50 ± 3 %). The others are from the
-cell before it. The tt rise time has 0.3 ps of margin. The power miss is
-in the note on the buffer's power, and the jitter estimate (noise voltage
-over slew at the pre-amplifier's and S1's outputs, S2 to S4 left out) in
-the note on the buffer's additive jitter.
+The tt rise time has 0.2 ps of margin. The power miss is in the
+note on the buffer's power. The buffer stops toggling cleanly at the ss_cold
+crossing (Blocks at the crossings of the ranges).
+
+A mended cell (a wider lvt pfet in S1, faster self-bias, a zero in the duty
+loop) toggled at ss_cold with 47.4 % duty and was withdrawn, because the
+loop's run B at ss could not place its reference with it (note on the
+chain at ss, −40 °C).
 
 ## Behavioural loop with the filter cell
 
@@ -191,8 +192,8 @@ around olas_lpf, so only the filter follows the corner.
 | divider_cml_power_ff | 3.17 mW (≤ 3 mW) | ff | divider, ff |
 | cp_offset_vs_vctrl | 10.03 and 13.97 ps (≤ 10 ps) | ss, ff | pfd_cp, ss and ff |
 | cp_offset_mismatch | 6.96 to 45.9 ps over 10 samples, 9 over 10 ps | tt, mismatch | pfd_cp, tt, 10 samples |
-| outbuf_power | 14.36 mW (≤ 13 mW) | tt | outbuf, tt |
-| outbuf_additive_jitter | 93–274 fs estimated (≤ 50 fs) | every corner | outbuf |
+| outbuf_power | 14.31 mW (≤ 13 mW) | tt | outbuf, tt |
+| outbuf_additive_jitter | 93–274 fs estimated on the withdrawn cell (≤ 50 fs) | every corner | outbuf |
 | pfd_linear_range | ±5.65 rad at tt and ff, ±5.34 rad at ss (±2π) | tt, ss, ff | pfd_cp |
 | dr8_ready_on_supply_ramp | ready 2.3–7.6 µs after a ramp (≤ 400 ns) | tt, ss, ff | bias, tt, ss and ff |
 

@@ -14,15 +14,15 @@ Olas blocks and was not run again. The budgets are those of Olas blocks.
 | ff_rc_high | ff | 1.89 V | −40 °C | high |
 | ss_rc_low | ss | 1.71 V | 125 °C | low |
 
-Every block worked at every crossing. The output buffer, which stopped at
-ss_cold on those schematics, was mended later and run again (below). The
-misses are the divider's delay at ss_cold and ss_rc_low, the pump's static
-offset at ss_cold, ff_rc_high and ss_rc_low, and the bias's wait after a
-supply ramp at all four. None is mended here. Each has its note and its key
-in `signoff/pending`:
+Every block worked at every crossing except the output buffer at ss_cold.
+The misses are the divider's delay at ss_cold and ss_rc_low, the pump's
+static offset at ss_cold, ff_rc_high and ss_rc_low, the bias's wait after a
+supply ramp at all four, and the buffer at ss_cold. None is mended here.
+Each has its note and its key in `signoff/pending`:
 
 | key | figure | crossing |
 |---|---|---|
+| outbuf_ss_cold | no duty at 4.00 GHz, 29.5 % at 3.84 GHz (50 ± 3 %) | ss_cold |
 | divider_delay_ss_cold | 0.661 ns (≤ 0.6 ns) | ss_cold |
 | divider_delay_ss_rc_low | 0.618 ns (≤ 0.6 ns) | ss_rc_low |
 | cp_offset_ss_cold | 31.3 ps (≤ 10 ps) | ss_cold |
@@ -93,25 +93,27 @@ the pump is enabled whenever the loop runs.
 
 ## Output buffer
 
-`signoff sim benches/crossings.toml outbuf --corner X`, on the buffer of
-the commit that carries this table (S1 with the wider lvt pfet, the
-retuned duty loop and no cross-coupled pair), with olas_bias of 665f22a.
-The first cut stopped at ss_cold (no duty at 4.00 GHz, 29.5 % at
-3.84 GHz); the attempts are in the note on the chain at ss, −40 °C.
+`signoff sim benches/crossings.toml outbuf --corner X`
 
 | figure | ss_cold | ff_hot_low | ff_rc_high | ss_rc_low | budget |
 |---|---|---|---|---|---|
-| duty clkp / clkn at 4.00 GHz | 47.4 / 47.4 % | 50.7 / 50.7 % | 50.3 / 50.3 % | 49.3 / 49.3 % | 50 ± 3 % |
-| duty clkp / clkn at 3.84 GHz | 47.3 / 47.3 % | 50.7 / 50.7 % | 50.3 / 50.3 % | 49.3 / 49.3 % | 50 ± 3 % |
-| rise / fall at 4.00 GHz | 52.5 / 43.3 ps | 38.5 / 39.8 ps | 33.1 / 29.2 ps | 49.5 / 50.9 ps | |
-| power at 4.00 GHz | 10.46 mW | 14.23 mW | 16.71 mW | 11.75 mW | |
-| additive jitter (estimate) | 242 fs | 152 fs | 120 fs | 232 fs | ≤ 50 fs |
+| duty clkp / clkn at 4.00 GHz | not measured (run failed) | 50.6 / 50.6 % | 50.6 / 50.6 % | 49.8 / 49.8 % | 50 ± 3 % |
+| duty clkp / clkn at 3.84 GHz | 29.5 / 41.3 % | 50.6 / 50.6 % | 50.6 / 50.6 % | 49.8 / 49.8 % | 50 ± 3 % |
+| rise / fall at 4.00 GHz | 245 / 260 ps | 38.6 / 39.9 ps | 33.2 / 29.2 ps | 51.3 / 52.4 ps | |
+| power at 4.00 GHz | 5.9 mW | 14.07 mW | 16.34 mW | 11.62 mW | |
 | ibuf | 43.5 µA | 52.4 µA | 46.0 µA | 54.4 µA | |
-| duty loop drift over the last 10 ns | 0.2 mV | 0.7 mV | 2.3 mV | 0.1 mV | |
-| CPU | 192 s | 185 s | 173 s | 179 s | |
+| duty loop drift over the last 10 ns | 52 mV | 0.0 mV | 0.0 mV | 0.2 mV | |
+| CPU | 257 s | 245 s | 246 s | 280 s | |
 
-The jitter figure and what it leaves out are in the note on the additive
-jitter. At ss_cold the duty is 0.4 points inside its budget.
+At ss_cold clkp crosses vdd/2 fewer than six times in the 5 ns window at
+4.00 GHz, so the duty measurement fails and signoff counts the run as failed.
+The buffer no longer toggles once a cycle there. Cause and proposed fix
+are in the note on the chain at ss, −40 °C.
+
+A mended cell (a wider lvt pfet in S1, faster self-bias, a zero in the duty
+loop) toggled at ss_cold with 47.4 % duty and was withdrawn, because the
+loop's run B at ss could not place its reference with it (note on the
+chain at ss, −40 °C).
 
 ## Behavioural loop with the filter cell
 

@@ -31,3 +31,7 @@ no crossing prints no figure.
 
 **Not mended.** The budget needs S1's noise or its slew improved about
 fivefold, or an estimate of the share inside the band. Neither was done.
+
+The figures above are for the mended cell, which was withdrawn (note on the
+chain at ss, −40 °C). The estimate was not run on the cell of 665f22a now
+in place.

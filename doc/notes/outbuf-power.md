@@ -56,3 +56,7 @@ the present cell: 14.36 mW, rise 39.7 ps, fall 36.7 ps, duty 49.7 %
 (14.00 mW at 3.84 GHz), 165 CPU-s. The buffer is 1.36 mW over its budget. A further cut needs a
 front end with more gain per milliampere than a class-A inverter with a
 pfet_01v8 at cold, which was not found in the time of these runs.
+
+The cell these attempts start from was withdrawn with the ss_cold fix (note
+on the chain at ss, −40 °C), so the buffer in place is the one of 665f22a,
+14.31 mW at tt.

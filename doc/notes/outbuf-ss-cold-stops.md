@@ -119,7 +119,7 @@ and S3 and S4 cannot shrink again without losing the 40 ps edge at tt
 ss_cold and at ss with the temperature at −40 °C, both at 4.00 and
 3.84 GHz.
 
-**Mended.** The cell now has a wider lvt pfet in S1 (w 8, l 0.35, beside
+**Mended, then withdrawn.** The cell had a wider lvt pfet in S1 (w 8, l 0.35, beside
 the pfet_01v8 of w 10), S1's nfet at 7.5 µm, S1's self-bias resistor at
 40 kΩ, the duty loop's Rc at 150 kΩ with 10 kΩ in series with its 1.6 pF
 capacitor, and no cross-coupled pair on x3. The hand runs below used the
@@ -190,3 +190,15 @@ figures of the ss −40 °C run were not kept (its log was overwritten by the
 next run). The tt −40 and 125 °C points run with high and low resistors,
 as the configuration pairs them. Their rise times, 40.3 and 40.4 ps, are
 over 40 ps; the edge budget is stated at tt and is met at 27 °C (39.7 ps).
+
+**Withdrawn from the loop.** The whole loop at ss on this cell (`signoff sim
+signoff/olas.toml loop --corner ss` at 7530ff4, with the divider of
+665f22a) stopped in run B: its first pair came at +251.9 ps where it was
+placed at +0.8 ps, one tank cycle off. Run B times fb's first edge in a
+transient with the pump off and closes the loop in a second with it on,
+and the divider's start from en fell on opposite tank cycles in the two.
+The buffer only loads the tank, so it moved the divider's start by a
+fraction of a cycle, enough to tip it. The cell of 665f22a is back, with its
+stop at ss_cold (pending outbuf_ss_cold), until run B times fb with the
+pump on as run T already does.
+
