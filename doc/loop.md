@@ -156,6 +156,27 @@ reference follows fb's own frequency.
 Run A's tolerances could not be eased (note loop-run-a-cpu), so its CPU
 fell with its length and the flop copy only.
 
+### Sign-off rehearsal at f62aa06, and two cells withdrawn
+
+The sign-off rehearsal at f62aa06 ran the bench on a faster divider
+(AC-coupled converter, faster TSPC stages) and a mended output buffer. On
+that divider run 0's static offset was +16.8 ps (tt), +24.2 ps (ss) and
++8.6 ps (ff), because the PFD's trim was set on the old fb edge, and run T
+at tt read 8.11 ps against run 0: fb minus ref fell from +47 to +19 ps,
+rose again to +26 ps by cycle 38 while the converter's delay was still
+moving, and ended at +22.4 ps (note on the divider's delay). Runs A gave
+2.11 ps (ss) and 2.56 ps (ff), run B step_gap_pct 4.50, 10.48 and 4.74 %
+and count_err 0; the bench took 2448, 1405 and 1755 CPU-s (run T 1071 s
+and its seeds 374 s, under a whole sign-off's load). The divider was
+withdrawn. With the old divider and the mended buffer, run B at ss
+(`signoff sim signoff/olas.toml loop --corner ss` at 7530ff4) stopped on
+its placement check: the first pair came at +251.9 ps where it was placed
+at +0.8 ps. Run B times fb's first edge with the pump off and closes the
+loop with it on, and the divider's start fell on opposite tank cycles in
+the two, as run T's did before it timed fb with the pump on. The buffer was
+withdrawn as well (pending loop_run_b_placement, outbuf_ss_cold), so the
+table above holds for the cells now in place.
+
 ### Sign-off rehearsal at 30e4771
 
 The sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone, the
