@@ -38,19 +38,19 @@ the commit is the tree it ran on.
 
 | row | limit | result | kind | run |
 |---|---|---|---|---|
-| bank_cover | ≥ 0 MHz | 304.9 MHz least (ff 125 °C), 446–473 MHz at tt and ss | schematic | vco bench, 9 points, sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) |
+| bank_cover | ≥ 0 MHz | 304.9 MHz least (ff 125 °C), 446–473 MHz at tt and ss | schematic | vco bench, 9 points, `signoff sim` at 07cb105 (7 points) and cdfc8f0 (tt 27 °C, ff −40 °C), the cells of 665f22a |
 | bank_overlap | ≥ 25 % | 204.7 % least (ss −40 °C) | schematic | the same runs |
-| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.6 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise) | schematic | pn bench, ss, the same run |
-| bandwidth | 1.5–4.5 MHz | 2.57–3.46 MHz | model | model bench, 8 points of the same run; tt 125 °C (3.11–3.33 MHz) from `signoff sim` at 8d88608 |
+| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.6 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise) | schematic | pn bench, ss, sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone; the same cells and pn bench as now) |
+| bandwidth | 1.5–4.5 MHz | 2.57–3.46 MHz | model | model bench, 9 points, `signoff sim` at 33735f4 (tt 27, ss 125, tt 125, ff −40 °C) and 07cb105 (the other five), each the same to its printed digit as the table in doc/model.md |
 | peaking | ≤ 2 dB | 1.42 dB most (ff −40 °C) | model | the same runs |
 | jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.260–0.469 ps | model | the same runs |
 | lock_time | ≤ 12 µs | 9.06 µs most (ss 125 °C) | model | the same runs |
-| power (tt) | ≤ 32 mW | 28.37 mW: buffer 14.26, VCO 9.38, divider 3.34, bias 0.67, pump 0.66, PFD 0.06 | schematic | loop bench run B, tt, sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) |
-| loop_count | 0 | 0 at tt, ss and ff (16 fb periods each) | schematic | loop bench run B, the same run |
-| step_agreement | ≤ 20 % | 4.96 % (tt), 10.66 % (ss), 3.78 % (ff) | schematic against model | loop bench run B, the same run |
-| loop_lock (tt) | ≤ 5 ps | 1.32 ps (against run 0's static offset +0.74 ps; run T's own final estimate +2.34 ps) | schematic | loop bench run T at tt, `signoff sim` at 93c246a (after the rehearsal's fix) |
-| loop_lock_corners | ≤ 5 ps | tt as loop_lock; 0.54 ps (ss), 0.59 ps (ff) | schematic (tt); behavioural VCO and divider with transistor bias, PFD, pump and filter (ss, ff) | loop bench run A at ss and ff, sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) |
-| logic_bench | 0 failures | 0 failures | RTL | logic bench (cocotb, Icarus), sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) |
+| power (tt) | ≤ 32 mW | 28.38 mW (by block in the rehearsal at 30e4771, 28.37 mW: buffer 14.26, VCO 9.38, divider 3.34, bias 0.67, pump 0.66, PFD 0.06) | schematic | loop bench run B, tt, `signoff sim` at 801defe |
+| loop_count | 0 | 0 at tt, ss and ff (16 fb periods each) | schematic | loop bench run B, `signoff sim` at 801defe (tt), 012b9c8 (ff) and 07cb105 (ss) |
+| step_agreement | ≤ 20 % | 5.45 % (tt), 11.21 % (ss), 4.04 % (ff) | schematic against model | the same runs |
+| loop_lock (tt) | ≤ 5 ps | 1.19 ps (against run 0's static offset +0.74 ps; run T's own final estimate +2.38 ps) | schematic | loop bench run T at tt, 70 cycles, `signoff sim` at 801defe |
+| loop_lock_corners | ≤ 5 ps | tt as loop_lock; 0.85 ps (ss), 1.81 ps (ff) | schematic (tt); behavioural VCO and divider with transistor bias, PFD, pump and filter (ss, ff) | loop bench run A, 80 cycles, the same runs |
+| logic_bench | 0 failures | 0 failures | RTL | logic bench (cocotb, Icarus), sign-off rehearsal at f62aa06 (`.ci/run` on a clean clone; the RTL is unchanged since) |
 | logic_reset | 0 unknown outputs | 0 | RTL | the same run |
 | ref_spur, ref_spur_mismatch | ≤ −42 dBc | not built yet | | |
 | flow_setup, flow_hold, flow_drc, flow_lvs | | not built yet | | |
@@ -58,16 +58,20 @@ the commit is the tree it ran on.
 The lock error is the largest distance over a run's last 20 reference
 cycles from its settled value. Run T (the whole transistor loop at tt, from
 the preset code and a vctrl its own deck measures, the pump's sources
-settled and the reference 30 ps ahead of run 0's offset, 80 cycles) is
+settled and the reference 30 ps ahead of run 0's offset, 70 cycles) is
 judged against run 0's static offset, the offset of a loop started in lock.
 Run A (the same start with a behavioural VCO and divider fitted at ss and
 ff) is judged against its own final value, because its fb edge is not the
 transistor divider's. The static offset is +0.74 ps at tt, +0.81 ps at ss
-and −1.32 ps at ff (run 0 of the rehearsal at 30e4771). In that rehearsal run T at tt read
-17.8 ps, because its divider started one tank cycle earlier in the closed
-run than in the run that timed it; the model bench at tt 125 °C stopped on
-its own settling check. Both were fixed after it (doc/loop.md, note
-model-bench-cpu) and rerun with `signoff sim` as the table says.
+and −1.32 ps at ff (run 0).
+
+The last whole sign-off rehearsal (`.ci/run` on a clean clone of f62aa06)
+ended SIGNOFF FAIL on loop_lock alone, with both faults caught. That tree
+had a faster divider, on which run T read 8.11 ps, and a buffer mended for
+ss at −40 °C with high passives. Both cells were put back to those of
+665f22a after it (doc/loop.md), so the table above is from `signoff sim`
+runs on the cells now in place. The rehearsal took 4551 s and printed
+358.5 CPU-minutes.
 
 The VCO at the 9 points (vco bench, signoff sim at 65158f4): 3463–4446 MHz
 over codes 15 to 0 at vmid at tt 27 °C, Kvco 267–336 MHz/V at the lock
