@@ -93,3 +93,9 @@ What else was looked at, from the 012b9c8 run's own files:
   1 % of run T.
 - Both transients repeat the 42 ns before fb's first edge, about 6 % of
   run T. Starting the second from the first's state was not tried.
+
+Under a whole sign-off's load (rehearsal at f62aa06, `.ci/run` on a clean
+clone, 70 cycles) run T took 1071 CPU-s and its seed runs 374 CPU-s, 1445
+CPU-s together, within the 30 minutes. That tree had a divider since
+withdrawn, which does not change the deck's size.
+
