@@ -403,8 +403,10 @@ are files in ``doc/notes``.
        its units running into the dump while en is low (note
        cp-enable-kick): with en alone the up current is within 1 % 28 ns
        after en at tt; with hold falling as the logic closes the loop it
-       still takes 96 ns at tt and over 300 ns at ff (pending
-       cp_close_turn_on).
+       read 96 ns at tt and over 300 ns at ff, which was the trapezoidal
+       integration ringing; with Gear the enable deck reads 19.6, 23.2 and
+       23.0 ns at tt, ss and ff (pfd_cp bench at d6fb6ea, note
+       cp-close-turn-on).
      - Row step_agreement (loop bench ``step_gap_pct``, run B).
      - Run B, sign-off rehearsal, .ci/run on a clean clone of 30e4771: step_gap_pct 4.96 % (tt), 10.66 % (ss),
        3.78 % (ff). The ff miss of the previous run (23.32 %) came from the
@@ -491,8 +493,10 @@ are files in ``doc/notes``.
        10 ps steps, started with the pump settled (note loop-run-t-cpu).
      - Row loop_lock at tt with ``lock_run_transistor``.
      - sign-off rehearsal, .ci/run on a clean clone of 30e4771: run T 1782 CPU-s and its two seed runs 426 CPU-s
-       on a loaded machine, 2208 CPU-s together against 30 minutes (pending
-       loop_run_t_cpu). Its lock error: see R-11.
+       on a loaded machine, 2208 CPU-s together against 30 minutes. Sign-off
+       rehearsal at f62aa06 (70 cycles, one flop copy): 1071 CPU-s and 374
+       CPU-s, 1445 together, within the 30 minutes. Run T at 801defe
+       (`signoff sim`): 1.19 ps against run 0. Its lock error: see R-11.
    * - R-19
      - The CPU budgets summed to 160 CPU-minutes against the 150 stated,
        and the landing's rates put the benches at 250–330 CPU-minutes.
