@@ -301,11 +301,18 @@ def run_deck(folder, name, text, label, stops=0):
 
 # DECK PIECES
 
+def netlist_cells(corner):
+    """The subcircuits of the corner's cells netlist, by name."""
+    with open(corner.netlist) as f:
+        text = f.read()
+    return {m.group(1): m.group(0)
+            for m in re.finditer(r"^\.subckt\s+(\S+)\s.*?^\.ends[^\n]*", text, re.M | re.S | re.I)}
+
+
 def kit_cells(corner, names):
     """Subcircuits of the kit's standard cells that the cells list does not
     pull in already, taken from the kit's own library netlist."""
-    with open(corner.netlist) as f:
-        have = set(re.findall(r"^\.subckt\s+(\S+)", f.read(), re.M | re.I))
+    have = netlist_cells(corner)
     root = os.environ.get("PDK_ROOT")
     if not root:
         with open(corner.header) as f:
@@ -365,9 +372,7 @@ def fb_flops(corner, count=FB_FLOPS):
     device evaluations. An m= on the cell's own instance line is not passed
     down to the kit's devices, so it goes on each device line."""
     name = "sky130_fd_sc_hd__dfrtp_1"
-    with open(corner.netlist) as f:
-        m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*", f.read(), re.M | re.S | re.I)
-    text = m.group(0) if m else kit_cells(corner, (name,)).strip()
+    text = netlist_cells(corner).get(name) or kit_cells(corner, (name,)).strip()
     lines = text.splitlines()
     body = lines[1:-1]
     if not body or any(not ln.strip() or ln[0] not in "Xx*" for ln in body):
