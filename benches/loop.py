@@ -267,6 +267,7 @@ def run_deck(folder, name, text, label, stops=0):
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as f:
         f.write(text)
+    sp.progress(f"{label} {name}", text)
     proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     out = proc.stdout.read()
@@ -274,6 +275,7 @@ def run_deck(folder, name, text, label, stops=0):
     _, status, usage = os.wait4(proc.pid, 0)
     proc.returncode = os.waitstatus_to_exitcode(status)
     book(label, usage.ru_utime + usage.ru_stime)
+    sp.progress(f"{label} {name}", text, ended=True)
     with open(os.path.join(folder, name + ".log"), "w") as f:
         f.write(out)
     lines = out.splitlines()

@@ -1,13 +1,6 @@
-"""Shared plumbing of Olas's command benches: the corner signoff hands us,
-ngspice runs in their own folders, and the `name = value` lines they print.
-
-A command bench includes $SIGNOFF_HEADER (models, .temp, .param vdd, coil_q)
-and $SIGNOFF_NETLIST (the leaf cells) in every deck it writes, works inside
-$SIGNOFF_DIR, runs one ngspice thread a deck, and exits non-zero when a
-simulation fails.  Nothing here caches or shares results between benches.
-"""
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +12,54 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset noref
 
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + NUM + r")\s*$")
+
+
+# PROGRESS
+# Long benches run for many minutes with nothing on the console; a flushed line
+# on stderr as each run starts and ends lets a user follow the bench in its
+# command.log.
+
+TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.M | re.I)
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SPICE_NUMBER = re.compile(r"^(" + r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?" + r")(meg|[fpnumkg])?s?$", re.I)
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (10p, 1.5e-8, 2meg); None for a
+    word that is not one ($tend, say)."""
+    m = SPICE_NUMBER.match(word)
+    if not m:
+        return None
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+def simulated_span(text):
+    """Simulated time a deck asks for: the sum of its transients' stop times,
+    and how many stop times it sets only while running."""
+    total, unknown = 0.0, 0
+    for stop in TRAN.findall(text):
+        value = spice_number(stop)
+        if value is None:
+            unknown += 1
+        else:
+            total += value
+    return total, unknown
+
+
+def cpu_so_far():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def progress(name, text, ended=False):
+    span, unknown = simulated_span(text)
+    told = f"{span * 1e9:.0f} ns" + (f" and {unknown} transient(s) set while running" if unknown else "")
+    state = "ended" if ended else "started"
+    print(f"[{name}] {state}: {told} simulated, bench CPU so far {cpu_so_far():.0f} s",
+          file=sys.stderr, flush=True)
 
 
 class SimError(RuntimeError):
@@ -71,10 +112,12 @@ def run(folder, deck_name, text):
     with open(deck, "w") as f:
         f.write(text)
     log = os.path.join(folder, deck_name.rsplit(".", 1)[0] + ".log")
+    progress(deck_name, text)
     proc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(log, "w") as f:
         f.write(proc.stdout)
+    progress(deck_name, text, ended=True)
     problems = [ln for ln in proc.stdout.splitlines()
                 if re.search(r"\berror\b|failed|simulation interrupted|timestep too small"
                              r"|could not find a valid modelname", ln, re.I)

@@ -1,26 +1,21 @@
-* olas_cml_div2: CML divide-by-2, a master-slave pair of CML D-latches on lvt
-* nfets with poly load resistors, clocked through on-cell coupling capacitors
-* from the VCO tank (whose DC level is near vdd), so the clock pair sits at its
-* own bias level. Budget (Olas blocks): toggles at 4.6 GHz
-* at ss with 0.3 V differential peak in; <= 3 mW.
-* ibias: icml from the bias, 50 uA sourced into the diode Mb0.
-* en = 0: the diode is cut from the pin and its gate grounded, so the tails and
-* the clock-bias replica carry no current; the outputs rise to vdd, outn a
-* little lower (the bleed below), so the converter and the TSPC chain rest in a
-* defined state and the divider starts from it when en rises.
 .subckt olas_cml_div2 inp inn outp outn en ibias vdd vss
 
-* ---- enable ------------------------------------------------------------------
+* ENABLE
+* With en low the tails and the clock-bias replica carry no current and the
+* outputs rise to vdd (outn a little lower, the bleed below), so the converter
+* and the TSPC chain rest in a defined state.
 Xmeni enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ static inverter, minimum size
 Xmepi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ 2x the nfet for a mid trip point
 Xmsw ibias en nb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ pass switch: 50 uA at ~25 mV drop (pin ~0.67 V)
 Xmoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ grounds the mirror gate when off
 
-* ---- tail reference: 50 uA diode, mirrored x14 to 0.7 mA a latch ------------
+* TAIL REFERENCE
+* 50 uA diode, mirrored x14 to 0.7 mA a latch.
 Xmb0 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ unit 5/0.3 (10 uA/um: Vdsat ~0.12 V for the tail); 2x min L
 Xcb0 nb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10               $ 0.2 pF: keeps clock kick-back off the tail gates
 
-* ---- clock-gate bias: clock-device replica over 0.25 V, 50 uA ----------------
+* CLOCK-GATE BIAS
+* Clock-device replica over 0.25 V, 50 uA.
 * vcb = Vgs(clock device at its balanced density) + 50 uA x ~6.7 kOhm, so the
 * tails keep ~0.2-0.25 V of Vds at every corner.
 Xmbm pd nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ one unit: 50 uA, charges vcb in a few ns at start
@@ -30,7 +25,7 @@ Xmcd vcb vcb vtd vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 ad=0.986 as=0.986 
 Xrr vtd vss vss sky130_fd_pr__res_high_po_0p35 l=5             $ ~6.7 kOhm: ~0.3 V at 47 uA; the tails keep ~0.23 V (Vdsat ~0.12 V)
 Xcvcb vcb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7               $ 0.1 pF: the sides cancel at vcb, this takes the 2f ripple
 
-* ---- AC coupling from the tank -------------------------------------------------
+* AC COUPLING FROM THE TANK
 Xccp inp ckp sky130_fd_pr__cap_mim_m3_1 w=10 l=7               $ ~140 fF: ~75 % of the swing reaches the clock gates
 Xccn inn ckn sky130_fd_pr__cap_mim_m3_1 w=10 l=7               $ same, other side
 Xrbp ckp vcb vss sky130_fd_pr__res_high_po_0p35 l=17           $ ~20 kOhm: high-pass corner ~50 MHz, far below 3.45 GHz
@@ -38,13 +33,15 @@ Xrbn ckn vcb vss sky130_fd_pr__res_high_po_0p35 l=17           $ same, other sid
 Cw_ckp ckp vss 8f                                              $ wire load, CML node estimate
 Cw_ckn ckn vss 8f                                              $ wire load, CML node estimate
 
-* ---- start-up offset: a permanent ~8 uA bleed on outn ---------------------------
+* START-UP OFFSET
+* A permanent ~8 uA bleed on outn.
 * A mismatch-free pair has a balanced equilibrium (outp = outn) that the clock
 * cannot leave (a noiseless transient stays there); a few mV of built-in
 * offset removes that state and costs ~20 uW.
 Xmbl outn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ long: ~10 uA at full Vgs, ~10 mV on the load
 
-* ---- master latch: tracks while ckp is high, data from the slave inverted ------
+* MASTER LATCH
+* Tracks while ckp is high, data from the slave inverted.
 Xmt1 t1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.3 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64   $ tail 0.7 mA: 14 unit fingers
 Xmc1 c1a ckp t1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32  $ clock pair: 2 um fingers, near weak inversion, steers 0.7 mA on ~0.2 V diff
 Xmc2 c1b ckn t1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32   $ clock pair, hold side
@@ -57,7 +54,8 @@ Xrl2 vdd mn vss sky130_fd_pr__res_high_po_2p85 l=6                $ ~940 Ohm
 Cw_mp mp vss 8f                                                   $ wire load, CML node estimate
 Cw_mn mn vss 8f                                                   $ wire load, CML node estimate
 
-* ---- slave latch: tracks while ckn is high, data from the master -------------
+* SLAVE LATCH
+* Tracks while ckn is high, data from the master.
 Xmt2 t2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.3 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64   $ tail 0.7 mA: 14 unit fingers
 Xmc3 c2a ckn t2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32   $ clock pair, track side
 Xmc4 c2b ckp t2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32   $ clock pair, hold side

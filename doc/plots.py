@@ -1,13 +1,3 @@
-"""Draw the datasheet's plots from the run folders that signoff leaves.
-
-    python3 doc/plots.py    (after `make test`, or `make vco` and `make loop` at tt)
-
-It reads the vco bench's code table at tt 27 C (vco_codes.txt) and the loop
-bench's edge offsets of runs B and T at tt (offsets_run_b.csv, offsets_run_t.csv)
-from the run folders under build/signoff, and writes doc/tuning_tt.png,
-doc/step_tt.png and doc/lock_tt.png. The PNGs are generated files, committed
-with this generator; each names its run in its title.
-"""
 import os
 import sys
 
