@@ -21,7 +21,7 @@ a third of the cost of each.
   about 40 % of the matrix load time. They share clock, data, reset and
   supply and drive nothing, so they move together.
 
-**Attempts.** Copies of the rehearsal's run A decks in /tmp/loopcpu-a, run
+**Attempts.** Copies of the rehearsal's run A decks in a scratch folder, run
 side by side two at a time with other work on the machine (load average 5
 to 7 on 8 hardware threads). The short runs stop 16 cycles after the pair
 (163 ns, ss).

@@ -11,7 +11,7 @@ below), at about 3.6 Newton iterations a time point. The step sets the number
 of time points, and the solver hardly matters.
 
 **Attempts.** Copies of run T's open-loop deck at tt (code 4, pump off),
-three side by side in /tmp/loop-t with other runs on the machine (load
+three side by side in a scratch folder with other runs on the machine (load
 average 3 to 6 on 8 hardware threads). CPU counts the operating point and
 the model load (about 12 s).
 
