@@ -32,7 +32,7 @@ Xdut sp sn kn
 .option method=trap
 .control
 set num_threads=1
-tran 2p 100n 0 2p
+tran 2p 120n 0 2p
 {block}
 .endc
 .end
@@ -41,8 +41,8 @@ tran 2p 100n 0 2p
 
 def jitter_block():
     text = open(BENCH).read()
-    start = text.index("* ---- ADDITIVE JITTER")
-    end = text.index("* ----", start + 10)
+    start = text.index("* ADDITIVE JITTER")
+    end = text.index("* 3.84 GHZ", start)
     return text[start:end]
 
 
