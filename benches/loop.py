@@ -5,7 +5,11 @@ import subprocess
 import sys
 import threading
 
-import numpy as np
+# one BLAS thread: with OpenBLAS's own threads on a busy machine the model's
+# 4x4 matrix exponentials ran about 100 times slower
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
+from scipy.optimize import least_squares  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
@@ -41,8 +45,10 @@ T_ALIGN = 28e-9               # pre-roll pause: fb timed, the reference placed
 T_LEAD = 6e-9                 # first fb edge of the closed loop at least this after it
 EDGE_A = 0.02                 # stimulus: tanh(sin/EDGE_A), ~56 ps edges
 EDGE_RUN_A = 0.08             # run A: ~220 ps edges for the stimulus and fb, five steps each
-T_DIV = 24e-9                 # run B: the divider starts (its first fb edge ~20 ns later)
-T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T_DIV
+T_DIV = 24e-9                 # runs T and B: the divider starts (its first fb edge ~20 ns later)
+T_STOP = 54e-9                # runs T and B: the pause, fb's fourth edge before it (ss 49 ns)
+T_EN = 1e-9                   # runs T and B: en_cp rises this after the fb edge ahead of the first pair
+PER_SLACK = 0.015             # runs T and B: fb's period may differ this much from TREF
 
 # RUNS
 # Runs T and A start as run B does, with the pump's sources settled, and the
@@ -56,10 +62,10 @@ PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0'
 PLACE_TOL = 10e-12            # a first pair further than this from its placement fails the run
 CYCLES_T = 70                 # run T after the first pair (0.56 us)
 CYCLES_A = 80                 # run A after the first pair (0.64 us)
-T_FIRST = 36e-9               # run T: fb's first edge within this of T_DIV (ss 25 ns)
-PRE_B, POST_B = 4, 12         # run B: cycles before and after the step
+PRE_B, POST_B = 4, 40         # run B: cycles before and after the step (overshoot near cycle 30)
 STEP_B = 0.5e-9               # run B: reference step (later)
 WINDOW = 20                   # reference cycles judged at the end
+FIT_BOUNDS = (0.1, 10.0)      # run B: scales of the loop gain and C1 the fit may take
 TAIL_SPAN = (300, 900)        # model cycles whose log-slope gives the slowest mode
 BAND = 5e-12                  # lock band
 VC_POINTS = (-0.15, 0.0, 0.15)  # vco_points around vmid for the preset's fit
@@ -218,6 +224,22 @@ def mean_over(t, i, t0, t1):
     return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (t1 - t0))
 
 
+def block_power(t, waves, vdd, t0, t1, names=BLOCKS):
+    """Mean supply power of each block over [t0, t1] from its probe. A block
+    whose mean current is not positive (a reversed or dead probe) raises,
+    with its name."""
+    power = {}
+    for name in names:
+        probe = PROBE.format(name)
+        if probe not in waves:
+            raise sp.SimError(f"block {name}: no supply probe {probe} in the run")
+        current = mean_over(t, waves[probe], t0, t1)
+        if not current > 0:
+            raise sp.SimError(f"block {name}: mean supply current {current * 1e6:.3f} uA, not positive")
+        power[name] = vdd * current
+    return power
+
+
 def find_step(ref_times, tref=TREF, least=0.1e-9):
     """The reference step as the run made it: the index of the first ref edge
     after it and its size (one interval longer than tref)."""
@@ -231,19 +253,91 @@ def find_step(ref_times, tref=TREF, least=0.1e-9):
     return k + 1, float(gaps[k])
 
 
-def step_gap(offsets, k_step, step, params, before=None):
-    """Largest gap between the run's response to the reference step and the
-    model's step_response at params, in percent of the step. The run's
-    response is taken from the mean of the `before` cycles ahead of the step
-    (all of them by default)."""
+def step_after(offsets, k_step, before=None):
+    """The run's response to its reference step: the offsets from the step
+    on, taken from the mean of the `before` cycles ahead of it (all of them
+    by default)."""
     x = np.asarray(offsets, float)
     before = k_step if before is None else before
     if k_step < 1 or before < 1 or before > k_step or len(x) <= k_step:
         raise sp.SimError(f"step at cycle {k_step} of {len(x)}: no cycles on one side")
-    after = x[k_step:] - x[k_step - before:k_step].mean()
-    _, model, _ = olas_model.step_response(step=step, cycles_before=0,
-                                           cycles_after=len(after), **params)
-    return float(100 * np.max(np.abs(after - model)) / abs(step))
+    if not np.all(np.isfinite(x[k_step - before:])):
+        raise sp.SimError("a step response with offsets that are not numbers")
+    return x[k_step:] - x[k_step - before:k_step].mean()
+
+
+def model_step(params, step, cycles):
+    """The model's step_response at params, from the step on."""
+    _, off, _ = olas_model.step_response(step=step, cycles_before=0, cycles_after=cycles, **params)
+    return off
+
+
+def step_gap(offsets, k_step, step, params, before=None):
+    """Largest gap between the run's response to the reference step and the
+    model's step_response at params over every cycle after the step, in
+    percent of the step."""
+    after = step_after(offsets, k_step, before)
+    return float(100 * np.max(np.abs(after - model_step(params, step, len(after)))) / abs(step))
+
+
+def overshoot_pct(after, step):
+    """Largest excursion of a step response past its settled value (zero) on
+    the far side from where the step put it, in percent of the step; zero
+    when it never crosses."""
+    x = np.asarray(after, float)
+    if len(x) < 2 or not np.all(np.isfinite(x)) or not abs(step) > 0:
+        raise sp.SimError(f"{len(x)} cycles and a step of {step}: no overshoot to read")
+    return float(100 * max(0.0, np.max(x * np.sign(step))) / abs(step))
+
+
+def natural(params):
+    """Natural frequency (Hz) and damping of the loop's second-order
+    approximation: wn^2 = Icp Kvco / (N C1), zeta = R C1 wn / 2."""
+    wn = np.sqrt(params["icp"] * params["kvco"] / (params["n"] * params["c1"]))
+    return float(wn / (2 * np.pi)), float(params["r"] * params["c1"] * wn / 2)
+
+
+def fit_step(after, step, params, least=POST_B, bounds=FIT_BOUNDS):
+    """The model's loop fitted to a measured step response by least squares
+    over every cycle, with the loop gain (Icp Kvco) and C1 scaled from params.
+    Returns the fitted params, the two scales and the largest residual in
+    percent of the step."""
+    x = np.asarray(after, float)
+    if len(x) < least or not np.all(np.isfinite(x)) or not abs(step) > 0:
+        raise sp.SimError(f"{len(x)} cycles after a step of {step}: {least} finite ones needed for the fit")
+
+    def scaled(u):
+        gain, c1 = np.exp(u)
+        return dict(params, icp=params["icp"] * gain, c1=params["c1"] * c1)
+
+    def residual(u):
+        return (model_step(scaled(u), step, len(x)) - x) / step
+
+    lo, hi = np.log(bounds[0]), np.log(bounds[1])
+    sol = least_squares(residual, [0.0, 0.0], bounds=([lo, lo], [hi, hi]), x_scale=0.3, diff_step=1e-3)
+    if not sol.success or np.any(np.isclose(sol.x, lo)) or np.any(np.isclose(sol.x, hi)):
+        raise sp.SimError(f"the model's loop does not fit the step response (scales {np.exp(sol.x)})")
+    gain, c1 = np.exp(sol.x)
+    return scaled(sol.x), float(gain), float(c1), float(100 * np.max(np.abs(sol.fun)))
+
+
+def step_figures(offsets, k_step, step, params, key="run_b"):
+    """The step response against the model: the overshoot of the run and of
+    the model over the same cycles, and the natural frequency, damping and
+    peaking of the model's loop fitted to the run beside the model's own."""
+    after = step_after(offsets, k_step)
+    model = model_step(params, step, len(after))
+    fitted, gain, c1, resid = fit_step(after, step, params)
+    fn_model, zeta_model = natural(params)
+    fn_fit, zeta_fit = natural(fitted)
+    return {f"step_cycles_{key}": len(after),
+            f"step_overshoot_{key}_pct": overshoot_pct(after, step),
+            "step_overshoot_model_pct": overshoot_pct(model, step),
+            f"peaking_fit_{key}_db": olas_model.frequency_figures(**fitted)["peaking_db"],
+            "peaking_model_db": olas_model.frequency_figures(**params)["peaking_db"],
+            f"fn_fit_{key}_mhz": fn_fit / 1e6, "fn_model_mhz": fn_model / 1e6,
+            f"zeta_fit_{key}": zeta_fit, "zeta_model": zeta_model,
+            f"gain_fit_{key}": gain, f"c1_fit_{key}": c1, f"fit_resid_{key}_pct": resid}
 
 
 # RUNNING NGSPICE
@@ -596,13 +690,15 @@ def loop_top(corner, title, code, v_preset, started=False):
     clock load and the logic's levels; the control block starts with the
     tank's common mode from the operating point, so the .ic kick is a
     differential one. started=True holds the divider off until T_DIV and
-    leaves en_cp to the control block (runs T and B); otherwise the loop
-    stays open (the seed runs)."""
+    en_cp low until the control block places its edge (runs T and B);
+    otherwise the loop stays open (the seed runs)."""
     vdd = corner.vdd
     ref = stimulus("refs", "refs", FREF, "1e-9*V(dly)", vdd, step=(STEP_B, "stp"), freq_node="frq")
     if started:
         enables = (f"Ven_div en_div 0 pwl(0 0 {T_DIV:.4g} 0 {T_DIV + 0.1e-9:.4g} {{vdd}})\n"
-                   "Ven_cp en_cp 0 {pcp*vdd}\n")
+                   "* en_cp: 100 ps edge at tcl (ns), placed at the pause\n"
+                   "Vtcl tcl 0 1e6\n"
+                   f"Ben_cp en_cp 0 V = {vdd:.4f}*min(1, max(0, (time*1e9 - V(tcl))/0.1))\n")
     else:
         enables = "Ven_div en_div 0 {vdd}\nVen_cp en_cp 0 0\n"
     return f"""* Olas loop bench: {title}
@@ -610,7 +706,7 @@ def loop_top(corner, title, code, v_preset, started=False):
 .include {sp.level("divider")}
 .include {sp.level("pll")}
 .param vtp = {vdd:.4f} vtn = {vdd:.4f} vpre = {v_preset:.5f}
-.param pdly = -6 pfrq = 0 pstp = 1e6 pcp = 0
+.param pdly = -6 pfrq = 0 pstp = 1e6
 Vdd vdd 0 {{vdd}}
 Vddl vddl 0 {{vdd}}
 {levels(vdd, code)}Ven_bias en_bias 0 {{vdd}}
@@ -628,10 +724,9 @@ xpll {REF_PIN} {FB_PIN} clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0
 + en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll
 {fb_load(corner)}Cadc_p clkp 0 {C_ADC:.4g}
 Cadc_n clkn 0 {C_ADC:.4g}
-* preset: vctrl and C1 at vpre, the PFD's flops held in reset at the
-* operating point (with en_cp high and fb high there, their state would be
-* undefined); the tank KICK V each side off its operating point (an .ic on
-* the tank alone, not a current into it)
+* preset: vctrl and C1 at vpre, the PFD's flops in reset at the operating
+* point as en_cp low holds them; the tank KICK V each side off its operating
+* point (an .ic on the tank alone, not a current into it)
 .ic v(vctrl)={{vpre}} v({C1_NODE})={{vpre}} v({PFD_RESET[0]})=0 v({PFD_RESET[1]})=0
 .ic v({TANK[0]})={{vtp + {KICK}}} v({TANK[1]})={{vtn - {KICK}}}
 .option method=trap
@@ -690,21 +785,70 @@ def run_seed(corner, code, v_preset, kvco):
     return dict(v_seed=v_seed, f_preset=f1, v_second=v2, f_second=f2, kvco=slope)
 
 
-def first_pair(vdd, target, path, cycles):
-    """Control lines after run T's first transient: fb's first edge after
-    T_DIV, then the reference stimulus delayed so that its first edge
-    reaches the PFD pin `target` ahead of it (fb - ref = target) and the
-    run's end `cycles` periods later."""
-    return f"""let vth = {vdd / 2:.4f}
+def first_pair(vdd, target, path, follow=False, pre=PRE_B):
+    """Control lines at the pause of runs T and B, T_STOP after the divider
+    starts. fb's first edge, and its period from its second to its fourth
+    edge, give a later fb edge; the reference stimulus is delayed so that its
+    first edge reaches the PFD pin `target` ahead of that edge (fb - ref =
+    target, `path` from the stimulus to the pin), and en_cp rises T_EN after
+    the fb edge before it. The reference runs at FREF, or with follow=True
+    at fb's own period with a step of STEP_B after `pre` cycles. The pause
+    is the deck's first stop, `stop when time > T_DIV + T_STOP` (with `=` a
+    run whose time points miss that instant never pauses), and its last
+    line deletes that stop, which would otherwise hold at every later
+    point."""
+    lines = f"""let vth = {vdd / 2:.4f}
 let f1 = -1
+let fa = -1
+let fz = -1
 meas tran f1 when v({FB_PIN})=vth rise=1 from={T_DIV:.6g}
-let tst = f1 - ({target:.6e}) - ({path:.6e})
-let dly = (tst - {TREF:.6e})*1e9
-let tend = f1 + {cycles + 0.5}*{TREF:.6e}
-echo "first_fb_s = $&f1"
-alterparam pdly = $&dly
-set tend = "$&tend"
+meas tran fa when v({FB_PIN})=vth rise=2 from={T_DIV:.6g}
+meas tran fz when v({FB_PIN})=vth rise=4 from={T_DIV:.6g}
+let per = (fz - fa)/2
+let k = ceil(({T_DIV + T_STOP + 0.1e-9 - T_EN:.6e} + per - fz)/per)
+let tfb = fz + k*per
+let tst = tfb - ({target:.6e}) - ({path:.6e})
+let tcl = (tfb - per + {T_EN:.6e})*1e9
 """
+    if follow:
+        lines += f"""let frq = ({TREF:.6e}/per - 1)*1e6
+let dly = (tst - per)*1e9
+let tstp = (tst + {pre - 1 + 0.6}*per)*1e9
+alter vfrq dc = $&frq
+alter vstp dc = $&tstp
+echo "ref_ppm = $&frq"
+echo "step_at_ns = $&tstp"
+"""
+    else:
+        lines += f"let dly = (tst - {TREF:.6e})*1e9\n"
+    return lines + """alter vdly dc = $&dly
+alter vtcl dc = $&tcl
+echo "first_fb_s = $&f1"
+echo "fb_period_s = $&per"
+echo "pair_fb_s = $&tfb"
+echo "en_cp_ns = $&tcl"
+delete 1
+"""
+
+
+def pair_end(cycles):
+    """Latest end of a run whose first pair comes at most two fb periods
+    after the pause, `cycles` reference periods and half a period after it."""
+    return T_DIV + T_STOP + 0.1e-9 - T_EN + (2 * (1 + PER_SLACK) + cycles + 0.5) * TREF
+
+
+def placed(figures, run):
+    """fb's first edge, its period and the fb edge of the first pair, as the
+    pause printed them."""
+    t1, period, t_pair, t_en = sp.need(figures, "first_fb_s", "fb_period_s", "pair_fb_s", "en_cp_ns")
+    if not T_DIV < t1 < T_DIV + T_STOP:
+        raise sp.SimError(f"{run}: no fb edge within {T_STOP * 1e9:.0f} ns of the divider's start")
+    if not abs(period / TREF - 1) < PER_SLACK:
+        raise sp.SimError(f"{run}: fb's period {period * 1e9:.4f} ns, more than {PER_SLACK:.1%} off TREF")
+    if not T_DIV + T_STOP < t_en * 1e-9 < t_pair:
+        raise sp.SimError(f"{run}: en_cp at {t_en:.2f} ns, outside the pause and the first pair "
+                          f"({t_pair * 1e9:.2f} ns)")
+    return t1, period, t_pair
 
 
 def check_first_pair(offsets, target, run, tol=PLACE_TOL):
@@ -718,23 +862,21 @@ def check_first_pair(offsets, target, run, tol=PLACE_TOL):
 
 
 def deck_run_t(corner, code, v_preset, offset, path, cycles=CYCLES_T):
-    """Run T in two transients from the same start, as run B. The first,
-    with no reference, times fb's first edge; the second places the
-    reference's first edge `offset` + PHASE_ERROR_T ahead of that fb edge
-    (`path`: stimulus to PFD pin), at exactly FREF. The pump is on from the
-    operating point in both: with it off in the first, the divider started
-    one tank cycle apart in the two (tt, code 5), 250 ps off the target."""
+    """Run T, one transient from the operating point with en_cp low (the PFD
+    idle, the pump's units running into its dump). At the pause the
+    reference's first edge is placed `offset` + PHASE_ERROR_T ahead of a
+    later fb edge, at exactly FREF, and en_cp rises in the cycle before it.
+    The divider's start falls on one tank cycle or the next after en_div,
+    and two transients (one to time fb, one to close the loop) fell on
+    different ones when the pump's state or the tank's load differed."""
     vdd = corner.vdd
-    return loop_top(corner, "run T, whole transistor loop from the preset, reference ahead of fb",
-                    code, v_preset, started=True) + f"""alterparam pcp = 1
-alterparam pdly = 1e6
+    return loop_top(corner, "run T, whole transistor loop from the seeded vctrl, reference ahead of fb",
+                    code, v_preset, started=True) + f"""alterparam pdly = 1e6
 reset
-save {FB_PIN}
-tran {STEP_T:g} {T_DIV + T_FIRST:.6g} 0 {STEP_T:g}
-{first_pair(vdd, offset + PHASE_ERROR_T, path, cycles)}destroy all
-reset
+stop when time > {T_DIV + T_STOP:.6g}
 save {REF_PIN} {FB_PIN} refs vctrl
-tran {STEP_T:g} $tend 0 {STEP_T:g}
+tran {STEP_T:g} {pair_end(cycles):.6g} 0 {STEP_T:g}
+{first_pair(vdd, offset + PHASE_ERROR_T, path)}resume
 wrdata run_t.txt {REF_PIN} {FB_PIN} vctrl
 .endc
 .end
@@ -742,45 +884,18 @@ wrdata run_t.txt {REF_PIN} {FB_PIN} vctrl
 
 
 def deck_run_b(corner, code, v_preset, offset, path):
-    """Run B in two transients from the same start, the pump on from the
-    operating point (its sources settled) and the PFD idle until the divider
-    starts at T_DIV. The first, with no reference, times fb's first edge and
-    the tank's frequency before it; the second places the reference's first
-    edge `offset` ahead of that fb edge (`path`: stimulus to PFD pin), at
-    fb's own frequency, with the step after PRE_B cycles."""
+    """Run B, one transient as run T: the reference's first edge is placed
+    `offset` ahead of a later fb edge, at fb's own frequency as timed before
+    the pause, with the step after PRE_B cycles and POST_B cycles after it."""
     vdd = corner.vdd
     probes = " ".join(PROBE.format(b) for b in BLOCKS)
     return loop_top(corner, "run B, whole transistor loop started in lock, reference step",
-                    code, v_preset, started=True) + f"""alterparam pcp = 0
-alterparam pdly = 1e6
+                    code, v_preset, started=True) + f"""alterparam pdly = 1e6
 reset
-save {FB_PIN} {TANK[0]} {TANK[1]}
-tran {STEP_T:g} {T_DIV + T_REPLAY:.6g} 0 {STEP_T:g}
-let vth = {vdd / 2:.4f}
-let f1 = -1
-let ca = -1
-let cb = -1
-meas tran f1 when v({FB_PIN})=vth rise=1 from={T_DIV:.6g}
-meas tran ca when v({FB_PIN})=vth rise=2 from={T_DIV:.6g}
-meas tran cb when v({FB_PIN})=vth rise=5 from={T_DIV:.6g}
-let per = (cb - ca)/3
-let frq = ({TREF:.6e}/per - 1)*1e6
-let tst = f1 - ({offset:.6e}) - ({path:.6e})
-let dly = (tst - per)*1e9
-let tstp = (tst + {PRE_B - 1 + 0.6}*per)*1e9
-let tend = f1 + {PRE_B + POST_B + 0.5}*per
-echo "replay_first_fb_s = $&f1"
-echo "replay_fb_period_s = $&per"
-echo "ref_ppm = $&frq"
-alterparam pfrq = $&frq
-alterparam pdly = $&dly
-alterparam pstp = $&tstp
-alterparam pcp = 1
-set tend = "$&tend"
-destroy all
-reset
+stop when time > {T_DIV + T_STOP:.6g}
 save {REF_PIN} {FB_PIN} refs vctrl {TANK[0]} {TANK[1]} {probes}
-tran {STEP_T:g} $tend 0 {STEP_T:g}
+tran {STEP_T:g} {pair_end((PRE_B + POST_B) * (1 + PER_SLACK)) + STEP_B:.6g} 0 {STEP_T:g}
+{first_pair(vdd, offset, path, follow=True)}resume
 wrdata run_b.txt {REF_PIN} {FB_PIN} vctrl {TANK[0]} {TANK[1]} {probes}
 .endc
 .end
@@ -822,44 +937,46 @@ def write_offsets(path, ref, offsets, title):
 
 
 def run_t(corner, code, v_seed, offset, path, cycles=CYCLES_T):
-    """Run T. Returns the closed loop's ref edge times and offsets, and fb's
-    first edge."""
+    """Run T. Returns the closed loop's ref edge times and offsets, from the
+    first pair and `cycles` after it, and fb's first edge."""
     folder = os.path.join(corner.dir, "run_t")
-    figures, _ = run_deck(folder, "run_t", deck_run_t(corner, code, v_seed, offset, path, cycles), "run_t")
-    t1 = sp.need(figures, "first_fb_s")[0]
-    if not T_DIV < t1 < T_DIV + T_FIRST:
-        raise sp.SimError(f"run T: no fb edge within {T_FIRST * 1e9:.0f} ns of the divider's start")
+    figures, _ = run_deck(folder, "run_t", deck_run_t(corner, code, v_seed, offset, path, cycles), "run_t",
+                          stops=1)
+    t1, _, t_pair = placed(figures, "run T")
     waves = read_waves(os.path.join(folder, "run_t.txt"))
-    ref, offsets, _ = closed_offsets(waves, corner.vdd, t1 - TREF / 2)
+    ref, offsets, _ = closed_offsets(waves, corner.vdd, t_pair - TREF / 2)
+    if len(offsets) < cycles + 1:
+        raise sp.SimError(f"run T: {len(offsets)} pairs, the first and {cycles} after it asked for")
+    ref, offsets = ref[:cycles + 1], offsets[:cycles + 1]
     write_offsets(os.path.join(corner.dir, "offsets_run_t.csv"), ref, offsets,
                   f"loop bench, run T, {corner.name}")
     check_first_pair(offsets, offset + PHASE_ERROR_T, "run T")
-    return dict(ref=ref, offsets=offsets, first_fb=t1)
+    return dict(ref=ref, offsets=offsets, first_fb=t1, pause=figures)
 
 
 def run_b(corner, code, v_preset, offset, path):
     """Run B. Returns the closed loop's ref edge times and offsets, the count
     of fb periods that are not N_DIV tank periods, the reference step as the
     run made it, the power of each block over the cycles before the step,
-    and the run's own figures."""
+    and the figures printed at the pause."""
     folder = os.path.join(corner.dir, "run_b")
-    figures, _ = run_deck(folder, "run_b", deck_run_b(corner, code, v_preset, offset, path), "run_b")
-    if "replay_window_short" in figures:
-        raise sp.SimError("run B: fb's first edge came before the tank was timed")
-    t1, period = sp.need(figures, "replay_first_fb_s", "replay_fb_period_s")
+    figures, _ = run_deck(folder, "run_b", deck_run_b(corner, code, v_preset, offset, path), "run_b",
+                          stops=1)
+    t1, period, t_pair = placed(figures, "run B")
     waves = read_waves(os.path.join(folder, "run_b.txt"))
     t = waves["time"]
-    ref, offsets, fbs = closed_offsets(waves, corner.vdd, t1 - TREF / 2)
+    ref, offsets, fbs = closed_offsets(waves, corner.vdd, t_pair - TREF / 2)
     write_offsets(os.path.join(corner.dir, "offsets_run_b.csv"), ref, offsets,
                   f"loop bench, run B, {corner.name}")
     check_first_pair(offsets, offset, "run B")
     k_step, step = find_step(ref, tref=period)
+    if len(offsets) - k_step < POST_B:
+        raise sp.SimError(f"run B: {len(offsets) - k_step} cycles from the step on, {POST_B} asked for")
     tank = rising_edges(t, waves[TANK[0]] - waves[TANK[1]], 0.0)
     count_err, counts = count_errors(tank, fbs[fbs >= t1 - 1e-12])
-    power = {b: corner.vdd * mean_over(t, waves[PROBE.format(b)], ref[0], ref[k_step])
-             for b in BLOCKS}
+    power = block_power(t, waves, corner.vdd, ref[0], ref[k_step])
     return dict(ref=ref, offsets=offsets, k_step=k_step, step=step, period=period,
-                count_err=count_err, counts=counts, power=power, replay=figures)
+                count_err=count_err, counts=counts, power=power, pause=figures)
 
 
 # RUN A: BEHAVIOURAL VCO AND DIVIDER, TRANSISTOR BIAS, PFD, PUMP, FILTER
@@ -1010,6 +1127,14 @@ def closed_loop_figures(run, tail, key, offset0=None, against_run0=True):
     return out
 
 
+def run_t_name(cycles, error=PHASE_ERROR_T):
+    """What run T is, as the name of the figure printed beside its lock
+    error: the whole transistor loop at tt from the seeded (calibrated)
+    vctrl, started `error` beyond run 0's offset and cut `cycles` after the
+    first pair."""
+    return f"lock_run_t_calibrated_{error * 1e12:.0f}ps_{cycles}cycles"
+
+
 class Waits:
     """Results that a step of one lane needs from another: need() blocks
     until the named step has ended, then returns its result."""
@@ -1068,7 +1193,10 @@ def body(corner):
         side.append(("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))))
     side.append(("runb", lambda: run_b(corner, pre["code"], pre["v_lock"], got["run0"]["static_offset_s"],
                                        got["run0"]["path_s"])))
-    run_lanes([settling, side] if parallel else [side, settling], parallel, got, errors, waits)
+    # one worker: run 0 first, so that the settling run starts as soon as its
+    # inputs are there
+    lanes = [settling, side] if parallel else [side[:1], settling, side[1:]]
+    run_lanes(lanes, parallel, got, errors, waits)
 
     # blocks and the model's parameters
     params = None
@@ -1105,7 +1233,8 @@ def body(corner):
         except sp.SimError as err:
             errors.append(f"run {key.upper()}: {err}")
     if "lock_err_run_t_vs_run0_ps" in figures:
-        figures.update(lock_err_ps=figures["lock_err_run_t_vs_run0_ps"], lock_run_transistor=1)
+        figures.update(lock_err_ps=figures["lock_err_run_t_vs_run0_ps"])
+        figures[run_t_name(figures["cycles_run_t"] - 1)] = 1
         if "settle_run_t_us" in figures:
             figures["settle_us"] = figures["settle_run_t_us"]
     elif "lock_err_run_a_vs_own_ps" in figures:
@@ -1121,9 +1250,13 @@ def body(corner):
                        step_run_b_ps=b["step"] * 1e12,
                        pre_step_offset_ps=float(np.mean(before)) * 1e12,
                        pre_step_spread_ps=float(np.ptp(before)) * 1e12,
-                       ref_ppm_run_b=b["replay"]["ref_ppm"])
+                       ref_ppm_run_b=sp.need(b["pause"], "ref_ppm")[0])
         if params is not None:
-            figures["step_gap_pct"] = step_gap(b["offsets"], b["k_step"], b["step"], params)
+            try:
+                figures["step_gap_pct"] = step_gap(b["offsets"], b["k_step"], b["step"], params)
+                figures.update(step_figures(b["offsets"], b["k_step"], b["step"], params))
+            except (sp.SimError, ValueError) as err:
+                errors.append(f"run B: {err}")
         figures["power_mw"] = sum(b["power"].values()) * 1e3
         figures.update({f"p_{k}_mw": v * 1e3 for k, v in b["power"].items()})
 

@@ -396,33 +396,88 @@ def test_an_unexpected_pause_or_failed_measure_raises(tmp_path):
         loop.run_deck(str(tmp_path / "b"), "p", bad, "test", stops=1)
 
 
-# RUN T'S FIRST PAIR
+# FIRST PAIR OF RUNS T AND B, PLACED AT A PAUSE
 
-PAIR_DECK = """* first pair placed against a known fb edge
-.param pdly = 1e6 pcp = 0
-Vfb fb 0 pwl(0 0 30n 0 30.05n 1.8)
-Vdly dly 0 {{pdly}}
+PAIR_DECK = """* first pair placed at a pause against a known fb clock
+Vfb fb 0 pulse(0 1.8 {fb0} 50p 50p {high} {period})
+Vdly dly 0 1e6
+Vfrq frq 0 0
+Vstp stp 0 1e6
+Vtcl tcl 0 1e6
+Ben en 0 V = 1.8*min(1, max(0, (time*1e9 - V(tcl))/0.1))
 {stimulus}.control
-reset
-tran 10p 40n 0 10p
-{lines}destroy all
-reset
-tran 10p 50n 0 10p
-meas tran first_ref when v(ref)=0.9 rise=1
+stop when time > {pause}
+tran 10p {end} 0 10p
+{lines}resume
+meas tran ref1 when v(ref)=0.9 rise=1
+meas tran ref2 when v(ref)=0.9 rise=2
+meas tran ref4 when v(ref)=0.9 rise=4
+meas tran ref5 when v(ref)=0.9 rise=5
+meas tran en_at when v(en)=0.9 rise=1
 .endc
 .end
 """
 
 
+def paused_pair(tmp_path, target, path, period, follow, fb_first=loop.T_DIV + 20e-9):
+    stim = loop.stimulus("refs", "ref", loop.FREF, "1e-9*V(dly)", 1.8, step=(loop.STEP_B, "stp"),
+                         freq_node="frq")
+    deck = PAIR_DECK.format(fb0=fb_first - 25e-12, high=period / 2 - 50e-12, period=period,
+                            stimulus=stim, pause=loop.T_DIV + loop.T_STOP,
+                            end=loop.pair_end(6 * 1.015) + loop.STEP_B,
+                            lines=loop.first_pair(1.8, target, path, follow=follow))
+    figures, _ = loop.run_deck(str(tmp_path), "pair", deck, "test", stops=1)
+    return figures
+
+
 @pytest.mark.parametrize("target, path", [(26.7e-12, 0.0), (-40e-12, 0.0), (26.7e-12, 100e-12)])
-def test_the_first_reference_edge_lands_the_target_ahead_of_fb(tmp_path, target, path):
-    stim = loop.stimulus("refs", "ref", loop.FREF, "1e-9*V(dly)", 1.8)
-    deck = PAIR_DECK.format(stimulus=stim, lines=loop.first_pair(1.8, target, path, 2))
-    figures, _ = loop.run_deck(str(tmp_path), "pair", deck, "test")
-    fb = 30.025e-9
-    assert figures["first_fb_s"] == pytest.approx(fb, abs=0.2e-12)
-    # with a path, the stimulus leads the pin by that much
-    assert fb - figures["first_ref"] == pytest.approx(target + path, abs=0.5e-12)
+def test_run_ts_first_reference_edge_lands_the_target_ahead_of_a_later_fb_edge(tmp_path, target, path):
+    period = 7.97e-9
+    fb_first = loop.T_DIV + 20e-9
+    got = paused_pair(tmp_path, target, path, period, follow=False, fb_first=fb_first)
+    assert got["first_fb_s"] == pytest.approx(fb_first, abs=0.2e-12)
+    assert got["fb_period_s"] == pytest.approx(period, abs=0.1e-12)
+    # the pair's fb edge is a real fb edge after the pause, en_cp in the cycle before it
+    k = (got["pair_fb_s"] - fb_first) / period
+    assert k == pytest.approx(round(k), abs=1e-4) and got["pair_fb_s"] > loop.T_DIV + loop.T_STOP
+    assert got["en_cp_ns"] * 1e-9 == pytest.approx(got["pair_fb_s"] - period + loop.T_EN, abs=1e-15)
+    assert got["en_at"] == pytest.approx(got["en_cp_ns"] * 1e-9 + 0.05e-9, abs=1e-12)
+    assert got["en_at"] > loop.T_DIV + loop.T_STOP
+    # without a path the stimulus is the pin: it leads by the target and the path
+    assert got["pair_fb_s"] - got["ref1"] == pytest.approx(target + path, abs=0.5e-12)
+    assert got["ref2"] - got["ref1"] == pytest.approx(loop.TREF, abs=0.5e-12)
+    assert loop.placed(got, "run T")[2] == got["pair_fb_s"]
+
+
+def test_run_bs_reference_follows_fb_and_steps_after_its_cycles(tmp_path):
+    period = 8.04e-9
+    got = paused_pair(tmp_path, 0.8e-12, 0.37e-9, period, follow=True)
+    assert got["pair_fb_s"] - got["ref1"] == pytest.approx(0.8e-12 + 0.37e-9, abs=0.5e-12)
+    assert got["ref2"] - got["ref1"] == pytest.approx(period, abs=0.5e-12)
+    assert got["ref_ppm"] == pytest.approx((loop.TREF / period - 1) * 1e6, rel=1e-6)
+    assert loop.PRE_B == 4
+    assert got["ref5"] - got["ref4"] == pytest.approx(period + loop.STEP_B, abs=0.5e-12)
+
+
+def test_too_few_fb_edges_before_the_pause_fail_the_run(tmp_path):
+    with pytest.raises(SimError):
+        paused_pair(tmp_path, 26.7e-12, 0.0, 7.97e-9, follow=False, fb_first=loop.T_DIV + 45e-9)
+
+
+def pause_figures(first=loop.T_DIV + 20e-9, period=8e-9, pair=loop.T_DIV + loop.T_STOP + 10e-9, en=None):
+    en = (pair - period + loop.T_EN) * 1e9 if en is None else en
+    return {"first_fb_s": first, "fb_period_s": period, "pair_fb_s": pair, "en_cp_ns": en}
+
+
+def test_pause_figures_out_of_place_fail():
+    assert loop.placed(pause_figures(), "run B")[1] == 8e-9
+    for bad in (dict(first=-1.0), dict(first=loop.T_DIV + loop.T_STOP + 1e-9), dict(period=-1.0),
+                dict(period=8.2e-9), dict(en=(loop.T_DIV + loop.T_STOP - 1e-9) * 1e9),
+                dict(en=(loop.T_DIV + loop.T_STOP + 11e-9) * 1e9)):
+        with pytest.raises(SimError):
+            loop.placed(pause_figures(**bad), "run B")
+    with pytest.raises(SimError, match="pair_fb_s"):
+        loop.placed({k: v for k, v in pause_figures().items() if k != "pair_fb_s"}, "run B")
 
 
 def test_run_t_without_an_fb_edge_after_the_divider_starts_fails(monkeypatch, tmp_path):
@@ -430,8 +485,8 @@ def test_run_t_without_an_fb_edge_after_the_divider_starts_fails(monkeypatch, tm
         dir, name, vdd = str(tmp_path), "tt", 1.8
 
     monkeypatch.setattr(loop, "deck_run_t", lambda *args: "")
-    for first in (-1.0, loop.T_DIV + loop.T_FIRST + 1e-9):
-        monkeypatch.setattr(loop, "run_deck", lambda *args, first=first: ({"first_fb_s": first}, ""))
+    for first in (-1.0, loop.T_DIV + loop.T_STOP + 1e-9):
+        monkeypatch.setattr(loop, "run_deck", lambda *args, first=first, **kw: (pause_figures(first=first), ""))
         with pytest.raises(SimError, match="no fb edge"):
             loop.run_t(Corner(), 4, 0.6, -3e-12, 0.37e-9)
 
