@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 .PHONY: help loop vco model blocks logic test layout extract datasheet check-corner
 
 help:
-	@echo "make loop CORNER=tt     whole transistor loop from the preset code and vctrl with a phase error, until settled"
+	@echo "make loop CORNER=tt     whole transistor loop from the logic's preset, 0.25 rad at CLOSE, until the model is within 1 ps (hours)"
 	@echo "make vco CORNER=ss      VCO per bank code, Kvco, amplitude, stress, drift; 1 MHz phase noise estimate"
 	@echo "make model CORNER=ff    model fitted to the corner's block benches: bandwidth, peaking, jitter, lock time"
 	@echo "make blocks CORNER=tt   block decks (bias, divider, pfd_cp, outbuf, loop_behav)"
@@ -22,11 +22,11 @@ check-corner:
 	  *) echo "unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
 # WHOLE TRANSISTOR LOOP
-# The sign-off's loop bench runs the whole transistor loop (run T) at tt and
-# the behavioural settling run (run A) at ss and ff; OLAS_LOOP_FULL adds run T
-# at ss and ff, about 40 minutes more on a loaded machine.
+# From the landing code and the hold driver's vctrl, closed as the logic's
+# CLOSE does, for as many cycles as the model needs to come within 1 ps.
+# Progress lines go to build/signoff/olas.sim.loop_full/spec/loop_full/<corner>/command.log.
 loop: check-corner
-	OLAS_LOOP_FULL=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
 
 vco: check-corner
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
