@@ -1,12 +1,14 @@
 import os
 import re
 import resource
+import subprocess
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from olas_spice import SimError, level, main, read_wrdata, report, run  # noqa: E402
+from olas_spice import SPICEINIT, SimError, level, main, read_wrdata, report, run  # noqa: E402
 
 # TARGETS AND WINDOW
 F_LO, F_HI = 3840.0, 4000.0          # MHz
@@ -18,9 +20,15 @@ DRIFT_TEMPS = (-40.0, 27.0, 125.0)
 # RUNS
 STEP = 5e-12                         # 50 steps a cycle at 4 GHz
 POINT = (0.0, 0.3e-9, 2.0e-9)        # kicked point: start, measured from, end
-SETTLED = (0.0, 90e-9, 100e-9)       # amplitude points at the start-up's step: the loops settle in 50-100 ns
-CLASS_B = (0.0, 9e-9, 15e-9)
+WINDOW = 10e-9                       # settled readings: successive windows at the start-up's step
+SETTLE_TOL = 0.5                     # %: the last two windows of a settled reading
+SETTLE_DECK = 0.3                    # %: the deck's own estimates, to end a run
+WINDOWS_MIN, WINDOWS_MAX = 3, 20
+GUARD = 0.5e-9                       # past a window's end, for the crossing that closes it
+CLASS_B_WINDOWS = 2                  # the class-B run's first pause, for its current
+CURRENT_DECK, CURRENT_MATCH = 0.25, 1.0   # %: class B's current against class C's, in the deck and read
 T_DRIFT, T_DRIFT_MEAS = 40e-9, 30e-9   # at the start-up's step, each temperature
+LOCK_WINDOWS = int(np.ceil(T_DRIFT / WINDOW - 1e-9))   # the lock run holds the drift window
 STEP_START = 12.5e-12                # start-up run: 20 steps a cycle
 T_EN, T_CLASS_C = 2e-9, 130e-9       # en rises, then vint_c 128 ns later
 T_WINDOW = T_EN + 320e-9             # the search's first count window opens
@@ -43,13 +51,14 @@ KICK_SLOPE = 4.3                     # the swing a kick leaves rises as f^4.3 (f
 # its amplifier's) and the tail source's drain on Ct, which take 20-200 ns
 # to settle from a DC point
 STATE = (("vt", "xv.vt"), ("gb", "xv.gbias"), ("gg", "xv.gg"), ("tr", "xv.tr"))
-CARRIED = ("b", f"s{CODE_START}", f"s{CODE_TRIAL}")   # the start-up's states, by suffix
+CARRIED = (f"s{CODE_START}", f"s{CODE_TRIAL}")   # the start-up's states, by suffix
 # The table and Kvco points solve their operating point from nodesets
 # taken at the reset code's: from zero Newton fails and gmin stepping takes
 # about 880 iterations a point against 9. The longer runs keep their own
 # deck without nodesets, because at ff -40 C the op's last digits moved
 # their steps and M1's conduction by 0.6 points.
 NODESET_MIN = 100                    # nodes in a whole operating point
+NO_NODESET = ("vcs",)                # between two sources (see the deck)
 
 # every terminal pair of the core devices, varactors and bank switches
 _CORE = [("outp", "xv.gn", "xv.tail"), ("outn", "xv.gp", "xv.tail"),
@@ -101,7 +110,10 @@ def amplitude(t, v, t0, t1):
     """Mean peak of v over the whole cycles in [t0, t1]: half the mean
     peak-to-peak between successive rising crossings."""
     t, v = np.asarray(t, float), np.asarray(v, float)
-    x = rising_crossings(t, v, t0, t1)
+    return _amplitude(t, v, rising_crossings(t, v, t0, t1))
+
+
+def _amplitude(t, v, x):
     if len(x) < 3:
         raise SimError("no whole cycle to take the amplitude from")
     swings = []
@@ -112,24 +124,102 @@ def amplitude(t, v, t0, t1):
     return 0.5 * float(np.mean(swings))
 
 
-def conduction(t, i, t0, t1):
-    """Share of [t0, t1] (in %) during which i is above 10 % of its peak,
-    with the threshold crossings interpolated between samples."""
+def conduction(t, i, t0, t1, grid=0.5e-12):
+    """Share of [t0, t1] (in %) during which i is above 10 % of its peak.
+    The current is taken through a cubic spline on a fine grid, because
+    lines between samples at 20 a cycle widen the pulse's foot by about a
+    point and wander by 0.2-0.5 points from window to window."""
     t, i = np.asarray(t, float), np.asarray(i, float)
+    if t.shape != i.shape:
+        raise SimError("device current garbled")
     m = (t >= t0) & (t <= t1)
     if m.sum() < 20 or not np.all(np.isfinite(i[m])):
         raise SimError("device current missing or too short")
+    m = np.where(m)[0]
+    m = np.arange(max(m[0] - 2, 0), min(m[-1] + 3, len(t)))
     tt, x = t[m], i[m]
-    peak = x.max()
+    keep = np.concatenate(([True], np.diff(tt) > 0))
+    fine = np.arange(max(t0, tt[0]), min(t1, tt[-1]), grid)
+    y = CubicSpline(tt[keep], x[keep])(fine)
+    peak = y.max()
     if peak <= 0:
         raise SimError("device current never positive")
-    x = x - 0.1 * peak
-    a, b = x[:-1], x[1:]
-    dt = np.diff(tt)
+    y = y - 0.1 * peak
+    a, b = y[:-1], y[1:]
     both = (a > 0) & (b > 0)
     cross = (a > 0) != (b > 0)
     frac = np.where(cross, np.where(a > 0, a, b) / np.where(cross, np.abs(a - b), 1.0), 0.0)
-    return 100.0 * float((np.sum(dt[both]) + np.sum(dt * frac)) / np.sum(dt))
+    return 100.0 * float((np.sum(both) + np.sum(frac)) / len(a))
+
+
+def mean_between(t, y, a, b):
+    """Time average of y over [a, b], the ends interpolated."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.shape != y.shape or not (t[0] <= a < b <= t[-1]) or not np.all(np.isfinite(y)):
+        raise SimError("current missing, garbled or shorter than its window")
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[m], [np.interp(b, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (b - a))
+
+
+def window_bounds(t, vd, base, count, width=WINDOW):
+    """The rising crossings that open and close `count` successive windows
+    from base: the first at or after base + k * width, k = 0 .. count."""
+    t, vd = np.asarray(t, float), np.asarray(vd, float)
+    if count < 2:
+        raise SimError(f"{count} windows: a settled reading needs two")
+    x = rising_crossings(t, vd, t[0], t[-1])
+    out = []
+    for k in range(count + 1):
+        after = x[x >= base + k * width]
+        if not len(after):
+            raise SimError(f"no rising crossing after {(base + k * width) * 1e9:.1f} ns")
+        out.append(after[0])
+    return out
+
+
+def window_readings(t, vd, base, count, currents=None, device=None):
+    """The settled readings of each window: amplitude of vd, the mean of
+    each named current, and the conduction of the device current."""
+    t, vd = np.asarray(t, float), np.asarray(vd, float)
+    bounds = window_bounds(t, vd, base, count)
+    x = rising_crossings(t, vd, t[0], t[-1])
+    rows = {"amplitude": []}
+    for name in currents or {}:
+        rows[name] = []
+    if device is not None:
+        rows["conduction"] = []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        rows["amplitude"].append(_amplitude(t, vd, x[(x >= a) & (x <= b)]))
+        for name, i in (currents or {}).items():
+            rows[name].append(mean_between(t, i, a, b))
+        if device is not None:
+            rows["conduction"].append(conduction(t, device, a, b))
+    return rows
+
+
+def settled(tag, rows, tol=SETTLE_TOL):
+    """The last window's reading of each name when the last two windows
+    agree within tol %; raises naming every reading that does not."""
+    if not rows:
+        raise SimError(f"{tag}: no settled readings")
+    out, moving = {}, []
+    for name, values in rows.items():
+        try:
+            x = np.asarray(values, float)
+        except (TypeError, ValueError):
+            raise SimError(f"{tag} {name}: windows garbled ({values!r})")
+        if x.ndim != 1 or len(x) < 2 or not np.all(np.isfinite(x)) or x[-1] == 0:
+            raise SimError(f"{tag} {name}: windows missing or garbled ({values})")
+        change = 100.0 * abs(x[-1] - x[-2]) / abs(x[-1])
+        if not change <= tol:
+            moving.append(f"{name} {x[-2]:.5g} -> {x[-1]:.5g} ({change:.2f} %)")
+        out[name] = float(x[-1])
+    if moving:
+        raise SimError(f"{tag} not settled after {len(x)} windows of {WINDOW * 1e9:g} ns, "
+                       f"last two differ over {tol:g} %: " + "; ".join(moving))
+    return out
 
 
 def envelope(t, v, bin_s=1e-9):
@@ -269,9 +359,14 @@ def _set_state(src):
     return "".join(f" set {n}prev = ${n}{src}\n" for n, _ in STATE)
 
 
+def _at(x):
+    """A time in a control line: a number, or a control expression as is."""
+    return x if isinstance(x, str) else f"{x:.4g}"
+
+
 def _read_state(dst, at):
     """Control lines that save the state at time `at` under suffix dst."""
-    return "".join(f" meas tran {n}x find v({node}) at={at:.4g}\n set {n}{dst} = $&{n}x\n"
+    return "".join(f" meas tran {n}x find v({node}) at={_at(at)}\n set {n}{dst} = $&{n}x\n"
                    for n, node in STATE)
 
 
@@ -283,23 +378,21 @@ def _cost(tag):
 
 def _stress_lines(tag, t0, t1):
     body = "".join(f" let q = abs(v({a}){'' if b == '0' else f'-v({b})'})\n"
-                   f" meas tran q{i} max q from={t0:.4g} to={t1:.4g}\n"
+                   f" meas tran q{i} max q from={_at(t0)} to={_at(t1)}\n"
                    for i, (_, a, b) in enumerate(PAIRS))
     vals = " ".join(f"$&q{i}" for i in range(len(PAIRS)))
     return body + f' echo "stress {tag} {vals}"\n'
 
 
-def _run(tag, bits, vcs, vdd, segs, vint_c=True, temp=None, save_id=False, stress=False,
-         step=STEP):
+def _run(tag, bits, vcs, vdd, segs, temp=None, save_id=False, step=STEP):
     """A kicked transient from the loop state in the prev variables, vctrl
     stepped through vcs, one segment each; prints frequency, state and
     currents of every segment."""
-    cls = f"{vdd:.4f}" if vint_c else "0"
     vc = list(vcs) + [vcs[-1]] * (3 - len(vcs))
     t1 = segs[0][2] if len(segs) > 1 else segs[-1][2] + 1e-9
     t2 = segs[1][2] if len(segs) > 2 else segs[-1][2] + 2e-9
     out = (f"* run {tag}\n" + "".join(f" alterparam {n}ic = ${n}prev\n" for n, _ in STATE)
-           + f" alterparam en0 = {vdd:.4f}\n alterparam vc0 = {cls}\n alterparam vc1 = {cls}\n"
+           + f" alterparam en0 = {vdd:.4f}\n alterparam vc0 = {vdd:.4f}\n alterparam vc1 = {vdd:.4f}\n"
            f" alterparam kb = $kick\n alterparam ks = 0\n"
            f" alterparam vca = {vc[0]:.4f}\n alterparam vcb = {vc[1]:.4f}\n alterparam vcc = {vc[2]:.4f}\n"
            f" alterparam t1 = {t1:.4g}\n alterparam t2 = {t2:.4g}\n alterparam rh = 1m\n"
@@ -315,12 +408,84 @@ def _run(tag, bits, vcs, vdd, segs, vint_c=True, temp=None, save_id=False, stres
                 + _read_state("prev", t1 - 0.05e-9) +
                 f" meas tran ic avg icore from={tm:.4g} to={t1:.4g}\n"
                 f" meas tran iv avg i(vdv) from={tm:.4g} to={t1:.4g}\n")
-        if stress:
-            out += _stress_lines(f"{tag}.{k}", tm, t1)
         out += f' echo "seg {tag}.{k} $&fx $vtprev $gbprev $&ic $&iv"\n'
     cols = "vd icore " + CORE_IDS[0] if save_id else "vd"
     out += f" wrdata {tag}.dat {cols}\n"
     return out
+
+
+def _window_estimates(tag):
+    """Control lines with the deck's own estimates of the last two of kw
+    windows from wb (mean |vd|, the core's and the VCO's currents); bad
+    counts those that differ by more than SETTLE_DECK %. M1's conduction is
+    left to the bench, because a 0/1 vector integrated on the time points
+    wanders by about 1 % from window to window."""
+    s = (" let vd = v(outp)-v(outn)\n let va = abs(vd)\n"
+         f" let icore = {'+'.join(CORE_IDS)}\n let iv = i(vdv)\n")
+    for j, k in enumerate(("kw-2", "kw-1", "kw")):
+        s += f" let tq = wb + ({k})*{WINDOW:.4g}\n meas tran wx{j} when vd=0 rise=1 td=$&tq\n"
+    names = ("wa", "va"), ("wc", "icore"), ("wv", "iv")
+    for j in (1, 2):
+        for name, vec in names:
+            s += f" meas tran {name}{j} avg {vec} from=$&wx{j - 1} to=$&wx{j}\n"
+    s += " let bad = " + " + ".join(
+        f"(abs({n}2-{n}1) gt {SETTLE_DECK / 100:g}*abs({n}2))" for n, _ in names) + "\n"
+    return s + f' echo "window {tag} $&kw $&wa2 $&wc2 $&wv2"\n'
+
+
+def _settle(tag, first, stress, servo=""):
+    """Control lines that run the paused transient on, one window at a
+    time, until the deck's estimates of the last two windows agree (and
+    servo, run after them, adds nothing to bad) or WINDOWS_MAX windows
+    have run; then the run's state, figures and stress over its last two
+    windows."""
+    s = (f" let kw = {first}\n let going = 1\n while going\n" + _window_estimates(tag) + servo
+         + f"  if bad = 0\n   let going = 0\n  else\n   if kw >= {WINDOWS_MAX}\n    let going = 0\n"
+         f"   else\n    let kw = kw + 1\n    let tn = wb + kw*{WINDOW:.4g} + {GUARD:.4g}\n"
+         "    stop when time = $&tn\n    resume\n   end\n  end\n end\n")
+    s += (" meas tran tpx trig vd val=0 td=$&wx1 rise=1 targ vd val=0 td=$&wx1 rise=5\n let fx = 4/tpx\n"
+          + _read_state("prev", "$&wx2"))
+    if stress:
+        s += _stress_lines(f"{tag}.0", "$&wx0", "$&wx2")
+    return s + (f' echo "seg {tag}.0 $&fx $vtprev $gbprev $&wc2 $&wv2"\n'
+                f' echo "settle {tag} $&kw $&wb"\n')
+
+
+# The class-B run holds the tail source's gate where the core draws the
+# class-C run's current: class B's tail stands higher, so at the class-C
+# gate voltage Mt draws about 5 % more. Each window off by more than
+# CURRENT_DECK moves the gate by a secant step (the first from a square
+# law with 0.3 V of overdrive), and the windows then count again.
+SERVO = (f"  let ierr = wc2 - icc\n  if abs(ierr) gt {CURRENT_DECK / 100:g}*icc\n"
+         "   let g = 2*icc/0.3\n   if have\n    let gs = (wc2 - ipp)/(vtn - vtp)\n"
+         "    if gs gt 0\n     let g = gs\n    end\n   end\n"
+         "   let vtp = vtn\n   let ipp = wc2\n   let have = 1\n   let vtn = vtn - ierr/g\n"
+         "   alter vvt dc = $&vtn\n   let bad = bad + 1\n  end\n")
+
+
+def _settled(tag, bits, vc, vdd, first=WINDOWS_MIN, device=False, class_b=False):
+    """A kicked class-C transient from the loop state in the prev variables
+    at one code and vctrl, read in windows until settled. With class_b the
+    same transient then goes on in class B at the class-C current."""
+    t_max = (2 if class_b else 1) * (WINDOWS_MAX * WINDOW + GUARD)
+    out = (f"* run {tag}\n" + "".join(f" alterparam {n}ic = ${n}prev\n" for n, _ in STATE)
+           + f" alterparam en0 = {vdd:.4f}\n alterparam vc0 = {vdd:.4f}\n alterparam vc1 = {vdd:.4f}\n"
+           f" alterparam kb = $kick\n alterparam ks = 0\n"
+           f" alterparam vca = {vc:.4f}\n alterparam vcb = {vc:.4f}\n alterparam vcc = {vc:.4f}\n"
+           f" alterparam t1 = 1\n alterparam t2 = 2\n alterparam rh = 1m\n" + bits + " reset\n"
+           f" let wb = 0\n let tn = {first * WINDOW + GUARD:.4g}\n stop when time = $&tn\n"
+           f" tran {STEP_START:.4g} {t_max:.4g}\n")
+    out += _settle(tag, first, stress=True)
+    if class_b:
+        out += (" meas tran vtn avg v(xv.vt) from=$&wx1 to=$&wx2\n let icc = wc2\n let have = 0\n"
+                " let vtp = vtn\n let ipp = icc\n"
+                f" alter vvt dc = $&vtn\n alter rvt = 1\n alter vcs dc = {-vdd:.4f}\n"
+                f" let wb = tn\n let tn = wb + {CLASS_B_WINDOWS * WINDOW + GUARD:.4g}\n"
+                " stop when time = $&tn\n resume\n")
+        out += _settle("classb", CLASS_B_WINDOWS, stress=False, servo=SERVO)
+    out += _cost(tag) + f" let vd = v(outp)-v(outn)\n let icore = {'+'.join(CORE_IDS)}\n let iv = i(vdv)\n"
+    cols = "vd icore iv" + (" " + CORE_IDS[0] if device else "")
+    return out + f" wrdata {tag}.dat {cols}\n"
 
 
 def deck(c):
@@ -340,7 +505,10 @@ Vdv vddv 0 {vdd}
 Vdl vddl 0 {vdd}
 Ven_b enb_ 0 {vdd}
 Ven en 0 pwl(0 {{en0}} {T_EN} {{en0}} {T_EN + 0.1e-9} {vdd})
-Vc vint_c 0 pwl(0 {{vc0}} {T_CLASS_C} {{vc0}} {T_CLASS_C + 1e-9} {{vc1}})
+* Vcs switches a running transient to class B. Its node, between two
+* sources, takes no nodeset: ngspice then ends every run out of memory.
+Vc vint_c vcs pwl(0 {{vc0}} {T_CLASS_C} {{vc0}} {T_CLASS_C + 1e-9} {{vc1}})
+Vcs vcs 0 dc 0
 Xb enb_ ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
 * pump's input diode on iref
 Xl3 iref iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -375,6 +543,10 @@ Ikz 0 outp pulse(0 {{ks}} {T_EN + 200.5e-9} 10p 10p 100p 10n)
 * runs from a loop state: one differential kick near the final swing
 Ikp outp 0 pulse(0 {{kb}} 0.1n 10p 10p 100p 1)
 Ikn 0 outn pulse(0 {{kb}} 0.1n 10p 10p 100p 1)
+* class B at the class-C current: the tail source's gate is held at its
+* class-C mean through Rvt, open in every other run
+Vvt vtf 0 dc 0
+Rvt xv.vt vtf 1e12
 * tail impedance probe, on only in the ac run
 Iz 0 xv.tail dc 0 ac 0
 * the loops' state from the run before
@@ -445,19 +617,15 @@ Iz 0 xv.tail dc 0 ac 0
     s += ' echo "var c4 $c4"\n'
     table = s + ".endc\n.end\n"
 
-    # settled class C at the 4.00 GHz lock code and at both ends of the band
+    # settled class C at the 4.00 GHz lock code, then class B at its
+    # current in the same transient; the lock run reaches the drift window
     s = settled + f" set kick = {KICK:.4g}\n"
-    s += _run("lock", _dyn_bits("c4", vdd), [vdd / 2], vdd, [SETTLED], save_id=True, stress=True,
-              step=STEP_START)
-    s += settled + f" set kick = {KICK:.4g}\n"
-    s += _run("edge0", _bits(0, vdd), [vcs[2]], vdd, [SETTLED], stress=True, step=STEP_START)
-    s += settled + f" set kick = {KICK:.4g}\n"
-    s += _run("edge15", _bits(15, vdd), [vcs[0]], vdd, [SETTLED], stress=True, step=STEP_START)
+    s += _settled("lock", _dyn_bits("c4", vdd), vdd / 2, vdd, first=LOCK_WINDOWS, device=True,
+                  class_b=True)
 
-    # class B at the 4.00 GHz lock code, from the start-up's class-B state
-    s += _set_state("b") + f" set kick = {0.86 * KICK:.4g}\n"
-    s += _run("classb", _dyn_bits("c4", vdd), [vdd / 2], vdd, [CLASS_B], vint_c=False,
-              save_id=True)
+    # settled class C at both ends of the band
+    s += settled + _settled("edge0", _bits(0, vdd), vcs[2], vdd)
+    s += settled + _settled("edge15", _bits(15, vdd), vcs[0], vdd)
 
     # the start-up's two codes, each from the loops' state where it was read
     # and every other node at its operating point, at the start-up's step
@@ -558,6 +726,56 @@ def parse_log(text):
     return segs, stress, state, locks
 
 
+def parse_settle(text):
+    """Windows run and first window's start of each settled run, from the
+    `settle TAG WINDOWS START` lines, and the pauses that they asked for."""
+    runs, pauses = {}, 0
+    for ln in text.splitlines():
+        w = ln.split()
+        if w and w[0] == "settle":
+            if len(w) != 4:
+                raise SimError(f"unparsed settle line {ln!r}")
+            count, base = _floats(w[2:], 2, ln)
+            if count != int(count) or not 2 <= count <= WINDOWS_MAX or base < 0:
+                raise SimError(f"settle line out of range: {ln!r}")
+            runs[w[1]] = (int(count), base)
+            first = {"lock": LOCK_WINDOWS, "classb": CLASS_B_WINDOWS}.get(w[1], WINDOWS_MIN)
+            pauses += int(count) - first + 1
+    return runs, pauses
+
+
+def run_paused(folder, deck_name, text, pauses):
+    """olas_spice.run for a deck whose transients pause on `stop when`:
+    each pause prints two lines that run() takes for a failure, so they
+    are allowed here, `pauses` of them and nothing else. `pauses` is a
+    function of the log (the deck decides how many windows it runs)."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write(SPICEINIT)
+    with open(os.path.join(folder, deck_name), "w") as fh:
+        fh.write(text)
+    proc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = proc.stdout
+    with open(os.path.join(folder, deck_name.rsplit(".", 1)[0] + ".log"), "w") as fh:
+        fh.write(log)
+    lines = log.splitlines()
+    paused = sum("condition met: stop" in ln for ln in lines)
+    expected = re.compile(r"^\s*(doAnalyses: pause requested|((run|tran) )?simulation interrupted)\s*$")
+    problems = [ln for ln in lines
+                if re.search(r"\berror\b|failed|simulation interrupted|timestep too small"
+                             r"|could not find a valid modelname", ln, re.I)
+                and not expected.match(ln) and "no error" not in ln.lower()
+                and not ln.lstrip().lower().startswith("warning")]
+    if proc.returncode != 0 or problems:
+        tail = "\n".join(problems[:8] or lines[-8:])
+        raise SimError(f"{deck_name} failed (exit {proc.returncode}):\n{tail}")
+    want = pauses(log)
+    if paused != want:
+        raise SimError(f"{deck_name}: {paused} pauses, the settle lines ask for {want}")
+    return log
+
+
 def stress_groups(values):
     worst = {g: 0.0 for g in GROUPS}
     for (g, _, _), v in zip(PAIRS, values):
@@ -572,11 +790,12 @@ def body(c):
     start, head, table_control, control, plan, drift_runs = deck(c)
     _, log_start = run(folder, "start.sp", start)
     with open(os.path.join(folder, "nodeset.txt")) as fh:
-        ns = nodesets(fh.read(), skip={node for _, node in STATE})
+        ns = nodesets(fh.read(), skip={node for _, node in STATE} | set(NO_NODESET))
     state_lines = carried(log_start)
     _, log_table = run(folder, "table.sp", head + ns + ".control\n" + state_lines + table_control)
     text = head + ".control\n" + state_lines + carried(log_table, ["c4"]) + control
-    _, log = run(folder, "vco.sp", text)
+    log = run_paused(folder, "vco.sp", text, lambda log: parse_settle(log)[1])
+    windows, _ = parse_settle(log)
     segs, stress, state, locks = parse_log("\n".join((log_start, log_table, log)))
     tags = [f"{p[0]}.0" for p in plan]
     tags += ["kc40.0", "kc41.0", "kc380.0", "kc381.0", "lock.0", "edge0.0", "edge15.0", "classb.0",
@@ -626,28 +845,43 @@ def body(c):
         reach_up.append(up)
     fig["reach_up_mhz"], fig["reach_down_mhz"] = min(reach_up), min(reach_down)
 
-    # amplitude and current, settled, at the 4.00 GHz code and the band's ends
-    a0, a1 = SETTLED[1], SETTLED[2]
-    t, (vd, icore, id1) = wave("lock", 3)
-    a_c = amplitude(t, vd, a0, a1)
-    fig["amp_vpk_diff"] = a_c
-    fig["core_ma"] = segs["lock.0"]["icore"] * 1e3
-    fig["vco_ma"] = -segs["lock.0"]["ivco"] * 1e3
-    fig["conduction_c_pct"] = conduction(t, id1, a0, a1)
-    fig["amp_per_ma_c"] = a_c / fig["core_ma"]
-    ends = []
-    for tag in ("edge0", "edge15"):
-        t, (vd,) = wave(tag)
-        ends.append(amplitude(t, vd, a0, a1))
-    fig["amp_min_vpk_diff"], fig["amp_max_vpk_diff"] = min(ends + [a_c]), max(ends + [a_c])
-    fig["edge_ma_max"] = max(segs[f"{g}.0"]["icore"] for g in ("edge0", "edge15")) * 1e3
+    # settled readings: class C at the 4.00 GHz code and the band's ends,
+    # class B at the class-C current, each from its last two windows
+    def reading(tag, data, waves, device=False):
+        if tag not in windows:
+            raise SimError(f"the run printed no settle line for {tag}")
+        count, base = windows[tag]
+        t, cols = wave(data, waves)
+        m = t >= base
+        if tag == "lock" and "classb" in windows:
+            m &= t <= windows["classb"][1]
+        rows = window_readings(t[m], cols[0][m], base, count,
+                               currents={"core": cols[1][m], "vco": -cols[2][m]},
+                               device=cols[3][m] if device else None)
+        return settled(tag, rows)
 
-    # class B at the 4.00 GHz code, vmid
-    t, (vd, icore, id1) = wave("classb", 3)
-    a_b = amplitude(t, vd, CLASS_B[1], CLASS_B[2])
-    fig["amp_b_vpk_diff"] = a_b
-    fig["conduction_b_pct"] = conduction(t, id1, CLASS_B[1], CLASS_B[2])
-    fig["amp_per_ma_b"] = a_b / (segs["classb.0"]["icore"] * 1e3)
+    lock = reading("lock", "lock", 4, device=True)
+    fig["amp_vpk_diff"] = lock["amplitude"]
+    fig["core_ma"] = lock["core"] * 1e3
+    fig["vco_ma"] = lock["vco"] * 1e3
+    fig["conduction_c_pct"] = lock["conduction"]
+    fig["amp_per_ma_c"] = lock["amplitude"] / fig["core_ma"]
+    ends = {tag: reading(tag, tag, 3) for tag in ("edge0", "edge15")}
+    swings = [lock["amplitude"]] + [r["amplitude"] for r in ends.values()]
+    fig["amp_min_vpk_diff"], fig["amp_max_vpk_diff"] = min(swings), max(swings)
+    fig["edge_ma_max"] = max(r["core"] for r in ends.values()) * 1e3
+
+    classb = reading("classb", "lock", 4, device=True)
+    fig["amp_b_vpk_diff"] = classb["amplitude"]
+    fig["core_b_ma"] = classb["core"] * 1e3
+    fig["core_b_to_c"] = classb["core"] / lock["core"]
+    if abs(fig["core_b_to_c"] - 1) * 100 > CURRENT_MATCH:
+        raise SimError(f"class B read at {fig['core_b_ma']:.3f} mA against class C's "
+                       f"{fig['core_ma']:.3f} mA, more than {CURRENT_MATCH:g} % apart")
+    fig["conduction_b_pct"] = classb["conduction"]
+    fig["amp_per_ma_b"] = classb["amplitude"] / fig["core_b_ma"]
+    for tag in ("lock", "classb", "edge0", "edge15"):
+        fig[f"windows_{tag}"] = windows[tag][0]
 
     # start-up from en, and the frequency when the logic first counts
     d = read_wrdata(os.path.join(folder, "start.dat"))
@@ -655,12 +889,12 @@ def body(c):
     t_settle, a_final = settle_time(t, vd, T_EN, (T_WINDOW - 30e-9, T_WINDOW))
     fig["startup_ns"] = t_settle * 1e9
     fig["startup_final_vpk_diff"] = a_final
-    settled = {}
+    f_ref = {}
     for code in (CODE_START, CODE_TRIAL):
         tr, (vr,) = wave(f"ref{code}")
-        settled[code] = frequency(tr, vr, REFERENCE[1], REFERENCE[2]) / 1e6
-    fig["first_window_err_mhz"] = settling_error(t, vd, T_WINDOW, settled[CODE_START])
-    fig["code_step_err_mhz"] = settling_error(t, vd, T_TRIAL, settled[CODE_TRIAL])
+        f_ref[code] = frequency(tr, vr, REFERENCE[1], REFERENCE[2]) / 1e6
+    fig["first_window_err_mhz"] = settling_error(t, vd, T_WINDOW, f_ref[CODE_START])
+    fig["code_step_err_mhz"] = settling_error(t, vd, T_TRIAL, f_ref[CODE_TRIAL])
 
     # stress in operation (the settled runs: the 4.00 GHz code and the band's
     # ends; the short points start from a neighbour's loop state, so their

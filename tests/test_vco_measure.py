@@ -269,7 +269,7 @@ def test_drift_at_the_corner_temperature_reads_the_lock_run():
     assert ("lock", 27.0) in drift_runs
     assert "* run t127" not in text
     assert "* run t060" in text and "* run t225" in text
-    assert vco.SETTLED[2] >= vco.T_DRIFT     # the lock run must reach the drift window
+    assert vco.LOCK_WINDOWS * vco.WINDOW >= vco.T_DRIFT     # the lock run must reach the drift window
     assert sorted(temp for _, temp in drift_runs) == sorted(vco.DRIFT_TEMPS)
 
 
@@ -330,7 +330,7 @@ def test_start_deck_prints_what_the_later_deck_reads():
         for src in vco.CARRIED:
             assert f'echo "var {n}{src} ${n}{src}"' in start
     assert f"${'vt'}s{vco.CODE_START}" in table
-    assert "$trb" in rest and f"$gbs{vco.CODE_TRIAL}" in rest
+    assert f"$trs{vco.CODE_START}" in rest and f"$gbs{vco.CODE_TRIAL}" in rest
     assert ".control" not in head and "* run c00v0" not in start
     assert "* run c15v2" in table and "* run kc381" in table and "* run lock" not in table
     assert 'echo "var c4 $c4"' in table and "$c4" in rest and "$fm" not in rest
@@ -343,3 +343,106 @@ def test_carried_lock_code():
     assert vco.carried("var c4 6\n", ["c4"]) == " set c4 = 6\n"
     with pytest.raises(SimError):
         vco.carried("lockcodes 6 8\n", ["c4"])
+
+
+# SETTLED READINGS
+def swelling(t_end, final, rise, tau=32e-9, f=4.0e9, step=12.5e-12):
+    """A 4 GHz sine whose amplitude rises as final - rise * exp(-t / tau)."""
+    t = np.arange(0.0, t_end, step)
+    return t, (final - rise * np.exp(-t / tau)) * np.sin(2 * np.pi * f * t + 0.3)
+
+
+def test_window_readings_of_a_known_sine():
+    t, v = sine(4.0e9, 0.8, t_end=31e-9, step=12.5e-12)
+    i = 4.6e-3 * (1 + 0.9 * np.sin(2 * np.pi * 8e9 * t))
+    device = 1e-3 * np.exp(2 * np.cos(2 * np.pi * 4.0e9 * t + 0.3))   # over 10 % of its peak 54.83 % of the time
+    rows = vco.window_readings(t, v, 0.0, 3, currents={"core": i}, device=device)
+    assert rows["amplitude"] == pytest.approx([0.8] * 3, rel=1e-3)
+    assert rows["core"] == pytest.approx([4.6e-3] * 3, rel=1e-3)
+    share = 100 * np.arccos(1 - np.log(10) / 2) / np.pi
+    assert rows["conduction"] == pytest.approx([share] * 3, abs=0.02)
+
+
+def test_windows_open_and_close_on_rising_crossings():
+    t, v = sine(4.0e9, 0.8, t_end=31e-9, step=12.5e-12)
+    bounds = vco.window_bounds(t, v, 2e-9, 2)
+    x = vco.rising_crossings(t, v, 0, 31e-9)
+    assert bounds == pytest.approx([x[x >= 2e-9][0], x[x >= 12e-9][0], x[x >= 22e-9][0]])
+    with pytest.raises(SimError):
+        vco.window_bounds(t, v, 2e-9, 3)          # the run ends before the third window closes
+    with pytest.raises(SimError):
+        vco.window_bounds(t, v, 2e-9, 1)
+
+
+def test_settled_windows_give_the_last():
+    out = vco.settled("lock", {"amplitude": [0.80, 0.8500, 0.8530], "core": [4.9e-3, 4.7e-3, 4.69e-3]})
+    assert out == {"amplitude": pytest.approx(0.853), "core": pytest.approx(4.69e-3)}
+    # a change of 0.6 % in either direction is not settled, and names the reading
+    for values in ([0.8500, 0.8551], [0.8551, 0.8500]):
+        with pytest.raises(SimError, match="amplitude"):
+            vco.settled("edge15", {"amplitude": values, "core": [4.7e-3, 4.7e-3]})
+
+
+def test_still_rising_band_end_swing_fails():
+    # the design review, R-29: the swing at ss 125 C rose 0.649 -> 0.687 V
+    # between windows with a time constant near 32 ns
+    t, v = swelling(20.5e-9, 0.7906, 0.1648)
+    rows = vco.window_readings(t, v, 0.0, 2)
+    assert rows["amplitude"] == pytest.approx([0.649, 0.687], abs=2e-3)
+    with pytest.raises(SimError, match="edge15 not settled.*amplitude 0.6"):
+        vco.settled("edge15", rows)
+
+
+def test_the_same_rise_settles_when_run_on():
+    # 0.74 % between the 7th and 8th windows, 0.40 % between the 9th and 10th
+    t, v = swelling(80.5e-9, 0.7906, 0.1648)
+    with pytest.raises(SimError):
+        vco.settled("edge15", vco.window_readings(t, v, 0.0, 8))
+    t, v = swelling(100.5e-9, 0.7906, 0.1648)
+    out = vco.settled("edge15", vco.window_readings(t, v, 0.0, 10))
+    assert out["amplitude"] == pytest.approx(0.7906 - 0.1416 * np.exp(-2.8125), abs=2e-3)
+
+
+def test_garbled_windows_fail():
+    for rows in ({}, {"amplitude": [0.8]}, {"amplitude": [0.8, np.nan]}, {"core": [1e-3, 0.0]},
+                 {"amplitude": [[0.8, 0.8], [0.8, 0.8]]}, {"amplitude": "0.8 0.8"}):
+        with pytest.raises(SimError):
+            vco.settled("lock", rows)
+    t, v = sine(4.0e9, 0.8, t_end=21e-9, step=12.5e-12)
+    with pytest.raises(SimError):
+        vco.window_readings(t, v, 0.0, 2, currents={"core": np.full(len(t) - 5, 1e-3)})
+    i = np.full(len(t), 1e-3)
+    i[300] = np.inf
+    with pytest.raises(SimError):
+        vco.window_readings(t, v, 0.0, 2, currents={"core": i})
+
+
+def test_mean_between_a_known_ramp():
+    t = np.linspace(0, 10e-9, 101)
+    assert vco.mean_between(t, 2 * t / 10e-9, 2.05e-9, 8.05e-9) == pytest.approx(1.01)
+    with pytest.raises(SimError):
+        vco.mean_between(t, t, 5e-9, 11e-9)
+
+
+def test_settle_lines_and_their_pauses():
+    log = "settle lock 6 0\nsettle classb 3 6.05e-08\nwindow edge0 3 0.1\nsettle edge0 20 0\n"
+    runs, pauses = vco.parse_settle(log)
+    assert runs == {"lock": (6, 0.0), "classb": (3, 6.05e-8), "edge0": (20, 0.0)}
+    assert pauses == (6 - vco.LOCK_WINDOWS + 1) + (3 - vco.CLASS_B_WINDOWS + 1) + (20 - vco.WINDOWS_MIN + 1)
+    for bad in ("settle lock 6\n", "settle lock six 0\n", "settle lock 1 0\n", "settle lock 21 0\n",
+                "settle lock 4.5 0\n", "settle lock 4 nan\n"):
+        with pytest.raises(SimError):
+            vco.parse_settle(bad)
+
+
+def test_class_b_goes_on_from_the_class_c_run():
+    _, head, _, rest, _, _ = vco.deck(FakeCorner(27.0))
+    lock = rest[rest.index("* run lock"):rest.index("* run edge0")]
+    assert "Rvt xv.vt vtf 1e12" in head and "Vcs vcs 0 dc 0" in head
+    assert lock.index('"settle lock') < lock.index("alter rvt = 1") < lock.index('"settle classb')
+    assert "alter vvt dc = $&vtn" in lock and "alter vcs dc = -1.8000" in lock
+    assert lock.count("alter vvt") == 2                 # the hold, then the servo's steps
+    assert "reset" not in lock[lock.index("alter rvt"):]
+    assert rest.count("stop when time") == 3 * 2 + 2    # two a settled run, classb's two
+    assert "delete" not in rest                         # it would drop the .save list
+    assert "Vc vint_c vcs " in head and vco.NO_NODESET == ("vcs",)
