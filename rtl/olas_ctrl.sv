@@ -53,7 +53,7 @@ module olas_ctrl
 
   // FB DOMAIN
   olas_fb_monitor u_fb (
-    .fb(fb), .rst_n(rst_n), .heartbeat(heartbeat), .half_in_reset(!half_rst_n),
+    .fb(fb), .rst_n(rst_n), .heartbeat(heartbeat), .switching(switch_hold),
     .wd_ack(wd_ack), .warm(warm), .ref_lost_clear_toggle(ref_lost_clear_toggle),
     .count_gray(count_gray), .wd_hold(wd_hold), .ref_lost(ref_lost), .vco_up(vco_up));
 

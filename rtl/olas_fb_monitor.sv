@@ -5,7 +5,7 @@ module olas_fb_monitor
   input  logic                  fb,
   input  logic                  rst_n,
   input  logic                  heartbeat,              // clk_half, toggles every cycle
-  input  logic                  half_in_reset,          // clk_half held in reset for a switch
+  input  logic                  switching,              // spi_sclk: a switch or restart in progress
   input  logic                  wd_ack,                 // clk_half
   input  logic                  warm,                   // clk_half: bias and VCO are up
   input  logic                  ref_lost_clear_toggle,  // spi_sclk
@@ -26,7 +26,7 @@ module olas_fb_monitor
   // DOMAIN RESET AND SYNCHRONISERS
   olas_reset_sync u_rst (.clk(fb), .reset(!rst_n), .rst_n(fb_rst_n));
   olas_sync #(.WIDTH(1)) u_sync_heartbeat (.clk(fb), .rst_n(fb_rst_n), .d(heartbeat),     .q(heartbeat_s));
-  olas_sync #(.WIDTH(1)) u_sync_switching (.clk(fb), .rst_n(fb_rst_n), .d(half_in_reset), .q(switching_s));
+  olas_sync #(.WIDTH(1)) u_sync_switching (.clk(fb), .rst_n(fb_rst_n), .d(switching),     .q(switching_s));
   olas_sync #(.WIDTH(1)) u_sync_wd_ack    (.clk(fb), .rst_n(fb_rst_n), .d(wd_ack),        .q(wd_ack_s));
   olas_sync #(.WIDTH(1)) u_sync_warm      (.clk(fb), .rst_n(fb_rst_n), .d(warm),          .q(warm_s));
   olas_sync #(.WIDTH(1)) u_sync_lost_clear(.clk(fb), .rst_n(fb_rst_n), .d(ref_lost_clear_toggle), .q(clear_s));

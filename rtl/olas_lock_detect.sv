@@ -25,7 +25,7 @@ module olas_lock_detect
 
   // Windows start at the first run edge and follow every WINDOW_CYCLES edges; each boundary's
   // count arrives two edges later.
-  assign read     = run && (timer == TIMER_BITS'(2));
+  assign read     = run && (timer == TIMER_BITS'(2'd2));
   assign delta    = fb_count - previous;
   assign sum_wide = 12'(sum) + $signed({2'b00, delta}) - $signed(12'(W_LOCK));
   assign slipped  = (sum_wide >= 12'sd2) || (sum_wide <= -12'sd2);
@@ -61,7 +61,7 @@ module olas_lock_detect
             good_count <= '0;
             good       <= 1'b0;
           end else begin
-            sum <= sum_wide[7:0];
+            sum <= $signed(sum_wide[7:0]);
             if (good_count != GOOD_BITS'(LOCK_WINDOWS)) good_count <= good_count + 1'b1;
             good <= (good_count >= GOOD_BITS'(LOCK_WINDOWS - 1));
           end

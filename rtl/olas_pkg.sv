@@ -2,9 +2,7 @@
 package olas_pkg;
 
   // DIVISION AND SEARCH, in reference cycles
-  /* verilator lint_off UNUSEDPARAM */
-  localparam int unsigned N_DIV        = 32;   // VCO periods per fb period, read by the model only
-  /* verilator lint_on UNUSEDPARAM */
+  localparam int unsigned N_DIV        = 32;   // VCO periods per fb period, also read by the model
   localparam int unsigned W_COARSE     = 64;   // count window, decisions 1 and 2
   localparam int unsigned W_FINE       = 128;  // count window, decisions 3 and 4, neighbour and end codes
   localparam int unsigned W_GAP        = 8;    // gap before each window: the last count's read, then settling of the new code
@@ -32,5 +30,6 @@ package olas_pkg;
   localparam logic [6:0]  ADDR_PUMP    = 7'h02;
   localparam logic [6:0]  ADDR_STATUS  = 7'h03;
   localparam logic [6:0]  ADDR_CODE    = 7'h04;
+  localparam logic [6:0]  ADDR_DIV     = 7'h05;
 
 endpackage

@@ -107,7 +107,8 @@ module olas_sequencer
       VCO:       if (vco_count == VCO_BITS'(VCO_CYCLES - 1)) go_search = 1'b1;
       SEARCH:    if (relock) go_search = 1'b1;
                  else if (search_done) state_next = CLOSE;
-      CLOSE:     begin
+      CLOSE:     if (relock) go_search = 1'b1;
+                 else begin
                    state_next      = WAIT_LOCK;
                    timeout_on_next = 1'b1;
                  end

@@ -133,6 +133,7 @@ module olas_spi
       ADDR_PUMP:   read_data = {4'b0, icp};
       ADDR_STATUS: read_data = {3'b0, busy_s, fail_s, ref_lost_s, lol_s, locked_s && !wd_hold_s};
       ADDR_CODE:   read_data = {4'b0, chosen_s};
+      ADDR_DIV:    read_data = 8'(N_DIV);
       default:     read_data = 8'h00;
     endcase
   end

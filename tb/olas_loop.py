@@ -11,9 +11,15 @@ import olas_model  # noqa: E402
 PARAMS = olas_model.rtl_params()
 N_DIV = PARAMS["N_DIV"]
 WINDOW_MARGIN_V = 0.4          # vctrl window: 0.4 V to vdd - 0.4 V
-TAU_LOCK = 0.25e-6             # phase settling of the closed loop (vctrl settles in about 1 us)
 TAU_RAIL = 0.3e-6              # vctrl running to a rail
 LOCK_OFFSET = 3e-12            # static fb lag behind the reference in lock
+ICP_STEP = 20e-6               # Icp = 20 uA x (pump code + 1)
+T_ON = 0.37e-9                 # PFD reset pulse, as the pfd_cp bench measures it at tt
+KVCO_SPAN = 0.1                # V either side of the lock point for the table's slope
+RUN_CYCLES = 2000              # first length of a phase transient, reference cycles
+RUN_CYCLES_MAX = 64000
+SETTLED = 0.5e-12              # last 20 offsets within this of the last one
+PULL_IN_MARGIN = 0.02          # V inside the window for an override far from the target
 
 
 # VCO CODE TABLE
@@ -36,42 +42,56 @@ class CodeTable:
             return None
         return float(np.interp(f_vco, row, self.vcs))
 
+    def kvco(self, code, vctrl):
+        """Slope of the code's tuning curve about vctrl, Hz/V."""
+        low = max(self.low, vctrl - KVCO_SPAN)
+        high = min(self.high, vctrl + KVCO_SPAN)
+        return (self.freq(code, high) - self.freq(code, low)) / (high - low)
+
+
+def pump_current(code):
+    return ICP_STEP * (code + 1)
+
 
 # FB EDGES
 
 class Conditions:
     """What the fb source sees at an fb edge."""
 
-    def __init__(self, hold, closed, code, ref=None, epsilon=0.0):
+    def __init__(self, hold, closed, code, ref=None, epsilon=0.0, icp_code=6):
         self.hold = hold            # hold asserted: vctrl at vmid
         self.closed = closed        # pump on and hold off: the loop acts
         self.code = code
         self.ref = ref              # (first rising edge at the PFD, period) in s, or None when stopped
         self.epsilon = epsilon      # relative error forced on the locked fb frequency
+        self.icp_code = icp_code    # pump code on icp
 
     def key(self):
-        return (self.hold, self.closed, self.code, self.ref, self.epsilon)
+        return (self.hold, self.closed, self.code, self.ref, self.epsilon, self.icp_code)
 
 
 class FbModel:
-    """Rising-edge times of fb from the VCO's code table and the bench's loop.
+    """Rising-edge times of fb from the VCO's code table and the model's loop.
 
     With hold, or the pump off, vctrl sits at vmid. Closed on a running
-    reference with a target inside the code's window, the fb phase settles on
-    the reference's as a critically damped type-2 loop does (time constant
-    TAU_LOCK), LOCK_OFFSET behind it. The phase detector pairs fb's first edge
-    after closing with the next reference edge, so the loop pulls fb back by
-    up to one cycle. With the target outside the window vctrl runs first-order
-    to the nearer rail and fb stays off frequency; with the reference stopped
-    the pump runs vctrl down to 0 V.
+    reference with a target inside the code's window, fb's edges come from
+    the model's phase transient (olas_model.phase_transient) with Icp from the
+    pump code, the model's filter, the table's Kvco at the lock point and the
+    code's frequency at the vctrl where the loop closes; the reference at the PFD is
+    taken LOCK_OFFSET late. Once the transient has settled, fb runs on at the
+    target. With the target outside the window vctrl runs first-order to the
+    nearer rail and fb stays off frequency; with the reference stopped the
+    pump runs vctrl down to 0 V.
     """
 
-    def __init__(self, table):
+    def __init__(self, table, loop_filter=None):
         self.table = table
+        self.filter = loop_filter or {name: olas_model.DESIGN[name] for name in ("r", "c1", "c2")}
         self.key = None
         self.mode = None
         self.f_last = None
         self.vctrl = table.vmid
+        self.runs = []              # (pump code, df0 in Hz, fb edges less reference edges, settled) a transient
 
     def restart(self):
         self.key = None
@@ -82,8 +102,8 @@ class FbModel:
         """Time of rising edge n + 1, edge n being at t (s)."""
         if cond.key() != self.key:
             self._enter(t, n, cond)
-        if self.mode == "locking":
-            t_next = self._locking_edge(n + 1)
+        if self.mode == "closed":
+            t_next = self._closed_edge(n + 1)
         elif self.mode == "steady":
             t_next = self.t0 + (n + 1 - self.n0) / self.f_steady
         else:
@@ -112,27 +132,48 @@ class FbModel:
             high = f_target * N_DIV > table.freq(cond.code, table.high)
             self.mode, self.v0, self.rail = "rail", self.vctrl, (table.vdd if high else 0.0)
             return
-        self.mode = "locking"
+
+        # The code may have changed with the loop closing, so the VCO starts from the new code at
+        # the present vctrl. The transient starts on the reference edge before fb's next VCO
+        # crossing (its edge less the divider's delay). Its first fb edge is edge n + 1, or edge n
+        # again when the VCO, running faster than the reference, crosses twice in that period.
+        self.mode = "closed"
+        f_now = table.freq(cond.code, self.vctrl) / N_DIV
         self.vctrl = v_lock
-        self.ref_start = t_ref + LOCK_OFFSET
-        self.f_target = f_target
-        f_now = self.f_last if self.f_last else table.freq(cond.code, table.vmid) / N_DIV
-        error = n - self._target_phase(t)
-        self.k = math.floor(error)
-        self.e0 = error - self.k
-        self.d0 = f_now - f_target
+        crossing = t + 1.0 / f_now - olas_model.T_DIV
+        grid = t_ref + LOCK_OFFSET
+        start = grid + math.floor((crossing - grid) / period) * period
+        theta0 = (crossing - start) * f_now
+        first = n + 1
+        if theta0 >= 1.0:
+            theta0 -= 1.0
+            first = n
+        self.run = dict(icp=pump_current(cond.icp_code), kvco=table.kvco(cond.code, v_lock),
+                        fref=f_target, df0=N_DIV * (f_now - f_target), theta0=theta0)
+        self.run_start, self.run_n = start, first
+        self.run_code = cond.icp_code
+        self.runs.append(None)
+        self._transient(RUN_CYCLES)
 
-    def _target_phase(self, t):
-        return (t - self.ref_start) * self.f_target
+    def _transient(self, cycles):
+        run = self.run
+        f = self.filter
+        times, offsets, fb = olas_model.phase_transient(
+            run["icp"], run["icp"], f["r"], f["c1"], f["c2"], run["kvco"], N_DIV, run["fref"],
+            olas_model.T_DIV, T_ON, run["df0"], run["theta0"], cycles)
+        self.fb_times = self.run_start + fb
+        self.cycles = cycles
+        self.settled = bool(np.max(np.abs(offsets[-20:] - offsets[-1])) <= SETTLED)
+        self.runs[-1] = (self.run_code, run["df0"], len(fb) - len(times), self.settled)
 
-    def _phase_error(self, s):
-        return (self.e0 + (self.d0 + self.e0 / TAU_LOCK) * s) * math.exp(-s / TAU_LOCK)
-
-    def _locking_edge(self, m):
-        t = self.t0 + (m - self.n0) / self.f_target
-        for _ in range(4):
-            t = self.ref_start + (m - self.k - self._phase_error(t - self.t0)) / self.f_target
-        return t
+    def _closed_edge(self, m):
+        index = m - self.run_n
+        while index >= len(self.fb_times) and not self.settled and self.cycles < RUN_CYCLES_MAX:
+            self._transient(min(4 * self.cycles, RUN_CYCLES_MAX))
+        if index < len(self.fb_times):
+            return float(self.fb_times[index])
+        last = len(self.fb_times) - 1
+        return float(self.fb_times[last]) + (index - last) / self.run["fref"]
 
 
 # MEASUREMENTS
@@ -143,6 +184,33 @@ def allowed_counts(table, code, window, f_ref):
     x = window * table.freq(code, table.vmid) / (N_DIV * f_ref)
     low = math.floor(x + 1e-9)
     return {low, math.ceil(x - 1e-9)}
+
+
+def search_landings(table, f_ref, params=PARAMS):
+    """Codes the band search can close on at f_ref: the model's band_search
+    over every choice of floor or ceil count in each window."""
+    landings = set()
+    for choice in range(32):
+        calls = []
+
+        def count(code, window):
+            low, high = min(allowed_counts(table, code, window, f_ref)), max(allowed_counts(table, code, window, f_ref))
+            pick = high if (choice >> len(calls)) & 1 else low
+            calls.append(pick)
+            return pick
+
+        landings.add(olas_model.band_search(count, params)[0])
+    return landings
+
+
+def pull_in_code(table, f_vco, margin=PULL_IN_MARGIN):
+    """The code farthest from f_vco at vmid whose window still reaches f_vco
+    with `margin` volts to spare."""
+    codes = [code for code in range(16)
+             if (v := table.vctrl_for(code, f_vco)) is not None and table.low + margin <= v <= table.high - margin]
+    if not codes:
+        raise ValueError(f"no code reaches {f_vco / 1e6:.1f} MHz")
+    return max(codes, key=lambda code: abs(table.freq(code, table.vmid) - f_vco))
 
 
 def search_duration(states, ref_period, search_state, close_state):

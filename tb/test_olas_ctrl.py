@@ -1,3 +1,5 @@
+import json
+import os
 import random
 
 import cocotb
@@ -7,7 +9,7 @@ from cocotb.utils import get_sim_time
 
 from olas_cases import TABLES, cases
 from olas_loop import (PARAMS, CodeTable, Conditions, FbModel, check_search, level_at, narrowest,
-                       pulses, search_duration)
+                       pull_in_code, pulses, search_duration, search_landings)
 
 GATE_DELAY = 0.1e-9            # the bench's output gate of the mux (olas_ref_gate_delay.sv)
 BIAS_READY = 200               # ns from en_bias to ready
@@ -16,10 +18,14 @@ POLL = 50                      # ns between looks at the state record
 SEED = 7
 
 OFF, BIAS, VCO, SEARCH, CLOSE, WAIT_LOCK, LOCKED = range(7)
-CTRL, BANK, PUMP, STATUS, CODE = range(5)
+SETTLE, WINDOW, READ = range(1, 4)   # band search phases
+CTRL, BANK, PUMP, STATUS, CODE, DIV = range(6)
 ST_LOCKED, ST_LOL, ST_REF_LOST, ST_FAIL, ST_BUSY = (1 << bit for bit in range(5))
 CTRL_A, CTRL_B = 0b010, 0b011  # ref_sel with auto_relock set
+RESTART = 0b100
+OVERRIDE = 0x10
 LOCK_WINDOWS = PARAMS["LOCK_WINDOWS"]
+FIGURES = os.environ.get("OLAS_LOGIC_FIGURES", "figures.jsonl")
 
 
 def now():
@@ -119,7 +125,7 @@ class Bench:
             clock = self.refs[name]
             if level(enable) == 1 and clock.running:
                 ref = (clock.start_time + GATE_DELAY, clock.period)
-        return Conditions(hold, closed, level(dut.bank), ref, self.epsilon)
+        return Conditions(hold, closed, level(dut.bank), ref, self.epsilon, level(dut.icp))
 
     async def wait_until(self, t):
         delay = to_fs(t) - get_sim_time("fs")
@@ -159,8 +165,10 @@ class Bench:
             else:
                 dut.ready.value = 0
 
-    async def spi(self, address, data=None, last_fall=None):
-        """One frame; returns the byte read (0 for a write)."""
+    async def spi(self, address, data=None, last_fall=None, last_rise=None):
+        """One frame; returns the byte read (0 for a write). last_rise and
+        last_fall, when given, are awaited before the 16th rising sclk edge
+        and before the falling edge after it."""
         dut = self.dut
         word = ((0 if data is not None else 1) << 15) | (address << 8) | (data or 0)
         dut.spi_csn.value = 0
@@ -171,6 +179,8 @@ class Bench:
             await Timer(SPI_HALF, "ns")
             if i >= 8:
                 value = (value << 1) | max(level(dut.spi_miso), 0)
+            if i == 15 and last_rise is not None:
+                await last_rise()
             dut.spi_sclk.value = 1
             if i == 15 and last_fall is not None:
                 await last_fall()
@@ -283,6 +293,10 @@ class Bench:
         self.faults.append(f"not locked within {windows} lock windows")
         return None
 
+    def figure(self, name, value):
+        with open(FIGURES, "a") as f:
+            f.write(json.dumps({"case": self.case.name, "name": name, "value": value}) + "\n")
+
     def done(self):
         for note in self.notes:
             self.dut._log.info(note)
@@ -349,7 +363,7 @@ async def case_lock(b, ref_name="a", after=0.0):
     windows = (t_lock - t_close) / b.window_time(ref_name)
     b.notes.append(f"locked {windows:.2f} lock windows after CLOSE")
     b.check(windows >= LOCK_WINDOWS, f"locked {windows:.2f} windows after CLOSE, expected at least {LOCK_WINDOWS}")
-    b.check(b.model.mode == "locking", f"loop model in {b.model.mode} while locked")
+    b.check(b.model.mode == "closed", f"loop model in {b.model.mode} while locked")
     if result is not None:
         f_vco = 32 / b.ref_period(ref_name)
         b.check(table.vctrl_for(result[0], f_vco) is not None, f"code {result[0]} cannot reach the target")
@@ -395,6 +409,10 @@ async def case_lock_only(b):
     if t_lock is None:
         return
     check_startup(b, b.release)
+    first = rises(b.locked, b.release)
+    if b.check(first, "no rise of locked in the record"):
+        b.figure("reset_to_locked_s", first[0] - b.release)
+        b.notes.append(f"locked {(first[0] - b.release) * 1e6:.2f} us after reset")
     status = await b.status()
     b.check(status & ST_LOCKED and not status & (ST_LOL | ST_FAIL | ST_BUSY | ST_REF_LOST),
             f"STATUS {status:#04x} in lock")
@@ -491,7 +509,7 @@ async def case_switch(b):
     if await case_lock(b) is None:
         return
     for name, handle in (("clk_half", dut.u_clocks.clk_half), ("ref", dut.u_clocks.ref_out),
-                         ("half_rst_n", dut.u_clocks.half_rst_n)):
+                         ("half_rst_n", dut.u_clocks.half_rst_n), ("idle", dut.u_fb.idle)):
         cocotb.start_soon(b.trace(name, handle))
     offset = b.case.options["offset_ps"]
 
@@ -527,6 +545,11 @@ async def case_switch(b):
     for name in ("en_vco", "en_bias", "vint_c"):
         b.check(all(v == 1 for t, v in b.traces[name] if t >= t_write), f"{name} dropped during the switch")
         b.check(level_at(b.traces[name], t_write) == 1, f"{name} low before the switch")
+    idle = max(v for _, v in b.traces["idle"])
+    b.check(idle < PARAMS["WATCHDOG"], f"watchdog counted {idle} fb cycles without a heartbeat in the switch")
+    status = await b.status()
+    b.check(not status & ST_REF_LOST, f"ref_lost set by a switch to a running reference, STATUS {status:#04x}")
+    b.notes.append(f"watchdog's longest count in the switch {idle} of {PARAMS['WATCHDOG']} fb cycles")
     b.notes.append(f"clear {offset} ps after a ref_a edge: runts on ref "
                    f"{[round(width * 1e12) for _, width in runts]} ps, narrowest clk_half pulses "
                    f"{[round(narrowest(b.traces['clk_half'], v)[0] * 1e12) for v in (0, 1)]} ps")
@@ -577,6 +600,8 @@ async def case_pump(b):
     b.check(level(dut.icp) == 11, f"icp {level(dut.icp)} after writing 11")
     pump = await b.spi(PUMP)
     b.check(pump == 11, f"PUMP reads {pump}")
+    ratio = await b.spi(DIV)
+    b.check(ratio == PARAMS["N_DIV"], f"DIV reads {ratio}, N_DIV is {PARAMS['N_DIV']}")
     await Timer(int(2 * b.window_time() * 1e9), "ns")
     drops = [t for t, v in b.locked if t > t_lock and v != 1]
     b.check(not drops, "lock lost on a pump code change")
@@ -641,6 +666,169 @@ async def case_slip(b):
         b.notes.append(f"locked again {(t_back - t_lost) / b.window_time():.2f} windows after the loss, no search")
 
 
+async def case_override_in_close(b):
+    """A bank override written so that the sequencer takes it in the CLOSE
+    cycle: the loop must close again on the override code and lock there."""
+    dut = b.dut
+    seq, search = dut.u_seq, dut.u_seq.u_search
+    target = 32 * b.case.f_ref_a
+    landings = search_landings(b.table, b.case.f_ref_a)
+    reachable = [c for c in range(16) if c not in landings and b.table.vctrl_for(c, target) is not None]
+    if not b.check(reachable, f"no code other than the landings {sorted(landings)} reaches the target"):
+        return
+    code = min(reachable, key=lambda c: abs(b.table.freq(c, b.table.vmid) - target))
+    await b.begin()
+    if await b.wait_entry(SEARCH, 0.0, 10) is None:
+        return
+
+    # The synchroniser hands the write's toggle over on the second clk_half edge after it, and
+    # the search closes on the second edge after its last READ phase begins.
+    async def in_last_read():
+        while True:
+            await RisingEdge(dut.u_clocks.clk_half)
+            await ReadOnly()
+            if level(search.phase) == READ and level(search.step) == 4 and level(search.timer) == 1:
+                break
+        await Timer(2, "ns")
+
+    async def watch_close():
+        while True:
+            await RisingEdge(dut.u_clocks.clk_half)
+            await ReadOnly()
+            if level(seq.state) == CLOSE:
+                return level(seq.cfg_load) == 1
+
+    close_task = cocotb.start_soon(watch_close())
+    await b.spi(BANK, OVERRIDE | code, last_rise=in_last_read)
+    t_close = now()
+    b.check(await close_task, "the override write was not taken in the CLOSE cycle")
+    t_lock = await b.wait_locked(t_close, LOCK_WINDOWS + 4)
+    b.check(level(dut.bank) == code, f"bank {level(dut.bank)} after an override to code {code} in CLOSE")
+    if t_lock is not None:
+        read = await b.spi(CODE)
+        b.check(read == code, f"CODE reads {read}, override code {code}")
+        b.notes.append(f"override to code {code} in the CLOSE cycle (landings {sorted(landings)}): "
+                       f"locked {(t_lock - t_close) / b.window_time():.2f} windows later on code {level(dut.bank)}")
+
+
+async def case_restart_locked(b):
+    """The restart bit while locked: a new search on the same reference and
+    lock again; the bit reads 0."""
+    dut = b.dut
+    await b.begin()
+    if await case_lock(b) is None:
+        return
+    t_write = now()
+    await b.spi(CTRL, CTRL_A | RESTART)
+    ctrl = await b.spi(CTRL)
+    b.check(ctrl == CTRL_A, f"CTRL reads {ctrl:#04x} after a restart, expected {CTRL_A:#04x}")
+    t_lock = await case_lock(b, "a", after=t_write)
+    b.check(b.entry(SEARCH, t_write) is not None, "no new search after the restart")
+    drops = [t for t, v in b.locked if t > t_write and v != 1]
+    b.check(drops, "locked stayed high through the restart")
+    for name in ("en_vco", "en_bias", "vint_c"):
+        b.check(all(v == 1 for t, v in b.traces[name] if t >= t_write), f"{name} dropped during the restart")
+    if t_lock is not None:
+        b.notes.append(f"locked again {(t_lock - t_write) * 1e6:.2f} us after the restart")
+        status = await b.status()
+        b.check(status & ST_LOCKED and not status & ST_REF_LOST, f"STATUS {status:#04x} after the restart")
+
+
+async def case_clear_loss_of_lock(b):
+    """Loss of lock is sticky until a 1 is written to its status bit; a write
+    of 0 leaves it."""
+    await b.begin()
+    await Timer(50, "ns")
+    await b.spi(CTRL, CTRL_A & ~0b010)
+    t_lock = await case_lock(b)
+    if t_lock is None:
+        return
+    b.epsilon = 5e-3
+    for _ in range(int(4 * b.window_time() * 1e9 / POLL)):
+        if level(b.dut.locked) == 0:
+            break
+        await Timer(POLL, "ns")
+    b.epsilon = 0.0
+    if await b.wait_locked(now(), LOCK_WINDOWS + 3) is None:
+        return
+    status = await b.status()
+    b.check(status & ST_LOL and status & ST_LOCKED, f"STATUS {status:#04x} locked again after a loss")
+    await b.spi(STATUS, 0x00)
+    status = await b.status()
+    b.check(status & ST_LOL, f"loss of lock cleared by a write of 0, STATUS {status:#04x}")
+    await b.spi(STATUS, ST_LOL)
+    await Timer(200, "ns")
+    status = await b.status()
+    b.check(not status & ST_LOL and status & ST_LOCKED, f"STATUS {status:#04x} after clearing loss of lock")
+    await Timer(int(2 * b.window_time() * 1e9), "ns")
+    status = await b.status()
+    b.check(not status & ST_LOL, f"loss of lock back without a slip, STATUS {status:#04x}")
+
+
+async def case_switch_to_stopped(b):
+    """ref_b chosen while it is stopped: the watchdog must fire once the old
+    enable is off, and ref_a chosen again locks."""
+    dut = b.dut
+    await b.begin(run_b=False)
+    if await case_lock(b) is None:
+        return
+    t_write = now()
+    await b.spi(CTRL, CTRL_B)
+    fb_period = 32 / b.table.freq(level(dut.bank), b.table.vmid)
+    await Timer(int((PARAMS["WATCHDOG"] + 8) * fb_period * 1e12), "ps")
+    b.check(level(dut.hold) == 1 and level(dut.en_cp) == 0, "loop not held with the chosen reference stopped")
+    b.check(level(dut.locked) == 0, "locked with the chosen reference stopped")
+    b.check(level(dut.en_vco) == 1 and level(dut.en_bias) == 1, "bias or VCO switched off")
+    status = await b.status()
+    b.check(status & ST_REF_LOST, f"ref_lost not flagged after a switch to a stopped reference, STATUS {status:#04x}")
+    t_back = now()
+    await b.spi(CTRL, CTRL_A)
+    if await case_lock(b, "a", after=t_back) is None:
+        return
+    status = await b.status()
+    b.check(status & ST_REF_LOST and status & ST_LOCKED, f"STATUS {status:#04x} back on ref_a")
+    b.notes.append(f"ref_lost after the switch to the stopped ref_b; locked again on ref_a")
+
+
+async def case_pump_gain(b):
+    """The override puts the loop two codes or more off the target, and the
+    pump code sets how it pulls in: the default pump holds the cycle count,
+    a weak one slips cycles and the lock detector must see it."""
+    dut = b.dut
+    pump = b.case.options["pump"]
+    target = 32 * b.case.f_ref_a
+    code = pull_in_code(b.table, target)
+    await b.begin()
+    await Timer(50, "ns")
+    await b.spi(BANK, OVERRIDE | code)
+    await b.spi(PUMP, pump)
+    t_close = await b.wait_entry(CLOSE, 0.0, 20)
+    if t_close is None:
+        return
+    b.check(level(dut.bank) == code and level(dut.icp) == pump, "override or pump code not applied")
+    await Timer(int((LOCK_WINDOWS + 3) * b.window_time() * 1e9), "ns")
+    status = await b.status()
+    rise = rises(b.locked, t_close)
+    windows = (rise[0] - t_close) / b.window_time() if rise else None
+    b.check([run[0] for run in b.model.runs if run is not None] == [pump],
+            f"the loop closed with pump codes {[run[0] for run in b.model.runs if run]}, expected {pump} alone")
+    slipped = [run[2] for run in b.model.runs if run is not None]
+    df0 = b.table.freq(code, b.table.vmid) - target
+    b.notes.append(f"pump code {pump} on code {code}, {df0 / 1e6:+.0f} MHz from the target at vmid: "
+                   f"model's transients gained {slipped} fb cycles; locked "
+                   f"{'never' if windows is None else f'{windows:.2f} windows'} after CLOSE, STATUS {status:#04x}")
+    if b.case.options["slips"]:
+        b.check(slipped and abs(slipped[0]) >= 2, f"the model's loop did not slip with pump code {pump}")
+        b.check(status & ST_LOL, f"loss of lock not flagged after a slip of {slipped} cycles")
+        b.check(windows is None or windows >= LOCK_WINDOWS + 0.9,
+                f"locked {windows} windows after CLOSE through a slip of {slipped} cycles")
+    else:
+        b.check(slipped and slipped[0] in (-1, 0, 1), f"the model's loop slipped {slipped} with pump code {pump}")
+        b.check(not status & ST_LOL, f"loss of lock flagged with pump code {pump}, STATUS {status:#04x}")
+        b.check(windows is not None and abs(windows - LOCK_WINDOWS) < 0.1,
+                f"locked {windows} windows after CLOSE, expected {LOCK_WINDOWS}")
+
+
 RUNNERS = {
     "search": case_search,
     "no_bracket": case_no_bracket,
@@ -655,11 +843,17 @@ RUNNERS = {
     "pump": case_pump,
     "reset_search": case_reset_search,
     "slip": case_slip,
+    "override_in_close": case_override_in_close,
+    "restart": case_restart_locked,
+    "lol_clear": case_clear_loss_of_lock,
+    "switch_stopped": case_switch_to_stopped,
+    "pump_gain": case_pump_gain,
 }
 
 LIMITS_US = {"search": 30, "no_bracket": 120, "lock": 60, "fb_off": 80, "jitter": 90, "ref_missing": 70,
              "ref_stop_locked": 120, "ref_stop_search": 80, "switch": 110, "override": 120, "pump": 80,
-             "reset_search": 80, "slip": 150}
+             "reset_search": 80, "slip": 150, "override_in_close": 60, "restart": 120, "lol_clear": 200,
+             "switch_stopped": 130, "pump_gain": 80}
 
 
 def make_test(case):

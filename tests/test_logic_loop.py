@@ -6,7 +6,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 from olas_loop import (LOCK_OFFSET, PARAMS, CodeTable, Conditions, FbModel, allowed_counts,  # noqa: E402
-                       check_search, level_at, narrowest, pulses, search_duration)
+                       check_search, level_at, narrowest, pull_in_code, pulses, search_duration,
+                       search_landings)
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import olas_model  # noqa: E402
@@ -151,6 +152,30 @@ def test_search_with_no_decisions_raises():
         check_search([], (0, False), TABLE, F_REF, 552)
 
 
+# LANDINGS AND OVERRIDES
+
+def test_landing_single_code():
+    # code 1 counts 128 or 129 (3940 MHz), code 2 126 or 127: code 1 is nearer whatever the phase
+    assert search_landings(TABLE, 3925e6 / 32) == {1}
+
+
+def test_landing_either_code():
+    # code 1 counts 128 or 129 (3940 MHz), code 2 127 or 128 (3880 MHz)
+    assert search_landings(TABLE, 3910e6 / 32) == {1, 2}
+
+
+def test_pull_in_code_farthest_with_margin():
+    # 3800 MHz: code 1 reaches it at 0.433 V, 140 MHz from vmid; code 5 at 1.233 V, 100 MHz
+    assert pull_in_code(TABLE, 3800e6) == 1
+    assert pull_in_code(TABLE, 3800e6, margin=0.05) == 5
+    assert pull_in_code(TABLE, 4100e6) == 0
+
+
+def test_pull_in_code_out_of_reach_raises():
+    with pytest.raises(ValueError):
+        pull_in_code(TABLE, 4200e6)
+
+
 # PULSES
 
 RECORD = [(0.0, 0), (1.0, 1), (3.0, 0), (3.5, 1), (10.0, 0), (14.0, 1)]
@@ -210,28 +235,75 @@ def test_hold_runs_at_vmid():
     assert times[-1] == pytest.approx(100 * 32 / 3880e6, rel=1e-12)
 
 
+def close_on(model, code, period, count, pump=6, epsilon=0.0, t_close=None):
+    """fb held at vmid for 10 edges, then closed on a reference of `period`."""
+    times = edges(model, Conditions(True, False, code, None, icp_code=pump), 10, t=3.3e-9)
+    t_close = times[-1]
+    return t_close, edges(model, Conditions(False, True, code, (0.0, period), epsilon, pump),
+                          count, t=t_close)
+
+
 def test_locking_aligns_on_the_reference():
     period = 32 / 3970e6                 # code 1 at 1.0 V
     model = FbModel(TABLE)
-    times = edges(model, Conditions(True, False, 1, None), 10, t=3.3e-9)
-    t_close = times[-1]
-    times = edges(model, Conditions(False, True, 1, (0.0, period)), 3000, t=t_close)
-    assert model.mode == "locking"
-    phase_close = (t_close - LOCK_OFFSET) / period
+    t_close, times = close_on(model, 1, period, 3000)
+    assert model.mode == "closed" and model.settled
     phase_end = (times[-1] - LOCK_OFFSET) / period
-    assert phase_end == pytest.approx(round(phase_end), abs=1e-6)
+    assert phase_end == pytest.approx(round(phase_end), abs=1e-4)
     assert times[-1] - times[-2] == pytest.approx(period, rel=1e-9)
-    # the loop pulls fb back onto the next reference edge: less than one cycle, never a slip
-    assert 0 <= (phase_end - phase_close) - 3000 < 1
+    # the loop pulls fb onto a reference edge: within a cycle of where it closed, no slip
+    assert abs((phase_end - (t_close - LOCK_OFFSET) / period) - 3000) < 1
+
+
+def test_first_closed_edge_follows_the_held_period():
+    period = 32 / 3970e6
+    model = FbModel(TABLE)
+    t_close, times = close_on(model, 1, period, 2)
+    assert times[1] - t_close == pytest.approx(32 / 3940e6, abs=2e-12)
+
+
+def test_pump_code_sets_the_current_and_kvco_the_slope():
+    period = 32 / 3970e6
+    for pump, icp in ((0, 20e-6), (6, 140e-6), (15, 320e-6)):
+        model = FbModel(TABLE)
+        close_on(model, 1, period, 5, pump=pump)
+        assert model.run["icp"] == pytest.approx(icp)
+        assert model.run["kvco"] == pytest.approx(300e6)
+        # held at 3940 MHz against a 3970 MHz target: the VCO starts 30 MHz slow
+        assert model.run["df0"] == pytest.approx(-30e6, rel=1e-6)
+
+
+def test_weak_pump_slips_where_the_default_holds():
+    # code 1 held at 3940 MHz, target 3800 MHz: 140 MHz to pull in
+    period = 32 / 3800e6
+    gained = {}
+    for pump in (0, 6):
+        model = FbModel(TABLE)
+        t_close, times = close_on(model, 1, period, 4000, pump=pump)
+        assert model.settled
+        gained[pump] = 4000 - round((times[-1] - t_close) / period)
+        assert model.runs[-1][2] == gained[pump]
+    assert gained[6] == 0
+    assert gained[0] >= 2
 
 
 def test_locking_with_error_drifts_at_that_rate():
     period = 32 / 3970e6
     model = FbModel(TABLE)
-    closed = Conditions(False, True, 1, (0.0, period), epsilon=1e-3)
-    times = edges(model, closed, 40000, t=1e-9)
+    _, times = close_on(model, 1, period, 40000, epsilon=1e-3)
     drift = (times[-1] - times[-20001]) / 20000
     assert drift == pytest.approx(period / 1.001, rel=1e-9)
+
+
+def test_pump_code_change_while_locked_keeps_the_phase():
+    period = 32 / 3970e6
+    model = FbModel(TABLE)
+    _, times = close_on(model, 1, period, 3000)
+    changed = edges(model, Conditions(False, True, 1, (0.0, period), icp_code=11), 2000, t=times[-1])
+    assert model.run["icp"] == pytest.approx(240e-6)
+    phases = [(t - LOCK_OFFSET) / period for t in changed]
+    assert max(abs(p - round(p)) for p in phases) < 0.01
+    assert round(phases[-1]) - round(phases[0]) == 2000
 
 
 def test_target_above_the_window_runs_to_the_top_rail():

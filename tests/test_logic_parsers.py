@@ -20,14 +20,15 @@ def read(name):
 # RESET TEST OUTPUT
 
 def test_reset_clean():
-    assert logic.parse_reset_log(read("logic_reset_clean.txt")) == (0, 3301)
+    assert logic.parse_reset_log(read("logic_reset_clean.txt")) == (0, 8150)
 
 
 def test_reset_unknown_counted():
-    assert logic.parse_reset_log(read("logic_reset_unknown.txt")) == (3, 3301)
+    assert logic.parse_reset_log(read("logic_reset_unknown.txt")) == (3, 8150)
 
 
-@pytest.mark.parametrize("name", ["logic_reset_garbled.txt", "logic_reset_cut.txt"])
+@pytest.mark.parametrize("name", ["logic_reset_garbled.txt", "logic_reset_cut.txt", "logic_reset_no_read.txt",
+                                  "logic_reset_no_ref_b.txt"])
 def test_reset_bad_output_raises(name):
     with pytest.raises(ValueError):
         logic.parse_reset_log(read(name))
@@ -45,13 +46,15 @@ def test_reset_twice_raises():
 
 
 def test_reset_more_than_outputs_raises():
+    text = read("logic_reset_clean.txt").replace("reset_unknown_outputs = 0", "reset_unknown_outputs = 13")
     with pytest.raises(ValueError):
-        logic.parse_reset_log("reset_samples = 10\nreset_unknown_outputs = 15\n")
+        logic.parse_reset_log(text)
 
 
 def test_reset_no_samples_raises():
+    text = read("logic_reset_clean.txt").replace("reset_samples = 8150", "reset_samples = 0")
     with pytest.raises(ValueError):
-        logic.parse_reset_log("reset_samples = 0\nreset_unknown_outputs = 0\n")
+        logic.parse_reset_log(text)
 
 
 # COCOTB RESULTS
@@ -98,7 +101,7 @@ LINT_CLEAN = "- V e r i l a t i o n   R e p o r t: Verilator 5.046\n"
 
 
 def test_lint_counts_messages():
-    assert logic.parse_lint(1, LINT_DIRTY) == 3
+    assert logic.parse_lint(1, LINT_DIRTY) == 2
 
 
 def test_lint_clean():
@@ -113,3 +116,66 @@ def test_lint_failure_without_messages_raises():
 def test_lint_messages_with_success_raises():
     with pytest.raises(ValueError):
         logic.parse_lint(0, LINT_DIRTY)
+
+
+SLANG_DIRTY = ("rtl/a.sv:28:35: warning: comparison of differently signed types [-Wsign-compare]\n"
+               "  assign read = run && (timer == 2);\n"
+               "rtl/b.sv:64:20: warning: implicit conversion changes signedness [-Wsign-conversion]\n"
+               "rtl/c.sv:3:1: error: unknown module 'x'\n"
+               "Build failed: 1 error, 2 warnings\n")
+SLANG_CLEAN = "Top level design units:\n    olas_ctrl\n\nBuild succeeded: 0 errors, 0 warnings\n"
+
+
+def test_slang_counts_warnings_and_errors():
+    assert logic.parse_slang(1, SLANG_DIRTY) == 3
+
+
+def test_slang_clean():
+    assert logic.parse_slang(0, SLANG_CLEAN) == 0
+
+
+def test_slang_summary_disagreeing_raises():
+    with pytest.raises(ValueError):
+        logic.parse_slang(1, SLANG_DIRTY.replace("2 warnings", "1 warning"))
+
+
+@pytest.mark.parametrize("text", ["", "Segmentation fault\n", SLANG_CLEAN + SLANG_CLEAN])
+def test_slang_without_one_summary_raises(text):
+    with pytest.raises(ValueError):
+        logic.parse_slang(1, text)
+
+
+# RESET-TO-LOCKED FIGURES
+
+def test_figures_worst_of_each_frequency():
+    # unequal values, the worst at a different corner for each frequency
+    assert logic.parse_figures(read("logic_figures.jsonl")) == pytest.approx({"3840": 31.25, "4000": 29.75})
+
+
+def test_figures_worst_either_order():
+    lines = read("logic_figures.jsonl").splitlines()
+    assert logic.parse_figures("\n".join(reversed(lines))) == pytest.approx({"3840": 31.25, "4000": 29.75})
+
+
+def test_figures_missing_case_raises():
+    text = "\n".join(line for line in read("logic_figures.jsonl").splitlines() if "lock_4000_ss" not in line)
+    with pytest.raises(ValueError):
+        logic.parse_figures(text)
+
+
+@pytest.mark.parametrize("bad", ['"x"', "-1", "0", "NaN"])
+def test_figures_bad_value_raises(bad):
+    text = read("logic_figures.jsonl").replace("3.125e-05", bad)
+    with pytest.raises(ValueError):
+        logic.parse_figures(text)
+
+
+def test_figures_twice_raises():
+    text = read("logic_figures.jsonl")
+    with pytest.raises(ValueError):
+        logic.parse_figures(text + text)
+
+
+def test_figures_garbled_raises():
+    with pytest.raises(ValueError):
+        logic.parse_figures(read("logic_figures.jsonl")[:-20])
