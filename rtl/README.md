@@ -68,7 +68,7 @@ are from olas_ctrl.
 | u_clocks.u_sync_half_reset | rst_n, spi_sclk, ref_a, ref_b | clk_half | clk_half reset, released on the second edge of the new reference |
 | u_fb.u_rst | rst_n | fb | reset release |
 | u_fb.u_sync_heartbeat | clk_half | fb | toggle every clk_half cycle, for the watchdog |
-| u_fb.u_sync_switching | clk_half reset | fb | watchdog off during a reference change |
+| u_fb.u_sync_switching | spi_sclk (switch_hold) | fb | watchdog off while a switch or restart is in progress |
 | u_fb.u_sync_wd_ack | clk_half | fb | watchdog handshake, acknowledge |
 | u_fb.u_sync_warm | clk_half | fb | bias and VCO up |
 | u_fb.u_sync_lost_clear | spi_sclk | fb | ref_lost clear toggle |
@@ -125,15 +125,17 @@ domain's warm flag (Outputs), and the sequencer restarts from SEARCH.
 | BIAS | 1 | 1 | 0 | 0 | 0 | VCO on ready |
 | VCO | 1 | 1 | 1 | 0, then 1 after VCO_WAIT/2 reference cycles | 0 | SEARCH after VCO_WAIT reference cycles |
 | SEARCH | 1 | 1 | 1 | 1 | 0 | CLOSE when the search ends |
-| CLOSE | 0 | 1 | 1 | 1 | 1 | WAIT_LOCK after one cycle |
+| CLOSE | 0 | 1 | 1 | 1 | 1 | WAIT_LOCK after one cycle, unless a relock is due |
 | WAIT_LOCK | 0 | 1 | 1 | 1 | 1 | LOCKED on LOCK_WINDOWS good windows; SEARCH on a timeout of LOCK_TIMEOUT windows |
 | LOCKED | 0 | 1 | 1 | 1 | 1 | SEARCH on loss of lock with auto_relock; else WAIT_LOCK without the timeout |
 
 From SEARCH, CLOSE, WAIT_LOCK and LOCKED the sequencer goes back to SEARCH
 when the watchdog has fired and the reference is back, and when the bank
-override changes. Every entry to SEARCH goes straight to CLOSE while the
-override is enabled, with the override code on the bank (DR-6, DR-8).
-Outputs are registered from the next state.
+override changes. CLOSE must honour this too, because the override's
+change is seen for one cycle only (the design review, R-32). Every entry
+to SEARCH goes straight to CLOSE while the override is enabled, with the
+override code on the bank (DR-6, DR-8). Outputs are registered from the
+next state.
 
 ## Band search
 
@@ -184,8 +186,14 @@ The watchdog counts fb cycles without a clk_half heartbeat. After WATCHDOG
 of them it sets ref_lost (sticky) and wd_hold, which asserts hold, clears
 locked and en_cp at the outputs without clk_half (DR-7). wd_hold stays
 until the clk_half domain acknowledges it, which it does once the
-reference is back, and the sequencer then searches again. The watchdog is
-off while clk_half is held for a reference change.
+reference is back, and the sequencer then searches again.
+
+The watchdog is held only while a switch or restart is in progress, that is
+while switch_hold is set (from the write until both mux enables are off)
+and two fb cycles after. The new reference then has WATCHDOG fb cycles to
+restart clk_half's heartbeat; in the bench's switch cases the count reaches
+7 of the 16. A switch to a stopped reference therefore sets ref_lost (the
+design review, R-36).
 
 ## Outputs
 
@@ -220,6 +228,7 @@ shifted out from the 8th falling edge. All registers reset on rst_n.
 | | | 3 search_fail | R | 0 | no code brackets the target |
 | | | 4 busy | R | 1 | loop not closed; the chosen code is valid while 0 |
 | 0x04 | CODE | 3:0 chosen code | R | 8 | the bank code |
+| 0x05 | DIV | 7:0 divider ratio | R | 32 | N_DIV, VCO periods per fb period |
 
 A reference change also clears loss of lock, since it resets clk_half.
 Status bits are synchronised on sclk, so they are read fresh from the
@@ -228,38 +237,76 @@ third rising edge of a frame on.
 ## Verification
 
 The bench (tb/, cocotb 2.1.0 with Icarus Verilog 13) closes its loops
-around the model: fb runs at f_vco(code, vctrl) / N_DIV from the vco
-bench's code tables at tt, ss and ff (tests/cases/vco_codes_*.txt), with
-vctrl at vmid while hold is asserted. Closed on a target inside the
-code's window, the fb phase settles on the reference's as a critically
-damped loop (0.25 µs, so vctrl settles in about 1 µs), pulled in by up to
-one cycle from the first edge after CLOSE; outside the window vctrl runs
-to the nearer rail. Every search is checked against olas_model.band_search
-on the counts the logic measured, each count against the exact ratio
-(floor or ceil), and its duration against search_cycles within 2
-reference cycles. The mux's output gate has a 0.1 ns delay in the bench
-(tb/olas_ref_gate_delay.sv), so a late clear leaves a real runt on ref.
-The plain Icarus test (tb/olas_reset_tb.sv) checks every output with
-$isunknown from reset on.
+around the model. fb runs at f_vco(code, vctrl) / N_DIV from the vco
+bench's code tables at tt, ss and ff, with vctrl at vmid while hold is
+asserted. The tables (tests/cases/vco_codes_*.txt) are written by
+tb/code_tables.py from `signoff sim signoff/olas.toml vco --corner C` at
+each corner's own temperature, and their first line names that run. Once
+the loop is closed on a target inside the code's window, fb's edges come
+from the model's phase transient (olas_model.phase_transient) with these
+values:
+- Icp = 20 µA × (icp + 1) from the pump register, so the loop's gain
+  follows the register;
+- R, C1 and C2 of the model's design values, the divider's 0.6 ns and a
+  0.37 ns PFD reset;
+- Kvco from the table's slope at the lock point;
+- the start at the code's frequency for the vctrl where the loop closes.
 
-Results of `signoff sim signoff/olas.toml logic --corner tt`: 56 cases,
-failures = 0, reset_unknown_outputs = 0, lint_warnings = 0 (the bench also
-runs `verilator --lint-only -Wall`), 25 CPU seconds.
+In lock fb settles 3 ps behind the reference at the PFD, as a static lag. Outside
+the window vctrl runs to the nearer rail, and with the reference stopped
+to ground. Every search is checked against olas_model.band_search on the
+counts the logic measured, each count against the exact ratio (floor or
+ceil), and its duration against search_cycles within 2 reference cycles.
+The mux's output gate has a 0.1 ns delay in the bench
+(tb/olas_ref_gate_delay.sv), so a late clear leaves a real runt on ref.
+
+The bench also lints the logic. `verilator --lint-only -Wall` and yosys
+`read_slang -Weverything` run over every file in rtl/ with olas_ctrl on
+top, and lint_warnings is the sum of their warnings and errors. No file
+carries a waiver. The plain Icarus test (tb/olas_reset_tb.sv) checks every
+output with $isunknown each nanosecond from reset on, through a STATUS
+read, a switch to ref_b, a CODE read on ref_b and a second reset.
+
+Results of `signoff sim signoff/olas.toml logic` at c05b24c (RTL
+simulation around the model): 65 cases, failures = 0,
+reset_unknown_outputs = 0 (8150 samples, 5100 during SPI frames, 4019 on
+ref_b), lint_warnings = 0, 54.5 CPU seconds.
 
 | cases | what is checked | result |
 |---|---|---|
 | boundary_01..15, kept and rejected (30) | target with the trial code counting W + 0.01 and W − 1.01 at tt | each count exact, choice and duration as the model; 552 cycles |
 | end_code_0, end_code_15 | target on code 0 (128.01 counts), on code 15 (128) | 0 and 15, no search_fail; 552 and 416 cycles |
 | no_code_above, no_code_below | target 2 % beyond code 0 at 1.4 V, below code 15 at 0.4 V | search_fail, closes on 0 and 15, vctrl at a rail, never locked; new search 32 windows after CLOSE |
-| lock_3840_tt, _ss, _ff | 120 MHz reference | codes 8, 6, 11 (the vco bench's code_3840); start-up timing; locked 12.0 windows after CLOSE |
+| lock_3840_tt, _ss, _ff | 120 MHz reference | codes 8, 6, 10 (at ff the vco bench names 11; counts of 129 and 127 tie and the lower code is kept, the design review, R-39); start-up timing; locked 12.0 windows after CLOSE |
+| lock_4000_tt, _ss, _ff | 125 MHz reference | codes 5, 4, 8; locked 12.0 windows after CLOSE |
 | fb_off_p1e3, _m1e3, _p5e3, _m5e3 | fb off by ±1e-3, ±5e-3 | never locked in 16 windows, loss of lock flagged |
 | jitter_200ps | exact frequency, ±200 ps edge jitter | locked, kept for 10 windows |
 | slip_auto_relock, slip_no_relock | 5e-3 error after lock | new search; without auto_relock no search, locked again |
-| ref_a_missing_from_reset | ref_a held low, ref_b chosen over SPI | locks on ref_b with code 6 |
+| ref_a_missing_from_reset | ref_a held low, ref_b chosen over SPI | locks on ref_b with code 5 |
 | ref_stops_locked, ref_stops_in_search | ref_a stops | hold, locked low, ref_lost; relocks on ref_a, or on ref_b chosen over SPI |
-| switch_000ps..500ps (6) | ref_b chosen while locked, old enable cleared 0–0.5 ns after a ref_a edge | runts of 0.1–0.5 ns on ref only inside the clk_half reset; clk_half pulses ≥ 8 ns; SEARCH on ref_b, code 6 |
-| bank_override, pump_code, reset_in_search | registers | no search under override; icp 6 after reset, 11 after a write; start-up again from BIAS |
+| switch_to_stopped_ref_b | ref_b chosen while locked on ref_a, ref_b stopped | hold, locked low, ref_lost; locks on ref_a chosen again |
+| switch_000ps..500ps (6) | ref_b chosen while locked, old enable cleared 0–0.5 ns after a ref_a edge | runts of 0.1–0.5 ns on ref only inside the clk_half reset; clk_half pulses ≥ 8 ns; watchdog count at most 7 of 16, no ref_lost; SEARCH on ref_b |
+| bank_override | override before start-up, off, on while locked | no search under override; a search when it is cleared; new code with no search |
+| override_in_close | BANK written so that the sequencer takes it in the CLOSE cycle | closes again on the override code 9 and locks there |
+| restart_locked | restart bit while locked | new search, locked again; the bit reads 0 |
+| clear_loss_of_lock | loss of lock after a slip, cleared by W1C | a write of 0 keeps it, a write of 1 clears it, locked stays |
+| pump_code | icp after reset and a write while locked | 6 after reset, 11 after a write, PUMP reads 11, lock kept |
+| pump_default_pull_in, pump_weak_pull_in | override code 6 at 120 MHz, 125 MHz above the target at vmid, pump code 6 and 0 | code 6: no slip, locked 12.0 windows after CLOSE; code 0: the model's loop slips 3 cycles, loss of lock flagged, locked 13.0 windows after CLOSE |
+| reset_in_search | rst_n during the search | outputs at their reset values, start-up again from BIAS |
 
-N_DIV, which only the model reads, carries a lint waiver in the package.
+From reset to locked the same run reads 30.89 µs at 120 MHz and 29.68 µs at
+125 MHz (reset_to_locked_us_3840 and _4000, the worst of the three
+corners, with ready 200 ns after en_bias). The lock time that the
+specification limits (lock_time, 12 µs) is the model's phase settling
+from reset. The locked flag comes 12 lock windows after CLOSE, 25.6 µs at
+120 MHz, because it must see a 1e-3 error (the note "Lock detect: four windows
+cannot see a 1e-3 frequency error").
+A faster lock qualification is later work.
+
 The planted fault tests/faults/logic_search_compare.patch (a bit kept only
-above the window) fails 33 of the 56 cases on a copy of the project.
+above the window) fails 43 of the 65 cases on a copy of c05b24c.
+tests/test_logic_mutants.py applies two more deliberate bugs of the design
+review, R-33, to copies and runs the whole bench on each. With the restart
+bit's decode removed (logic_restart_decode.patch) restart_locked fails,
+and with the loss-of-lock clear removed (logic_lol_clear.patch)
+clear_loss_of_lock fails.
