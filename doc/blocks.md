@@ -3,9 +3,10 @@
 Each analog block of the loop is held to its own budget, which splits the
 specification's limits between the blocks. The budgets are stated once, in the table below, for the
 benches and notes to cite. No row of the specification reads these
-figures. They come from the block decks, bias, divider, pfd_cp, outbuf and
-loop_behav of `signoff/olas.toml`. The VCO's figures are in VCO and in VCO
-at the crossings of the ranges.
+figures, except the output buffer's bench, which also gives the rows
+adc_clock and adc_clock_duty. They come from the block benches, bias,
+divider, pfd_cp, outbuf and loop_behav of `signoff/olas.toml`. The VCO's
+figures are in VCO and in VCO at the crossings of the ranges.
 
 ## Budgets
 
@@ -32,8 +33,8 @@ blocks.
 | pump | hold driver output resistance on out and c1 (pfd_cp.hold_rout_ohm) | ≤ 500 Ω |
 | pump | leakage into out while enabled and idle (pfd_cp.leak_idle_na) | ≤ 10 nA |
 | PFD and pump | power at vmid in lock (pfd_cp.pfdcp_power_mw) | ≤ 1 mW at tt |
-| output buffer | duty of clkp and clkn at 4.00 and 3.84 GHz (outbuf.duty_pct, duty_n_pct, duty384_pct, duty_n384_pct) | 50 ± 3 % |
-| output buffer | 20–80 % edges on 200 fF (outbuf.rise_ps, fall_ps, rise384_ps, fall384_ps) | ≤ 40 ps at tt |
+| output buffer | duty of every cycle at both ADC pins, 4.00 and 3.84 GHz (outbuf.duty_lo_pct_400, duty_hi_pct_400, duty_lo_pct_384, duty_hi_pct_384) | 50 ± 3 % |
+| output buffer | 20–80 % edges at the ADC pins through the route (outbuf.rise_ps_400, fall_ps_400, rise_ps_384, fall_ps_384) | ≤ 40 ps at tt |
 | output buffer | power at 4.00 GHz (outbuf.outbuf_mw) | ≤ 13 mW at tt |
 | output buffer | additive jitter, estimated as noise over slew (outbuf.jitter_fs) | ≤ 50 fs |
 | PFD and pump | linear range of the net charge against the ref-fb phase (pfd_cp.linear_range_rad) | ±2π |
@@ -44,8 +45,7 @@ Every transistor bench feeds its block through a real source impedance
 with real edges, takes its currents from olas_bias, and loads the block
 with its next stage.
 The PFD's linear range and the buffer's additive jitter are measured
-(pfd_cp and outbuf decks) and both miss. The jitter estimate was run only
-on a buffer cell that was later withdrawn.
+(pfd_cp and outbuf benches) and both miss.
 
 ## Runs
 
@@ -60,7 +60,6 @@ ranges.
 | bias | 61 | 67 | 65 |
 | divider | 198 | 174 | 211 |
 | pfd_cp | 267 | 282 | 339 |
-| outbuf | 180 | 193 | 219 |
 | loop_behav | 158 | 140 | 156 |
 
 ## Bias
@@ -149,26 +148,86 @@ the samples Icp at code 6 runs 134.8 to 151.6 µA (σ 4.0 %) and t_on 0.34 to
 
 ## Output buffer
 
-| figure | tt | ss | ff | budget | holds |
-|---|---|---|---|---|---|
-| duty clkp / clkn at 4.00 GHz | 50.3 / 50.3 % | 49.7 / 49.7 % | 50.5 / 50.5 % | 50 ± 3 % | yes |
-| duty clkp / clkn at 3.84 GHz | 50.3 / 50.3 % | 50.0 / 50.0 % | 50.5 / 50.5 % | 50 ± 3 % | yes |
-| rise / fall at 4.00 GHz | 39.8 / 36.6 ps | 51.3 / 52.2 ps | 33.2 / 29.2 ps | ≤ 40 ps at tt | yes |
-| rise / fall at 3.84 GHz | 39.8 / 36.6 ps | 49.7 / 50.8 ps | 33.2 / 29.2 ps | ≤ 40 ps at tt | yes |
-| power at 4.00 / 3.84 GHz | 14.31 / 13.95 mW | 11.43 / 11.38 mW | 16.80 / 16.29 mW | ≤ 13 mW at tt | no |
-| ibuf from the bias | 50.2 µA | 41.8 µA | 60.5 µA | | |
-| duty loop drift over the last 10 ns | 0.0 mV | 1.0 mV | 0.0 mV | | |
-| input to clk delay | 216 ps | 257 ps | 174 ps | | |
-| input capacitance a side | 7.8 fF | 7.6 fF | 7.8 fF | | |
+The outbuf bench (`python3 benches/outbuf.py`) drives the buffer from the
+tank at the VCO's least swing, 0.35 V peak a side (0.7 V differential
+peak), on L1's tap level of 0.68 vdd. Each side comes through the tank's
+impedance: 150 Ω (class B gives about 0.2 V differential peak a mA of
+core current) in parallel with half of L1 and the capacitance that tunes
+it to the run's frequency. The buffer takes ibuf from olas_bias and drives
+the ADC's clock pins through the route estimate olas_adc_pins
+(`benches/adc_pins.spice`): 600 µm of metal4, 1 µm wide, a side, in four
+π sections with the kit's typical figures (47 mΩ/sq, 8.42 aF/µm² and
+36.68 aF/µm an edge, so 28.2 Ω and 49.1 fF), ending in the ADC's 150 fF.
+The length gives the architecture's 50 fF of route. Every other subcircuit
+that drives the ADC clock can load it with the same file.
 
-The tt rise time has 0.2 ps of margin. The power miss is in the
-note on the buffer's power. The buffer stops toggling cleanly at the ss_cold
-crossing (Blocks at the crossings of the ranges).
+One ngspice process a point runs 120 ns at 4.00 GHz, then retunes the
+sources and the tank and runs 120 ns at 3.84 GHz. Both runs start from
+the operating point, where the bias is already ready (ready_ns 0, ibuf
+constant over the run). The figures are read over the last 40 ns and one
+period of each run (about 80 to 120 ns):
 
-A mended cell (a wider lvt pfet in S1, faster self-bias, a zero in the duty
-loop) toggled at ss_cold with 47.4 % duty and was withdrawn, because the
-loop's run B at ss could not place its reference with it (note on the
-chain at ss, −40 °C).
+- missed_edges (row adc_clock) counts the periods of a clock at the run's
+  frequency that hold no rising edge at a pin. An edge must pass 20 % and
+  80 % of vdd, so a runt is no edge. The periods are placed half a period
+  from the edges' mean phase, so an edge that wanders by less than that
+  keeps its own period. The tank input is counted the same way (±0.1 V
+  differential), and the bench fails when it misses an edge.
+- duty_dev_pct (row adc_clock_duty) is the largest distance from 50 % of
+  any single cycle's duty at either pin, both frequencies, at vdd/2. A pin
+  without a whole cycle reads its share of time above vdd/2.
+
+The measurements have their tests in `tests/test_outbuf_clock.py` (a
+silent and a short input fail, a duty swinging 45–58 % over 20 ns reads
+8.0 %, one and two dropped pulses read 1 and 2) and the route's load and
+delay in `tests/test_outbuf_pins.py`.
+
+All figures below are from `signoff sim signoff/olas.toml outbuf --corner
+C --at temp=T` at commit 55bf59c (schematic with junction areas and wire
+loads, each corner's supply and passives as the configuration sets them),
+two points at a time on a machine shared with other benches.
+
+| point | missed edges 4.00 / 3.84 GHz | duty, worst cycles 4.00 GHz | duty, worst cycles 3.84 GHz | duty_dev_pct | rise / fall at the pins, 4.00 GHz | rise / fall at the driver | power 4.00 / 3.84 GHz | jitter estimate (pre-amplifier, S1) | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt −40 °C | 0 / 0 | 49.17–49.34 % | 49.22–49.38 % | 0.83 | 43.0 / 35.0 ps | 42.3 / 34.2 ps | 13.88 / 13.53 mW | 135 fs (63, 119) | 171 |
+| tt 27 °C | 0 / 0 | 49.60–49.76 % | 49.62–49.78 % | 0.40 | 42.7 / 38.4 ps | 42.0 / 37.6 ps | 14.25 / 13.90 mW | 152 fs (72, 133) | 159 |
+| tt 125 °C | 0 / 0 | 50.33–50.44 % | 50.32–50.43 % | 0.44 | 43.5 / 44.5 ps | 42.8 / 43.8 ps | 14.77 / 14.44 mW | 180 fs (87, 157) | 180 |
+| ss −40 °C | 0 / 0 | 46.82–47.64 % | 46.68–47.51 % | 3.32 | 55.0 / 44.9 ps | 54.4 / 44.2 ps | 10.32 / 10.43 mW | 237 fs (70, 226) | 121 |
+| ss 27 °C | 0 / 0 | 48.00–48.33 % | 48.04–48.39 % | 2.00 | 52.4 / 46.3 ps | 51.8 / 45.6 ps | 10.94 / 10.90 mW | 251 fs (82, 238) | 157 |
+| ss 125 °C | 0 / 0 | 49.32–49.51 % | 49.34–49.54 % | 0.68 | 52.5 / 53.0 ps | 51.8 / 52.3 ps | 11.40 / 11.31 mW | 269 fs (99, 250) | 154 |
+| ff −40 °C | 0 / 0 | 50.16–50.23 % | 50.15–50.23 % | 0.23 | 36.2 / 30.7 ps | 35.3 / 29.9 ps | 17.05 / 16.56 mW | 90 fs (53, 73) | 132 |
+| ff 27 °C | 0 / 0 | 50.49–50.58 % | 50.47–50.56 % | 0.58 | 36.7 / 33.6 ps | 35.7 / 32.8 ps | 17.64 / 17.15 mW | 106 fs (62, 86) | 134 |
+| ff 125 °C | 0 / 0 | 51.15–51.22 % | 51.10–51.17 % | 1.22 | 38.1 / 38.9 ps | 37.2 / 38.1 ps | 18.48 / 18.00 mW | 132 fs (76, 108) | 154 |
+
+Both rows hold at the nine points: no edge is missed, and the worst cycle
+is 3.32 points from 50 % (ss −40 °C, 3.84 GHz) against 5. The edges are
+the slowest of the window at either pin. Across the points the input
+reaches the buffer at 0.694–0.695 V differential peak, its capacitance is
+7.50–7.96 fF a side, ibuf is 41.8–60.5 µA, and vc moves under 0.9 mV over
+the last 10 ns. With en low the buffer draws 42.1–73.1 µA, mostly the bias
+current through its mirror's diode, with 15 µA of leakage at ff 125 °C.
+
+At ss −40 °C the duty is still rising when the window opens: 45.6 % at
+60–70 ns, 46.9 % at 80–90 ns and 47.5 % at 110–120 ns at 3.84 GHz (cycle
+means at clkp's pin, the same run), toward about 47.7 %. The buffer starts
+from the no-signal point there, and its settling has a time constant of
+about 18 ns. Its worst cycle in the window, 46.68 %, is 0.32 points outside
+the ±3 % budget (pending outbuf_duty_ss_cold). The figures of this point
+are exactly those of the same bench on the cell before its text was
+restyled, which confirms that only comments changed.
+
+The route costs the edge budget at tt. On a lumped 200 fF the driver's
+rise is 39.7 ps; through the route it is 42.0 ps, and 42.7 ps at the pin
+(pending outbuf_edge_rate, note on the buffer's edges through the route).
+The power misses its budget by 1.25 mW at tt (note on the buffer's power),
+and the jitter estimate misses by a factor of 2 to 5, mostly from S1 (note
+on the additive jitter).
+
+The first cut of this cell (665f22a) stopped at ss −40 °C with high
+passives, and the mended cell was withdrawn once because of a race in the
+loop bench's run B (the design review, R-21 and R-23; note on the chain at
+ss, −40 °C). The cell of b4efbbe is now in place, with its devices
+unchanged.
 
 ## Behavioural loop with the filter cell
 
@@ -192,8 +251,10 @@ around olas_lpf, so only the filter follows the corner.
 | divider_cml_power_ff | 3.17 mW (≤ 3 mW) | ff | divider, ff |
 | cp_offset_vs_vctrl | 10.03 and 13.97 ps (≤ 10 ps) | ss, ff | pfd_cp, ss and ff |
 | cp_offset_mismatch | 6.96 to 45.9 ps over 10 samples, 9 over 10 ps | tt, mismatch | pfd_cp, tt, 10 samples |
-| outbuf_power | 14.31 mW (≤ 13 mW) | tt | outbuf, tt |
-| outbuf_additive_jitter | 93–274 fs estimated on the withdrawn cell (≤ 50 fs) | every corner | outbuf |
+| outbuf_power | 14.25 mW (≤ 13 mW) | tt 27 °C | outbuf, tt 27 °C |
+| outbuf_additive_jitter | 90–269 fs estimated (≤ 50 fs) | every point | outbuf, 9 points |
+| outbuf_edge_rate | 42.7 ps rise at the ADC pins (≤ 40 ps) | tt 27 °C | outbuf, tt 27 °C |
+| outbuf_duty_ss_cold | worst cycle 46.68 % (50 ± 3 %) | ss −40 °C | outbuf, ss −40 °C |
 | pfd_linear_range | ±5.65 rad at tt and ff, ±5.34 rad at ss (±2π) | tt, ss, ff | pfd_cp |
 | dr8_ready_on_supply_ramp | ready 2.3–7.6 µs after a ramp (≤ 400 ns) | tt, ss, ff | bias, tt, ss and ff |
 

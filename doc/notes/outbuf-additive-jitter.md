@@ -32,6 +32,10 @@ no crossing prints no figure.
 **Not mended.** The budget needs S1's noise or its slew improved about
 fivefold, or an estimate of the share inside the band. Neither was done.
 
-The figures above are for the mended cell, which was withdrawn (note on the
-chain at ss, −40 °C). The estimate was not run on the cell of 665f22a now
-in place.
+The figures above are for the mended cell with the earlier deck. That cell
+is now in place, and the outbuf bench (`signoff sim signoff/olas.toml
+outbuf --corner C --at temp=T` at 55bf59c) gives 90 fs at ff −40 °C to
+269 fs at ss 125 °C, 152 fs at tt 27 °C. S1's part is 73–250 fs and the
+pre-amplifier's 53–99 fs (Olas blocks, Output buffer). The tank's
+impedance now includes half of L1 and its tuning capacitance, which
+changes the pre-amplifier's part by a few fs (72 fs against 74 fs at tt).

@@ -57,6 +57,7 @@ the present cell: 14.36 mW, rise 39.7 ps, fall 36.7 ps, duty 49.7 %
 front end with more gain per milliampere than a class-A inverter with a
 pfet_01v8 at cold, which was not found in the time of these runs.
 
-The cell these attempts start from was withdrawn with the ss_cold fix (note
-on the chain at ss, −40 °C), so the buffer in place is the one of 665f22a,
-14.31 mW at tt.
+That cell is now in place (b4efbbe). Into the ADC pins' route
+(`signoff sim signoff/olas.toml outbuf --corner tt --at temp=27` at
+55bf59c) it takes 14.25 mW at 4.00 GHz and 13.90 mW at 3.84 GHz, averaged
+over the last 40 ns of each run, 1.25 mW over the budget.

@@ -156,9 +156,10 @@ a faster self-bias (40 kΩ) and a zero under Ci. An all-lvt S1 or S2 works
 cold but loses the chain at ss 125 °C (run M), where the l = 0.35 lvt pfet
 is slow, so S1 keeps both pfets.
 
-The duty read at 95–100 ns at ss_cold still moves slowly upward, because
-the bias's currents are still settling there (ready after 203 ns at
-ss_cold).
+The duty read at 95–100 ns at ss_cold still moves slowly upward. The bias
+is not the cause: the deck starts from the operating point, where ready is
+already high and ibuf stays at 43.52 µA through the run. The buffer itself
+settles from the no-signal point with a time constant of about 18 ns.
 
 **Result.** `signoff sim benches/crossings.toml outbuf --corner ss_cold`
 on the cell of run O: duty 47.4 % at 4.00 GHz and 47.3 % at 3.84 GHz
@@ -202,3 +203,13 @@ fraction of a cycle, enough to tip it. The cell of 665f22a is back, with its
 stop at ss_cold (pending outbuf_ss_cold), until run B times fb with the
 pump on as run T already does.
 
+**Landed.** The cell of run O is in place again, with its devices as
+measured (b4efbbe, text restyled at 55bf59c). The outbuf bench now drives
+it at 0.7 V differential peak through the tank's impedance into the ADC
+pins' route, at both frequencies, and the rows adc_clock and
+adc_clock_duty judge every cycle of the last 40 ns of each run at the nine
+points. At ss −40 °C (`signoff sim signoff/olas.toml outbuf --corner ss
+--at temp=-40` at 55bf59c) no edge is missed and the worst cycle is
+46.82 % at 4.00 GHz and 46.68 % at 3.84 GHz, read from 80 ns while the
+duty still rises toward about 47.7 %. S2 was not changed. The other
+points are in Olas blocks, Output buffer.
