@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from olas_spice import SimError  # noqa: E402
-from outbuf import (COLUMNS, edges, judge, missed_edges, read_waves,  # noqa: E402
+from outbuf import (COLUMNS, deck_text, edges, judge, missed_edges, read_waves,  # noqa: E402
                     slot_counts, worst)
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -164,3 +164,28 @@ def test_wrdata_reads_by_name():
     assert set(got) == {"time", *COLUMNS}
     assert got["pinn"][1] == pytest.approx(0.02)
     assert got["i_bias"][2] == pytest.approx(5.0e-5)
+
+
+# DECK
+VECTORS = {"inp": "v(inp)", "inn": "v(inn)", "clkp": "v(clkp)", "clkn": "v(clkn)",
+           "pinp": "v(xpins.pinp)", "pinn": "v(xpins.pinn)", "rdy": "v(rdy)",
+           "vc": "v(xdut.vc)", "i_vdd": "i(vdd)", "i_bias": "i(vmibuf)"}
+
+
+def test_deck_writes_the_columns_the_judge_reads():
+    lines = [ln.split() for ln in open(os.path.join(ROOT, "benches", "outbuf.sp"))
+             if ln.startswith("wrdata")]
+    assert [ln[1] for ln in lines] == ["outbuf_400.txt", "outbuf_384.txt"]
+    for ln in lines:
+        assert ln[2:] == [VECTORS[name] for name in COLUMNS]
+
+
+def test_deck_takes_the_corner_and_the_pins_by_path():
+    class Corner:
+        def includes(self):
+            return ".include HEADER\n.include CELLS\n"
+    text = deck_text(Corner()).splitlines()
+    assert text[0].startswith("*")
+    assert text[1:3] == [".include HEADER", ".include CELLS"]
+    pins = [ln for ln in text if "adc_pins.spice" in ln]
+    assert pins == [f".include {os.path.join(ROOT, 'benches', 'adc_pins.spice')}"]
