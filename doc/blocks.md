@@ -3,10 +3,10 @@
 Each analog block of the loop is held to its own budget, which splits the
 specification's limits between the blocks. The budgets are stated once, in the table below, for the
 benches and notes to cite. No row of the specification reads these
-figures, except the output buffer's bench, which also gives the rows
-adc_clock and adc_clock_duty. They come from the block benches, bias,
-divider, pfd_cp, outbuf and loop_behav of `signoff/olas.toml`. The VCO's
-figures are in VCO and in VCO at the crossings of the ranges.
+figures, but the output buffer's bench also gives the rows adc_clock and
+adc_clock_duty. They come from the block benches, bias, divider, pfd_cp,
+outbuf and loop_behav of `signoff/olas.toml`. The VCO's figures are in VCO
+and in VCO at the crossings of the ranges.
 
 ## Budgets
 
@@ -158,8 +158,8 @@ the ADC's clock pins through the route estimate olas_adc_pins
 (`benches/adc_pins.spice`): 600 µm of metal4, 1 µm wide, a side, in four
 π sections with the kit's typical figures (47 mΩ/sq, 8.42 aF/µm² and
 36.68 aF/µm an edge, so 28.2 Ω and 49.1 fF), ending in the ADC's 150 fF.
-The length gives the architecture's 50 fF of route. Every other subcircuit
-that drives the ADC clock can load it with the same file.
+The length gives the architecture's 50 fF of route. The loop, vco and pn
+benches can load the buffer with the same subcircuit.
 
 One ngspice process a point runs 120 ns at 4.00 GHz, then retunes the
 sources and the tank and runs 120 ns at 3.84 GHz. Both runs start from
@@ -209,10 +209,13 @@ current through its mirror's diode, with 15 µA of leakage at ff 125 °C.
 
 At ss −40 °C the duty is still rising when the window opens: 45.6 % at
 60–70 ns, 46.9 % at 80–90 ns and 47.5 % at 110–120 ns at 3.84 GHz (cycle
-means at clkp's pin, the same run), toward about 47.7 %. The buffer starts
-from the no-signal point there, and its settling has a time constant of
-about 18 ns. Its worst cycle in the window, 46.68 %, is 0.32 points outside
-the ±3 % budget (pending outbuf_duty_ss_cold). The figures of this point
+means at clkp's pin, the same run). The buffer starts from the no-signal
+point there, and its settling has a time constant of about 18 ns. A 200 ns
+hand run of the bench's deck at that point and frequency reads
+47.63–47.65 % from 160 to 200 ns, so the settled duty is inside the ±3 %
+budget, but the bench's worst cycle, 46.68 %, is 0.32 points outside it
+(pending outbuf_duty_ss_cold). Runs of 160 ns would judge from 120 ns, at
+about a third more CPU a point. The figures of this point
 are exactly those of the same bench on the cell before its text was
 restyled, which confirms that only comments changed.
 

@@ -211,5 +211,6 @@ adc_clock_duty judge every cycle of the last 40 ns of each run at the nine
 points. At ss −40 °C (`signoff sim signoff/olas.toml outbuf --corner ss
 --at temp=-40` at 55bf59c) no edge is missed and the worst cycle is
 46.82 % at 4.00 GHz and 46.68 % at 3.84 GHz, read from 80 ns while the
-duty still rises toward about 47.7 %. S2 was not changed. The other
+duty still rises. A 200 ns hand run of the same deck at 3.84 GHz settles
+at 47.63–47.65 % from 160 to 200 ns. S2 was not changed. The other
 points are in Olas blocks, Output buffer.
