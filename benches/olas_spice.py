@@ -166,7 +166,10 @@ def read_wrdata(path):
         for ln in f:
             parts = ln.split()
             if parts:
-                rows.append([float(p) for p in parts])
+                try:
+                    rows.append([float(p) for p in parts])
+                except ValueError:
+                    raise SimError(f"{path}: unreadable line {ln.strip()[:60]!r}")
     if not rows:
         raise SimError(f"{path} holds no data")
     return list(map(list, zip(*rows)))

@@ -33,3 +33,17 @@ def test_progress_line_is_not_a_figure(capsys):
     err = capsys.readouterr().err
     assert "[run_b.sp] started: 70 ns simulated" in err
     assert not sp.LINE.match(err.strip())
+
+
+def test_garbled_wrdata_is_a_failed_simulation(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("1e-9 0.5\n2e-9 nan?\n")
+    with pytest.raises(sp.SimError):
+        sp.read_wrdata(str(path))
+
+
+def test_empty_wrdata_is_a_failed_simulation(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("\n")
+    with pytest.raises(sp.SimError):
+        sp.read_wrdata(str(path))
