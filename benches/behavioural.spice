@@ -80,14 +80,16 @@ Rvint vint vss 1e12
 * divider are fitted to their benches (the loop bench's run A).
 *   f = f0 + k1*(vctrl - vfit) + k2*(vctrl - vfit)^2, the fit at one code
 * The VCO's excess phase is integrated as in olas_vco_bhv; fb is the divided
-* phase, (fnom*(time - tdiv) + theta)/n cycles, with a tanh edge (edge 0.02
+* phase, (fnom*(time - tdiv - dly) + theta)/n cycles, with a tanh edge (edge 0.02
 * gives ~56 ps at 125 MHz) through rout.  The divider's delay tdiv is a fixed phase: theta is
 * not delayed with it, which moves the edge by (f - fnom)*tdiv/f (under 1 ps
 * 10 MHz away from lock) and leaves out 0.4 ns of the loop's 4.4 ns delay.
 * No 4 GHz node, so the time step follows the PFD and the pump alone.
-* The load on vctrl is the measured C(vctrl) (R-9).
+* The load on vctrl is the measured C(vctrl) (R-9).  The pin dly delays fb
+* by its volts in ps: run A ties it to vss, and its run 0 opens the loop
+* with k1 = k2 = 0 and moves fb with it.
 *------------------------------------------------------------------------------
-.subckt olas_vcodiv_bhv vctrl en fb vdd vss
+.subckt olas_vcodiv_bhv vctrl en fb dly vdd vss
 + f0=4e9 k1=300e6 k2=0 vfit=0.9 fnom=4e9 tdiv=0.45n n=32 phi0=0 cvctrl=1p rout=300 edge=0.02
 Cvc vctrl vss {cvctrl}
 Bdf df vss V = (f0 + k1*(V(vctrl,vss) - vfit) + k2*(V(vctrl,vss) - vfit)**2 - fnom)*1e-9
@@ -95,8 +97,8 @@ Cth th vss 1p
 Bth vss th I = (time > 0 ? 1 : 0)*V(df)*1e-3
 Rth th vss 1e12
 Ben ena vss V = u(V(en,vss)-V(vdd,vss)/2)
-Bfb fbi vss V = V(vdd,vss)*V(ena)*0.5*(1 + tanh(sin(6.283185307179586*((fnom*(time - tdiv)
-+ + V(th))/n + phi0))/edge))
+Bfb fbi vss V = V(vdd,vss)*V(ena)*0.5*(1 + tanh(sin(6.283185307179586*((fnom*(time - tdiv
++ - 1e-12*V(dly,vss)) + V(th))/n + phi0))/edge))
 Rfb fbi fb {rout}
 .ends olas_vcodiv_bhv
 

@@ -49,9 +49,9 @@ T_REPLAY = 68e-9              # run B: fb's first edge and three periods after T
 # first pair lands PHASE_ERROR_T beyond run 0's static offset (ref ahead).
 # Run T's length is cut to 70 cycles to fit its CPU budget. Its offset is
 # within 1.4 ps of run 0's from cycle 30 on at tt, and its own final estimate
-# holds within 0.1 ps from cycle 70 on. Run A is judged against its own
-# final estimate, which the 130-cycle runs at ss and ff already gave within
-# 1.9 ps at cycle 80.
+# holds within 0.1 ps from cycle 70 on. Run A is placed from and judged
+# against its own run 0, the zero-charge offset of its deck opened at C1;
+# started there it stayed within 0.51 ps over 80 cycles at ss.
 PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0's offset
 PLACE_TOL = 10e-12            # a first pair further than this from its placement fails the run
 CYCLES_T = 70                 # run T after the first pair (0.56 us)
@@ -864,11 +864,11 @@ def run_b(corner, code, v_preset, offset, path):
 
 # RUN A: BEHAVIOURAL VCO AND DIVIDER, TRANSISTOR BIAS, PFD, PUMP, FILTER
 
-def deck_run_a(corner, fit, offset, cycles=CYCLES_A):
+def deck_run_a(corner, fit, offset, cycles=CYCLES_A, error=PHASE_ERROR_T):
     """fit: v_lock, k1, k2 (the preset code's f(vctrl) about v_lock), c_vctrl,
     t_div. The pump is on from the operating point and the PFD is enabled
     at the pause, half a period ahead of the first pair, which lands
-    `offset` + PHASE_ERROR_T."""
+    `offset` + `error` (offset: run A's own run 0)."""
     vdd = corner.vdd
     t_end = T_ALIGN + T_LEAD + 1e-9 + cycles * TREF
     ref = stimulus("refs", "refs", FREF, "1e-9*V(dly)", vdd, edge=EDGE_RUN_A)
@@ -887,7 +887,7 @@ Ben_pfd en_pfd 0 V = {vdd:.4f}*min(1, max(0, (time*1e9 - V(tcl))/0.1))
 Vdly dly 0 -6
 {ref_path(ref)}
 Xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
-{bias_loads()}Xvd vctrl en {FB_PIN} vdd 0 olas_vcodiv_bhv f0={F_TARGET:.6e} fnom={F_TARGET:.6e}
+{bias_loads()}Xvd vctrl en {FB_PIN} 0 vdd 0 olas_vcodiv_bhv f0={F_TARGET:.6e} fnom={F_TARGET:.6e}
 + vfit={fit["v_lock"]:.5f} k1={fit["k1"]:.5e} k2={fit["k2"]:.5e} tdiv={fit["t_div"]:.4e}
 + cvctrl={fit["c_vctrl"]:.4e} n={N_DIV} edge={EDGE_RUN_A}
 Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_pfd vdd 0 olas_pfd
@@ -901,22 +901,185 @@ set wr_vecnames
 save {REF_PIN} {FB_PIN} refs vctrl
 stop when time = {T_ALIGN:.6g}
 tran {STEP_A:g} {t_end:.6g} 0 {STEP_A:g}
-{align(offset + PHASE_ERROR_T, vdd)}resume
+{align(offset + error, vdd)}resume
 wrdata run_a.txt {REF_PIN} {FB_PIN} vctrl
 .endc
 .end
 """
 
 
-def run_a(corner, fit, offset, cycles=CYCLES_A):
+def run_a(corner, fit, offset, cycles=CYCLES_A, error=PHASE_ERROR_T):
     folder = os.path.join(corner.dir, "run_a")
-    figures, _ = run_deck(folder, "run_a", deck_run_a(corner, fit, offset, cycles), "run_a", stops=1)
+    figures, _ = run_deck(folder, "run_a", deck_run_a(corner, fit, offset, cycles, error), "run_a", stops=1)
     t_close = sp.need(figures, "align_close_ns")[0] * 1e-9
     waves = read_waves(os.path.join(folder, "run_a.txt"))
     ref, offsets, _ = closed_offsets(waves, corner.vdd, t_close)
     write_offsets(os.path.join(corner.dir, "offsets_run_a.csv"), ref, offsets,
                   f"loop bench, run A, {corner.name}")
-    return dict(ref=ref, offsets=offsets, waves=waves, t_close=t_close, align=figures)
+    check_first_pair(offsets, offset + error, "run A")
+    return dict(ref=ref, offsets=offsets, waves=waves, t_close=t_close, align=figures, error=error)
+
+
+def deck_run0_a(corner, fit, cycles=CYCLES_0):
+    """Run A's own run 0: run A's deck with the loop opened. C1's node is
+    held at the lock vctrl, the behavioural VCO runs at exactly N x FREF
+    (k1 = k2 = 0, its vctrl load kept), and a DC source moves fb. The
+    charge a cycle is the pump's at both its pins, out and c1, because in
+    run A both land on the filter. The search is run 0's."""
+    vdd = corner.vdd
+    t_end = cycles * TREF + 4e-9
+    t_k = 2e-9 + (cycles - 1) * TREF
+    t_on = 2e-9 + 1.5 * TREF
+    ref = stimulus("refs", "refs", FREF, "-6e-9", vdd, edge=EDGE_RUN_A)
+    behavioural = os.path.join(sp.ROOT, "benches", "behavioural.spice")
+    search = zero_charge_search(vdd, t_end, t_k, STEP_A, "vdfb",
+                                (("qo", "vcps"), ("qc", "vcpc")))
+    return f"""* Olas loop bench: run A's run 0, its deck opened at C1, zero net charge a cycle
+{corner.includes()}{kit_cells(corner, ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__a22o_1"))}.include {behavioural}
+Vdd vdd 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
+{levels(vdd, 0)}Ven en 0 {{vdd}}
+Vhold hold 0 0
+Vvint_c vint_c 0 {{vdd}}
+Ven_cp en_cp 0 {{vdd}}
+Ven_pfd en_pfd 0 pwl(0 0 {t_on:.4g} 0 {t_on + 0.1e-9:.4g} {{vdd}})
+{ref_path(ref)}
+Xb en ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+* FB: run A's behavioural VCO and divider at exactly N x FREF, moved by dfb (ps)
+Vdfb dfb 0 0
+{bias_loads()}Xvd vctrl en {FB_PIN} dfb vdd 0 olas_vcodiv_bhv f0={F_TARGET:.6e} fnom={F_TARGET:.6e}
++ vfit={fit["v_lock"]:.5f} k1=0 k2=0 tdiv={fit["t_div"]:.4e}
++ cvctrl={fit["c_vctrl"]:.4e} n={N_DIV} edge={EDGE_RUN_A}
+* PFD, pump and filter; C1's node held at the lock vctrl, the pump's charge
+* counted at its out (Vcps) and c1 (Vcpc) pins
+Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_pfd vdd 0 olas_pfd
+Xcp up upb dn dnb cpo cpc vmid hold icp3 icp2 icp1 icp0 en_cp iref vdd 0 olas_cp
+Vcps cpo vctrl 0
+Vcpc cpc c1 0
+Xlpf vctrl c1 0 olas_lpf
+Vc1 c1 0 {fit["v_lock"]:.5f}
+{fb_load(corner)}.option method=trap {TOL_A}
+{search}.end
+"""
+
+
+def zero_charge_search(vdd, t_end, t_k, step, source, charges, cycles=CYCLES_0):
+    """Run 0's control block: a probe trial, the bracket of +-BRACKET about
+    the probe's offset, then REFINE false-position steps (Illinois) on the
+    last cycle's net charge, which is the sum of the `charges`
+    ((name, zero-volt source), ...). `source` moves fb by its volts in ps.
+    Each trial prints its delay, offset and the last two cycles' charge
+    ("trial ...") and each source's charge in the last cycle ("charges ...")."""
+    meas = "".join(f"  let {q}1 = 1\n  let {q}2 = 1\n"
+                   f"  meas tran {q}1 integ i({v}) from={t_end - 2 * TREF:.6g} to={t_end - TREF:.6g}\n"
+                   f"  meas tran {q}2 integ i({v}) from={t_end - TREF:.6g} to={t_end:.6g}\n"
+                   for q, v in charges)
+    q1 = " + ".join(f"{q}1" for q, _ in charges)
+    q2 = " + ".join(f"{q}2" for q, _ in charges)
+    each = " ".join(f"$&{q}2" for q, _ in charges)
+    return f""".control
+let vth = {vdd / 2:.4f}
+set pass = 0
+set dlo = 0
+set dhi = 0
+set side = 0
+while $pass < {REFINE + 3}
+  let dm = 0
+  if $pass = 1
+    let dm = $dlo
+  end
+  if $pass = 2
+    let dm = $dhi
+  end
+  if $pass > 2
+    let dm = $dlo - $qlo*($dhi - $dlo)/($qhi - $qlo)
+  end
+  alter {source} dc = $&dm
+  tran {step:g} {t_end:.6g} 0 {step:g}
+  let off = 1
+  meas tran off trig v({REF_PIN}) val=vth rise={cycles} targ v({FB_PIN}) val=vth rise=1 td={t_k - TREF / 2:.6g}
+{meas}  let q1 = {q1}
+  let q2 = {q2}
+  echo "trial $&dm $&off $&q1 $&q2"
+  echo "charges $&dm {each}"
+  if $pass = 0
+    let path = -1
+    meas tran path trig v(refs) val=vth rise={cycles} targ v({REF_PIN}) val=vth rise={cycles}
+    echo "ref_path_s = $&path"
+    let s0 = (-{BRACKET:.4e} - off) - {TREF:.6e}*floor((-{BRACKET:.4e} - off)/{TREF:.6e})
+    let lo = s0*1e12
+    let hi = (s0 + {2 * BRACKET:.4e})*1e12
+    set dlo = "$&lo"
+    set dhi = "$&hi"
+  end
+  if $pass = 1
+    set qlo = "$&q2"
+  end
+  if $pass = 2
+    set qhi = "$&q2"
+  end
+  if $pass > 2
+    if q2 < 0
+      set dlo = "$&dm"
+      set qlo = "$&q2"
+      if $side = -1
+        let half = $qhi/2
+        set qhi = "$&half"
+      end
+      set side = -1
+    else
+      set dhi = "$&dm"
+      set qhi = "$&q2"
+      if $side = 1
+        let half = $qlo/2
+        set qlo = "$&half"
+      end
+      set side = 1
+    end
+  end
+  let next = $pass + 1
+  set pass = "$&next"
+  destroy all
+end
+.endc
+"""
+
+
+def parse_charges(log, count):
+    """Each trial's last-cycle charge at each counted pin: (delay in ps,
+    charge, ...) rows, `count` charges a row."""
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("charges"):
+            parts = line.split()
+            try:
+                values = tuple(float(x) for x in parts[1:])
+            except ValueError:
+                values = ()
+            if len(values) != count + 1:
+                raise sp.SimError(f"unreadable charge line: {line.strip()}")
+            rows.append(values)
+    return rows
+
+
+def run0_a(corner, fit):
+    """Run A's own run 0. Returns the static offset (fb - ref, s), the
+    reference path's delay, the trials, and the pump's c1 pin's share of
+    the last cycle's charge in the trial nearest zero offset from it."""
+    folder = os.path.join(corner.dir, "run0_a")
+    figures, log = run_deck(folder, "run0_a", deck_run0_a(corner, fit), "run_0_a")
+    trials = parse_trials(log)
+    charges = parse_charges(log, 2)
+    if len(trials) != REFINE + 3 or len(charges) != len(trials):
+        raise sp.SimError(f"run A's run 0 printed {len(trials)} trials and {len(charges)} charge lines, "
+                          f"{REFINE + 3} of each expected")
+    path = sp.need(figures, "ref_path_s")[0]
+    if not 0 < path < TREF / 2:
+        raise sp.SimError(f"run A's run 0: reference path delay {path * 1e12:.0f} ps")
+    offset = zero_charge_offset(trials)
+    nearest = min(range(len(trials)), key=lambda k: abs(trials[k][1] - offset))
+    return dict(static_offset_s=offset, path_s=path, trials=trials,
+                c1_charge_c=charges[nearest][2], out_charge_c=charges[nearest][1])
 
 
 # THE BLOCKS AT THIS CORNER (model bench's measurements)
@@ -1053,10 +1216,15 @@ def body(corner):
     whole = [("seed", lambda: run_seed(corner, pre["code"], pre["v_lock"], pre["k1"])),
              ("runt", lambda: run_t(corner, pre["code"], got["seed"]["v_seed"],
                                     run0_result()["static_offset_s"], run0_result()["path_s"]))]
+    # run A: placed from and judged against its own run 0; OLAS_RUN_A_ERROR_PS
+    # moves its first pair for a development run, which then prints no
+    # lock_err_ps
+    error_a = float(os.environ.get("OLAS_RUN_A_ERROR_PS", PHASE_ERROR_T * 1e12)) * 1e-12
     if do_a:
         settling = [("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))),
+                    ("run0a", lambda: run0_a(corner, dict(pre, t_div=got["divider"]["delay_s"]))),
                     ("runa", lambda: run_a(corner, dict(pre, t_div=got["divider"]["delay_s"]),
-                                           run0_result()["static_offset_s"]))]
+                                           got["run0a"]["static_offset_s"], error=error_a))]
         # make loop: the whole transistor loop at ss and ff as well, after run A
         if os.environ.get("OLAS_LOOP_FULL", "") == "1":
             settling += whole
@@ -1090,9 +1258,21 @@ def body(corner):
         offset0 = got["run0"]["static_offset_s"]
         figures.update(static_offset_ps=offset0 * 1e12, ref_path_ps=got["run0"]["path_s"] * 1e12)
 
-    # lock: run T against run 0's static offset (the loop started in lock);
-    # run A against its own final stretch, because its behavioural fb edge is
-    # not the one run 0 times
+    # run A's own run 0: its behavioural fb edge is not the one run 0 times
+    offset0_a = None
+    if "run0a" in got:
+        r0a = got["run0a"]
+        offset0_a = r0a["static_offset_s"]
+        figures.update(static_offset_run_a_ps=offset0_a * 1e12,
+                       c1_pin_run0_a_na=r0a["c1_charge_c"] * FREF * 1e9,
+                       out_pin_run0_a_na=r0a["out_charge_c"] * FREF * 1e9,
+                       phase_error_run_a_ps=error_a * 1e12)
+    if "run_0_a" in CPU:
+        figures["cpu_s_run_0_a"] = CPU["run_0_a"]
+
+    # lock: run T against run 0's static offset (the loop started in lock),
+    # run A against its own run 0's
+    settled0 = {"t": offset0, "a": offset0_a}
     for name, key in (("runt", "t"), ("runa", "a")):
         if name not in got:
             continue
@@ -1101,15 +1281,15 @@ def body(corner):
             continue
         try:
             figures.update(closed_loop_figures(got[name], tail_cycles(dict(params, fref=FREF)), key,
-                                               offset0, against_run0=(key == "t")))
+                                               settled0[key]))
         except sp.SimError as err:
             errors.append(f"run {key.upper()}: {err}")
     if "lock_err_run_t_vs_run0_ps" in figures:
         figures.update(lock_err_ps=figures["lock_err_run_t_vs_run0_ps"], lock_run_transistor=1)
         if "settle_run_t_us" in figures:
             figures["settle_us"] = figures["settle_run_t_us"]
-    elif "lock_err_run_a_vs_own_ps" in figures:
-        figures.update(lock_err_ps=figures["lock_err_run_a_vs_own_ps"], lock_run_behavioural=1)
+    elif "lock_err_run_a_vs_run0_ps" in figures and error_a == PHASE_ERROR_T:
+        figures.update(lock_err_ps=figures["lock_err_run_a_vs_run0_ps"], lock_run_behavioural=1)
         if "settle_run_a_us" in figures:
             figures["settle_us"] = figures["settle_run_a_us"]
 
