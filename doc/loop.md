@@ -4,8 +4,9 @@ The loop bench (benches/loop.py, bench `loop` in signoff/olas.toml) judges the
 closed loop on transistors at each corner. It measures the blocks as the model
 bench does, finds the preset the logic would leave, and runs four decks: run 0
 for the static offset, run T (the whole transistor loop from the preset), run A
-(the same settling with a behavioural VCO and divider fitted at the corner) and
-run B (the whole transistor loop started in lock, with a reference step).
+(the same settling with a behavioural VCO and divider fitted at the corner,
+with a run 0 of its own) and run B (the whole transistor loop started in lock,
+with a reference step).
 
 The sign-off runs every part of the bench at every corner: the settling run
 is run T at tt and run A at ss and ff, each in a lane of its own started
@@ -35,7 +36,8 @@ PFD's pins.
 | run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
 | run T's preset | the whole deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
 | run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump on and no reference times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 70 cycles at 10 ps steps | lock error, settling, the run's own final offset |
-| run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 80 cycles at 40 ps largest step, trtol=1 and chgtol=1e-16 | lock error, settling |
+| run A's run 0 | run A's deck opened at C1: C1's node held at the lock vctrl, olas_vcodiv_bhv at exactly 4.00 GHz / 32 (k1 = k2 = 0, its C(vctrl) kept on vctrl) with fb moved by a DC source on its dly pin; the pump's charge counted at its out and c1 pins; run A's step and tolerances | run A's static offset: probe, ±200 ps, two false-position steps |
+| run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed 30 ps beyond run A's run 0; 80 cycles at 40 ps largest step, trtol=1 and chgtol=1e-16 | lock error, settling |
 | run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after; both at 10 ps steps | VCO periods in every fb period, the step response against the model, power per block |
 
 The whole deck's VCO does not run where the VCO bench's points put it. At tt
@@ -56,7 +58,8 @@ rises (note loop-pump-enable-delay), which kicks the loop as a phase step of
 about +250 ps would. That kick belongs to the pump's close-loop sequence and
 to the model's lock time, not to the lock error, so both runs start with the
 pump's sources settled and the PFD idle until the first pair. The phase error
-is 30 ps beyond run 0's static offset, the reference ahead of fb.
+is 30 ps beyond the static offset of the run's own run 0 (run 0 for run T,
+run A's run 0 for run A), the reference ahead of fb.
 
 Run T's length is set by its CPU budget of 30 minutes. The model's step
 response at the tt parameters (Kvco 245 MHz/V from the fit, 285 MHz/V in
@@ -73,11 +76,21 @@ it runs 70 cycles, where that run's own final estimate had come to rest
 without bringing back the bounce of note loop-run-a-coincident-edges, and
 the 130-cycle runs of the rehearsal at ss and ff, cut at cycle 80, read
 0.72 and 1.84 ps against their own final estimates (note loop-run-a-cpu).
+Placed 30 ps beyond its own run 0 and judged against it, run A reads
+1.62 ps at ss and 2.87 ps at ff after 80 cycles (Results). The model's
+phase transient at the blocks those runs measured (t_on taken as 0.4 ns)
+leaves 1.72 and 3.20 ps of the same 30 ps.
 
-Run A's behavioural fb edge does not settle where run 0 puts the
-transistor divider's. At ss its own settled offset was +17.3 ps against run
-0's +2.4 ps, so its first pair, placed 30 ps beyond run 0's offset, was
-15.5 ps from the run's own settled value.
+Run A's behavioural fb edge (220 ps edges through 300 Ω) does not settle
+where run 0 puts the transistor divider's, so run A has a run 0 of its own,
+made from its own deck. The VCO's C(vctrl) must stay on vctrl there: with
+C1's node held, a run 0 without it swings vctrl three times as far at each
+pulse and finds zero charge 6.9 ps earlier at ss (9.17 against 16.07 ps),
+which is the gap of the design review, R-40. Started at its run 0's
+offset, run A stays within 0.51 ps of it over 80 cycles at ss and 0.15 ps
+at ff, and its vctrl ends within 10 µV of the lock vctrl (schematic,
+development copies of the bench's decks at 6c3086d, note
+loop-run-a-own-run0).
 
 Run B needs two transients because the pump's up current takes about 100 ns to
 come up after en_cp (note loop-pump-enable-delay): the pump is therefore on from
@@ -94,15 +107,24 @@ in lock at the preset vctrl without a calibration of vctrl.
   static offset, the offset of the loop started in lock
   (lock_err_run_t_vs_run0_ps, lock_run_transistor = 1). Run A's fb edge comes
   from the behavioural divider and is not the one run 0 times, so run A is
-  judged against its own final value (lock_err_run_a_vs_own_ps,
-  lock_run_behavioural = 1).
+  judged against its own run 0's (static_offset_run_a_ps,
+  lock_err_run_a_vs_run0_ps, lock_run_behavioural = 1). A development run
+  with OLAS_RUN_A_ERROR_PS set places run A's first pair that far from its
+  run 0 (phase_error_run_a_ps) and prints no lock_err_ps.
+- c1_pin_run0_a_na and out_pin_run0_a_na are the mean currents of the
+  pump's c1 and out pins over the last cycle of run A's run 0, in its trial
+  nearest the zero.
 - Each closed run also prints its own estimate of its final offset
   (final_run_t_own_ps): the last 20 cycles' mean moved on by what the loop's
   slowest mode still has to go, the change from the 20 cycles before times
   r/(1 − r), r = exp(−20/τ), τ in cycles from the tail of the model's step
   response at the corner's parameters (tail_run_t_cycles). left_run_t_ps is
   that remainder, lock_err_run_t_vs_own_ps the lock error against the
-  estimate, final_vs_run0_run_t_ps its distance from run 0's offset.
+  estimate, final_vs_run0_run_t_ps its distance from run 0's offset (the
+  same with run_a for run A). The estimate is not judged: near the hump of
+  the slow tail it stops moving before the run does, and on the model's own
+  30 ps, 70-cycle response at tt it reads 0.66 ps where the run is 3.81 ps
+  from its end (the design review, R-25).
 - settle_us is the time from the first pair until the offset stays within
   5 ps of the settled value; in_band_run_t = 0 when the last pair is outside
   that band, and then no settling time is printed.
@@ -120,7 +142,8 @@ in lock at the preset vctrl without a calibration of vctrl.
   before the step, p_<block>_mw each block's.
 - static_offset_ps is run 0's.
 - cpu_s counts the bench and all its ngspice runs, cpu_s_run_0, _run_t_seed,
-  _run_t, _run_a, _run_b each run, cpu_s_blocks the model bench's decks.
+  _run_t, _run_0_a, _run_a, _run_b each run, cpu_s_blocks the model bench's
+  decks.
 
 ## Results
 
@@ -155,6 +178,31 @@ reference runs 0.48 to 0.55 % under 125 MHz, against 0.28 % at tt with
 reference follows fb's own frequency.
 Run A's tolerances could not be eased (note loop-run-a-cpu), so its CPU
 fell with its length and the flop copy only.
+
+### Run A against its own run 0 (6c3086d)
+
+The ss and ff columns above judge run A against its own final estimate,
+which can stop short of the run's end (the design review, R-25). From
+6c3086d run A is placed 30 ps beyond its own run 0 and judged against it.
+`signoff sim signoff/olas.toml loop --corner ss` and `--corner ff` at
+6c3086d (two workers, load average 8 to 11):
+
+| figure | ss 125 °C | ff −40 °C |
+|---|---|---|
+| run A's run 0 (static_offset_run_a_ps) | +16.07 ps | +3.81 ps |
+| first pair | +46.03 ps | +33.85 ps |
+| lock_err_ps (against run A's run 0) | 1.62 ps | 2.87 ps |
+| the run's own final estimate, from run A's run 0 | +0.18 ps | −0.66 ps |
+| settle_us | 0.096 | 0.104 |
+| static offset (run 0) | +0.81 ps | −1.32 ps |
+| CPU of run A's run 0, run A | 98 s, 347 s | 99 s, 350 s |
+| CPU of the bench | 1011 s | 1117 s |
+
+At ss the bench exited 1 after printing these figures, because run B's
+first pair landed at +251.9 ps where it was placed at +0.8 ps (pending
+loop_run_b_placement), so signoff took no ss value for the row. At ff
+run B read count_err 0 and step_gap_pct 4.78 %, and power_mw read
+33.24 mW against the 32 mW row, with the output buffer of d41d3aa.
 
 ### Sign-off rehearsal at f62aa06, and two cells withdrawn
 
