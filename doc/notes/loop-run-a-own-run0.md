@@ -38,9 +38,9 @@ review's 9.2 ps, so the gap is the missing vctrl load. The reference's
 stimulus edge moves nothing (attempt 3).
 
 The other candidates were taken from run A itself, started exactly at its
-run 0's offset (development option OLAS_RUN_A_ERROR_PS = 0, the bench's
-functions at 6c3086d, about 8 CPU-minutes each, read from the process
-table):
+run 0's offset (the bench's run_a at 6c3086d called by hand with a phase
+error of 0, as the development option OLAS_RUN_A_ERROR_PS = 0 runs it,
+about 8 CPU-minutes each, read from the process table):
 
 | corner | run 0 of run A | first pair | largest distance, 80 cycles | last 20 cycles: largest, mean | mean vctrl, last 20 cycles |
 |---|---|---|---|---|---|
