@@ -19,16 +19,20 @@ DIV_CML = ("xdiv.xdiv.c2p", "xdiv.xdiv.c2n")
 STEP = 5e-12                  # 50 steps a cycle at 4 GHz, as the vco bench
 STEP_START = 20e-12           # start-up deck, 12.5 steps a cycle (see startup)
 NOISE_KICK = "pulse(0 0.1m {t} 10p 10p 100p 10n)"  # 10 fC every 10 ns stands for noise
-T_SETTLE = 2.5e-9             # vco_points: leakage fitted from here to the vctrl step
-T_READ = (0.3e-9, 2.8e-9)     # frequency after a kick from the settled state (7 cycles or more)
+T_READ = (0.3e-9, 2.8e-9)     # code table: frequency after a kick from the settled state
 DV_POINT = 0.025              # vco_points: runs at vctrl -+ DV_POINT
-T_STEP = 5.5e-9               # vco_points: vctrl steps here (0.5 ns ramp)
+T_POINT_READ = (20e-9, 30e-9)  # vco_points: frequency and swing once the kick has died out
+F_POINT_TOL = 2e6             # vco_points: the read's two halves agree within this
+T_SETTLE = 20e-9              # vco_points: leakage fitted from here to the vctrl step
+T_STEP = 30.5e-9              # vco_points: vctrl steps here (0.5 ns ramp)
 T_CHARGE = 10e-9              # charge counted this long after the step
 C_BUF_IN = 8e-15              # output buffer's input a tank side (its cell's figure)
 C_FB_ROUTE = 10e-15           # fb route to the logic and the PFD
 C_TSPC_IN = 6e-15             # first TSPC stage's clock input and its wire
 R_TANK = 200.0                # divider deck: the tank's resistance at f0, a side
 T_ON_CYCLES = 2               # pump deck: aligned ref and fb cycles, the last measured
+PHASE_SLOPE = 200e-12         # pump deck: fb moved -+ this for the charge per unit phase
+PHASE_CYCLES = 6              # pump deck: cycles of each phase run, the last measured
 STEP_PFD = 5e-12              # pump deck: PFD and pump transient
 F_NOISE = (1e3, 1e9)          # pump .noise span
 
@@ -144,6 +148,18 @@ def settled_after(t, v, tol, final=None):
     return float(t[out[-1] + 1])
 
 
+def settled_read(t, v, t0, t1, tol=F_POINT_TOL):
+    """Frequency of v over [t0, t1], which must lie within tol of the
+    frequency of each half of the span; a run still moving fails."""
+    f = frequency(t, v, t0, t1)
+    mid = 0.5 * (t0 + t1)
+    halves = [frequency(t, v, a, b, min_cycles=4) for a, b in ((t0, mid), (mid, t1))]
+    if abs(halves[1] - halves[0]) > tol:
+        raise SimError(f"the VCO has not settled: {halves[0] / 1e6:.2f} then {halves[1] / 1e6:.2f} MHz "
+                       f"over {t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns")
+    return f
+
+
 def cycles_between(tc, t0, t1):
     """Oscillation cycles between t0 and t1 from rising-crossing times,
     interpolated inside a cycle."""
@@ -198,6 +214,10 @@ Cbn outn 0 {C_BUF_IN:g}
 # a third. Every short run therefore starts from the loops' state of one
 # settled run (the tail source's gate, L3's tap regulator and the tail
 # node on Ct, which take 20 to 65 ns) and gets a kick near its settled swing.
+# Even from that state the kick leaves about 15 % too much swing, and the
+# first 2.5 ns read 9.4 MHz above the frequency the VCO settles to within
+# 30 ns (tt, code 5, 0.797 V, note model-vco-point-settling), so the VCO
+# points read from 20 ns on. The code table keeps the short read.
 STATE = (("vt", "xv.vt"), ("gb", "xv.gbias"), ("gg", "xv.gg"), ("tr", "xv.tr"))
 T_STATE = 80e-9               # settling run; its last 20 ns must agree within F_RESOLUTION
 STEP_STATE = 12.5e-12
@@ -306,53 +326,93 @@ def _read_frequency(var):
             f"let fx = 6 / tcycles\nset {var} = $&fx\n")
 
 
-def code_table(corner, folder, vctrls=None):
-    """f(vctrl) of every bank code from the settled state of STATE_CODE at
-    vmid, a kick sized by the next code's frequency, read over T_READ at
-    STEP; vctrl defaults to vmid alone.  The codes run outwards from
-    STATE_CODE.  Returns (vctrl points in V, array [16, points] of f in
-    Hz)."""
+def code_table(corner, folder, codes=None, state=None, f_known=None, name="codes"):
+    """f at vmid of bank codes from the settled state of STATE_CODE, a kick
+    sized by the nearest code's frequency, read over T_READ at STEP.
+    Without a state (read_state) the deck first runs the settling run and
+    the codes run outwards from STATE_CODE; with one, f_known (code: Hz)
+    sizes the kicks.  codes defaults to all 16.  Returns (vctrl points in
+    V, array [16, 1] of f in Hz, NaN for a code not run)."""
     vmid = corner.vdd / 2
-    vcs = [vmid] if vctrls is None else [float(v) for v in vctrls]
+    wanted = set(range(16)) if codes is None else {int(c) for c in codes}
+    known = dict(f_known or {})
 
     def bits(code):
         return "\n".join(f"alter vb{k} dc = {((code >> k) & 1) * corner.vdd:g}" for k in range(4))
 
-    body = [_settle(alters=bits(STATE_CODE) + f"\nalter vvc dc = {vmid:.5f}")]
-    order = list(range(STATE_CODE, -1, -1)) + list(range(STATE_CODE + 1, 16))
-    for j, vc in enumerate(vcs):
-        for code in order:
-            near = "fstate" if code == STATE_CODE else f"f{code + 1 if code < STATE_CODE else code - 1}_{j}"
-            body += [_kick(near), "reset", bits(code), f"alter vvc dc = {vc:.5f}",
-                     f"tran {STEP:g} {T_READ[1]:g} 0 {STEP:g}",
-                     f"wrdata code{code:02d}_{j}.txt v(outp)-v(outn)",
-                     _read_frequency(f"f{code}_{j}"), "destroy all"]
+    if state is None:
+        body = [_settle(alters=bits(STATE_CODE) + f"\nalter vvc dc = {vmid:.5f}")]
+    else:
+        if not known:
+            raise SimError("code table from a state: no known frequency to size the kicks")
+        body = [_take_state(state, known[min(known, key=lambda c: abs(c - STATE_CODE))])]
+    order = sorted(wanted, key=lambda c: (abs(c - STATE_CODE), c > STATE_CODE))
+    ran = []
+    for code in order:
+        previous = [c for c in ran if abs(c - code) == 1]
+        if code == STATE_CODE and state is None:
+            near = "fstate"
+        elif previous:
+            near = f"f{previous[0]}"
+        else:
+            body.append(f"set fk = {known[min(known, key=lambda c: abs(c - code))]:.6g}")
+            near = "fk"
+        body += [_kick(near), "reset", bits(code), f"alter vvc dc = {vmid:.5f}",
+                 f"tran {STEP:g} {T_READ[1]:g} 0 {STEP:g}",
+                 f"wrdata code{code:02d}.txt v(outp)-v(outn)",
+                 _read_frequency(f"f{code}"), "destroy all"]
+        ran.append(code)
     deck = (_vco_top(corner, "model bench: code table")
             + _bits("b", 0, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
             + f"vvc vctrl 0 {vmid:.5f}\n" + _state_netlist()
             + ".save v(outp) v(outn)\n.control\nset wr_singlescale\n"
             + "\n".join(body) + "\n.endc\n.end\n")
-    run(folder, "codes.sp", deck)
-    check_state(folder)
-    f = np.zeros((16, len(vcs)))
-    for code in range(16):
-        for j in range(len(vcs)):
-            t, vd = read_columns(os.path.join(folder, f"code{code:02d}_{j}.txt"), 2)
-            f[code, j] = frequency(t, vd, *T_READ)
-    return np.array(vcs), f
+    run(folder, f"{name}.sp", deck)
+    if state is None:
+        check_state(folder)
+    f = np.full((16, 1), np.nan)
+    for code in wanted:
+        t, vd = read_columns(os.path.join(folder, f"code{code:02d}.txt"), 2)
+        f[code, 0] = frequency(t, vd, *T_READ)
+    return np.array([vmid]), f
+
+
+def search_table(corner, folder, frefs, params):
+    """The code table at vmid, run in waves: the settling run and
+    STATE_CODE, then each time the codes that the search at frefs can
+    still ask for (floor and ceiling counts), then the neighbours that the
+    landing bounds need (olas_model.codes_to_measure).  Returns (f at vmid
+    by code in Hz, NaN for a code not run; the settled state; the waves
+    run)."""
+    _, f = code_table(corner, folder, codes=[STATE_CODE])
+    f_mid = f[:, 0]
+    state = table_state(folder)
+    waves = 1
+    while True:
+        known = {c: float(f_mid[c]) for c in range(16) if np.isfinite(f_mid[c])}
+        more = olas_model.codes_to_measure(known, frefs, params)
+        if not more:
+            return f_mid, state, waves
+        waves += 1
+        if waves > 8:
+            raise SimError(f"code table: still missing codes {more} after 8 waves")
+        _, f = code_table(corner, folder, codes=more, state=state, f_known=known, name=f"codes{waves}")
+        for c in more:
+            f_mid[c] = f[c, 0]
 
 
 # VCO POINTS: f, amplitude, Kvco and C(vctrl)
 
-def vco_points(corner, folder, code, vctrls, dv=DV_POINT, state=None, f_hz=None):
+def vco_points(corner, folder, code, vctrls, dv=DV_POINT, state=None, f_hz=None, step=STEP):
     """For one code, at each vctrl: two kicked runs from the settled state
     (settling run at the code and the middle of vctrls), one from vctrl - dv
     stepped up by 2 dv, the other from vctrl + dv stepped down.  f and the
-    amplitude come from T_READ before the steps in both runs, so a drift
-    after the kick cancels in Kvco; the charge that vctrl delivers at the
-    steps gives C(vctrl), and the two runs' settling after the kick cancels
-    in their difference.  A state read before (read_state) with the
-    code's frequency f_hz stands in for the settling run.
+    amplitude come from T_POINT_READ before the steps in both runs, once
+    the kick has died out (settled_read); the charge that vctrl delivers at
+    the steps gives C(vctrl), and the two runs' settling after the kick
+    cancels in their difference.  A state read before (read_state) with
+    the code's frequency f_hz stands in for the settling run.  `step` is
+    the runs' fixed time step.
     Returns a list of dicts {vctrl, f_hz, amp_v, c_vctrl_f, kvco_hz_per_v,
     c_vctrl_fast_f}."""
     t_end = T_STEP + 0.5e-9 + T_CHARGE
@@ -367,7 +427,7 @@ def vco_points(corner, folder, code, vctrls, dv=DV_POINT, state=None, f_hz=None)
     for j, vc in enumerate(vctrls):
         for name, v0, v1 in (("a", vc - dv, vc + dv), ("b", vc + dv, vc - dv)):
             body += [f"alterparam v0 = {v0:.5f}", f"alterparam v1 = {v1:.5f}", "reset",
-                     f"tran {STEP:g} {t_end:g} 0 {STEP:g}",
+                     f"tran {step:g} {t_end:g} 0 {step:g}",
                      f"wrdata point{j}{name}.txt v(outp)-v(outn) i(vvc)", "destroy all"]
     deck = (_vco_top(corner, f"model bench: VCO points, code {code}")
             + _bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
@@ -386,7 +446,7 @@ def vco_points(corner, folder, code, vctrls, dv=DV_POINT, state=None, f_hz=None)
             t, vd, i = read_columns(os.path.join(folder, f"point{j}{name}.txt"), 3)
             slow, _ = step_capacitance(t, vd, i, T_SETTLE, T_STEP, t_end, sign * 2 * dv)
             fast, _ = step_capacitance(t, vd, i, T_SETTLE, T_STEP, T_STEP + 2.5e-9, sign * 2 * dv)
-            runs[name] = (frequency(t, vd, *T_READ), peak(t, vd, *T_READ), slow, fast)
+            runs[name] = (settled_read(t, vd, *T_POINT_READ), peak(t, vd, *T_POINT_READ), slow, fast)
         (fa, amp_a, slow_a, fast_a), (fb, amp_b, slow_b, fast_b) = runs["a"], runs["b"]
         kvco = (fb - fa) / (2 * dv)
         if not kvco > 0:
@@ -473,20 +533,44 @@ wrdata divider.txt v(outp)-v(outn) v(fb) {DIV_SAVE}
 
 # PUMP AND FILTER
 
-def pump(corner, folder, vctrl, code=6, f_ac=1e6, more_vctrls=()):
+def last_cycle_charge(t, i, t0):
+    """Charge of i from t0 to the run's end."""
+    q = charge(t, i)
+    return float(q[-1] - np.interp(t0, np.asarray(t, float), q))
+
+
+def phase_gain(q_early, q_late, dt):
+    """The pump's charge per unit time offset, in A: the charge a cycle
+    with fb dt late less that with fb dt early, over 2 dt. fb late leaves
+    up on longer, so the charge must rise."""
+    gain = (q_late - q_early) / (2 * dt)
+    if not np.isfinite(gain) or not gain > 0:
+        raise SimError(f"pump: the charge a cycle does not rise with fb's delay "
+                       f"({q_early * 1e15:.1f} fC early, {q_late * 1e15:.1f} fC late)")
+    return float(gain)
+
+
+def pump(corner, folder, vctrl, c_vctrl, code=6, f_ac=1e6, more_vctrls=()):
     """The transistor pump with the real bias's iref, its output and c1 held
     at vctrl: up and dn currents, leakage with both off, the output current
     noise with both on (.noise on a current sense), the PFD's reset pulse
     t_on and the net charge a cycle with ref and fb aligned (the PFD driving
-    the pump), and the filter's R, C1, C2 from an AC run at f_ac.
+    the pump), the charge per unit phase from two more runs with fb
+    PHASE_SLOPE late and early and the pump on the filter, C1 held at
+    vctrl and the VCO's load c_vctrl (F) on vctrl (the gain that the loop
+    sees: with short pulses it follows vctrl's ripple, so it is neither the
+    DC current nor the held output's), and the filter's R, C1, C2 from an
+    AC run at f_ac.
     Returns {icp_up_a, icp_dn_a, r_ohm, c1_f, c2_f, leak_a, t_on_s, q_net_c,
-    noise_f_hz, noise_a2_hz}; with more_vctrls, also `points`, the currents,
+    icp_phase_a, noise_f_hz, noise_a2_hz}; with more_vctrls, also `points`, the currents,
     leakage and noise at vctrl and at each of those."""
     vdd = corner.vdd
     tref = 1 / 125e6
     icp = "\n".join(f"Vicp{k} icp{k} 0 {((code >> k) & 1) * vdd:g}" for k in range(4))
     edge = 30e-12
-    src = f"pulse(0 {{vdd}} 2n {edge:g} {edge:g} {tref / 2 - edge:g} {tref:g})"
+    shape = f"{edge:g} {edge:g} {tref / 2 - edge:g} {tref:g})"
+    src = f"pulse(0 {{vdd}} 2n {shape}"
+    src_fb = f"pulse(0 {{vdd}} {{2e-9 + dfb}} {shape}"
     pfd_deck = f"""* model bench: PFD reset pulse into the pump
 {corner.includes()}Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
@@ -498,7 +582,8 @@ Xl1 ivco ivco 0 0 {DIODE}
 Xl2 icml icml 0 0 {DIODE}
 Xl3 ibuf ibuf 0 0 {DIODE}
 Vrefs refs 0 {src}
-Vfbs fbs 0 {src}
+.param dfb = 0
+Vfbs fbs 0 {src_fb}
 Xir1 refs 0 0 vdd vdd refb sky130_fd_sc_hd__inv_1
 Xir2 refb 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
 Xif1 fbs 0 0 vdd vdd fbb sky130_fd_sc_hd__inv_1
@@ -513,7 +598,17 @@ Vc1 c1 0 {vctrl:.5f}
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "pump_pfd.cir"), "w") as f:
         f.write(pfd_deck)
+    with open(os.path.join(folder, "pump_phase.cir"), "w") as f:
+        f.write(pfd_deck.replace(f"Vout out 0 {vctrl:.5f}\n",
+                                 f"Vout out vf 0\nXlf vf c1 0 olas_lpf\nCvco vf 0 {c_vctrl:.4g}\n"
+                                 f".ic v(vf)={vctrl:.5f}\n"))
     levels = [vctrl] + [float(v) for v in more_vctrls]
+    pfd = ["source pump_pfd.cir", f"tran {STEP_PFD:g} {(T_ON_CYCLES - 1) * tref + 4.5e-9:.4g} 0 {STEP_PFD:g}",
+           "wrdata pump_pfd.txt v(up) v(dn) i(vout)", "destroy all", "source pump_phase.cir"]
+    for name, dfb in (("pump_late", PHASE_SLOPE), ("pump_early", -PHASE_SLOPE)):
+        pfd += [f"alterparam dfb = {dfb:g}", "reset",
+                f"tran {STEP_PFD:g} {(PHASE_CYCLES - 1) * tref + 4.5e-9:.4g} 0 {STEP_PFD:g}",
+                f"wrdata {name}.txt v(up) v(dn) i(vout)", "destroy all"]
     dc = []
     for j, v in enumerate(levels):
         dc += [f"alter vout dc = {v:.5f}", f"alter vc1 dc = {v:.5f}",
@@ -567,9 +662,7 @@ let c1_f = imag(-i(vc1c))/(2*pi*{f_ac:g})
 echo "r_ohm = $&r_ohm"
 echo "c1_f = $&c1_f"
 echo "c2_f = $&c2_f"
-source pump_pfd.cir
-tran {STEP_PFD:g} {(T_ON_CYCLES - 1) * tref + 4.5e-9:.4g} 0 {STEP_PFD:g}
-wrdata pump_pfd.txt v(up) v(dn) i(vout)
+{chr(10).join(pfd)}
 .endc
 .end
 """
@@ -597,10 +690,15 @@ wrdata pump_pfd.txt v(up) v(dn) i(vout)
     wd = pulse_widths(t[last], np.asarray(dn)[last], vdd / 2)
     if len(wu) != 1 or len(wd) != 1:
         raise SimError(f"PFD deck: {len(wu)} up and {len(wd)} dn pulses in the last cycle, expected one each")
-    q = charge(t, i_out)
+    q_net = last_cycle_charge(t, i_out, t0)
+    q_side = {}
+    for name in ("pump_late", "pump_early"):
+        ts, _, _, i_side = read_columns(os.path.join(folder, f"{name}.txt"), 4)
+        q_side[name] = last_cycle_charge(ts, i_side, 2e-9 + (PHASE_CYCLES - 1) * tref - tref / 4)
+    icp_phase = phase_gain(q_side["pump_early"], q_side["pump_late"], PHASE_SLOPE)
     out = dict(points[0])
     out.update(r_ohm=figures["r_ohm"], c1_f=figures["c1_f"], c2_f=figures["c2_f"],
-               t_on_s=0.5 * (wu[0] + wd[0]), q_net_c=float(q[-1] - np.interp(t0, t, q)))
+               t_on_s=0.5 * (wu[0] + wd[0]), q_net_c=q_net, icp_phase_a=icp_phase)
     if more_vctrls:
         out["points"] = points
     return out
@@ -719,8 +817,8 @@ def startup(corner, folder, state, f_state, params=None, fref=125e6, code=START_
     Run 1 (quiet): en_bias rises at 1 ns with hold asserted: ready and the
     precharge of vctrl and c1.  Run 2: the bias settled and vctrl at the
     hold's level, en_vco rises at 1 ns at the search's first code, class B
-    for VCO_WAIT reference cycles, then class C; the first count window
-    opens W_GAP cycles later.  The tank must run from en on: its swing
+    then class C and the first count window as the logic times them
+    (olas_model.startup_schedule).  The tank must run from en on: its swing
     shifts the varactors' bias, which then settles through the ladder over
     hundreds of ns.  Run 3: the VCO in class C at the hold's vctrl from the
     loops' state of the code table (state, with the code's frequency
@@ -793,10 +891,11 @@ wrdata settled.txt v(outp)-v(outn)
 
 def startup_times(params, fref, t_tail):
     """Class switch, first window's open and close, and the VCO run's end,
-    as the sequencer times them from en_vco at 1 ns."""
+    as the sequencer and the search time them from en_vco at 1 ns."""
     tref = 1 / fref
-    t_class = 1e-9 + params["VCO_WAIT"] * tref
-    t_open = t_class + params["W_GAP"] * tref
+    cycles = olas_model.startup_schedule(params)
+    t_class = 1e-9 + cycles["class_c"] * tref
+    t_open = 1e-9 + cycles["open"] * tref
     t_close = t_open + params["W_COARSE"] * tref
     return t_class, t_open, t_close, t_open + t_tail
 

@@ -70,7 +70,7 @@ VC_POINTS = (-0.15, 0.0, 0.15)  # vco_points around vmid for the preset's fit
 # of run T's own deck (pump off) measure the tank over SEED_SPAN, the second at
 # the first's correction by the fit's Kvco; the secant of the two sets vctrl.
 SEED_SPAN = (50e-9, 80e-9)    # amplitude loop settled from 50 ns (tt: within 0.1 MHz)
-SEED_LEAST = 0.02             # V: the second point at least this far from the first
+SEED_LEAST = 0.05             # V: the second point at least this far from the first (0.3 MHz is 2 % of Kvco)
 
 # RUN 0
 BRACKET = 200e-12             # static offset searched within +-BRACKET
@@ -659,10 +659,10 @@ wrdata run_s.txt {TANK[0]} {TANK[1]} vctrl
 
 
 def tank_frequency(waves, t_from=SEED_SPAN[0]):
-    """The tank's mean frequency over its rising crossings after t_from
-    (at least 20 of them)."""
+    """The tank's mean frequency after t_from, which must have settled
+    (its two halves within blocks.F_POINT_TOL)."""
     t = waves["time"]
-    return float(blocks.frequency(t, waves[TANK[0]] - waves[TANK[1]], t_from, t[-1], min_cycles=19))
+    return blocks.settled_read(t, waves[TANK[0]] - waves[TANK[1]], t_from, t[-1])
 
 
 def seed_vctrl(v_first, f_first, v_second, f_second, f_target=F_TARGET):
@@ -923,7 +923,9 @@ def run_a(corner, fit, offset, cycles=CYCLES_A):
 
 def preset(corner):
     """The preset as the logic leaves it: the band search on the code table
-    at vmid, then the chosen code's f(vctrl) fitted from three VCO points."""
+    at vmid, then the chosen code's f(vctrl) fitted from three VCO points.
+    The points take run T's step, so that they and the whole deck differ
+    by the circuit alone (10 ps reads 0.25 % below 5 ps at tt)."""
     vmid = corner.vdd / 2
     table = blocks.code_table(corner, os.path.join(corner.dir, "codes"))
     params = olas_model.rtl_params()
@@ -935,7 +937,7 @@ def preset(corner):
     if fail:
         raise sp.SimError(f"band search: no code brackets {F_TARGET / 1e6:.0f} MHz")
     points = blocks.vco_points(corner, os.path.join(corner.dir, "points"), code,
-                               [vmid + dv for dv in VC_POINTS])
+                               [vmid + dv for dv in VC_POINTS], step=STEP_T)
     fit = fit_points(points)
     if not 0.4 <= fit["v_lock"] <= corner.vdd - 0.4:
         raise sp.SimError(f"code {code} locks at {fit['v_lock']:.3f} V, outside the vctrl window")
@@ -943,8 +945,9 @@ def preset(corner):
 
 
 def loop_params(pre, pump, divider, fref=FREF):
-    """The model's parameters at this corner, from the blocks' measurements."""
-    return dict(icp=0.5 * (pump["icp_up_a"] + pump["icp_dn_a"]), r=pump["r_ohm"], c1=pump["c1_f"],
+    """The model's parameters at this corner, from the blocks' measurements;
+    the pump's gain is its charge per unit phase, not its DC current."""
+    return dict(icp=pump["icp_phase_a"], r=pump["r_ohm"], c1=pump["c1_f"],
                 c2=pump["c2_f"] + pre["c_vctrl"], kvco=pre["k1"], n=N_DIV, fref=fref,
                 t_div=divider["delay_s"])
 
@@ -1063,7 +1066,7 @@ def body(corner):
     else:
         settling = whole
     side = [("run0", lambda: run0(corner, pre["v_lock"])),
-            ("pump", lambda: blocks.pump(corner, os.path.join(corner.dir, "pump"), pre["v_lock"]))]
+            ("pump", lambda: blocks.pump(corner, os.path.join(corner.dir, "pump"), pre["v_lock"], pre["c_vctrl"]))]
     if not do_a:
         side.append(("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))))
     side.append(("runb", lambda: run_b(corner, pre["code"], pre["v_lock"], got["run0"]["static_offset_s"],
@@ -1076,15 +1079,20 @@ def body(corner):
         pump, div = got["pump"], got["divider"]
         fref_b = 1 / got["runb"]["period"] if "runb" in got else FREF
         params = loop_params(pre, pump, div, fref_b)
-        figures.update(icp_ua=params["icp"] * 1e6, icp_up_ua=pump["icp_up_a"] * 1e6,
+        figures.update(icp_ua=params["icp"] * 1e6, icp_dc_ua=0.5e6 * (pump["icp_up_a"] + pump["icp_dn_a"]),
+                       icp_up_ua=pump["icp_up_a"] * 1e6,
                        icp_dn_ua=pump["icp_dn_a"] * 1e6, r_kohm=params["r"] / 1e3,
                        c1_pf=params["c1"] * 1e12, c2_pf=pump["c2_f"] * 1e12,
                        t_div_ps=params["t_div"] * 1e12, divider_ratio=div["ratio"])
     if "seed" in got:
         seed = got["seed"]
+        kvco_blocks = pre["k1"] + pre["k2"] * (seed["v_second"] - pre["v_lock"])
         figures.update(vctrl_seed_v=seed["v_seed"], f_preset_whole_mhz=seed["f_preset"] / 1e6,
                        vctrl_second_v=seed["v_second"], f_second_whole_mhz=seed["f_second"] / 1e6,
-                       kvco_whole_mhz_per_v=seed["kvco"] / 1e6)
+                       kvco_whole_mhz_per_v=seed["kvco"] / 1e6,
+                       kvco_blocks_secant_mhz_per_v=kvco_blocks / 1e6,
+                       f_gap_whole_pct=100 * (seed["f_preset"] / F_TARGET - 1),
+                       kvco_gap_whole_pct=100 * (seed["kvco"] / kvco_blocks - 1))
     offset0 = None
     if "run0" in got:
         offset0 = got["run0"]["static_offset_s"]

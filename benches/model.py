@@ -1,6 +1,7 @@
 import os
 import resource
 import sys
+import threading
 import time
 
 import numpy as np
@@ -26,9 +27,9 @@ def cpu_seconds():
 
 
 def stage(label, began):
-    """CPU seconds since `began`, to stderr under label; returns the new mark."""
-    now = cpu_seconds()
-    print(f"cpu {label}: {now - began:.1f} s", file=sys.stderr)
+    """Wall seconds since `began`, to stderr under label; returns the new mark."""
+    now = time.time()
+    print(f"{label}: {now - began:.1f} s wall, {cpu_seconds():.0f} CPU-s so far", file=sys.stderr, flush=True)
     return now
 
 
@@ -48,20 +49,42 @@ def lock_point(corner, folder, code, f_mid, target, state):
     return point
 
 
+class Lane(threading.Thread):
+    """Steps run one after the other, each result stored under its name; a
+    step that fails ends the lane and is kept for the report."""
+
+    def __init__(self, steps, results, errors, done):
+        super().__init__()
+        self.steps, self.results, self.errors, self.done = steps, results, errors, done
+
+    def run(self):
+        for k, (name, step) in enumerate(self.steps):
+            began = time.time()
+            try:
+                self.results[name] = step()
+            except (sp.SimError, ValueError, OSError, KeyError) as err:
+                self.errors.append(f"{name}: {err!r}" if isinstance(err, KeyError) else f"{name}: {err}")
+                for later, _ in self.steps[k:]:
+                    self.done[later].set()
+                return
+            self.done[name].set()
+            stage(name, began)
+
+
 def body(corner):
     start = time.time()
     params = om.rtl_params()
+    schedule = om.startup_schedule(params)
     n = params["N_DIV"]
     vmid = corner.vdd / 2
     folder = corner.dir
     budget = {}
 
-    # BLOCKS AT THIS CORNER
-    mark = cpu_seconds()
-    _, table = blocks.code_table(corner, os.path.join(folder, "codes"))
-    state = blocks.table_state(os.path.join(folder, "codes"))
+    # CODE TABLE: the codes that the search and the landing bounds need
+    mark = time.time()
+    f_mid, state, waves = blocks.search_table(corner, os.path.join(folder, "codes"),
+                                              [fref for _, fref in MODES], params)
     mark = stage("code table", mark)
-    f_mid = table[:, 0]
     modes = {}
     for mode, fref in MODES:
         target = n * fref
@@ -70,35 +93,77 @@ def body(corner):
             return om.window_count(f_mid[code], fref, window, n)
 
         code, fail = om.band_search(count, params)
-        point = lock_point(corner, os.path.join(folder, f"vco{mode}"), code, f_mid[code], target, state)
-        modes[mode] = dict(fref=fref, target=target, code=code, fail=fail, point=point,
+        reach = om.reachable_codes(f_mid, fref, params)
+        modes[mode] = dict(fref=fref, target=target, code=code, fail=fail, reach=reach,
                            landing=f_mid[code] - target,
-                           bound=om.landing_bound(f_mid, code, fref, params))
-    mark = stage("VCO points", mark)
-    v4 = modes["4000"]["point"]["vctrl_lock"]
-    v3 = modes["3840"]["point"]["vctrl_lock"]
-    cp = blocks.pump(corner, os.path.join(folder, "pump"), v4, code=ICP_CODE, more_vctrls=[v3])
+                           bound=max(om.landing_bound(f_mid, c, fref, params) for c in reach))
+
+    # BLOCKS AT THIS CORNER, in two lanes after the code table: the start-up
+    # deck then the pump and the divider at the lock points; the lock points
+    # then the VCO noise at the 4.00 GHz one
+    got, errors = {}, []
+    names = ("startup", "pump", "divider", "point3840", "point4000", "noise")
+    done = {name: threading.Event() for name in names}
+
+    def need(name):
+        done[name].wait()
+        if name not in got:
+            raise sp.SimError(f"no result from {name}")
+        return got[name]
+
+    def point(mode):
+        m = modes[mode]
+        return lock_point(corner, os.path.join(folder, f"vco{mode}"), m["code"], f_mid[m["code"]],
+                          m["target"], state)
+
+    def pump():
+        p4 = need("point4000")
+        return blocks.pump(corner, os.path.join(folder, "pump"), p4["vctrl_lock"], p4["c_vctrl_f"], code=ICP_CODE,
+                           more_vctrls=[need("point3840")["vctrl_lock"]])
+
+    def divider():
+        div = blocks.divider_delay(corner, os.path.join(folder, "divider"), f_hz=modes["4000"]["target"],
+                                   amp_v=need("point4000")["amp_v"])
+        if abs(div["ratio"] - n) > 0.01:
+            raise sp.SimError(f"divider ratio {div['ratio']:.3f}, not {n}")
+        return div
+
+    def noise():
+        pm = modes[PN_MODE]
+        return pnoise.estimate(corner, os.path.join(folder, "pn"), pm["code"], need(f"point{PN_MODE}")["vctrl_lock"],
+                               effort="model")
+
+    lanes = [[("startup", lambda: blocks.startup(corner, os.path.join(folder, "startup"), state,
+                                                 f_mid[blocks.STATE_CODE], params)),
+              ("pump", pump), ("divider", divider)],
+             [("point4000", lambda: point("4000")), ("point3840", lambda: point("3840")), ("noise", noise)]]
+    threads = [Lane(steps, got, errors, done) for steps in lanes]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    for name in names:
+        if not done[name].is_set():
+            errors.append(f"{name}: not run")
+    if errors:
+        raise sp.SimError("; ".join(errors))
+    for mode in modes:
+        modes[mode]["point"] = got[f"point{mode}"]
+    cp, div, st, est = got["pump"], got["divider"], got["startup"], got["noise"]
     pump_at = {"4000": cp["points"][0], "3840": cp["points"][1]}
-    mark = stage("pump and filter", mark)
-    div = blocks.divider_delay(corner, os.path.join(folder, "divider"), f_hz=modes["4000"]["target"],
-                               amp_v=modes["4000"]["point"]["amp_v"])
-    if abs(div["ratio"] - n) > 0.01:
-        raise sp.SimError(f"divider ratio {div['ratio']:.3f}, not {n}")
-    mark = stage("divider", mark)
-    st = blocks.startup(corner, os.path.join(folder, "startup"), state, f_mid[blocks.STATE_CODE], params)
-    mark = stage("start-up", mark)
     pm = modes[PN_MODE]
-    est = pnoise.estimate(corner, os.path.join(folder, "pn"), pm["code"],
-                          pm["point"]["vctrl_lock"], effort="model")
-    mark = stage("VCO noise", mark)
+    mark = stage("blocks", mark)
     if est["fm_unresolved"]:
         print(f"VCO noise: FM entries with no measurable sensitivity: {', '.join(est['fm_unresolved'])}",
               file=sys.stderr)
 
     # MODEL AT EACH FREQUENCY
+    # The pump's gain is its charge per unit phase, measured at the 4.00 GHz
+    # lock point; at 3.84 GHz its DC current scales it.
+    gain = cp["icp_phase_a"] / (0.5 * (cp["icp_up_a"] + cp["icp_dn_a"]))
     for mode, m in modes.items():
         p, pu = m["point"], pump_at[mode]
-        icp = 0.5 * (pu["icp_up_a"] + pu["icp_dn_a"])
+        icp = gain * 0.5 * (pu["icp_up_a"] + pu["icp_dn_a"])
         loop = dict(icp=icp, r=cp["r_ohm"], c1=cp["c1_f"], c2=cp["c2_f"] + p["c_vctrl_f"],
                     kvco=p["kvco_hz_per_v"], n=n, fref=m["fref"], t_div=div["delay_s"])
         freq = om.frequency_figures(**loop)
@@ -111,7 +176,7 @@ def body(corner):
                                    pu["noise_f_hz"], pu["noise_a2_hz"], cp["t_on_s"], corner.temp)
         jit = om.jitter_budget(f, sources, m["target"])
 
-        lock = om.lock_settling(pu["icp_up_a"], pu["icp_dn_a"], cp["r_ohm"], cp["c1_f"],
+        lock = om.lock_settling(gain * pu["icp_up_a"], gain * pu["icp_dn_a"], cp["r_ohm"], cp["c1_f"],
                                 loop["c2"], loop["kvco"], n, m["fref"], div["delay_s"],
                                 cp["t_on_s"], m["bound"], leak=pu["leak_a"])
         total, parts = om.lock_time(st["ready_s"], lock["settle_s"], m["fref"], params)
@@ -119,7 +184,7 @@ def body(corner):
         m.update(freq=freq, jit=jit, lock=lock, lock_s=total, parts=parts, loop=loop,
                  pn_1mhz=float(pnoise.spectrum(est, [1e6])[0] + 20 * np.log10(m["target"] / pm["target"])))
 
-    mark = stage("model", mark)
+    stage("model", mark)
 
     # FIGURES: the rows' four, once for each frequency
     for name, pick in (("bw_mhz", lambda m: m["freq"]["bw_mhz"]),
@@ -142,6 +207,9 @@ def body(corner):
             f"kvco_{mode}_mhz_per_v": lp["kvco"] / 1e6, f"c_vctrl_{mode}_pf": p["c_vctrl_f"] * 1e12,
             f"c_vctrl_fast_{mode}_pf": p["c_vctrl_fast_f"] * 1e12, f"c2_total_{mode}_pf": lp["c2"] * 1e12,
             f"amp_{mode}_v": p["amp_v"], f"icp_{mode}_ua": lp["icp"] * 1e6,
+            f"icp_dc_{mode}_ua": 0.5e6 * (pump_at[mode]["icp_up_a"] + pump_at[mode]["icp_dn_a"]),
+            f"reachable_codes_{mode}": len(m["reach"]), f"reachable_low_{mode}": min(m["reach"]),
+            f"reachable_high_{mode}": max(m["reach"]), f"reachable_mask_{mode}": sum(1 << c for c in m["reach"]),
             f"icp_r_{mode}_v": lp["icp"] * lp["r"],
             f"pn_1mhz_{mode}_dbc": m["pn_1mhz"],
             f"settle_{mode}_us": m["lock"]["settle_s"] * 1e6,
@@ -157,6 +225,7 @@ def body(corner):
     # FIGURES: blocks shared by both frequencies
     budget.update({
         "icp_up_ua": cp["icp_up_a"] * 1e6, "icp_dn_ua": cp["icp_dn_a"] * 1e6,
+        "icp_phase_ua": cp["icp_phase_a"] * 1e6, "icp_phase_share": gain,
         "pump_leak_na": cp["leak_a"] * 1e9, "t_on_ns": cp["t_on_s"] * 1e9,
         "static_offset_ps": -cp["q_net_c"] / (0.5 * (cp["icp_up_a"] + cp["icp_dn_a"])) * 1e12,
         "r_kohm": cp["r_ohm"] / 1e3, "c1_pf": cp["c1_f"] * 1e12, "c2_mim_pf": cp["c2_f"] * 1e12,
@@ -173,14 +242,15 @@ def body(corner):
         "pn_flicker_corner_khz": est["flicker_corner_hz"] / 1e3, "pn_amp_v": est["amp_v"],
         "pn_fm_unresolved": len(est["fm_unresolved"]),
         "n_div": n, "vco_wait_cycles": params["VCO_WAIT"], "search_cycles": om.search_cycles(params),
-        "assumed_seq_cycles": om.SEQ_CYCLES, "assumed_ref_l_10k_dbc": om.REF_L_10K,
+        "class_c_cycles": schedule["class_c"], "first_window_cycles": schedule["open"],
+        "seq_cycles": om.sequencer_cycles(), "assumed_ref_l_10k_dbc": om.REF_L_10K,
         "assumed_ref_floor_dbc": om.REF_L_FLOOR, "assumed_div_jitter_fs": om.DIV_EDGE_JITTER * 1e15,
         "assumed_buf_jitter_fs": om.BUF_EDGE_JITTER * 1e15,
-        "f_code0_vmid_mhz": f_mid[0] / 1e6, "f_code15_vmid_mhz": f_mid[15] / 1e6,
+        "codes_run": int(np.isfinite(f_mid).sum()), "code_table_waves": waves,
     })
+    budget["wall_s"] = time.time() - start
     budget["cpu_s"] = cpu_seconds()
     sp.report(budget)
-    print(f"model bench: {time.time() - start:.0f} s wall", file=sys.stderr)
 
 
 def checked(corner):

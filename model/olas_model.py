@@ -22,7 +22,6 @@ BAND = (10e3, 60e6)           # jitter integration
 GRID_POINTS = 1500
 
 # LOCK TIME
-SEQ_CYCLES = 12               # reset and ready synchronisers, state changes
 LOCK_BAND = 5e-12
 PHASES = 16                   # starting ref-fb phases tried at CLOSE
 SETTLE_CYCLES = 1200          # sampled-data run after CLOSE
@@ -444,21 +443,46 @@ def lock_settling(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div, t_on, df_land
     return worst_settling(runs)
 
 
-def lock_time(ready_s, settle_s, fref, params, seq_cycles=SEQ_CYCLES):
+def lock_time(ready_s, settle_s, fref, params):
     """Reset release to lock: bias ready, the VCO state, the search, the
     sequencer's own cycles and the loop's settling from CLOSE."""
     tref = 1 / fref
-    parts = dict(ready=ready_s, vco_wait=params["VCO_WAIT"] * tref,
-                 search=search_cycles(params) * tref, sequencer=seq_cycles * tref,
+    parts = dict(ready=ready_s, vco_wait=startup_schedule(params)["search"] * tref,
+                 search=search_cycles(params) * tref, sequencer=sequencer_cycles() * tref,
                  settle=settle_s)
     return sum(parts.values()), parts
+
+
+# START-UP SCHEDULE AS THE LOGIC RUNS IT
+# The sequencer and the search run on clk_half, one edge every two reference
+# cycles, and halve the package's constants (VCO_CYCLES = VCO_WAIT / 2 in
+# olas_sequencer, SETTLE_CYCLES = (W_GAP - W_READ) / 2 in olas_search).
+
+def startup_schedule(params):
+    """Reference cycles from en_vco to the class switch (vint_c), to the
+    search's start and to the opening of its first count window."""
+    vco = params["VCO_WAIT"] // 2
+    settle = (params["W_GAP"] - params["W_READ"]) // 2
+    return {"class_c": 2 * (vco // 2), "search": 2 * vco, "open": 2 * (vco + settle)}
+
+
+def sequencer_cycles():
+    """Reference cycles of the logic outside the bias's ready, the VCO wait,
+    the search and the settling: from reset release to en_bias, the
+    reference enable (reset synchroniser 2, select synchroniser 2, allowed
+    1), clk_half's reset synchroniser (2) and OFF's count (3 clk_half
+    cycles); from ready to en_vco, the ready synchroniser (2 clk_half
+    cycles). A ready between clk_half edges adds up to two more."""
+    to_bias = (2 + 2 + 1) + 2 + 2 * 3
+    to_vco = 2 * 2
+    return to_bias + to_vco
 
 
 # BAND SEARCH AS THE LOGIC RUNS IT
 
 PKG = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                    "rtl", "olas_pkg.sv")
-PKG_NAMES = ("N_DIV", "W_COARSE", "W_FINE", "W_GAP", "VCO_WAIT")
+PKG_NAMES = ("N_DIV", "W_COARSE", "W_FINE", "W_GAP", "W_READ", "VCO_WAIT")
 
 
 def rtl_params(path=PKG):
@@ -551,7 +575,85 @@ def landing_bound(f_mid, code, fref, params):
     """Worst frequency error at vmid that the search can leave: half the
     step to the neighbouring codes plus one count of the fine window."""
     neighbours = [abs(f_mid[code] - f_mid[c]) for c in (code - 1, code + 1) if 0 <= c < len(f_mid)]
+    if not np.all(np.isfinite(neighbours)):
+        raise ValueError(f"landing bound of code {code}: a neighbour's frequency is not known")
     return 0.5 * max(neighbours) + params["N_DIV"] * fref / params["W_FINE"]
+
+
+def window_counts(f_vco, fref, window, n_div):
+    """The counts a window can give with fb's phase: the floor and the
+    ceiling of its exact count."""
+    exact = window * f_vco / (n_div * fref)
+    if not np.isfinite(exact):
+        raise ValueError(f"no count for a frequency of {f_vco}")
+    return sorted({int(np.floor(exact)), int(np.ceil(exact))})
+
+
+def search_outcomes(counts, params):
+    """Every (code, search_fail) that the logic's search can end on when a
+    window on a code may count any of counts(code, window), as
+    band_search decides; counts returning nothing ends that branch
+    unanswered."""
+    ends = set()
+    w = params["W_FINE"]
+
+    def finish(code, last):
+        if code == 15 and last[0] == 15:
+            ends.add((15, last[1] > w))
+            return
+        other = code + 1 if last[0] == code else code
+        for n in counts(other, w):
+            got = {last[0]: last[1], other: n}
+            if code == 0 and got[0] < w:
+                ends.add((0, True))
+            else:
+                ends.add((min((code, code + 1), key=lambda c: (abs(got[c] - w), c)), False))
+
+    def decide(code, bit, last):
+        if bit < 0:
+            finish(code, last)
+            return
+        window = params["W_COARSE"] if bit >= 2 else params["W_FINE"]
+        trial = code | (1 << bit)
+        for n in counts(trial, window):
+            decide(trial if n >= window else code, bit - 1, (trial, n))
+
+    decide(0, 3, None)
+    return ends
+
+
+def reachable_codes(f_mid, fref, params):
+    """Codes the search can land on at fref with floor and ceiling counts
+    (f_mid: frequency at vmid by code); a search_fail end raises."""
+    def counts(code, window):
+        return window_counts(f_mid[code], fref, window, params["N_DIV"])
+
+    ends = search_outcomes(counts, params)
+    if any(fail for _, fail in ends):
+        raise ValueError(f"the search can end on search_fail at {fref / 1e6:.2f} MHz")
+    return sorted(code for code, _ in ends)
+
+
+def codes_to_measure(f_known, frefs, params):
+    """Codes whose frequency the search at any of frefs can still ask for,
+    with floor and ceiling counts, given f_known (code: Hz at vmid); once
+    none is missing, the neighbours that the landing bound of each
+    reachable code needs."""
+    missing = set()
+
+    def counts(code, window, fref):
+        if code not in f_known:
+            missing.add(code)
+            return []
+        return window_counts(f_known[code], fref, window, params["N_DIV"])
+
+    ends = set()
+    for fref in frefs:
+        ends |= search_outcomes(lambda c, w, fref=fref: counts(c, w, fref), params)
+    if missing:
+        return sorted(missing)
+    near = {c + d for c, _ in ends for d in (-1, 1) if 0 <= c + d < 16}
+    return sorted(near - set(f_known))
 
 
 # FIGURES AT THE DESIGN VALUES

@@ -7,7 +7,9 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import blocks  # noqa: E402
+import olas_model as om  # noqa: E402
 from olas_spice import SimError  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -306,16 +308,70 @@ def test_missing_wrdata_fails(tmp_path):
 
 
 def test_startup_times_follow_the_sequencer_windows():
-    p = dict(VCO_WAIT=2, W_GAP=1, W_COARSE=4)
+    p = dict(VCO_WAIT=8, W_GAP=6, W_READ=2, W_COARSE=4)
     t_class, t_open, t_close, t_run = blocks.startup_times(p, 125e6, 100e-9)
-    assert t_class == pytest.approx(17e-9)
-    assert t_open == pytest.approx(25e-9)
-    assert t_close == pytest.approx(57e-9)
-    assert t_run == pytest.approx(125e-9)
+    assert t_class == pytest.approx(33e-9)
+    assert t_open == pytest.approx(97e-9)
+    assert t_close == pytest.approx(129e-9)
+    assert t_run == pytest.approx(197e-9)
     slower = blocks.startup_times(p, 62.5e6, 100e-9)
     assert slower[2] - slower[1] == pytest.approx(2 * (t_close - t_open))
 
 
+def test_startup_times_of_the_logic_at_125_mhz():
+    t_class, t_open, _, _ = blocks.startup_times(om.rtl_params(), 125e6, 100e-9)
+    assert t_class == pytest.approx(129e-9)
+    assert t_open == pytest.approx(289e-9)
+
+
 def test_startup_times_need_the_window_lengths():
     with pytest.raises(KeyError):
-        blocks.startup_times(dict(VCO_WAIT=2, W_GAP=1), 125e6, 100e-9)
+        blocks.startup_times(dict(VCO_WAIT=2, W_GAP=1, W_READ=0), 125e6, 100e-9)
+    with pytest.raises(KeyError):
+        blocks.startup_times(dict(VCO_WAIT=2, W_GAP=1, W_COARSE=4), 125e6, 100e-9)
+
+
+# SETTLED READ AND THE PUMP'S PHASE GAIN
+
+def _sine(f, t1=30e-9, drift=0.0, step=2e-12):
+    t = np.arange(0, t1, step)
+    phase = 2 * np.pi * (f * t + 0.5 * drift * t * t)
+    return t, np.sin(phase)
+
+
+def test_settled_read_of_a_steady_sine():
+    t, v = _sine(3.99e9)
+    assert blocks.settled_read(t, v, 20e-9, 30e-9) == pytest.approx(3.99e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_read_still_moving_fails(sign):
+    slow = sign * 1e6 / 5e-9                  # halves 1 MHz apart
+    t, v = _sine(3.99e9, drift=slow)
+    assert blocks.settled_read(t, v, 20e-9, 30e-9, tol=2e6) == pytest.approx(3.99e9 + slow * 25e-9, rel=2e-5)
+    t, v = _sine(3.99e9, drift=3 * slow)
+    with pytest.raises(SimError):
+        blocks.settled_read(t, v, 20e-9, 30e-9, tol=2e6)
+
+
+def test_settled_read_of_a_short_run_fails():
+    t, v = _sine(3.99e9, t1=21e-9)
+    with pytest.raises(SimError):
+        blocks.settled_read(t, v, 20e-9, 30e-9)
+
+
+def test_phase_gain_known_and_its_sign():
+    dt = 200e-12
+    q_early, q_late = -2e-15 - 120e-6 * dt, -2e-15 + 120e-6 * dt
+    assert blocks.phase_gain(q_early, q_late, dt) == pytest.approx(120e-6)
+    with pytest.raises(SimError):
+        blocks.phase_gain(q_late, q_early, dt)
+    with pytest.raises(SimError):
+        blocks.phase_gain(float("nan"), q_late, dt)
+
+
+def test_last_cycle_charge_of_a_pulse():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where((t > 6e-9) & (t < 6.5e-9), 100e-6, 0.0)
+    assert blocks.last_cycle_charge(t, i, 5e-9) == pytest.approx(50e-15, rel=0.02)
+    assert blocks.last_cycle_charge(t, i, 7e-9) == pytest.approx(0.0, abs=1e-18)

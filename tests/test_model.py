@@ -225,15 +225,29 @@ def test_unstable_loop_is_reported_unsettled():
 
 
 def test_lock_time_adds_its_parts():
-    p = dict(N_DIV=32, W_COARSE=64, W_FINE=128, W_GAP=8, VCO_WAIT=32)
+    p = dict(N_DIV=32, W_COARSE=64, W_FINE=128, W_GAP=8, W_READ=4, VCO_WAIT=32)
     total, parts = om.lock_time(0.1e-6, 2e-6, 125e6, p)
     assert parts["search"] == pytest.approx((2 * 72 + 3 * 136) * 8e-9)
-    assert total == pytest.approx(0.1e-6 + 2e-6 + (32 + 552 + om.SEQ_CYCLES) * 8e-9)
+    assert parts["sequencer"] == pytest.approx(17 * 8e-9)
+    assert total == pytest.approx(0.1e-6 + 2e-6 + (32 + 552 + 17) * 8e-9)
+
+
+def test_schedule_of_the_logic():
+    # the logic bench measured en_bias 13 and en_vco 4 reference cycles after
+    # reset and ready, vint_c 16 and SEARCH 32 after en_vco
+    got = om.startup_schedule(om.rtl_params())
+    assert got == {"class_c": 16, "search": 32, "open": 36}
+    assert om.sequencer_cycles() == 17
+
+
+def test_schedule_halves_the_constants_on_clk_half():
+    got = om.startup_schedule(dict(VCO_WAIT=22, W_GAP=10, W_READ=2))
+    assert got == {"class_c": 10, "search": 22, "open": 30}
 
 
 # BAND SEARCH
 
-P = dict(N_DIV=32, W_COARSE=64, W_FINE=128, W_GAP=8, VCO_WAIT=32)
+P = dict(N_DIV=32, W_COARSE=64, W_FINE=128, W_GAP=8, W_READ=4, VCO_WAIT=32)
 
 
 def counter(f_mid, fref=125e6):
@@ -252,6 +266,70 @@ def test_band_search_lands_on_the_nearer_count():
 def test_band_search_flags_a_target_outside_the_band():
     assert om.band_search(counter(3900e6 - 30e6 * np.arange(16)), P) == (0, True)
     assert om.band_search(counter(5200e6 - 30e6 * np.arange(16)), P) == (15, True)
+
+
+def _pair_table(miss5, miss6, step=70e6, fref=125e6):
+    """Codes 5 and 6 that count 128 + miss5 and 128 + miss6 over the fine
+    window, the others 70 MHz apart on either side."""
+    count_hz = 32 * fref / 128
+    f5, f6 = 4000e6 + miss5 * count_hz, 4000e6 + miss6 * count_hz
+    codes = np.arange(16)
+    return np.where(codes <= 5, f5 + (5 - codes) * step, f6 - (codes - 6) * step)
+
+
+def test_window_counts_are_floor_and_ceiling():
+    assert om.window_counts(4000e6, 125e6, 128, 32) == [128]
+    assert om.window_counts(4000e6 + 0.4 * 31.25e6, 125e6, 128, 32) == [128, 129]
+    with pytest.raises(ValueError):
+        om.window_counts(float("nan"), 125e6, 128, 32)
+
+
+@pytest.mark.parametrize("f_mid", [4500e6 - 70e6 * np.arange(16), 4555e6 - 70e6 * np.arange(16),
+                                   4470e6 - 70e6 * np.arange(16), _pair_table(1.57, -0.67)])
+def test_search_outcomes_with_floor_counts_is_band_search(f_mid):
+    def floor(code, window):
+        return [om.window_count(f_mid[code], 125e6, window, 32)]
+    assert om.search_outcomes(floor, P) == {om.band_search(counter(f_mid), P)}
+
+
+def test_reachable_codes_of_a_near_tie():
+    # the review's tt case: code 6 is 0.67 count off, code 5 1.57
+    assert om.reachable_codes(_pair_table(1.57, -0.67), 125e6, P) == [5, 6]
+    # mirrored, the lower code is the nearer one and wins every tie
+    assert om.reachable_codes(_pair_table(0.67, -1.57), 125e6, P) == [5]
+
+
+def test_reachable_codes_of_a_clear_choice_in_both_orders():
+    assert om.reachable_codes(_pair_table(0.4, -1.6), 125e6, P) == [5]
+    assert om.reachable_codes(_pair_table(2.3, -0.2), 125e6, P) == [6]
+
+
+def test_reachable_codes_outside_the_band_fail():
+    with pytest.raises(ValueError):
+        om.reachable_codes(3900e6 - 30e6 * np.arange(16), 125e6, P)
+
+
+def test_codes_to_measure_follows_the_search_then_the_neighbours():
+    f_mid = _pair_table(1.57, -0.67)
+    known, waves = {8: f_mid[8]}, 0
+    while True:
+        more = om.codes_to_measure(known, [120e6, 125e6], P)
+        if not more:
+            break
+        waves += 1
+        assert not set(more) & set(known)
+        known.update({c: f_mid[c] for c in more})
+    assert {4, 5, 6, 7} <= set(known)
+    assert len(known) < 16 and waves <= 6
+    reach = set(om.reachable_codes(f_mid, 125e6, P)) | set(om.reachable_codes(f_mid, 120e6, P))
+    assert all(c + d in known for c in reach for d in (-1, 1) if 0 <= c + d < 16)
+
+
+def test_landing_bound_without_a_neighbour_fails():
+    f_mid = 4500e6 - 70e6 * np.arange(16)
+    f_mid[8] = np.nan
+    with pytest.raises(ValueError):
+        om.landing_bound(f_mid, 7, 125e6, P)
 
 
 def test_landing_bound_is_half_the_wider_step_and_a_count():

@@ -41,7 +41,9 @@ other points have not been rerun.
 
 ## Blocks measured at each point
 
-The bench runs one ngspice process at a time, at the corner and
+The bench runs the code table first, then its other decks in two lanes
+of one ngspice process each (the start-up deck, then the pump and the
+divider; the lock points, then the VCO noise), at the corner and
 temperature that signoff sets, through `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST`. The tank is loaded by the CML divide-by-2 and its
 converter as transistors, with the first TSPC stage's clock (6 fF) and the
@@ -51,17 +53,21 @@ transistors (tt 27 °C, code 6, vctrl 0.9 V) ran 0.9 MHz faster.
 
 | deck | what it gives |
 |---|---|
-| code table | an 80 ns run at code 8 and vmid gives the loops' settled state; then every bank code at vmid from that state, kicked near its settled swing, 5 ps steps, the frequency counted from 0.3 to 2.8 ns |
-| band search | `band_search` on the table as the logic runs it (windows from `rtl/olas_pkg.sv`): the code for each frequency and its landing |
-| lock point | the chosen code at vmid moved by the frequency error: two runs from the code table's settled state at ± 25 mV give f and Kvco; each run then steps vctrl by 50 mV, and the charge that vctrl delivers over 10 ns, read at the tank's crossings, gives C(vctrl); the lock vctrl follows from f and Kvco |
-| pump and filter | the pump with the real bias's iref and its output held at each lock vctrl: up, dn, leakage, and the output current noise with both on (`.noise` on a current sense); the PFD driving the pump with ref and fb aligned: the reset pulse t_on and the net charge a cycle; R, C1, C2 by AC |
+| code table | an 80 ns run at code 8 and vmid gives the loops' settled state; then bank codes at vmid from that state, kicked near their settled swing, 5 ps steps, the frequency counted from 0.3 to 2.8 ns. The codes run in waves: code 8, then each time the codes that the search at either frequency can still ask for with floor or ceiling counts, then the neighbours that the landing bounds need |
+| band search | `band_search` on the table as the logic runs it (windows from `rtl/olas_pkg.sv`): the code for each frequency with floor counts and its landing; `reachable_codes`: every code the search can land on with floor or ceiling counts (ties to the lower code) |
+| lock point | the chosen code at vmid moved by the frequency error: two runs from the code table's settled state at ± 25 mV give f and Kvco, read from 20 to 30 ns after the kick (the two halves within 2 MHz); each run then steps vctrl by 50 mV, and the charge that vctrl delivers over 10 ns, read at the tank's crossings, gives C(vctrl); the lock vctrl follows from f and Kvco |
+| pump and filter | the pump with the real bias's iref and its output held at each lock vctrl: up, dn, leakage, and the output current noise with both on (`.noise` on a current sense); the PFD driving the pump with ref and fb aligned: the reset pulse t_on and the net charge a cycle; with fb 200 ps late and early and the pump on the filter (C1 held, the VCO's C(vctrl) on vctrl): the charge per unit phase, the loop's Icp; R, C1, C2 by AC |
 | divider | the divider with the real bias driven by the tank's measured swing at 4.00 GHz through 200 Ω a side, fb on the PFD, a logic flop and 10 fF: the delay from the tank's edge to fb, walked back stage by stage, and the ratio |
-| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B for VCO_WAIT cycles, class C, run 100 ns into the first count window; against the same VCO in class C from the code table's settled state, kicked near its swing and read from 30 to 70 ns, the count error of the first window; both runs at fixed 20 ps steps |
+| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B, class C and the first count window at 16 and 36 reference cycles after en_vco as the logic times them, run 100 ns into that window; against the same VCO in class C from the code table's settled state, kicked near its swing and read from 30 to 70 ns, the count error of the first window; both runs at fixed 20 ps steps |
 | VCO noise | `pnoise.estimate(effort="model")` at the 4.00 GHz lock point (impulse sensitivity and `.noise`, by the phase-noise bench's method) |
 
-Kvco and C(vctrl) are the values at the loop's own frequencies. Kvco comes
-from two operating points, so the varactor gates' 20 kΩ bias (16 ns) has
-settled. C(vctrl) is read 10 ns after its step and still rises by about
+Kvco and C(vctrl) are the values at the loop's own frequencies. A kick
+leaves about 15 % more swing than the settled one, and the first 2.5 ns
+after it read 0.24 % high at tt, so the lock points read from 20 ns on;
+the code table keeps the short read and its bias (note
+model-vco-point-settling). The pump's charge per unit phase is taken in
+place of its DC current, because with pulses this short it follows what
+holds the pump's output (note model-pump-phase-gain). C(vctrl) is read 10 ns after its step and still rises by about
 5 % over the next 15 ns, so it is a little low; 0.1 pF more C2 moves
 peaking by 0.01 dB.
 
@@ -85,13 +91,17 @@ power.
 Lock time runs from reset release to the phase error staying within 5 ps
 of its settled value:
 
-    lock = ready + VCO_WAIT·Tref + search_cycles·Tref + 12·Tref + settling
+    lock = ready + VCO_WAIT·Tref + search_cycles·Tref + 17·Tref + settling
 
 ready is the start-up deck's; VCO_WAIT and the search's windows and gaps
 are the logic's constants (`rtl/olas_pkg.sv`), 552 reference cycles for the
-whole search; 12 reference cycles are allowed for the reset and ready
-synchronisers and the sequencer's state changes, an assumption until the
-logic exists. The hold precharge (vctrl and c1 within 5 mV) and the VCO's
+whole search. The 17 cycles are the logic's own: 13 from reset release to
+en_bias (the reference enable's synchronisers, clk_half's reset and the
+OFF state's count) and 4 from ready to en_vco (the ready synchroniser),
+as the logic bench measures them; a ready that arrives between clk_half
+edges adds up to 2 more. The sequencer and the search run on clk_half and
+halve the package's constants, so class C comes 16 and the first window
+36 reference cycles after en_vco, and the start-up deck follows them. The hold precharge (vctrl and c1 within 5 mV) and the VCO's
 class-B start must both be done before the first window opens; the bench
 prints both.
 
@@ -102,7 +112,7 @@ the second one sets both for t_on, and an edge during the reset is lost,
 so cycle slips happen if the error is large. At CLOSE vctrl and C1 sit at
 vmid, where the VCO runs off the target by the worst landing, half the
 wider step to the neighbouring codes plus one count of the fine window
-(31.25 MHz at 125 MHz); both signs and 16 starting phases are run and the
+(31.25 MHz at 125 MHz), the largest over the codes the search can reach; both signs and 16 starting phases are run and the
 longest settling is kept. The settled offset is the loop's own, from the
 pump's up and dn currents and t_on; every run must end on it, and a run
 that does not after 4800 cycles is reported unsettled with its length as a
