@@ -26,7 +26,7 @@ path and the TSPC stages, where this deck uses inverters.
 
 **Fix.** The pump deck measures the charge per unit phase with the pump
 on the filter, C1 held at the lock vctrl and the VCO's measured C(vctrl)
-on vctrl as a capacitor, fb 200 ps late and early, over the sixth cycle.
+on vctrl as a capacitor, fb 200 ps late and early, over the third cycle.
 The model bench takes it as Icp (and scales the up and down currents of
 the lock transient by its ratio to the DC current); the loop bench's
 model parameters take the same deck's figure. Run 0's slope is left as

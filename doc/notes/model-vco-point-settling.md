@@ -50,19 +50,20 @@ corner's own temperature, this branch):
 |---|---|---|---|---|---|---|
 | tt 27 °C | 5 | 0.864 | 4001.92 | +0.048 | 326.3 / 341.2 | +4.6 |
 | ss 125 °C | 3 | 0.759 | 3999.77 | −0.006 | 372.0 / 386.3 | +3.8 |
-| ff −40 °C | | | | | | |
+| ff −40 °C | 7 | 0.869 | 4001.94 | +0.048 | 275.2 / 284.8 | +3.5 |
 
-Both gaps are within the 0.1 % and 5 % set for them. The whole deck's
-Kvco still reads about 4 % above the blocks' at both corners; the blocks'
+Both gaps are within the 0.1 % and 5 % set for them at the three
+corners. The whole deck's Kvco still reads 3.5 to 4.6 % above the
+blocks'; the blocks'
 read still rises by 0.4 to 1.4 MHz over its window, differently at the
 two vctrl, which is of that size, but this was not checked.
 
 **Attempts.**
 
-1. VCO points at the 5 ps step against the whole deck at 10 ps, the
-   settled read in place: 4.00 GHz at 0.828 V (estimated from the
-   0.797 V runs above) against 0.864 V, 0.25 % apart. Not taken: the gap
-   is the integrator's, not the circuit's.
-2. The whole deck's Kvco over the 20 mV secant: 344.1 against 328.8 MHz/V,
-   4.7 % at tt. Replaced by the 50 mV secant (4.6 %), whose figure no
-   longer hangs on 0.3 MHz.
+1. The blocks at 5 ps against the whole deck at 10 ps: with the settled
+   read in place they would still sit 0.25 % apart (the runs at 0.797 V
+   above), the integrator's gap rather than the circuit's, so the loop
+   bench's points take 10 ps instead.
+2. The whole deck's Kvco over the 20 mV secant: 344.1 against
+   328.8 MHz/V, 4.7 % at tt. Replaced by the 50 mV secant (4.6 %), whose
+   figure no longer hangs on 0.3 MHz.
