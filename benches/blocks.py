@@ -32,7 +32,7 @@ C_TSPC_IN = 6e-15             # first TSPC stage's clock input and its wire
 R_TANK = 200.0                # divider deck: the tank's resistance at f0, a side
 T_ON_CYCLES = 2               # pump deck: aligned ref and fb cycles, the last measured
 PHASE_SLOPE = 200e-12         # pump deck: fb moved -+ this for the charge per unit phase
-PHASE_CYCLES = 3              # pump deck: cycles of each phase run, the last measured
+PHASE_CYCLES = 6              # pump deck: cycles of each phase run, the last measured
 STEP_PFD = 5e-12              # pump deck: PFD and pump transient
 F_NOISE = (1e3, 1e9)          # pump .noise span
 

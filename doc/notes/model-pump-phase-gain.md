@@ -26,8 +26,16 @@ path and the TSPC stages, where this deck uses inverters.
 
 **Fix.** The pump deck measures the charge per unit phase with the pump
 on the filter, C1 held at the lock vctrl and the VCO's measured C(vctrl)
-on vctrl as a capacitor, fb 200 ps late and early, over the third cycle.
+on vctrl as a capacitor, fb 200 ps late and early, over the sixth cycle.
 The model bench takes it as Icp (and scales the up and down currents of
 the lock transient by its ratio to the DC current); the loop bench's
 model parameters take the same deck's figure. Run 0's slope is left as
 it is: its deck has no VCO load on vctrl.
+
+The figure still depends on how long the offset is held. In the model
+bench at tt 27 °C (`signoff sim signoff/olas.toml model --corner tt`,
+schematic) the sixth cycle gave 135.7 µA at 6fb9189 and the third 128.7
+µA at 791e30c, and in the hand-run deck the charge a cycle still grew by
+about 2 % a cycle at the fifth. In the loop an offset lasts tens of
+cycles, so the sixth cycle is kept, at 85 CPU-s more than the deck before
+it; where the charge settles was not found.
