@@ -120,6 +120,30 @@ lower bound. Kvco is held at its lock value over the excursion.
 
 ## Results
 
+The bench at e78ae90, with the settled VCO points, the pump's charge per
+unit phase and the logic's schedule, was run with `signoff sim
+signoff/olas.toml model --corner tt`, and at ss 125 °C and ff −40 °C
+with `--corner ss --at temp=125` and `--corner ff --at temp=-40`; the
+other points were not run on this tree. Each pair is 3.84 / 4.00 GHz;
+every figure is a model figure built on schematic block simulations.
+The reachable codes are those the search can land on with floor or
+ceiling counts.
+
+| point | codes | reachable | Kvco (MHz/V) | Icp per phase (µA) | bw (MHz) | peaking (dB) | jitter (ps rms) | lock (µs) |
+|---|---|---|---|---|---|---|---|---|
+| tt −40 °C | 7 / 5 | 7, 8 / 5 | 263 / 316 | 142.5 | 2.51 / 3.05 | 1.17 / 1.02 | 0.369 / 0.355 | 7.93 / 7.75 |
+| tt 27 °C | 7 / 5 | 7, 8 / 5, 6 | 267 / 320 | 135.7 | 2.50 / 3.03 | 1.15 / 1.00 | 0.367 / 0.368 | 8.00 / 7.81 |
+| tt 125 °C | 8 / 5 | 8 / 5, 6 | 313 / 329 | 123.4 | 2.82 / 3.01 | 0.99 / 0.97 | 0.431 / 0.430 | 8.19 / 7.99 |
+| ss 125 °C | 6 / 3 | 6 / 3, 4 | 322 / 354 | 101.7 | 2.68 / 3.03 | 0.83 / 0.80 | 0.483 / 0.492 | 9.12 / 8.92 |
+| ff −40 °C | 10 / 7 | 10 / 7, 8 | 247 / 261 | 176.6 | 2.53 / 2.68 | 1.45 / 1.40 | 0.262 / 0.260 | 7.08 / 6.91 |
+
+At tt 27 °C the tree before (d41d3aa, same command) gave codes 7 / 5,
+Kvco 274 / 317 MHz/V from the short read, Icp 140.4 µA (the DC current),
+2.66 / 3.11 MHz, 1.10 / 0.99 dB, 0.351 / 0.352 ps and 7.97 / 7.78 µs. The
+settled read moves the lock vctrl up by 35 / 26 mV, and with the lower
+pump gain and Kvco the bandwidth falls by 6 / 2.5 % and the jitter rises
+by 0.016 ps.
+
 The sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) ran the
 bench at every point on the settled-state VCO measurement. At tt 125 °C
 the start-up's reference run of that tree failed the bench's own settling
@@ -249,7 +273,12 @@ Before 47d8a4a the settling time was read against the settled run.
 - Kvco is constant over the settling excursion (up to 0.3 V from the lock
   point); the real f(vctrl) curve bends over that span.
 - t_div and t_on are measured at 125 MHz and 4.00 GHz and used for both
-  frequencies.
+  frequencies, and so is the ratio of the pump's charge per unit phase to
+  its DC current. That charge is read in the sixth cycle of a held phase
+  offset and still grows by about 2 % a cycle there.
+- The code table reads each code 0.3 to 2.8 ns after its kick, about
+  0.25 % above the settled frequency at tt, so a count within about a
+  third of a count of a window's edge can fall on the other side.
 - The first window's count error is printed, not added to the landing.
   Its first 120 ns are counted from the start-up run's crossings and the
   rest is extrapolated from the run's last 40 ns. When those bins agree

@@ -184,3 +184,33 @@ start-up deck falls most where the truncation control had cut the steps
 most, at ff −40 °C from 386 to 178 CPU-s. The bench stays over the
 250 to 300 CPU-s a point that the CI budget needs: the VCO run (about
 150 s) and the VCO noise estimate (about 145 s) are what remain.
+
+**Two lanes and a code table in waves (the design review, R-42).** After
+the code table the bench runs two lanes of one ngspice process each: the
+start-up deck, then the pump and the divider; the lock points, then the
+VCO noise. The code table runs only the codes that the search at either
+frequency can ask for with floor or ceiling counts, in waves, then the
+neighbours that the landing bounds need: 8 codes in 4 waves at each tt
+point. The start-up's VCO run ends 100 ns after the first window, which
+now opens at 289 ns instead of 321 ns as the logic times it (the design
+review, R-37). In the same change the VCO points read from 20 to 30 ns
+after their kick, and the pump deck gained two phase runs of six cycles
+(notes model-vco-point-settling and model-pump-phase-gain), which cost
+more than the lanes and waves save in CPU:
+
+| point | tree | cpu_s | wall (s) |
+|---|---|---|---|
+| tt 27 °C | d41d3aa | 285.8 | 362 |
+| tt 27 °C | e78ae90 | 347.5 | 229 |
+| tt −40 °C | e78ae90 | 418.0 | 390 |
+| tt 125 °C | e78ae90 | 366.6 | 215 |
+| ss 125 °C | e78ae90 | 376.6 | 255 |
+| ff −40 °C | e78ae90 | 455.5 | 318 |
+
+From `signoff sim signoff/olas.toml model --corner tt` (schematic), and
+`--corner ss --at temp=125` and `--corner ff --at temp=-40` for the last
+two rows,
+with the machine's load near 8 on 8 cores. The lanes overlap the
+start-up deck with the lock points and the VCO noise, so a point takes
+about two thirds of its former wall time; tt −40 °C ran while the load
+rose.
