@@ -301,3 +301,7 @@ peaking row. With the patch applied to a copy of the tree at commit
 9.18 / 9.17 dB at a phase margin of 21°, so the peaking row fails. The
 bandwidth (3.25 / 3.32 MHz), jitter and lock-time rows still pass, which is
 why the fault is aimed at peaking.
+At e78ae90 the same (patch on a copy, `signoff sim signoff/olas.toml
+model --corner tt --at temp=27`, schematic, model figures) measured C1
+as 5.46 pF and gave peaking of 8.84 / 8.13 dB, a miss, with bandwidth
+3.62 / 4.11 MHz; the point took 416 CPU-s and 287 s wall.
