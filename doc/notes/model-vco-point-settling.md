@@ -54,9 +54,13 @@ corner's own temperature, this branch):
 
 Both gaps are within the 0.1 % and 5 % set for them at the three
 corners. The whole deck's Kvco still reads 3.5 to 4.6 % above the
-blocks'; the blocks'
-read still rises by 0.4 to 1.4 MHz over its window, differently at the
-two vctrl, which is of that size, but this was not checked.
+blocks'. It is not the blocks' read: kicked from the preset's state at
+tt and read at 10 ps, the blocks' VCO gave 328.5 MHz/V between 0.814 and
+0.864 V over 20 to 30 ns and 327.2 MHz/V over 50 to 80 ns, where the
+whole deck gave 341.2. The rest was not traced; vctrl is a source in
+the blocks and the filter's node in the whole deck (13 mV of ripple at
+the tank's frequencies), and the divider's TSPC stages and the buffer
+are capacitors in the blocks.
 
 **Attempts.**
 
