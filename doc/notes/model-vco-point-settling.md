@@ -57,10 +57,16 @@ corners. The whole deck's Kvco still reads 3.5 to 4.6 % above the
 blocks'. It is not the blocks' read: kicked from the preset's state at
 tt and read at 10 ps, the blocks' VCO gave 328.5 MHz/V between 0.814 and
 0.864 V over 20 to 30 ns and 327.2 MHz/V over 50 to 80 ns, where the
-whole deck gave 341.2. The rest was not traced; vctrl is a source in
-the blocks and the filter's node in the whole deck (13 mV of ripple at
-the tank's frequencies), and the divider's TSPC stages and the buffer
-are capacitors in the blocks.
+whole deck gave 341.2. It is vctrl's node. The whole deck with vctrl held by a source at the
+same two points (tt, 10 ps, 50 to 80 ns) gave 330.0 MHz/V, within 1 % of
+the blocks. Left floating on the filter, as in the loop, vctrl carries
+13 mV of ripple at the tank's frequencies, and its mean sits 0.4 to
+1.2 mV from the preset in both runs alike, so the mean does not explain
+the 3 %. The loop's own Kvco is therefore the whole deck's, about 3.5 %
+above what the blocks give the model. Driving the VCO points' vctrl
+through the filter cell would take this in, but C(vctrl) is read from the
+same source's charge over 10 ns, which the filter's R would then spread
+over about 15 ns, so it was left for a later change.
 
 **Attempts.**
 
