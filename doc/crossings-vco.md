@@ -25,6 +25,10 @@ run's.
 | drift, −40 to 125 °C | 25.3 MHz | 31.6 MHz | 19.7 MHz | 28.0 MHz | ≤ 40 MHz |
 | bench CPU (loaded machine) | 858 s | 738 s | 1023 s | 723 s | 300 s |
 
+The class rows were read with class B on its own mirror, at about half
+the class-C current; the VCO document gives both classes at one current
+at the 9 points, not rerun at the crossings.
+
 Listed, not mended: the reach up at ss_rc_low (98.8 MHz, pending
 vco_reach_ss_rc_low), the small difference between class B and class C at
 every crossing (vco-class-bc-difference), and the bench's CPU time.

@@ -153,3 +153,30 @@ with four ngspice processes on the machine). The three-deck bench read
 389.6 s at tt 27 C on a lighter machine and 600.0 s at ff -40 C, its
 slowest point before (936.6 s), under six to eight other ngspice
 processes.
+
+**Attempt 17: settled runs that end when settled.** The lock, band-end
+and class-B runs run on 10 ns at a time and end when two windows agree
+(the VCO document, settled readings), and class B goes on from the lock
+run's end instead of starting from the start-up's class-B state at 50
+steps a cycle. The runs take 4-16 windows, so a run that settles early
+pays for its 40-60 ns and a slow one for up to 200 ns. Newton iterations
+of the four settled runs, which the load does not change:
+
+| point | before (d41d3aa) | after (efc300a) |
+|---|---|---|
+| tt 27 C | 143049 (30937 points) | 140957 (28844 points) |
+| ss 125 C | 111066 (28349 points) | 107494 (27052 points) |
+
+The bench's `cpu_s` (`signoff sim signoff/olas.toml vco --corner C`, one
+point at a time, other helpers' benches on the machine at a load of
+about 16):
+
+| point | before (d41d3aa) | after (efc300a) |
+|---|---|---|
+| tt -40 / 27 / 125 C | not run / 316.5 (lighter load) / not run | 397.4 / 338.7 / 292.6 |
+| ss -40 / 27 / 125 C | not run / not run / 256.0 | 309.0 / 269.7 / 270.3 |
+| ff -40 / 27 / 125 C | 384.0 / not run / not run | 317.1 / 296.2 / 286.8 |
+
+The settledness check costs nothing in steps: the runs that settle in 40-60
+ns pay for the slow ones, and the bench's cost stays near 300 s a point.
+It remains over its 5-minute budget at most points under load.

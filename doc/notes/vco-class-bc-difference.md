@@ -45,3 +45,31 @@ serve both, and none of the three changes is landed. The conduction in
 class C stays near half the cycle in every run, which fits the cause
 above.
 
+
+**At one current.** The figures above compare class B on its own mirror
+(2.4 mA in Mt, about 2.7 mA in the core) with class C at 4.5-5.2 mA, so
+the class and the current moved together (the design review, R-22). The
+vco bench now reads class B in the class-C lock run's transient, with the
+tail source's gate held where the core draws the class-C current, and
+both classes settled (vco bench at the 9 points, efc300a, table in the
+VCO document). At ss 125 C:
+
+| run | core mA, C / B | conduction C / B | swing per mA C / B |
+|---|---|---|---|
+| class B at half the current, d41d3aa (`signoff sim signoff/olas.toml vco --corner ss --at temp=125`) | 4.60 / 2.1 | 59.5 / 67.8 % | 0.184 / 0.167 V/mA |
+| class B at the class-C current, efc300a (`signoff sim signoff/olas.toml vco --corner ss`) | 4.55 / 4.56 | 58.8 / 59.0 % | 0.184 / 0.181 V/mA |
+
+At ff -40 C the same two runs (`--corner ff --at temp=-40` at d41d3aa, and
+`--corner ff` at efc300a) read 5.18 / 3.5 mA, 57.1 / 55.9 % and 0.202 /
+0.198 V/mA before, and 5.17 / 5.16 mA, 55.7 / 49.6 % and 0.202 / 0.192
+V/mA at one current.
+
+The 8.4-point narrowing was the current, not the class. At one current
+class C moves M1's conduction by -1.1 to +0.5 points and raises the swing
+per mA by 1.6-5.0 % over the 9 points. At ff -40 C class B reads 6 points
+narrower, because its drains run into triode at the peak and the current
+dips to 0.16 mA in the middle of the pulse, under the 10 % threshold.
+That fits the cause above: with the tail held at 2f0 neither class can
+narrow the pulse. The class-C mode of R-22 (the tail an AC ground at 2f0
+in class C, wider pairs, a larger gate swing) waits for the
+specification.
