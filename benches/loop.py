@@ -372,26 +372,8 @@ def run_deck(folder, name, text, label, stops=0):
     sp.progress(f"{label} {name}", text, ended=True)
     with open(os.path.join(folder, name + ".log"), "w") as f:
         f.write(out)
-    lines = out.splitlines()
-    paused = sum("condition met: stop" in ln for ln in lines)
-    if paused != stops:
-        raise sp.SimError(f"{deck}: {paused} pauses, {stops} expected")
-    # a pause the deck asked for prints these two; nothing else may
-    expected = re.compile(r"^\s*(doAnalyses: pause requested|((run|tran) )?simulation interrupted)\s*$")
-    problems = [ln for ln in lines
-                if re.search(r"\berror\b|failed|simulation interrupted|timestep too small"
-                             r"|could not find a valid modelname", ln, re.I)
-                and not expected.match(ln)
-                and "no error" not in ln.lower()
-                and not ln.lstrip().lower().startswith("warning")]
-    if proc.returncode != 0 or problems:
-        tail = "\n".join(problems[:8] or lines[-8:])
-        raise sp.SimError(f"{deck} failed (exit {proc.returncode}):\n{tail}")
-    figures = {}
-    for ln in lines:
-        m = sp.LINE.match(ln)
-        if m:
-            figures[m.group(1).lower()] = float(m.group(2))
+    sp.check_log(deck, proc.returncode, out, stops)
+    figures = sp.figures_of(out)
     return figures, out
 
 

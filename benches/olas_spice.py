@@ -99,11 +99,48 @@ def level(name):
     return path
 
 
-def run(folder, deck_name, text):
+PAUSE_LINE = re.compile(r"^\s*(doAnalyses: pause requested|((run|tran) )?simulation interrupted)\s*$")
+TROUBLE = re.compile(r"\berror\b|failed|simulation interrupted|timestep too small"
+                     r"|could not find a valid modelname", re.I)
+
+
+def check_log(deck, returncode, log, pauses=0):
+    """Raise unless ngspice ended clean with exactly the pauses the deck asks
+    for (a number, or a function of the log). A `stop when` pause prints two
+    lines that would otherwise read as a failure."""
+    lines = log.splitlines()
+    want = pauses(log) if callable(pauses) else pauses
+    paused = sum("condition met: stop" in ln for ln in lines)
+    problems = [ln for ln in lines
+                if TROUBLE.search(ln)
+                and not (want and PAUSE_LINE.match(ln))
+                and "no error" not in ln.lower()
+                and not ln.lstrip().lower().startswith("warning")]
+    if returncode != 0:
+        tail = "\n".join(problems[:8] or lines[-8:])
+        raise SimError(f"{deck} failed (exit {returncode}):\n{tail}")
+    if paused != want:
+        raise SimError(f"{deck}: {paused} pauses, {want} expected")
+    if problems:
+        raise SimError(f"{deck} failed:\n" + "\n".join(problems[:8]))
+
+
+def figures_of(log):
+    """The `name = number` lines of a log, by lower-case name."""
+    figures = {}
+    for ln in log.splitlines():
+        m = LINE.match(ln)
+        if m:
+            figures[m.group(1).lower()] = float(m.group(2))
+    return figures
+
+
+def run(folder, deck_name, text, pauses=0):
     """Write DECK_NAME in FOLDER, run ngspice on it there and return its
     printed `name = value` figures and its whole log.
 
-    A run that ngspice ends with an error, or a measure that failed, raises.
+    A run that ngspice ends with an error, a measure that failed, or other
+    pauses than `pauses` raises.
     """
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
@@ -118,20 +155,11 @@ def run(folder, deck_name, text):
     with open(log, "w") as f:
         f.write(proc.stdout)
     progress(deck_name, text, ended=True)
-    problems = [ln for ln in proc.stdout.splitlines()
-                if re.search(r"\berror\b|failed|simulation interrupted|timestep too small"
-                             r"|could not find a valid modelname", ln, re.I)
-                and "no error" not in ln.lower()
-                and not ln.lstrip().lower().startswith("warning")]
-    if proc.returncode != 0 or problems:
-        tail = "\n".join(problems[:8] or proc.stdout.splitlines()[-8:])
-        raise SimError(f"{deck} failed (exit {proc.returncode}):\n{tail}\nlog: {log}")
-    figures = {}
-    for ln in proc.stdout.splitlines():
-        m = LINE.match(ln)
-        if m:
-            figures[m.group(1).lower()] = float(m.group(2))
-    return figures, proc.stdout
+    try:
+        check_log(deck, proc.returncode, proc.stdout, pauses)
+    except SimError as err:
+        raise SimError(f"{err}\nlog: {log}")
+    return figures_of(proc.stdout), proc.stdout
 
 
 def workers():

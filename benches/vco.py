@@ -1,14 +1,13 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from olas_spice import SPICEINIT, SimError, level, main, read_wrdata, report, run  # noqa: E402
+from olas_spice import SimError, level, main, read_wrdata, report, run  # noqa: E402
 
 # TARGETS AND WINDOW
 F_LO, F_HI = 3840.0, 4000.0          # MHz
@@ -744,38 +743,6 @@ def parse_settle(text):
     return runs, pauses
 
 
-def run_paused(folder, deck_name, text, pauses):
-    """olas_spice.run for a deck whose transients pause on `stop when`:
-    each pause prints two lines that run() takes for a failure, so they
-    are allowed here, `pauses` of them and nothing else. `pauses` is a
-    function of the log (the deck decides how many windows it runs)."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
-        fh.write(SPICEINIT)
-    with open(os.path.join(folder, deck_name), "w") as fh:
-        fh.write(text)
-    proc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = proc.stdout
-    with open(os.path.join(folder, deck_name.rsplit(".", 1)[0] + ".log"), "w") as fh:
-        fh.write(log)
-    lines = log.splitlines()
-    paused = sum("condition met: stop" in ln for ln in lines)
-    expected = re.compile(r"^\s*(doAnalyses: pause requested|((run|tran) )?simulation interrupted)\s*$")
-    problems = [ln for ln in lines
-                if re.search(r"\berror\b|failed|simulation interrupted|timestep too small"
-                             r"|could not find a valid modelname", ln, re.I)
-                and not expected.match(ln) and "no error" not in ln.lower()
-                and not ln.lstrip().lower().startswith("warning")]
-    if proc.returncode != 0 or problems:
-        tail = "\n".join(problems[:8] or lines[-8:])
-        raise SimError(f"{deck_name} failed (exit {proc.returncode}):\n{tail}")
-    want = pauses(log)
-    if paused != want:
-        raise SimError(f"{deck_name}: {paused} pauses, the settle lines ask for {want}")
-    return log
-
-
 def stress_groups(values):
     worst = {g: 0.0 for g in GROUPS}
     for (g, _, _), v in zip(PAIRS, values):
@@ -794,7 +761,7 @@ def body(c):
     state_lines = carried(log_start)
     _, log_table = run(folder, "table.sp", head + ns + ".control\n" + state_lines + table_control)
     text = head + ".control\n" + state_lines + carried(log_table, ["c4"]) + control
-    log = run_paused(folder, "vco.sp", text, lambda log: parse_settle(log)[1])
+    _, log = run(folder, "vco.sp", text, pauses=lambda log: parse_settle(log)[1])
     windows, _ = parse_settle(log)
     segs, stress, state, locks = parse_log("\n".join((log_start, log_table, log)))
     tags = [f"{p[0]}.0" for p in plan]
