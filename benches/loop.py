@@ -34,7 +34,6 @@ TREF = 1 / FREF
 N_DIV = 32
 F_TARGET = N_DIV * FREF
 ICP_CODE = 6                  # 140 uA, the register's default
-C_ADC = 200e-15               # ADC clock pin and wire, a side
 
 # SIMULATION
 STEP_T = 10e-12               # runs T and B and T's seeds, the step run 0 takes
@@ -706,9 +705,7 @@ Vstp stp 0 {{pstp}}
 {ref_path(ref)}
 xpll {REF_PIN} {FB_PIN} clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0
 + en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll
-{fb_load(corner)}Cadc_p clkp 0 {C_ADC:.4g}
-Cadc_n clkn 0 {C_ADC:.4g}
-* preset: vctrl and C1 at vpre, the PFD's flops in reset at the operating
+{fb_load(corner)}{sp.adc_pins()}* preset: vctrl and C1 at vpre, the PFD's flops in reset at the operating
 * point as en_cp low holds them; the tank KICK V each side off its operating
 * point (an .ic on the tank alone, not a current into it)
 .ic v(vctrl)={{vpre}} v({C1_NODE})={{vpre}} v({PFD_RESET[0]})=0 v({PFD_RESET[1]})=0

@@ -16,7 +16,7 @@ import blocks  # noqa: E402
 import loop  # noqa: E402
 import olas_model  # noqa: E402
 import olas_spice as sp  # noqa: E402
-from loop import (C1_NODE, C_ADC, FB_PIN, FREF, KICK, N_DIV, REF_PIN, STEP_T,  # noqa: E402
+from loop import (C1_NODE, FB_PIN, FREF, KICK, N_DIV, REF_PIN, STEP_T,  # noqa: E402
                   TANK, TREF, WINDOW)
 
 # START FROM THE LOGIC'S PRESET
@@ -141,9 +141,7 @@ Vdly dly 0 -6
 {loop.ref_path(ref)}
 xpll {REF_PIN} {FB_PIN} clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0
 + en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll
-{loop.fb_load(corner)}Cadc_p clkp 0 {C_ADC:.4g}
-Cadc_n clkn 0 {C_ADC:.4g}
-* the operating point solves vctrl and C1 with the hold driver on; the tank
+{loop.fb_load(corner)}{sp.adc_pins()}* the operating point solves vctrl and C1 with the hold driver on; the tank
 * KICK V each side off its operating point
 .ic v({TANK[0]})={{vtp + {KICK}}} v({TANK[1]})={{vtn - {KICK}}}
 .option method=trap

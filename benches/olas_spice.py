@@ -171,6 +171,15 @@ def workers():
     return max(1, min(4, (os.cpu_count() or 2) // 2))
 
 
+def adc_pins(plus="clkp", minus="clkn"):
+    """Deck lines that load the output buffer with the ADC's clock pins
+    through the route estimate (benches/adc_pins.spice)."""
+    path = os.path.join(ROOT, "benches", "adc_pins.spice")
+    if not os.path.exists(path):
+        raise SimError(f"missing ADC pins' load {path}")
+    return f".include {path}\nXadc {plus} {minus} 0 olas_adc_pins\n"
+
+
 def run_many(jobs):
     """Run [(folder, deck_name, text), ...] in parallel workers, one ngspice
     thread each; returns the results in order, or raises the first failure."""

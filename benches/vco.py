@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from olas_spice import SimError, level, main, read_wrdata, report, run  # noqa: E402
+from olas_spice import SimError, adc_pins, level, main, read_wrdata, report, run  # noqa: E402
 
 # TARGETS AND WINDOW
 F_LO, F_HI = 3840.0, 4000.0          # MHz
@@ -515,14 +515,12 @@ Xv outp outn vctrl b3 b2 b1 b0 en vddv 0 ivco vint olas_vco
 
 * NEXT STAGES
 * the divider's CML /2 (its converter's inputs as 10 fF) and the output
-* buffer on the ADC's 200 fF, on their own supply
+* buffer on the ADC's clock pins through their route, on their own supply
 Xdiv outp outn d2p d2n en icml vddl 0 olas_cml_div2
 Cd2p d2p 0 10f
 Cd2n d2n 0 10f
 Xbuf outp outn clkp clkn en ibuf vddl 0 olas_outbuf
-Cadp clkp 0 200f
-Cadn clkn 0 200f
-
+{adc_pins()}
 * BANK AND VCTRL
 * bits from the logic, 100 ps edges; one code change at tsw
 Vb0 b0 0 pwl(0 {{b0a}} {{tsw}} {{b0a}} {{tsw+0.1n}} {{b0b}})
