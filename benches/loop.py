@@ -60,7 +60,8 @@ PER_SLACK = 0.015             # runs T and B: fb's period may differ this much f
 # 1.9 ps at cycle 80.
 PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0's offset
 PLACE_TOL = 10e-12            # a first pair further than this from its placement fails the run
-CYCLES_T = 70                 # run T after the first pair (0.56 us)
+CYCLES_T = 70                 # run T after its phase error (0.56 us)
+SETTLED_T = 20                # run T: cycles in lock after en_cp before the phase error
 CYCLES_A = 80                 # run A after the first pair (0.64 us)
 PRE_B, POST_B = 4, 40         # run B: cycles before and after the step (overshoot near cycle 30)
 STEP_B = 0.5e-9               # run B: reference step (later)
@@ -685,6 +686,14 @@ echo "align_close_ns = $&tcl"
 """
 
 
+def ref_stimulus(vdd):
+    """The whole-loop decks' reference at refs: delay dly (ns), frequency
+    offset frq (ppm), a step of STEP_B at stp (ns) and a move of derr (ns) at
+    terr (ns), all from sources the control block moves."""
+    return stimulus("refs", "refs", FREF, "1e-9*(V(dly) + V(derr)*(time*1e9 > V(terr) ? 1 : 0))", vdd,
+                    step=(STEP_B, "stp"), freq_node="frq")
+
+
 def loop_top(corner, title, code, v_preset, started=False):
     """The whole loop as olas_pll, its reference path and fb load, the ADC's
     clock load and the logic's levels; the control block starts with the
@@ -693,7 +702,7 @@ def loop_top(corner, title, code, v_preset, started=False):
     en_cp low until the control block places its edge (runs T and B);
     otherwise the loop stays open (the seed runs)."""
     vdd = corner.vdd
-    ref = stimulus("refs", "refs", FREF, "1e-9*V(dly)", vdd, step=(STEP_B, "stp"), freq_node="frq")
+    ref = ref_stimulus(vdd)
     if started:
         enables = (f"Ven_div en_div 0 pwl(0 0 {T_DIV:.4g} 0 {T_DIV + 0.1e-9:.4g} {{vdd}})\n"
                    "* en_cp: 100 ps edge at tcl (ns), placed at the pause\n"
@@ -714,11 +723,13 @@ Ven_vco en_vco 0 {{vdd}}
 Ven_buf en_buf 0 {{vdd}}
 Vhold hold 0 0
 Vvint_c vint_c 0 {{vdd}}
-{enables}* reference stimulus: delay dly (ns), frequency offset frq (ppm) and step
-* time stp (ns), set by the control block
+{enables}* reference stimulus: delay dly (ns), frequency offset frq (ppm), step
+* time stp (ns), and a move of derr (ns) at terr (ns), set by the control block
 Vdly dly 0 {{pdly}}
 Vfrq frq 0 {{pfrq}}
 Vstp stp 0 {{pstp}}
+Vderr derr 0 0
+Vterr terr 0 1e6
 {ref_path(ref)}
 xpll {REF_PIN} {FB_PIN} clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0
 + en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll
@@ -785,14 +796,16 @@ def run_seed(corner, code, v_preset, kvco):
     return dict(v_seed=v_seed, f_preset=f1, v_second=v2, f_second=f2, kvco=slope)
 
 
-def first_pair(vdd, target, path, follow=False, pre=PRE_B):
+def first_pair(vdd, target, path, follow=False, pre=PRE_B, error=0.0, settled=0):
     """Control lines at the pause of runs T and B, T_STOP after the divider
     starts. fb's first edge, and its period from its second to its fourth
     edge, give a later fb edge; the reference stimulus is delayed so that its
     first edge reaches the PFD pin `target` ahead of that edge (fb - ref =
     target, `path` from the stimulus to the pin), and en_cp rises T_EN after
     the fb edge before it. The reference runs at FREF, or with follow=True
-    at fb's own period with a step of STEP_B after `pre` cycles. The pause
+    at fb's own period with a step of STEP_B after `pre` cycles. With
+    `error`, the reference moves that much earlier (fb - ref grows by it)
+    after `settled` cycles. The pause
     is the deck's first stop, `stop when time > T_DIV + T_STOP` (with `=` a
     run whose time points miss that instant never pauses), and its last
     line deletes that stop, which would otherwise hold at every later
@@ -821,6 +834,12 @@ echo "step_at_ns = $&tstp"
 """
     else:
         lines += f"let dly = (tst - {TREF:.6e})*1e9\n"
+    if error:
+        lines += f"""let terr = (tst + {settled - 1 + 0.6}*{'per' if follow else f'{TREF:.6e}'})*1e9
+alter vderr dc = {-error * 1e9:.6e}
+alter vterr dc = $&terr
+echo "error_at_ns = $&terr"
+"""
     return lines + """alter vdly dc = $&dly
 alter vtcl dc = $&tcl
 echo "first_fb_s = $&f1"
@@ -861,22 +880,23 @@ def check_first_pair(offsets, target, run, tol=PLACE_TOL):
                           f"{target * 1e12:+.1f} ps")
 
 
-def deck_run_t(corner, code, v_preset, offset, path, cycles=CYCLES_T):
+def deck_run_t(corner, code, v_preset, offset, path, cycles=CYCLES_T, settled=SETTLED_T):
     """Run T, one transient from the operating point with en_cp low (the PFD
     idle, the pump's units running into its dump). At the pause the
-    reference's first edge is placed `offset` + PHASE_ERROR_T ahead of a
-    later fb edge, at exactly FREF, and en_cp rises in the cycle before it.
-    The divider's start falls on one tank cycle or the next after en_div,
-    and two transients (one to time fb, one to close the loop) fell on
-    different ones when the pump's state or the tank's load differed."""
+    reference's first edge is placed `offset` ahead of a later fb edge, at
+    exactly FREF, and en_cp rises in the cycle before it. After `settled`
+    cycles in lock the reference moves PHASE_ERROR_T earlier, and `cycles`
+    follow. The divider's start falls on one tank cycle or the next after
+    en_div, and two transients (one to time fb, one to close the loop) fell
+    on different ones when the pump's state or the tank's load differed."""
     vdd = corner.vdd
-    return loop_top(corner, "run T, whole transistor loop from the seeded vctrl, reference ahead of fb",
+    return loop_top(corner, "run T, whole transistor loop from the seeded vctrl, reference phase error",
                     code, v_preset, started=True) + f"""alterparam pdly = 1e6
 reset
 stop when time > {T_DIV + T_STOP:.6g}
 save {REF_PIN} {FB_PIN} refs vctrl
-tran {STEP_T:g} {pair_end(cycles):.6g} 0 {STEP_T:g}
-{first_pair(vdd, offset + PHASE_ERROR_T, path)}resume
+tran {STEP_T:g} {pair_end(cycles + settled):.6g} 0 {STEP_T:g}
+{first_pair(vdd, offset, path, error=PHASE_ERROR_T, settled=settled)}resume
 wrdata run_t.txt {REF_PIN} {FB_PIN} vctrl
 .endc
 .end
@@ -936,22 +956,25 @@ def write_offsets(path, ref, offsets, title):
             f.write(f"{tr:.9e},{x:.6e}\n")
 
 
-def run_t(corner, code, v_seed, offset, path, cycles=CYCLES_T):
-    """Run T. Returns the closed loop's ref edge times and offsets, from the
-    first pair and `cycles` after it, and fb's first edge."""
+def run_t(corner, code, v_seed, offset, path, cycles=CYCLES_T, settled=SETTLED_T):
+    """Run T. Returns the closed loop's ref edge times and offsets from its
+    phase error on, and `cycles` after it, the offsets in lock before it and
+    fb's first edge."""
     folder = os.path.join(corner.dir, "run_t")
-    figures, _ = run_deck(folder, "run_t", deck_run_t(corner, code, v_seed, offset, path, cycles), "run_t",
-                          stops=1)
+    figures, _ = run_deck(folder, "run_t", deck_run_t(corner, code, v_seed, offset, path, cycles, settled),
+                          "run_t", stops=1)
     t1, _, t_pair = placed(figures, "run T")
     waves = read_waves(os.path.join(folder, "run_t.txt"))
     ref, offsets, _ = closed_offsets(waves, corner.vdd, t_pair - TREF / 2)
-    if len(offsets) < cycles + 1:
-        raise sp.SimError(f"run T: {len(offsets)} pairs, the first and {cycles} after it asked for")
-    ref, offsets = ref[:cycles + 1], offsets[:cycles + 1]
     write_offsets(os.path.join(corner.dir, "offsets_run_t.csv"), ref, offsets,
                   f"loop bench, run T, {corner.name}")
-    check_first_pair(offsets, offset + PHASE_ERROR_T, "run T")
-    return dict(ref=ref, offsets=offsets, first_fb=t1, pause=figures)
+    if len(offsets) < settled + cycles + 1:
+        raise sp.SimError(f"run T: {len(offsets)} pairs, {settled} in lock, the error and {cycles} after it "
+                          "asked for")
+    check_first_pair(offsets, offset, "run T")
+    check_first_pair(offsets[settled:] - offsets[settled - 1], PHASE_ERROR_T, "run T's phase error")
+    return dict(ref=ref[settled:settled + cycles + 1], offsets=offsets[settled:settled + cycles + 1],
+                before=offsets[:settled], first_fb=t1, pause=figures)
 
 
 def run_b(corner, code, v_preset, offset, path):
@@ -1232,6 +1255,10 @@ def body(corner):
                                                offset0, against_run0=(key == "t")))
         except sp.SimError as err:
             errors.append(f"run {key.upper()}: {err}")
+    if "runt" in got:
+        before = got["runt"]["before"]
+        figures.update(cycles_in_lock_run_t=len(before), lock_before_run_t_ps=float(np.mean(before)) * 1e12,
+                       lock_before_spread_run_t_ps=float(np.ptp(before)) * 1e12)
     if "lock_err_run_t_vs_run0_ps" in figures:
         figures.update(lock_err_ps=figures["lock_err_run_t_vs_run0_ps"])
         figures[run_t_name(figures["cycles_run_t"] - 1)] = 1

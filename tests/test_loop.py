@@ -403,29 +403,30 @@ Vfb fb 0 pulse(0 1.8 {fb0} 50p 50p {high} {period})
 Vdly dly 0 1e6
 Vfrq frq 0 0
 Vstp stp 0 1e6
+Vderr derr 0 0
+Vterr terr 0 1e6
 Vtcl tcl 0 1e6
 Ben en 0 V = 1.8*min(1, max(0, (time*1e9 - V(tcl))/0.1))
 {stimulus}.control
 stop when time > {pause}
 tran 10p {end} 0 10p
 {lines}resume
-meas tran ref1 when v(ref)=0.9 rise=1
-meas tran ref2 when v(ref)=0.9 rise=2
-meas tran ref4 when v(ref)=0.9 rise=4
-meas tran ref5 when v(ref)=0.9 rise=5
+meas tran ref1 when v(refs)=0.9 rise=1
+meas tran ref2 when v(refs)=0.9 rise=2
+meas tran ref4 when v(refs)=0.9 rise=4
+meas tran ref5 when v(refs)=0.9 rise=5
 meas tran en_at when v(en)=0.9 rise=1
 .endc
 .end
 """
 
 
-def paused_pair(tmp_path, target, path, period, follow, fb_first=loop.T_DIV + 20e-9):
-    stim = loop.stimulus("refs", "ref", loop.FREF, "1e-9*V(dly)", 1.8, step=(loop.STEP_B, "stp"),
-                         freq_node="frq")
+def paused_pair(tmp_path, target, path, period, follow, fb_first=loop.T_DIV + 20e-9, error=0.0, settled=0):
     deck = PAIR_DECK.format(fb0=fb_first - 25e-12, high=period / 2 - 50e-12, period=period,
-                            stimulus=stim, pause=loop.T_DIV + loop.T_STOP,
+                            stimulus=loop.ref_stimulus(1.8), pause=loop.T_DIV + loop.T_STOP,
                             end=loop.pair_end(6 * 1.015) + loop.STEP_B,
-                            lines=loop.first_pair(1.8, target, path, follow=follow))
+                            lines=loop.first_pair(1.8, target, path, follow=follow, error=error,
+                                                  settled=settled))
     figures, _ = loop.run_deck(str(tmp_path), "pair", deck, "test", stops=1)
     return figures
 
@@ -457,6 +458,16 @@ def test_run_bs_reference_follows_fb_and_steps_after_its_cycles(tmp_path):
     assert got["ref_ppm"] == pytest.approx((loop.TREF / period - 1) * 1e6, rel=1e-6)
     assert loop.PRE_B == 4
     assert got["ref5"] - got["ref4"] == pytest.approx(period + loop.STEP_B, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("error", [30e-12, -45e-12])
+def test_run_ts_phase_error_comes_after_its_cycles_in_lock(tmp_path, error):
+    got = paused_pair(tmp_path, 0.74e-12, 0.0, 8e-9, follow=False, error=error, settled=3)
+    assert got["pair_fb_s"] - got["ref1"] == pytest.approx(0.74e-12, abs=0.5e-12)
+    assert got["ref2"] - got["ref1"] == pytest.approx(loop.TREF, abs=0.5e-12)
+    # edges 1 to 3 in lock, the fourth `error` earlier
+    assert got["ref4"] - got["ref1"] == pytest.approx(3 * loop.TREF - error, abs=0.5e-12)
+    assert got["ref5"] - got["ref4"] == pytest.approx(loop.TREF, abs=0.5e-12)
 
 
 def test_too_few_fb_edges_before_the_pause_fail_the_run(tmp_path):
