@@ -890,7 +890,7 @@ def deck_run_t(corner, code, v_preset, offset, path, cycles=CYCLES_T, settled=SE
     en_div, and two transients (one to time fb, one to close the loop) fell
     on different ones when the pump's state or the tank's load differed."""
     vdd = corner.vdd
-    return loop_top(corner, "run T, whole transistor loop from the seeded vctrl, reference phase error",
+    return loop_top(corner, "run T, whole transistor loop from the seeded vctrl, reference moved after lock",
                     code, v_preset, started=True) + f"""alterparam pdly = 1e6
 reset
 stop when time > {T_DIV + T_STOP:.6g}

@@ -622,3 +622,48 @@ def test_one_flop_copy_at_m6_loads_fb_as_six_flops(tmp_path):
     assert one_q == pytest.approx(six_q, rel=1e-6) and abs(six_q) > 3 * abs(none_q) + 1e-14
     assert results[1]["tr"] == pytest.approx(results[0]["tr"], abs=1e-14)
     assert results[1]["tf"] == pytest.approx(results[0]["tf"], abs=1e-14)
+
+
+def test_run_t_judges_the_cycles_after_its_phase_error(monkeypatch, tmp_path):
+    class Corner:
+        dir, name, vdd = str(tmp_path), "tt", 1.8
+
+    settled, cycles = 5, 8
+    ref = np.arange(settled + cycles + 3) * T
+    offsets = np.full(len(ref), 1.0e-12)
+    offsets[settled:] += 30e-12 * np.exp(-np.arange(len(ref) - settled) / 4)
+    monkeypatch.setattr(loop, "deck_run_t", lambda *args: "")
+    monkeypatch.setattr(loop, "run_deck", lambda *args, **kw: (pause_figures(), ""))
+    monkeypatch.setattr(loop, "read_waves", lambda path: {})
+    monkeypatch.setattr(loop, "closed_offsets", lambda *args: (ref, offsets.copy(), ref))
+    got = loop.run_t(Corner(), 4, 0.6, 0.74e-12, 0.37e-9, cycles, settled)
+    assert got["offsets"][0] == pytest.approx(31e-12) and len(got["offsets"]) == cycles + 1
+    assert len(got["before"]) == settled and got["ref"][0] == ref[settled]
+    # an error that did not come, or came a cycle late, fails the run
+    for late in (0, 1):
+        bad = offsets.copy()
+        bad[settled:settled + late + 1] = 1.0e-12 if late else bad[settled - 1]
+        monkeypatch.setattr(loop, "closed_offsets", lambda *args, bad=bad: (ref, bad, ref))
+        with pytest.raises(SimError, match="phase error"):
+            loop.run_t(Corner(), 4, 0.6, 0.74e-12, 0.37e-9, cycles, settled)
+    monkeypatch.setattr(loop, "closed_offsets", lambda *args: (ref[:10], offsets[:10], ref))
+    with pytest.raises(SimError, match="asked for"):
+        loop.run_t(Corner(), 4, 0.6, 0.74e-12, 0.37e-9, cycles, settled)
+
+
+def test_whole_loop_deck_titles_do_not_read_as_failures(monkeypatch):
+    # ngspice echoes the title as "Circuit: ...", and run_deck reads every
+    # line for words such as "error"
+    class Corner:
+        vdd, name, dir = 1.8, "tt", "."
+
+        def includes(self):
+            return ""
+
+    monkeypatch.setattr(loop, "kit_cells", lambda *args: "")
+    monkeypatch.setattr(loop, "fb_flops", lambda *args: "")
+    decks = [loop.deck_run_t(Corner(), 5, 0.86, 0.74e-12, 0.37e-9),
+             loop.deck_run_b(Corner(), 5, 0.80, 0.74e-12, 0.37e-9)]
+    for deck in decks:
+        title = deck.splitlines()[0]
+        assert not loop.re.search(r"\berror\b|failed|interrupted|timestep too small", title, loop.re.I), title
