@@ -3,9 +3,10 @@
 The loop bench (benches/loop.py, bench `loop` in signoff/olas.toml) judges the
 closed loop on transistors at each corner. It measures the blocks as the model
 bench does, finds the preset the logic would leave, and runs four decks: run 0
-for the static offset, run T (the whole transistor loop from the preset), run A
-(the same settling with a behavioural VCO and divider fitted at the corner) and
-run B (the whole transistor loop started in lock, with a reference step).
+for the static offset, run T (the whole transistor loop at tt from the
+calibrated vctrl with a 30 ps phase error, cut at 70 cycles), run A (the
+settling with a behavioural VCO and divider fitted at the corner) and run B
+(the whole transistor loop started in lock, with a reference step).
 
 The sign-off runs every part of the bench at every corner: the settling run
 is run T at tt and run A at ss and ff, each in a lane of its own started
@@ -34,9 +35,9 @@ PFD's pins.
 | blocks | the model bench's pump and divider decks | Icp, R, C1, C2, divider delay |
 | run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
 | run T's preset | the whole deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
-| run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump on and no reference times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 70 cycles at 10 ps steps | lock error, settling, the run's own final offset |
+| run T | olas_pll from that vctrl in one transient, en_cp low from the operating point and the divider started at 24 ns; at a pause 54 ns later fb's first four edges place the reference's first edge at run 0's offset ahead of a later fb edge, at exactly 125 MHz, and en_cp rises 1 ns after the fb edge before it; after 20 cycles in lock the reference moves 30 ps earlier, and 70 cycles follow; 10 ps steps | lock error, settling, the run's own final offset, the offset in lock before the error |
 | run A | bias, PFD, pump and filter on transistors, olas_vcodiv_bhv fitted (f(vctrl) about the lock point, C(vctrl), divider delay); pump on from the operating point, the PFD enabled at a pause at 28 ns half a period before a first pair placed as in run T; 80 cycles at 40 ps largest step, trtol=1 and chgtol=1e-16 | lock error, settling |
-| run B | olas_pll with the pump on from the operating point and the divider started at 24 ns; a first transient with the pump off times fb's first edge and period, a second places the reference at run 0's offset before that edge, at fb's own frequency, with a 0.5 ns step after 4 cycles, 12 after; both at 10 ps steps | VCO periods in every fb period, the step response against the model, power per block |
+| run B | olas_pll in one transient started as run T; at the pause the reference is placed at run 0's offset ahead of a later fb edge, at fb's own frequency, with a 0.5 ns step after 4 cycles and 40 cycles after it; 10 ps steps | VCO periods in every fb period, the step response against the model and the model fitted to it, power per block |
 
 The whole deck's VCO does not run where the VCO bench's points put it. At tt
 the preset is code 4 at 0.663 V, and run T's deck with the pump off runs at
@@ -50,13 +51,31 @@ run T takes its vctrl from its own deck, with the seed runs at run T's own
 step because the step moves the tank's frequency (note loop-run-t-cpu). The
 two seed runs took 392 CPU-s together at tt.
 
-Runs T and A start from preset codes and voltages with a phase error, and
-nothing else. The pump's sources need about 100 ns to come on after en_cp
-rises (note loop-pump-enable-delay), which kicks the loop as a phase step of
-about +250 ps would. That kick belongs to the pump's close-loop sequence and
-to the model's lock time, not to the lock error, so both runs start with the
-pump's sources settled and the PFD idle until the first pair. The phase error
-is 30 ps beyond run 0's static offset, the reference ahead of fb.
+Runs T and A judge the settling from a phase error of 30 ps beyond run 0's
+static offset, the reference ahead of fb. The pump's selected units run into
+its dump while en_cp is low, so en_cp only moves them to its output (note
+cp-enable-kick). Run A keeps en_cp high from the operating point and
+enables its PFD apart. Runs T and B hold en_cp, which enables the PFD as well, low until the cycle
+before the first pair, so that fb's edges before it leave the PFD idle. Run
+T then runs 20 cycles in lock before its reference moves 30 ps earlier.
+With the error at the first pair, 7 ns after en_cp, run T at tt read
+5.71 ps against run 0 where the runs with the pump on from the operating
+point had read 1.19 ps (note loop-first-pair-one-transient).
+
+Runs T and B place the first pair in the transient that closes the loop.
+The CML divider starts on one tank cycle or the next after en_div, and
+which one turns on a fraction of a cycle. When fb was timed in one
+transient and the loop closed in a second from the same start, anything
+that differed between the two before fb's first edge (the pump's state,
+the tank's load) could start the divider 250 ps apart in them (note
+loop-first-pair-one-transient). Each run now pauses 54 ns after the
+divider starts, reads fb's first edge and its period over its second to
+fourth edges, moves the reference's delay source (and for run B its
+frequency and step sources) and en_cp's edge with `alter`, and resumes.
+The pause is `stop when time >` a fixed time, deleted before the run
+resumes: `stop when time =` pauses only when a time point lands on that
+instant. The first pair must land within 10 ps of its placement, or the
+run fails.
 
 Run T's length is set by its CPU budget of 30 minutes. The model's step
 response at the tt parameters (Kvco 245 MHz/V from the fit, 285 MHz/V in
@@ -79,22 +98,25 @@ transistor divider's. At ss its own settled offset was +17.3 ps against run
 0's +2.4 ps, so its first pair, placed 30 ps beyond run 0's offset, was
 15.5 ps from the run's own settled value.
 
-Run B needs two transients because the pump's up current takes about 100 ns to
-come up after en_cp (note loop-pump-enable-delay): the pump is therefore on from
-the operating point with the PFD idle, fb held off until its first edge can be
-paired, and the replay tells the second transient where that edge falls (the
-two agree to 0.2 ps at tt). Its reference runs at fb's measured frequency
-(−0.55 % off 125 MHz at tt with 10 ps steps), so the loop starts
-in lock at the preset vctrl without a calibration of vctrl.
+Run B's reference runs at fb's frequency as timed before the pause
+(−0.55 % off 125 MHz at tt with 10 ps steps), so the loop starts in lock at
+the preset vctrl without a calibration of vctrl. It runs 40 cycles after the
+step, because the model's response at tt crosses zero near cycle 18 and
+overshoots most near cycle 30, which a shorter run cannot compare (the
+design review, R-27).
 
 ## Figures
 
 - lock_err_ps is the largest distance of the offset from its settled value
   over the last 20 reference cycles. For run T the settled value is run 0's
   static offset, the offset of the loop started in lock
-  (lock_err_run_t_vs_run0_ps, lock_run_transistor = 1). Run A's fb edge comes
-  from the behavioural divider and is not the one run 0 times, so run A is
-  judged against its own final value (lock_err_run_a_vs_own_ps,
+  (lock_err_run_t_vs_run0_ps). Beside it lock_run_t_calibrated_30ps_70cycles
+  = 1 says what run T is: the whole transistor loop at tt from the calibrated
+  vctrl, a 30 ps phase error beyond run 0's offset after 20 cycles in lock
+  (cycles_in_lock_run_t, lock_before_run_t_ps and its spread), cut 70
+  cycles after the error. It is not a lock from the logic's preset. Run A's
+  fb edge comes from the behavioural divider and is not the one run 0
+  times, so run A is judged against its own final value (lock_err_run_a_vs_own_ps,
   lock_run_behavioural = 1).
 - Each closed run also prints its own estimate of its final offset
   (final_run_t_own_ps): the last 20 cycles' mean moved on by what the loop's
@@ -112,17 +134,95 @@ in lock at the preset vctrl without a calibration of vctrl.
 - count_err is the number of fb periods of run B that do not hold exactly 32
   tank periods, each window moved so that its ends fall half a tank period from
   the tank's edges.
-- step_gap_pct is the largest gap between run B's offset after the step,
-  taken from the mean of the cycles before it, and the model's step_response
-  with the run's own step and reference frequency and the corner's Icp, R, C1,
-  C2 + C(vctrl), Kvco and divider delay, in percent of the step.
+- step_gap_pct is the largest gap, over all 40 or more cycles after the step
+  (step_cycles_run_b), between run B's offset, taken from the mean of the
+  cycles before the step, and the model's step_response with the run's own
+  step and reference frequency and the corner's Icp, R, C1, C2 + C(vctrl),
+  Kvco and divider delay, in percent of the step.
+- The model's loop is fitted to run B's response by least squares over the
+  same cycles, with its loop gain (Icp Kvco) and C1 scaled (gain_fit_run_b,
+  c1_fit_run_b, largest residual fit_resid_run_b_pct). The bench prints the
+  fitted loop's natural frequency, damping and closed-loop peaking
+  (fn_fit_run_b_mhz, zeta_fit_run_b, peaking_fit_run_b_db, with wn² =
+  Icp Kvco / (N C1) and ζ = R C1 wn / 2) beside the model's (fn_model_mhz,
+  zeta_model, peaking_model_db), and the overshoot past the settled offset
+  over those cycles, in percent of the step, of the run and of the model
+  (step_overshoot_run_b_pct, step_overshoot_model_pct). A model with C1 at
+  0.35 of the circuit's at tt fits to 3.34 dB against 1.19 dB, with an
+  overshoot of 31.7 % against 14.9 % (tests/test_loop_step.py).
 - power_mw is the mean supply power of the analog blocks over run B's cycles
-  before the step, p_<block>_mw each block's.
+  before the step, p_<block>_mw each block's. A block whose mean supply
+  current is not positive fails the bench with its name, because a reversed
+  probe would otherwise lower the row's figure.
 - static_offset_ps is run 0's.
 - cpu_s counts the bench and all its ngspice runs, cpu_s_run_0, _run_t_seed,
   _run_t, _run_a, _run_b each run, cpu_s_blocks the model bench's decks.
 
 ## Results
+
+### One transient for runs T and B, with the mended output buffer
+
+Each corner was run with `signoff sim signoff/olas.toml loop --corner c` in
+a clean copy of the commit named, on the cells with the output buffer of
+b4efbbe, beside other work on the machine (load average 8 to 14 on its 8
+hardware threads); tt with two workers, ss with two, ss with 1 fF and ff
+with one. b50b4b2 and b63efc3 differ in run T only (20 cycles in lock before
+its error, and its deck title). All figures are schematic.
+
+| figure | tt 27 °C | ss 125 °C | ss, 1 fF on one tank side | ff −40 °C |
+|---|---|---|---|---|
+| commit | b63efc3 | b50b4b2 | b50b4b2 with the variant | b50b4b2 |
+| settling run | T, 70 cycles after 20 in lock | A, 80 cycles | A, 80 cycles | A, 80 cycles |
+| lock_err_ps | 0.48 ps (against run 0) | 0.85 ps (own final) | 0.85 ps (own final) | 1.81 ps (own final) |
+| the run's own final estimate, what it has left | +1.97 ps, +0.97 ps | +16.10 ps, +0.72 ps | +16.10 ps, +0.72 ps | +3.26 ps, +1.35 ps |
+| settle_us | 0.128 | 0.080 | 0.080 | 0.104 |
+| run T in lock before its error: mean, spread | +3.50 ps, 6.28 ps | | | |
+| static offset (run 0) | +0.74 ps | +0.81 ps | +0.81 ps | −1.32 ps |
+| run B's first pair, placed / landed | +0.74 / −0.90 ps | +0.81 / −0.16 ps | +0.81 / −0.24 ps | −1.32 / −0.80 ps |
+| fb's first edge | 42.18 ns | 48.85 ns | 49.11 ns | 38.44 ns |
+| count_err (run B) | 0 | 0 | 0 | 0 |
+| step_gap_pct, 42 cycles after the step | 5.21 % | 11.25 % | 11.20 % | 5.26 % |
+| overshoot, run B / model | 11.5 / 10.7 % | 11.5 / 8.2 % | 11.5 / 8.2 % | 14.9 / 14.3 % |
+| peaking, model fitted to run B / model | 1.19 / 0.97 dB | 1.10 / 0.69 dB | 1.10 / 0.69 dB | 1.58 / 1.36 dB |
+| natural frequency, fitted / model | 0.861 / 0.815 MHz | 0.823 / 0.755 MHz | 0.823 / 0.755 MHz | 0.889 / 0.886 MHz |
+| damping, fitted / model | 1.19 / 1.34 | 1.27 / 1.67 | 1.27 / 1.67 | 0.98 / 1.08 |
+| loop gain and C1 of the fit, against the model | 0.94, 0.84 | 0.83, 0.70 | 0.83, 0.70 | 0.91, 0.91 |
+| largest residual of the fit | 2.8 % | 2.9 % | 2.9 % | 2.1 % |
+| power_mw (run B) | 28.55 mW | 23.68 mW | 23.68 mW | 33.44 mW |
+| CPU of run T and its seeds, or run A | T 669 s, seeds 207 s | A 434 s | A 409 s | A 361 s |
+| CPU of run B, run 0, blocks | 364 s, 125 s, 125 s | 571 s, 191 s, 174 s | 522 s, 185 s, 153 s | 653 s, 132 s, 182 s |
+| CPU of the bench | 1492 s | 1371 s | 1272 s | 1328 s |
+
+With 1 fF on one side of the tank the divider started one tank cycle
+later, the race that stopped run B at 7530ff4 (+251.9 ps placed at
++0.8 ps), and run B's first pair still landed 1.05 ps from its placement
+(note loop-first-pair-one-transient).
+
+The fit reads the transistor loop's gain and C1 below the model's at every
+corner, most at ss. Run 0's last two trials at tt give a charge of 123 µA
+per unit of offset against the pump's 140.4 µA DC current (b50b4b2), as
+the design review found (R-26), so the model's loop is better damped than
+the circuit's. The fitted peaking stays
+under 1.6 dB.
+
+Run B now runs 40 cycles after the step instead of 12. Its deck at tt took
+562, 526 and 364 CPU-s at b50b4b2, 5f0edff and b63efc3 as the machine's
+load fell, against 443 CPU-s at 801defe. step_gap_pct over 42 cycles read 5.21,
+11.25 and 5.26 % at tt, ss and ff, against 5.45, 11.21 and 4.04 % over 12
+cycles at 801defe and 012b9c8 (before the mended buffer).
+
+At b50b4b2 run T placed its 30 ps error at the first pair, 7 ns after
+en_cp, and read 5.71 ps against run 0 (own final estimate +1.85 ps,
+3.57 ps still to go, 771 CPU-s and seeds 242 CPU-s). The pump's turn-on
+moves the offset by about 6 ps over the next 20 cycles, so run T now runs
+20 cycles in lock before its error (note loop-first-pair-one-transient).
+At b63efc3 it read 0.48 ps against run 0, and its own final estimate was
++1.97 ps, 1.23 ps from run 0's offset and still rising slowly.
+
+At ff power_mw read 33.44 mW with the mended buffer (16.98 mW of it),
+against 32.94 mW at 012b9c8. The power row is stated at tt.
+
+### Runs at 012b9c8 and 801defe, two transients, the buffer of 665f22a
 
 Each corner was run with `signoff sim signoff/olas.toml loop --corner c` in
 a clean clone of the branch, one worker (`OLAS_WORKERS=1`), with two such
