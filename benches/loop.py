@@ -406,7 +406,14 @@ def bias_loads(pins=("ivco", "icml", "ibuf")):
 
 # RUN 0: STATIC OFFSET
 
-def deck_run0(corner, v_lock):
+def deck_run0(corner, v_lock, c_vctrl):
+    """c_vctrl: the VCO's C(vctrl) at v_lock, in F, as the VCO points measure it."""
+    try:
+        c_load = float(c_vctrl)
+    except (TypeError, ValueError):
+        c_load = float("nan")
+    if not 0 < c_load < 1e-9:
+        raise sp.SimError(f"run 0: C(vctrl) of {c_vctrl!r} F is no varactor load for vctrl")
     vdd = corner.vdd
     t_end = CYCLES_0 * TREF + 4e-9
     t_k = 2e-9 + (CYCLES_0 - 1) * TREF
@@ -437,6 +444,10 @@ Xpfd {REF_PIN} {FB_PIN} up upb dn dnb en_pfd vdd 0 olas_pfd
 Xcp up upb dn dnb cpo c1 vmid hold icp3 icp2 icp1 icp0 en iref vdd 0 olas_cp
 Vcps cpo vctrl 0
 Xlpf vctrl c1 0 olas_lpf
+* the next stage's load: the VCO's varactors, its C(vctrl) at the lock point
+* from the VCO points; without it each pump pulse swings vctrl about three
+* times as far and the pump's zero-charge offset moves
+Cvco vctrl 0 {c_load:.4e}
 Vc1 c1 0 {v_lock:.5f}
 .option method=trap
 .control
@@ -541,11 +552,12 @@ def zero_charge_offset(trials):
     return float(offs[i] - qs[i] * (offs[j] - offs[i]) / (qs[j] - qs[i]))
 
 
-def run0(corner, v_lock):
-    """Run 0. Returns the static offset (fb - ref, s), the reference path's
-    delay from the stimulus to the PFD pin and the trials."""
+def run0(corner, v_lock, c_vctrl):
+    """Run 0, vctrl loaded by the VCO's C(vctrl) at v_lock. Returns the
+    static offset (fb - ref, s), the reference path's delay from the
+    stimulus to the PFD pin and the trials."""
     folder = os.path.join(corner.dir, "run0")
-    figures, log = run_deck(folder, "run0", deck_run0(corner, v_lock), "run_0")
+    figures, log = run_deck(folder, "run0", deck_run0(corner, v_lock, c_vctrl), "run_0")
     trials = parse_trials(log)
     if len(trials) != REFINE + 3:
         raise sp.SimError(f"run 0 printed {len(trials)} trials, {REFINE + 3} expected")
@@ -1230,7 +1242,7 @@ def body(corner):
             settling += whole
     else:
         settling = whole
-    side = [("run0", lambda: run0(corner, pre["v_lock"])),
+    side = [("run0", lambda: run0(corner, pre["v_lock"], pre["c_vctrl"])),
             ("pump", lambda: blocks.pump(corner, os.path.join(corner.dir, "pump"), pre["v_lock"]))]
     if not do_a:
         side.append(("divider", lambda: blocks.divider_delay(corner, os.path.join(corner.dir, "divider"))))
