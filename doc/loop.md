@@ -33,7 +33,7 @@ PFD's pins.
 |---|---|---|
 | preset | the model bench's code table at vmid, the logic's band search (model), three VCO points of the chosen code at vmid and vmid ± 0.15 V | code, vctrl of 4.00 GHz from a quadratic fit, Kvco, C(vctrl) |
 | blocks | the model bench's pump and divider decks | Icp, R, C1, C2, divider delay |
-| run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
+| run 0 | mux cell, routes, PFD, pump, filter, the divider's last two TSPC stages driving fb, C1's node held at the lock point, the VCO's C(vctrl) there on vctrl | the fb placement of zero net pump charge a cycle: probe, ±200 ps, two false-position steps |
 | run T's preset | the whole deck with en_cp low, twice: at the preset vctrl, then at that vctrl moved by the frequency error over the fit's Kvco; the tank's frequency over 50 to 80 ns | vctrl of 4.00 GHz on the secant through the two runs, the whole deck's Kvco |
 | run T | olas_pll from that vctrl, started as run B (pump on from the operating point, divider from 24 ns); a first transient with the pump on and no reference times fb's first edge, a second places the reference's first edge run 0's offset plus 30 ps ahead of it, at exactly 125 MHz; 70 cycles at 10 ps steps | lock error, settling, the run's own final offset |
 | run A's run 0 | run A's deck opened at C1: C1's node held at the lock vctrl, olas_vcodiv_bhv at exactly 4.00 GHz / 32 (k1 = k2 = 0, its C(vctrl) kept on vctrl) with fb moved by a DC source on its dly pin; the pump's charge counted at its out and c1 pins; run A's step and tolerances | run A's static offset: probe, ±200 ps, two false-position steps |
@@ -91,6 +91,13 @@ offset, run A stays within 0.51 ps of it over 80 cycles at ss and 0.15 ps
 at ff, and its vctrl ends within 10 µV of the lock vctrl (schematic,
 development copies of the bench's decks at 6c3086d, note
 loop-run-a-own-run0).
+
+Run 0 carries the VCO's C(vctrl) at the lock point on vctrl for the same
+reason, as a capacitor standing for the next stage's load, with the value
+the preset takes from its VCO points. Without it run 0 read +0.74, +0.81
+and −1.32 ps at tt, ss and ff; with it, +5.25, +7.95 and +3.02 ps (run 0
+alone through the bench's functions at 3bf1762 and b6569af, the preset of
+6c3086d, schematic, note loop-run0-vco-load).
 
 Run B needs two transients because the pump's up current takes about 100 ns to
 come up after en_cp (note loop-pump-enable-delay): the pump is therefore on from
@@ -178,6 +185,32 @@ reference runs 0.48 to 0.55 % under 125 MHz, against 0.28 % at tt with
 reference follows fb's own frequency.
 Run A's tolerances could not be eased (note loop-run-a-cpu), so its CPU
 fell with its length and the flop copy only.
+
+### Run 0 with the VCO's load (b6569af)
+
+From b6569af run 0 carries the VCO's C(vctrl) on vctrl. `signoff sim
+signoff/olas.toml loop --corner tt` at b6569af (two workers, load average
+7 to 9), schematic:
+
+| figure | tt 27 °C |
+|---|---|
+| static offset (run 0) | +5.25 ps (+0.74 ps without the load) |
+| run T's first pair | +35.93 ps |
+| lock_err_ps (run T against run 0) | 4.19 ps |
+| the run's own final estimate, from run 0 | −3.46 ps |
+| settle_us | 0.104 |
+| count_err, step_gap_pct (run B) | 0, 5.51 % |
+| power_mw (run B) | 28.40 mW |
+| CPU of run 0, run T and its seeds, run B, the bench | 83 s, 557 s and 160 s, 224 s, 1122 s |
+
+Run T undershoots to +0.86 ps at cycle 35 and rises by 0.013 ps a cycle to
++1.32 ps at cycle 70, where the model's phase transient at the same blocks
+undershoots to 3.19 ps under its static offset and rises by 0.036 ps a
+cycle. Against the unloaded run 0 the same run reads 0.57 ps. Run 0 holds
+C1 at the preset's lock vctrl (0.797 V), while run T locks at its seeded
+0.859 V. There the loaded run 0 reads +6.24 ps, and the bench's lock
+error of the same run T against it is 5.18 ps (pending loop_run0_vctrl,
+note loop-run0-vco-load).
 
 ### Run A against its own run 0 (6c3086d)
 
