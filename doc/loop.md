@@ -219,6 +219,14 @@ moves the offset by about 6 ps over the next 20 cycles, so run T now runs
 At b63efc3 it read 0.48 ps against run 0, and its own final estimate was
 +1.97 ps, 1.23 ps from run 0's offset and still rising slowly.
 
+ss and ff were run again at d73f5d9, whose decks for runs B and A differ
+from b50b4b2's only by two idle sources of run T's error, on a lighter
+machine. ss gave every figure above to the printed digit (bench 611 CPU-s,
+run B 273 s). At ff run B's first pair landed at −0.18 ps (placed
+−1.32 ps), step_gap_pct read 5.34 %, the fitted peaking 1.57 dB and the
+overshoot 14.7 % against the model's 14.3 %; the bench took 855 CPU-s and
+run B 435 s.
+
 At ff power_mw read 33.44 mW with the mended buffer (16.98 mW of it),
 against 32.94 mW at 012b9c8. The power row is stated at tt.
 
