@@ -52,14 +52,14 @@ PER_SLACK = 0.015             # runs T and B: fb's period may differ this much f
 # RUNS
 # Runs T and A start as run B does, with the pump's sources settled, and the
 # first pair lands PHASE_ERROR_T beyond run 0's static offset (ref ahead).
-# Run T's length is cut to 70 cycles to fit its CPU budget. Its offset is
-# within 1.4 ps of run 0's from cycle 30 on at tt, and its own final estimate
-# holds within 0.1 ps from cycle 70 on. Run A is placed from and judged
+# Run T runs 110 cycles after its error. With run 0 loaded by the VCO's
+# C(vctrl), 70 cycles left the undershoot of the loop's slow tail 5.53 ps
+# from run 0 at tt. Run A is placed from and judged
 # against its own run 0, the zero-charge offset of its deck opened at C1;
 # started there it stayed within 0.51 ps over 80 cycles at ss.
 PHASE_ERROR_T = 30e-12        # ref ahead of fb at the first pair, beyond run 0's offset
 PLACE_TOL = 10e-12            # a first pair further than this from its placement fails the run
-CYCLES_T = 70                 # run T after its phase error (0.56 us)
+CYCLES_T = 110                # run T after its phase error (0.88 us)
 SETTLED_T = 20                # run T: cycles in lock after en_cp before the phase error
 CYCLES_A = 80                 # run A after the first pair (0.64 us)
 PRE_B, POST_B = 4, 40         # run B: cycles before and after the step (overshoot near cycle 30)
