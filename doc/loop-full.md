@@ -124,11 +124,15 @@ keeps rising, so the lock error against run 0 is 3.27 ps where the model
 leaves 1.0 ps. The loop settles about 4.6 ps above run 0's offset by its own
 estimate. With C1 still discharging at 35 nA over the last 0.5 µs, the
 pump delivers net down charge of about 0.28 fC a cycle there, so the offset
-still has about 2 ps to rise. Run 0 taken at the whole deck's lock point
-(C1 held at 0.8599 V, by hand with the bench's run 0 and the same corner
-files) reads +1.96 ps, so 1.2 ps of the gap comes from run 0's vctrl, the
+still has about 2 ps to rise. The tail is slower than the model's: a free
+exponential fit gives 68 to 95 cycles and a settled offset of +4.8 to
++5.8 ps, where the bench's estimate uses the model's 54.6 cycles. Run 0
+taken at the whole deck's lock point (C1 held at 0.8599 V, by hand with
+the bench's run 0 and the same corner files) reads +1.96 ps, so 1.2 ps of the gap comes from run 0's vctrl, the
 fit's lock point being 63 mV below the whole deck's (the design review,
-R-26). The rest, about 3.4 ps, was not traced (note loop-full-offset-gap).
+R-26). The VCO's 8 GHz kickback on vctrl, which run 0 does not have, moved
+run 0 by −0.9 to +1.2 ps with its phase when added by hand. The rest of the
+gap was not traced (note loop-full-offset-gap).
 
 The first pair landed 7.3 ps later than placed, within the 10 ps the bench
 allows. The hold switches' release at CLOSE pulls vctrl down by 12 mV, which
