@@ -135,8 +135,10 @@ run 0 by −0.9 to +1.2 ps with its phase when added by hand. The rest of the
 gap was not traced (note loop-full-offset-gap).
 
 The first pair landed 7.3 ps later than placed, within the 10 ps the bench
-allows. The hold switches' release at CLOSE pulls vctrl down by 12 mV, which
-C1 restores through R within 7 ns, slowing the tank for that time.
+allows. The hold switches' release at CLOSE pulls vctrl down by 12 mV
+within 0.6 ns (averaged over a period of the kickback), and it is still
+4.5 mV low at the first pair 7.4 ns later, which slows the tank for that
+time.
 
 The offset stays within 5 ps of run 0's from 1.76 µs after the first pair.
 Against the specification's 5 ps lock error (loop_lock, judged on the loop
