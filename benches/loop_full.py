@@ -5,7 +5,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import threading
 import time
 
 import numpy as np

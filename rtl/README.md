@@ -98,7 +98,7 @@ switch toggle is seen (u_sync_switch), about four cycles of the new
 reference.
 
 A clear that lands while the old reference is high cuts its pulse short,
-and that runt reaches `ref` (DR2-1 in doc/design_review.rst). The
+and that runt reaches `ref` (the design review, DR2-1). The
 ref/2 divider and every clk_half flip-flop are therefore held in
 asynchronous reset from before the old enable clears until the new
 reference runs:
@@ -179,7 +179,7 @@ counts whole fb edges and the loop settles onto one.
 LOCK_WINDOWS is 12, not 4. A 1e-3 error drifts
 0.26 counts a window, and the loop's pull-in after CLOSE can move the sum
 by up to one count, so 2 counts of loss are certain only after 12 windows
-(doc/notes/logic-lock-windows.md). locked therefore rises 12 windows,
+(note logic-lock-windows). locked therefore rises 12 windows,
 25.6 µs at 120 MHz, after CLOSE.
 
 The watchdog counts fb cycles without a clk_half heartbeat. After WATCHDOG
