@@ -38,40 +38,44 @@ the commit is the tree it ran on.
 
 | row | limit | result | kind | run |
 |---|---|---|---|---|
-| bank_cover | ≥ 0 MHz | 304.9 MHz least (ff 125 °C), 446–473 MHz at tt and ss | schematic | vco bench, 9 points, `signoff sim` at 07cb105 (7 points) and cdfc8f0 (tt 27 °C, ff −40 °C), the cells of 665f22a |
-| bank_overlap | ≥ 25 % | 204.7 % least (ss −40 °C) | schematic | the same runs |
-| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.6 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise) | schematic | pn bench, ss, sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone; the same cells and pn bench as now) |
-| bandwidth | 1.5–4.5 MHz | 2.57–3.46 MHz | model | model bench, 9 points, `signoff sim` at 33735f4 (tt 27, ss 125, tt 125, ff −40 °C) and 07cb105 (the other five), each the same to its printed digit as the table in doc/model.md |
-| peaking | ≤ 2 dB | 1.42 dB most (ff −40 °C) | model | the same runs |
-| jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.260–0.469 ps | model | the same runs |
-| lock_time | ≤ 12 µs | 9.06 µs most (ss 125 °C) | model | the same runs |
-| power (tt) | ≤ 32 mW | 28.38 mW (by block in the rehearsal at 30e4771, 28.37 mW: buffer 14.26, VCO 9.38, divider 3.34, bias 0.67, pump 0.66, PFD 0.06) | schematic | loop bench run B, tt, `signoff sim` at 801defe |
-| loop_count | 0 | 0 at tt, ss and ff (16 fb periods each) | schematic | loop bench run B, `signoff sim` at 801defe (tt), 012b9c8 (ff) and 07cb105 (ss) |
-| step_agreement | ≤ 20 % | 5.45 % (tt), 11.21 % (ss), 4.04 % (ff) | schematic against model | the same runs |
-| loop_lock (tt) | ≤ 5 ps | 1.19 ps (against run 0's static offset +0.74 ps; run T's own final estimate +2.38 ps) | schematic | loop bench run T at tt, 70 cycles, `signoff sim` at 801defe |
-| loop_lock_corners | ≤ 5 ps | tt as loop_lock; 0.85 ps (ss), 1.81 ps (ff) | schematic (tt); behavioural VCO and divider with transistor bias, PFD, pump and filter (ss, ff) | loop bench run A, 80 cycles, the same runs |
-| logic_bench | 0 failures | 0 failures | RTL | logic bench (cocotb, Icarus), sign-off rehearsal at f62aa06 (`.ci/run` on a clean clone; the RTL is unchanged since) |
-| logic_reset | 0 unknown outputs | 0 | RTL | the same run |
+| bank_cover | ≥ 0 MHz | 304.8 MHz least (ff 125 °C) | schematic | vco bench, 9 points, `signoff sim` at efc300a |
+| bank_overlap | ≥ 25 % | 204.5 % least | schematic | the same runs |
+| vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.6 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise, FM terms at the DC point) | schematic | pn bench, ss, the cells and pn bench unchanged since the rehearsal at 30e4771 |
+| bandwidth | 1.5–4.5 MHz | 2.50–3.05 MHz at tt −40, 27 and 125 °C, ss 125 °C and ff −40 °C | model | model bench, `signoff sim` at e78ae90 (5 of the 9 points) |
+| peaking | ≤ 2 dB | 1.45 dB most (ff −40 °C) | model | the same runs |
+| jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.26–0.49 ps | model | the same runs |
+| lock_time | ≤ 12 µs | 9.12 µs most (ss 125 °C) | model | the same runs |
+| power (tt) | ≤ 32 mW | 28.36 mW (buffer 14.22, VCO 9.40, divider 3.36, bias 0.67, pump 0.65, PFD 0.06) | schematic | loop bench run B, tt, `signoff sim` at b285714 |
+| loop_count | 0 | 0 at tt, ss and ff | schematic | loop bench run B, tt at b285714, ss and ff at d73f5d9 |
+| step_agreement | ≤ 20 % | 3.27 % (tt), 5.36 % (ss) over 42 cycles after the step | schematic against model | loop bench run B, tt at b285714, ss on the merged tree before run 0's load |
+| loop_lock (tt) | ≤ 5 ps | 4.62 ps against run 0's +6.30 ps (run T's own final estimate +2.74 ps) | schematic | loop bench run T at tt, 110 cycles, `signoff sim` at b285714 |
+| loop_lock_corners | ≤ 5 ps | tt as loop_lock; 1.62 ps (ss), 2.87 ps (ff) against run A's own run 0 | schematic (tt); behavioural VCO and divider with transistor bias, PFD, pump and filter (ss, ff) | loop bench run A, `signoff sim` at 6c3086d |
+| adc_clock | 0 missed edges | 0 at every point, both frequencies | schematic | outbuf bench, 9 points, `signoff sim` at 55bf59c |
+| adc_clock_duty | ≤ 5 % | 3.32 % worst (ss −40 °C, 46.68 % at 3.84 GHz) | schematic | the same runs |
+| logic_bench | 0 failures | 0 of 65 cases | RTL | logic bench (cocotb, Icarus), `signoff sim` at c05b24c |
+| logic_reset | 0 unknown outputs | 0, with SPI reads and ref_b | RTL | the same run |
+| logic_lint | 0 warnings | 0 (Verilator -Wall, slang -Weverything) | RTL | the same run |
 | ref_spur, ref_spur_mismatch | ≤ −42 dBc | not built yet | | |
 | flow_setup, flow_hold, flow_drc, flow_lvs | | not built yet | | |
 
-The lock error is the largest distance over a run's last 20 reference
-cycles from its settled value. Run T (the whole transistor loop at tt, from
-the preset code and a vctrl its own deck measures, the pump's sources
-settled and the reference 30 ps ahead of run 0's offset, 70 cycles) is
-judged against run 0's static offset, the offset of a loop started in lock.
-Run A (the same start with a behavioural VCO and divider fitted at ss and
-ff) is judged against its own final value, because its fb edge is not the
-transistor divider's. The static offset is +0.74 ps at tt, +0.81 ps at ss
-and −1.32 ps at ff (run 0).
+The reset-to-locked time, the rise of the `locked` flag, is 30.89 µs at
+3.84 GHz and 29.68 µs at 4.00 GHz (logic bench at c05b24c). It is longer
+than the model's lock time because the flag waits 12 lock windows after
+CLOSE.
 
-The last whole sign-off rehearsal (`.ci/run` on a clean clone of f62aa06)
-ended SIGNOFF FAIL on loop_lock alone, with both faults caught. That tree
-had a faster divider, on which run T read 8.11 ps, and a buffer mended for
-ss at −40 °C with high passives. Both cells were put back to those of
-665f22a after it (doc/loop.md), so the table above is from `signoff sim`
-runs on the cells now in place. The rehearsal took 4551 s and printed
-358.5 CPU-minutes.
+The lock error is the largest distance over a run's last 20 reference
+cycles from its settled value. Run T is the whole transistor loop at tt
+from the calibrated vctrl: it is placed at run 0's static offset, runs 20
+cycles in lock, takes a 30 ps phase error and runs 110 cycles after it.
+It is judged against run 0's static offset, found with C1 held and the
+VCO's C(vctrl) on vctrl (+6.30 ps at tt). Run A, the same settling with a
+behavioural VCO and divider fitted at ss and ff, is judged against its own
+run 0. `make loop CORNER=tt` runs the whole transistor loop from the
+logic's preset with a phase error of 0.25 rad or more, and its result is
+recorded in the loop document. Each long bench prints a progress line as
+each ngspice run starts and ends, in its command.log under build/signoff.
+
+The sign-off run of this tree is `.ci/run` on a clean clone of 8341076.
 
 The VCO at the 9 points (vco bench, signoff sim at 65158f4): 3463–4446 MHz
 over codes 15 to 0 at vmid at tt 27 °C, Kvco 267–336 MHz/V at the lock
@@ -79,19 +83,20 @@ points, 0.85–1.05 V differential peak at lock, largest device pair 1.80 V
 through start-up, drift 18.9–25.7 MHz from −40 to 125 °C, reach from vmid
 at least 103.6 MHz, tail impedance 14–16 Ω at f0 and 119–148 Ω at 2f0. The
 phase noise at ss by source (pn bench, the rehearsal at 30e4771): M1/M2
-−118.9, coil −120.9, M3/M4 −121.7 dBc/Hz, the FM terms together −118.8. The documents: doc/vco.md,
-doc/phase-noise.md, doc/model.md, doc/loop.md, doc/blocks.md (the block
-budgets and their figures), doc/crossings-vco.md and
-doc/crossings-blocks.md (the crossings of the ranges), and
-doc/design_review.rst (each review finding, its fix, its test and its
-last result).
+−118.9, coil −120.9, M3/M4 −121.7 dBc/Hz, the FM terms together −118.8.
+
+The documents are "VCO", "VCO phase noise", "Loop model", "Loop bench",
+"Olas blocks" (the block budgets and their figures), "VCO at the crossings
+of the ranges", "Blocks at the crossings of the ranges" and "Design
+review" (each review finding, its fix, its test and its last result), all
+in doc/.
 
 What is not met or not built is listed in `signoff/pending`, each with its
 figure and run. Among the block budgets: the VCO takes 9.7 mW at tt (7.5 +
-0.5 mW), the output buffer 14.31 mW (13 mW) and it fails at ss −40 °C with
-high passives, the divider's delay is 0.641 ns at ss (0.6 ns), the pump's
+0.5 mW), the output buffer 14.25 mW (13 mW), its edges 42.7 ps at tt (40 ps), the divider's delay is 0.641 ns at ss (0.6 ns), the pump's
 static offset exceeds its 10 ps design value at ss, ff, the crossings and
-with mismatch, and class B and class C of the VCO differ too little.
+with mismatch, and class B and class C of the VCO, compared at one current, differ by
+less than 5 % in swing per mA.
 
 ## Plots
 
