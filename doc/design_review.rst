@@ -5,7 +5,9 @@ The architecture was reviewed by reading before any design work (DR-1 to
 DR-10), and a second review of it found a fault in the reference mux
 (DR2-1). The first landing
 of the whole loop at transistor level, and the architecture as revised after
-it, were reviewed in the same way (R-1 to R-20). Every finding came with a
+it, were reviewed in the same way (R-1 to R-20), and so were the landings on
+the logic, the model and every corner and the plan revised after them
+(R-21 to R-44). Every finding came with a
 failing case worked through by hand, and no limit was eased.
 
 Each row gives the failing case, its severity, the fix as it stands in these
@@ -523,7 +525,216 @@ are files in ``doc/notes``.
        TSPC stages, C1 held at the lock point) finds the fb placement of
        zero net charge from a probe at ±200 ps and two false-position
        steps. Run B starts at that offset and steps 0.5 ns.
-     - Loop bench ``static_offset_ps`` and ``settled_vs_run0_run_t_ps`` at
+     - Loop bench ``static_offset_ps`` and ``final_vs_run0_run_t_ps`` at
        tt.
      - Loop bench run 0 (b356216): +32.1 ps at tt. Run 0, sign-off rehearsal, .ci/run on a clean clone of 30e4771:
        +0.74 ps at tt. Run T against run 0: 1.32 ps against run 0's offset (signoff sim at 93c246a; run T 1257 CPU-s, seeds 401 CPU-s) (see R-11).
+       With the VCO's C(vctrl) on vctrl (R-40), run 0 reads +6.30 ps at tt and
+       run T 4.62 ps against it (``signoff sim`` loop at b285714).
+   * - R-21
+     - The ADC clock stops at ss, 1.71 V, −40 °C with high passives (no
+       duty at 4.00 GHz, 29.5 % at 3.84 GHz).
+     - high
+     - The mended buffer of b4efbbe, landed as it was measured. Its load
+       is the ADC's clock pins through a route estimate (600 µm of met4 a
+       side and 150 fF of pin) in the outbuf, loop and vco benches.
+     - Rows adc_clock and adc_clock_duty, outbuf bench at the 9 points.
+     - outbuf bench, 9 points, ``signoff sim`` at 55bf59c: 0 missed
+       edges, worst duty 3.32 % from 50 % (ss −40 °C).
+   * - R-22
+     - Class C cannot form at a current-fed tail that is high impedance
+       at 2f0, and the class-B figures were read at half the class-C
+       current.
+     - high
+     - Class B is now held at the class-C current (within 1 %). The
+       class-C mode with an AC-grounded tail waits until the
+       specification stands.
+     - vco bench, 9 points.
+     - vco bench at efc300a: at one current class C moves M1's conduction
+       by −1.1 to +0.5 points and adds 1.6–5.0 % swing per mA. Open
+       (pending vco_class_bc).
+   * - R-23
+     - Runs B and T placed the first pair from a separate transient, and
+       the divider's start fell one tank cycle apart (+251.9 ps placed at
+       +0.8 ps at ss).
+     - high
+     - Runs B and T run one transient each: it pauses after fb's first
+       edges, alters the reference's sources and en_cp's edge, and
+       resumes. The first pair must land within 10 ps of its placement.
+     - Paused-placement deck tests; loop bench at ss, and at ss with 1 fF
+       on one tank side (a patch applied to a copy).
+     - ``signoff sim`` loop at b50b4b2: first pair within 1.6 ps of its
+       placement at tt, ss and ff, and 1.05 ps off with 1 fF, where the
+       divider started 257 ps later.
+   * - R-24
+     - The transistor lock run is a small-signal check at a calibrated
+       vctrl, and nothing said so.
+     - medium
+     - The figure lock_run_t_calibrated_30ps_110cycles names run T.
+       ``make loop`` runs the whole transistor loop from the logic's
+       preset with at least 0.25 rad of error (bench loop_full).
+     - Loop bench at tt; loop_full at tt.
+     - Run T at b285714: 4.62 ps against run 0. The loop_full run at tt
+       and its result are in the loop document.
+   * - R-25
+     - Run A was judged against its own extrapolated final value, which
+       reads 0.66 ps where the true distance is 3.81 ps.
+     - high
+     - Run A is placed from and judged against its own run 0, made from
+       its deck opened at C1.
+     - The judge on the model's 30 ps, 70-cycle response at tt.
+     - Test passes; run A at 6c3086d: 1.62 ps (ss), 2.87 ps (ff).
+   * - R-26
+     - The blocks put 4.00 GHz at 0.797 V and the whole deck at 0.864 V,
+       and the model took the pump's DC current.
+     - high
+     - The VCO points are read once settled, the loop bench's preset
+       points at run T's step, and the pump's gain is its charge per unit
+       phase with the VCO's C(vctrl) on vctrl.
+     - Loop bench prints f_gap_whole_pct and kvco_gap_whole_pct; unit
+       tests of the settled read and the phase gain.
+     - Loop bench at tt, b285714: f gap 0.011 %, Kvco gap 3.5 %; pump
+       gain 135.95 µA against 140.4 µA DC.
+   * - R-27
+     - step_agreement over 12 cycles could not see the loop's zero.
+     - high
+     - Run B runs 40 cycles after the step; the model's gain and C1 are
+       fitted to the response, with the fitted and model peaking and
+       overshoot printed.
+     - tests/test_loop_step.py: C1 at 0.35 gives a fitted peaking of 3.34
+       dB and an overshoot 16.8 points over the model's.
+     - Loop bench at tt, b285714: step_gap_pct 3.27 %, overshoot 10.4 %
+       against 10.7 %, fitted peaking 1.06 dB against 0.97 dB.
+   * - R-28
+     - The amplitude path's FM noise was taken at the DC operating point.
+     - high
+     - Built and run, not in this tree: FM noise at the frozen points of
+       the cycle and settled sensitivities gave −110.59 dBc/Hz at ss
+       against −113.63.
+     - pn bench at ss.
+     - Open (pending pn_oscillating_state).
+   * - R-29
+     - Settled VCO figures had no settledness check (band end at ss 125
+       °C still rising).
+     - medium
+     - Settled runs go on in 10 ns windows until two agree; the bench
+       fails, naming the reading, when the last two differ by more than
+       0.5 %.
+     - tests/test_vco_measure.py (the review's rise fails); vco bench at
+       9 points.
+     - vco bench at efc300a: 9 points settled in 4–16 windows; band end
+       0.690 V at ss 125 °C (pending vco_band_end_swing_ss_hot).
+   * - R-30
+     - A reversed supply probe read the buffer at −14.26 mW and the row
+       passed.
+     - high
+     - A block whose mean supply current is not positive fails the loop
+       bench, naming the block.
+     - Reversed, dead, missing and NaN probe cases in
+       tests/test_loop_step.py.
+     - Pass.
+   * - R-31
+     - The .noise-to-dBc/Hz chain had no known-answer test.
+     - medium
+     - Built and run, not in this tree: an RLC tank through the chain
+       against Leeson's closed form.
+     - tests/test_pn_known_answer.py.
+     - Open (pending pn_oscillating_state); −123.527 against −123.527
+       dBc/Hz where it ran.
+   * - R-32
+     - A bank override written during CLOSE was lost.
+     - high
+     - CLOSE acts on a relock request as the other closed states do.
+     - Logic bench cases override_in_close, restart_locked,
+       clear_loss_of_lock, switch_to_stopped_ref_b.
+     - Logic bench at c05b24c: 0 failures of 65; locks on the override
+       code.
+   * - R-33
+     - The bench passed a dead restart bit and a dead loss-of-lock clear.
+     - medium
+     - Cases for both; a full lint gates row logic_lint.
+     - tests/test_logic_mutants.py applies both mutants to copies and
+       runs the bench.
+     - Both mutants fail the bench; lint_warnings 0 at c05b24c.
+   * - R-34
+     - locked rises about 31 µs after reset and no document said so.
+     - medium
+     - The bench prints the reset-to-locked time at both frequencies; the
+       README gives it beside the lock time.
+     - Logic bench.
+     - 30.89 µs (3.84 GHz), 29.68 µs (4.00 GHz) at c05b24c.
+   * - R-35
+     - The logic bench's loop ignored Icp, R, C1, C2 and Kvco, and its
+       code tables were stale.
+     - medium
+     - fb edges come from the model's phase transient with Icp from the
+       pump register; the tables are regenerated by tb/code_tables.py
+       from the vco bench.
+     - Cases pump_default_pull_in and pump_weak_pull_in.
+     - Pass at c05b24c: pump code 0 slips 3 cycles and flags loss of
+       lock.
+   * - R-36
+     - Selecting a dead reference never set ref_lost.
+     - high
+     - The watchdog is held only while a switch is in progress.
+     - Case switch_to_stopped_ref_b.
+     - Pass at c05b24c.
+   * - R-37
+     - The model's start-up deck did not run the RTL's schedule.
+     - medium
+     - Class C and the first window at 16 and 36 reference cycles and 17
+       sequencer cycles, derived from the logic's package.
+     - Unit tests in tests/test_model.py.
+     - Pass; the model bench prints 16, 36 and 17 (e78ae90).
+   * - R-39
+     - The search can land on either of two codes, and the benches
+       simulate one.
+     - medium
+     - olas_model.reachable_codes; the model bench prints the set and
+       bounds the landing over it.
+     - Unit tests of reachable_codes.
+     - Model bench done at e78ae90; loop and pn benches not yet (pending
+       loop_pn_reachable_codes).
+   * - R-40
+     - Run A sat 6–7 ps from a run 0 with its fb edge at ss.
+     - high
+     - Traced to that run 0 having no C(vctrl) on vctrl. Run A's own run
+       0 keeps it, and the transistor run 0 now carries the VCO's
+       C(vctrl) too, which moved it +4.4 to +7.1 ps.
+     - tests/test_loop_run_a.py, tests/test_loop_run0.py.
+     - Run A started at its run 0 stays within 0.51 ps (ss) and 0.15 ps
+       (ff) over 80 cycles (6c3086d).
+   * - R-41
+     - The ADC clock's judges could pass a dead tank and a hunting duty
+       loop.
+     - high
+     - Expected edges from the frequency and window on the tank and the
+       pins; the worst cycle over at least 40 ns; a short input fails;
+       0.7 V differential through the tank's impedance, both frequencies
+       in one process.
+     - tests/test_outbuf_clock.py: silent input fails, a 45–58 % hunt
+       reads 8.0 %.
+     - Pass.
+   * - R-42
+     - The new rows ahead of the loop pushed CI past its limits.
+     - medium
+     - The loop's rows lead the locked file; the model bench runs two
+       lanes after its code table and simulates only the codes the search
+       can ask for; run T starts as soon as its inputs exist.
+     - ``.ci/run`` prints each bench's CPU and its wall time.
+     - See the sign-off run of this tree (``.ci/run`` on a clean clone of
+       8341076).
+   * - R-43
+     - R-21's first recipe for S2 had a counter-example.
+     - medium
+     - The mended cell as it is; no S2 change, because the rows pass.
+     - adc_clock rows at ss −40 and 125 °C.
+     - 3.32 % and 0.68 %, 0 missed (55bf59c).
+   * - R-44
+     - The divider's and buffer's jitter in the model were assumed (100
+       and 50 fs).
+     - low
+     - Built and run, not in this tree: each stage's device noise over
+       its slew.
+     - tests/test_edge_noise.py.
+     - Open (pending pn_oscillating_state).
