@@ -134,6 +134,12 @@ R-26). The VCO's 8 GHz kickback on vctrl, which run 0 does not have, moved
 run 0 by −0.9 to +1.2 ps with its phase when added by hand. The rest of the
 gap was not traced (note loop-full-offset-gap).
 
+Run 0 now carries the VCO's C(vctrl) on vctrl (the design review, R-40)
+and reads +6.30 ps at tt at the lock point of b285714. This run's last 20
+cycles, +2.83 to +4.01 ps, lie 2.3 to 3.5 ps below that value, and its own
+final estimate (+5.32 ps) 1.0 ps below it. The run was not repeated with
+the loaded run 0 or at ss and ff (not run).
+
 The first pair landed 7.3 ps later than placed, within the 10 ps the bench
 allows. The hold switches' release at CLOSE pulls vctrl down by 12 mV
 within 0.6 ns (averaged over a period of the kickback), and it is still

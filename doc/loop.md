@@ -4,7 +4,7 @@ The loop bench (benches/loop.py, bench `loop` in signoff/olas.toml) judges the
 closed loop on transistors at each corner. It measures the blocks as the model
 bench does, finds the preset the logic would leave, and runs four decks: run 0
 for the static offset, run T (the whole transistor loop at tt from the
-calibrated vctrl with a 30 ps phase error, cut at 70 cycles), run A (the
+calibrated vctrl with a 30 ps phase error, cut at 110 cycles), run A (the
 settling with a behavioural VCO and divider fitted at the corner, with a
 run 0 of its own) and run B (the whole transistor loop started in lock, with
 a reference step).
@@ -91,7 +91,14 @@ and 0.83 ps at cycle 100, and its own final estimate held at −1.64 ps from
 cycle 80 on (Results). Run T therefore runs at 10 ps steps. At 80 cycles
 it still took 1333 CPU-s and its seeds 334 with the flop copy (012b9c8), so
 it runs 70 cycles, where that run's own final estimate had come to rest
-(note loop-run-t-cpu). Run A runs 80 cycles. Its tolerances cannot be eased
+(note loop-run-t-cpu). Those figures were judged against a run 0 with no
+VCO load on vctrl. With the VCO's C(vctrl) on vctrl run 0 reads +6.30 ps
+at tt, and against it run T read 5.53 ps after 70 cycles, still in the
+undershoot of a tail that recovers about 0.01 ps a cycle, three times
+slower than the model's (`signoff sim` loop at tt on the merged tree
+before b285714). Run T therefore runs 110 cycles after its error, where it
+reads 4.62 ps (b285714, run T 675 CPU-s, seeds 114 CPU-s, bench 1285
+CPU-s). The slow mode is not traced. Run A runs 80 cycles. Its tolerances cannot be eased
 without bringing back the bounce of note loop-run-a-coincident-edges, and
 the 130-cycle runs of the rehearsal at ss and ff, cut at cycle 80, read
 0.72 and 1.84 ps against their own final estimates (note loop-run-a-cpu).
@@ -125,12 +132,15 @@ step, because the model's response at tt crosses zero near cycle 18 and
 overshoots most near cycle 30, which a shorter run cannot compare (the
 design review, R-27).
 
+The whole transistor loop from the logic's preset, the run of `make loop`,
+is recorded in "Whole loop from the logic's preset".
+
 ## Figures
 
 - lock_err_ps is the largest distance of the offset from its settled value
   over the last 20 reference cycles. For run T the settled value is run 0's
   static offset, the offset of the loop started in lock
-  (lock_err_run_t_vs_run0_ps). Beside it lock_run_t_calibrated_30ps_70cycles
+  (lock_err_run_t_vs_run0_ps). Beside it lock_run_t_calibrated_30ps_110cycles
   = 1 says what run T is: the whole transistor loop at tt from the calibrated
   vctrl, a 30 ps phase error beyond run 0's offset after 20 cycles in lock
   (cycles_in_lock_run_t, lock_before_run_t_ps and its spread), cut 70
