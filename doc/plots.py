@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import matplotlib
@@ -48,7 +49,7 @@ def lock(path, out, run):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(t_us, x_ps, lw=1)
     a1.set_ylabel("fb - ref (ps)")
-    a1.set_title(f"Transistor loop from the preset, 30 ps phase error, run T, tt ({run})", fontsize=9)
+    a1.set_title(f"Run T, tt: calibrated vctrl, 30 ps error after 20 cycles in lock ({run})", fontsize=9)
     a2.plot(t_us, x_ps - final, lw=1)
     a2.axhspan(-5, 5, color="g", alpha=0.15, label="within 5 ps of the last 20 cycles' mean")
     a2.set_ylim(-25, 25)
@@ -93,8 +94,11 @@ def main():
     lock_t = first(os.path.join(spec, "loop", "tt", "offsets_run_t.csv"),
                    os.path.join(RUNS, "olas.sim.loop", "spec", "loop", "tt", "offsets_run_t.csv"))
     print(f"tuning from {vco}\nstep from {loop}\nlock from {lock_t}")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+                            stdout=subprocess.PIPE).stdout.strip() or "no commit"
+
     def run(path):
-        return "signoff run" if path.startswith(spec) else "signoff sim"
+        return ("signoff run" if path.startswith(spec) else "signoff sim") + f" at {commit}"
     tuning(vco, os.path.join(ROOT, "doc", "tuning_tt.png"), run(vco))
     step(loop, os.path.join(ROOT, "doc", "step_tt.png"), run(loop))
     lock(lock_t, os.path.join(ROOT, "doc", "lock_tt.png"), run(lock_t))

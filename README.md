@@ -101,7 +101,7 @@ less than 5 % in swing per mA.
 ## Plots
 
 ![VCO tuning by bank code, tt 27 °C](doc/tuning_tt.png)
-![Transistor loop from the preset with a 30 ps phase error, run T, tt](doc/lock_tt.png)
+![Run T at tt: the whole transistor loop from the calibrated vctrl, 30 ps error after 20 cycles in lock](doc/lock_tt.png)
 ![Transistor loop in lock with a 0.5 ns reference step, tt](doc/step_tt.png)
 ![VCO phase noise by source, ss](doc/pn_ss.png)
 
