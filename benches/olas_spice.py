@@ -23,7 +23,7 @@ TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.M | re.I)
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-SPICE_NUMBER = re.compile(r"^(" + r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?" + r")(meg|[fpnumkg])?s?$", re.I)
+SPICE_NUMBER = re.compile(r"^(" + NUM + r")(meg|[fpnumkg])?s?$", re.I)
 
 
 def spice_number(word):
