@@ -1,0 +1,391 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import blocks  # noqa: E402
+import loop  # noqa: E402
+import olas_model  # noqa: E402
+import olas_spice as sp  # noqa: E402
+from loop import FB_PIN, FREF, N_DIV, REF_PIN, TANK, TREF  # noqa: E402
+
+# NODES RELIED ON
+# The gate coil's ends and L1's tap inside olas_vco, besides the tank.
+GATE = ("xpll.xvco.gp", "xpll.xvco.gn")
+RAIL = "xpll.xvco.vct"
+
+# THE LOGIC'S TIMING
+# Every enable is low at the operating point with the supply up. en_bias
+# rises at T_BIAS. ready crosses the two-flop synchroniser on clk_half (the
+# reference's even rising edges), and the sequencer raises en_vco, en_div
+# and en_buf at the third clk_half edge after ready. From there the
+# sequencer and the search time vint_c and the count windows as the RTL
+# does (olas_model.startup_schedule, olas_search's SETTLE, WINDOW and READ).
+T_BIAS = 10e-9
+LOGIC_DELAY = 0.3e-9          # clk_half edge to the logic's output buffer input
+LOGIC_EDGE = 0.1e-9
+KICK_A, KICK_T = 50e-6, 0.5e-9  # one current kick on outp at en_vco stands for noise
+
+# SIMULATION
+STEP = 5e-12                  # 50 steps a cycle at 4 GHz, 13 at the gate coil's mode
+T_RUN = 8e-6                  # the run ends at the search's result, long before this
+
+# MODE
+# The core is in its tank mode when the gate coil's differential swing
+# crosses zero at a rate inside MODE_BAND; a bin whose swing is above
+# MODE_FLOOR and whose rate is outside it counts as time in another mode.
+MODE_BAND = (3.3e9, 4.8e9)
+MODE_BIN = 5e-9
+MODE_FLOOR = 0.1
+
+# OWN MODE
+# The same deck with the bias enabled at the operating point, so the rail
+# is settled before en_vco: each code the search visited, and the end code's
+# neighbours, for OWN_CODE each, read over its last OWN_READ.
+OWN_START = 300e-9            # the first code is read from here on
+OWN_CODE = 60e-9
+OWN_READ = 30e-9
+OWN_TOL = 2e6                 # the read's two halves agree within this
+
+
+# SEARCH AS THE LOGIC RUNS IT
+
+def windows(params):
+    """The search's five count windows as (open, close) in reference cycles
+    after the clk_half edge that raised en_vco, and each next code's time on
+    the bank (READ after the close)."""
+    cycles = olas_model.startup_schedule(params)
+    t_open, out = cycles["open"], []
+    for step in range(5):
+        width = params["W_COARSE"] if step < 2 else params["W_FINE"]
+        out.append((t_open, t_open + width, t_open + width + params["W_READ"]))
+        t_open += width + params["W_GAP"]
+    return out
+
+
+def search_steps(counts, params, first=None):
+    """The codes that olas_search puts on the bank for the counts its windows
+    take, step by step, and its result: (trial codes, (code, fail)).
+    counts(step, code) gives the count of that step's window on that code."""
+    first = blocks.START_CODE if first is None else first
+    code, kept_code, last_kept, last_count = first, 0, False, 0
+    trials = []
+    for step in range(5):
+        window = params["W_COARSE"] if step < 2 else params["W_FINE"]
+        trials.append(code)
+        n = counts(step, code)
+        kept = n >= window
+        after = code if kept else kept_code
+        if step < 3:
+            code = after | (4 >> step)
+        elif step == 3:
+            if after == 15:
+                return trials, (15, n > window)
+            code = after + 1 if kept else after
+        else:
+            if kept_code == 0 and n < window:
+                return trials, (0, True)
+            low, high = (last_count, n) if last_kept else (n, last_count)
+            return trials, ((kept_code + 1 if abs(high - window) < abs(low - window) else kept_code), False)
+        if step <= 3:
+            kept_code, last_kept, last_count = after, kept, n
+    raise AssertionError("the search ended without a result")
+
+
+# MEASUREMENTS
+
+def rising(t, v, level):
+    """Rising crossings of level, interpolated."""
+    return blocks.crossings(t, np.asarray(v, float) - level)
+
+
+def edges_in(edges, t_open, t_close):
+    """Edges in [t_open, t_close), the count the logic's counter takes."""
+    edges = np.asarray(edges, float)
+    return int(np.count_nonzero((edges >= t_open) & (edges < t_close)))
+
+
+def fractional_count(edges, t_open, t_close):
+    """Periods of a clock between two instants, its phase taken linear
+    between its edges; the instants must lie between its first and last
+    edge."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 2 or not edges[0] <= t_open < t_close <= edges[-1]:
+        raise sp.SimError(f"fb edges do not span the window {t_open * 1e9:.1f} to {t_close * 1e9:.1f} ns")
+    index = np.arange(len(edges), dtype=float)
+    return float(np.interp(t_close, edges, index) - np.interp(t_open, edges, index))
+
+
+def mode_time(t, v, t0, t1, band=MODE_BAND, floor=MODE_FLOOR, width=MODE_BIN):
+    """Time from t0 to t1 in bins whose swing exceeds floor and whose
+    zero-crossing rate lies outside band, and the rate of each such bin.
+    Returns (seconds outside, [(bin start, rate in Hz, swing)])."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if len(t) != len(v) or len(t) < 2 or not np.all(np.isfinite(v)):
+        raise sp.SimError("mode_time: a waveform of unequal columns, too short or not finite")
+    if t[0] > t0 or t[-1] < t1:
+        raise sp.SimError(f"mode_time: the waveform does not cover {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns")
+    up = blocks.crossings(t, v)
+    outside, bins = 0.0, []
+    for a in np.arange(t0, t1 - width / 2, width):
+        b = min(a + width, t1)
+        sel = (t >= a) & (t < b)
+        swing = float(np.abs(v[sel]).max()) if sel.any() else 0.0
+        if swing <= floor:
+            continue
+        c = up[(up >= a) & (up < b)]
+        rate = (len(c) - 1) / (c[-1] - c[0]) if len(c) >= 2 else 0.0
+        if not band[0] <= rate <= band[1]:
+            outside += b - a
+            bins.append((float(a), float(rate), swing))
+    return outside, bins
+
+
+def read_frequency(t, v, t0, t1, tol=OWN_TOL):
+    """Frequency from rising crossings between t0 and t1, whose two halves
+    must agree within tol."""
+    tc = blocks.crossings(t, v)
+    mid = 0.5 * (t0 + t1)
+    halves = [blocks.frequency(t, v, a, b) for a, b in ((t0, mid), (mid, t1))]
+    if abs(halves[1] - halves[0]) > tol:
+        raise sp.SimError(f"own mode not settled: {halves[0] / 1e6:.2f} then {halves[1] / 1e6:.2f} MHz "
+                          f"between {t0 * 1e9:.0f} and {t1 * 1e9:.0f} ns")
+    span = tc[(tc >= t0) & (tc <= t1)]
+    return float((len(span) - 1) / (span[-1] - span[0]))
+
+
+# DECK
+
+def ramp(node):
+    return f"min(1, max(0, (time*1e9 - V({node}))/{LOGIC_EDGE * 1e9:g}))"
+
+
+def deck(corner, title, settled_bias, bank_lines, control):
+    """olas_pll from reset as the logic drives it: the logic's outputs as
+    ramps through kit buffers, en_bias at tbias (ns), en_vco, en_div and
+    en_buf at tvco, vint_c at tvc, hold high and en_cp low throughout;
+    bank_lines drive the bank pins b3..b0 from nodes lb3..lb0."""
+    vdd = corner.vdd
+    cells = loop.kit_cells(corner, ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__a22o_1"))
+    ref = loop.stimulus("refs", "refs", FREF, "0", vdd)
+    buf = "vddl vddl"
+    enables = "".join(f"Xl{pin} l{src} 0 0 {buf} {pin} sky130_fd_sc_hd__buf_1\n"
+                      for pin, src in (("en_bias", "bias"), ("en_vco", "vco"), ("en_div", "vco"),
+                                       ("en_buf", "vco"), ("vint_c", "vc")))
+    bank = "".join(f"Xlb{k} lb{k} 0 0 {buf} b{k} sky130_fd_sc_hd__buf_1\n" for k in range(4))
+    icp = "\n".join(f"Vicp{k} icp{k} 0 {((loop.ICP_CODE >> k) & 1) * vdd:g}" for k in range(4))
+    kick = (f"{KICK_A:g}*min(1, max(0, min((time*1e9 - V(tvco))/0.05, "
+            f"(V(tvco) + {KICK_T * 1e9:g} - time*1e9)/0.05)))")
+    return f"""* Olas start-up bench: {title}
+{corner.includes()}{cells}.include {sp.level("vco")}
+.include {sp.level("divider")}
+.include {sp.level("pll")}
+Vdd vdd 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
+* LOGIC OUTPUTS
+Vtbias tbias 0 {-1 if settled_bias else T_BIAS * 1e9:g}
+Vtvco tvco 0 1e6
+Vtvc tvc 0 1e6
+Bbias lbias 0 V = {vdd:.4f}*{ramp("tbias")}
+Bvco lvco 0 V = {vdd:.4f}*{ramp("tvco")}
+Bvc lvc 0 V = {vdd:.4f}*{ramp("tvc")}
+{enables}{bank_lines}{bank}Xlhold vddl 0 0 {buf} hold sky130_fd_sc_hd__buf_1
+Xlen_cp 0 0 0 {buf} en_cp sky130_fd_sc_hd__buf_1
+{icp}
+Bkick 0 {TANK[0]} I = {kick}
+{loop.ref_path(ref)}
+xpll {REF_PIN} {FB_PIN} clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0
++ en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll
+{loop.fb_load(corner)}{sp.adc_pins()}.option method=trap trtol=1000
+.control
+set wr_singlescale
+save v({TANK[0]}) v({TANK[1]}) v({GATE[0]}) v({GATE[1]}) v({FB_PIN}) v(ready) v({RAIL}) v(b3) v(b2) v(b1) v(b0) v(en_vco)
+{control}.endc
+.end
+"""
+
+
+def bank_from_nodes():
+    """Bank bits that move from V(pa<k>) to V(pb<k>) at V(tch) (ns)."""
+    lines = ["Vtch tch 0 1e6"]
+    for k in range(4):
+        first = (blocks.START_CODE >> k) & 1
+        lines += [f"Vpa{k} pa{k} 0 {first}", f"Vpb{k} pb{k} 0 {first}",
+                  f"Bb{k} lb{k} 0 V = {{vdd}}*(V(pa{k}) + (V(pb{k}) - V(pa{k}))*{ramp('tch')})"]
+    return "\n".join(lines) + "\n"
+
+
+def search_control(vdd, params):
+    """The control block of the search run: pause at ready to time the
+    sequencer, then at each window's close count fb's rising edges in it,
+    decide as olas_search does and put the next code on the bank at READ
+    after the close; the run ends at the result."""
+    tref = TREF
+    class_c = olas_model.startup_schedule(params)["class_c"]
+    wins = windows(params)
+    lines = [f"let vth = {vdd / 2:.4f}", "stop when v(ready) > vth",
+             f"tran {STEP:g} {T_RUN:g} 0 {STEP:g}",
+             "delete all",
+             "let tr = time[length(time)-1]",
+             f"let e3 = (floor(tr/{2 * tref:.9e}) + 3)*{2 * tref:.9e}",
+             f"let tv = e3*1e9 + {LOGIC_DELAY * 1e9:g}",
+             f"let tc = tv + {class_c * tref * 1e9:.6g}",
+             "alter vtvco dc = $&tv", "alter vtvc dc = $&tc",
+             'echo "ready_s = $&tr"', 'echo "en_vco_s = $&e3"',
+             f"let code = {blocks.START_CODE}", "let kept_code = 0", "let last_kept = 0", "let last_count = 0",
+             "let result = -1", "let fail = 0"]
+    for step, (c_open, c_close, c_change) in enumerate(wins):
+        window = params["W_COARSE"] if step < 2 else params["W_FINE"]
+        lines += [f"let topen = e3 + {c_open * tref:.9e}", f"let tclose = e3 + {c_close * tref:.9e}",
+                  f"let tchg = (e3 + {c_change * tref:.9e})*1e9 + {LOGIC_DELAY * 1e9:g}",
+                  "stop when time > $&tclose", "resume", "delete all",
+                  "let n = length(time)",
+                  f"let hi = v({FB_PIN}) gt vth",
+                  "let t2 = time[1,n-1]",
+                  "let rise = hi[1,n-1] gt hi[0,n-2]",
+                  "let inw = (t2 ge topen) and (t2 lt tclose)",
+                  "let cnt = mean(rise*inw)*(n-1)",
+                  f"let kept = cnt ge {window}",
+                  "let after = kept*code + (1-kept)*kept_code",
+                  f'echo "window{step}_code = $&code"', f'echo "window{step}_count = $&cnt"']
+        if step < 3:
+            lines += [f"let next = after + {4 >> step}"]
+        elif step == 3:
+            lines += ["let next = kept*(after + 1) + (1-kept)*after",
+                      "if after = 15", "  let result = 15", f"  let fail = cnt gt {window}", "  let next = 15", "end"]
+        else:
+            lines += ["let low = last_kept*last_count + (1-last_kept)*cnt",
+                      "let high = last_kept*cnt + (1-last_kept)*last_count",
+                      f"let ml = abs(low - {window})", f"let mh = abs(high - {window})",
+                      "let result = kept_code + (mh lt ml)",
+                      "if (kept_code = 0) & (cnt lt " + str(window) + ")", "  let result = 0", "  let fail = 1", "end",
+                      "let next = result"]
+        if step <= 3:
+            lines += ["let kept_code = after", "let last_kept = kept", "let last_count = cnt"]
+        for k in range(4):
+            lines += [f"let pb = floor(code/{1 << k}) - 2*floor(code/{2 << k})",
+                      f"let nb = floor(next/{1 << k}) - 2*floor(next/{2 << k})",
+                      f"alter vpa{k} dc = $&pb", f"alter vpb{k} dc = $&nb"]
+        lines += ["alter vtch dc = $&tchg", "let code = next"]
+        if step == 3:
+            lines += ["if result lt 0"]
+    lines += ["end", f"let tend = (e3 + {(wins[-1][2] + 2) * tref:.9e})",
+              "if result = 15", f"  let tend = (e3 + {(wins[3][2] + 2) * tref:.9e})", "end",
+              "stop when time > $&tend", "resume",
+              'echo "end_code = $&result"', 'echo "search_fail = $&fail"',
+              f"wrdata search.txt v({TANK[0]})-v({TANK[1]}) v({GATE[0]})-v({GATE[1]}) v({FB_PIN}) v({RAIL}) "
+              "v(b3) v(b2) v(b1) v(b0)"]
+    return "\n".join(lines) + "\n"
+
+
+def bank_pwl(codes, t_first, t_code, vdd):
+    """Bank bits stepping through codes, the first from t = 0, each next
+    t_code after the one before from t_first on."""
+    lines = []
+    for k in range(4):
+        points = [(0.0, (codes[0] >> k) & 1)]
+        for j, code in enumerate(codes[1:], 1):
+            t = t_first + j * t_code - t_code
+            points += [(t, points[-1][1]), (t + LOGIC_EDGE, (code >> k) & 1)]
+        pwl = " ".join(f"{t:.6g} {b * vdd:g}" for t, b in points)
+        lines.append(f"Vbank{k} lb{k} 0 pwl({pwl})")
+    return "\n".join(lines) + "\n"
+
+
+def own_control(vdd, params, t_end):
+    class_c = olas_model.startup_schedule(params)["class_c"]
+    tv = 1 + LOGIC_DELAY * 1e9
+    return (f"alter vtvco dc = {tv:g}\nalter vtvc dc = {tv + class_c * TREF * 1e9:g}\n"
+            f"tran {STEP:g} {t_end:.6g} 0 {STEP:g}\n"
+            f"wrdata own.txt v({TANK[0]})-v({TANK[1]}) v({RAIL})\n")
+
+
+# BENCH
+
+def body(corner):
+    params = olas_model.rtl_params()
+    vdd = corner.vdd
+    folder = corner.dir
+    wins = windows(params)
+
+    # SEARCH FROM RESET
+    text = deck(corner, "from reset, the search as the logic runs it", False, bank_from_nodes(),
+                search_control(vdd, params))
+    figures, log = loop.run_deck(folder, "search", text, "search",
+                                 stops=lambda out: 7 if "window4_code" in out else 6)
+    t_ready, t_vco = sp.need(figures, "ready_s", "en_vco_s")
+    t, vd, vg, fb, rail, *bits = blocks.read_columns(os.path.join(folder, "search.txt"), 9)
+    fb_edges = rising(t, fb, vdd / 2)
+    steps = sum(f"window{s}_code" in figures for s in range(5))
+    deck_codes = [int(figures[f"window{s}_code"]) for s in range(steps)]
+    deck_counts = [int(round(figures[f"window{s}_count"])) for s in range(steps)]
+
+    # the deck's decisions replayed as olas_search takes them
+    trials, (end, fail) = search_steps(lambda s, code: deck_counts[s], params)
+    if trials[:steps] != deck_codes or len(trials) != steps:
+        raise sp.SimError(f"the deck put codes {deck_codes} on the bank where the search puts {trials}")
+    if (end, int(fail)) != (int(figures["end_code"]), int(figures["search_fail"])):
+        raise sp.SimError(f"the deck ended on {figures['end_code']:.0f} where the search ends on {end}")
+    opens = [(t_vco + a * TREF, t_vco + b * TREF) for a, b, _ in wins[:steps]]
+    for s, (a, b) in enumerate(opens):
+        mine = edges_in(fb_edges, a, b)
+        near = np.min(np.abs(np.concatenate([fb_edges - a, fb_edges - b])))
+        if mine != deck_counts[s] and near > 2 * STEP:
+            raise sp.SimError(f"window {s}: the deck counted {deck_counts[s]} fb edges, the waveform {mine}")
+
+    # OWN MODE: the visited codes and the end code's neighbours, rail settled
+    codes = list(dict.fromkeys(deck_codes + [c for c in (end - 1, end, end + 1) if 0 <= c < 16]))
+    t_own = OWN_START + len(codes) * OWN_CODE
+    own_text = deck(corner, "bias enabled at the operating point, each code in its own mode", True,
+                    bank_pwl(codes, OWN_START, OWN_CODE, vdd), own_control(vdd, params, t_own))
+    loop.run_deck(folder, "own", own_text, "own")
+    to, vo, rail_own = blocks.read_columns(os.path.join(folder, "own.txt"), 3)
+    f_own, rail_end = {}, {}
+    for j, code in enumerate(codes):
+        b = OWN_START + j * OWN_CODE
+        f_own[code] = read_frequency(to, vo, b - OWN_READ, b)
+        sel = (np.asarray(to) >= b - OWN_READ) & (np.asarray(to) < b)
+        rail_end[code] = float(np.mean(np.asarray(rail_own)[sel]))
+
+    # FIGURES
+    out = {"ready_ns": (t_ready - T_BIAS) * 1e9, "en_vco_ns": (t_vco - T_BIAS) * 1e9}
+    t_last = opens[-1][1]
+    outside, bins = mode_time(t, vg, t_vco, t_last)
+    out["outside_mode_ns"] = outside * 1e9
+    if bins:
+        out["outside_first_ns"] = (bins[0][0] - t_vco) * 1e9
+        out["outside_last_ns"] = (bins[-1][0] + MODE_BIN - t_vco) * 1e9
+        out["outside_rate_ghz"] = max(r for _, r, _ in bins) / 1e9
+    worst = 0.0
+    for s, ((a, b), code) in enumerate(zip(opens, deck_codes)):
+        width = (b - a) / TREF
+        exact = width * f_own[code] / (N_DIV * FREF)
+        frac = fractional_count(fb_edges, a, b)
+        out[f"window{s}_code"] = code
+        out[f"window{s}_count"] = deck_counts[s]
+        out[f"window{s}_own_count"] = exact
+        out[f"window{s}_count_err"] = frac - exact
+        worst = max(worst, abs(frac - exact))
+    out["count_err_max"] = worst
+    ta = np.asarray(t)
+    rail_open = float(np.interp(opens[0][0], ta, rail))
+    first = deck_codes[0]
+    out["rail_open_v"] = rail_open
+    out["rail_final_v"] = rail_end[first]
+    out["rail_gap_pct"] = 100 * abs(rail_open - rail_end[first]) / rail_end[first]
+    target = N_DIV * FREF
+    bound = olas_model.landing_bound(np.array([f_own.get(c, np.nan) for c in range(16)]), end, FREF, params) \
+        if all(c in f_own for c in (end - 1, end + 1) if 0 <= c < 16) else float("nan")
+    out["end_code"] = end
+    out["search_fail"] = int(fail)
+    out["landing_mhz"] = (f_own[end] - target) / 1e6
+    out["landing_bound_mhz"] = bound / 1e6
+    out["landing_margin_mhz"] = (bound - abs(f_own[end] - target)) / 1e6
+    out["cpu_s"] = sum(loop.CPU.values())
+    sp.report(out)
+
+
+if __name__ == "__main__":
+    sp.main(body)
