@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -706,8 +707,16 @@ echo "c2_f = $&c2_f"
 
 # START-UP
 
+T_BIAS = 1e-9                 # en_bias rises here in every run from reset
 T_QUIET = 400e-9              # bias and hold run, VCO off
 STEP_QUIET = 0.5e-9
+T_READY_MAX = 1e-6            # a run from reset that sees no ready by then fails
+T_RAIL = 12e-6                # rail run after en_vco
+STEP_RAIL = 20e-9             # its longest step
+RAIL_NODE = "xv.vgf"          # L1's tap follows this filter node
+RAIL_STEP = 0.05              # V: the reference's twin starts with the node this low
+RAIL_FIT_FROM = 1e-6          # the rail's tail fitted from this long after en_vco
+RAIL_FLOOR = 0.5e-3           # V: errors under this are left out of the fit
 T_TAIL = 100e-9               # VCO run: this long after the first window opens
 T_FIT = 40e-9                 # its last stretch, fitted for the rest of the window
 T_REFERENCE = 70e-9           # settled VCO for the count's reference
@@ -811,50 +820,99 @@ def window_cycles(tc, t_open, t_close, f_ref, tail):
     return counted + f_ref * span + extra
 
 
-def startup(corner, folder, state, f_state, params=None, fref=125e6, code=START_CODE):
-    """Start-up from en on the bias, the VCO, the pump in hold and the filter.
+def _sequenced(vdd, params, fref, t_end, step, tmax):
+    """Control lines of a run from reset: en_bias at T_BIAS; at the pause on
+    ready, en_vco goes up TO_VCO reference cycles later and vint_c at the
+    sequencer's class switch after it; the run ends t_end after en_vco.
+    The deck holds sources Vtvco and Vtvc (ns) that time the enables
+    (_enables)."""
+    class_c = olas_model.startup_schedule(params)["class_c"]
+    tref = 1 / fref
+    return (f"stop when v(ready) > {vdd / 2:.4f}\n"
+            f"tran {step:g} {T_READY_MAX + t_end:.6g} 0 {tmax:g}\n"
+            "delete all\n"
+            f"let tvco = time[length(time)-1] + {olas_model.sequencer_to_vco() * tref:.6e}\n"
+            "let tv = tvco*1e9\n"
+            f"let tc = tv + {class_c * tref * 1e9:.6g}\n"
+            "alter vtvco dc = $&tv\nalter vtvc dc = $&tc\n"
+            'echo "en_vco_s = $&tvco"\n'
+            f"let tend = tvco + {t_end:.6e}\n"
+            "stop when time > $&tend\nresume\n")
 
-    Run 1 (quiet): en_bias rises at 1 ns with hold asserted: ready and the
-    precharge of vctrl and c1.  Run 2: the bias settled and vctrl at the
-    hold's level, en_vco rises at 1 ns at the search's first code, class B
-    then class C and the first count window as the logic times them
+
+def _enables(vdd):
+    """en_vco and vint_c as ramps at V(tvco) and V(tvc), in ns."""
+    ramp = "min(1, max(0, (time*1e9 - V({}))/0.1))"
+    return (f"Vtvco tvco 0 1e6\nVtvc tvc 0 1e6\n"
+            f"Ben_vco en_vco 0 V = {vdd:.4f}*{ramp.format('tvco')}\n"
+            f"Bvint_c vint_c 0 V = {vdd:.4f}*{ramp.format('tvc')}\n")
+
+
+def startup(corner, folder, state, f_state, params=None, fref=125e6, code=START_CODE):
+    """Start-up from reset on the bias, the VCO, the pump in hold and the
+    filter, with en_vco and vint_c as the sequencer times them after ready.
+
+    Run 1 (quiet): en_bias rises at T_BIAS with hold asserted and the VCO
+    off: ready and the precharge of vctrl and c1.  Run R (rail): bias and
+    VCO from reset, en_vco TO_VCO cycles after ready, for T_RAIL in steps
+    that the tank cannot oscillate in (gear), which is all L1's tap needs:
+    its filter node from reset.  Run 2: the same start at vctrl held where
+    run 1 leaves it, at the search's first code, class B then class C and
+    the first count window as the logic times them
     (olas_model.startup_schedule).  The tank must run from en on: its swing
     shifts the varactors' bias, which then settles through the ladder over
     hundreds of ns.  Run 3: the VCO in class C at the hold's vctrl from the
     loops' state of the code table (state, with the code's frequency
     f_state for the kick), the count's reference; its frequency is read
-    from T_REFERENCE_FROM on.  Runs 2 and 3 take fixed steps of 12.5 a
-    cycle, so the trap's phase error cancels in the count error, which
-    came within 20 % of a run at 20 steps a cycle under truncation control
-    (tt 27 C, ff 27 C).
-    Returns {ready_s, hold_settled_s, hold_offset_v, vctrl_hold_v,
-    vco_start_s, class_b_amp_v, class_c_amp_v, vco_settled_s, first_window_count_err,
-    first_window_tail_share, first_window_tail_hz, first_window_tail_settled,
-    f_settled_hz}."""
+    from T_REFERENCE_FROM on.  Run 3 again with the rail's filter node
+    RAIL_STEP under its settled value gives the VCO's slope on it.  Runs 2
+    and 3 take fixed steps of 12.5 a cycle, so the trap's phase error
+    cancels in the count error, which came within 20 % of a run at 20 steps
+    a cycle under truncation control (tt 27 C, ff 27 C).
+    Returns the figures of startup_figures."""
     p = olas_model.rtl_params() if params is None else params
     t_class, t_open, t_close, t_run = startup_times(p, fref, T_TAIL)
     os.makedirs(folder, exist_ok=True)
+    vdd = corner.vdd
 
-    # run 2 and 3: second and third circuits, vctrl held where run 1 leaves it
-    common = (_bits("b", code, corner.vdd) + "\nVen_bias en_bias 0 {vdd}\n"
-              + ".param vhold = 0.9\nvvc vctrl 0 {vhold}\n"
-              + "Ikick outp 0 " + NOISE_KICK.format(t="1.5n") + "\n"
+    # run R: bias and VCO from reset
+    rail = f"""* model bench: start-up, the VCO's rail from reset
+{corner.includes()}.include {level("vco")}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 pwl(0 0 {T_BIAS:g} 0 {T_BIAS + 0.1e-9:g} {{vdd}})
+{_enables(vdd)}{_bits("b", code, vdd)}
+Xb en_bias ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+Xl1 icml icml 0 0 {DIODE}
+Xl2 ibuf ibuf 0 0 {DIODE}
+Xl3 iref iref 0 0 {DIODE}
+vvc vctrl 0 {vdd / 2:.5f}
+Xv outp outn vctrl b3 b2 b1 b0 en_vco vdd 0 ivco vint olas_vco
+.option method=gear
+.save v(ready) v({RAIL_NODE})
+.end
+"""
+    # runs 2 and 3: vctrl held where run 1 leaves it
+    common = (_bits("b", code, vdd) + "\n.param vhold = 0.9\nvvc vctrl 0 {vhold}\n"
               + f".option {FIXED_STEPS}\n")
-    vco = _vco_top(corner, "model bench: start-up, VCO",
-                   en_vco="pwl(0 0 1n 0 1.1n {vdd})",
-                   vint_c="pwl(0 0 {tc} 0 {tc + 1n} {vdd})")
-    vco += common + ".param tc = 1\n.end\n"
+    kick = "Ikick outp 0 " + NOISE_KICK.format(t="{tkick}") + "\n"
+    vco = "".join(line + "\n" for line in _vco_top(corner, "model bench: start-up from reset, VCO").splitlines()
+                  if not line.startswith(("Ven_vco ", "Vvint_c ")))
+    vco += (common + _enables(vdd) + kick.format(tkick="1.5n")
+            + f"Ven_bias en_bias 0 pwl(0 0 {T_BIAS:g} 0 {T_BIAS + 0.1e-9:g} {{vdd}})\n"
+            + f".save v(outp) v(outn) v(ready) v({RAIL_NODE})\n.end\n")
     reference = (_vco_top(corner, "model bench: start-up, settled reference")
-                 + common + _state_netlist() + ".save v(outp) v(outn)\n.end\n")
-    for name, text in (("startup_vco.cir", vco), ("startup_ref.cir", reference)):
+                 + common + "Ven_bias en_bias 0 {vdd}\n" + kick.format(tkick="1.5n")
+                 + _state_netlist() + f".param gfic = 1\n.ic v({RAIL_NODE}) = {{gfic}}\n"
+                 + ".save v(outp) v(outn)\n.end\n")
+    for name, text in (("startup_rail.cir", rail), ("startup_vco.cir", vco), ("startup_ref.cir", reference)):
         with open(os.path.join(folder, name), "w") as f:
             f.write(text)
     quiet = f"""* model bench: start-up, bias and hold
 {corner.includes()}.include {level("vco")}
 Vdd vdd 0 {{vdd}}
-Ven_bias en_bias 0 pwl(0 0 1n 0 1.1n {{vdd}})
+Ven_bias en_bias 0 pwl(0 0 {T_BIAS:g} 0 {T_BIAS + 0.1e-9:g} {{vdd}})
 Vvint_c vint_c 0 0
-{_bits("b", code, corner.vdd)}
+{_bits("b", code, vdd)}
 Xb en_bias ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
 Xl1 icml icml 0 0 {DIODE}
 Xl2 ibuf ibuf 0 0 {DIODE}
@@ -870,23 +928,37 @@ wrdata quiet.txt v(ready) v(vctrl) v(c1) v(vmid)
 let vhold = v(vctrl)[length(v(vctrl)) - 1]
 set vhold = "$&vhold"
 destroy all
+source startup_rail.cir
+{_sequenced(vdd, p, fref, T_RAIL, STEP_QUIET, STEP_RAIL)}wrdata rail.txt v({RAIL_NODE})
+destroy all
 source startup_vco.cir
 alterparam vhold = $vhold
-alterparam tc = {t_class:.6g}
 reset
-tran {STEP_START:g} {t_run:.6g} 0 {STEP_START:g}
-wrdata start.txt v(outp)-v(outn)
+{_sequenced(vdd, p, fref, t_run - 1e-9, STEP_START, STEP_START)}wrdata start.txt v(outp)-v(outn)
 destroy all
 source startup_ref.cir
 alterparam vhold = $vhold
-{_take_state(state, f_state)}{_kick("fstate")}reset
+{_take_state(state, f_state)}{_kick("fstate")}op
+let gf = v({RAIL_NODE})
+echo "rail_final_v = $&gf"
+let gj = gf - {RAIL_STEP:g}
+alterparam gfic = $&gf
+reset
 tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
 wrdata settled.txt v(outp)-v(outn)
+destroy all
+alterparam gfic = $&gj
+reset
+tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
+wrdata settled_rail.txt v(outp)-v(outn)
 .endc
 .end
 """
-    run(folder, "startup.sp", quiet)
-    return startup_figures(folder, corner.vdd, p, fref)
+    figures, log = run(folder, "startup.sp", quiet, pauses=4)
+    t_vco = [float(v) for v in re.findall(r"^en_vco_s = (\S+)", log, re.M)]
+    if len(t_vco) != 2 or "rail_final_v" not in figures:
+        raise SimError("start-up: the runs from reset printed no en_vco time or no settled rail")
+    return startup_figures(folder, vdd, p, fref, t_vco=t_vco, rail_final=figures["rail_final_v"])
 
 
 def startup_times(params, fref, t_tail):
@@ -900,9 +972,33 @@ def startup_times(params, fref, t_tail):
     return t_class, t_open, t_close, t_open + t_tail
 
 
-def startup_figures(folder, vdd, params, fref=125e6, t_tail=T_TAIL):
-    """The start-up deck's figures from its three waveforms in folder
-    (see startup); t_tail shorter than the run reads only its first part."""
+def rail_tail(t, v, v_final, t_from, floor=RAIL_FLOOR):
+    """Time constant of the rail's approach to v_final from t_from on, fitted
+    to log |v - v_final| where that exceeds floor; infinite when it never
+    does.  An error that changes sign or grows fails."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if len(t) != len(v) or len(t) < 2 or not np.all(np.isfinite(v)):
+        raise SimError("rail: a waveform of unequal columns, too short or not finite")
+    if t[-1] <= t_from:
+        raise SimError(f"rail: the run ends before {t_from * 1e6:.2f} us")
+    err = v[t >= t_from] - v_final
+    tt = t[t >= t_from]
+    big = np.abs(err) > floor
+    if big.sum() < 5:
+        return np.inf
+    if not (np.all(err[big] > 0) or np.all(err[big] < 0)):
+        raise SimError("rail: its error changes sign in its tail")
+    slope = np.polyfit(tt[big], np.log(np.abs(err[big])), 1)[0]
+    if slope >= 0:
+        raise SimError("rail: its error does not decay")
+    return -1.0 / slope
+
+
+def startup_figures(folder, vdd, params, fref=125e6, t_tail=T_TAIL, t_vco=(None, 1e-9), rail_final=None):
+    """The start-up deck's figures from its waveforms in folder (see
+    startup); t_tail shorter than the run reads only its first part.
+    t_vco gives en_vco's time in the rail run and the VCO run, rail_final
+    the rail's settled value."""
     p = params
     n = p["N_DIV"]
     t_class, t_open, t_close, t_run = startup_times(p, fref, t_tail)
@@ -922,7 +1018,8 @@ def startup_figures(folder, vdd, params, fref=125e6, t_tail=T_TAIL):
 
     # VCO: class B, then class C, against the settled VCO
     ts, vd = read_columns(os.path.join(folder, "start.txt"), 2)
-    keep = np.asarray(ts) <= t_run + 1e-12
+    ts = np.asarray(ts) - (t_vco[1] - 1e-9)
+    keep = (ts >= 0) & (ts <= t_run + 1e-12)
     ts, vd = np.asarray(ts)[keep], np.asarray(vd)[keep]
     tr, vr = read_columns(os.path.join(folder, "settled.txt"), 2)
     f_ref = settled_frequency(crossings(tr, vr), T_REFERENCE_FROM, T_REFERENCE)
@@ -962,7 +1059,22 @@ def startup_figures(folder, vdd, params, fref=125e6, t_tail=T_TAIL):
         settled = cb[outside[-1] + 1] - F_BIN / 2
     else:
         settled = vco_start + 1e-9
-    return dict(ready_s=float(up[0] - 1e-9), hold_settled_s=float(hold - 1e-9),
+    # rail: the VCO's slope on it from the reference and its twin, its
+    # waveform from en_bias
+    rail = None
+    if t_vco[0] is not None:
+        tt, vt = read_columns(os.path.join(folder, "settled_rail.txt"), 2)
+        f_low = settled_frequency(crossings(tt, vt), T_REFERENCE_FROM, T_REFERENCE)
+        slope = (f_ref - f_low) / RAIL_STEP
+        tr_, vr_ = read_columns(os.path.join(folder, "rail.txt"), 2)
+        tr_ = np.asarray(tr_) - T_BIAS
+        vr_ = np.asarray(vr_)
+        tau = rail_tail(tr_, vr_, rail_final, t_vco[0] - T_BIAS + RAIL_FIT_FROM)
+        at_vco = float(np.interp(t_vco[0] - T_BIAS, tr_, vr_)) - rail_final
+        at_open = float(np.interp(t_vco[0] - T_BIAS + t_open - 1e-9, tr_, vr_)) - rail_final
+        rail = dict(t=tr_, v=vr_, v_final=float(rail_final), slope=float(slope), tau=float(tau),
+                    t_vco=float(t_vco[0] - T_BIAS), gap_vco=at_vco, gap_open=at_open)
+    return dict(ready_s=float(up[0] - 1e-9), hold_settled_s=float(hold - 1e-9), rail=rail,
                 hold_offset_v=float(vctrl[-1] - vmid[-1]), vctrl_hold_v=float(vctrl[-1]),
                 vco_start_s=vco_start, class_b_amp_v=amp_b, class_c_amp_v=amp_c, vco_settled_s=float(settled - 1e-9),
                 first_window_count_err=float(err_cycles / n),

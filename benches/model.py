@@ -176,9 +176,16 @@ def body(corner):
                                    pu["noise_f_hz"], pu["noise_a2_hz"], cp["t_on_s"], corner.temp)
         jit = om.jitter_budget(f, sources, m["target"])
 
+        # the rail from reset: its excess in each search window moves the
+        # codes the search can reach, and what is left at CLOSE drifts
+        rail = st["rail"]
+        means, drift = om.rail_drift(rail, rail["t_vco"], m["fref"], params, rail["tau"])
+        m["reach"] = om.reachable_codes(f_mid, m["fref"], params, drift=means)
+        m["bound"] = max(om.landing_bound(f_mid, c, m["fref"], params) for c in m["reach"])
+        m["rail_means"], m["drift"] = means, drift
         lock = om.lock_settling(gain * pu["icp_up_a"], gain * pu["icp_dn_a"], cp["r_ohm"], cp["c1_f"],
                                 loop["c2"], loop["kvco"], n, m["fref"], div["delay_s"],
-                                cp["t_on_s"], m["bound"], leak=pu["leak_a"])
+                                cp["t_on_s"], m["bound"], leak=pu["leak_a"], drift=drift)
         total, parts = om.lock_time(st["ready_s"], lock["settle_s"], m["fref"], params)
 
         m.update(freq=freq, jit=jit, lock=lock, lock_s=total, parts=parts, loop=loop,
@@ -217,6 +224,8 @@ def body(corner):
             f"settle_phase_{mode}": m["lock"]["worst_phase"], f"slips_{mode}": m["lock"]["slips"],
             f"lock_settled_{mode}": int(m["lock"]["settled"]),
             f"search_{mode}_us": m["parts"]["search"] * 1e6,
+            f"rail_window0_{mode}_mhz": m["rail_means"][0] / 1e6,
+            f"rail_close_{mode}_khz": m["drift"][0] / 1e3,
         })
         for source, value in m["jit"].items():
             if source != "total":
@@ -239,6 +248,10 @@ def body(corner):
         "first_window_tail_mhz": st["first_window_tail_hz"] / 1e6,
         "first_window_tail_settled": st["first_window_tail_settled"],
         "f_settled_mhz": st["f_settled_hz"] / 1e6,
+        "rail_gap_vco_mv": st["rail"]["gap_vco"] * 1e3, "rail_gap_open_mv": st["rail"]["gap_open"] * 1e3,
+        "rail_slope_mhz_per_v": st["rail"]["slope"] / 1e6,
+        **({"rail_tau_us": st["rail"]["tau"] * 1e6} if np.isfinite(st["rail"]["tau"]) else {}),
+        "rail_tail_flat": int(not np.isfinite(st["rail"]["tau"])),
         "pn_flicker_corner_khz": est["flicker_corner_hz"] / 1e3, "pn_amp_v": est["amp_v"],
         "pn_fm_unresolved": len(est["fm_unresolved"]),
         "n_div": n, "vco_wait_cycles": params["VCO_WAIT"], "search_cycles": om.search_cycles(params),

@@ -319,14 +319,16 @@ def static_offset(icp_up, icp_dn, t_on, fref=125e6, leak=0.0):
 
 
 def phase_transient(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div, t_on,
-                    df0, theta0, cycles=SETTLE_CYCLES, leak=0.0):
+                    df0, theta0, cycles=SETTLE_CYCLES, leak=0.0, drift=None):
     """The loop from CLOSE: vctrl and C1 at vmid, where the VCO runs df0
     off the target, the PFD reset, fb's first divided edge theta0 of a
     reference period after CLOSE (plus t_div), the first reference edge one
     period after CLOSE.  The PFD is tri-state: an edge sets its output, the
     second sets the other and both stay on for t_on; an edge during the
-    reset is lost.  Returns (ref edge times, t_fb - t_ref of the nearest fb
-    edge to each, fb edge times)."""
+    reset is lost.  drift = (a, tau) adds a frequency a exp(-t/tau) from
+    CLOSE on, which the loop does not control (the VCO's rail as it
+    settles).  Returns (ref edge times, t_fb - t_ref of the nearest fb edge
+    to each, fb edge times)."""
     loop = _Loop(r, c1, c2, kvco)
     f_t = n * fref
     tref = 1 / fref
@@ -341,8 +343,11 @@ def phase_transient(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div, t_on,
     t_end = (cycles + 0.5) * tref
     ref_times, fb_times = [], []
 
+    a_drift, tau_drift = drift if drift is not None else (0.0, math.inf)
+
     def phase(st, tt):
-        return phi0 + f_t * tt + st[2]
+        extra = a_drift * (tt if math.isinf(tau_drift) else tau_drift * -math.expm1(-tt / tau_drift))
+        return phi0 + f_t * tt + st[2] + extra
 
     while t < t_end:
         i = -leak
@@ -418,10 +423,10 @@ def worst_settling(runs):
 
 
 def lock_settling(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div, t_on, df_landing,
-                  phases=PHASES, cycles=SETTLE_CYCLES, band=LOCK_BAND, leak=0.0):
+                  phases=PHASES, cycles=SETTLE_CYCLES, band=LOCK_BAND, leak=0.0, drift=None):
     """Worst settling from CLOSE to within band of the settled offset, over
     both signs of the landing error df_landing (Hz at vmid) and `phases`
-    starting phases.  The settled offset is the loop's own (static_offset);
+    starting phases, with the rail's drift (phase_transient) if given.  The settled offset is the loop's own (static_offset);
     a run that does not end on it is run four times longer, and one that
     still does not is reported unsettled with its run's length as a lower
     bound.  Returns dict settle_s, settled (bool), worst_df_hz,
@@ -432,7 +437,7 @@ def lock_settling(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div, t_on, df_land
         for theta0 in np.arange(phases) / phases:
             for length in (cycles, 4 * cycles):
                 times, off, fb = phase_transient(icp_up, icp_dn, r, c1, c2, kvco, n, fref, t_div,
-                                                 t_on, df0, theta0, length, leak)
+                                                 t_on, df0, theta0, length, leak, drift)
                 done = np.max(np.abs(off[-20:] - settled)) <= 0.5e-12
                 if done:
                     break
@@ -451,6 +456,55 @@ def lock_time(ready_s, settle_s, fref, params):
                  search=search_cycles(params) * tref, sequencer=sequencer_cycles() * tref,
                  settle=settle_s)
     return sum(parts.values()), parts
+
+
+# THE VCO'S RAIL FROM RESET
+# L1's tap follows a filtered replica, which settles for microseconds after
+# en_vco. The VCO then runs slope * (v(t) - v_final) off its settled
+# frequency, v(t) being the filter's node from en_bias (t = 0) on.
+
+def rail_offset(rail, t):
+    """Frequency excess (Hz) of the VCO at t (s from en_bias) from its
+    rail: rail = dict(t, v, v_final, slope, tau), the filter node's
+    waveform, its final value and the VCO's slope in Hz/V, and the time
+    constant that extends the waveform past its end."""
+    t = np.asarray(t, float)
+    ts, vs = np.asarray(rail["t"], float), np.asarray(rail["v"], float)
+    if len(ts) < 2 or len(ts) != len(vs) or not np.all(np.diff(ts) > 0):
+        raise ValueError("rail waveform: times not rising or columns of unequal length")
+    error = np.interp(t, ts, vs) - rail["v_final"]
+    past = t > ts[-1]
+    if np.any(past):
+        error = np.where(past, (vs[-1] - rail["v_final"]) * np.exp(-(t - ts[-1]) / rail["tau"]), error)
+    return rail["slope"] * error
+
+
+def rail_window_mean(rail, t0, t1, points=64):
+    """The rail's mean frequency excess over [t0, t1] (Hz)."""
+    if not t1 > t0:
+        raise ValueError("rail window: its close is not after its open")
+    return float(np.mean(rail_offset(rail, np.linspace(t0, t1, points))))
+
+
+def search_windows(params):
+    """The search's five count windows, (open, close) in reference cycles
+    after en_vco."""
+    t_open, out = startup_schedule(params)["open"], []
+    for step in range(5):
+        width = params["W_COARSE"] if step < 2 else params["W_FINE"]
+        out.append((t_open, t_open + width))
+        t_open += width + params["W_GAP"]
+    return out
+
+
+def rail_drift(rail, t_vco, fref, params, tau):
+    """What the rail does to the search and the settling: the mean excess
+    of each search window (Hz, en_vco at t_vco s from en_bias) and the
+    drift (a, tau) at CLOSE for phase_transient."""
+    tref = 1 / fref
+    means = [rail_window_mean(rail, t_vco + a * tref, t_vco + b * tref) for a, b in search_windows(params)]
+    t_close = t_vco + (startup_schedule(params)["search"] + search_cycles(params)) * tref
+    return means, (float(rail_offset(rail, t_close)), tau)
 
 
 # START-UP SCHEDULE AS THE LOGIC RUNS IT
@@ -474,8 +528,13 @@ def sequencer_cycles():
     cycles); from ready to en_vco, the ready synchroniser (2 clk_half
     cycles). A ready between clk_half edges adds up to two more."""
     to_bias = (2 + 2 + 1) + 2 + 2 * 3
-    to_vco = 2 * 2
-    return to_bias + to_vco
+    return to_bias + sequencer_to_vco()
+
+
+def sequencer_to_vco():
+    """Reference cycles from ready to en_vco: the ready synchroniser's two
+    clk_half cycles."""
+    return 2 * 2
 
 
 # BAND SEARCH AS THE LOGIC RUNS IT
@@ -591,9 +650,9 @@ def window_counts(f_vco, fref, window, n_div):
 
 def search_outcomes(counts, params):
     """Every (code, search_fail) that the logic's search can end on when a
-    window on a code may count any of counts(code, window), as
-    band_search decides; counts returning nothing ends that branch
-    unanswered."""
+    window on a code may count any of counts(code, window, step) (step 0
+    to 4, the window's place in the search), as band_search decides;
+    counts returning nothing ends that branch unanswered."""
     ends = set()
     w = params["W_FINE"]
 
@@ -602,7 +661,7 @@ def search_outcomes(counts, params):
             ends.add((15, last[1] > w))
             return
         other = code + 1 if last[0] == code else code
-        for n in counts(other, w):
+        for n in counts(other, w, 4):
             got = {last[0]: last[1], other: n}
             if code == 0 and got[0] < w:
                 ends.add((0, True))
@@ -615,18 +674,19 @@ def search_outcomes(counts, params):
             return
         window = params["W_COARSE"] if bit >= 2 else params["W_FINE"]
         trial = code | (1 << bit)
-        for n in counts(trial, window):
+        for n in counts(trial, window, 3 - bit):
             decide(trial if n >= window else code, bit - 1, (trial, n))
 
     decide(0, 3, None)
     return ends
 
 
-def reachable_codes(f_mid, fref, params):
+def reachable_codes(f_mid, fref, params, drift=(0.0,) * 5):
     """Codes the search can land on at fref with floor and ceiling counts
-    (f_mid: frequency at vmid by code); a search_fail end raises."""
-    def counts(code, window):
-        return window_counts(f_mid[code], fref, window, params["N_DIV"])
+    (f_mid: frequency at vmid by code, drift: the VCO's excess in each
+    window, Hz); a search_fail end raises."""
+    def counts(code, window, step):
+        return window_counts(f_mid[code] + drift[step], fref, window, params["N_DIV"])
 
     ends = search_outcomes(counts, params)
     if any(fail for _, fail in ends):
@@ -649,7 +709,7 @@ def codes_to_measure(f_known, frefs, params):
 
     ends = set()
     for fref in frefs:
-        ends |= search_outcomes(lambda c, w, fref=fref: counts(c, w, fref), params)
+        ends |= search_outcomes(lambda c, w, step, fref=fref: counts(c, w, fref), params)
     if missing:
         return sorted(missing)
     near = {c + d for c, _ in ends for d in (-1, 1) if 0 <= c + d < 16}

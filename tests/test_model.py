@@ -240,6 +240,57 @@ def test_schedule_of_the_logic():
     assert om.sequencer_cycles() == 17
 
 
+def test_search_windows_follow_the_schedule():
+    got = om.search_windows(om.rtl_params())
+    assert got == [(36, 100), (108, 172), (180, 308), (316, 444), (452, 580)]
+    assert got[-1][1] + 4 == om.startup_schedule(om.rtl_params())["search"] + om.search_cycles(om.rtl_params())
+
+
+# RAIL FROM RESET
+
+RAIL = dict(t=[0.0, 1e-6, 2e-6], v=[0.0, 1.0, 1.1], v_final=1.2, slope=20e6, tau=2e-6)
+
+
+def test_rail_offset_interpolates_then_decays():
+    got = om.rail_offset(RAIL, [0.5e-6, 2e-6, 4e-6])
+    assert got[0] == pytest.approx(20e6 * (0.5 - 1.2))
+    assert got[1] == pytest.approx(20e6 * -0.1)
+    assert got[2] == pytest.approx(20e6 * -0.1 * np.exp(-1))
+
+
+def test_rail_window_mean_of_a_ramp():
+    # the mean of a straight stretch is its middle: a factor of 2 or a sign moves it
+    assert om.rail_window_mean(RAIL, 0.2e-6, 0.6e-6) == pytest.approx(20e6 * (0.4 - 1.2), rel=1e-3)
+    with pytest.raises(ValueError):
+        om.rail_window_mean(RAIL, 0.6e-6, 0.2e-6)
+
+
+def test_rail_waveform_out_of_order_fails():
+    with pytest.raises(ValueError):
+        om.rail_offset(dict(RAIL, t=[0.0, 2e-6, 1e-6]), [0.5e-6])
+    with pytest.raises(ValueError):
+        om.rail_offset(dict(RAIL, v=[0.0, 1.0]), [0.5e-6])
+
+
+def test_rail_drift_at_close_and_in_the_windows():
+    p = om.rtl_params()
+    means, (a, tau) = om.rail_drift(RAIL, 0.1e-6, 125e6, p, 2e-6)
+    t_close = 0.1e-6 + (32 + 552) * 8e-9
+    assert a == pytest.approx(20e6 * -0.1 * np.exp(-(t_close - 2e-6) / 2e-6))
+    assert tau == 2e-6
+    assert len(means) == 5 and means[0] < means[1] < 0
+
+
+def test_phase_transient_carries_the_drift():
+    # open loop (no pump): the fb edges run ahead by the drift's phase
+    loop = dict(D, icp_up=0.0, icp_dn=0.0)
+    _, _, fb0 = om.phase_transient(**loop, df0=0.0, theta0=0.5, cycles=40)
+    _, _, fb1 = om.phase_transient(**loop, df0=0.0, theta0=0.5, cycles=40, drift=(1e6, 1e-6))
+    t = fb0[-1]
+    lead = 1e6 * 1e-6 * -np.expm1(-t / 1e-6) / 4e9
+    assert fb0[-1] - fb1[-1] == pytest.approx(lead, rel=0.02)
+
+
 def test_schedule_halves_the_constants_on_clk_half():
     got = om.startup_schedule(dict(VCO_WAIT=22, W_GAP=10, W_READ=2))
     assert got == {"class_c": 10, "search": 22, "open": 30}
@@ -287,7 +338,7 @@ def test_window_counts_are_floor_and_ceiling():
 @pytest.mark.parametrize("f_mid", [4500e6 - 70e6 * np.arange(16), 4555e6 - 70e6 * np.arange(16),
                                    4470e6 - 70e6 * np.arange(16), _pair_table(1.57, -0.67)])
 def test_search_outcomes_with_floor_counts_is_band_search(f_mid):
-    def floor(code, window):
+    def floor(code, window, step):
         return [om.window_count(f_mid[code], 125e6, window, 32)]
     assert om.search_outcomes(floor, P) == {om.band_search(counter(f_mid), P)}
 
@@ -323,6 +374,17 @@ def test_codes_to_measure_follows_the_search_then_the_neighbours():
     assert len(known) < 16 and waves <= 6
     reach = set(om.reachable_codes(f_mid, 125e6, P)) | set(om.reachable_codes(f_mid, 120e6, P))
     assert all(c + d in known for c in reach for d in (-1, 1) if 0 <= c + d < 16)
+
+
+def test_reachable_codes_follow_a_drift_in_the_windows():
+    # code 6 is 0.67 count under the fine window at rest, so either code of
+    # the pair can be reached; 40 MHz of rail excess (1.28 counts) in the
+    # three fine windows puts code 6 over it and lands there alone, and
+    # 40 MHz under leaves code 6 two counts under and lands code 5 alone
+    f_mid = _pair_table(1.57, -0.67)
+    assert om.reachable_codes(f_mid, 125e6, P) == [5, 6]
+    assert om.reachable_codes(f_mid, 125e6, P, drift=(0, 0, 40e6, 40e6, 40e6)) == [6]
+    assert om.reachable_codes(f_mid, 125e6, P, drift=(0, 0, -40e6, -40e6, -40e6)) == [5]
 
 
 def test_landing_bound_without_a_neighbour_fails():
