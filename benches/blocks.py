@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 from olas_spice import SimError, level, run  # noqa: E402
+from vco import nodesets  # noqa: E402
 import olas_model  # noqa: E402
 
 # NODES RELIED ON
@@ -875,7 +876,7 @@ def startup(corner, folder, state, f_state, params=None, fref=125e6, code=START_
     os.makedirs(folder, exist_ok=True)
     vdd = corner.vdd
 
-    # run R: bias and VCO from reset
+    # run R: run 1's circuit, the VCO enabled as the sequencer does
     rail = f"""* model bench: start-up, the VCO's rail from reset
 {corner.includes()}.include {level("vco")}
 Vdd vdd 0 {{vdd}}
@@ -884,8 +885,8 @@ Ven_bias en_bias 0 pwl(0 0 {T_BIAS:g} 0 {T_BIAS + 0.1e-9:g} {{vdd}})
 Xb en_bias ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
 Xl1 icml icml 0 0 {DIODE}
 Xl2 ibuf ibuf 0 0 {DIODE}
-Xl3 iref iref 0 0 {DIODE}
-vvc vctrl 0 {vdd / 2:.5f}
+Xcp 0 vdd 0 vdd vctrl c1 vmid vdd 0 vdd vdd 0 0 iref vdd 0 olas_cp
+Xlpf vctrl c1 0 olas_lpf
 Xv outp outn vctrl b3 b2 b1 b0 en_vco vdd 0 ivco vint olas_vco
 .option method=gear
 .save v(ready) v({RAIL_NODE})
@@ -903,7 +904,7 @@ Xv outp outn vctrl b3 b2 b1 b0 en_vco vdd 0 ivco vint olas_vco
     reference = (_vco_top(corner, "model bench: start-up, settled reference")
                  + common + "Ven_bias en_bias 0 {vdd}\n" + kick.format(tkick="1.5n")
                  + _state_netlist() + f".param gfic = 1\n.ic v({RAIL_NODE}) = {{gfic}}\n"
-                 + ".save v(outp) v(outn)\n.end\n")
+                 + f".save v(outp) v(outn) v({RAIL_NODE})\n.end\n")
     for name, text in (("startup_rail.cir", rail), ("startup_vco.cir", vco), ("startup_ref.cir", reference)):
         with open(os.path.join(folder, name), "w") as f:
             f.write(text)
@@ -923,38 +924,74 @@ Xv outp outn vctrl b3 b2 b1 b0 0 vdd 0 ivco vint olas_vco
 .save v(ready) v(vctrl) v(c1) v(vmid)
 .control
 set wr_singlescale
+op
+wrnodev reset_op.ic
 tran {STEP_QUIET:g} {T_QUIET:g} 0 {STEP_QUIET:g}
 wrdata quiet.txt v(ready) v(vctrl) v(c1) v(vmid)
 let vhold = v(vctrl)[length(v(vctrl)) - 1]
-set vhold = "$&vhold"
-destroy all
+echo "vhold_v = $&vhold"
+.endc
+.end
+"""
+    figures, _ = run(folder, "quiet.sp", quiet)
+    vhold = figures.get("vhold_v")
+    if vhold is None:
+        raise SimError("start-up: the quiet run printed no vctrl")
+
+    # The runs from reset start Newton from the quiet run's operating point:
+    # with every block off several nodes float, and gmin stepping on its own
+    # ran the kit resistors' bodies out of range at ff -40 C.
+    try:
+        with open(os.path.join(folder, "reset_op.ic")) as f:
+            reset_op = f.read()
+    except OSError as err:
+        raise SimError(f"start-up: no operating point from reset: {err}")
+    keep = ("xb.", "xv.")
+    shared = {"ivco", "icml", "ibuf", "iref", "vmid", "vint", "ready"}
+    skip = {m.lower() for m in re.findall(r"v\(([^()\s]+)\)", reset_op)
+            if not (m.lower().startswith(keep) or m.lower() in shared)}
+    with open(os.path.join(folder, "reset_nodes.inc"), "w") as f:
+        f.write(nodesets(reset_op, skip=skip))
+    for name in ("startup_rail.cir", "startup_vco.cir"):
+        path = os.path.join(folder, name)
+        with open(path) as f:
+            text = f.read()
+        with open(path, "w") as f:
+            f.write(text.replace("\n.end\n", "\n.include reset_nodes.inc\n.end\n"))
+
+    deck = f"""* model bench: start-up from reset and the settled reference
+.control
+set wr_singlescale
 source startup_rail.cir
 {_sequenced(vdd, p, fref, T_RAIL, STEP_QUIET, STEP_RAIL)}wrdata rail.txt v({RAIL_NODE})
 destroy all
 source startup_vco.cir
-alterparam vhold = $vhold
+alterparam vhold = {vhold:.6g}
 reset
 {_sequenced(vdd, p, fref, t_run - 1e-9, STEP_START, STEP_START)}wrdata start.txt v(outp)-v(outn)
 destroy all
 source startup_ref.cir
-alterparam vhold = $vhold
+alterparam vhold = {vhold:.6g}
 {_take_state(state, f_state)}{_kick("fstate")}op
 let gf = v({RAIL_NODE})
 echo "rail_final_v = $&gf"
 let gj = gf - {RAIL_STEP:g}
-alterparam gfic = $&gf
+set gf = "$&gf"
+set gj = "$&gj"
+destroy all
+alterparam gfic = $gf
 reset
 tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
 wrdata settled.txt v(outp)-v(outn)
 destroy all
-alterparam gfic = $&gj
+alterparam gfic = $gj
 reset
 tran {STEP_START:g} {T_REFERENCE:g} 0 {STEP_START:g}
 wrdata settled_rail.txt v(outp)-v(outn)
 .endc
 .end
 """
-    figures, log = run(folder, "startup.sp", quiet, pauses=4)
+    figures, log = run(folder, "startup.sp", deck, pauses=4)
     t_vco = [float(v) for v in re.findall(r"^en_vco_s = (\S+)", log, re.M)]
     if len(t_vco) != 2 or "rail_final_v" not in figures:
         raise SimError("start-up: the runs from reset printed no en_vco time or no settled rail")
