@@ -6,7 +6,7 @@ CORNERS := tt ss ff
 CONFIG  := signoff/olas.toml
 SIGNOFF ?= signoff
 
-.PHONY: help loop vco model blocks logic test layout extract datasheet check-corner
+.PHONY: help loop vco model blocks logic startup test layout extract datasheet check-corner
 
 help:
 	@echo "make loop CORNER=tt     whole transistor loop from the logic's preset, 0.25 rad at CLOSE, until the model is within 1 ps (hours)"
@@ -14,6 +14,7 @@ help:
 	@echo "make model CORNER=ff    model fitted to the corner's block benches: bandwidth, peaking, jitter, lock time"
 	@echo "make blocks CORNER=tt   block decks (bias, divider, pfd_cp, outbuf, loop_behav)"
 	@echo "make logic              control logic bench (cocotb, Icarus) and reset test"
+	@echo "make startup            whole PLL from reset through the band search, 13 points (hours)"
 	@echo "make test               the whole sign-off, as CI runs it"
 	@echo "corners: $(CORNERS)"
 
@@ -41,6 +42,13 @@ blocks: check-corner
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# START-UP FROM RESET
+# The whole transistor PLL from every enable low through the band search, at
+# the corners and both supply ends at -40 C, judged on its own rows; not in
+# CI. One point: signoff sim benches/startup.toml startup --corner ff
+startup:
+	$(SIGNOFF) run benches/startup.toml
 
 # SIGN-OFF
 # exit 1 on SIGNOFF FAIL, 2 on SIGNOFF ERROR; OPEN (all that failed is in

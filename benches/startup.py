@@ -30,7 +30,7 @@ KICK_A, KICK_T = 50e-6, 0.5e-9  # one current kick on outp at en_vco stands for 
 
 # SIMULATION
 STEP = 5e-12                  # 50 steps a cycle at 4 GHz, 13 at the gate coil's mode
-T_RUN = 8e-6                  # the run ends at the search's result, long before this
+T_RUN = 3e-6                  # the run ends at the second window's close, long before this
 
 # MODE
 # The core is in its tank mode when the gate coil's differential swing
@@ -40,13 +40,19 @@ MODE_BAND = (3.3e9, 4.8e9)
 MODE_BIN = 5e-9
 MODE_FLOOR = 0.1
 
-# OWN MODE
-# The same deck with the bias enabled at the operating point, so the rail
-# is settled before en_vco: each code the search visited, and the end code's
-# neighbours, for OWN_CODE each, read over its last OWN_READ.
-OWN_START = 300e-9            # the first code is read from here on
-OWN_CODE = 60e-9
-OWN_READ = 30e-9
+# COARSE AND FINE
+# The whole PLL runs on transistors through the two coarse windows, where a
+# start in the wrong mode or on an unsettled rail shows. The three fine
+# decisions are then taken on the codes' counts in their own mode, which the
+# same deck gives with the bias enabled at the operating point (the rail
+# settled before en_vco): the coarse trials and every code the fine
+# decisions and the landing bound can ask for, OWN_CODE each, read over the
+# last OWN_READ. The whole search on transistors costs about 2.5 CPU-s a
+# simulated ns, 3.7 hours a point.
+COARSE = 2
+OWN_START = 300e-9            # the first code is read until here
+OWN_CODE = 50e-9
+OWN_READ = 20e-9
 OWN_TOL = 2e6                 # the read's two halves agree within this
 
 
@@ -219,9 +225,9 @@ def bank_from_nodes():
 
 def search_control(vdd, params):
     """The control block of the search run: pause at ready to time the
-    sequencer, then at each window's close count fb's rising edges in it,
-    decide as olas_search does and put the next code on the bank at READ
-    after the close; the run ends at the result."""
+    sequencer, then at each coarse window's close count fb's rising edges
+    in it, decide as olas_search does and put the next code on the bank at
+    READ after the close; the run ends at the second window's close."""
     tref = TREF
     class_c = olas_model.startup_schedule(params)["class_c"]
     wins = windows(params)
@@ -236,7 +242,7 @@ def search_control(vdd, params):
              'echo "ready_s = $&tr"', 'echo "en_vco_s = $&e3"',
              f"let code = {blocks.START_CODE}", "let kept_code = 0", "let last_kept = 0", "let last_count = 0",
              "let result = -1", "let fail = 0"]
-    for step, (c_open, c_close, c_change) in enumerate(wins):
+    for step, (c_open, c_close, c_change) in enumerate(wins[:COARSE]):
         window = params["W_COARSE"] if step < 2 else params["W_FINE"]
         lines += [f"let topen = e3 + {c_open * tref:.9e}", f"let tclose = e3 + {c_close * tref:.9e}",
                   f"let tchg = (e3 + {c_change * tref:.9e})*1e9 + {LOGIC_DELAY * 1e9:g}",
@@ -250,33 +256,15 @@ def search_control(vdd, params):
                   f"let kept = cnt ge {window}",
                   "let after = kept*code + (1-kept)*kept_code",
                   f'echo "window{step}_code = $&code"', f'echo "window{step}_count = $&cnt"']
-        if step < 3:
-            lines += [f"let next = after + {4 >> step}"]
-        elif step == 3:
-            lines += ["let next = kept*(after + 1) + (1-kept)*after",
-                      "if after = 15", "  let result = 15", f"  let fail = cnt gt {window}", "  let next = 15", "end"]
-        else:
-            lines += ["let low = last_kept*last_count + (1-last_kept)*cnt",
-                      "let high = last_kept*cnt + (1-last_kept)*last_count",
-                      f"let ml = abs(low - {window})", f"let mh = abs(high - {window})",
-                      "let result = kept_code + (mh lt ml)",
-                      "if (kept_code = 0) & (cnt lt " + str(window) + ")", "  let result = 0", "  let fail = 1", "end",
-                      "let next = result"]
-        if step <= 3:
-            lines += ["let kept_code = after", "let last_kept = kept", "let last_count = cnt"]
+        lines += [f"let next = after + {4 >> step}",
+                  "let kept_code = after"]
         for k in range(4):
             lines += [f"let pb = floor(code/{1 << k}) - 2*floor(code/{2 << k})",
                       f"let nb = floor(next/{1 << k}) - 2*floor(next/{2 << k})",
                       f"alter vpa{k} dc = $&pb", f"alter vpb{k} dc = $&nb"]
         lines += ["alter vtch dc = $&tchg", "let code = next"]
-        if step == 3:
-            lines += ["if result lt 0"]
-    lines += ["end", f"let tend = (e3 + {(wins[-1][2] + 2) * tref:.9e})",
-              "if result = 15", f"  let tend = (e3 + {(wins[3][2] + 2) * tref:.9e})", "end",
-              "stop when time > $&tend", "resume",
-              'echo "end_code = $&result"', 'echo "search_fail = $&fail"',
-              f"wrdata search.txt v({TANK[0]})-v({TANK[1]}) v({GATE[0]})-v({GATE[1]}) v({FB_PIN}) v({RAIL}) "
-              "v(b3) v(b2) v(b1) v(b0)"]
+    lines += ['echo "kept_code = $&kept_code"',
+              f"wrdata search.txt v({TANK[0]})-v({TANK[1]}) v({GATE[0]})-v({GATE[1]}) v({FB_PIN}) v({RAIL})"]
     return "\n".join(lines) + "\n"
 
 
@@ -304,55 +292,80 @@ def own_control(vdd, params, t_end):
 
 # BENCH
 
+def own_codes(coarse, kept):
+    """Codes to read in their own mode: the coarse trials, and every code
+    that the fine decisions from kept and the landing bound can ask for."""
+    return list(dict.fromkeys([blocks.START_CODE] + list(coarse)
+                              + [c for c in range(kept - 1, kept + 6) if 0 <= c < 16]))
+
+
+def fine_ends(coarse_counts, f_own, params, fref=FREF):
+    """The search's result from the coarse windows' counts and, for the fine
+    windows, the codes' own counts with fb's phase taking floor or ceiling:
+    {(code, fail)}, and the floor result."""
+    ends, floor_end = set(), None
+    for mask in range(8):
+        def count(step, code, mask=mask):
+            if step < COARSE:
+                return coarse_counts[step]
+            if code not in f_own:
+                raise sp.SimError(f"code {code} was not read in its own mode")
+            window = params["W_COARSE"] if step < 2 else params["W_FINE"]
+            low, *high = olas_model.window_counts(f_own[code], fref, window, N_DIV)
+            return high[0] if high and (mask >> (step - COARSE)) & 1 else low
+        _, end = search_steps(count, params)
+        ends.add(end)
+        if mask == 0:
+            floor_end = end
+    return ends, floor_end
+
+
 def body(corner):
     params = olas_model.rtl_params()
     vdd = corner.vdd
     folder = corner.dir
     wins = windows(params)
 
-    # SEARCH FROM RESET
-    text = deck(corner, "from reset, the search as the logic runs it", False, bank_from_nodes(),
-                search_control(vdd, params))
-    figures, log = loop.run_deck(folder, "search", text, "search",
-                                 stops=lambda out: 7 if "window4_code" in out else 6)
-    t_ready, t_vco = sp.need(figures, "ready_s", "en_vco_s")
-    t, vd, vg, fb, rail, *bits = blocks.read_columns(os.path.join(folder, "search.txt"), 9)
+    # FROM RESET THROUGH THE COARSE WINDOWS
+    text = deck(corner, "from reset through the coarse windows as the logic runs them", False,
+                bank_from_nodes(), search_control(vdd, params))
+    figures, _ = loop.run_deck(folder, "search", text, "search", stops=1 + COARSE)
+    t_ready, t_vco, kept = sp.need(figures, "ready_s", "en_vco_s", "kept_code")
+    t, vd, vg, fb, rail = blocks.read_columns(os.path.join(folder, "search.txt"), 5)
     fb_edges = rising(t, fb, vdd / 2)
-    steps = sum(f"window{s}_code" in figures for s in range(5))
-    deck_codes = [int(figures[f"window{s}_code"]) for s in range(steps)]
-    deck_counts = [int(round(figures[f"window{s}_count"])) for s in range(steps)]
+    deck_codes = [int(v) for v in sp.need(figures, *[f"window{s}_code" for s in range(COARSE)])]
+    deck_counts = [int(round(v)) for v in sp.need(figures, *[f"window{s}_count" for s in range(COARSE)])]
 
     # the deck's decisions replayed as olas_search takes them
-    trials, (end, fail) = search_steps(lambda s, code: deck_counts[s], params)
-    if trials[:steps] != deck_codes or len(trials) != steps:
-        raise sp.SimError(f"the deck put codes {deck_codes} on the bank where the search puts {trials}")
-    if (end, int(fail)) != (int(figures["end_code"]), int(figures["search_fail"])):
-        raise sp.SimError(f"the deck ended on {figures['end_code']:.0f} where the search ends on {end}")
-    opens = [(t_vco + a * TREF, t_vco + b * TREF) for a, b, _ in wins[:steps]]
+    trials, _ = search_steps(lambda s, code: deck_counts[s] if s < COARSE else 0, params)
+    if trials[:COARSE] != deck_codes:
+        raise sp.SimError(f"the deck put codes {deck_codes} on the bank where the search puts {trials[:COARSE]}")
+    if int(kept) != trials[COARSE] & 12:
+        raise sp.SimError(f"the deck kept code {kept:.0f} where the search keeps {trials[COARSE] & 12}")
+    opens = [(t_vco + a * TREF, t_vco + b * TREF) for a, b, _ in wins[:COARSE]]
     for s, (a, b) in enumerate(opens):
         mine = edges_in(fb_edges, a, b)
         near = np.min(np.abs(np.concatenate([fb_edges - a, fb_edges - b])))
         if mine != deck_counts[s] and near > 2 * STEP:
             raise sp.SimError(f"window {s}: the deck counted {deck_counts[s]} fb edges, the waveform {mine}")
 
-    # OWN MODE: the visited codes and the end code's neighbours, rail settled
-    codes = list(dict.fromkeys(deck_codes + [c for c in (end - 1, end, end + 1) if 0 <= c < 16]))
-    t_own = OWN_START + len(codes) * OWN_CODE
+    # OWN MODE: the rail settled before en_vco
+    codes = own_codes(deck_codes, int(kept))
+    t_own = OWN_START + (len(codes) - 1) * OWN_CODE
     own_text = deck(corner, "bias enabled at the operating point, each code in its own mode", True,
                     bank_pwl(codes, OWN_START, OWN_CODE, vdd), own_control(vdd, params, t_own))
     loop.run_deck(folder, "own", own_text, "own")
     to, vo, rail_own = blocks.read_columns(os.path.join(folder, "own.txt"), 3)
+    to, rail_own = np.asarray(to), np.asarray(rail_own)
     f_own, rail_end = {}, {}
     for j, code in enumerate(codes):
         b = OWN_START + j * OWN_CODE
         f_own[code] = read_frequency(to, vo, b - OWN_READ, b)
-        sel = (np.asarray(to) >= b - OWN_READ) & (np.asarray(to) < b)
-        rail_end[code] = float(np.mean(np.asarray(rail_own)[sel]))
+        rail_end[code] = float(np.mean(rail_own[(to >= b - OWN_READ) & (to < b)]))
 
     # FIGURES
     out = {"ready_ns": (t_ready - T_BIAS) * 1e9, "en_vco_ns": (t_vco - T_BIAS) * 1e9}
-    t_last = opens[-1][1]
-    outside, bins = mode_time(t, vg, t_vco, t_last)
+    outside, bins = mode_time(t, vg, t_vco, opens[-1][1])
     out["outside_mode_ns"] = outside * 1e9
     if bins:
         out["outside_first_ns"] = (bins[0][0] - t_vco) * 1e9
@@ -360,29 +373,30 @@ def body(corner):
         out["outside_rate_ghz"] = max(r for _, r, _ in bins) / 1e9
     worst = 0.0
     for s, ((a, b), code) in enumerate(zip(opens, deck_codes)):
-        width = (b - a) / TREF
-        exact = width * f_own[code] / (N_DIV * FREF)
-        frac = fractional_count(fb_edges, a, b)
-        out[f"window{s}_code"] = code
-        out[f"window{s}_count"] = deck_counts[s]
-        out[f"window{s}_own_count"] = exact
-        out[f"window{s}_count_err"] = frac - exact
-        worst = max(worst, abs(frac - exact))
+        exact = (b - a) * f_own[code] / N_DIV
+        err = fractional_count(fb_edges, a, b) - exact
+        out.update({f"window{s}_code": code, f"window{s}_count": deck_counts[s],
+                    f"window{s}_own_count": exact, f"window{s}_count_err": err})
+        worst = max(worst, abs(err))
     out["count_err_max"] = worst
-    ta = np.asarray(t)
-    rail_open = float(np.interp(opens[0][0], ta, rail))
-    first = deck_codes[0]
+    rail_open = float(np.interp(opens[0][0], np.asarray(t), rail))
     out["rail_open_v"] = rail_open
-    out["rail_final_v"] = rail_end[first]
-    out["rail_gap_pct"] = 100 * abs(rail_open - rail_end[first]) / rail_end[first]
+    out["rail_final_v"] = rail_end[blocks.START_CODE]
+    out["rail_gap_pct"] = 100 * (rail_open - rail_end[blocks.START_CODE]) / rail_end[blocks.START_CODE]
+
+    ends, end = fine_ends(deck_counts, f_own, params)
     target = N_DIV * FREF
-    bound = olas_model.landing_bound(np.array([f_own.get(c, np.nan) for c in range(16)]), end, FREF, params) \
-        if all(c in f_own for c in (end - 1, end + 1) if 0 <= c < 16) else float("nan")
-    out["end_code"] = end
-    out["search_fail"] = int(fail)
-    out["landing_mhz"] = (f_own[end] - target) / 1e6
-    out["landing_bound_mhz"] = bound / 1e6
-    out["landing_margin_mhz"] = (bound - abs(f_own[end] - target)) / 1e6
+    f_mid = np.array([f_own.get(c, np.nan) for c in range(16)])
+    margins = []
+    for code, fail in ends:
+        bound = olas_model.landing_bound(f_mid, code, FREF, params)
+        margins.append(bound - abs(f_own[code] - target) if not fail else -abs(f_own[code] - target))
+    out["kept_code"] = int(kept)
+    out["end_code"] = end[0]
+    out["end_codes"] = len(ends)
+    out["search_fail"] = int(any(fail for _, fail in ends))
+    out["landing_mhz"] = (f_own[end[0]] - target) / 1e6
+    out["landing_margin_mhz"] = min(margins) / 1e6
     out["cpu_s"] = sum(loop.CPU.values())
     sp.report(out)
 

@@ -150,10 +150,42 @@ def test_bank_pwl_steps_through_the_codes():
     assert b0[-1] == 1.8 and b0[-3] == 0
 
 
-def test_search_control_has_a_pause_a_window():
+def test_search_control_pauses_at_ready_and_each_coarse_window():
     text = startup.search_control(1.8, P)
-    assert text.count("stop when") == 7
-    assert text.count("resume") == 6
+    assert text.count("stop when") == 1 + startup.COARSE
+    assert text.count("resume") == startup.COARSE
+    assert "window1_count" in text and "window2_count" not in text
+
+
+# FINE DECISIONS FROM THE OWN MODE
+
+def test_own_codes_cover_the_fine_decisions_and_the_bound():
+    assert startup.own_codes([8, 4], 4) == [8, 4, 3, 5, 6, 7, 9]
+    assert startup.own_codes([8, 12], 12) == [8, 12, 11, 13, 14, 15]
+    assert startup.own_codes([8, 4], 0) == [8, 4, 0, 1, 2, 3, 5]
+
+
+def test_fine_ends_on_a_clean_table_are_band_search():
+    f_mid = 4500e6 - 70e6 * np.arange(16)          # code 7 at 4010 MHz, 128.3 counts
+    f_own = {c: f_mid[c] for c in range(16)}
+    coarse = [om.window_count(f_mid[8], 125e6, 64, 32), om.window_count(f_mid[4], 125e6, 64, 32)]
+    ends, end = startup.fine_ends(coarse, f_own, P)
+    assert end == om.band_search(lambda code, window: om.window_count(f_mid[code], 125e6, window, 32), P)
+    assert end in ends
+
+
+def test_fine_ends_after_a_wrong_first_count_stay_in_the_upper_half():
+    f_mid = 4500e6 - 70e6 * np.arange(16)
+    f_own = {c: f_mid[c] for c in range(16)}
+    ends, end = startup.fine_ends([102, om.window_count(f_mid[12], 125e6, 64, 32)], f_own, P)
+    assert end[0] == 8 and all(code >= 8 for code, _ in ends)
+
+
+def test_fine_ends_without_a_code_read_fail():
+    f_mid = 4500e6 - 70e6 * np.arange(16)
+    f_own = {c: f_mid[c] for c in (8, 4)}
+    with pytest.raises(SimError):
+        startup.fine_ends([60, 63], f_own, P)
 
 
 # RAIL TAIL (blocks)
