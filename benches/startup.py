@@ -231,7 +231,7 @@ def search_control(vdd, params):
     tref = TREF
     class_c = olas_model.startup_schedule(params)["class_c"]
     wins = windows(params)
-    lines = [f"let vth = {vdd / 2:.4f}", "stop when v(ready) > vth",
+    lines = [f"let vth = {vdd / 2:.4f}", f"stop when v(ready) > {vdd / 2:.4f}",
              f"tran {STEP:g} {T_RUN:g} 0 {STEP:g}",
              "delete all",
              "let tr = time[length(time)-1]",

@@ -155,6 +155,9 @@ def test_search_control_pauses_at_ready_and_each_coarse_window():
     assert text.count("stop when") == 1 + startup.COARSE
     assert text.count("resume") == startup.COARSE
     assert "window1_count" in text and "window2_count" not in text
+    # a stop condition compares a node with a number: a vector's name there
+    # never matches, and the run goes on with the VCO off
+    assert "stop when v(ready) > 0.9000\n" in text
 
 
 # FINE DECISIONS FROM THE OWN MODE
