@@ -31,6 +31,7 @@ KICK_A, KICK_T = 50e-6, 0.5e-9  # one current kick on outp at en_vco stands for 
 # SIMULATION
 STEP = 5e-12                  # 50 steps a cycle at 4 GHz, 13 at the gate coil's mode
 T_RUN = 3e-6                  # the run ends at the second window's close, long before this
+TAIL_AFTER = 3 * TREF         # and this after it, so fb's phase is known at the close
 
 # MODE
 # The core is in its tank mode when the gate coil's differential swing
@@ -264,6 +265,7 @@ def search_control(vdd, params):
                       f"alter vpa{k} dc = $&pb", f"alter vpb{k} dc = $&nb"]
         lines += ["alter vtch dc = $&tchg", "let code = next"]
     lines += ['echo "kept_code = $&kept_code"',
+              f"let tend = tclose + {TAIL_AFTER:.6e}", "stop when time > $&tend", "resume",
               f"wrdata search.txt v({TANK[0]})-v({TANK[1]}) v({GATE[0]})-v({GATE[1]}) v({FB_PIN}) v({RAIL})"]
     return "\n".join(lines) + "\n"
 
@@ -329,7 +331,7 @@ def body(corner):
     # FROM RESET THROUGH THE COARSE WINDOWS
     text = deck(corner, "from reset through the coarse windows as the logic runs them", False,
                 bank_from_nodes(), search_control(vdd, params))
-    figures, _ = loop.run_deck(folder, "search", text, "search", stops=1 + COARSE)
+    figures, _ = loop.run_deck(folder, "search", text, "search", stops=2 + COARSE)
     t_ready, t_vco, kept = sp.need(figures, "ready_s", "en_vco_s", "kept_code")
     t, vd, vg, fb, rail = blocks.read_columns(os.path.join(folder, "search.txt"), 5)
     fb_edges = rising(t, fb, vdd / 2)

@@ -152,8 +152,8 @@ def test_bank_pwl_steps_through_the_codes():
 
 def test_search_control_pauses_at_ready_and_each_coarse_window():
     text = startup.search_control(1.8, P)
-    assert text.count("stop when") == 1 + startup.COARSE
-    assert text.count("resume") == startup.COARSE
+    assert text.count("stop when") == 2 + startup.COARSE
+    assert text.count("resume") == 1 + startup.COARSE
     assert "window1_count" in text and "window2_count" not in text
     # a stop condition compares a node with a number: a vector's name there
     # never matches, and the run goes on with the VCO off
