@@ -849,6 +849,49 @@ def _enables(vdd):
             f"Bvint_c vint_c 0 V = {vdd:.4f}*{ramp.format('tvc')}\n")
 
 
+def quiet_circuit(corner, title, code=START_CODE, en="0", enables=""):
+    """Bias, pump in hold, filter and the VCO level from reset: en_bias at
+    T_BIAS, the VCO's enable on node `en` (with `enables`, the lines that
+    drive it and vint_c; otherwise vint_c is low)."""
+    vdd = corner.vdd
+    return f"""* {title}
+{corner.includes()}.include {level("vco")}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 pwl(0 0 {T_BIAS:g} 0 {T_BIAS + 0.1e-9:g} {{vdd}})
+{enables or "Vvint_c vint_c 0 0" + chr(10)}{_bits("b", code, vdd)}
+Xb en_bias ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
+Xl1 icml icml 0 0 {DIODE}
+Xl2 ibuf ibuf 0 0 {DIODE}
+Xcp 0 vdd 0 vdd vctrl c1 vmid vdd 0 vdd vdd 0 0 iref vdd 0 olas_cp
+Xlpf vctrl c1 0 olas_lpf
+Xv outp outn vctrl b3 b2 b1 b0 {en} vdd 0 ivco vint olas_vco
+"""
+
+
+RESET_KEEP = ("xb.", "xv.")
+RESET_SHARED = ("ivco", "icml", "ibuf", "iref", "vmid", "vint", "ready")
+
+
+def reset_nodesets(wrnodev, rename=None):
+    """.nodeset lines for the bias's and the VCO's nodes, and the nets
+    between them, from the operating point that the quiet circuit wrote
+    (ngspice's wrnodev); rename maps a name's prefix to another deck's,
+    longest prefix first."""
+    names = {m.lower() for m in re.findall(r"v\(([^()\s]+)\)", wrnodev)}
+    skip = {n for n in names if not (n.startswith(RESET_KEEP) or n in RESET_SHARED)}
+    lines = nodesets(wrnodev, skip=skip)
+    if not rename:
+        return lines
+
+    def swap(m):
+        node = m.group(1)
+        for old in sorted(rename, key=len, reverse=True):
+            if node == old or (old.endswith(".") and node.startswith(old)):
+                return "v(" + rename[old] + node[len(old):] + ")"
+        return m.group(0)
+    return re.sub(r"v\(([^()\s]+)\)", swap, lines)
+
+
 def startup(corner, folder, state, f_state, params=None, fref=125e6, code=START_CODE):
     """Start-up from reset on the bias, the VCO, the pump in hold and the
     filter, with en_vco and vint_c as the sequencer times them after ready.
@@ -877,21 +920,9 @@ def startup(corner, folder, state, f_state, params=None, fref=125e6, code=START_
     vdd = corner.vdd
 
     # run R: run 1's circuit, the VCO enabled as the sequencer does
-    rail = f"""* model bench: start-up, the VCO's rail from reset
-{corner.includes()}.include {level("vco")}
-Vdd vdd 0 {{vdd}}
-Ven_bias en_bias 0 pwl(0 0 {T_BIAS:g} 0 {T_BIAS + 0.1e-9:g} {{vdd}})
-{_enables(vdd)}{_bits("b", code, vdd)}
-Xb en_bias ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
-Xl1 icml icml 0 0 {DIODE}
-Xl2 ibuf ibuf 0 0 {DIODE}
-Xcp 0 vdd 0 vdd vctrl c1 vmid vdd 0 vdd vdd 0 0 iref vdd 0 olas_cp
-Xlpf vctrl c1 0 olas_lpf
-Xv outp outn vctrl b3 b2 b1 b0 en_vco vdd 0 ivco vint olas_vco
-.option method=gear
-.save v(ready) v({RAIL_NODE})
-.end
-"""
+    rail = (quiet_circuit(corner, "model bench: start-up, the VCO's rail from reset", code, "en_vco",
+                          _enables(vdd))
+            + f".option method=gear\n.save v(ready) v({RAIL_NODE})\n.end\n")
     # runs 2 and 3: vctrl held where run 1 leaves it
     common = (_bits("b", code, vdd) + "\n.param vhold = 0.9\nvvc vctrl 0 {vhold}\n"
               + f".option {FIXED_STEPS}\n")
@@ -908,19 +939,7 @@ Xv outp outn vctrl b3 b2 b1 b0 en_vco vdd 0 ivco vint olas_vco
     for name, text in (("startup_rail.cir", rail), ("startup_vco.cir", vco), ("startup_ref.cir", reference)):
         with open(os.path.join(folder, name), "w") as f:
             f.write(text)
-    quiet = f"""* model bench: start-up, bias and hold
-{corner.includes()}.include {level("vco")}
-Vdd vdd 0 {{vdd}}
-Ven_bias en_bias 0 pwl(0 0 {T_BIAS:g} 0 {T_BIAS + 0.1e-9:g} {{vdd}})
-Vvint_c vint_c 0 0
-{_bits("b", code, vdd)}
-Xb en_bias ready ivco icml ibuf iref vmid vint vdd 0 vint_c olas_bias
-Xl1 icml icml 0 0 {DIODE}
-Xl2 ibuf ibuf 0 0 {DIODE}
-Xcp 0 vdd 0 vdd vctrl c1 vmid vdd 0 vdd vdd 0 0 iref vdd 0 olas_cp
-Xlpf vctrl c1 0 olas_lpf
-Xv outp outn vctrl b3 b2 b1 b0 0 vdd 0 ivco vint olas_vco
-.option method=trap
+    quiet = quiet_circuit(corner, "model bench: start-up, bias and hold", code) + f""".option method=trap
 .save v(ready) v(vctrl) v(c1) v(vmid)
 .control
 set wr_singlescale
@@ -946,12 +965,8 @@ echo "vhold_v = $&vhold"
             reset_op = f.read()
     except OSError as err:
         raise SimError(f"start-up: no operating point from reset: {err}")
-    keep = ("xb.", "xv.")
-    shared = {"ivco", "icml", "ibuf", "iref", "vmid", "vint", "ready"}
-    skip = {m.lower() for m in re.findall(r"v\(([^()\s]+)\)", reset_op)
-            if not (m.lower().startswith(keep) or m.lower() in shared)}
     with open(os.path.join(folder, "reset_nodes.inc"), "w") as f:
-        f.write(nodesets(reset_op, skip=skip))
+        f.write(reset_nodesets(reset_op))
     for name in ("startup_rail.cir", "startup_vco.cir"):
         path = os.path.join(folder, name)
         with open(path) as f:

@@ -169,7 +169,27 @@ def ramp(node):
     return f"min(1, max(0, (time*1e9 - V({node}))/{LOGIC_EDGE * 1e9:g}))"
 
 
-def deck(corner, title, settled_bias, bank_lines, control):
+# The operating point from reset starts Newton from the quiet circuit's
+# (blocks.quiet_circuit): from zero, the kit's res_xhigh_po bodies in the
+# bias ran out of range and the run printed errors at ss and tt -40 C.
+TO_PLL = {"xb.": "xpll.xbias.", "xv.": "xpll.xvco.", "ivco": "xpll.ivco", "icml": "xpll.icml",
+          "ibuf": "xpll.ibuf", "iref": "xpll.iref", "vmid": "xpll.vmid", "vint": "xpll.vint"}
+
+
+def reset_guess(corner, folder):
+    """.nodeset lines for the bias and the VCO in olas_pll from the quiet
+    circuit's operating point with every enable low."""
+    text = (blocks.quiet_circuit(corner, "start-up bench: operating point from reset")
+            + ".control\nop\nwrnodev reset_op.ic\n.endc\n.end\n")
+    loop.run_deck(folder, "reset_op", text, "reset_op")
+    try:
+        with open(os.path.join(folder, "reset_op.ic")) as f:
+            return blocks.reset_nodesets(f.read(), TO_PLL)
+    except OSError as err:
+        raise sp.SimError(f"no operating point from reset: {err}")
+
+
+def deck(corner, title, settled_bias, bank_lines, control, guess=""):
     """olas_pll from reset as the logic drives it: the logic's outputs as
     ramps through kit buffers, en_bias at tbias (ns), en_vco, en_div and
     en_buf at tvco, vint_c at tvc, hold high and en_cp low throughout;
@@ -205,7 +225,7 @@ Bkick 0 {TANK[0]} I = {kick}
 {loop.ref_path(ref)}
 xpll {REF_PIN} {FB_PIN} clkp clkn vctrl b3 b2 b1 b0 icp3 icp2 icp1 icp0
 + en_bias en_vco en_div en_buf en_cp hold vint_c ready vdd 0 olas_pll
-{loop.fb_load(corner)}{sp.adc_pins()}.option method=trap trtol=1000
+{loop.fb_load(corner)}{sp.adc_pins()}{guess}.option method=trap trtol=1000
 .control
 set wr_singlescale
 save v({TANK[0]}) v({TANK[1]}) v({GATE[0]}) v({GATE[1]}) v({FB_PIN}) v(ready) v({RAIL}) v(b3) v(b2) v(b1) v(b0) v(en_vco)
@@ -330,7 +350,7 @@ def body(corner):
 
     # FROM RESET THROUGH THE COARSE WINDOWS
     text = deck(corner, "from reset through the coarse windows as the logic runs them", False,
-                bank_from_nodes(), search_control(vdd, params))
+                bank_from_nodes(), search_control(vdd, params), reset_guess(corner, folder))
     figures, _ = loop.run_deck(folder, "search", text, "search", stops=2 + COARSE)
     t_ready, t_vco, kept = sp.need(figures, "ready_s", "en_vco_s", "kept_code")
     t, vd, vg, fb, rail = blocks.read_columns(os.path.join(folder, "search.txt"), 5)

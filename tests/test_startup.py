@@ -213,3 +213,26 @@ def test_rail_tail_that_grows_or_swings_fails():
         blocks.rail_tail(t, 1.2 + 0.01 * np.cos(t / 1e-6), 1.2, 1e-6)
     with pytest.raises(SimError):
         blocks.rail_tail(t[:10], 1.2 + 0.01 * np.exp(-t[:10]), 1.2, 1e-6)
+
+
+# OPERATING POINT FROM RESET
+
+WRNODEV = "".join(f".ic v(xb.n{k}) = {0.1 * k:g}\n" for k in range(60)) + \
+    "".join(f".ic v(xv.m{k}) = {0.2 + 0.01 * k:g}\n" for k in range(60)) + \
+    ".ic v(ivco) = 0.5\n.ic v(ready) = 0\n.ic v(xcp.q) = 0.9\n.ic v(vctrl) = 0.9\n"
+
+
+def test_reset_nodesets_renamed_into_the_pll():
+    text = blocks.reset_nodesets(WRNODEV, startup.TO_PLL)
+    assert "v(xpll.xbias.n3)=0.3" in text
+    assert "v(xpll.xvco.m1)=0.21" in text
+    assert "v(xpll.ivco)=0.5" in text and "v(ready)=0" in text
+    assert "xcp" not in text and "vctrl" not in text
+    assert "v(xb." not in text and "v(xv." not in text
+
+
+def test_reset_nodesets_of_a_garbled_file_fail():
+    with pytest.raises(SimError):
+        blocks.reset_nodesets(WRNODEV + ".ic v(xb.bad) = nope\n")
+    with pytest.raises(SimError):
+        blocks.reset_nodesets(".ic v(xb.n1) = 0.1\n")
