@@ -61,9 +61,10 @@ XCrb1 vss vb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd
 * the follower's width at 3 mA) on Rrr, so the tap sits near 15 uA * Rrr,
 * 0.64 vdd with the V/R current. The native device keeps the gate under
 * vdd - 0.25 V at ss. Rf and Cf take the replica's noise off the gate.
-* Always on, like the ladder. Mpu is 2 um long: at 0.5 um its drain (up
-* to 1.37 V at ff 125 C) gave 25 % more current than at tt and the tap
-* 0.69 vdd.
+* The replica runs on ivco, so it starts with the bias, and through Rf
+* alone Cf would take about 14 us to charge; the precharge below does it
+* before en rises. Mpu is 2 um long: at 0.5 um its drain (up to 1.37 V at
+* ff 125 C) gave 25 % more current than at tt and the tap 0.69 vdd.
 XMpu pu ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMpd pu pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMps vrd pu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,6 +81,22 @@ XMfol vdd vgf vct vss sky130_fd_pr__nfet_03v3_nvt w=600 l=0.5 nf=60 ad=87 as=89.
 XMrl vct ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCct1 vct vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCct2 vss vct vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+
+* RAIL PRECHARGE
+* While en is low a follower copies the replica's vgr onto Cf, so the tap
+* is at its working level when the core starts: on a low tap M1/M2 give
+* the tank too little gain and M3/M4 on L3 start the gate coil's 15-16 GHz
+* mode. Off with en, so it adds no noise and no current in operation. Its
+* offset (up to about 20 mV cold at ss) then settles through Rf and Cf.
+XMqt qt ivco qs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 8 x ivco: Cf in about 50 ns
+XMqs qs enb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMqa qd vgr qt vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; small gate: vgr sees 77 kOhm
+XMqb qo vgf qt vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMqc qd qd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XMqd qo qd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XMqh qd enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet switch: vgf reaches vdd - 0.25 V, beyond an nfet's reach
+XMqo vgf en qo vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * ENABLE
 XMie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
