@@ -35,8 +35,11 @@ TAIL_AFTER = 3 * TREF         # and this after it, so fb's phase is known at the
 
 # MODE
 # The core is in its tank mode when the gate coil's differential swing
-# crosses zero at a rate inside MODE_BAND; a bin whose swing is above
-# MODE_FLOOR and whose rate is outside it counts as time in another mode.
+# runs through its cycles at a rate inside MODE_BAND; a bin whose swing is
+# above MODE_FLOOR and whose rate is outside it counts as time in another
+# mode. Only cycles that swing past half the floor count, because the
+# millivolt ringing before the core starts crosses zero near 11 GHz and put
+# the bin of a clean start at ff 125 C just outside the band.
 MODE_BAND = (3.3e9, 4.8e9)
 MODE_BIN = 5e-9
 MODE_FLOOR = 0.1
@@ -48,8 +51,8 @@ MODE_FLOOR = 0.1
 # same deck gives with the bias enabled at the operating point (the rail
 # settled before en_vco): the coarse trials and every code the fine
 # decisions and the landing bound can ask for, OWN_CODE each, read over the
-# last OWN_READ. The whole search on transistors costs about 2.5 CPU-s a
-# simulated ns, 3.7 hours a point.
+# last OWN_READ. The coarse windows take 1.5 us of simulated time; the whole
+# search would take 5.2 us, about three and a half times the CPU.
 COARSE = 2
 OWN_START = 300e-9            # the first code is read until here
 OWN_CODE = 50e-9
@@ -63,13 +66,7 @@ def windows(params):
     """The search's five count windows as (open, close) in reference cycles
     after the clk_half edge that raised en_vco, and each next code's time on
     the bank (READ after the close)."""
-    cycles = olas_model.startup_schedule(params)
-    t_open, out = cycles["open"], []
-    for step in range(5):
-        width = params["W_COARSE"] if step < 2 else params["W_FINE"]
-        out.append((t_open, t_open + width, t_open + width + params["W_READ"]))
-        t_open += width + params["W_GAP"]
-    return out
+    return [(a, b, b + params["W_READ"]) for a, b in olas_model.search_windows(params)]
 
 
 def search_steps(counts, params, first=None):
@@ -125,16 +122,37 @@ def fractional_count(edges, t_open, t_close):
     return float(np.interp(t_close, edges, index) - np.interp(t_open, edges, index))
 
 
+def swing_crossings(t, v, h):
+    """Rising zero crossings of cycles that swing past -h and then +h: the
+    last zero crossing before each rise through +h that follows a fall
+    through -h. A signal that stays inside +-h has none."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    zero = blocks.crossings(t, v)
+    marks = np.nonzero((v > h) | (v < -h))[0]
+    if not len(marks):
+        return np.array([])
+    sign = v[marks] > 0
+    rise = marks[1:][sign[1:] & ~sign[:-1]]
+    low = marks[:-1][sign[1:] & ~sign[:-1]]
+    out = []
+    for i, j in zip(low, rise):
+        c = zero[(zero > t[i]) & (zero <= t[j])]
+        if len(c):
+            out.append(c[-1])
+    return np.array(out)
+
+
 def mode_time(t, v, t0, t1, band=MODE_BAND, floor=MODE_FLOOR, width=MODE_BIN):
-    """Time from t0 to t1 in bins whose swing exceeds floor and whose
-    zero-crossing rate lies outside band, and the rate of each such bin.
-    Returns (seconds outside, [(bin start, rate in Hz, swing)])."""
+    """Time from t0 to t1 in bins whose swing exceeds floor and whose cycles
+    (swing_crossings at half the floor) come at a rate outside band, and the
+    rate of each such bin. Returns (seconds outside, [(bin start, rate in
+    Hz, swing)])."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if len(t) != len(v) or len(t) < 2 or not np.all(np.isfinite(v)):
         raise sp.SimError("mode_time: a waveform of unequal columns, too short or not finite")
     if t[0] > t0 or t[-1] < t1:
         raise sp.SimError(f"mode_time: the waveform does not cover {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns")
-    up = blocks.crossings(t, v)
+    up = swing_crossings(t, v, floor / 2)
     outside, bins = 0.0, []
     for a in np.arange(t0, t1 - width / 2, width):
         b = min(a + width, t1)

@@ -62,7 +62,7 @@ XCrb1 vss vb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd
 * 0.64 vdd with the V/R current. The native device keeps the gate under
 * vdd - 0.25 V at ss. Rf and Cf take the replica's noise off the gate.
 * The replica runs on ivco, so it starts with the bias, and through Rf
-* alone Cf would take about 14 us to charge; the precharge below does it
+* alone Cf would charge over microseconds; the precharge below does it
 * before en rises. Mpu is 2 um long: at 0.5 um its drain (up to 1.37 V at
 * ff 125 C) gave 25 % more current than at tt and the tap 0.69 vdd.
 XMpu pu ivco vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
@@ -87,7 +87,7 @@ XCct2 vss vct vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=20 nf=9 ad=29 as=29 pd
 * is at its working level when the core starts: on a low tap M1/M2 give
 * the tank too little gain and M3/M4 on L3 start the gate coil's 15-16 GHz
 * mode. Off with en, so it adds no noise and no current in operation. Its
-* offset (up to about 20 mV cold at ss) then settles through Rf and Cf.
+* offset then settles through Rf and Cf.
 XMqt qt ivco qs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 8 x ivco: Cf in about 50 ns
 XMqs qs enb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMqa qd vgr qt vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; small gate: vgr sees 77 kOhm

@@ -117,6 +117,25 @@ def test_mode_time_of_a_clean_start_and_of_a_quiet_tank():
     assert startup.mode_time(t, v, 0.0, 200e-9)[0] == pytest.approx(200e-9)
 
 
+def test_mode_time_of_a_start_from_ringing():
+    # millivolt ringing at 11 GHz, then the tank mode growing in: the bin
+    # that holds both must count the tank's cycles alone
+    t = np.arange(0, 205e-9, STEP / 2)
+    ring = 2e-3 * np.sin(2 * np.pi * 11e9 * t)
+    grow = np.clip((t - 52.5e-9) / 2e-9, 0, 1) * 0.6 * np.sin(2 * np.pi * 3.9e9 * t)
+    assert startup.mode_time(t, ring + grow, 0.0, 200e-9)[0] == 0.0
+    assert startup.mode_time(t, 60 * ring + grow, 0.0, 200e-9)[0] >= 50e-9     # 0.12 V of it is a mode
+
+
+def test_swing_crossings_need_the_swing():
+    t = np.arange(0, 20e-9, STEP)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    got = startup.swing_crossings(t, v, 0.05)
+    assert len(got) == 79 and np.allclose(np.diff(got), 0.25e-9, rtol=1e-3)
+    assert len(startup.swing_crossings(t, 0.04 * v, 0.05)) == 0
+    assert len(startup.swing_crossings(t, -v, 0.05)) == 80         # it falls first
+
+
 def test_mode_time_of_a_short_or_garbled_waveform_fails():
     t, v = two_modes(0.0)
     with pytest.raises(SimError):
