@@ -8,7 +8,8 @@ of the whole loop at transistor level, and the architecture as revised after
 it, were reviewed in the same way (R-1 to R-20), and so were the landings on
 the logic, the model and every corner and the plan revised after them
 (R-21 to R-44). Every finding came with a
-failing case worked through by hand, and no limit was eased.
+failing case worked through by hand, and no limit was eased. R-45 came from
+a simulation of the whole loop started from reset as the logic starts it.
 
 Each row gives the failing case, its severity, the fix as it stands in these
 files, the test or run that covers it and its last recorded result. We rate
@@ -738,3 +739,10 @@ are files in ``doc/notes``.
        its slew.
      - tests/test_edge_noise.py.
      - Open (pending pn_oscillating_state).
+   * - R-45
+     - From reset the core started in L3's 16 GHz mode; at ff −40 °C the
+       search kept code 12.
+     - high
+     - Rail filter precharged while en is low.
+     - Start-up bench, 13 points.
+     - Met at 7 points; 6 open (pending).

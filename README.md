@@ -38,13 +38,13 @@ the commit is the tree it ran on.
 
 | row | limit | result | kind | run |
 |---|---|---|---|---|
-| bank_cover | ≥ 0 MHz | 304.8 MHz least (ff 125 °C) | schematic | vco bench, 9 points, `signoff sim` at efc300a |
-| bank_overlap | ≥ 25 % | 204.5 % least | schematic | the same runs |
+| bank_cover | ≥ 0 MHz | 305.0 MHz least (ff 125 °C) | schematic | vco bench, 9 points, `.ci/run` on a clean clone of 0338d5e |
+| bank_overlap | ≥ 25 % | 203.3 % least (ss −40 °C) | schematic | the same runs |
 | vco_phase_noise (ss) | ≤ −106 dBc/Hz | −113.6 dBc/Hz at 1 MHz, 4.00 GHz (an estimate: ISF and .noise, FM terms at the DC point) | schematic | pn bench, ss, the cells and pn bench unchanged since the rehearsal at 30e4771 |
-| bandwidth | 1.5–4.5 MHz | 2.50–3.05 MHz at tt −40, 27 and 125 °C, ss 125 °C and ff −40 °C | model | model bench, `signoff sim` at e78ae90 (5 of the 9 points) |
+| bandwidth | 1.5–4.5 MHz | 2.50–3.27 MHz at the 9 points | model | model bench, 9 points, `.ci/run` on a clean clone of 0338d5e |
 | peaking | ≤ 2 dB | 1.45 dB most (ff −40 °C) | model | the same runs |
-| jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.26–0.49 ps | model | the same runs |
-| lock_time | ≤ 12 µs | 9.12 µs most (ss 125 °C) | model | the same runs |
+| jitter (10 kHz–60 MHz) | ≤ 1.5 ps | 0.260–0.491 ps | model | the same runs |
+| lock_time | ≤ 12 µs | 9.12 µs most (ss 125 °C), from reset with the VCO's rail as it settles | model | the same runs |
 | power (tt) | ≤ 32 mW | 28.36 mW (buffer 14.22, VCO 9.40, divider 3.36, bias 0.67, pump 0.65, PFD 0.06) | schematic | loop bench run B, tt, `signoff sim` at b285714 |
 | loop_count | 0 | 0 at tt, ss and ff | schematic | loop bench run B, tt at b285714, ss and ff at d73f5d9 |
 | step_agreement | ≤ 20 % | 3.27 % (tt), 5.36 % (ss) over 42 cycles after the step | schematic against model | loop bench run B, tt at b285714, ss on the merged tree before run 0's load |
@@ -75,7 +75,15 @@ logic's preset with a phase error of 0.25 rad or more, and its result is
 recorded in the loop document. Each long bench prints a progress line as
 each ngspice run starts and ends, in its command.log under build/signoff.
 
-The sign-off run of this tree is `.ci/run` on a clean clone of 8341076.
+From reset, as the logic starts it, the whole transistor PLL starts the
+core in its tank mode and counts every coarse window within 0.12 of the
+same code in its own mode, and the search ends inside its bound by
+19.8 MHz or more, at tt, ss and ff at 27 and 125 °C and at ff −40 °C
+(start-up bench, "Start-up from reset"); the other six points at −40 °C
+did not finish within the bench's time-out and are listed in
+`signoff/pending`.
+
+The sign-off run of this tree is `.ci/run` on a clean clone of 0338d5e.
 
 The VCO at the 9 points (vco bench, signoff sim at 65158f4): 3463–4446 MHz
 over codes 15 to 0 at vmid at tt 27 °C, Kvco 267–336 MHz/V at the lock
@@ -86,10 +94,10 @@ phase noise at ss by source (pn bench, the rehearsal at 30e4771): M1/M2
 −118.9, coil −120.9, M3/M4 −121.7 dBc/Hz, the FM terms together −118.8.
 
 The documents are "VCO", "VCO phase noise", "Loop model", "Loop bench",
-"Olas blocks" (the block budgets and their figures), "VCO at the crossings
-of the ranges", "Blocks at the crossings of the ranges" and "Design
-review" (each review finding, its fix, its test and its last result), all
-in doc/.
+"Start-up from reset", "Olas blocks" (the block budgets and their
+figures), "VCO at the crossings of the ranges", "Blocks at the crossings
+of the ranges" and "Design review" (each review finding, its fix, its test
+and its last result), all in doc/.
 
 What is not met or not built is listed in `signoff/pending`, each with its
 figure and run. Among the block budgets: the VCO takes 9.7 mW at tt (7.5 +
@@ -131,16 +139,19 @@ Other targets, each for one corner (tt, ss or ff): `make vco CORNER=ss`
 (frequency per bank code, Kvco, amplitude, class B and C, stress, drift,
 then the 1 MHz phase noise), `make model CORNER=ff` (bandwidth, peaking,
 jitter and lock time from the blocks measured at that corner), `make blocks
-CORNER=tt` (the block decks), and `make logic` (the control logic's
-cocotb bench and reset test). `make layout`, `make extract` and `make
-datasheet` are not built yet and say so.
+CORNER=tt` (the block decks), and `make logic` (the control logic's cocotb
+bench and reset test). `make startup` runs the whole transistor PLL from
+reset through the band search's coarse windows at 13 points, judged on the
+project's own rows in `benches/startup.toml` (hours, not in CI). `make
+layout`, `make extract` and `make datasheet` are not built yet and say so.
 
 ## Layout of the project
 
 ```
 cells/     one block a file (olas_*.spice); levels olas_vco, olas_divider, olas_pll
 benches/   plain ngspice decks (*.sp), the command benches (vco, pn, model,
-           loop, logic, pfd_cp), crossings.toml for the crossings of the ranges
+           loop, logic, pfd_cp, startup), crossings.toml for the crossings
+           of the ranges, startup.toml for the start-up from reset
 model/     olas_model.py: loop gain, closed loop, noise by source, lock time
 rtl/       olas_ctrl and its parts (SystemVerilog); README.md: the logic's rules
 tb/        cocotb bench around the model, Icarus reset test

@@ -58,7 +58,7 @@ transistors (tt 27 °C, code 6, vctrl 0.9 V) ran 0.9 MHz faster.
 | lock point | the chosen code at vmid moved by the frequency error: two runs from the code table's settled state at ± 25 mV give f and Kvco, read from 20 to 30 ns after the kick (the two halves within 2 MHz); each run then steps vctrl by 50 mV, and the charge that vctrl delivers over 10 ns, read at the tank's crossings, gives C(vctrl); the lock vctrl follows from f and Kvco |
 | pump and filter | the pump with the real bias's iref and its output held at each lock vctrl: up, dn, leakage, and the output current noise with both on (`.noise` on a current sense); the PFD driving the pump with ref and fb aligned: the reset pulse t_on and the net charge a cycle; with fb 200 ps late and early and the pump on the filter (C1 held, the VCO's C(vctrl) on vctrl): the charge per unit phase, the loop's Icp; R, C1, C2 by AC |
 | divider | the divider with the real bias driven by the tank's measured swing at 4.00 GHz through 200 Ω a side, fb on the PFD, a logic flop and 10 fF: the delay from the tank's edge to fb, walked back stage by stage, and the ratio |
-| start-up | bias, pump in hold and filter from en: ready and the precharge of vctrl and c1; then the VCO from en at code 8 (the first trial), class B, class C and the first count window at 16 and 36 reference cycles after en_vco as the logic times them, run 100 ns into that window; against the same VCO in class C from the code table's settled state, kicked near its swing and read from 30 to 70 ns, the count error of the first window; both runs at fixed 20 ps steps |
+| start-up | every run from reset, en_bias at 1 ns with every other enable low. Bias, pump in hold and filter with the VCO off: ready and the precharge of vctrl and c1. The same deck with en_vco 4 reference cycles after ready, as the ready synchroniser times it, run 12 µs in steps the tank cannot oscillate in: L1's tap filter node (vgf) from reset. The VCO, the CML divide-by-2 and its converter from reset at the hold's vctrl, en_vco 4 cycles after ready, code 8 (the first trial), class B, class C and the first count window at 16 and 36 reference cycles after en_vco as the logic times them, run 100 ns into that window; against the same VCO in class C from the code table's settled state, kicked near its swing and read from 30 to 70 ns, the count error of the first window; that reference again with vgf started 50 mV low, the VCO's slope on its rail; fixed 20 ps steps for the VCO runs. The runs from reset start Newton from the first run's operating point |
 | VCO noise | `pnoise.estimate(effort="model")` at the 4.00 GHz lock point (impulse sensitivity and `.noise`, by the phase-noise bench's method) |
 
 Kvco and C(vctrl) are the values at the loop's own frequencies. A kick
@@ -118,31 +118,51 @@ pump's up and dn currents and t_on; every run must end on it, and a run
 that does not after 4800 cycles is reported unsettled with its length as a
 lower bound. Kvco is held at its lock value over the excursion.
 
+L1's tap settles for microseconds after en_vco, through the filter that
+takes the replica's noise off it, and the VCO runs off its settled
+frequency by the start-up deck's slope times the filter node's distance
+from its settled value, read from the rail run and extended past its
+12 µs by its fitted time constant. The search sees that excess as a mean
+over each window, so the reachable codes and the landing bound are taken
+with it; at CLOSE what is left decays through the settling run as a
+frequency the loop does not control.
+
 ## Results
 
-The bench at e78ae90, with the settled VCO points, the pump's charge per
-unit phase and the logic's schedule, was run with `signoff sim
-signoff/olas.toml model --corner tt`, and at ss 125 °C and ff −40 °C
-with `--corner ss --at temp=125` and `--corner ff --at temp=-40`; the
-other points were not run on this tree. Each pair is 3.84 / 4.00 GHz;
-every figure is a model figure built on schematic block simulations.
-The reachable codes are those the search can land on with floor or
-ceiling counts.
+`.ci/run` on a clean clone of 0338d5e ran the bench at the 9 points, with
+the start-up from reset and the rail as it settles. Each pair is 3.84 /
+4.00 GHz; every figure is a model figure built on schematic block
+simulations. The reachable codes are those the search can land on with
+floor or ceiling counts.
 
 | point | codes | reachable | Kvco (MHz/V) | Icp per phase (µA) | bw (MHz) | peaking (dB) | jitter (ps rms) | lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| tt −40 °C | 7 / 5 | 7, 8 / 5 | 263 / 316 | 142.5 | 2.51 / 3.05 | 1.17 / 1.02 | 0.369 / 0.355 | 7.93 / 7.75 |
-| tt 27 °C | 7 / 5 | 7, 8 / 5, 6 | 267 / 320 | 135.7 | 2.50 / 3.03 | 1.15 / 1.00 | 0.367 / 0.368 | 8.00 / 7.81 |
-| tt 125 °C | 8 / 5 | 8 / 5, 6 | 313 / 329 | 123.4 | 2.82 / 3.01 | 0.99 / 0.97 | 0.431 / 0.430 | 8.19 / 7.99 |
-| ss 125 °C | 6 / 3 | 6 / 3, 4 | 322 / 354 | 101.7 | 2.68 / 3.03 | 0.83 / 0.80 | 0.483 / 0.492 | 9.12 / 8.92 |
-| ff −40 °C | 10 / 7 | 10 / 7, 8 | 247 / 261 | 176.6 | 2.53 / 2.68 | 1.45 / 1.40 | 0.262 / 0.260 | 7.08 / 6.91 |
+| tt −40 °C | 7 / 5 | 7, 8 / 5 | 263 / 316 | 142.4 | 2.51 / 3.05 | 1.17 / 1.02 | 0.370 / 0.356 | 7.93 / 7.75 |
+| tt 27 °C | 7 / 5 | 7, 8 / 5, 6 | 267 / 320 | 135.7 | 2.50 / 3.03 | 1.15 / 1.00 | 0.366 / 0.367 | 8.00 / 7.81 |
+| tt 125 °C | 8 / 5 | 8 / 5, 6 | 313 / 329 | 123.4 | 2.82 / 3.01 | 0.99 / 0.97 | 0.431 / 0.431 | 8.18 / 7.98 |
+| ss −40 °C | 5 / 3 | 5, 6 / 3, 4 | 295 / 338 | 117.8 | 2.64 / 3.07 | 0.93 / 0.84 | 0.361 / 0.364 | 8.84 / 8.63 |
+| ss 27 °C | 5 / 3 | 5, 6 / 3, 4 | 298 / 342 | 111.9 | 2.60 / 3.03 | 0.92 / 0.83 | 0.406 / 0.412 | 8.92 / 8.71 |
+| ss 125 °C | 6 / 3 | 6 / 3, 4 | 322 / 354 | 101.7 | 2.68 / 3.03 | 0.83 / 0.80 | 0.483 / 0.491 | 9.12 / 8.91 |
+| ff −40 °C | 10 / 7 | 10 / 7, 8 | 247 / 261 | 176.6 | 2.53 / 2.68 | 1.45 / 1.40 | 0.262 / 0.260 | 7.08 / 6.90 |
+| ff 27 °C | 10 / 7 | 10, 11 / 7, 8 | 253 / 267 | 170.0 | 2.56 / 2.71 | 1.40 / 1.35 | 0.292 / 0.291 | 7.15 / 6.98 |
+| ff 125 °C | 10 / 8 | 10, 11, 12 / 8 | 264 / 332 | 154.8 | 2.58 / 3.27 | 1.34 / 1.12 | 0.414 / 0.413 | 7.30 / 7.15 |
 
-At tt 27 °C the tree before (d41d3aa, same command) gave codes 7 / 5,
-Kvco 274 / 317 MHz/V from the short read, Icp 140.4 µA (the DC current),
-2.66 / 3.11 MHz, 1.10 / 0.99 dB, 0.351 / 0.352 ps and 7.97 / 7.78 µs. The
-settled read moves the lock vctrl up by 35 / 26 mV, and with the lower
-pump gain and Kvco the bandwidth falls by 6 / 2.5 % and the jitter rises
-by 0.016 ps.
+The rail in the same runs: the filter node's distance from its settled
+value at en_vco and when the first window opens, the VCO's slope on it,
+the fitted time constant of its tail, and what it adds to the 4.00 GHz
+frequency as the first window's mean and at CLOSE.
+
+| point | at en_vco (mV) | at window 0 (mV) | slope (MHz/V) | tau (µs) | window 0 (MHz) | at CLOSE (kHz) |
+|---|---|---|---|---|---|---|
+| tt −40 °C | −14.7 | −15.3 | 7.5 | 4.47 | −0.108 | −42.6 |
+| tt 27 °C | −6.8 | −8.2 | 11.7 | 4.58 | −0.091 | −37.2 |
+| tt 125 °C | −0.6 | −2.2 | 13.1 | 4.87 | −0.027 | −11.4 |
+| ss −40 °C | −26.8 | −26.4 | 1.7 | 4.84 | −0.042 | −18.0 |
+| ss 27 °C | −16.5 | −16.9 | 3.6 | 5.06 | −0.058 | −25.7 |
+| ss 125 °C | −9.6 | −10.1 | 4.4 | 5.43 | −0.042 | −19.7 |
+| ff −40 °C | −2.1 | −3.5 | 21.3 | 3.95 | −0.070 | −24.5 |
+| ff 27 °C | +2.7 | +1.2 | 23.1 | 4.48 | +0.026 | +10.5 |
+| ff 125 °C | −11.7 | −13.0 | 20.5 | 4.19 | −0.251 | −93.1 |
 
 The sign-off rehearsal at 30e4771 (`.ci/run` on a clean clone) ran the
 bench at every point on the settled-state VCO measurement. At tt 125 °C

@@ -13,7 +13,9 @@ MIM bank. Around the core, the vco level holds:
 - L3's tap at 1.3 times the bias's vint (1.43 V in class B, 1.04 V in class
   C at 1.8 V), from a regulator that sources and sinks, reached through a
   100 Ohm resistor;
-- L1's tap from a native-device follower at 0.68 vdd;
+- L1's tap from a native-device follower at 0.68 vdd, whose gate is a
+  replica filtered by 90 kOhm and 30 pF, with a follower amplifier that
+  charges the filter while en is low;
 - the amplitude detector (followers on the tank against a replica 0.3 V
   above L1's tap) and the loop's OTA on Mt's gate;
 - the varactor ladder (30 pF on each tap, weighted for temperature) and the
@@ -21,9 +23,12 @@ MIM bank. Around the core, the vco level holds:
 
 ## Operation
 
-The logic raises en, then vint_c 128 ns later. In class B Mt mirrors a
-30 uA diode (2.4 mA) and L3's tap is high, so the core starts at once and
-the drains run into triode at the swing's peaks. In class C the tap drops
+The bias comes up first, and while en is low the precharge follower copies
+the replica onto the rail's filter, so L1's tap stands at its working level
+when the logic raises en (Start-up from reset). vint_c follows 128 ns after
+en. In class B Mt mirrors a 30 uA diode (2.4 mA) and L3's tap is high, so
+the core starts at once and the drains run into triode at the swing's
+peaks. In class C the tap drops
 by 0.39 V, the tail follows it, and the loop takes Mt's gate from the
 mirror's voltage to hold about 0.8 V differential peak. The swing is settled
 within 5 % 157-254 ns after en at the 9 points.
