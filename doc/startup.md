@@ -40,7 +40,7 @@ bench follows both.
 
 | figure | meaning | row |
 |---|---|---|
-| outside_mode_ns | time after en_vco, to the second window's close, in 5 ns bins where the gate coil's swing exceeds 0.1 V and crosses zero outside 3.3 to 4.8 GHz | startup_mode, 0 ns |
+| outside_mode_ns | time after en_vco, to the second window's close, in 5 ns bins where the gate coil's swing exceeds 0.1 V and its cycles that swing past ±50 mV come at a rate outside 3.3 to 4.8 GHz | startup_mode, 0 ns |
 | count_err_max | largest distance of a coarse window's count (fb's phase included) from the same code's count in its own mode | startup_count, 0.5 count |
 | landing_margin_mhz | the search's bound (half the wider step and one fine count) less the end code's distance from 4.00 GHz at vmid, the worst of the ends the search can reach | startup_landing, 0 MHz or more |
 | rail_gap_pct | L1's tap against its own-mode value when the first window opens | printed |
